@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirements and the plan, and who worked concrete cases through it. A
+second reading of the plan added six cases (S1 to S6). Every case that held is
+listed with its fix and the run or test that covers it. "Covered" means the
+named run exists and passes in CI now; "pending" means the part is not built
+yet and the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - N=10, F=0xF000 at ff: the residue jumps from 0 to 0.94 and the code
+       moves from an early to a late tap while the edge is still in the line,
+       so the DTC puts out a second edge.
+     - blocks the product
+     - The fb domain computes the code one cycle ahead and the DTC latches it
+       on the falling edge leaving its last tap.
+     - Row dtc_glitches (delay bench, every corner). Ten transistor cycles at
+       N=10, F=0xC000: pending.
+   * - R2
+     - N=14, F=0x8000: the sampler's decision is paired with its own residue or
+       the previous one depending on the corner, and the gain runs to its limit.
+     - misses frac_spur
+     - The decision is captured on the reference's falling edge and paired
+       with the residue of that same edge.
+     - Datapath capture in ``rtl/grainclk_frac.sv`` and its bench. The sweep of
+       sampler delay in the logic bench: pending (LMS not built).
+   * - R3
+     - Kvco/f of 0.27 to 2.5 per volt across bands and corners, and Icp R moving
+       by a quarter, put the loop outside 0.68 to 1.45 of its nominal gain.
+     - misses bandwidth and phase_margin
+     - About 70% fixed ring current, a band-switched degenerated V-to-I, and
+       every bias current V/R on res_high_po.
+     - Rows kvco_low and kvco_high (oscillator bench, reported). Model rows
+       bandwidth and margin: pending.
+   * - R4
+     - A 3% hop after a search at ratio N lands 6.7% from the searched band
+       frequency and reruns a 10 us search.
+     - misses hop_settle
+     - Band search counts with the accumulator running and stores the band
+       frequency; a hop keeps the band inside HOP_WINDOW.
+     - Pending (band search not built).
+   * - R5
+     - A 50 to 60 ps static phase error saturates a 40 ps trim and walks the
+       gain to its rail.
+     - misses frac_spur
+     - Trim of 6 bits at 4 ps (about 128 ps each way); LMS freezes at a limit.
+     - Row sampler_trim (sampler bench). Logic cases: pending.
+   * - R6
+     - Near-integer words: inside the bandwidth the sampler sees the DTC error
+       through 1 - H and sign-error LMS takes the wrong sign.
+     - misses frac_spur
+     - The regressors pass through a digital replica of 1 - H.
+     - Pending (LMS not built).
+   * - R7
+     - A 3% hop with the gain kept per output period leaves it 3% stale.
+     - misses hop_settle and frac_spur
+     - The gain is learned per reference period and divided by N + alpha at
+       each commit.
+     - Pending (LMS and word commit not built).
+   * - R8
+     - ff, 125 C, 1.71 V with a beta-multiplier bias: the DTC is fastest hot and
+       its range falls to 1.3 ns.
+     - misses dtc_range at a crossing
+     - DTC bias is V/R on res_high_po, so its delay tracks R C.
+     - Delay bench at the three corners; the crossings run: pending.
+   * - R9
+     - The transistor loop at a 10 ps step for 3 us costs 45 to 90 minutes a
+       corner.
+     - misses the CI aim
+     - The loop starts near lock and runs about 1.2 us, after a 200 ns trial
+       that fixes its cost.
+     - The trial is recorded in ``doc/notes/loop-cost.md``.
+   * - R10
+     - A 2.5 ps reference-path budget puts the noise crossing at 4.6 MHz, above
+       the bandwidth row.
+     - degrades margin
+     - Re-budgeted to a -101 dBc/Hz floor and 4.5 ps from the ring.
+     - Row noise_crossing (model): pending.
+   * - S1
+     - Ratios alternating 15 and 16: the bypassed fourth cell rejoins the chain
+       in an arbitrary state and the first period is about 8 cycles short.
+     - blocks 750 to 800 MHz
+     - The bypassed cell is held in the state that makes the first period
+       after rejoining whole.
+     - Row divider_ratios, whose sequences include 15/16 alternation.
+   * - S2
+     - Band search during a hop gives the tile a clock up to 15% too fast for
+       2.56 us while it asked to slow down.
+     - corrupts the tile
+     - A glitch-free gate on clk_out, closed from the start of a band search
+       until lock.
+     - Pending (band search and gate not built).
+   * - S3
+     - The fb domain runs at up to 1/15 ns during hops and band search, not
+       at 50 MHz, so a netlist timed at 20 ns fails setup.
+     - wrong codes after a hop
+     - The fb clock is constrained at 10 ns in the flow.
+     - Pending (flow not built).
+   * - S4
+     - A gain that reaches a limit stays there, because LMS is frozen at a
+       limit.
+     - spur stays high
+     - At a limit only updates that push further out are blocked, and the
+       flag clears when the gain leaves the limit.
+     - Pending (LMS not built).
+   * - S5
+     - A constant 0.3% frequency error slips one count every five windows and
+       never trips a loss of lock that needs two in one window.
+     - lock reported falsely
+     - While locked, the count difference accumulates across windows.
+     - Pending (lock detection not built).
+   * - S6
+     - Small hops at the ends of the range rerun band search because the end
+       bands' stored frequency lies more than the window from the target.
+     - misses hop_settle at the ends
+     - End bands reach 0.5 GHz at ff and 1.0 GHz at ss with vctrl at 0.85 V;
+       the controller's band decision is part of hop_settle.
+     - Pending (band search and hop model not built).

@@ -1,0 +1,1 @@
+"""grainclk: measurement code and the phase-domain model of the clock generator."""

@@ -1,0 +1,152 @@
+"""Block measurements that the loop run needs at its corner: the band and vctrl
+preset for the target frequency, and the DTC's steps."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, crossings, read_wrdata
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed no figures."""
+
+
+class Corner:
+    """The kit header, cell netlist and supply of one signoff corner."""
+
+    def __init__(self, header, netlist, vdd, workdir):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.workdir = Path(workdir)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set: run through signoff") from None
+
+    def deck(self, title, body, extra=()):
+        includes = [f".include {self.header}", f".include {self.netlist}", *(f".include {path}" for path in extra)]
+        return "\n".join([f"* {title}", *includes, f".param vdd={self.vdd}", body, ".end", ""])
+
+    def run(self, name, text, timeout_note=""):
+        """Run one deck in batch mode; return its figures. Any ngspice error fails."""
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        log = self.workdir / f"{name}.log"
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
+        for line in (result.stdout + result.stderr).splitlines():
+            if re.search(r"\b(Error|error:|Fatal|aborted|singular matrix|Timestep too small)\b", line):
+                raise SimulationError(f"{path}: {line.strip()}")
+        figures = {}
+        for line in result.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+        return figures
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+# OSCILLATOR PRESET
+
+OSCILLATOR = """
+vsup vdda 0 {{vdd}}
+xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
+xcpl ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdtl ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.param band=0 vc=0.85
+vctl vctrl_src 0 {{vc}}
+rctl vctrl_src vctrl 1k
+{bits}
+xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
+xbuf vdda 0 ring clk div_clk clkbuf
+cload clk 0 200f
+xdiv vdda 0 div_clk p0 p1 p2 p3 p4 div divider
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 {{vdd}}
+vp3 p3 0 0
+vp4 p4 0 {{vdd}}
+.control
+set num_threads=1
+{runs}
+.endc
+"""
+
+
+def oscillator_frequencies(corner, points, name="preset_oscillator"):
+    """Ring frequency at clk_out (Hz) for each (band, vctrl) point."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))}}" for bit in range(4))
+    runs = []
+    for index, (band, vctrl) in enumerate(points):
+        runs.append(f"alterparam band={band}\nalterparam vc={vctrl}\nreset\ntran 20p 40n\n"
+                    f"meas tran span{index} trig v(clk) val={{0.5*vdd}} rise=10 targ v(clk) val={{0.5*vdd}} rise=30\n"
+                    f"echo \"freq{index} = $&span{index}\"")
+    body = OSCILLATOR.format(bits=bits, runs="\n".join(runs)).replace("{{0.5*vdd}}", f"{0.5 * corner.vdd}")
+    body = body.replace("val={0.5*vdd}", f"val={0.5 * corner.vdd}")
+    figures = corner.run(name, corner.deck("ring frequency for the loop preset", body))
+    result = []
+    for index in range(len(points)):
+        span = figures.get(f"freq{index}")
+        if span is None or span <= 0:
+            raise SimulationError(f"no frequency for point {points[index]}")
+        result.append(20 / span)
+    return result
+
+
+def preset_for(corner, target, window=(0.5, 1.2), name="preset_oscillator"):
+    """Band and vctrl that put the ring on target, and Kvco there (Hz/V)."""
+    centre = sum(window) / 2
+    scan = oscillator_frequencies(corner, [(band, centre) for band in range(16)], name + "_scan")
+    band = int(np.argmin([abs(math.log(f / target)) for f in scan]))
+    low, high = window
+    edges = oscillator_frequencies(corner, [(band, low), (band, centre), (band, high)], name + "_band")
+    if not edges[0] <= target <= edges[2]:
+        raise MeasureError(f"band {band} spans {edges[0]/1e6:.1f} to {edges[2]/1e6:.1f} MHz, not {target/1e6:.3f}")
+    # Interpolate log frequency through the three points, then refine once.
+    volts = np.array([low, centre, high])
+    logs = np.log(edges)
+    fit = np.polyfit(volts, logs, 2)
+    roots = np.roots(fit - np.array([0, 0, math.log(target)]))
+    vctrl = float(min((r.real for r in roots if abs(r.imag) < 1e-9 and low <= r.real <= high), key=lambda r: abs(r - centre)))
+    near = oscillator_frequencies(corner, [(band, vctrl - 0.02), (band, vctrl + 0.02)], name + "_fine")
+    kvco = (near[1] - near[0]) / 0.04
+    vctrl += (target - (near[0] + near[1]) / 2) / kvco
+    return band, vctrl, kvco
+
+
+# DTC STEPS
+
+def dtc_steps(corner, deck=Path(__file__).resolve().parent.parent / "benches" / "delay.sp"):
+    """Mean fine and coarse step of the DTC (s), from the delay bench at this corner."""
+    lines = deck.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    figures = corner.run("preset_delay", corner.deck("DTC steps for the loop preset", body))
+    try:
+        coarse = figures["range_ns"] * 1e-9 / 31
+        fine = figures["fine_span_ratio"] * figures["coarse_step_max_ps"] * 1e-12 / 15
+    except KeyError as error:
+        raise SimulationError(f"the delay bench printed no {error.args[0]}") from None
+    if not (0 < fine < coarse):
+        raise MeasureError(f"fine step {fine:.3g} s and coarse step {coarse:.3g} s make no DTC")
+    return fine, coarse

@@ -1,0 +1,272 @@
+"""The closed loop on transistors at one corner, with the fractional datapath
+cosimulated in Icarus, and the figures of its lock."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, measure, model
+from .blocks import Corner, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+VVP = ROOT / "build" / "rtl" / "grainclk_frac.vvp"
+F_REF = 50e6
+T_REF = 1 / F_REF
+UNIT_CURRENT = 5e-6
+BRIDGE_EDGE = 80e-12
+
+# FRACTIONAL DATAPATH IN THE LOOP
+
+def bits(value, width):
+    """MSB first, as d_cosim takes a vector port."""
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def cosim_lines(n_int, f_frac, gain, k_ratio, frac_en=True):
+    gain_code = int(round(gain * 64))
+    k_code = int(round(k_ratio * 64))
+    if not (0 <= gain_code < 2 ** 16 and 0 <= k_code < 2 ** 10):
+        raise ValueError(f"gain {gain} or K {k_ratio} out of the datapath's range")
+    static = [int(frac_en), *bits(n_int, 5), *bits(f_frac, 16), *bits(gain_code, 16), *bits(k_code, 10)]
+    names = ["one" if bit else "zero" for bit in static]
+    inputs = ["fb_d", "refbuf_d", "rst_n_d", *names, "sign_d"]
+    ratio = [f"ratio{k}" for k in reversed(range(5))]
+    coarse = [f"coarse{k}" for k in reversed(range(5))]
+    fine = [f"fine{k}" for k in reversed(range(15))]
+    residue = [f"residue{k}" for k in reversed(range(16))]
+    outputs = [*ratio, *coarse, *fine, "sign_captured", *residue]
+    analog = [f"p{k}" for k in reversed(range(5))] + [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
+    return "\n".join([
+        ".model to_logic adc_bridge(in_low={h} in_high={h} rise_delay=1p fall_delay=1p)".replace("{h}", "{0.5*vdd}"),
+        "abridge_in [fb refbuf rst_n sign] [fb_d refbuf_d rst_n_d sign_d] to_logic",
+        ".model logic_one d_pullup",
+        ".model logic_zero d_pulldown",
+        "aone one logic_one",
+        "azero zero logic_zero",
+        f'.model frac_logic d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=0.4n',
+        "afrac [" + " ".join(inputs) + "]",
+        "+ [" + " ".join(outputs) + "] frac_logic",
+        f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
+        "abridge_out [" + " ".join(ratio + coarse + fine) + "]",
+        "+ [" + " ".join(analog) + "] to_analog",
+    ])
+
+
+def static_sources(band, pump_code, trim=32):
+    lines = []
+    for name, value, width in (("b", band, 4), ("cp", pump_code, 5), ("t", trim, 6)):
+        for bit in range(width):
+            level = "{vdd}" if (value >> bit) & 1 else "0"
+            lines.append(f"v{name}{bit} {name}{bit} 0 {level}")
+    lines.append("vpreset preset 0 0")
+    return "\n".join(lines)
+
+
+LOOP = """
+vsup vdda 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
+rref ref_src ref_in 200
+vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+{static}
+x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
++ cp0 cp1 cp2 cp3 cp4 preset grainclk
+cload clk_out 0 200f
+{cosim}
+.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vctrl}
+.control
+set num_threads=1
+{xtrtol}
+option noinit
+tran 20p {stop} 0 20p
+wrdata {wave} v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk) v(p4) v(p3) v(p2) v(p1) v(p0) i(vsup)
+rusage
+.endc
+"""
+
+WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "supply"]
+
+
+def loop_deck(corner, preset, stop, ref_start, wave, xtrtol=True):
+    band, vctrl, gain, k_ratio, n_int, f_frac = (preset[k] for k in ("band", "vctrl", "gain", "k_ratio", "n_int", "f_frac"))
+    body = LOOP.format(
+        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
+        static=static_sources(band, n_int), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
+        vctrl=vctrl, xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
+    return corner.deck(f"grainclk loop, N={n_int} F=0x{f_frac:04X}", body, extra=[ROOT / "spice" / "grainclk.sp"])
+
+
+def check_cosim_log(corner, name):
+    text = (corner.workdir / f"{name}.log").read_text()
+    for bad in ("Unable to open", "mismatched XSPICE", "0 inputs"):
+        if bad in text:
+            raise SimulationError(f"d_cosim did not start the datapath ({bad}), see {name}.log")
+
+
+def run_loop(corner, preset, stop, ref_start, name):
+    wave = corner.workdir / f"{name}.wrdata"
+    if wave.exists():
+        wave.unlink()
+    corner.run(name, loop_deck(corner, preset, stop, ref_start, wave.name))
+    check_cosim_log(corner, name)
+    time, values = measure.read_wrdata(wave, len(WAVES))
+    return time, dict(zip(WAVES, values))
+
+
+# LOCK FIGURES
+
+def ratio_bus(time, waves, vdd, at):
+    """Divider ratio on the p bus at the given times."""
+    value = np.zeros(len(at))
+    for bit, name in zip((16, 8, 4, 2, 1), ("p4", "p3", "p2", "p1", "p0")):
+        value += bit * (np.interp(at, time, waves[name]) > vdd / 2)
+    return value.astype(int)
+
+
+def lock_figures(time, waves, vdd, n_total, settled=16, counted=10):
+    half = vdd / 2
+    reference = measure.crossings(time, waves["ref_in"], half)
+    feedback = measure.crossings(time, waves["fb"], half)
+    output = measure.crossings(time, waves["clk_out"], half)
+    divided = measure.crossings(time, waves["div"], half)
+    clock = measure.crossings(time, waves["div_clk"], half)
+    if reference.size < settled + 2:
+        raise measure.MeasureError(f"only {reference.size} reference edges")
+    errors = measure.pair_edges(reference, feedback)
+
+    # Settled window: the last whole reference periods inside the output record.
+    last = reference[-(settled + 1):]
+    cycles = measure.cycles_per_period(output, last)
+    frequency_error = np.abs(cycles / n_total - 1) * 1e6
+
+    # Divider periods: cycles counted against the ratio on the bus when each began.
+    window = divided[divided > reference[-(counted + 1)] - T_REF / 2]
+    starts, stops = window[:-1], window[1:]
+    asked = ratio_bus(time, waves, vdd, starts)
+    held = np.interp(stops, clock, np.arange(clock.size)) - np.interp(starts, clock, np.arange(clock.size))
+    count_errors = int(np.count_nonzero(np.abs(held - asked) > 0.5))
+
+    # Pump action: vctrl averaged over one output period before and after each detector event.
+    signs = []
+    for edge, error in zip(reference[-counted:], errors[-counted:]):
+        before = window_mean(time, waves["vctrl"], edge - 1.5e-9, edge - 0.5e-9)
+        after_start = edge + max(error, 0) + 2e-9
+        after = window_mean(time, waves["vctrl"], after_start, after_start + 1e-9)
+        signs.append(after - before)
+    sign_errors = measure.sign_errors(errors[-counted:], np.array(signs), 20e-12)
+
+    last_time = last[-1]
+    first_time = last[0]
+    mask = (time >= first_time) & (time <= last_time)
+    power = measure.average_power(time[mask], -waves["supply"][mask], vdd)
+    return {
+        "freq_error_ppm": float(frequency_error.max()),
+        "freq_error_mean_ppm": float(abs(cycles.sum() / (n_total * cycles.size) - 1) * 1e6),
+        "phase_error_ps": float(np.max(np.abs(errors[-settled:])) * 1e12),
+        "count_errors": count_errors,
+        "counted_periods": int(asked.size),
+        "sign_errors": sign_errors,
+        "power_mw": power * 1e3,
+    }, errors, reference
+
+
+def window_mean(time, value, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise measure.MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+# PRESET
+
+def loop_preset(corner, n_int, f_frac):
+    n_total = n_int + f_frac / 65536
+    target = n_total * F_REF
+    band, vctrl, kvco = blocks.preset_for(corner, target)
+    fine, coarse = blocks.dtc_steps(corner)
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "n_int": n_int, "f_frac": f_frac, "n_total": n_total,
+            "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse}
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--n-int", type=int, default=19)
+    parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
+    parser.add_argument("--phase-error", type=float, default=2e-9, help="initial detector error, s (feedback late)")
+    parser.add_argument("--periods", type=int, default=60, help="reference periods after the first reference edge")
+    parser.add_argument("--trial", type=float, default=0.0, help="run only this long (s) to cost the transient")
+    parser.add_argument("--plot", type=Path)
+    args = parser.parse_args(argv)
+    if not VVP.is_file():
+        raise SimulationError(f"{VVP} is missing: run make rtl")
+
+    corner = Corner.from_environment()
+    preset = loop_preset(corner, args.n_int, args.f_frac)
+    for key in ("band", "vctrl", "gain", "k_ratio"):
+        print_figure(f"preset_{key}", preset[key])
+
+    # The first run stops after the first divided edges with the reference held low,
+    # so the second can place the first reference edge a known time before fb.
+    t, waves = run_loop(corner, preset, 45e-9, 1.0, "loop_start")
+    first = measure.crossings(t, waves["fb"], corner.vdd / 2)
+    if first.size == 0:
+        raise measure.MeasureError("no feedback edge in the first 45 ns")
+    ref_start = first[0] - args.phase_error - 75e-12
+    if args.trial:
+        import time as clock
+        began = clock.time()
+        t, waves = run_loop(corner, preset, args.trial, ref_start, "loop_trial")
+        print_figure("trial_wall_s", clock.time() - began)
+        print_figure("trial_points", t.size)
+        return 0
+
+    stop = ref_start + (args.periods + 0.5) * T_REF
+    t, waves = run_loop(corner, preset, stop, ref_start, "loop")
+    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
+
+    # Model on the same step, from the preset's Kvco and pump current.
+    loop_model = model.Loop(kvco=preset["kvco"], icp=args.n_int * UNIT_CURRENT, n_total=preset["n_total"])
+    predicted = loop_model.phase_step(-errors[0], errors.size)
+    compare = min(errors.size, 40)
+    figures["model_error_pct"] = model.agreement_pct(predicted[:compare], errors[:compare])
+
+    for name, value in figures.items():
+        print_figure(name, value)
+    if args.plot:
+        plot_lock(args.plot, t, waves, errors, reference, predicted, preset)
+    return 0
+
+
+def plot_lock(path, time, waves, errors, reference, predicted, preset):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(time * 1e9, waves["vctrl"], lw=0.6)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(reference * 1e9, errors * 1e12, "o-", ms=3, label="transistors")
+    bottom.plot(reference * 1e9, predicted * 1e12, "--", label="model")
+    bottom.set_ylabel("detector error (ps)")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend()
+    top.set_title(f"N={preset['n_int']} F=0x{preset['f_frac']:04X}, band {preset['band']}")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,672 @@
+"""Phase-domain model of the grainclk loop.
+
+G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / Ntot, with Z the second-order passive filter
+(R in series with C1, C2 across both). Figures come from the exact sampled loop, in
+which each detector error delivers its charge Icp * error at the reference edge and the
+filter and ring then run for one period. The continuous loop with half a reference
+period of delay is kept beside it for comparison.
+
+Random jitter and phase noise are estimates from noise levels and sensitivities,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+import scipy.interpolate
+import scipy.optimize
+import scipy.signal
+
+F_REF = 50e6
+MODULUS = 65536
+N_RANGE = range(10, 20)
+
+PUMP_UNIT = 5e-6                # A per pump code, code = N
+RESISTANCE = 8.4e3
+C1 = 37.8e-12
+C2 = 2.5e-12
+VCTRL_SEARCH = 0.85             # band search and preset, V
+VCTRL_WINDOW = (0.5, 1.2)       # control window, V
+KVCO_REL = 0.45                 # Kvco / f, 1/V
+
+RING_DBC = -93.0                # at 1 MHz offset from a 1 GHz carrier, 1/f^2
+REFERENCE_DBC = -101.0 - 20 * math.log10(20)    # referred to the 50 MHz input, -101 dBc/Hz at 1 GHz out
+BOLTZMANN = 1.380649e-23
+
+
+def _positive(name, value):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be finite and positive, not {value}")
+    return value
+
+
+def _word(n, fraction):
+    if int(n) != n or int(n) not in N_RANGE:
+        raise ValueError(f"N must be an integer from 10 to 19, not {n}")
+    if int(fraction) != fraction or not 0 <= fraction < MODULUS:
+        raise ValueError(f"F must be an integer from 0 to 65535, not {fraction}")
+    return int(n), int(fraction)
+
+
+@dataclasses.dataclass
+class Loop:
+    kvco: float                 # Hz/V at the operating point
+    icp: float                  # A
+    n_total: float              # N + alpha
+    resistance: float = RESISTANCE
+    c1: float = C1
+    c2: float = C2
+    f_ref: float = F_REF
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            setattr(self, field.name, _positive(field.name, getattr(self, field.name)))
+
+    @property
+    def f_out(self):
+        return self.n_total * self.f_ref
+
+    # FREQUENCY DOMAIN
+
+    def impedance(self, s):
+        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return (1 + s * self.resistance * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.resistance * series))
+
+    def open_loop(self, frequency, sampled=True):
+        """Loop gain. Sampled, it is the exact per-period loop at the reference rate,
+        otherwise the continuous loop with half a reference period of delay."""
+        if sampled:
+            return self._sampled(frequency, closed=False)
+        s = 2j * math.pi * np.asarray(frequency, float)
+        delay = np.exp(-s / (2 * self.f_ref))
+        return self.icp / (2 * math.pi) * self.impedance(s) * 2 * math.pi * self.kvco / s / self.n_total * delay
+
+    def closed_loop(self, frequency, sampled=True):
+        """H, output phase over Ntot times reference phase."""
+        if sampled:
+            return self._sampled(frequency, closed=True)
+        gain = self.open_loop(frequency, sampled)
+        return gain / (1 + gain)
+
+    def crossover(self, sampled=True):
+        """Unity-gain frequency (Hz) and phase margin (degrees).
+
+        The sampled loop is the default. Half a period of delay, the usual continuous
+        stand-in for the detector's sampling, costs 180 fc / f_ref degrees (9 degrees
+        at 2.6 MHz), several times what the exact sampled loop loses.
+        """
+        def excess(log_frequency):
+            return math.log(abs(self.open_loop(math.exp(log_frequency), sampled)))
+
+        ceiling = math.log(0.4999 * self.f_ref) if sampled else math.inf
+        low, high = math.log(1e6), min(math.log(2e6), ceiling)
+        while excess(low) < 0:
+            low -= 2
+        while excess(high) > 0:
+            if high >= ceiling:
+                raise ValueError("the loop gain stays above one up to half the reference frequency")
+            high = min(high + 2, ceiling)
+        frequency = math.exp(scipy.optimize.brentq(excess, low, high, xtol=1e-12))
+        margin = 180 + math.degrees(np.angle(self.open_loop(frequency, sampled)))
+        return float(frequency), float(margin)
+
+    # SAMPLED LOOP
+
+    def propagate(self, duration):
+        """Transition of (v_c1, v_ctrl, advance) over duration, and the state it gains per
+        ampere of pump current held that long.
+
+        advance is how much earlier the feedback edge arrives, in seconds. The charge
+        on both capacitors is kept while their difference decays with R C1 C2 / (C1 + C2).
+        """
+        total = self.c1 + self.c2
+        rate = total / (self.resistance * self.c1 * self.c2)
+        gain = self.kvco / self.f_out
+        decay = math.exp(-rate * duration)
+        settled = (1 - decay) / rate
+        share1, share2 = self.c1 / total, self.c2 / total
+
+        # common charge m = share1 v_c1 + share2 v_ctrl, difference d = v_ctrl - v_c1
+        to_common = np.array([share1, share2, 0.0])
+        to_difference = np.array([-1.0, 1.0, 0.0])
+        transition = np.array([
+            to_common - share2 * decay * to_difference,
+            to_common + share1 * decay * to_difference,
+            [0.0, 0.0, 1.0] + gain * (duration * to_common + share1 * settled * to_difference),
+        ])
+        difference = settled / self.c2
+        drive = np.array([
+            duration / total - share2 * difference,
+            duration / total + share1 * difference,
+            gain * (duration ** 2 / (2 * total) + share1 * (duration - settled) / (rate * self.c2)),
+        ])
+        return transition, drive
+
+    def discrete(self):
+        """Transition over one reference period, and the state jump per second of detector
+        error, the pump charge Icp * error being delivered at the edge."""
+        transition, _ = self.propagate(1 / self.f_ref)
+        kick = np.array([0.0, self.icp / self.c2, 0.0])
+        return transition, kick
+
+    def _transfer(self, closed):
+        """Numerator and denominator in z of the advance over the detector error (open)
+        or over a disturbance of it (closed)."""
+        transition, kick = self.discrete()
+        observe = np.array([0.0, 0.0, 1.0])
+        matrix = transition @ (np.eye(3) - np.outer(kick, observe)) if closed else transition
+        numerator, denominator = scipy.signal.ss2tf(matrix, (transition @ kick)[:, None], observe[None, :],
+                                                    np.zeros((1, 1)))
+        return numerator[0], denominator
+
+    def _sampled(self, frequency, closed):
+        numerator, denominator = self._transfer(closed)
+        z = np.exp(2j * math.pi * np.asarray(frequency, float) / self.f_ref)
+        return np.polyval(numerator, z) / np.polyval(denominator, z)
+
+    def respond(self, disturbance):
+        """Detector error and advance (s) for a detector-error disturbance sequence (s).
+
+        A positive disturbance is a feedback edge arriving late. The detector sees
+        disturbance less advance, which is the error transfer 1 - H.
+        """
+        disturbance = np.asarray(disturbance, float)
+        advance = scipy.signal.lfilter(*self._transfer(closed=True), disturbance)
+        return disturbance - advance, advance
+
+    def linear_step(self, step, periods):
+        """Detector error at each reference edge after the reference moves later by step,
+        from the linear sampled loop (compare with phase_step)."""
+        errors, _ = self.respond(np.full(periods, -float(step)))
+        return errors
+
+    def replica_gains(self):
+        """Proportional and integral gains of the second-order loop replica.
+
+        C2 is left out, so the replica is the type-II loop a(k+1) = a(k) + kp e(k) + ki sum(e).
+        """
+        scale = self.kvco * self.icp / self.f_out
+        return scale * self.resistance, scale / (self.c1 * self.f_ref)
+
+    # TIME DOMAIN
+
+    def phase_step(self, step, periods, substeps=40):
+        """Detector error (feedback less reference, s) at each reference edge after the
+        reference edges move later by `step` seconds, from a settled loop.
+
+        The pump pulse lasts as long as the error, and the filter and ring are stepped
+        exactly over each substep with the pump current held.
+        """
+        dt = 1 / (self.f_ref * substeps)
+        transition, drive = self.propagate(dt)
+        transition = transition.tolist()
+        drive = drive.tolist()
+
+        state = [0.0, 0.0, 0.0]
+        errors = np.empty(periods)
+        for k in range(periods):
+            error = -step - state[2]
+            errors[k] = error
+            direction = math.copysign(self.icp, error)
+            for j in range(substeps):
+                current = direction * min(max((abs(error) - j * dt) / dt, 0.0), 1.0)
+                state = [
+                    transition[row][0] * state[0] + transition[row][1] * state[1]
+                    + transition[row][2] * state[2] + drive[row] * current
+                    for row in range(3)
+                ]
+        return errors
+
+    def settling_time(self, step, limit, periods=400):
+        """Time after which the detector error stays within limit (s)."""
+        errors = self.phase_step(step, periods)
+        outside = np.nonzero(np.abs(errors) > limit)[0]
+        return 0.0 if outside.size == 0 else float((outside[-1] + 1) / self.f_ref)
+
+
+def agreement_pct(model_errors, measured_errors):
+    """RMS difference of two step responses over the RMS of the measured one, in percent."""
+    model_errors = np.asarray(model_errors, float)
+    measured_errors = np.asarray(measured_errors, float)
+    if model_errors.shape != measured_errors.shape or model_errors.size < 4:
+        raise ValueError("the step responses must be equal arrays of four samples or more")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
+        raise ValueError("the step responses must be finite")
+    return float(100 * np.sqrt(np.mean((model_errors - measured_errors) ** 2) / np.mean(measured_errors ** 2)))
+
+
+# BAND TABLE
+
+class Bands:
+    """Frequency against vctrl for every band, from the oscillator bench.
+
+    `table` maps band number to (vctrl, frequency in Hz) points. Bands must run from 0
+    with none missing, and each needs two or more points with vctrl and frequency rising.
+    """
+
+    def __init__(self, table):
+        if not isinstance(table, dict) or not table:
+            raise ValueError("the band table is empty")
+        if any(isinstance(band, bool) or not isinstance(band, (int, np.integer)) for band in table):
+            raise ValueError("band numbers must be integers")
+        numbers = sorted(table)
+        if numbers != list(range(len(numbers))):
+            raise ValueError(f"the band table must hold bands 0 to {len(numbers) - 1} with none missing, not {numbers}")
+        self.curves = {}
+        for band in numbers:
+            points = np.asarray(table[band], float)
+            if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+                raise ValueError(f"band {band}: two or more (vctrl, frequency) points are needed")
+            if not np.all(np.isfinite(points)):
+                raise ValueError(f"band {band}: a point is not a number")
+            vctrl, frequency = points[:, 0], points[:, 1]
+            if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+                raise ValueError(f"band {band}: vctrl and frequency must both rise")
+            self.curves[band] = scipy.interpolate.PchipInterpolator(vctrl, frequency, extrapolate=False)
+
+    def frequency(self, band, vctrl):
+        curve = self.curves[band]
+        low, high = curve.x[0], curve.x[-1]
+        if vctrl < low:
+            return float(curve(low) + curve(low, 1) * (vctrl - low))
+        if vctrl > high:
+            return float(curve(high) + curve(high, 1) * (vctrl - high))
+        return float(curve(vctrl))
+
+    def kvco(self, band, vctrl):
+        curve = self.curves[band]
+        return float(curve(min(max(vctrl, curve.x[0]), curve.x[-1]), 1))
+
+    def choose(self, target):
+        """Band whose frequency at the search vctrl is nearest the target."""
+        return min(self.curves, key=lambda band: abs(math.log(self.frequency(band, VCTRL_SEARCH) / target)))
+
+    def vctrl(self, band, target):
+        """Control voltage that gives target in band, extrapolated past the table."""
+        curve = self.curves[band]
+        low, high = curve.x[0], curve.x[-1]
+        if target <= curve(low):
+            return float(low + (target - curve(low)) / curve(low, 1))
+        if target >= curve(high):
+            return float(high + (target - curve(high)) / curve(high, 1))
+        return float(scipy.optimize.brentq(lambda v: curve(v) - target, low, high, xtol=1e-9))
+
+
+def nominal_band_table(bands=16, kvco_rel=KVCO_REL, low=0.47e9, high=1.06e9, points=(0.5, 0.85, 1.2)):
+    """Sixteen bands with constant Kvco/f, centres spaced evenly in log frequency at 0.85 V."""
+    centres = np.geomspace(low, high, bands)
+    return {band: [(v, float(centre * math.exp(kvco_rel * (v - VCTRL_SEARCH)))) for v in points]
+            for band, centre in enumerate(centres)}
+
+
+def word_loop(bands, n, fraction, band=None, pump_unit=PUMP_UNIT, resistance=RESISTANCE, c1=C1, c2=C2, f_ref=F_REF):
+    """Band, vctrl and Loop at a word. The band is chosen at the search vctrl unless given."""
+    n, fraction = _word(n, fraction)
+    n_total = n + fraction / MODULUS
+    target = n_total * f_ref
+    if band is None:
+        band = bands.choose(target)
+    vctrl = bands.vctrl(band, target)
+    loop = Loop(bands.kvco(band, vctrl), n * pump_unit, n_total, resistance, c1, c2, f_ref)
+    return band, vctrl, loop
+
+
+def word_grid(fractions=None):
+    """Every N with F at 16 even steps and 0xFFFF."""
+    if fractions is None:
+        fractions = [k * 0x1000 for k in range(16)] + [0xFFFF]
+    return [(n, fraction) for n in N_RANGE for fraction in fractions]
+
+
+def _ring_level(ring_dbc, band):
+    if not isinstance(ring_dbc, dict):
+        return ring_dbc
+    if band not in ring_dbc:
+        raise ValueError(f"no ring noise level for band {band}")
+    return ring_dbc[band]
+
+
+def word_sweep(band_table, words=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0,
+               **loop_options):
+    """Band, vctrl, Kvco, crossover, margin and noise crossing at every word, with the extremes.
+
+    ring_dbc is one level or a level for each band. Margins are from the sampled loop,
+    and from the continuous loop with half a period of delay beside them.
+    """
+    bands = Bands(band_table)
+    rows = []
+    for n, fraction in words or word_grid():
+        band, vctrl, loop = word_loop(bands, n, fraction, **loop_options)
+        level = _ring_level(ring_dbc, band)
+        bandwidth, margin = loop.crossover()
+        rows.append({
+            "n": n, "fraction": fraction, "band": band, "vctrl": vctrl,
+            "in_window": VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1],
+            "kvco_rel": loop.kvco / loop.f_out,
+            "crossover_mhz": bandwidth / 1e6,
+            "pm_deg": margin,
+            "pm_half_period_deg": loop.crossover(sampled=False)[1],
+            "noise_crossing_mhz": noise_crossing(loop.n_total, level, reference_dbc, ring_corner, loop.f_ref) / 1e6,
+        })
+    return {
+        "words": rows,
+        "bw_min_mhz": min(row["crossover_mhz"] for row in rows),
+        "bw_max_mhz": max(row["crossover_mhz"] for row in rows),
+        "pm_min_deg": min(row["pm_deg"] for row in rows),
+        "pm_min_half_period_deg": min(row["pm_half_period_deg"] for row in rows),
+        "noise_crossing_mhz": min(row["noise_crossing_mhz"] for row in rows),
+        "words_outside_window": sum(not row["in_window"] for row in rows),
+    }
+
+
+# NOISE
+
+def ring_noise(offset, carrier, ring_dbc=RING_DBC, ring_corner=0.0):
+    """Ring phase noise (dBc/Hz): 1/f^2 from its level at 1 MHz and 1 GHz, 1/f^3 below the corner."""
+    offset = np.asarray(offset, float)
+    level = ring_dbc + 20 * math.log10(carrier / 1e9) - 20 * np.log10(offset / 1e6)
+    return level + 10 * np.log10(1 + ring_corner / offset)
+
+
+def reference_noise(n_total, reference_dbc=REFERENCE_DBC):
+    """Reference-path floor referred to the output (dBc/Hz)."""
+    return reference_dbc + 20 * math.log10(n_total)
+
+
+def noise_crossing(n_total, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0, f_ref=F_REF):
+    """Offset (Hz) at which the N^2-scaled reference floor meets the ring's noise."""
+    carrier = n_total * f_ref
+    floor = reference_noise(n_total, reference_dbc)
+
+    def excess(log_offset):
+        return float(ring_noise(math.exp(log_offset), carrier, ring_dbc, ring_corner)) - floor
+
+    low, high = math.log(1e2), math.log(1e10)
+    if excess(low) < 0 or excess(high) > 0:
+        raise ValueError("the ring and reference noise do not cross between 100 Hz and 10 GHz")
+    return math.exp(scipy.optimize.brentq(excess, low, high, xtol=1e-12))
+
+
+def jitter(loop, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0, temperature=27.0,
+           start=10e3, stop=25e6, points=2001, sampled=True):
+    """Integrated random jitter (ps rms) by source and in total, with the curves (dBc/Hz).
+
+    Reference-path noise reaches the output through |H|^2 and ring noise through
+    |1 - H|^2. The filter resistor's 4kTR is taken as a voltage source in series with
+    R. With the pump an open circuit, it reaches vctrl through C1 / (C1 + C2) over
+    (1 + s R C1 C2 / (C1 + C2)). The ring turns that into phase 2 pi Kvco vctrl / s, and
+    the loop suppresses it as ring noise, by |1 - H|^2. Levels are measured or budget
+    figures, so the result is an estimate.
+    """
+    for name, value in (("ring_dbc", ring_dbc), ("reference_dbc", reference_dbc), ("temperature", temperature)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be a number, not {value}")
+    if not 0 < start < stop or points < 2:
+        raise ValueError("the integration band must rise from a positive start")
+    frequency = np.geomspace(start, stop, points)
+    closed = loop.closed_loop(frequency, sampled)
+
+    # SOURCES, single sideband
+    reference = 10 ** (reference_noise(loop.n_total, reference_dbc) / 10) * np.abs(closed) ** 2
+    ring = 10 ** (ring_noise(frequency, loop.f_out, ring_dbc, ring_corner) / 10) * np.abs(1 - closed) ** 2
+    series = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    divider = loop.c1 / (loop.c1 + loop.c2) / (1 + 2j * math.pi * frequency * loop.resistance * series)
+    voltage = 4 * BOLTZMANN * (temperature + 273.15) * loop.resistance
+    resistor = voltage * np.abs(divider) ** 2 * (loop.kvco / frequency) ** 2 * np.abs(1 - closed) ** 2 / 2
+
+    curves = {"reference": reference, "ring": ring, "resistor": resistor}
+    curves["total"] = reference + ring + resistor
+    result = {"frequency": frequency}
+    with np.errstate(divide="ignore"):
+        levels = {name: 10 * np.log10(curve) for name, curve in curves.items()}
+    for name, curve in curves.items():
+        variance = 2 * np.trapezoid(curve, frequency)
+        result[f"{name}_ps"] = 1e12 * math.sqrt(variance) / (2 * math.pi * loop.f_out)
+        result[f"{name}_dbc"] = levels[name]
+    result["jitter_ps"] = result.pop("total_ps")
+    return result
+
+
+# HOP SETTLING
+
+def hop_settle(loop, hop=0.03, limit_ppm=100.0, periods=2000):
+    """Time (s) for a hop of the division ratio to settle, from the linear sampled loop.
+
+    The frequency error is averaged over each reference period. `loop` is the loop at
+    the new word. The result holds when its last period outside the limit is the end.
+    """
+    if not math.isfinite(hop) or hop == 0:
+        raise ValueError("the hop must be a nonzero number")
+    period = 1 / loop.f_ref
+    # A longer ratio makes every feedback edge a further hop * T late.
+    _, advance = loop.respond(hop * period * np.arange(periods + 1))
+    error_ppm = 1e6 * np.abs(np.diff(advance) / period - hop) / (1 + hop)
+    outside = np.nonzero(error_ppm > limit_ppm)[0]
+    if outside.size and outside[-1] >= periods - 1:
+        raise ValueError("the hop has not settled by the end of the run")
+    return 0.0 if outside.size == 0 else float((outside[-1] + 1) * period)
+
+
+def hop_sweep(band_table, hop=0.03, limit_ppm=100.0, words=None, **loop_options):
+    """Worst hop settling over words, each hop up and down within the starting word's band."""
+    bands = Bands(band_table)
+    worst = {"hop_settle_us": 0.0, "word": None, "to": None}
+    for n, fraction in words or word_grid():
+        band, _, loop = word_loop(bands, n, fraction, **loop_options)
+        for sign in (1, -1):
+            ratio = loop.n_total * (1 + sign * hop)
+            n_new, fraction_new = int(ratio), int(round((ratio - int(ratio)) * MODULUS))
+            if fraction_new == MODULUS:
+                n_new, fraction_new = n_new + 1, 0
+            if n_new not in N_RANGE:
+                continue
+            _, _, after = word_loop(bands, n_new, fraction_new, band=band, **loop_options)
+            step = after.n_total / loop.n_total - 1
+            time = hop_settle(after, step, limit_ppm)
+            if time * 1e6 >= worst["hop_settle_us"]:
+                worst = {"hop_settle_us": time * 1e6, "word": (n, fraction), "to": (n_new, fraction_new)}
+    return worst
+
+
+# FRACTIONAL SPUR
+
+@dataclasses.dataclass
+class Dtc:
+    """DTC after calibration: the rest of its error against code.
+
+    Both INL tables are in seconds against the ideal line of the learned gain and ratio.
+    """
+    fine_step: float = 12e-12                   # s
+    fine_per_coarse: float = 10.7              # learned ratio K
+    coarse_inl: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(32))
+    fine_inl: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(16))
+    gain_error: float = 0.0                     # learned over true gain, less one
+
+    def __post_init__(self):
+        self.fine_step = _positive("fine_step", self.fine_step)
+        self.fine_per_coarse = _positive("fine_per_coarse", self.fine_per_coarse)
+        self.coarse_inl = np.asarray(self.coarse_inl, float)
+        self.fine_inl = np.asarray(self.fine_inl, float)
+        if self.coarse_inl.shape != (32,) or self.fine_inl.shape != (16,):
+            raise ValueError("the DTC needs 32 coarse and 16 fine INL values")
+        if not (np.all(np.isfinite(self.coarse_inl)) and np.all(np.isfinite(self.fine_inl))
+                and math.isfinite(self.gain_error)):
+            raise ValueError("the DTC's INL and gain error must be numbers")
+        if self.fine_per_coarse + 1 > 16:
+            raise ValueError("the fine range cannot hold one coarse step")
+
+
+def residues(fraction, cycles):
+    """Accumulator residue r(k) in [0, 1) at each reference edge, from zero."""
+    return (np.arange(cycles, dtype=np.int64) * int(fraction) % MODULUS) / MODULUS
+
+
+def dtc_errors(n, fraction, dtc, cycles, f_ref=F_REF):
+    """Deterministic detector error (s) of each reference edge, feedback late positive.
+
+    The divided edge is early by r T_out. The DTC is asked for c = r T_out (1 + g) in
+    fine steps, split into a coarse tap floor(c / K) and a fine part, and the fine part
+    is rounded with first-order error feedback. Its running sum is rounded once, which
+    is the same recursion without a loop.
+    """
+    n, fraction = _word(n, fraction)
+    period_out = 1 / ((n + fraction / MODULUS) * f_ref)
+    residue = residues(fraction, cycles)
+    code = residue * period_out * (1 + dtc.gain_error) / dtc.fine_step
+    tap = np.floor(code / dtc.fine_per_coarse).astype(int)
+    if tap.max() > 31:
+        raise ValueError(f"N={n}, F={fraction}: the DTC code passes its last coarse tap")
+    total = np.floor(np.cumsum(code - tap * dtc.fine_per_coarse) + 0.5)
+    fine = np.diff(np.concatenate([[0.0], total])).astype(int)
+    delay = (dtc.fine_step * (tap * dtc.fine_per_coarse + fine)
+             + dtc.coarse_inl[tap] + dtc.fine_inl[fine])
+    return delay - residue * period_out
+
+
+def spur(loop, errors, periodic=True):
+    """Largest output sideband (dBc) and its offset (Hz) for a detector error sequence (s).
+
+    The sequence passes through the sampled closed loop. A periodic sequence is taken
+    over exactly one period. Any other is windowed with a flat top, so its lines keep
+    their height but close lines merge.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise ValueError("the error sequence must be four numbers or more")
+    weights = np.ones(errors.size) if periodic else scipy.signal.windows.flattop(errors.size, sym=False)
+    spectrum = np.fft.rfft((errors - np.average(errors, weights=weights)) * weights) / weights.sum()
+    offsets = np.arange(spectrum.size) * loop.f_ref / errors.size
+    lines = 2 * math.pi * loop.f_out * np.abs(loop.closed_loop(offsets[1:]) * spectrum[1:])
+    best = int(np.argmax(lines))
+    level = 20 * math.log10(lines[best]) if lines[best] > 0 else -math.inf
+    return level, float(offsets[best + 1])
+
+
+def fractional_spur(loop, n, fraction, dtc=None, cap=16384):
+    """Largest fractional spur (dBc) and its offset at one word.
+
+    The error is taken over as many whole accumulator cycles as fit in cap references,
+    or over cap references where one cycle is longer.
+    """
+    dtc = dtc or Dtc()
+    n, fraction = _word(n, fraction)
+    if fraction == 0:
+        return -math.inf, 0.0
+    cycle = MODULUS // math.gcd(fraction, MODULUS)
+    periodic = cycle <= cap
+    cycles = cycle * (cap // cycle) if periodic else cap
+    return spur(loop, dtc_errors(n, fraction, dtc, cycles, loop.f_ref), periodic)
+
+
+def spur_words():
+    """Words for the spur sweep: even steps of F, near-integer words and their mirrors."""
+    fractions = sorted({k * 0x1000 for k in range(1, 16)} | {0x0800, 0x8800}
+                       | {13, 655, 2600, 5243} | {MODULUS - f for f in (13, 655, 2600, 5243)})
+    return [(n, fraction) for n in N_RANGE for fraction in fractions]
+
+
+def spur_sweep(band_table, dtc=None, words=None, cap=16384, **loop_options):
+    """Worst fractional spur over words."""
+    bands = Bands(band_table)
+    worst = {"spur_dbc": -math.inf, "word": None, "offset_hz": None}
+    for n, fraction in words or spur_words():
+        _, _, loop = word_loop(bands, n, fraction, **loop_options)
+        level, offset = fractional_spur(loop, n, fraction, dtc, cap)
+        if level >= worst["spur_dbc"]:
+            worst = {"spur_dbc": level, "word": (n, fraction), "offset_hz": offset}
+    return worst
+
+
+# DTC GAIN CALIBRATION
+
+def dtc_lms(loop, fraction, start_error=0.05, cycles=20000, step_size=2 ** -14, replica=True,
+            replica_loop=None, fine_step=12e-12, sampler_noise=2e-12, limit=0.25, seed=1):
+    """Sign-error LMS of the DTC gain against the sampled loop, one reference cycle a step.
+
+    The sampler sees the DTC error through the loop's 1 - H, plus Gaussian noise of
+    sampler_noise rms, its offset taken as trimmed out. The regressor r - 1/2 passes
+    through the second-order replica of 1 - H (from replica_loop, the loop itself by
+    default) unless replica is False. The gain freezes at +-limit.
+    """
+    if not math.isfinite(start_error) or abs(start_error) >= limit:
+        raise ValueError("the starting gain error must be a number inside the limit")
+    if int(fraction) != fraction or not 0 < fraction < MODULUS:
+        raise ValueError("LMS needs a fractional word")
+    period_out = 1 / loop.f_out
+    transition, kick = loop.discrete()
+    transition = transition.tolist()
+    kick = float(kick[1])
+    proportional, integral = (replica_loop or loop).replica_gains()
+    noise = sampler_noise * np.random.default_rng(seed).standard_normal(cycles)
+    residue = residues(fraction, cycles).tolist()
+
+    gain = 1 + start_error
+    state = [0.0, 0.0, 0.0]
+    rounding = replica_advance = replica_sum = 0.0
+    trace = np.empty(cycles)
+    for k in range(cycles):
+        # DTC, rounded with error feedback
+        wanted = residue[k] * period_out * gain
+        if fine_step:
+            code = math.floor(wanted / fine_step + rounding + 0.5)
+            rounding += wanted / fine_step - code
+            wanted = code * fine_step
+        error = wanted - residue[k] * period_out - state[2]
+
+        # loop, one period
+        state[1] += kick * error
+        state = [transition[row][0] * state[0] + transition[row][1] * state[1] + transition[row][2] * state[2]
+                 for row in range(3)]
+
+        # regressor and update
+        regressor = residue[k] - 0.5
+        if replica:
+            regressor -= replica_advance
+            replica_sum += regressor
+            replica_advance += proportional * regressor + integral * replica_sum
+        sign = 1.0 if error + noise[k] > 0 else -1.0
+        gain = min(max(gain - step_size * sign * regressor, 1 - limit), 1 + limit)
+        trace[k] = gain - 1
+
+    tail = trace[-max(cycles // 10, 1):]
+    return {
+        "dtc_gain_error_before_pct": 100 * start_error,
+        "dtc_gain_error_after_pct": 100 * float(np.mean(tail)),
+        "trace": trace,
+    }
+
+
+# FIGURES
+
+JITTER_WORD = (19, 0xFFFF)      # 1.0 GHz
+LMS_WORD = (19, 0xF000)         # start word of the loop run
+
+
+def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0,
+                  temperature=27.0, start_error=0.05, **loop_options):
+    """Every model figure of the limits file but lock time, for one corner's band table and DTC."""
+    bands = Bands(band_table)
+    sweep = word_sweep(band_table, ring_dbc=ring_dbc, reference_dbc=reference_dbc, ring_corner=ring_corner,
+                       **loop_options)
+
+    band, _, loop = word_loop(bands, *JITTER_WORD, **loop_options)
+    level = _ring_level(ring_dbc, band)
+    noise = jitter(loop, level, reference_dbc, ring_corner, temperature)
+
+    _, _, loop = word_loop(bands, *LMS_WORD, **loop_options)
+    calibration = dtc_lms(loop, LMS_WORD[1], start_error)
+
+    figures = {key: value for key, value in sweep.items() if key != "words"}
+    figures.update({
+        "jitter_ps": noise["jitter_ps"],
+        "jitter_ring_ps": noise["ring_ps"],
+        "jitter_reference_ps": noise["reference_ps"],
+        "jitter_resistor_ps": noise["resistor_ps"],
+        "hop_settle_us": hop_sweep(band_table, **loop_options)["hop_settle_us"],
+        "spur_dbc": spur_sweep(band_table, dtc, **loop_options)["spur_dbc"],
+        "dtc_gain_error_before_pct": calibration["dtc_gain_error_before_pct"],
+        "dtc_gain_error_after_pct": calibration["dtc_gain_error_after_pct"],
+    })
+    return figures

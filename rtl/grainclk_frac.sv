@@ -1,0 +1,168 @@
+// Fractional accumulator, divider ratio and DTC code of the feedback path.
+`timescale 1ns / 1ps
+
+module grainclk_frac (
+    input  logic        fb_clk,            // DTC output edge
+    input  logic        ref_clk,           // buffered reference
+    input  logic        rst_n,
+    input  logic        frac_en,
+    input  logic [4:0]  n_int,
+    input  logic [15:0] f_frac,
+    input  logic [15:0] gain,              // fine steps per output period, 10.6
+    input  logic [9:0]  k_ratio,           // fine steps per coarse tap, 4.6
+    input  logic        sign_in,           // bang-bang sampler decision
+    output logic [4:0]  ratio,
+    output logic [4:0]  coarse,
+    output logic [14:0] fine,              // thermometer, fine[0] first
+    output logic        sign_captured,
+    output logic [15:0] residue_captured
+);
+
+  localparam int GAIN_FRACTION = 6;
+  localparam int K_RATIO_FRACTION = 6;
+  localparam int CODE_FRACTION = 12;
+  localparam int CODE_WIDTH = 10 + CODE_FRACTION;
+  localparam int PRODUCT_SHIFT = 16 + GAIN_FRACTION - CODE_FRACTION;
+  localparam int TAP_MAX = 31;
+  localparam int FINE_MAX = 15;
+
+  // PHASE ACCUMULATOR
+  // The accumulator runs three edges ahead of the DTC edge it serves, so the
+  // ratio for period j+2 and the code for edge j+1 both leave flops at edge j.
+
+  logic [15:0] accumulator;
+  logic [16:0] accumulator_sum;
+  logic        carry_ahead;
+  logic        carry_next;
+
+  assign accumulator_sum = {1'b0, accumulator} + {1'b0, f_frac};
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      accumulator <= '0;
+      carry_ahead <= 1'b0;
+      carry_next  <= 1'b0;
+    end else if (frac_en) begin
+      accumulator <= accumulator_sum[15:0];
+      carry_ahead <= accumulator_sum[16];
+      carry_next  <= carry_ahead;
+    end else begin
+      carry_ahead <= 1'b0;
+      carry_next  <= 1'b0;
+    end
+  end
+
+  assign ratio = n_int + {4'b0, carry_next};
+
+  // CODE PRODUCT
+
+  logic [31:0]           product_full;
+  logic [CODE_WIDTH-1:0] product;          // fine steps, 10.12
+  logic [15:0]           product_residue;
+
+  assign product_full = accumulator * gain;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      product         <= '0;
+      product_residue <= '0;
+    end else if (frac_en) begin
+      product         <= product_full[31:PRODUCT_SHIFT];
+      product_residue <= accumulator;
+    end else begin
+      product         <= '0;
+      product_residue <= '0;
+    end
+  end
+
+  // COARSE AND FINE SPLIT
+  // Restoring division for the five tap bits. A product of 32 taps or more
+  // takes the last tap and leaves the rest to the fine clamp (so does K = 0).
+
+  logic [CODE_WIDTH:0]                 tap_step;
+  logic [CODE_WIDTH:0]                 remainder;
+  logic [4:0]                          tap;
+  logic [CODE_WIDTH+1:0]               fine_sum;
+  logic [CODE_WIDTH+1-CODE_FRACTION:0] fine_whole;
+  logic [CODE_FRACTION-1:0]            fine_error;
+  logic [CODE_FRACTION-1:0]            fine_error_next;
+  logic [3:0]                          fine_count;
+
+  assign tap_step = (CODE_WIDTH + 1)'(k_ratio) << (CODE_FRACTION - K_RATIO_FRACTION);
+
+  always_comb begin
+    if ({1'b0, product} >= (tap_step << 5)) begin
+      tap       = 5'(TAP_MAX);
+      remainder = {1'b0, product} - (tap_step << 5) + tap_step;
+    end else begin
+      tap       = '0;
+      remainder = {1'b0, product};
+      for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+        if (remainder >= (tap_step << bit_index)) begin
+          remainder      = remainder - (tap_step << bit_index);
+          tap[bit_index] = 1'b1;
+        end
+      end
+    end
+  end
+
+  // First-order error feedback: the fraction left below one fine step is
+  // added to the next code. It is kept even when the fine count clamps, so
+  // the state stays below one step.
+
+  assign fine_sum        = {1'b0, remainder} + (CODE_WIDTH + 2)'(fine_error);
+  assign fine_error_next = fine_sum[CODE_FRACTION-1:0];
+  assign fine_whole      = fine_sum[CODE_WIDTH+1:CODE_FRACTION];
+  assign fine_count      = (fine_whole > FINE_MAX) ? 4'(FINE_MAX) : fine_whole[3:0];
+
+  // CODE REGISTERS
+  // The DTC loads coarse and fine at the falling edge out of its last tap,
+  // a few ns after fb_clk, so both come straight from flops.
+
+  logic [15:0] code_residue;
+  logic [15:0] edge_residue;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse       <= '0;
+      fine         <= '0;
+      fine_error   <= '0;
+      code_residue <= '0;
+    end else if (frac_en) begin
+      coarse       <= tap;
+      for (int fine_index = 0; fine_index < FINE_MAX; fine_index++)
+        fine[fine_index] <= (fine_count > fine_index);
+      fine_error   <= fine_error_next;
+      code_residue <= product_residue;
+    end else begin
+      coarse       <= '0;
+      fine         <= '0;
+      fine_error   <= '0;
+      code_residue <= '0;
+    end
+  end
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      edge_residue <= '0;
+    else
+      edge_residue <= code_residue;
+  end
+
+  // SAMPLER CAPTURE
+  // Captured on the falling reference edge, 10 ns clear of the reference and,
+  // in lock, of the fb edge, so the sign and the residue belong to the same
+  // edge. edge_residue crosses from the fb domain unsynchronised on purpose,
+  // which holds only in lock (the only time the pair is used).
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sign_captured    <= 1'b0;
+      residue_captured <= '0;
+    end else begin
+      sign_captured    <= sign_in;
+      residue_captured <= edge_residue;
+    end
+  end
+
+endmodule

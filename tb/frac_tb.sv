@@ -1,0 +1,368 @@
+`timescale 1ns / 1ps
+
+module frac_tb;
+
+  localparam int MAX_EDGES = 4096;
+  localparam real REF_PERIOD = 20.0;
+
+  // DUT
+
+  logic        fb_clk = 1'b0;
+  logic        ref_clk = 1'b0;
+  logic        rst_n;
+  logic        frac_en = 1'b0;
+  logic [4:0]  n_int = 5'd10;
+  logic [15:0] f_frac = '0;
+  logic [15:0] gain = '0;
+  logic [9:0]  k_ratio = '0;
+  logic        sign_in = 1'b0;
+  logic [4:0]  ratio;
+  logic [4:0]  coarse;
+  logic [14:0] fine;
+  logic        sign_captured;
+  logic [15:0] residue_captured;
+
+  grainclk_frac dut (
+      .fb_clk, .ref_clk, .rst_n, .frac_en, .n_int, .f_frac, .gain, .k_ratio, .sign_in,
+      .ratio, .coarse, .fine, .sign_captured, .residue_captured
+  );
+
+  // RESULTS
+
+  int passed = 0;
+  int failed = 0;
+  int seed = 1207;
+  string case_name;
+
+  task automatic report(input string check, input int violations, input string detail = "");
+    if (violations == 0) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: %s, %0d violations %s", case_name, check, violations, detail);
+    end
+  endtask
+
+  // PER-EDGE LOG
+  // Entry j holds the outputs after fb edge j and the capture at the
+  // reference falling edge of the same period.
+
+  int  ratio_log[MAX_EDGES];
+  int  coarse_log[MAX_EDGES];
+  int  fine_log[MAX_EDGES];
+  int  residue_log[MAX_EDGES];
+  bit  mode_log[MAX_EDGES];
+  int  unknown_count;
+  int  thermometer_errors;
+  int  sign_errors;
+
+  function automatic int ones(input logic [14:0] value);
+    int count = 0;
+    for (int index = 0; index < 15; index++) count += value[index];
+    return count;
+  endfunction
+
+  function automatic bit is_thermometer(input logic [14:0] value);
+    return ((value + 15'd1) & value) == 0;
+  endfunction
+
+  // Icarus 13 gives a wrong $isunknown on a concatenation, so the outputs
+  // are gathered on one net and reduced instead.
+  logic [41:0] all_outputs;
+  assign all_outputs = {ratio, coarse, fine, sign_captured, residue_captured};
+
+  function automatic bit outputs_unknown();
+    return (^all_outputs) === 1'bx;
+  endfunction
+
+  // One reference period, from 5 ns before the rising edge to 15 ns after
+  // it. The fb edge lands within 3 ns of the reference edge and the sampler
+  // answers 0.1 to 1 ns after the reference edge.
+  task automatic run_period(input int index, input bit logging);
+    real offset, delay;
+    bit  sign_bit;
+
+    offset   = ($unsigned($random(seed)) % 6001) / 1000.0 - 3.0;
+    delay    = 0.1 + ($unsigned($random(seed)) % 901) / 1000.0;
+    sign_bit = $unsigned($random(seed)) % 2;
+
+    fork
+      begin #(5.0 + offset) fb_clk = 1'b1; #5.0 fb_clk = 1'b0; end
+      begin #5.0 ref_clk = 1'b1; #10.0 ref_clk = 1'b0; end
+      begin #(5.0 + delay) sign_in = sign_bit; end
+    join
+    #4.0;
+
+    if (logging) begin
+      if (outputs_unknown()) unknown_count++;
+      if (!is_thermometer(fine)) thermometer_errors++;
+      if (sign_captured !== sign_bit) sign_errors++;
+      ratio_log[index]   = ratio;
+      coarse_log[index]  = coarse;
+      fine_log[index]    = ones(fine);
+      residue_log[index] = residue_captured;
+      mode_log[index]    = frac_en;
+    end
+    #1.0;
+  endtask
+
+  // RESET
+
+  function automatic bit reset_values();
+    return ratio === n_int && coarse === 0 && fine === 0 && sign_captured === 0 &&
+           residue_captured === 0;
+  endfunction
+
+  // The asynchronous form drops rst_n in the middle of a period, between
+  // the fb edge and the reference falling edge.
+  task automatic apply_reset(input bit asynchronous);
+    int wrong = 0;
+    int unknown = 0;
+
+    if (asynchronous) begin
+      fork
+        run_period(0, 1'b0);
+        begin
+          #7.3 rst_n = 1'b0;
+          #0.2;
+          if (outputs_unknown()) unknown++;
+          if (!reset_values()) wrong++;
+        end
+      join
+    end else begin
+      rst_n = 1'b0;
+      #0.2;
+      if (outputs_unknown()) unknown++;
+      if (!reset_values()) wrong++;
+      #(REF_PERIOD - 0.2);
+    end
+
+    for (int index = 0; index < 2; index++) run_period(index, 1'b0);
+    if (outputs_unknown()) unknown++;
+    if (!reset_values()) wrong++;
+    report("no unknown output in reset", unknown);
+    report("reset values", wrong);
+    rst_n = 1'b1;
+  endtask
+
+  // REFERENCE MODEL
+  // Real arithmetic. With the accumulator cleared by reset, fb edge k after
+  // release carries the residue frac((k - 2) alpha), and the period ending at
+  // divided edge k holds N plus the carry between edges k - 1 and k.
+
+  function automatic real model_residue(input int edge_index, input real alpha);
+    real phase;
+    if (edge_index < 2) return 0.0;
+    phase = (edge_index - 2) * alpha;
+    return phase - $floor(phase);
+  endfunction
+
+  function automatic int model_carry(input int edge_index, input real alpha);
+    if (edge_index < 3) return 0;
+    return int'($floor((edge_index - 2) * alpha) - $floor((edge_index - 3) * alpha));
+  endfunction
+
+  // The code is r times the gain, held to 1/4096 fine step, split into a tap
+  // and a fine part, and the fine part is rounded down with its fraction
+  // carried to the next edge.
+  task automatic model_code(input real residue, input real gain_steps, input real tap_steps,
+                            inout real error, output int tap, output int fine_count,
+                            output bit clamped);
+    real code, taps, rest, total;
+    int  whole;
+
+    code = $floor(residue * gain_steps * 4096.0) / 4096.0;
+    if (tap_steps <= 0.0) begin
+      taps = 31.0;
+    end else begin
+      taps = $floor(code / tap_steps);
+      if (code - tap_steps * taps < 0.0) taps = taps - 1.0;
+      if (code - tap_steps * taps >= tap_steps) taps = taps + 1.0;
+    end
+    clamped = taps > 31.0;
+    if (clamped) taps = 31.0;
+    rest  = code - tap_steps * taps;
+    total = rest + error;
+    whole = int'($floor(total));
+    error = total - whole;
+    if (whole > 15) begin
+      clamped = 1'b1;
+      whole   = 15;
+    end
+    tap        = int'(taps);
+    fine_count = whole;
+  endtask
+
+  // CASE
+  // Runs a word from reset. Edges from pause_start for pause_length edges
+  // run in integer mode.
+
+  task automatic run_case(input string name, input int n_value, input int f_value,
+                          input int gain_value, input int k_value, input int edges,
+                          input bit expect_clamp, input bit asynchronous_reset = 1'b0,
+                          input int pause_start = -1, input int pause_length = 0);
+    real alpha, gain_steps, tap_steps, error, ideal_sum, code_sum, running_error, ideal;
+    real phase_step, ratio_sum, mean_error;
+    int  ratio_errors, residue_errors, code_errors, phase_errors, sum_errors, bound_errors;
+    int  integer_errors, hold_errors, clamp_count, tap, fine_count, segment_start, samples;
+    bit  clamped, fresh;
+
+    case_name  = name;
+    alpha      = f_value / 65536.0;
+    gain_steps = gain_value / 64.0;
+    tap_steps  = k_value / 64.0;
+
+    n_int   = n_value;
+    f_frac  = f_value;
+    gain    = gain_value;
+    k_ratio = k_value;
+    frac_en = (pause_start != 0);
+    apply_reset(asynchronous_reset);
+
+    unknown_count      = 0;
+    thermometer_errors = 0;
+    sign_errors        = 0;
+    for (int index = 0; index < edges; index++) begin
+      frac_en = !(pause_start >= 0 && index >= pause_start && index < pause_start + pause_length);
+      run_period(index, 1'b1);
+    end
+
+    // model checks, up to the first integer-mode edge
+    ratio_errors   = 0;
+    residue_errors = 0;
+    sum_errors     = 0;
+    ratio_sum      = 0.0;
+    for (int index = 0; index < edges; index++) begin
+      fresh = pause_start < 0 || index < pause_start;
+      if (fresh && ratio_log[index] != n_value + model_carry(index + 2, alpha)) ratio_errors++;
+      if ((pause_start < 0 || index <= pause_start) &&
+          residue_log[index] / 65536.0 != model_residue(index, alpha))
+        residue_errors++;
+      if (fresh && index >= 1) begin
+        ratio_sum += ratio_log[index];
+        if (ratio_sum - index * (n_value + alpha) >= 1.0 ||
+            ratio_sum - index * (n_value + alpha) <= -1.0)
+          sum_errors++;
+      end
+    end
+    report("ratio against model", ratio_errors);
+    report("residue against model", residue_errors);
+    report("ratio sum within 1 of k(N + alpha)", sum_errors);
+
+    // code against the residue captured for the edge it serves
+    code_errors    = 0;
+    bound_errors   = 0;
+    integer_errors = 0;
+    clamp_count    = 0;
+    error          = 0.0;
+    running_error  = 0.0;
+    ideal_sum      = 0.0;
+    code_sum       = 0.0;
+    samples        = 0;
+    for (int index = 0; index + 1 < edges; index++) begin
+      if (!mode_log[index]) begin
+        error         = 0.0;
+        running_error = 0.0;
+        if (ratio_log[index] != n_value || coarse_log[index] != 0 || fine_log[index] != 0)
+          integer_errors++;
+        continue;
+      end
+      model_code(residue_log[index + 1] / 65536.0, gain_steps, tap_steps, error, tap,
+                 fine_count, clamped);
+      if (clamped) clamp_count++;
+      if (coarse_log[index] != tap || fine_log[index] != fine_count) begin
+        code_errors++;
+        if (code_errors <= 3)
+          $display("  edge %0d: residue %0d, code %0d/%0d, expected %0d/%0d", index,
+                   residue_log[index + 1], coarse_log[index], fine_log[index], tap, fine_count);
+      end
+      if (!expect_clamp) begin
+        ideal = residue_log[index + 1] / 65536.0 * gain_steps;
+        running_error += coarse_log[index] * tap_steps + fine_log[index]
+                         - $floor(ideal * 4096.0) / 4096.0;
+        if (running_error > 1.0e-9 || running_error <= -1.0) bound_errors++;
+        ideal_sum += ideal;
+        code_sum  += coarse_log[index] * tap_steps + fine_log[index];
+        samples++;
+      end
+    end
+    report("code against residue", code_errors);
+    report("thermometer form", thermometer_errors);
+    if (expect_clamp) begin
+      report("clamp reached", clamp_count == 0);
+    end else begin
+      report("clamp not reached", clamp_count);
+      report("error feedback bound", bound_errors);
+      if (samples > 0) begin
+        mean_error = (code_sum - ideal_sum) / samples;
+        report("mean code within 1/16 step", mean_error >= 1.0 / 16 || mean_error <= -1.0 / 16,
+               $sformatf("(mean error %0.5f step)", mean_error));
+      end
+    end
+
+    // phase of each fb edge, counted in output cycles: the periods the
+    // divider was given plus the DTC residue must advance by N + alpha
+    phase_errors  = 0;
+    segment_start = 0;
+    for (int index = 0; index < edges; index++) begin
+      if (!mode_log[index]) begin
+        segment_start = index + 1;
+        continue;
+      end
+      if (index >= segment_start + 3) begin
+        phase_step = ratio_log[index - 2] - n_value
+                     + (residue_log[index] - residue_log[index - 1]) / 65536.0;
+        if (phase_step != alpha) phase_errors++;
+      end
+    end
+    report("fb phase advances by N + alpha", phase_errors);
+
+    report("integer mode", integer_errors);
+    if (pause_start > 0 && pause_start + pause_length + 2 < edges) begin
+      hold_errors = residue_log[pause_start + pause_length + 2]
+                    != (residue_log[pause_start] + 2 * f_value) % 65536;
+      report("accumulator held in integer mode", hold_errors);
+    end
+    report("sign paired with its edge", sign_errors);
+    report("no unknown output", unknown_count);
+    $display("case %s: %0d edges", name, edges);
+  endtask
+
+  // CASES
+
+  int words[7] = '{0, 1, 16'h4000, 16'h8000, 16'hF000, 16'hFFFF, 655};
+  int integers[3] = '{10, 15, 19};
+  int steps_per_reference[4] = '{2500, 4000, 2500, 3000};
+  int tap_ratios[4] = '{576, 896, 656, 736};   // 9.0, 14.0, 10.25, 11.5
+
+  int case_index = 0;
+  int gain_value;
+
+  initial begin
+    case_name = "power-on";
+    apply_reset(1'b0);
+
+    foreach (integers[n_index]) begin
+      foreach (words[f_index]) begin
+        gain_value = int'(64.0 * steps_per_reference[case_index % 4]
+                          / (integers[n_index] + words[f_index] / 65536.0));
+        run_case($sformatf("N=%0d F=0x%04h", integers[n_index], 16'(words[f_index])),
+                 integers[n_index], words[f_index], gain_value, tap_ratios[case_index % 4],
+                 2048, 1'b0);
+        case_index++;
+      end
+    end
+
+    run_case("tap clamp", 10, 16'hF000, 16'hFFFF, 640, 1024, 1'b1);
+    run_case("fine clamp", 14, 16'h8000 + 655, 250 * 64, 1016, 1024, 1'b1);
+    run_case("zero tap ratio", 12, 16'h4000, 100 * 64, 0, 256, 1'b1);
+    run_case("integer mode from reset", 15, 655, 170 * 64, 656, 256, 1'b0, 1'b0, 0, 256);
+    run_case("integer mode pause", 19, 655, 125 * 64, 656, 1024, 1'b0, 1'b0, 300, 37);
+    run_case("reset in mid period", 17, 16'hF000, 140 * 64, 656, 1024, 1'b0, 1'b1);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,378 @@
+import math
+
+import numpy as np
+import pytest
+
+from grainclk import model
+
+WORDS = [(10, 0x0000), (14, 0x8000), (19, 0xFFFF)]
+
+
+def nominal_loop(n=19, fraction=0xF000):
+    n_total = n + fraction / model.MODULUS
+    return model.Loop(model.KVCO_REL * n_total * model.F_REF, n * model.PUMP_UNIT, n_total)
+
+
+def geometric_mean_loop(f_ref):
+    """Pole 16 times the zero, gain set by hand so that crossover sits at 4 times the zero."""
+    resistance, c1 = 8.4e3, 37.8e-12
+    c2 = c1 / 15
+    kvco, n_total = 450e6, 20.0
+    zero = 1 / (resistance * c1)
+    crossover = 4 * zero
+    icp = crossover ** 2 * (c1 + c2) * n_total / (4 * kvco)
+    return model.Loop(kvco, icp, n_total, resistance, c1, c2, f_ref), crossover / (2 * math.pi)
+
+
+# CROSSOVER AND MARGIN
+
+def test_crossover_with_pole_and_zero_far_away():
+    icp, resistance, kvco, n_total = 100e-6, 10e3, 500e6, 20.0
+    expected = icp * resistance * kvco / (2 * math.pi * n_total)
+    continuous = model.Loop(kvco, icp, n_total, resistance, c1=1e-6, c2=1e-16)
+    sampled = model.Loop(kvco, icp, n_total, resistance, c1=1e-6, c2=1e-16, f_ref=1e12)
+    assert continuous.crossover(sampled=False)[0] == pytest.approx(expected, rel=0.01)
+    assert sampled.crossover()[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_margin_at_geometric_mean_less_half_period():
+    loop, crossover = geometric_mean_loop(50e6)
+    frequency, margin = loop.crossover(sampled=False)
+    ideal = math.degrees(math.atan(4) - math.atan(0.25))
+    assert ideal == pytest.approx(61.93, abs=0.01)
+    assert frequency == pytest.approx(crossover, rel=1e-3)
+    assert margin == pytest.approx(ideal - 180 * crossover / 50e6, abs=0.05)
+
+
+def test_sampled_margin_approaches_continuous():
+    fast, crossover = geometric_mean_loop(5e9)
+    ideal = math.degrees(math.atan(4) - math.atan(0.25))
+    assert fast.crossover()[1] == pytest.approx(ideal, abs=0.05)
+
+    # The exact sampled loop loses far less than half a period of delay.
+    loop, _ = geometric_mean_loop(50e6)
+    sampled = loop.crossover()[1]
+    assert loop.crossover(sampled=False)[1] < sampled < ideal
+    assert ideal - sampled < 3
+
+
+@pytest.mark.parametrize("field", ["kvco", "icp", "n_total", "resistance", "c1", "c2", "f_ref"])
+@pytest.mark.parametrize("value", [math.nan, 0.0, -1.0, math.inf])
+def test_loop_rejects_garbled_parameters(field, value):
+    parameters = {"kvco": 450e6, "icp": 95e-6, "n_total": 20.0}
+    parameters[field] = value
+    with pytest.raises(ValueError):
+        model.Loop(**parameters)
+
+
+# STEP RESPONSE
+
+def test_phase_step_agrees_with_linear_model():
+    loop = nominal_loop()
+    for step in (50e-12, 2e-9):
+        pulses = loop.phase_step(step, 100)
+        linear = loop.linear_step(step, 100)
+        assert model.agreement_pct(pulses, linear) < 2
+        assert abs(pulses[-1]) < 0.01 * step
+    assert loop.settling_time(2e-9, 20e-12) < 2e-6
+
+
+def test_agreement_known_values():
+    measured = np.sin(np.linspace(0, 3, 50))
+    assert model.agreement_pct(measured, measured) == 0
+    assert model.agreement_pct(1.1 * measured, measured) == pytest.approx(10)
+    assert model.agreement_pct(measured, 1.1 * measured) == pytest.approx(100 * 0.1 / 1.1)
+
+
+@pytest.mark.parametrize("model_errors, measured_errors", [
+    (np.zeros(10), np.ones(9)),
+    (np.ones(3), np.ones(3)),
+    (np.full(10, math.nan), np.ones(10)),
+])
+def test_agreement_rejects_garbled_responses(model_errors, measured_errors):
+    with pytest.raises(ValueError):
+        model.agreement_pct(model_errors, measured_errors)
+
+
+# BANDS AND WORDS
+
+def test_word_sweep_nominal_bands():
+    table = model.nominal_band_table()
+    bands = model.Bands(table)
+    result = model.word_sweep(table, words=WORDS)
+    for row in result["words"]:
+        target = (row["n"] + row["fraction"] / model.MODULUS) * model.F_REF
+        nearest = min(table, key=lambda band: abs(math.log(bands.frequency(band, 0.85) / target)))
+        assert row["band"] == nearest
+        assert bands.frequency(row["band"], row["vctrl"]) == pytest.approx(target, rel=1e-6)
+        assert row["in_window"]
+        assert row["kvco_rel"] == pytest.approx(0.45, rel=0.01)
+        assert row["noise_crossing_mhz"] == pytest.approx(10 ** (8 / 20), rel=1e-6)
+
+    # Icp = N x 5 uA and Kvco proportional to f, so the bandwidth follows N.
+    expected = 10 * model.PUMP_UNIT * model.RESISTANCE * 0.45 * model.F_REF / (2 * math.pi) / 1e6
+    assert result["bw_min_mhz"] == pytest.approx(expected, rel=0.05)
+    assert 1.7 < result["bw_max_mhz"] / result["bw_min_mhz"] < 1.9
+    assert 55 < result["pm_min_deg"] < 65
+    assert result["pm_min_half_period_deg"] < result["pm_min_deg"]
+    assert result["words_outside_window"] == 0
+
+
+def test_word_sweep_picks_worst_in_both_orders():
+    table = model.nominal_band_table()
+    steep = model.nominal_band_table(kvco_rel=0.6)
+    table[14] = steep[14]
+    forward = model.word_sweep(table, words=[(10, 0), (19, 0xF000)])
+    backward = model.word_sweep(table, words=[(19, 0xF000), (10, 0)])
+    for key in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert forward[key] == backward[key]
+    rows = {row["n"]: row for row in forward["words"]}
+    assert rows[19]["band"] == 14
+    assert forward["pm_min_deg"] == rows[19]["pm_deg"] < rows[10]["pm_deg"]
+    assert forward["bw_max_mhz"] == rows[19]["crossover_mhz"]
+
+
+def test_word_outside_every_band_is_flagged():
+    table = model.nominal_band_table(high=0.8e9)
+    result = model.word_sweep(table, words=[(10, 0), (19, 0xFFFF)])
+    assert result["words_outside_window"] == 1
+    assert not result["words"][1]["in_window"]
+
+
+def garbled_tables():
+    good = model.nominal_band_table(bands=4)
+    missing = dict(good)
+    del missing[2]
+    nan = dict(good)
+    nan[1] = [(0.5, 6e8), (0.85, math.nan)]
+    falling = dict(good)
+    falling[0] = [(0.5, 7e8), (0.85, 6e8)]
+    single = dict(good)
+    single[3] = [(0.85, 9e8)]
+    named = {"0": good[0]}
+    return {"empty": {}, "missing band": missing, "nan": nan, "falling": falling, "single point": single,
+            "named band": named, "not a table": [good[0]]}
+
+
+@pytest.mark.parametrize("name", sorted(garbled_tables()))
+def test_garbled_band_table_fails(name):
+    with pytest.raises(ValueError):
+        model.word_sweep(garbled_tables()[name], words=WORDS)
+
+
+@pytest.mark.parametrize("word", [(9, 0), (20, 0), (14, 65536), (14, -1), (14.5, 0), (math.nan, 0)])
+def test_word_out_of_range_fails(word):
+    with pytest.raises(ValueError):
+        model.word_loop(model.Bands(model.nominal_band_table()), *word)
+
+
+# NOISE
+
+def test_noise_crossing_moves_with_ring_level():
+    assert model.noise_crossing(20) == pytest.approx(10 ** (8 / 20) * 1e6, rel=1e-6)
+    assert model.noise_crossing(12) == pytest.approx(model.noise_crossing(20), rel=1e-6)
+    assert model.noise_crossing(20, ring_dbc=-93 + 20 * math.log10(2)) == pytest.approx(2 * 10 ** (8 / 20) * 1e6)
+
+
+def test_free_ring_jitter_known_answer():
+    loop = model.Loop(450e6, 1e-12, 20.0)
+    result = model.jitter(loop, reference_dbc=-300, temperature=-273.15)
+    variance = 2 * 10 ** (-9.3) * 1e12 * (1 / 10e3 - 1 / 25e6)
+    assert result["ring_ps"] == pytest.approx(1e12 * math.sqrt(variance) / (2 * math.pi * 1e9), rel=0.01)
+    assert result["jitter_ps"] == pytest.approx(result["ring_ps"], rel=1e-3)
+
+
+def test_reference_floor_inside_a_wide_loop_known_answer():
+    loop = model.Loop(1e12, 1e-3, 20.0, c2=1e-18, f_ref=1e12)
+    result = model.jitter(loop, ring_dbc=-300, temperature=-273.15, sampled=False)
+    variance = 2 * 10 ** (-10.1) * (25e6 - 10e3)
+    assert result["reference_ps"] == pytest.approx(1e12 * math.sqrt(variance) / (2 * math.pi * loop.f_out), rel=0.01)
+
+
+def test_ring_noise_6db_up_doubles_jitter():
+    loop = nominal_loop()
+    quiet = model.jitter(loop, reference_dbc=-160)
+    loud = model.jitter(loop, ring_dbc=-93 + 20 * math.log10(2), reference_dbc=-160)
+    assert loud["ring_ps"] == pytest.approx(2 * quiet["ring_ps"], rel=1e-6)
+    assert loud["jitter_ps"] == pytest.approx(2 * quiet["jitter_ps"], rel=0.02)
+    assert loud["reference_ps"] == quiet["reference_ps"]
+
+
+def test_jitter_by_source_near_budget():
+    result = model.jitter(nominal_loop(19, 0xFFFF))
+    assert result["ring_ps"] == pytest.approx(4.5, rel=0.15)
+    assert result["reference_ps"] == pytest.approx(4.5, rel=0.15)
+    assert 0.3 < result["resistor_ps"] < 1.0
+    assert result["jitter_ps"] ** 2 == pytest.approx(
+        result["ring_ps"] ** 2 + result["reference_ps"] ** 2 + result["resistor_ps"] ** 2)
+    assert result["total_dbc"].shape == result["frequency"].shape
+
+
+def test_jitter_rejects_garbled_levels():
+    with pytest.raises(ValueError):
+        model.jitter(nominal_loop(), ring_dbc=math.nan)
+    with pytest.raises(ValueError):
+        model.jitter(nominal_loop(), start=25e6, stop=10e3)
+
+
+# HOP SETTLING
+
+def test_hop_settling_grows_when_bandwidth_halves():
+    loop = nominal_loop()
+    slow = model.Loop(loop.kvco, loop.icp / 2, loop.n_total, loop.resistance, 2 * loop.c1, 2 * loop.c2)
+    assert slow.crossover()[0] == pytest.approx(loop.crossover()[0] / 2, rel=0.05)
+    fast_time = model.hop_settle(loop)
+    assert 0.5e-6 < fast_time < 3e-6
+    assert model.hop_settle(slow) / fast_time == pytest.approx(2, rel=0.2)
+
+
+def test_hop_that_never_settles_fails():
+    with pytest.raises(ValueError):
+        model.hop_settle(nominal_loop(), periods=20)
+    with pytest.raises(ValueError):
+        model.hop_settle(nominal_loop(), hop=0.0)
+
+
+def test_hop_sweep_worst_in_both_orders():
+    table = model.nominal_band_table()
+    words = [(10, 0x4000), (19, 0x4000)]
+    forward = model.hop_sweep(table, words=words)
+    backward = model.hop_sweep(table, words=words[::-1])
+    assert forward == backward
+    assert forward["word"] == (19, 0x4000)
+    assert forward["hop_settle_us"] > model.hop_sweep(table, words=words[:1])["hop_settle_us"] > 0
+
+
+# FRACTIONAL SPUR
+
+def test_spur_of_known_sine():
+    loop = nominal_loop()
+    count, line, amplitude = 1000, 2, 2e-12
+    errors = amplitude * np.sin(2 * math.pi * line * np.arange(count) / count)
+    level, offset = model.spur(loop, errors)
+    assert offset == pytest.approx(100e3)
+    assert level == pytest.approx(20 * math.log10(2 * math.pi * loop.f_out * amplitude / 2), abs=0.2)
+
+    # Far above the bandwidth the loop filters the tone.
+    errors = amplitude * np.sin(2 * math.pi * 400 * np.arange(count) / count)
+    high, offset = model.spur(loop, errors)
+    assert offset == pytest.approx(20e6)
+    assert high < level - 10
+
+
+def test_spur_of_windowed_sine():
+    loop = nominal_loop()
+    errors = 2e-12 * np.sin(2 * math.pi * 16.37 * np.arange(8000) / 8000)
+    level, offset = model.spur(loop, errors, periodic=False)
+    assert offset == pytest.approx(102.3e3, abs=7e3)
+    assert level == pytest.approx(20 * math.log10(2 * math.pi * loop.f_out * 1e-12), abs=0.3)
+
+
+def test_gain_error_sawtooth_spur():
+    n, fraction = 19, 0x0100
+    loop = nominal_loop(n, fraction)
+    period = model.MODULUS // fraction
+    for gain_error in (0.03, -0.01):
+        level, offset = model.fractional_spur(loop, n, fraction, model.Dtc(gain_error=gain_error))
+        sawtooth = abs(gain_error) * math.pi / (period * math.sin(math.pi / period))
+        assert offset == pytest.approx(model.F_REF / period)
+        assert level == pytest.approx(20 * math.log10(sawtooth), abs=0.5)
+
+
+def test_coarse_inl_sets_spur():
+    loop = nominal_loop(14, 0x0800)
+    taps = np.arange(32)
+    quiet = model.fractional_spur(loop, 14, 0x0800)[0]
+    shifted = model.fractional_spur(loop, 14, 0x0800, model.Dtc(coarse_inl=np.full(32, 5e-12)))[0]
+    bowed = model.fractional_spur(loop, 14, 0x0800, model.Dtc(coarse_inl=4e-12 * np.sin(math.pi * taps / 16)))[0]
+    assert shifted == pytest.approx(quiet, abs=1e-6)
+    assert bowed > quiet + 6
+
+
+def test_spur_sweep_worst_in_both_orders():
+    table = model.nominal_band_table()
+    dtc = model.Dtc(gain_error=0.01)
+    words = [(19, 0x0100), (10, 0x8000)]
+    forward = model.spur_sweep(table, dtc, words=words)
+    backward = model.spur_sweep(table, dtc, words=words[::-1])
+    assert forward == backward
+    assert forward["word"] == (19, 0x0100)
+
+
+def test_integer_word_has_no_spur():
+    assert model.fractional_spur(nominal_loop(14, 0), 14, 0)[0] == -math.inf
+
+
+@pytest.mark.parametrize("options", [
+    {"coarse_inl": np.zeros(31)},
+    {"fine_inl": np.full(16, math.nan)},
+    {"gain_error": math.nan},
+    {"fine_step": 0.0},
+    {"fine_per_coarse": 15.5},
+])
+def test_garbled_dtc_fails(options):
+    with pytest.raises(ValueError):
+        model.Dtc(**options)
+
+
+def test_garbled_error_sequence_fails():
+    with pytest.raises(ValueError):
+        model.spur(nominal_loop(), [1e-12, math.nan, 0.0, 1e-12])
+    with pytest.raises(ValueError):
+        model.spur(nominal_loop(), [1e-12, 0.0])
+
+
+def test_dtc_past_its_last_tap_fails():
+    with pytest.raises(ValueError):
+        model.fractional_spur(nominal_loop(10, 0xF000), 10, 0xF000, model.Dtc(fine_step=4e-12))
+
+
+# DTC GAIN CALIBRATION
+
+@pytest.mark.parametrize("starts", [(0.05, -0.03), (-0.05, 0.03)])
+def test_lms_converges_from_both_signs(starts):
+    loop = nominal_loop()
+    for start in starts:
+        result = model.dtc_lms(loop, 0xF000, start_error=start)
+        assert result["dtc_gain_error_before_pct"] == pytest.approx(100 * start)
+        assert abs(result["dtc_gain_error_after_pct"]) < 0.5
+
+
+@pytest.mark.parametrize("start", [0.02, -0.02])
+def test_near_integer_word_needs_the_replica(start):
+    loop = nominal_loop(19, 655)
+    assert 655 / model.MODULUS * model.F_REF == pytest.approx(500e3, rel=0.01)
+    without = model.dtc_lms(loop, 655, start_error=start, replica=False)
+    with_replica = model.dtc_lms(loop, 655, start_error=start)
+    assert abs(without["dtc_gain_error_after_pct"]) > abs(100 * start)
+    assert math.copysign(1, without["dtc_gain_error_after_pct"]) == math.copysign(1, start)
+    assert abs(with_replica["dtc_gain_error_after_pct"]) < 0.5 * abs(100 * start)
+
+
+def test_lms_repeats_with_its_seed():
+    loop = nominal_loop()
+    first = model.dtc_lms(loop, 0xF000, cycles=2000)
+    again = model.dtc_lms(loop, 0xF000, cycles=2000)
+    other = model.dtc_lms(loop, 0xF000, cycles=2000, seed=2)
+    assert np.array_equal(first["trace"], again["trace"])
+    assert not np.array_equal(first["trace"], other["trace"])
+
+
+def test_lms_rejects_garbled_inputs():
+    with pytest.raises(ValueError):
+        model.dtc_lms(nominal_loop(), 0xF000, start_error=math.nan)
+    with pytest.raises(ValueError):
+        model.dtc_lms(nominal_loop(), 0)
+
+
+# FIGURES
+
+def test_model_figures_on_nominal_bands():
+    figures = model.model_figures(model.nominal_band_table())
+    assert 1 < figures["bw_min_mhz"] < figures["bw_max_mhz"] < 4
+    assert figures["pm_min_deg"] > 50
+    assert figures["jitter_ps"] < 15
+    assert figures["hop_settle_us"] < 3
+    assert figures["spur_dbc"] < -35
+    assert figures["dtc_gain_error_before_pct"] == 5
+    assert abs(figures["dtc_gain_error_after_pct"]) < 0.5
