@@ -7,16 +7,26 @@ BENCHES := oscillator detector clock divide delay sampler model loop
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl test pytest logic signoff pending run $(BENCHES) clean
+PIP_FLAGS := -q --disable-pip-version-check
+
+.PHONY: all setup rtl loop-whole test pytest logic signoff pending run $(BENCHES) clean
 
 all: rtl
 
+# SET-UP
+setup:
+	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
+
 # LOGIC
-rtl: $(BUILD)/rtl/grainclk_frac.vvp
+rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/loop_digital.vvp
 
 $(BUILD)/rtl/grainclk_frac.vvp: rtl/grainclk_frac.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s grainclk_frac -o $@ $<
+
+$(BUILD)/rtl/loop_digital.vvp: rtl/grainclk_frac.sv benches/behavioural/divider_model.sv benches/behavioural/loop_digital.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s loop_digital -o $@ $^
 
 logic: $(BUILD)/rtl/frac_tb.vvp
 	vvp -n $<
@@ -29,7 +39,7 @@ $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl logic pytest signoff pending
+test: setup rtl logic pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)
@@ -43,8 +53,11 @@ $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # MAIN JOB
-run: rtl
-	$(PYTHON) -m grainclk.loop --corner $(CORNER) --plot doc/plots/lock_transient.png
+run: setup rtl
+	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop-whole: setup rtl
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

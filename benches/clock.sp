@@ -11,8 +11,7 @@ xmdtc ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * CONTROL AND BAND
 vvctrl vctrl_src 0 0.85
-rvctrl vctrl_src vctrl 8.4k
-cvctrl vctrl 0 2.5p
+rvctrl vctrl_src vctrl 1k
 vb0 b0_src 0 0
 vb1 b1_src 0 0
 vb2 b2_src 0 0
@@ -26,7 +25,7 @@ rb3 b3_src b3 1k
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
 xclkbuf vdda_buf 0 ring clk_out div_clk clkbuf
 cload clk_out 0 200f
-xdivider vdda 0 div_clk 0 0 vdda 0 vdda div_out divider
+xdivider vdda 0 div_clk 0 0 vdda 0 vdda div_out divider $ ratio 20
 cdiv div_out 0 10f
 
 * SETTINGS
@@ -43,30 +42,83 @@ let low = 0.1*supply
 let high = 0.9*supply
 
 * BAND AND CONTROL SEARCH
-* Runs 0 and 1 find which way the band code moves the ring, runs 2 to 5
-* pick the band bit by bit at 0.85 V, runs 6 and 7 trim vctrl, and run 8
-* is the one measured.
+* One transient in segments. Segments 0 and 1 find which way the band code
+* moves the ring, 2 to 5 pick the band bit by bit at 0.85 V, and 6 tries the
+* next band up, so that the band whose 0.85 V frequency lies nearer 1 GHz is
+* kept. These last 5 ns each. Segments 7 and 8 trim vctrl and last 8 ns,
+* because the ring's bias takes a few ns to follow. The frequency of a
+* segment is taken over its last 4 ns.
+let segment = 5n
 let vc = 0.85
 let code = 0
+let trial = 15
 let dir = 1
 let ftop = 0
 let fbest = 0
 let vbest = 0.85
 let fnew = 0
 let step = 0
+alter vb0 dc = $&supply
+alter vb1 dc = $&supply
+alter vb2 dc = $&supply
+alter vb3 dc = $&supply
+stop when time = $&segment
+tran 20p 75n 0 20p
 while step lt 9
-  let trial = code
-  if step = 0
-    let trial = 15
+  let last = length(time) - 1
+  let prior = last - 1
+  let va = v(clk_out)[1,$&last]
+  let vb = v(clk_out)[0,$&prior]
+  let ta = time[1,$&last]
+  let tb = time[0,$&prior]
+  let window = ta[length(ta) - 1] - 4n
+  let up = (va gt half) and (vb le half) and (tb gt window)
+  let cross = tb + (half - vb)*(ta - tb)/(va - vb + 1e-9)
+  let count = mean(up)*length(up)
+  let tfirst = vecmin(cross*up + (1 - up))
+  let tlast = vecmax(cross*up)
+  let fnew = 0
+  if count ge 2
+    let fnew = 1e-6*(count - 1)/(tlast - tfirst)
   end
-  if step gt 1 & step lt 6
-    let trial = code + 2^(5 - step)
+
+  if step = 0
+    let ftop = fnew
+  end
+  if step = 1
+    if fnew lt ftop
+      let dir = -1
+    end
+    let fbest = fnew
+  end
+  if step ge 2 & step le 5
+    if dir*(fnew - target) ge 0
+      let code = trial
+      let fbest = fnew
+    end
+  end
+  if step = 6 & trial gt code
+    let above = fnew/target
+    if above lt 1
+      let above = 1/(above + 1e-6)
+    end
+    let below = fbest/target
+    if below lt 1
+      let below = 1/(below + 1e-6)
+    end
+    if above lt below
+      let code = trial
+      let fbest = fnew
+    end
   end
   if step = 6 & fbest gt 100
     let vc = 0.85 + (target - fbest)/(0.45*fbest)
   end
-  if step gt 6
-    let slope = (fnew - fbest)/(vc - vbest + 1e-6)
+  if step ge 7
+    let slope = 0
+    if abs(vc - vbest) gt 1m
+      let slope = (fnew - fbest)/(vc - vbest)
+    end
     let vbest = vc
     let fbest = fnew
     if slope gt 100
@@ -79,6 +131,14 @@ while step lt 9
   if vc lt 0.5
     let vc = 0.5
   end
+
+  let trial = code
+  if step ge 1 & step le 4
+    let trial = code + 2^(4 - step)
+  end
+  if step = 5 & code lt 15
+    let trial = code + 1
+  end
   let bit0 = supply*(trial - 2*floor(trial/2))
   let bit1 = supply*(floor(trial/2) - 2*floor(trial/4))
   let bit2 = supply*(floor(trial/4) - 2*floor(trial/8))
@@ -88,74 +148,55 @@ while step lt 9
   alter vb2 dc = $&bit2
   alter vb3 dc = $&bit3
   alter vvctrl dc = $&vc
-
-  if step lt 8
-    tran 20p 12n 0 20p
-  else
-    tran 20p 32n 0 20p
-  end
-  let last = length(time) - 1
-  let prior = last - 1
-  let va = v(clk_out)[1,$&last]
-  let vb = v(clk_out)[0,$&prior]
-  let ta = time[1,$&last]
-  let tb = time[0,$&prior]
-  let up = (va gt half) and (vb le half) and (tb gt 3n)
-  let cross = tb + (half - vb)*(ta - tb)/(va - vb + 1e-9)
-  let count = mean(up)*length(up)
-  let tfirst = vecmin(cross*up + (1 - up))
-  let tlast = vecmax(cross*up)
-  let fmhz = 0
-  if count ge 3
-    let fmhz = 1e-6*(count - 1)/(tlast - tfirst)
-  end
-  set run = $curplot
-  setplot const
-  let fnew = {$run}.fmhz
-
-  if step = 0
-    let ftop = fnew
-  end
-  if step = 1
-    if fnew lt ftop
-      let dir = -1
-    end
-    let fbest = fnew
-  end
-  if step gt 1 & step lt 6
-    if dir*(fnew - target) ge 0
-      let code = trial
-      let fbest = fnew
-    end
-  end
-  if step lt 8
-    destroy $run
-  end
   let step = step + 1
+  let pause = segment*(step + 1)
+  if step ge 7
+    let pause = 7*segment + 8n*(step - 6)
+  end
+  if step lt 9
+    stop when time = $&pause
+  end
+  resume
 end
 
+* CROSSINGS
+* Every crossing of a threshold is interpolated between time points. The
+* last segment starts at 51 ns and is measured from 59 ns on, after more
+* than three time constants of the coupling capacitor.
+let last = length(time) - 1
+let prior = last - 1
+let va = v(clk_out)[1,$&last]
+let vb = v(clk_out)[0,$&prior]
+let ta = time[1,$&last]
+let tb = time[0,$&prior]
+let settled = tb gt 59n
+let span = ta - tb
+let rising = (va gt half) and (vb le half) and settled
+let falling = (va lt half) and (vb ge half) and settled
+let cross = tb + (half - vb)*span/(va - vb + 1e-9)
+let lowup = (va gt low) and (vb le low) and settled
+let highup = (va gt high) and (vb le high) and settled
+let highdown = (va lt high) and (vb ge high) and settled
+let lowdown = (va lt low) and (vb ge low) and settled
+let crosslow = tb + (low - vb)*span/(va - vb + 1e-9)
+let crosshigh = tb + (high - vb)*span/(va - vb + 1e-9)
+let never = 1
+
 * DUTY PER CYCLE
-* Cycles run from one rising crossing of vdd/2 to the next, from 15 ns on,
-* when the coupling capacitor has settled to well under 1 mV.
-setplot $run
-let start = -1
-meas tran start when v(clk_out)=$&half fall=1 td=15n
-let origin = start + 50p
+* A cycle runs from one rising crossing of vdd/2 to the next.
+let first = vecmin(cross*rising + never*(1 - rising))
+let rprev = first
 let dmin = 100
 let dmax = 0
 let ok = 1
-let first = -1
-meas tran first when v(clk_out)=$&half rise=1 td=$&origin
-let rprev = first
 let k = 1
 while k le 14
-  let fk = -1
-  let rk = -1
-  let knext = k + 1
-  meas tran fk when v(clk_out)=$&half fall=$&k td=$&origin
-  meas tran rk when v(clk_out)=$&half rise=$&knext td=$&origin
-  if rprev gt 0 & fk gt rprev & rk gt fk
-    let duty = 100*(fk - rprev)/(rk - rprev)
+  let next = falling and (cross gt rprev)
+  let fall_at = vecmin(cross*next + never*(1 - next))
+  let next = rising and (cross gt rprev)
+  let rise_at = vecmin(cross*next + never*(1 - next))
+  if fall_at gt rprev & rise_at gt fall_at & rise_at lt never
+    let duty = 100*(fall_at - rprev)/(rise_at - rprev)
     if duty lt dmin
       let dmin = duty
     end
@@ -165,30 +206,38 @@ while k le 14
   else
     let ok = 0
   end
-  let rprev = rk
+  let rprev = rise_at
   let k = k + 1
 end
 let freq = 14e-6/(rprev - first)
 
 * EDGES AND CURRENT
-let tr = -1
-let tf = -1
-meas tran tr trig v(clk_out) val=$&low rise=1 td=$&origin targ v(clk_out) val=$&high rise=1 td=$&origin
-meas tran tf trig v(clk_out) val=$&high fall=1 td=$&first targ v(clk_out) val=$&low fall=1 td=$&first
-let ibuf = -1
-meas tran ibuf avg i(vbuf) from=$&first to=$&rprev
+* Edges run from 10 to 90% of the supply, on the first whole edge of each
+* kind after the measured cycles begin. The current is averaged over all 14.
+let next = lowup and (crosslow gt first)
+let rise_start = vecmin(crosslow*next + never*(1 - next))
+let next = highup and (crosshigh gt rise_start)
+let rise_end = vecmin(crosshigh*next + never*(1 - next))
+let next = highdown and (crosshigh gt first)
+let fall_start = vecmin(crosshigh*next + never*(1 - next))
+let next = lowdown and (crosslow gt fall_start)
+let fall_end = vecmin(crosslow*next + never*(1 - next))
+let ia = i(vbuf)[1,$&last]
+let ib = i(vbuf)[0,$&prior]
+let inside = (tb ge first) and (ta le rprev)
+let charge = mean(0.5*(ia + ib)*span*inside)*length(inside)
+let current = 1e6*charge/(rprev - first)
+let rise = 1e12*(rise_end - rise_start)
+let fall = 1e12*(fall_end - fall_start)
 
 if ok = 1
   echo duty_min_pct = $&dmin
   echo duty_max_pct = $&dmax
+  echo clk_freq_mhz = $&freq
+  echo rise_ps = $&rise
+  echo fall_ps = $&fall
+  echo buffer_current_ua = $&current
 end
-let rise = tr*1e12
-let fall = tf*1e12
-let iua = ibuf*1e6
-echo clk_freq_mhz = $&freq
-echo rise_ps = $&rise
-echo fall_ps = $&fall
-echo buffer_current_ua = $&iua
 echo band_code = $&code
 echo vctrl_v = $&vc
 .endc

@@ -1,12 +1,12 @@
 * detector: pfd reset delay and static phase error of pfd and charge pump
 
 * TIMING
-* Every setting of code and vctrl runs 11 reference cycles: three to settle,
-* then two each with fb late by 50 ps, early by 50 ps, late by 1 ns and early
-* by 1 ns. The second cycle of each pair is integrated.
+* Every setting of code and vctrl runs 14 reference cycles: six for the
+* replica loop to settle, then two each with fb late by 50 ps, early by 50 ps,
+* late by 1 ns and early by 1 ns. The second cycle of each pair is integrated.
 .param period=20n first=10n skew=50p wide=1n
-.param block={11*period}
-.param edge=40p
+.param block={14*period}
+.param edge=40p step=8n
 .csparam period={period}
 .csparam first={first}
 .csparam block={block}
@@ -30,14 +30,17 @@ vfbdrive fbdrive 0 pwl(
 + {first+0*period} {vdd} {first+0*period+edge} 0 {first+0*period+5n} 0 {first+0*period+5n+edge} {vdd}
 + {first+1*period} {vdd} {first+1*period+edge} 0 {first+1*period+5n} 0 {first+1*period+5n+edge} {vdd}
 + {first+2*period} {vdd} {first+2*period+edge} 0 {first+2*period+5n} 0 {first+2*period+5n+edge} {vdd}
-+ {first+3*period+skew} {vdd} {first+3*period+skew+edge} 0 {first+3*period+5n} 0 {first+3*period+5n+edge} {vdd}
-+ {first+4*period+skew} {vdd} {first+4*period+skew+edge} 0 {first+4*period+5n} 0 {first+4*period+5n+edge} {vdd}
-+ {first+5*period-skew} {vdd} {first+5*period-skew+edge} 0 {first+5*period+5n} 0 {first+5*period+5n+edge} {vdd}
-+ {first+6*period-skew} {vdd} {first+6*period-skew+edge} 0 {first+6*period+5n} 0 {first+6*period+5n+edge} {vdd}
-+ {first+7*period+wide} {vdd} {first+7*period+wide+edge} 0 {first+7*period+5n} 0 {first+7*period+5n+edge} {vdd}
-+ {first+8*period+wide} {vdd} {first+8*period+wide+edge} 0 {first+8*period+5n} 0 {first+8*period+5n+edge} {vdd}
-+ {first+9*period-wide} {vdd} {first+9*period-wide+edge} 0 {first+9*period+5n} 0 {first+9*period+5n+edge} {vdd}
-+ {first+10*period-wide} {vdd} {first+10*period-wide+edge} 0 {first+10*period+5n} 0 {first+10*period+5n+edge} {vdd}
++ {first+3*period} {vdd} {first+3*period+edge} 0 {first+3*period+5n} 0 {first+3*period+5n+edge} {vdd}
++ {first+4*period} {vdd} {first+4*period+edge} 0 {first+4*period+5n} 0 {first+4*period+5n+edge} {vdd}
++ {first+5*period} {vdd} {first+5*period+edge} 0 {first+5*period+5n} 0 {first+5*period+5n+edge} {vdd}
++ {first+6*period+skew} {vdd} {first+6*period+skew+edge} 0 {first+6*period+5n} 0 {first+6*period+5n+edge} {vdd}
++ {first+7*period+skew} {vdd} {first+7*period+skew+edge} 0 {first+7*period+5n} 0 {first+7*period+5n+edge} {vdd}
++ {first+8*period-skew} {vdd} {first+8*period-skew+edge} 0 {first+8*period+5n} 0 {first+8*period+5n+edge} {vdd}
++ {first+9*period-skew} {vdd} {first+9*period-skew+edge} 0 {first+9*period+5n} 0 {first+9*period+5n+edge} {vdd}
++ {first+10*period+wide} {vdd} {first+10*period+wide+edge} 0 {first+10*period+5n} 0 {first+10*period+5n+edge} {vdd}
++ {first+11*period+wide} {vdd} {first+11*period+wide+edge} 0 {first+11*period+5n} 0 {first+11*period+5n+edge} {vdd}
++ {first+12*period-wide} {vdd} {first+12*period-wide+edge} 0 {first+12*period+5n} 0 {first+12*period+5n+edge} {vdd}
++ {first+13*period-wide} {vdd} {first+13*period-wide+edge} 0 {first+13*period+5n} 0 {first+13*period+5n+edge} {vdd}
 + {block} {vdd}) r=0
 xfbp fb fbdrive vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbn fb fbdrive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +48,7 @@ xfbn fb fbdrive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * DETECTOR AND PUMP
 xpfd vdda 0 ref_in fb up upb dn dnb refbuf pfd
 xcp vdda 0 up upb dn dnb cp0 cp1 cp2 cp3 cp4 preset ib_cp vpre vctrl chargepump
-cw_refbuf refbuf 0 20f
+cw_refbuf refbuf 0 30f $ sampler and logic clock, wire estimate
 
 * HELD CONTROL VOLTAGE
 * vctrl is held at 0.5, 0.85 and 1.2 V for code 10, then 1.2, 0.85 and 0.5 V
@@ -56,16 +59,17 @@ cpole vctrl 0 2.5p
 rdrain vctrl drain 1k
 vmeter drain held 0
 xlf held 0 loopfilter
-vhold held 0 pwl(0 0.5 {1*block} 0.5 {1*block+10n} 0.85 {2*block} 0.85 {2*block+10n} 1.2
-+ {4*block} 1.2 {4*block+10n} 0.85 {5*block} 0.85 {5*block+10n} 0.5)
+vhold held 0 pwl(0 0.5 {1*block+step} 0.5 {1*block+step+10n} 0.85 {2*block+step} 0.85 {2*block+step+10n} 1.2
++ {4*block+step} 1.2 {4*block+step+10n} 0.85 {5*block+step} 0.85 {5*block+step+10n} 0.5)
 
 * PUMP CODE AND PRESET
-* Code 10 (01010) for the first three blocks, then code 19 (10011).
-vcp0 c0 0 pwl(0 0 {3*block} 0 {3*block+100p} {vdd})
+* Code 10 (01010) for the first three blocks, then code 19 (10011). Steps
+* come 8 ns into a block, after the last window of the block before.
+vcp0 c0 0 pwl(0 0 {3*block+step} 0 {3*block+step+100p} {vdd})
 vcp1 c1 0 {vdd}
 vcp2 c2 0 0
-vcp3 c3 0 pwl(0 {vdd} {3*block} {vdd} {3*block+100p} 0)
-vcp4 c4 0 pwl(0 0 {3*block} 0 {3*block+100p} {vdd})
+vcp3 c3 0 pwl(0 {vdd} {3*block+step} {vdd} {3*block+step+100p} 0)
+vcp4 c4 0 pwl(0 0 {3*block+step} 0 {3*block+step+100p} {vdd})
 vpreset pr 0 0
 rcp0 c0 cp0 1k
 rcp1 c1 cp1 1k
@@ -76,12 +80,13 @@ rpreset pr preset 1k
 
 .control
 set num_threads=1
+option reltol=1e-4
 let stop = 6*block
-tran 10p $&stop 0 100p
+tran 10p $&stop 0 400p
 
 * RESET DELAY
 * From the fb edge to the later fall of up and dn, fb late by 1 ns.
-let tfb = first + 7*period - 2n
+let tfb = first + 10*period - 2n
 meas tran fbrise when v(fb)=$&half rise=1 td=$&tfb > /dev/null
 meas tran upfall when v(up)=$&half fall=1 td=$&tfb > /dev/null
 meas tran dnfall when v(dn)=$&half fall=1 td=$&tfb > /dev/null
@@ -94,28 +99,31 @@ echo "t_rst_ns = $&t_rst_ns"
 
 * CHARGE PER CYCLE
 * Each pair's second cycle, from 8 ns before its reference edge, against the
-* offset measured at the pins.
+* offset measured at the pins. The measures are cleared first, so one that
+* fails leaves its name undefined and voids the run instead of reusing the
+* value of the setting before.
 let worst = 0
 let mismatch = 0
 let condition = 0
 while condition < 6
+  unlet qlate rlate flate qearly rearly fearly qup rup fup qdown rdown fdown
   let start = condition*block + first - 8n
-  let t0 = start + 4*period
+  let t0 = start + 7*period
   let t1 = t0 + period
   meas tran qlate integ i(vmeter) from=$&t0 to=$&t1 > /dev/null
   meas tran rlate when v(ref_in)=$&half rise=1 td=$&t0 > /dev/null
   meas tran flate when v(fb)=$&half rise=1 td=$&t0 > /dev/null
-  let t0 = start + 6*period
+  let t0 = start + 9*period
   let t1 = t0 + period
   meas tran qearly integ i(vmeter) from=$&t0 to=$&t1 > /dev/null
   meas tran rearly when v(ref_in)=$&half rise=1 td=$&t0 > /dev/null
   meas tran fearly when v(fb)=$&half rise=1 td=$&t0 > /dev/null
-  let t0 = start + 8*period
+  let t0 = start + 11*period
   let t1 = t0 + period
   meas tran qup integ i(vmeter) from=$&t0 to=$&t1 > /dev/null
   meas tran rup when v(ref_in)=$&half rise=1 td=$&t0 > /dev/null
   meas tran fup when v(fb)=$&half rise=1 td=$&t0 > /dev/null
-  let t0 = start + 10*period
+  let t0 = start + 13*period
   let t1 = t0 + period
   meas tran qdown integ i(vmeter) from=$&t0 to=$&t1 > /dev/null
   meas tran rdown when v(ref_in)=$&half rise=1 td=$&t0 > /dev/null

@@ -99,11 +99,11 @@ def oscillator_frequencies(corner, points, name="preset_oscillator"):
     bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))}}" for bit in range(4))
     runs = []
     for index, (band, vctrl) in enumerate(points):
+        half = 0.5 * corner.vdd
         runs.append(f"alterparam band={band}\nalterparam vc={vctrl}\nreset\ntran 20p 40n\n"
-                    f"meas tran span{index} trig v(clk) val={{0.5*vdd}} rise=10 targ v(clk) val={{0.5*vdd}} rise=30\n"
+                    f"meas tran span{index} trig v(clk) val={half} rise=10 targ v(clk) val={half} rise=30\n"
                     f"echo \"freq{index} = $&span{index}\"")
-    body = OSCILLATOR.format(bits=bits, runs="\n".join(runs)).replace("{{0.5*vdd}}", f"{0.5 * corner.vdd}")
-    body = body.replace("val={0.5*vdd}", f"val={0.5 * corner.vdd}")
+    body = OSCILLATOR.format(bits=bits, runs="\n".join(runs))
     figures = corner.run(name, corner.deck("ring frequency for the loop preset", body))
     result = []
     for index in range(len(points)):
@@ -150,3 +150,11 @@ def dtc_steps(corner, deck=Path(__file__).resolve().parent.parent / "benches" / 
     if not (0 < fine < coarse):
         raise MeasureError(f"fine step {fine:.3g} s and coarse step {coarse:.3g} s make no DTC")
     return fine, coarse
+
+
+def oscillator_table(corner, band, volts=tuple(np.round(np.arange(0.3, 1.41, 0.1), 2))):
+    """Frequency against vctrl of one band, for the fitted ring of the settling run."""
+    freqs = oscillator_frequencies(corner, [(band, v) for v in volts], "ring_table")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError(f"band {band} is not monotonic in vctrl: {freqs}")
+    return list(zip(volts, freqs))

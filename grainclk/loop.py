@@ -26,6 +26,18 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
+# The Icarus shim passes no output until the datapath has seen a clock edge, and
+# none at all if reset ends first. A bench-only pulse on the fb clock input while
+# reset is asserted starts it; reset dominates, so the datapath state is unchanged.
+START_KICK = [
+    "vkick kick 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0)",
+    ".model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
+    "abridge_in [fb refbuf rst_n sign kick] [fb_raw_d refbuf_d rst_n_d sign_d kick_d] to_logic",
+    ".model start_or d_or(rise_delay=1p fall_delay=1p)",
+    "astart [fb_raw_d kick_d] fb_d start_or",
+]
+
+
 def cosim_lines(n_int, f_frac, gain, k_ratio, frac_en=True):
     gain_code = int(round(gain * 64))
     k_code = int(round(k_ratio * 64))
@@ -41,8 +53,7 @@ def cosim_lines(n_int, f_frac, gain, k_ratio, frac_en=True):
     outputs = [*ratio, *coarse, *fine, "sign_captured", *residue]
     analog = [f"p{k}" for k in reversed(range(5))] + [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
     return "\n".join([
-        ".model to_logic adc_bridge(in_low={h} in_high={h} rise_delay=1p fall_delay=1p)".replace("{h}", "{0.5*vdd}"),
-        "abridge_in [fb refbuf rst_n sign] [fb_d refbuf_d rst_n_d sign_d] to_logic",
+        *START_KICK,
         ".model logic_one d_pullup",
         ".model logic_zero d_pulldown",
         "aone one logic_one",
@@ -70,18 +81,19 @@ LOOP = """
 vsup vdda 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
 rref ref_src ref_in 200
-vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
+vrst rst_n 0 pwl(0 0 3n 0 3.1n {{vdd}})
 {static}
 x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
 + cp0 cp1 cp2 cp3 cp4 preset grainclk
 cload clk_out 0 200f
 {cosim}
-.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vctrl}
+.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1}
 .control
 set num_threads=1
 {xtrtol}
 option noinit
+option klu
 tran 20p {stop} 0 20p
 wrdata {wave} v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk) v(p4) v(p3) v(p2) v(p1) v(p0) i(vsup)
 rusage
@@ -91,12 +103,12 @@ rusage
 WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "supply"]
 
 
-def loop_deck(corner, preset, stop, ref_start, wave, xtrtol=True):
+def loop_deck(corner, preset, stop, ref_start, wave, xtrtol=False):
     band, vctrl, gain, k_ratio, n_int, f_frac = (preset[k] for k in ("band", "vctrl", "gain", "k_ratio", "n_int", "f_frac"))
     body = LOOP.format(
         ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
         static=static_sources(band, n_int), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
-        vctrl=vctrl, xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
+        vctrl=vctrl, vc1=preset.get("vc1", vctrl), xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
     return corner.deck(f"grainclk loop, N={n_int} F=0x{f_frac:04X}", body, extra=[ROOT / "spice" / "grainclk.sp"])
 
 
@@ -115,6 +127,84 @@ def run_loop(corner, preset, stop, ref_start, name):
     check_cosim_log(corner, name)
     time, values = measure.read_wrdata(wave, len(WAVES))
     return time, dict(zip(WAVES, values))
+
+
+# SETTLING RUN WITH A BEHAVIOURAL RING AND DIVIDER
+
+SETTLE_VVP = ROOT / "build" / "rtl" / "loop_digital.vvp"
+
+SETTLE = """
+vsup vdda 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
+rref ref_src ref_in 200
+vrst rst_n 0 pwl(0 0 3n 0 3.1n {{vdd}})
+{static}
+xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
+xvcol ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+xpfd vdda 0 ref_in fb up upb dn dnb refbuf pfd
+xcp vdda 0 up upb dn dnb cp0 cp1 cp2 cp3 cp4 preset ib_cp vpre vctrl chargepump
+xlf vctrl 0 loopfilter
+xdtc vdda 0 div fb c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 ib_dtc dtc
+xbb vdda 0 refbuf fb t0 t1 t2 t3 t4 t5 sign bbpd
+cw_vctrl vctrl 0 20f
+cw_div div 0 10f
+cw_fb fb 0 20f
+cw_refbuf refbuf 0 20f
+.model ring_fit d_osc(cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+aring vctrl ring_d ring_fit
+{start}
+.model logic_one d_pullup
+.model logic_zero d_pulldown
+aone one logic_one
+azero zero logic_zero
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.4n
+adigital [ring_d fb_d refbuf_d rst_n_d {static_bits} sign_d]
++ [div_d {code_bits}] loop_logic
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise={edge} t_fall={edge})
+abridge_out [div_d {code_bits}] [div {code_nets}] to_analog
+.ic v(vctrl)={vctrl} v(xlf.nz)={vc1}
+.control
+set num_threads=1
+option noinit
+option klu
+* reltol 1e-4 keeps the fitted ring's phase and the DTC edges within a
+* picosecond of a 10 ps-step run, at a sixth of its time points.
+option reltol=1e-4
+tran 20p {stop} 0 200p
+wrdata {wave} v(ref_in) v(fb) v(vctrl) v(div) v(xlf.nz) i(vsup)
+rusage
+.endc
+"""
+
+SETTLE_WAVES = ["ref_in", "fb", "vctrl", "div", "vc1", "supply"]
+
+
+def settle_deck(corner, preset, table, stop, ref_start, wave):
+    gain_code = int(round(preset["gain"] * 64))
+    k_code = int(round(preset["k_ratio"] * 64))
+    static = [1, *bits(preset["n_int"], 5), *bits(preset["f_frac"], 16), *bits(gain_code, 16), *bits(k_code, 10)]
+    coarse = [f"coarse{k}" for k in reversed(range(5))]
+    fine = [f"fine{k}" for k in reversed(range(15))]
+    nets = [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
+    body = SETTLE.format(
+        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
+        static=static_sources(preset["band"], preset["n_int"]),
+        volts=" ".join(f"{v:.4f}" for v, _ in table), freqs=" ".join(f"{f:.6e}" for _, f in table),
+        start="\n".join(START_KICK), vvp=SETTLE_VVP,
+        static_bits=" ".join("one" if bit else "zero" for bit in static),
+        code_bits=" ".join(coarse + fine), code_nets=" ".join(nets), edge=BRIDGE_EDGE,
+        vctrl=preset["vctrl"], vc1=preset.get("vc1", preset["vctrl"]), stop=stop, wave=wave)
+    return corner.deck(f"grainclk settling run, behavioural ring and divider, N={preset['n_int']} F=0x{preset['f_frac']:04X}", body)
+
+
+def run_settle(corner, preset, table, stop, ref_start, name):
+    wave = corner.workdir / f"{name}.wrdata"
+    if wave.exists():
+        wave.unlink()
+    corner.run(name, settle_deck(corner, preset, table, stop, ref_start, wave.name))
+    check_cosim_log(corner, name)
+    time, values = measure.read_wrdata(wave, len(SETTLE_WAVES))
+    return time, dict(zip(SETTLE_WAVES, values))
 
 
 # LOCK FIGURES
@@ -196,52 +286,113 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def first_feedback_edge(time, waves, vdd, window):
+    edges = measure.crossings(time, waves["fb"], vdd / 2)
+    if edges.size == 0:
+        raise measure.MeasureError(f"no feedback edge in the first {window * 1e9:.0f} ns")
+    return float(edges[0])
+
+
+def settled_figures(time, waves, vdd, table, n_total, settled=16):
+    """Lock figures of the settling run, whose ring is the fitted f(vctrl)."""
+    half = vdd / 2
+    reference = measure.crossings(time, waves["ref_in"], half)
+    feedback = measure.crossings(time, waves["fb"], half)
+    if reference.size < settled + 2:
+        raise measure.MeasureError(f"only {reference.size} reference edges")
+    errors = measure.pair_edges(reference, feedback)
+    volts, freqs = np.array(table).T
+    frequency = np.interp(waves["vctrl"], volts, freqs)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    last = reference[-(settled + 1):]
+    cycles = np.diff(np.interp(last, time, phase))
+    return {
+        "freq_error_ppm": float(np.max(np.abs(cycles / n_total - 1)) * 1e6),
+        "freq_error_mean_ppm": float(abs(cycles.sum() / (n_total * cycles.size) - 1) * 1e6),
+        "phase_error_ps": float(np.max(np.abs(errors[-settled:])) * 1e12),
+    }, errors, reference
+
+
+def model_agreement(preset, n_int, errors, compare=40):
+    loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
+    predicted = loop_model.phase_step(-errors[0], errors.size)
+    count = min(errors.size, compare)
+    return model.agreement_pct(predicted[:count], errors[:count]), predicted
+
+
+def whole_loop(corner, preset, args):
+    """Every block on transistors from the phase error to the settled window."""
+    t, waves = run_loop(corner, preset, 45e-9, 1.0, "loop_start")
+    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - args.phase_error - 75e-12
+    if args.trial:
+        import time as clock
+        began = clock.time()
+        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, "loop_trial")
+        print_figure("trial_wall_s", clock.time() - began)
+        print_figure("trial_points", t.size)
+        return None
+    stop = ref_start + (args.periods + 0.5) * T_REF
+    t, waves = run_loop(corner, preset, stop, ref_start, "loop")
+    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
+    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors)
+    return figures, (t, waves, errors, reference, predicted)
+
+
+def two_runs(corner, preset, args):
+    """Settling with a fitted ring and divider, then ten cycles on transistors alone from lock."""
+    table = blocks.oscillator_table(corner, preset["band"])
+    t, waves = run_settle(corner, preset, table, 45e-9, 1.0, "settle_start")
+    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - args.phase_error - 75e-12
+    stop = ref_start + (args.periods + 0.5) * T_REF
+    t, waves = run_settle(corner, preset, table, stop, ref_start, "settle")
+    figures, errors, reference = settled_figures(t, waves, corner.vdd, table, preset["n_total"])
+    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors)
+    shown = (t, waves, errors, reference, predicted)
+
+    # Ten cycles on transistors, started from the settled filter state and phase.
+    last = t >= reference[-2]
+    locked = dict(preset, vctrl=float(np.mean(waves["vctrl"][last])), vc1=float(np.mean(waves["vc1"][last])))
+    offset = float(np.mean(errors[-16:]))
+    t, waves = run_loop(corner, locked, 45e-9, 1.0, "cycles_start")
+    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - offset - 75e-12
+    t, waves = run_loop(corner, locked, ref_start + (args.cycles + 1.5) * T_REF, ref_start, "cycles")
+    cycle_figures, cycle_errors, _ = lock_figures(t, waves, corner.vdd, preset["n_total"],
+                                                  settled=args.cycles, counted=args.cycles)
+    for key in ("count_errors", "counted_periods", "sign_errors", "power_mw"):
+        figures[key] = cycle_figures[key]
+    figures["cycles_phase_error_ps"] = cycle_figures["phase_error_ps"]
+    figures["cycles_freq_error_ppm"] = cycle_figures["freq_error_ppm"]
+    return figures, shown
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
     parser.add_argument("--phase-error", type=float, default=2e-9, help="initial detector error, s (feedback late)")
     parser.add_argument("--periods", type=int, default=60, help="reference periods after the first reference edge")
-    parser.add_argument("--trial", type=float, default=0.0, help="run only this long (s) to cost the transient")
-    parser.add_argument("--plot", type=Path)
+    parser.add_argument("--cycles", type=int, default=10, help="reference cycles of the transistor run started in lock")
+    parser.add_argument("--whole", action="store_true", help="every block on transistors for the whole settling")
+    parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
+    parser.add_argument("--plot", type=Path, default=os.environ.get("GRAINCLK_PLOT") or None)
     args = parser.parse_args(argv)
-    if not VVP.is_file():
-        raise SimulationError(f"{VVP} is missing: run make rtl")
+    for path in (VVP, SETTLE_VVP):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make rtl")
 
     corner = Corner.from_environment()
     preset = loop_preset(corner, args.n_int, args.f_frac)
     for key in ("band", "vctrl", "gain", "k_ratio"):
         print_figure(f"preset_{key}", preset[key])
 
-    # The first run stops after the first divided edges with the reference held low,
-    # so the second can place the first reference edge a known time before fb.
-    t, waves = run_loop(corner, preset, 45e-9, 1.0, "loop_start")
-    first = measure.crossings(t, waves["fb"], corner.vdd / 2)
-    if first.size == 0:
-        raise measure.MeasureError("no feedback edge in the first 45 ns")
-    ref_start = first[0] - args.phase_error - 75e-12
-    if args.trial:
-        import time as clock
-        began = clock.time()
-        t, waves = run_loop(corner, preset, args.trial, ref_start, "loop_trial")
-        print_figure("trial_wall_s", clock.time() - began)
-        print_figure("trial_points", t.size)
+    result = whole_loop(corner, preset, args) if args.whole or args.trial else two_runs(corner, preset, args)
+    if result is None:
         return 0
-
-    stop = ref_start + (args.periods + 0.5) * T_REF
-    t, waves = run_loop(corner, preset, stop, ref_start, "loop")
-    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
-
-    # Model on the same step, from the preset's Kvco and pump current.
-    loop_model = model.Loop(kvco=preset["kvco"], icp=args.n_int * UNIT_CURRENT, n_total=preset["n_total"])
-    predicted = loop_model.phase_step(-errors[0], errors.size)
-    compare = min(errors.size, 40)
-    figures["model_error_pct"] = model.agreement_pct(predicted[:compare], errors[:compare])
-
+    figures, shown = result
     for name, value in figures.items():
         print_figure(name, value)
     if args.plot:
-        plot_lock(args.plot, t, waves, errors, reference, predicted, preset)
+        plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset)
     return 0
 
 

@@ -528,9 +528,9 @@ def dtc_errors(n, fraction, dtc, cycles, f_ref=F_REF):
 def spur(loop, errors, periodic=True):
     """Largest output sideband (dBc) and its offset (Hz) for a detector error sequence (s).
 
-    The sequence passes through the sampled closed loop. A periodic sequence is taken
-    over exactly one period. Any other is windowed with a flat top, so its lines keep
-    their height but close lines merge.
+    The sequence passes through the sampled closed loop. A periodic sequence must hold
+    whole periods. Any other is windowed with a flat top, so its lines keep their
+    height but close lines merge.
     """
     errors = np.asarray(errors, float)
     if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
@@ -539,6 +539,9 @@ def spur(loop, errors, periodic=True):
     spectrum = np.fft.rfft((errors - np.average(errors, weights=weights)) * weights) / weights.sum()
     offsets = np.arange(spectrum.size) * loop.f_ref / errors.size
     lines = 2 * math.pi * loop.f_out * np.abs(loop.closed_loop(offsets[1:]) * spectrum[1:])
+    # A line at half the reference frequency has no mirror in the transform.
+    if errors.size % 2 == 0:
+        lines[-1] /= 2
     best = int(np.argmax(lines))
     level = 20 * math.log10(lines[best]) if lines[best] > 0 else -math.inf
     return level, float(offsets[best + 1])

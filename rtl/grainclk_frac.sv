@@ -27,13 +27,13 @@ module grainclk_frac (
   localparam int FINE_MAX = 15;
 
   // PHASE ACCUMULATOR
-  // The accumulator runs three edges ahead of the DTC edge it serves, so the
-  // ratio for period j+2 and the code for edge j+1 both leave flops at edge j.
+  // The accumulator runs three edges ahead of the DTC edge it serves. The
+  // divider takes its ratio at its own edge j+1 for the period that ends at
+  // edge j+3, so that ratio and the code for edge j+1 both leave flops at edge j.
 
   logic [15:0] accumulator;
   logic [16:0] accumulator_sum;
   logic        carry_ahead;
-  logic        carry_next;
 
   assign accumulator_sum = {1'b0, accumulator} + {1'b0, f_frac};
 
@@ -41,18 +41,15 @@ module grainclk_frac (
     if (!rst_n) begin
       accumulator <= '0;
       carry_ahead <= 1'b0;
-      carry_next  <= 1'b0;
     end else if (frac_en) begin
       accumulator <= accumulator_sum[15:0];
       carry_ahead <= accumulator_sum[16];
-      carry_next  <= carry_ahead;
     end else begin
       carry_ahead <= 1'b0;
-      carry_next  <= 1'b0;
     end
   end
 
-  assign ratio = n_int + {4'b0, carry_next};
+  assign ratio = n_int + {4'b0, carry_ahead};
 
   // CODE PRODUCT
 

@@ -21,8 +21,8 @@ xdtc vdda vssa div fb c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f
 xbb vdda vssa refbuf fb t0 t1 t2 t3 t4 t5 sign bbpd
 
 * WIRES BETWEEN BLOCKS
-cw_vctrl vctrl vssa 20f * wire estimate
-cw_div div vssa 10f * wire estimate
-cw_fb fb vssa 20f * wire estimate
-cw_refbuf refbuf vssa 20f * wire estimate
+cw_vctrl vctrl vssa 20f $ wire estimate
+cw_div div vssa 10f $ wire estimate
+cw_fb fb vssa 20f $ wire estimate
+cw_refbuf refbuf vssa 20f $ wire estimate
 .ends

@@ -234,7 +234,7 @@ module frac_tb;
     ratio_sum      = 0.0;
     for (int index = 0; index < edges; index++) begin
       fresh = pause_start < 0 || index < pause_start;
-      if (fresh && ratio_log[index] != n_value + model_carry(index + 2, alpha)) ratio_errors++;
+      if (fresh && ratio_log[index] != n_value + model_carry(index + 3, alpha)) ratio_errors++;
       if ((pause_start < 0 || index <= pause_start) &&
           residue_log[index] / 65536.0 != model_residue(index, alpha))
         residue_errors++;
@@ -310,7 +310,7 @@ module frac_tb;
         continue;
       end
       if (index >= segment_start + 3) begin
-        phase_step = ratio_log[index - 2] - n_value
+        phase_step = ratio_log[index - 3] - n_value
                      + (residue_log[index] - residue_log[index - 1]) / 65536.0;
         if (phase_step != alpha) phase_errors++;
       end

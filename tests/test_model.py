@@ -260,6 +260,14 @@ def test_spur_of_known_sine():
     assert high < level - 10
 
 
+def test_spur_at_half_the_reference():
+    loop = nominal_loop()
+    errors = 2e-12 * (-1.0) ** np.arange(64)
+    level, offset = model.spur(loop, errors)
+    assert offset == pytest.approx(25e6)
+    assert level == pytest.approx(20 * math.log10(2 * math.pi * loop.f_out * 1e-12 * abs(loop.closed_loop(25e6))))
+
+
 def test_spur_of_windowed_sine():
     loop = nominal_loop()
     errors = 2e-12 * np.sin(2 * math.pi * 16.37 * np.arange(8000) / 8000)
