@@ -137,7 +137,8 @@ while case < 2
 
 * EDGES
 * Every rising edge of out after the release, the clk rising edges before
-* it, and the ratio on the pins at that moment.
+* it, and the ratio on the pins at that moment. Counts taken as a mean
+* times a length are rounded, since they come out a few ulp off.
   let n = length(time)
   let last = n - 1
   let prior = n - 2
@@ -150,7 +151,7 @@ while case < 2
   let cup = (ca gt half) and (cb le half) and (tb gt start)
   let oup = (oa gt half) and (ob le half) and (tb gt start)
   let clk_cross = cup*(tb + (half - cb)*(ta - tb)/(ca - cb + 1e-9))
-  let edges = mean(oup)*length(oup)
+  let edges = floor(mean(oup)*length(oup) + 0.5)
   let ratio = (v(p0) + 2*v(p1) + 4*v(p2) + 8*v(p3) + 16*v(p4))/supply
   let tk = vector(edges + 1)
   let fk = vector(edges + 1)
@@ -162,7 +163,7 @@ while case < 2
     meas tran t_edge when v(out)=$&half rise=$&k td=$&start
     meas tran r_edge find v(ratio) at=$&t_edge
     let tk[k] = t_edge
-    let ck[k] = mean(cup and (tb lt t_edge))*length(cup)
+    let ck[k] = floor(mean(cup and (tb lt t_edge))*length(cup) + 0.5)
     let rk[k] = floor(r_edge + 0.5)
     let delay_sum = delay_sum + t_edge - vecmax(clk_cross*(clk_cross lt t_edge))
     if k < edges

@@ -56,6 +56,9 @@ let tmax = 10e-12
 * femtosecond, because a breakpoint that the accumulated time reaches to within
 * 1e-23 s aborts the transient with a timestep too small.
 let nudge = 0.137e-15
+* The operating point at ff needs source stepping (the pfd's reset loop), and
+* skipping the gmin steps that fail first saves about 1.5 s a run.
+option gminsteps=0
 
 * SEARCH STATE
 let lo = 0*vector(3)
@@ -272,7 +275,8 @@ alter @vdata[pwl] = dw
 let tstop = first + 11*period
 let applied = 0*vector(10)
 let qs = 0*vector(10)
-let delay = 0*vector(10)
+let high = 0*vector(10)
+let lag = 0*vector(10)
 tran 1p $&tstop 0 $&tmax
 let k = 0
 while k < 10
@@ -286,14 +290,15 @@ while k < 10
   meas tran qhigh integ v(q) from=$&from to=$&to > /dev/null
   let qs[k] = qread gt vh
   let applied[k] = tdat - tref
-  let delay[k] = qhigh/vdd - (from - tref)
+  let high[k] = qhigh/vdd
+  let lag[k] = tref - from
   let k = k + 1
 end
 destroy all
 let runs = runs + 1
 
 * q toggles every cycle while the signs are right, so the time q spends
-* high (or low) in the 5 ns after the edge gives the clock-to-q delay
+* high in the 5 ns after the reference edge gives the clock-to-q delay
 let wrong = 0
 let clk_to_q = 0
 let k = 0
@@ -302,12 +307,12 @@ while k < 10
     if applied[k] > 0
       let wrong = wrong + 1
     end
-    let this = 5e-9 - delay[k]
+    let this = 5e-9 - high[k] - lag[k]
   else
     if applied[k] < 0
       let wrong = wrong + 1
     end
-    let this = delay[k]
+    let this = high[k] - lag[k]
   end
   if this > clk_to_q
     let clk_to_q = this

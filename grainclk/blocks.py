@@ -81,12 +81,8 @@ rctl vctrl_src vctrl 1k
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
 xbuf vdda 0 ring clk div_clk clkbuf
 cload clk 0 200f
-xdiv vdda 0 div_clk p0 p1 p2 p3 p4 div divider
-vp0 p0 0 0
-vp1 p1 0 0
-vp2 p2 0 {{vdd}}
-vp3 p3 0 0
-vp4 p4 0 {{vdd}}
+* The divider's clock input, about 25 fF of TSPC gates behind the buffer's tap.
+cdivl div_clk 0 25f
 .control
 set num_threads=1
 {runs}
@@ -101,7 +97,7 @@ def oscillator_frequencies(corner, points, name="preset_oscillator"):
     for index, (band, vctrl) in enumerate(points):
         half = 0.5 * corner.vdd
         runs.append(f"alterparam band={band}\nalterparam vc={vctrl}\nreset\ntran 20p 40n\n"
-                    f"meas tran span{index} trig v(clk) val={half} rise=10 targ v(clk) val={half} rise=30\n"
+                    f"meas tran span{index} trig v(clk) val={half} rise=3 targ v(clk) val={half} rise=8\n"
                     f"echo \"freq{index} = $&span{index}\"")
     body = OSCILLATOR.format(bits=bits, runs="\n".join(runs))
     figures = corner.run(name, corner.deck("ring frequency for the loop preset", body))
@@ -110,15 +106,25 @@ def oscillator_frequencies(corner, points, name="preset_oscillator"):
         span = figures.get(f"freq{index}")
         if span is None or span <= 0:
             raise SimulationError(f"no frequency for point {points[index]}")
-        result.append(20 / span)
+        result.append(5 / span)
     return result
 
 
 def preset_for(corner, target, window=(0.5, 1.2), name="preset_oscillator"):
     """Band and vctrl that put the ring on target, and Kvco there (Hz/V)."""
     centre = sum(window) / 2
-    scan = oscillator_frequencies(corner, [(band, centre) for band in range(16)], name + "_scan")
-    band = int(np.argmin([abs(math.log(f / target)) for f in scan]))
+    # Bands rise with their code, so a binary search at mid-window finds the
+    # band whose centre lies nearest the target.
+    low_band, high_band = 0, 15
+    while high_band - low_band > 1:
+        middle = (low_band + high_band) // 2
+        (f_middle,) = oscillator_frequencies(corner, [(middle, centre)], f"{name}_scan{middle}")
+        if f_middle < target:
+            low_band = middle
+        else:
+            high_band = middle
+    ends = oscillator_frequencies(corner, [(low_band, centre), (high_band, centre)], name + "_pair")
+    band = low_band if abs(math.log(ends[0] / target)) <= abs(math.log(ends[1] / target)) else high_band
     low, high = window
     edges = oscillator_frequencies(corner, [(band, low), (band, centre), (band, high)], name + "_band")
     if not edges[0] <= target <= edges[2]:

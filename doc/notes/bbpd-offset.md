@@ -30,7 +30,7 @@ We added 35 fixed units (xc8) on the data side, about 200 ps at tt, so that code
 | Corner | offset_ps | trim_code | trim_half_span_ps |
 |---|---|---|---|
 | tt_27C_1v80 | 0.7 | 32 | 198.9 |
-| ss_125C_1v71 | -55.3 | 37 | 316.5 |
-| ff_m40C_1v89 | 20.7 | 27 | 125.8 |
+| ss_125C_1v71 | -54.6 | 37 | 316.5 |
+| ff_m40C_1v89 | 20.7 | 27 | 124.4 |
 
-Each offset lies well inside the trim span at its corner.
+Each offset lies well inside the trim span at its corner. Across ten mismatch samples the offset at code 32 spread from -55 to +48 ps at tt (sigma 33 ps), -139 to +19 ps at ss and -13 to +52 ps at ff, and wrong_signs was 0 in all 30 samples.

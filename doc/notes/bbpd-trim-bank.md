@@ -4,7 +4,7 @@ The first cut hung the trim bank on the node that falls when the reference rises
 
 ## What was seen
 
-In the sampler testbench at tt_27C_1v80 (schematic), the threshold at code 0 read 161 ps when each bisection run started from the operating point, but 57 ps in a run of 50 MHz reference cycles at the same code. Earlier, with the code changing from one cycle to the next, thresholds moved by 10 to 15 ps from run to run.
+In the sampler testbench at tt_27C_1v80 (schematic), the threshold at code 0 read 161 ps when each bisection run started from the operating point, but 57 ps in a run of 50 MHz reference cycles at the same code.
 
 ## Cause
 

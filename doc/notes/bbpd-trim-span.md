@@ -12,4 +12,4 @@ From tt to ff the step shrinks to about 0.63 of its value, because the MIM capac
 
 ## Fix
 
-xm4 and xm12 went down to W = 2.4 µm. Nominal half spans are now 198.9 ps at tt, 316.5 ps at ss and 125.8 ps at ff (schematic). The price is a coarser step at ss, 10 to 11 ps, so the trimmed residual there can reach about 5.5 ps. That still leaves about 4 ps before a 10 ps error could read with the wrong sign.
+xm4 and xm12 went down to W = 2.4 µm. Nominal half spans are now 198.9 ps at tt, 316.5 ps at ss and 124.4 ps at ff (schematic), and the lowest of ten mismatch samples at ff is 116.2 ps. The price is a coarser step at ss, 10 to 11 ps, so the trimmed residual there can reach about 5.5 ps. That still leaves about 4 ps before a 10 ps error could read with the wrong sign.

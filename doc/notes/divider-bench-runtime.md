@@ -1,4 +1,4 @@
-# Divide bench: run time and two bench faults
+# Divide bench: run time and three bench faults
 
 ## Run time
 
@@ -19,9 +19,9 @@ Where the time goes, as measured on a 40 ns run at about 1.0 GHz (tt_27C_1v80):
 
 The sequencer doubles the time points, because every digital event is a breakpoint for the analog step. We left the tolerances at their defaults.
 
-## Fault: a comparison read as arithmetic
+## Fault: counts that are not whole numbers
 
-The first short run reported 5 of 14 periods wrong in the fastest band although every period matched its ratio. In ngspice's control language `if ck[after] - ck[next] ne rk[k]` is not read as a comparison of the difference. We now assign the difference to its own vector before comparing.
+The first short runs reported 5 and then 6 of 14 periods wrong in the fastest band (tt_27C_1v80, schematic), although the out edge times showed every period equal to its ratio. The edge counts were taken as the mean of a 0/1 vector times its length, which comes out a few ulp off a whole number once the vector is tens of thousands of points long, so equal counts compared as unequal from the eighth period on. An expression of the form `ck[after] - ck[next] ne rk[k]` in an `if` was a second suspect. Both counts are now rounded, and the difference is assigned to its own vector before the comparison.
 
 ## Fault: the sequencer stops in the second run
 

@@ -24,3 +24,5 @@ The clock keeps running while the cell is bypassed, so the held state is refresh
 A cycle model of the flop equations was run first over every ratio pair, with the ratio changing 2 to 7 clock cycles after each rising edge of out, and from 300 random starting states. It found no wrong period.
 
 The divide bench checks the transistor schematic at every corner. Its ratio list holds the 15/16 sequence 15, 15, 16, 16, 15, 16, 15, which crosses the boundary in both directions, alone and after a repeat, and the 8/31 sequence 8, 8, 31, 31, 8, which enters and leaves the bypass with the largest change of cell 3's count. Both run once in band 15 at 1.2 V and once at about 1.0 GHz. Any period that differs from the ratio on the pins at the rising edge before it is a miscount.
+
+On a 14-entry list (16, 16, 8, 31, 8, 8, 15, 16, 16, 15, 15, 16, 20, 19) at tt_27C_1v80, schematic, all 28 periods were right: 14 in band 15 at 1.2 V (1725 MHz) and 14 at 1011 MHz. That list crosses 15/16 in both directions and enters and leaves the bypass at 8/31. The 44-entry list in the deck has not yet finished a run.

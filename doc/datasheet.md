@@ -1,0 +1,51 @@
+# grainclk datasheet
+
+grainclk is a fractional-N clock generator for per-tile clocks in SKY130 at
+1.8 V. It multiplies a 50 MHz reference to f_out = 50 MHz × (N + F/65536), N
+from 10 to 19 and F a 16-bit fraction, between 0.5 and 1.0 GHz. A DTC in the
+feedback path cancels the fractional error before the detector.
+
+Every figure below names the run that made it and whether it comes from the
+schematic (transistors with estimated wire loads), the model, or an extracted
+layout. No block has been drawn yet, so nothing is from an extracted layout.
+Figures of `signoff run` are in `spec/table.md` of its output folder; the
+figures here were read from the named `signoff sim` runs.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | 1.8 V analog |
+| ref_in | input | 50 MHz reference |
+| clk_out | output | tile clock into 200 fF |
+| refbuf | output | buffered reference, clock of the logic's reference domain |
+| fb | output | DTC output, clock of the logic's fb domain |
+| sign | output | bang-bang sampler decision, 1 when fb is early |
+| p[4:0] | input | divider ratio, 8 to 31, taken at the divider's edge for the period after next |
+| c[4:0], f[14:0] | input | DTC coarse tap and fine thermometer code |
+| t[5:0] | input | sampler threshold trim, code 32 nominal |
+| b[3:0] | input | oscillator band, higher is faster |
+| cp[4:0] | input | pump current in 5 µA units, set to N |
+| preset | input | ties vctrl to the preset level (about 0.84 V) |
+
+The logic (vddd, rst_n, the register port, locked and lock_lost) is not built
+yet; in the loop run the fractional datapath `rtl/grainclk_frac.sv` drives p,
+c and f.
+
+## Blocks at the typical corner
+
+| Block | Figure | Value | Source |
+|---|---|---|---|
+| vco | band range over 0.5 to 1.2 V | 280 to 1726 MHz | schematic, oscillator bench, tt_27C_1v80 |
+| vco | Kvco/f over bands and window | 0.442 to 0.494 /V | schematic, oscillator bench, tt_27C_1v80 |
+| vco | least band overlap | 13.2 % | schematic, oscillator bench, tt_27C_1v80 |
+| clkbuf | duty at 1.0 GHz into 200 fF, 10 mismatch samples | 48.74 to 50.41 % | schematic, clock bench, tt_27C_1v80 |
+| clkbuf | supply at 1 GHz into 200 fF | 1.36 mW | schematic, clock bench, tt_27C_1v80 |
+| pfd | reset delay | 0.390 ns | schematic, detector bench, tt_27C_1v80 |
+| chargepump | static phase error, worst of 10 samples | 45.9 ps | schematic, detector bench, tt_27C_1v80 |
+| chargepump | Icp up and down, code 19 at 0.85 V | 97.9 and 98.9 µA | schematic, detector bench, tt_27C_1v80 |
+| dtc | coarse range, fine step, fine span | 2.75 ns, 9.18 ps, 1.34 coarse steps | schematic, delay bench, tt_27C_1v80 |
+| bbpd | trim half span, wrong signs over 10 samples | 198.9 ps, 0 | schematic, sampler bench, tt_27C_1v80 |
+
+Each row of the specification is judged at every corner by `signoff run`; the
+corner figures are in the notes of each block under `doc/notes/`.
