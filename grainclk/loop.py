@@ -233,10 +233,11 @@ def lock_figures(time, waves, vdd, n_total, settled=16, counted=10):
     cycles = measure.cycles_per_period(output, last)
     frequency_error = np.abs(cycles / n_total - 1) * 1e6
 
-    # Divider periods: cycles counted against the ratio on the bus when each began.
-    window = divided[divided > reference[-(counted + 1)] - T_REF / 2]
-    starts, stops = window[:-1], window[1:]
-    asked = ratio_bus(time, waves, vdd, starts)
+    # Divider periods: cycles counted against the ratio that the divider took
+    # from the bus at the edge before the period began.
+    window = divided[divided > reference[-(counted + 2)] - T_REF / 2]
+    taken, starts, stops = window[:-2], window[1:-1], window[2:]
+    asked = ratio_bus(time, waves, vdd, taken)
     held = np.interp(stops, clock, np.arange(clock.size)) - np.interp(starts, clock, np.arange(clock.size))
     count_errors = int(np.count_nonzero(np.abs(held - asked) > 0.5))
 

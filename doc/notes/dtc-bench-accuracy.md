@@ -16,4 +16,12 @@ The delay testbench holds 343 MOSFETs, 334 of them in the dtc. One Newton iterat
 
 ## Cost
 
-A corner takes about 9 to 15 minutes of wall time on the shared machine, which is well over the 2-minute aim. Most of the cost is in the 71 periods that the rows need, each of which sends two edges through up to 31 taps. The fine sweep alone takes about 4 to 9 minutes at the tight tolerance. Sweeping the fine code at tap 0 or dropping to 10 alternating periods would save a third.
+Wall time of one corner through `signoff sim` on the shared machine, with about eight ngspice runs on its eight cores:
+
+| Corner | Wall time |
+|---|---|
+| tt_27C_1v80 | 914 s |
+| ss_125C_1v71 | 498 s |
+| ff_m40C_1v89 | 1119 s |
+
+This is far over the 2-minute aim. The rows need 71 periods, and each period sends two edges through up to 31 taps. The fine sweep at the tight tolerance takes about half of the time. Sweeping the fine code at tap 0, or dropping to 10 alternating periods, would save about a third.
