@@ -95,12 +95,12 @@ set num_threads=1
 option noinit
 option klu
 tran 20p {stop} 0 20p
-wrdata {wave} v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk) v(p4) v(p3) v(p2) v(p1) v(p0) i(vsup)
+wrdata {wave} v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk) v(p4) v(p3) v(p2) v(p1) v(p0) v(x1.xlf.nz) i(vsup)
 rusage
 .endc
 """
 
-WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "supply"]
+WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
 
 
 def loop_deck(corner, preset, stop, ref_start, wave, xtrtol=False):
@@ -314,11 +314,20 @@ def settled_figures(time, waves, vdd, table, n_total, settled=16):
     }, errors, reference
 
 
-def model_agreement(preset, n_int, errors, compare=40):
+def model_agreement(preset, n_int, errors, reference, time, waves, start=3, compare=40):
+    """Model against the run from the reference edge `start` on, where the datapath's
+    start-up (its first ratios come from reset, not from the accumulator) is over.
+    The model starts from the filter voltages measured there, less their settled values."""
     loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
-    predicted = loop_model.phase_step(-errors[0], errors.size)
-    count = min(errors.size, compare)
-    return model.agreement_pct(predicted[:count], errors[:count]), predicted
+    edge = reference[start]
+    settled = time >= reference[-2]
+    state = [window_mean(time, waves[name], edge - 1.5e-9, edge - 0.5e-9) - float(np.mean(waves[name][settled]))
+             for name in ("vc1", "vctrl")]
+    measured = errors[start:]
+    predicted = loop_model.phase_step(-measured[0], measured.size, filter_state=state)
+    count = min(measured.size, compare)
+    shown = np.concatenate([np.full(start, np.nan), predicted])
+    return model.agreement_pct(predicted[:count], measured[:count]), shown
 
 
 def whole_loop(corner, preset, args):
@@ -335,7 +344,7 @@ def whole_loop(corner, preset, args):
     stop = ref_start + (args.periods + 0.5) * T_REF
     t, waves = run_loop(corner, preset, stop, ref_start, "loop")
     figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
-    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors)
+    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
     return figures, (t, waves, errors, reference, predicted)
 
 
@@ -347,7 +356,7 @@ def two_runs(corner, preset, args):
     stop = ref_start + (args.periods + 0.5) * T_REF
     t, waves = run_settle(corner, preset, table, stop, ref_start, "settle")
     figures, errors, reference = settled_figures(t, waves, corner.vdd, table, preset["n_total"])
-    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors)
+    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
     shown = (t, waves, errors, reference, predicted)
 
     # Ten cycles on transistors, started from the settled filter state and phase.
@@ -371,7 +380,7 @@ def main(argv=None):
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
     parser.add_argument("--phase-error", type=float, default=2e-9, help="initial detector error, s (feedback late)")
-    parser.add_argument("--periods", type=int, default=60, help="reference periods after the first reference edge")
+    parser.add_argument("--periods", type=int, default=75, help="reference periods after the first reference edge")
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles of the transistor run started in lock")
     parser.add_argument("--whole", action="store_true", help="every block on transistors for the whole settling")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")

@@ -192,9 +192,10 @@ class Loop:
 
     # TIME DOMAIN
 
-    def phase_step(self, step, periods, substeps=40):
+    def phase_step(self, step, periods, substeps=40, filter_state=(0.0, 0.0)):
         """Detector error (feedback less reference, s) at each reference edge after the
-        reference edges move later by `step` seconds, from a settled loop.
+        reference edges move later by `step` seconds, from a settled loop or from the
+        given deviations of the C1 and vctrl voltages from their settled values.
 
         The pump pulse lasts as long as the error, and the filter and ring are stepped
         exactly over each substep with the pump current held.
@@ -204,7 +205,7 @@ class Loop:
         transition = transition.tolist()
         drive = drive.tolist()
 
-        state = [0.0, 0.0, 0.0]
+        state = [float(filter_state[0]), float(filter_state[1]), 0.0]
         errors = np.empty(periods)
         for k in range(periods):
             error = -step - state[2]

@@ -1,11 +1,13 @@
 """Model figures of the loop at one corner, from the band table, pump current, loop
 filter and DTC fine step measured at that corner.
 
-spur_dbc, jitter_ps and lock_time_us are not printed yet: the spur needs the DTC INL of
-the extracted layout, and the jitter needs block noise runs that are not built."""
+spur_dbc, jitter_ps and lock_time_us are not printed yet. The spur needs the DTC INL of
+the extracted layout, the jitter needs block noise runs that are not built, and lock
+time has no model yet."""
 
 import concurrent.futures
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -28,8 +30,7 @@ def print_figure(name, value):
 
 # BAND TABLE
 
-def band_points(bands=BAND_COUNT, volts=BAND_VOLTS):
-    return [(band, vctrl) for band in range(bands) for vctrl in volts]
+BAND_FIGURE = re.compile(r"^f_b(\d+)_v(\d{4})_mhz$")
 
 
 def band_table(points, frequencies, bands=BAND_COUNT):
@@ -47,11 +48,29 @@ def band_table(points, frequencies, bands=BAND_COUNT):
     for band, curve in table.items():
         curve.sort()
         volts, freqs = np.array(curve).T
-        if len(curve) < 2 or np.any(np.diff(volts) <= 0):
-            raise measure.MeasureError(f"band {band} needs two or more distinct control voltages")
+        if len(curve) != len(BAND_VOLTS) or np.any(np.diff(volts) <= 0):
+            raise measure.MeasureError(f"band {band} needs one point at each of {BAND_VOLTS} V, not {volts}")
         if np.any(np.diff(freqs) <= 0):
             raise measure.MeasureError(f"band {band} does not rise with vctrl: {freqs / 1e6} MHz")
     return table
+
+
+def bench_band_table(figures, bands=BAND_COUNT):
+    """Band table from the oscillator bench's f_bNN_vMMMM_mhz figures (vctrl in mV)."""
+    points, frequencies = [], []
+    for name, value in figures.items():
+        match = BAND_FIGURE.match(name)
+        if match:
+            points.append((int(match.group(1)), int(match.group(2)) / 1000))
+            frequencies.append(value * 1e6)
+    return band_table(points, frequencies, bands)
+
+
+def bands_measured(corner, deck=ROOT / "benches" / "oscillator.sp"):
+    """Band table of the oscillator bench, run at this corner."""
+    lines = deck.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return bench_band_table(corner.run("model_bands", corner.deck("band table", body)))
 
 
 # PUMP CURRENT
@@ -209,51 +228,6 @@ def filter_measured(corner):
     return filter_values(FILTER_FREQUENCIES, admittances)
 
 
-# DTC FINE STEP
-
-# The delay bench's own fine sweep at tap 15, without its coarse sweep, which
-# takes most of its run time and is not needed here.
-FINE_SWEEP = """
-.control
-set num_threads=1
-option reltol=1e-4 trtol=1
-tran 10p 184.3n 0 2n
-let half = v(vdd)[0]/2
-let fine = vector(16) - 1
-let n = 0
-while n < 16
-  let start = 4e-9 + (n+1)*10e-9
-  let dn = -1
-  meas tran dn trig v(in) val=$&half rise=1 td=$&start targ v(out) val=$&half rise=1 td=$&start
-  let fine[n] = dn
-  let n = n + 1
-end
-if vecmin(fine) > 0
-  let fine_span_ps = (fine[15] - fine[0])*1e12
-  let fine_step_max_ps = vecmax(fine[1,15] - fine[0,14])*1e12
-  echo "fine_span_ps = $&fine_span_ps"
-  echo "fine_step_max_ps = $&fine_step_max_ps"
-else
-  echo "error: a fine delay was not measured"
-end
-.endc
-"""
-
-
-def dtc_fine_step(corner, deck=ROOT / "benches" / "delay.sp"):
-    """Mean fine step of the DTC (s) over its 15 fine codes at tap 15."""
-    lines = deck.read_text().splitlines()
-    circuit = lines[1:lines.index(".control")]
-    figures = corner.run("model_fine", corner.deck("DTC fine step", "\n".join(circuit) + FINE_SWEEP))
-    try:
-        span, largest = figures["fine_span_ps"] * 1e-12, figures["fine_step_max_ps"] * 1e-12
-    except KeyError as error:
-        raise SimulationError(f"the fine sweep printed no {error.args[0]}") from None
-    if not 0 < span / 15 <= largest:
-        raise measure.MeasureError(f"fine span {span * 1e12:.2f} ps and largest step {largest * 1e12:.2f} ps make no DTC")
-    return span / 15
-
-
 # MODEL
 
 def model_figures(table, unit, filter_rc, fine_step):
@@ -279,20 +253,18 @@ def model_figures(table, unit, filter_rc, fine_step):
 
 def main():
     corner = Corner.from_environment()
-    points = band_points()
 
-    # The fine sweep and the band run take most of the time, so they run side by side.
+    # The DTC and band runs take most of the time, so they run side by side.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        fine_job = pool.submit(dtc_fine_step, corner)
-        band_job = pool.submit(blocks.oscillator_frequencies, corner, points, "model_bands")
+        delay_job = pool.submit(blocks.dtc_steps, corner)
+        band_job = pool.submit(bands_measured, corner)
         pump_job = pool.submit(pump_currents, corner)
         filter_job = pool.submit(filter_measured, corner)
-        fine_step = fine_job.result()
-        frequencies = band_job.result()
+        fine_step, _ = delay_job.result()
+        table = band_job.result()
         up, down = pump_job.result()
         filter_rc = filter_job.result()
 
-    table = band_table(points, frequencies)
     unit = pump_unit(up, down)
     figures = model_figures(table, unit, filter_rc, fine_step)
     figures.update({
@@ -302,8 +274,6 @@ def main():
         "filter_c1_pf": filter_rc[1] * 1e12,
         "filter_c2_pf": filter_rc[2] * 1e12,
         "dtc_fine_step_ps": fine_step * 1e12,
-        "band_fmin_mhz": min(frequencies) / 1e6,
-        "band_fmax_mhz": max(frequencies) / 1e6,
     })
     for name, value in figures.items():
         if not math.isfinite(value):

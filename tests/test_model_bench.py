@@ -8,8 +8,8 @@ from grainclk.measure import MeasureError
 
 
 def flat_table(bands=16):
-    """Frequencies of band_points() with band b at (500 + 40 b) MHz x (1 + 0.4 (v - 0.85))."""
-    points = model_bench.band_points(bands)
+    """Band b at (500 + 40 b) MHz x (1 + 0.4 (v - 0.85)), at each of the bench's three vctrl."""
+    points = [(band, vctrl) for band in range(bands) for vctrl in model_bench.BAND_VOLTS]
     return points, [(500e6 + 40e6 * band) * (1 + 0.4 * (vctrl - 0.85)) for band, vctrl in points]
 
 
@@ -55,6 +55,23 @@ def test_band_table_falling_band():
     frequencies[4] = frequencies[3]
     with pytest.raises(MeasureError, match="band 1 does not rise"):
         model_bench.band_table(points, frequencies)
+
+
+def test_band_table_from_bench_figures():
+    points, frequencies = flat_table()
+    figures = {f"f_b{band:02d}_v{round(vctrl * 1000):04d}_mhz": frequency / 1e6
+               for (band, vctrl), frequency in zip(points, frequencies)}
+    figures.update({"fmin_mhz": 430.0, "kvco_rel_max": 0.45})
+    table = model_bench.bench_band_table(figures)
+    expected = model_bench.band_table(points, frequencies)
+    assert sorted(table) == sorted(expected)
+    for band, curve in expected.items():
+        assert np.array(table[band]) == pytest.approx(np.array(curve), rel=1e-12)
+    assert table[15][2] == (1.2, pytest.approx(1254e6))
+
+    del figures["f_b09_v0850_mhz"]
+    with pytest.raises(MeasureError, match="band 9"):
+        model_bench.bench_band_table(figures)
 
 
 def test_band_table_length_mismatch():

@@ -57,4 +57,4 @@ off. `SIGNOFF OPEN` means that every item still failing is listed in
 
 ## Results
 
-Results are filled in from the last sign-off run; see "Results" below.
+RESULTS_TABLE
