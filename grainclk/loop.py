@@ -67,14 +67,27 @@ def cosim_lines(n_int, f_frac, gain, k_ratio, frac_en=True):
     ])
 
 
-def static_sources(band, pump_code, trim=32):
+def static_sources(band, pump_code, pump_on, trim=32):
+    """Band, trim and preset are held; the pump code steps from 0 to N at pump_on."""
     lines = []
     for name, value, width in (("b", band, 4), ("cp", pump_code, 5), ("t", trim, 6)):
         for bit in range(width):
-            level = "{vdd}" if (value >> bit) & 1 else "0"
-            lines.append(f"v{name}{bit} {name}{bit} 0 {level}")
+            high = (value >> bit) & 1
+            if name == "cp" and high:
+                lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 0 {pump_on:.6g} 0 {pump_on + 50e-12:.6g} {{vdd}})")
+            else:
+                lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if high else '0'}")
     lines.append("vpreset preset 0 0")
     return "\n".join(lines)
+
+
+# The first two divided edges after reset are not the accumulator's: the
+# period ending at edge 1 is the one the divider held before reset, and edge 1
+# carries the residue of reset. The pump is therefore held off (code 0) until
+# just after the third feedback edge, so the run starts from the preset filter
+# voltages with the phase error it was given.
+PUMP_ON_EDGE = 2
+START = 70e-9
 
 
 LOOP = """
@@ -89,6 +102,8 @@ x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
 cload clk_out 0 200f
 {cosim}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1}
+* The divider's ratio register powers up holding N, as it would after a period at N.
+.ic {register}
 .control
 set num_threads=1
 {xtrtol}
@@ -103,11 +118,12 @@ rusage
 WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
 
 
-def loop_deck(corner, preset, stop, ref_start, wave, xtrtol=False):
+def loop_deck(corner, preset, stop, ref_start, pump_on, wave, xtrtol=False):
     band, vctrl, gain, k_ratio, n_int, f_frac = (preset[k] for k in ("band", "vctrl", "gain", "k_ratio", "n_int", "f_frac"))
+    register = " ".join(f"v(x1.xdiv.pr{bit}b)={0 if (n_int >> bit) & 1 else '{vdd}'}" for bit in range(5))
     body = LOOP.format(
-        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
-        static=static_sources(band, n_int), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
+        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF, register=register,
+        static=static_sources(band, n_int, pump_on), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
         vctrl=vctrl, vc1=preset.get("vc1", vctrl), xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
     return corner.deck(f"grainclk loop, N={n_int} F=0x{f_frac:04X}", body, extra=[ROOT / "spice" / "grainclk.sp"])
 
@@ -119,11 +135,11 @@ def check_cosim_log(corner, name):
             raise SimulationError(f"d_cosim did not start the datapath ({bad}), see {name}.log")
 
 
-def run_loop(corner, preset, stop, ref_start, name):
+def run_loop(corner, preset, stop, ref_start, pump_on, name):
     wave = corner.workdir / f"{name}.wrdata"
     if wave.exists():
         wave.unlink()
-    corner.run(name, loop_deck(corner, preset, stop, ref_start, wave.name))
+    corner.run(name, loop_deck(corner, preset, stop, ref_start, pump_on, wave.name))
     check_cosim_log(corner, name)
     time, values = measure.read_wrdata(wave, len(WAVES))
     return time, dict(zip(WAVES, values))
@@ -179,7 +195,7 @@ rusage
 SETTLE_WAVES = ["ref_in", "fb", "vctrl", "div", "vc1", "supply"]
 
 
-def settle_deck(corner, preset, table, stop, ref_start, wave):
+def settle_deck(corner, preset, table, stop, ref_start, pump_on, wave):
     gain_code = int(round(preset["gain"] * 64))
     k_code = int(round(preset["k_ratio"] * 64))
     static = [1, *bits(preset["n_int"], 5), *bits(preset["f_frac"], 16), *bits(gain_code, 16), *bits(k_code, 10)]
@@ -188,7 +204,7 @@ def settle_deck(corner, preset, table, stop, ref_start, wave):
     nets = [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
     body = SETTLE.format(
         ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
-        static=static_sources(preset["band"], preset["n_int"]),
+        static=static_sources(preset["band"], preset["n_int"], pump_on),
         volts=" ".join(f"{v:.4f}" for v, _ in table), freqs=" ".join(f"{f:.6e}" for _, f in table),
         start="\n".join(START_KICK), vvp=SETTLE_VVP,
         static_bits=" ".join("one" if bit else "zero" for bit in static),
@@ -197,11 +213,11 @@ def settle_deck(corner, preset, table, stop, ref_start, wave):
     return corner.deck(f"grainclk settling run, behavioural ring and divider, N={preset['n_int']} F=0x{preset['f_frac']:04X}", body)
 
 
-def run_settle(corner, preset, table, stop, ref_start, name):
+def run_settle(corner, preset, table, stop, ref_start, pump_on, name):
     wave = corner.workdir / f"{name}.wrdata"
     if wave.exists():
         wave.unlink()
-    corner.run(name, settle_deck(corner, preset, table, stop, ref_start, wave.name))
+    corner.run(name, settle_deck(corner, preset, table, stop, ref_start, pump_on, wave.name))
     check_cosim_log(corner, name)
     time, values = measure.read_wrdata(wave, len(SETTLE_WAVES))
     return time, dict(zip(SETTLE_WAVES, values))
@@ -287,11 +303,12 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def first_feedback_edge(time, waves, vdd, window):
+def start_times(time, waves, vdd, window, phase_error):
+    """First reference edge and pump turn-on from a run with the reference held low."""
     edges = measure.crossings(time, waves["fb"], vdd / 2)
-    if edges.size == 0:
-        raise measure.MeasureError(f"no feedback edge in the first {window * 1e9:.0f} ns")
-    return float(edges[0])
+    if edges.size <= PUMP_ON_EDGE:
+        raise measure.MeasureError(f"{edges.size} feedback edges in the first {window * 1e9:.0f} ns")
+    return float(edges[0]) - phase_error - 75e-12, float(edges[PUMP_ON_EDGE]) + 1e-9
 
 
 def settled_figures(time, waves, vdd, table, n_total, settled=16):
@@ -314,10 +331,9 @@ def settled_figures(time, waves, vdd, table, n_total, settled=16):
     }, errors, reference
 
 
-def model_agreement(preset, n_int, errors, reference, time, waves, start=3, compare=40):
-    """Model against the run from the reference edge `start` on, where the datapath's
-    start-up (its first ratios come from reset, not from the accumulator) is over.
-    The model starts from the filter voltages measured there, less their settled values."""
+def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE + 1, compare=40):
+    """Model against the run from the first reference edge with the pump on. The
+    model starts from the filter voltages measured there, less their settled values."""
     loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
     edge = reference[start]
     settled = time >= reference[-2]
@@ -332,17 +348,17 @@ def model_agreement(preset, n_int, errors, reference, time, waves, start=3, comp
 
 def whole_loop(corner, preset, args):
     """Every block on transistors from the phase error to the settled window."""
-    t, waves = run_loop(corner, preset, 45e-9, 1.0, "loop_start")
-    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - args.phase_error - 75e-12
+    t, waves = run_loop(corner, preset, START, 1.0, 1.0, "loop_start")
+    ref_start, pump_on = start_times(t, waves, corner.vdd, START, args.phase_error)
     if args.trial:
         import time as clock
         began = clock.time()
-        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, "loop_trial")
+        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, pump_on, "loop_trial")
         print_figure("trial_wall_s", clock.time() - began)
         print_figure("trial_points", t.size)
         return None
     stop = ref_start + (args.periods + 0.5) * T_REF
-    t, waves = run_loop(corner, preset, stop, ref_start, "loop")
+    t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop")
     figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
     figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
     return figures, (t, waves, errors, reference, predicted)
@@ -351,10 +367,10 @@ def whole_loop(corner, preset, args):
 def two_runs(corner, preset, args):
     """Settling with a fitted ring and divider, then ten cycles on transistors alone from lock."""
     table = blocks.oscillator_table(corner, preset["band"])
-    t, waves = run_settle(corner, preset, table, 45e-9, 1.0, "settle_start")
-    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - args.phase_error - 75e-12
+    t, waves = run_settle(corner, preset, table, START, 1.0, 1.0, "settle_start")
+    ref_start, pump_on = start_times(t, waves, corner.vdd, START, args.phase_error)
     stop = ref_start + (args.periods + 0.5) * T_REF
-    t, waves = run_settle(corner, preset, table, stop, ref_start, "settle")
+    t, waves = run_settle(corner, preset, table, stop, ref_start, pump_on, "settle")
     figures, errors, reference = settled_figures(t, waves, corner.vdd, table, preset["n_total"])
     figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
     shown = (t, waves, errors, reference, predicted)
@@ -363,9 +379,10 @@ def two_runs(corner, preset, args):
     last = t >= reference[-2]
     locked = dict(preset, vctrl=float(np.mean(waves["vctrl"][last])), vc1=float(np.mean(waves["vc1"][last])))
     offset = float(np.mean(errors[-16:]))
-    t, waves = run_loop(corner, locked, 45e-9, 1.0, "cycles_start")
-    ref_start = first_feedback_edge(t, waves, corner.vdd, 45e-9) - offset - 75e-12
-    t, waves = run_loop(corner, locked, ref_start + (args.cycles + 1.5) * T_REF, ref_start, "cycles")
+    t, waves = run_loop(corner, locked, START, 1.0, 1.0, "cycles_start")
+    ref_start, pump_on = start_times(t, waves, corner.vdd, START, offset)
+    stop = ref_start + (args.cycles + PUMP_ON_EDGE + 2.5) * T_REF
+    t, waves = run_loop(corner, locked, stop, ref_start, pump_on, "cycles")
     cycle_figures, cycle_errors, _ = lock_figures(t, waves, corner.vdd, preset["n_total"],
                                                   settled=args.cycles, counted=args.cycles)
     for key in ("count_errors", "counted_periods", "sign_errors", "power_mw"):

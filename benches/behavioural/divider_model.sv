@@ -15,12 +15,14 @@ module divider_model #(
   logic [4:0] pending;                     // taken at the last rising edge of out
 
   // As in the transistor divider, the ratio on the bus at a rising edge of out
-  // sets the period that starts at the next rising edge.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // sets the period that starts at the next rising edge. While reset is
+  // asserted both stored ratios follow the bus, as the transistor divider's
+  // register does once it has run at N.
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       count   <= 5'd1;
-      length  <= 5'd20;
-      pending <= 5'd20;
+      length  <= ratio;
+      pending <= ratio;
       out     <= 1'b0;
     end else if (count >= length) begin
       count   <= 5'd1;
