@@ -24,8 +24,8 @@ yet and the case is listed in ``signoff/pending``.
      - blocks the product
      - The fb domain computes the code one cycle ahead and the DTC latches it
        on the falling edge leaving its last tap.
-     - Row dtc_glitches (delay bench, every corner). Ten transistor cycles at
-       N=10, F=0xC000: pending.
+     - Row dtc_glitches (delay bench, every corner): covered. Ten transistor
+       cycles at N=10, F=0xC000: pending.
    * - R2
      - N=14, F=0x8000: the sampler's decision is paired with its own residue or
        the previous one depending on the corner, and the gain runs to its limit.
@@ -40,8 +40,9 @@ yet and the case is listed in ``signoff/pending``.
      - misses bandwidth and phase_margin
      - About 70% fixed ring current, a band-switched degenerated V-to-I, and
        every bias current V/R on res_high_po.
-     - Rows kvco_low and kvco_high (oscillator bench, reported). Model rows
-       bandwidth and margin: pending.
+     - Rows kvco_low and kvco_high (oscillator bench, reported) and the model
+       rows bandwidth_low, bandwidth_high and phase_margin from the measured
+       band table, pump current and filter at each corner: covered.
    * - R4
      - A 3% hop after a search at ratio N lands 6.7% from the searched band
        frequency and reruns a 10 us search.
@@ -54,7 +55,8 @@ yet and the case is listed in ``signoff/pending``.
        gain to its rail.
      - misses frac_spur
      - Trim of 6 bits at 4 ps (about 128 ps each way); LMS freezes at a limit.
-     - Row sampler_trim (sampler bench). Logic cases: pending.
+     - Row sampler_trim (sampler bench, every corner): covered. Logic cases:
+       pending.
    * - R6
      - Near-integer words: inside the bandwidth the sampler sees the DTC error
        through 1 - H and sign-error LMS takes the wrong sign.
@@ -72,14 +74,15 @@ yet and the case is listed in ``signoff/pending``.
        its range falls to 1.3 ns.
      - misses dtc_range at a crossing
      - DTC bias is V/R on res_high_po, so its delay tracks R C.
-     - Delay bench at the three corners; the crossings run: pending.
+     - Delay bench at the three corners: covered. The crossings run: pending.
    * - R9
      - The transistor loop at a 10 ps step for 3 us costs 45 to 90 minutes a
        corner.
      - misses the CI aim
      - The loop starts near lock and runs about 1.2 us, after a 200 ns trial
        that fixes its cost.
-     - The trial is recorded in ``doc/notes/loop-cost.md``.
+     - The trial is recorded in ``doc/notes/loop-cost.md``; the loop bench
+       uses the two-run form: covered.
    * - R10
      - A 2.5 ps reference-path budget puts the noise crossing at 4.6 MHz, above
        the bandwidth row.
@@ -92,7 +95,8 @@ yet and the case is listed in ``signoff/pending``.
      - blocks 750 to 800 MHz
      - The bypassed cell is held in the state that makes the first period
        after rejoining whole.
-     - Row divider_ratios, whose sequences include 15/16 alternation.
+     - Row divider_ratios (divide bench, every corner), whose ratio list holds
+       15/16 alternation with single and repeated ratios: covered.
    * - S2
      - Band search during a hop gives the tile a clock up to 15% too fast for
        2.56 us while it asked to slow down.
@@ -125,4 +129,6 @@ yet and the case is listed in ``signoff/pending``.
      - misses hop_settle at the ends
      - End bands reach 0.5 GHz at ff and 1.0 GHz at ss with vctrl at 0.85 V;
        the controller's band decision is part of hop_settle.
-     - Pending (band search and hop model not built).
+     - The bank holds: at vctrl 0.85 V band 0 runs at 467.7 MHz at ff and
+       band 15 at 1196.6 MHz at ss (oscillator bench band table). The band
+       decision inside hop_settle: pending (band search not built).

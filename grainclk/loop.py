@@ -89,13 +89,17 @@ def static_sources(band, pump_code, pump_on, trim=32):
 PUMP_ON_EDGE = 2
 START = 70e-9
 
-
-LOOP = """
+# Supply, reference through its source resistance, reset and held controls.
+STIMULUS = """
 vsup vdda 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
 rref ref_src ref_in 200
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {{vdd}})
 {static}
+"""
+
+
+LOOP = STIMULUS + """
 x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
 + cp0 cp1 cp2 cp3 cp4 preset grainclk
@@ -149,12 +153,7 @@ def run_loop(corner, preset, stop, ref_start, pump_on, name):
 
 SETTLE_VVP = ROOT / "build" / "rtl" / "loop_digital.vvp"
 
-SETTLE = """
-vsup vdda 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
-rref ref_src ref_in 200
-vrst rst_n 0 pwl(0 0 3n 0 3.1n {{vdd}})
-{static}
+SETTLE = STIMULUS + """
 xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
 xvcol ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 xpfd vdda 0 ref_in fb up upb dn dnb refbuf pfd
