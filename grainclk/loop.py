@@ -84,8 +84,8 @@ def static_sources(band, pump_code, pump_on, trim=32):
 # The first two divided edges after reset are not the accumulator's: the
 # period ending at edge 1 is the one the divider held before reset, and edge 1
 # carries the residue of reset. The pump is therefore held off (code 0) until
-# just after the third feedback edge, so the run starts from the preset filter
-# voltages with the phase error it was given.
+# just before the third reference edge, where the run starts from the preset
+# filter voltages with the phase error it was given.
 PUMP_ON_EDGE = 2
 START = 70e-9
 
@@ -303,11 +303,17 @@ def print_figure(name, value):
 
 
 def start_times(time, waves, vdd, window, phase_error):
-    """First reference edge and pump turn-on from a run with the reference held low."""
+    """First reference edge and pump turn-on from a run with the pump off.
+
+    The reference is placed so that the detector error at the first feedback
+    edge that the accumulator governs is the phase error asked for, and the
+    pump turns on a nanosecond before that reference edge.
+    """
     edges = measure.crossings(time, waves["fb"], vdd / 2)
     if edges.size <= PUMP_ON_EDGE:
         raise measure.MeasureError(f"{edges.size} feedback edges in the first {window * 1e9:.0f} ns")
-    return float(edges[0]) - phase_error - 75e-12, float(edges[PUMP_ON_EDGE]) + 1e-9
+    first_governed = float(edges[PUMP_ON_EDGE]) - phase_error
+    return first_governed - PUMP_ON_EDGE * T_REF - 75e-12, first_governed - 1e-9
 
 
 def settled_figures(time, waves, vdd, table, n_total, settled=16):
@@ -330,7 +336,7 @@ def settled_figures(time, waves, vdd, table, n_total, settled=16):
     }, errors, reference
 
 
-def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE + 1, compare=40):
+def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE, compare=40):
     """Model against the run from the first reference edge with the pump on. The
     model starts from the filter voltages measured there, less their settled values."""
     loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
