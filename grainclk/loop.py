@@ -84,8 +84,8 @@ def static_sources(band, pump_code, pump_on, trim=32):
 # The first two divided edges after reset are not the accumulator's: the
 # period ending at edge 1 is the one the divider held before reset, and edge 1
 # carries the residue of reset. The pump is therefore held off (code 0) until
-# just before the third reference edge, where the run starts from the preset
-# filter voltages with the phase error it was given.
+# after the second reference edge, and the run starts at the third from the
+# preset filter voltages with the phase error it was given.
 PUMP_ON_EDGE = 2
 START = 70e-9
 
@@ -306,14 +306,16 @@ def start_times(time, waves, vdd, window, phase_error):
     """First reference edge and pump turn-on from a run with the pump off.
 
     The reference is placed so that the detector error at the first feedback
-    edge that the accumulator governs is the phase error asked for, and the
-    pump turns on a nanosecond before that reference edge.
+    edge that the accumulator governs is the phase error asked for. The pump
+    turns on 5 ns after the reference edge before it, once that edge's detector
+    pulses are over, because its DAC mirrors take several nanoseconds to come
+    up from code 0.
     """
     edges = measure.crossings(time, waves["fb"], vdd / 2)
     if edges.size <= PUMP_ON_EDGE:
         raise measure.MeasureError(f"{edges.size} feedback edges in the first {window * 1e9:.0f} ns")
     first_governed = float(edges[PUMP_ON_EDGE]) - phase_error
-    return first_governed - PUMP_ON_EDGE * T_REF - 75e-12, first_governed - 1e-9
+    return first_governed - PUMP_ON_EDGE * T_REF - 75e-12, first_governed - T_REF + 5e-9
 
 
 def settled_figures(time, waves, vdd, table, n_total, settled=16):

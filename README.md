@@ -57,4 +57,33 @@ off. `SIGNOFF OPEN` means that every item still failing is listed in
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure of each row of the specification over the
+three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and 10 mismatch samples
+where the row asks for them). Every figure comes from `signoff run
+signoff/grainclk.toml` in CI, through the bench named, on the schematic
+(transistors with estimated wire loads) or from the model. No block has been
+drawn, so no figure comes from an extracted layout. Rows not met, and parts not
+built, are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Bench and source | Status |
+|---|---|---|---|---|
+LOOP_ROWS
+| output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
+| output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
+| band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
+| kvco_low, kvco_high | reported | 0.376 to 0.552 /V | oscillator, schematic | reported |
+| reset_delay | at most 10 ns | 0.513 ns (ss) | detector, schematic | met |
+| static_phase_error | at most 100 ps | 63.9 ps (ss, sample 8) | detector, schematic | met |
+| duty_low, duty_high | 45 to 55 % | 48.59 to 50.99 % | clock, schematic | met |
+| divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
+| dtc_range | at least 2 ns | 2.138 ns (ff) | delay, schematic | met |
+| dtc_fine_step | at most 15 ps | 14.96 ps (ss) | delay, schematic | met |
+| dtc_fine_span | at least 1 | 1.015 (ff) | delay, schematic | met |
+| dtc_glitches | 0 extra edges | 0 | delay, schematic | met |
+| sampler_sign | 0 wrong signs | 0 | sampler, schematic | met |
+| sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
+| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
+| phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
+| hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
+| frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
+| logic and flow rows | | not built | | pending |

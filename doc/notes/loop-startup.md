@@ -1,0 +1,39 @@
+# Loop start-up in the transistor runs
+
+## What was seen
+
+The first settling runs at tt_27C_1v80 (N = 19, F = 0xF000) did not start
+from the 2 ns phase error they were given.
+
+- In the 200 ns trial of the whole transistor loop the second divided period
+  lasted 8 output cycles instead of 19. The ratio register of the divider
+  powers up holding whatever the operating point leaves in it, and the period
+  after the first edge uses it. The detector then saw fb 10 ns early and the
+  loop spent the whole trial recovering.
+- With the behavioural divider reset to a fixed ratio, the detector error ran
+  2.0, 1.04, then 0.08 ns over the first three edges. The datapath's first two
+  edges after reset are not the accumulator's: the period ending at edge 2 uses
+  the ratio on the bus during reset (N), while the residue of edge 2 assumes
+  the accumulator's ratio. The 2 ns step became a 76 ps one, and the model
+  comparison failed (58 to 68 %).
+- In the ten-cycle run the same start-up threw the loop out of lock, so that
+  run showed 11 ns of phase error in its ten cycles.
+
+## Cause
+
+The loop deck started the pump with the first reference edge, before the
+divider and the datapath had passed their start-up edges. In the product the
+start-up sequence runs band search and acquisition before lock, so these edges
+never meet a locked loop.
+
+## Fix
+
+- The pump code is held at 0 until 1 ns before the third reference edge, and
+  the reference is placed so that the error at that edge, the first that the
+  accumulator governs, is the phase error asked for (2 ns for the settling
+  run, the settled error for the ten-cycle run).
+- The divider's ratio register is given N as its initial condition in the
+  transistor runs, and the behavioural divider loads the bus while reset is
+  asserted.
+- The model is compared from that edge, started from the filter voltages
+  measured there.
