@@ -232,7 +232,7 @@ def ratio_bus(time, waves, vdd, at):
     return value.astype(int)
 
 
-def lock_figures(time, waves, vdd, n_total, settled=16, counted=10):
+def lock_figures(time, waves, vdd, n_total, settled=16, counted=10, static=0.0):
     half = vdd / 2
     reference = measure.crossings(time, waves["ref_in"], half)
     feedback = measure.crossings(time, waves["fb"], half)
@@ -256,14 +256,16 @@ def lock_figures(time, waves, vdd, n_total, settled=16, counted=10):
     held = np.interp(stops, clock, np.arange(clock.size)) - np.interp(starts, clock, np.arange(clock.size))
     count_errors = int(np.count_nonzero(np.abs(held - asked) > 0.5))
 
-    # Pump action: vctrl averaged over one output period before and after each detector event.
+    # Pump action: vctrl averaged over one output period before and after each
+    # detector event. The locked loop rests at its static phase error, where
+    # the net charge is zero, so the sign is judged against the distance from it.
     signs = []
     for edge, error in zip(reference[-counted:], errors[-counted:]):
-        before = window_mean(time, waves["vctrl"], edge - 1.5e-9, edge - 0.5e-9)
-        after_start = edge + max(error, 0) + 2e-9
-        after = window_mean(time, waves["vctrl"], after_start, after_start + 1e-9)
+        earlier, later = edge + min(error, 0), edge + max(error, 0)
+        before = window_mean(time, waves["vctrl"], earlier - 1.5e-9, earlier - 0.5e-9)
+        after = window_mean(time, waves["vctrl"], later + 2e-9, later + 3e-9)
         signs.append(after - before)
-    sign_errors = measure.sign_errors(errors[-counted:], np.array(signs), 20e-12)
+    sign_errors = measure.sign_errors(errors[-counted:] - static, np.array(signs), 20e-12)
 
     last_time = last[-1]
     first_time = last[0]
@@ -382,16 +384,17 @@ def two_runs(corner, preset, args):
     figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
     shown = (t, waves, errors, reference, predicted)
 
-    # Ten cycles on transistors, started from the settled filter state and phase.
+    # Ten cycles on transistors, started from the settled filter state, 100 ps
+    # from the settled phase so that every correction has a sign to show.
     last = t >= reference[-2]
     locked = dict(preset, vctrl=float(np.mean(waves["vctrl"][last])), vc1=float(np.mean(waves["vc1"][last])))
-    offset = float(np.mean(errors[-16:]))
+    static = float(np.mean(errors[-16:]))
     t, waves = run_loop(corner, locked, START, 1.0, 1.0, "cycles_start")
-    ref_start, pump_on = start_times(t, waves, corner.vdd, START, offset)
-    stop = ref_start + (args.cycles + PUMP_ON_EDGE + 2.5) * T_REF
+    ref_start, pump_on = start_times(t, waves, corner.vdd, START, static + args.nudge)
+    stop = ref_start + (args.cycles + PUMP_ON_EDGE + 0.5) * T_REF
     t, waves = run_loop(corner, locked, stop, ref_start, pump_on, "cycles")
     cycle_figures, cycle_errors, _ = lock_figures(t, waves, corner.vdd, preset["n_total"],
-                                                  settled=args.cycles, counted=args.cycles)
+                                                  settled=args.cycles, counted=args.cycles, static=static)
     for key in ("count_errors", "counted_periods", "sign_errors", "power_mw"):
         figures[key] = cycle_figures[key]
     figures["cycles_phase_error_ps"] = cycle_figures["phase_error_ps"]
@@ -406,6 +409,7 @@ def main(argv=None):
     parser.add_argument("--phase-error", type=float, default=2e-9, help="initial detector error, s (feedback late)")
     parser.add_argument("--periods", type=int, default=75, help="reference periods after the first reference edge")
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles of the transistor run started in lock")
+    parser.add_argument("--nudge", type=float, default=100e-12, help="phase step of the ten-cycle run from the settled phase, s")
     parser.add_argument("--whole", action="store_true", help="every block on transistors for the whole settling")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
     parser.add_argument("--plot", type=Path, default=os.environ.get("GRAINCLK_PLOT") or None)
