@@ -89,3 +89,24 @@ def test_too_short_a_record_fails():
     time, waves, n_total = locked_waves(periods=6)
     with pytest.raises(measure.MeasureError):
         loop.lock_figures(time, waves, VDD, n_total)
+
+
+def pumped(time, waves, reference, errors, static, gain):
+    """vctrl stepping after each detector event by gain times its distance from the static error."""
+    vctrl = np.full_like(time, 0.8)
+    for edge, error in zip(reference, errors):
+        vctrl += gain * (error - static) * (time > edge + max(error, 0) + 1e-9)
+    waves["vctrl"] = vctrl
+
+
+@pytest.mark.parametrize("static", [-40e-12, 40e-12])
+def test_pump_signs_against_the_static_error(static):
+    time, waves, n_total = locked_waves(error=static + 60e-12)
+    reference = measure.crossings(time, waves["ref_in"], VDD / 2)
+    errors = np.full(reference.size, static + 60e-12)
+    pumped(time, waves, reference, errors, static, 1e7)
+    figures, _, _ = loop.lock_figures(time, waves, VDD, n_total, settled=10, counted=8, static=static)
+    assert figures["sign_errors"] == 0
+    pumped(time, waves, reference, errors, static, -1e7)
+    figures, _, _ = loop.lock_figures(time, waves, VDD, n_total, settled=10, counted=8, static=static)
+    assert figures["sign_errors"] == 8

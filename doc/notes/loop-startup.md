@@ -28,7 +28,7 @@ never meet a locked loop.
 
 ## Fix
 
-- The pump code is held at 0 until 1 ns before the third reference edge, and
+- The pump code is held at 0 until 5 ns after the second reference edge, and
   the reference is placed so that the error at that edge, the first that the
   accumulator governs, is the phase error asked for (2 ns for the settling
   run, the settled error for the ten-cycle run).
@@ -37,3 +37,9 @@ never meet a locked loop.
   asserted.
 - The model is compared from that edge, started from the filter voltages
   measured there.
+
+A first version turned the pump on 1 ns before the step. The pump's DAC
+mirrors need several nanoseconds to come up from code 0, so the first two
+corrections were weak, the error stayed near 2 ns for two more periods, and
+the model comparison gave 44 to 62 %. The pump now turns on a whole period
+earlier.
