@@ -340,9 +340,11 @@ def settled_figures(time, waves, vdd, table, n_total, settled=16):
     }, errors, reference
 
 
-def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE, compare=40):
-    """Model against the run from the first reference edge with the pump on. The
-    model starts from the filter voltages measured there, less their settled values."""
+def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE + 2, compare=40):
+    """Model against the run from the second edge after the step, by when the
+    pump's DAC has come up from code 0 (its bias nodes take about 40 ns). The
+    model starts from the error and the filter voltages measured there, less
+    their settled values."""
     loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
     edge = reference[start]
     settled = time >= reference[-2]

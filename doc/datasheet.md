@@ -49,3 +49,24 @@ c and f.
 
 Each row of the specification is judged at every corner by `signoff run`; the
 corner figures are in the notes of each block under `doc/notes/`.
+
+## Loop, from the model
+
+The model bench (`grainclk/model_bench.py`) measures at each corner the band
+table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
+19, the loop filter from an AC run and the DTC steps, and fits the
+phase-domain model to them.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
+|---|---|---|---|---|
+| bandwidth over every word | 1.73 to 3.21 MHz | 1.39 to 2.45 MHz | 2.02 to 3.76 MHz | model |
+| phase margin, least over words | 57.4 deg | 57.8 deg | 57.9 deg | model |
+| hop settling to 100 ppm, 3 % hop in band | 1.22 us | 1.64 us | 0.90 us | model |
+| DTC gain error before and after LMS, N = 19, F = 0xF000 | 5 % to -0.10 % | 5 % to -0.08 % | 5 % to 0.01 % | model |
+
+The margin is that of the exact sampled loop, with the pump charge landing at
+the reference edge. The same loop with a plain half-period delay gives 47.6 to
+50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
+crossover) are not in the model. The random jitter and the fractional spur are
+not estimated yet: the block noise runs are not built and the DTC is not
+drawn.

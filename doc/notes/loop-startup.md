@@ -43,3 +43,8 @@ mirrors need several nanoseconds to come up from code 0, so the first two
 corrections were weak, the error stayed near 2 ns for two more periods, and
 the model comparison gave 44 to 62 %. The pump now turns on a whole period
 earlier.
+Turned on a period early, the DAC still gives only about a third of its
+current on the first pulse of the step (vctrl rose 27 mV where 76 mV were due
+at tt), because its 1 pF bias nodes charge from 5 uA units. The model is
+therefore compared from the second edge after the step, where the run and the
+model start from the same error and filter voltages.
