@@ -70,7 +70,7 @@ built, are listed in `signoff/pending`.
 | lock_typical_phase, lock_phase | at most 200 ps | 81 ps (ss); 35 ps at tt | loop, settling run: fitted ring and divider, other blocks on transistors, datapath in Icarus | met |
 | lock_typical_frequency, lock_frequency | at most 100 ppm per reference period | 134 ppm (tt), 219 ppm (ss); means of 21 and 58 ppm | loop, settling run | not met, pending |
 | lock_count | 0 wrong periods | see CI | loop, ten cycles on transistors started in lock | |
-| lock_sign | 0 wrong corrections | see CI | loop, ten cycles on transistors started in lock | |
+| lock_sign | 0 wrong corrections | 1 (ss) | loop, ten cycles on transistors from the settled vctrl | not met, pending |
 | model_agreement | at most 20 % | 21.4 % (ss); 8.0 % at tt | loop, settling run against the model | not met at ss, pending |
 | power | at most 22 mW | see CI | loop, ten cycles on transistors at tt | |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
