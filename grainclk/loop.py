@@ -74,7 +74,7 @@ def static_sources(band, pump_code, pump_on, trim=32):
         for bit in range(width):
             high = (value >> bit) & 1
             if name == "cp" and high:
-                lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 0 {pump_on:.6g} 0 {pump_on + 50e-12:.6g} {{vdd}})")
+                lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 0 {pump_on:.12g} 0 {pump_on + 50e-12:.12g} {{vdd}})")
             else:
                 lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if high else '0'}")
     lines.append("vpreset preset 0 0")
@@ -106,8 +106,6 @@ x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
 cload clk_out 0 200f
 {cosim}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1}
-* The divider's ratio register powers up holding N, as it would after a period at N.
-.ic {register}
 .control
 set num_threads=1
 {xtrtol}
@@ -124,9 +122,8 @@ WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2",
 
 def loop_deck(corner, preset, stop, ref_start, pump_on, wave, xtrtol=False):
     band, vctrl, gain, k_ratio, n_int, f_frac = (preset[k] for k in ("band", "vctrl", "gain", "k_ratio", "n_int", "f_frac"))
-    register = " ".join(f"v(x1.xdiv.pr{bit}b)={0 if (n_int >> bit) & 1 else '{vdd}'}" for bit in range(5))
     body = LOOP.format(
-        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF, register=register,
+        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
         static=static_sources(band, n_int, pump_on), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
         vctrl=vctrl, vc1=preset.get("vc1", vctrl), xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
     return corner.deck(f"grainclk loop, N={n_int} F=0x{f_frac:04X}", body, extra=[ROOT / "spice" / "grainclk.sp"])

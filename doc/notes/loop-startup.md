@@ -32,9 +32,11 @@ never meet a locked loop.
   the reference is placed so that the error at that edge, the first that the
   accumulator governs, is the phase error asked for (2 ns for the settling
   run, the settled error for the ten-cycle run).
-- The divider's ratio register is given N as its initial condition in the
-  transistor runs, and the behavioural divider loads the bus while reset is
-  asserted.
+- The behavioural divider loads the bus while reset is asserted. The
+  transistor divider's register needs no preset, because the edges it spoils
+  pass before the pump turns on. An initial condition of N on that register
+  was tried first: the operating point then failed every method at tt and ff
+  (gmin and source stepping) and the start run did not finish in 14 minutes.
 - The model is compared from that edge, started from the filter voltages
   measured there.
 
