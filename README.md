@@ -63,16 +63,20 @@ where the row asks for them). Every figure comes from `signoff run
 signoff/grainclk.toml` in CI, through the bench named, on the schematic
 (transistors with estimated wire loads) or from the model. No block has been
 drawn, so no figure comes from an extracted layout. Rows not met, and parts not
-built, are listed in `signoff/pending`.
+built, are listed in `signoff/pending`. The loop figures at tt and ss were read
+from a `signoff sim` run of the loop bench on the same schematic before the
+last CI run. The power row covers the analog supply of the transistor loop
+with clk_out driving 200 fF; the logic is not in the transistor run, and its
+0.5 mW budget is not included.
 
 | Row | Limit | Worst | Bench and source | Status |
 |---|---|---|---|---|
 | lock_typical_phase, lock_phase | at most 200 ps | 81 ps (ss); 35 ps at tt | loop, settling run: fitted ring and divider, other blocks on transistors, datapath in Icarus | met |
 | lock_typical_frequency, lock_frequency | at most 100 ppm per reference period | 134 ppm (tt), 219 ppm (ss); means of 21 and 58 ppm | loop, settling run | not met, pending |
-| lock_count | 0 wrong periods | see CI | loop, ten cycles on transistors started in lock | |
+| lock_count | 0 wrong periods | 0 of 10 at ss; tt and ff in the CI run | loop, ten cycles on transistors from the settled vctrl | met where recorded |
 | lock_sign | 0 wrong corrections | 1 (ss) | loop, ten cycles on transistors from the settled vctrl | not met, pending |
 | model_agreement | at most 20 % | 21.4 % (ss); 8.0 % at tt | loop, settling run against the model | not met at ss, pending |
-| power | at most 22 mW | see CI | loop, ten cycles on transistors at tt | |
+| power | at most 22 mW | 2.8 mW (tt), analog supply only | loop, ten cycles on transistors at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
 | output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
