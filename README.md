@@ -73,10 +73,10 @@ with clk_out driving 200 fF; the logic is not in the transistor run, and its
 |---|---|---|---|---|
 | lock_typical_phase, lock_phase | at most 200 ps | 35 ps (tt), 81 ps (ss), 19 ps (ff) | loop, settling run: fitted ring and divider, other blocks on transistors, datapath in Icarus | lock_typical_phase met; lock_phase pending, because the ten-cycle run finds no operating point at ff and the bench gives no figure there |
 | lock_typical_frequency, lock_frequency | at most 100 ppm per reference period | 134 ppm (tt), 219 ppm (ss); means of 21 and 58 ppm | loop, settling run | not met, pending |
-| lock_count | 0 wrong periods | 0 of 11 at ss; no figure at ff | loop, ten cycles on transistors from the settled vctrl | pending at ff |
-| lock_sign | 0 wrong corrections | 1 (ss); no figure at ff | loop, ten cycles on transistors from the settled vctrl | not met, pending |
+| lock_count | 0 wrong periods | 0 of 11 at tt and ss; no figure at ff | loop, ten cycles on transistors from the settled vctrl | pending at ff |
+| lock_sign | 0 wrong corrections | 1 (tt), 1 (ss); no figure at ff | loop, ten cycles on transistors from the settled vctrl | not met, pending |
 | model_agreement | at most 20 % | 21.4 % (ss); 8.0 % at tt | loop, settling run against the model | not met at ss, pending |
-| power | at most 22 mW | 2.8 mW (tt), analog supply only | loop, ten cycles on transistors at tt | met |
+| power | at most 22 mW | 2.9 mW (tt), analog supply only | loop, ten cycles on transistors at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
 | output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
