@@ -21,7 +21,7 @@ corner).
 ## Consequence and next step
 
 The loop bench gives no figure at ff, so lock_phase and lock_count are
-pending there, and the bench is limited to 45 minutes. The next step is a
+pending there, and the bench is limited to 60 minutes. The next step is a
 start from a transient ramp of the supply (or node sets from the blocks' own
 operating points), so that the loop never needs a DC solution of the whole
 circuit.
