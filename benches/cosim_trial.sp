@@ -1,8 +1,8 @@
 grainclk fractional datapath in ngspice through d_cosim and Icarus
 
 * The word is N = 19, F = 0xF000 (the loop's starting word), with a gain of
-* 125.390625 fine steps per output period (2500 per reference period) and
-* K = 10.25 fine steps per tap. Run from the repository root after the
+* 334.390625 fine steps per output period (6667 per reference period, a 3 ps
+* fine step) and K = 33.25 fine steps per tap. Run from the repository root after the
 * Icarus build of build/rtl/grainclk_frac.vvp.
 
 .param vdd = 1.8
@@ -31,7 +31,7 @@ azero zero logic_zero
 
 * FRACTIONAL DATAPATH
 * Ports in declaration order, every vector MSB first: fb_clk, ref_clk, rst_n,
-* frac_en = 1, n_int = 19, f_frac = 0xF000, gain = 0x1F59, k_ratio = 656 and
+* frac_en = 1, n_int = 19, f_frac = 0xF000, gain = 0x05399, k_ratio = 0x850 and
 * sign_in in, then ratio, coarse, fine, sign_captured and residue_captured
 * out. The output delay stands for the flops' clock-to-output time.
 
@@ -41,13 +41,12 @@ azero zero logic_zero
 afrac [fb_clk_d ref_clk_d rst_n_d one
 +      one zero zero one one
 +      one one one one zero zero zero zero zero zero zero zero zero zero zero zero
-+      zero zero zero one one one one one zero one zero one one zero zero one
-+      one zero one zero zero one zero zero zero zero
++      zero zero one zero one zero zero one one one zero zero one one zero zero one
++      one zero zero zero zero one zero one zero zero zero zero
 +      sign_in_d]
 +     [ratio4 ratio3 ratio2 ratio1 ratio0
 +      coarse4 coarse3 coarse2 coarse1 coarse0
-+      fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
-+      fine1 fine0
++      fine5 fine4 fine3 fine2 fine1 fine0
 +      sign_captured
 +      residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
 +      residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0]
@@ -58,11 +57,10 @@ afrac [fb_clk_d ref_clk_d rst_n_d one
 .model to_analog dac_bridge(out_low = 0 out_high = {vdd} t_rise = {edge} t_fall = {edge})
 abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0
 +            coarse4 coarse3 coarse2 coarse1 coarse0
-+            fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
-+            fine1 fine0]
++            fine5 fine4 fine3 fine2 fine1 fine0]
 +           [r4 r3 r2 r1 r0
 +            c4 c3 c2 c1 c0
-+            t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
++            f5 f4 f3 f2 f1 f0]
 +           to_analog
 
 .control
@@ -75,8 +73,8 @@ tran 20n 1.52u 0 50p
 * Samples 12 to 75 cover 64 periods from the seventh fb edge after reset.
 let ratio_value = (16 * v(r4) + 8 * v(r3) + 4 * v(r2) + 2 * v(r1) + v(r0)) / vdd
 let tap_value = (16 * v(c4) + 8 * v(c3) + 4 * v(c2) + 2 * v(c1) + v(c0)) / vdd
-let fine_value = (v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6) + v(t7) + v(t8) + v(t9) + v(t10) + v(t11) + v(t12) + v(t13) + v(t14)) / vdd
-let code_value = 10.25 * tap_value + fine_value
+let fine_value = (32 * v(f5) + 16 * v(f4) + 8 * v(f3) + 4 * v(f2) + 2 * v(f1) + v(f0)) / vdd
+let code_value = 33.25 * tap_value + fine_value
 
 * OUTPUT DELAY
 * Ratio bit 0 first falls when the ratio steps from 19 to 20. The fb edge
@@ -96,7 +94,7 @@ let ratio_changes = mean(abs(steps) gt 0.5) * length(steps)
 let ratio_mean = mean(ratio_samples)
 let ratio_target = 19 + 61440 / 65536
 let code_mean = mean(code_samples)
-let code_target = 125.390625 * 7.5 / 16
+let code_target = 334.390625 * 7.5 / 16
 echo "ratio_changes = $&ratio_changes"
 echo "ratio_mean = $&ratio_mean"
 echo "ratio_target = $&ratio_target"

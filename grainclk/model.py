@@ -479,10 +479,10 @@ class Dtc:
 
     Both INL tables are in seconds against the ideal line of the learned gain and ratio.
     """
-    fine_step: float = 12e-12                   # s
-    fine_per_coarse: float = 10.7              # learned ratio K
+    fine_step: float = 3e-12                    # s
+    fine_per_coarse: float = 33.0              # learned ratio K
     coarse_inl: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(32))
-    fine_inl: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(16))
+    fine_inl: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(64))
     gain_error: float = 0.0                     # learned over true gain, less one
 
     def __post_init__(self):
@@ -490,12 +490,12 @@ class Dtc:
         self.fine_per_coarse = _positive("fine_per_coarse", self.fine_per_coarse)
         self.coarse_inl = np.asarray(self.coarse_inl, float)
         self.fine_inl = np.asarray(self.fine_inl, float)
-        if self.coarse_inl.shape != (32,) or self.fine_inl.shape != (16,):
-            raise ValueError("the DTC needs 32 coarse and 16 fine INL values")
+        if self.coarse_inl.shape != (32,) or self.fine_inl.shape != (64,):
+            raise ValueError("the DTC needs 32 coarse and 64 fine INL values")
         if not (np.all(np.isfinite(self.coarse_inl)) and np.all(np.isfinite(self.fine_inl))
                 and math.isfinite(self.gain_error)):
             raise ValueError("the DTC's INL and gain error must be numbers")
-        if self.fine_per_coarse + 1 > 16:
+        if self.fine_per_coarse > 63:
             raise ValueError("the fine range cannot hold one coarse step")
 
 
@@ -508,9 +508,9 @@ def dtc_errors(n, fraction, dtc, cycles, f_ref=F_REF):
     """Deterministic detector error (s) of each reference edge, feedback late positive.
 
     The divided edge is early by r T_out. The DTC is asked for c = r T_out (1 + g) in
-    fine steps, split into a coarse tap floor(c / K) and a fine part, and the fine part
-    is rounded with first-order error feedback. Its running sum is rounded once, which
-    is the same recursion without a loop.
+    fine steps, split into a coarse tap floor(c / K) and a fine count
+    floor(c - K floor(c / K) + 1/2), the nearest step with halves rounded up. No error
+    is carried from one edge to the next.
     """
     n, fraction = _word(n, fraction)
     period_out = 1 / ((n + fraction / MODULUS) * f_ref)
@@ -519,8 +519,7 @@ def dtc_errors(n, fraction, dtc, cycles, f_ref=F_REF):
     tap = np.floor(code / dtc.fine_per_coarse).astype(int)
     if tap.max() > 31:
         raise ValueError(f"N={n}, F={fraction}: the DTC code passes its last coarse tap")
-    total = np.floor(np.cumsum(code - tap * dtc.fine_per_coarse) + 0.5)
-    fine = np.diff(np.concatenate([[0.0], total])).astype(int)
+    fine = np.floor(code - tap * dtc.fine_per_coarse + 0.5).astype(int)
     delay = (dtc.fine_step * (tap * dtc.fine_per_coarse + fine)
              + dtc.coarse_inl[tap] + dtc.fine_inl[fine])
     return delay - residue * period_out

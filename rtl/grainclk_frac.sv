@@ -8,12 +8,12 @@ module grainclk_frac (
     input  logic        frac_en,
     input  logic [4:0]  n_int,
     input  logic [15:0] f_frac,
-    input  logic [15:0] gain,              // fine steps per output period, 10.6
-    input  logic [9:0]  k_ratio,           // fine steps per coarse tap, 4.6
+    input  logic [16:0] gain,              // fine steps per output period, 11.6
+    input  logic [11:0] k_ratio,           // fine steps per coarse tap, 6.6
     input  logic        sign_in,           // bang-bang sampler decision
     output logic [4:0]  ratio,
     output logic [4:0]  coarse,
-    output logic [14:0] fine,              // thermometer, fine[0] first
+    output logic [5:0]  fine,              // binary fine count
     output logic        sign_captured,
     output logic [15:0] residue_captured
 );
@@ -21,10 +21,10 @@ module grainclk_frac (
   localparam int GAIN_FRACTION = 6;
   localparam int K_RATIO_FRACTION = 6;
   localparam int CODE_FRACTION = 12;
-  localparam int CODE_WIDTH = 10 + CODE_FRACTION;
+  localparam int CODE_WIDTH = 11 + CODE_FRACTION;
   localparam int PRODUCT_SHIFT = 16 + GAIN_FRACTION - CODE_FRACTION;
   localparam int TAP_MAX = 31;
-  localparam int FINE_MAX = 15;
+  localparam int FINE_MAX = 63;
 
   // PHASE ACCUMULATOR
   // The accumulator runs three edges ahead of the DTC edge it serves. The
@@ -53,8 +53,8 @@ module grainclk_frac (
 
   // CODE PRODUCT
 
-  logic [31:0]           product_full;
-  logic [CODE_WIDTH-1:0] product;          // fine steps, 10.12
+  logic [32:0]           product_full;
+  logic [CODE_WIDTH-1:0] product;          // fine steps, 11.12
   logic [15:0]           product_residue;
 
   assign product_full = accumulator * gain;
@@ -64,7 +64,7 @@ module grainclk_frac (
       product         <= '0;
       product_residue <= '0;
     end else if (frac_en) begin
-      product         <= product_full[31:PRODUCT_SHIFT];
+      product         <= product_full[32:PRODUCT_SHIFT];
       product_residue <= accumulator;
     end else begin
       product         <= '0;
@@ -81,9 +81,7 @@ module grainclk_frac (
   logic [4:0]                          tap;
   logic [CODE_WIDTH+1:0]               fine_sum;
   logic [CODE_WIDTH+1-CODE_FRACTION:0] fine_whole;
-  logic [CODE_FRACTION-1:0]            fine_error;
-  logic [CODE_FRACTION-1:0]            fine_error_next;
-  logic [3:0]                          fine_count;
+  logic [5:0]                          fine_count;
 
   assign tap_step = (CODE_WIDTH + 1)'(k_ratio) << (CODE_FRACTION - K_RATIO_FRACTION);
 
@@ -103,14 +101,13 @@ module grainclk_frac (
     end
   end
 
-  // First-order error feedback: the fraction left below one fine step is
-  // added to the next code. It is kept even when the fine count clamps, so
-  // the state stays below one step.
+  // Round to the nearest fine step, half up. Error feedback would lower the
+  // mean error but let the code error jump by two steps from one edge to the
+  // next, and the loop's per-period frequency needs steps of one at most.
 
-  assign fine_sum        = {1'b0, remainder} + (CODE_WIDTH + 2)'(fine_error);
-  assign fine_error_next = fine_sum[CODE_FRACTION-1:0];
-  assign fine_whole      = fine_sum[CODE_WIDTH+1:CODE_FRACTION];
-  assign fine_count      = (fine_whole > FINE_MAX) ? 4'(FINE_MAX) : fine_whole[3:0];
+  assign fine_sum   = {1'b0, remainder} + (CODE_WIDTH + 2)'(1 << (CODE_FRACTION - 1));
+  assign fine_whole = fine_sum[CODE_WIDTH+1:CODE_FRACTION];
+  assign fine_count = (fine_whole > FINE_MAX) ? 6'(FINE_MAX) : fine_whole[5:0];
 
   // CODE REGISTERS
   // The DTC loads coarse and fine at the falling edge out of its last tap,
@@ -123,18 +120,14 @@ module grainclk_frac (
     if (!rst_n) begin
       coarse       <= '0;
       fine         <= '0;
-      fine_error   <= '0;
       code_residue <= '0;
     end else if (frac_en) begin
       coarse       <= tap;
-      for (int fine_index = 0; fine_index < FINE_MAX; fine_index++)
-        fine[fine_index] <= (fine_count > fine_index);
-      fine_error   <= fine_error_next;
+      fine         <= fine_count;
       code_residue <= product_residue;
     end else begin
       coarse       <= '0;
       fine         <= '0;
-      fine_error   <= '0;
       code_residue <= '0;
     end
   end

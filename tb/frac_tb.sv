@@ -13,12 +13,12 @@ module frac_tb;
   logic        frac_en = 1'b0;
   logic [4:0]  n_int = 5'd10;
   logic [15:0] f_frac = '0;
-  logic [15:0] gain = '0;
-  logic [9:0]  k_ratio = '0;
+  logic [16:0] gain = '0;
+  logic [11:0] k_ratio = '0;
   logic        sign_in = 1'b0;
   logic [4:0]  ratio;
   logic [4:0]  coarse;
-  logic [14:0] fine;
+  logic [5:0]  fine;
   logic        sign_captured;
   logic [15:0] residue_captured;
 
@@ -53,22 +53,11 @@ module frac_tb;
   int  residue_log[MAX_EDGES];
   bit  mode_log[MAX_EDGES];
   int  unknown_count;
-  int  thermometer_errors;
   int  sign_errors;
-
-  function automatic int ones(input logic [14:0] value);
-    int count = 0;
-    for (int index = 0; index < 15; index++) count += value[index];
-    return count;
-  endfunction
-
-  function automatic bit is_thermometer(input logic [14:0] value);
-    return ((value + 15'd1) & value) == 0;
-  endfunction
 
   // Icarus 13 gives a wrong $isunknown on a concatenation, so the outputs
   // are gathered on one net and reduced instead.
-  logic [41:0] all_outputs;
+  logic [32:0] all_outputs;
   assign all_outputs = {ratio, coarse, fine, sign_captured, residue_captured};
 
   function automatic bit outputs_unknown();
@@ -95,11 +84,10 @@ module frac_tb;
 
     if (logging) begin
       if (outputs_unknown()) unknown_count++;
-      if (!is_thermometer(fine)) thermometer_errors++;
       if (sign_captured !== sign_bit) sign_errors++;
       ratio_log[index]   = ratio;
       coarse_log[index]  = coarse;
-      fine_log[index]    = ones(fine);
+      fine_log[index]    = fine;
       residue_log[index] = residue_captured;
       mode_log[index]    = frac_en;
     end
@@ -163,15 +151,22 @@ module frac_tb;
   endfunction
 
   // The code is r times the gain, held to 1/4096 fine step, split into a tap
-  // and a fine part, and the fine part is rounded down with its fraction
-  // carried to the next edge.
+  // and a fine part, and the fine part is rounded to the nearest step with
+  // halves rounded up. Every value here is exact in a real.
+  function automatic real model_product(input real residue, input real gain_steps);
+    return $floor(residue * gain_steps * 4096.0) / 4096.0;
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   task automatic model_code(input real residue, input real gain_steps, input real tap_steps,
-                            inout real error, output int tap, output int fine_count,
-                            output bit clamped);
-    real code, taps, rest, total;
+                            output int tap, output int fine_count, output bit clamped);
+    real code, taps, rest;
     int  whole;
 
-    code = $floor(residue * gain_steps * 4096.0) / 4096.0;
+    code = model_product(residue, gain_steps);
     if (tap_steps <= 0.0) begin
       taps = 31.0;
     end else begin
@@ -182,12 +177,10 @@ module frac_tb;
     clamped = taps > 31.0;
     if (clamped) taps = 31.0;
     rest  = code - tap_steps * taps;
-    total = rest + error;
-    whole = int'($floor(total));
-    error = total - whole;
-    if (whole > 15) begin
+    whole = int'($floor(rest + 0.5));
+    if (whole > 63) begin
       clamped = 1'b1;
-      whole   = 15;
+      whole   = 63;
     end
     tap        = int'(taps);
     fine_count = whole;
@@ -201,11 +194,11 @@ module frac_tb;
                           input int gain_value, input int k_value, input int edges,
                           input bit expect_clamp, input bit asynchronous_reset = 1'b0,
                           input int pause_start = -1, input int pause_length = 0);
-    real alpha, gain_steps, tap_steps, error, ideal_sum, code_sum, running_error, ideal;
-    real phase_step, ratio_sum, mean_error;
+    real alpha, gain_steps, tap_steps, code_error, last_error, phase_step, ratio_sum;
+    real largest_error, largest_step;
     int  ratio_errors, residue_errors, code_errors, phase_errors, sum_errors, bound_errors;
-    int  integer_errors, hold_errors, clamp_count, tap, fine_count, segment_start, samples;
-    bit  clamped, fresh;
+    int  step_errors, integer_errors, hold_errors, clamp_count, tap, fine_count, segment_start;
+    bit  clamped, fresh, last_valid;
 
     case_name  = name;
     alpha      = f_value / 65536.0;
@@ -219,9 +212,8 @@ module frac_tb;
     frac_en = (pause_start != 0);
     apply_reset(asynchronous_reset);
 
-    unknown_count      = 0;
-    thermometer_errors = 0;
-    sign_errors        = 0;
+    unknown_count = 0;
+    sign_errors   = 0;
     for (int index = 0; index < edges; index++) begin
       frac_en = !(pause_start >= 0 && index >= pause_start && index < pause_start + pause_length);
       run_period(index, 1'b1);
@@ -252,53 +244,56 @@ module frac_tb;
     // code against the residue captured for the edge it serves
     code_errors    = 0;
     bound_errors   = 0;
+    step_errors    = 0;
     integer_errors = 0;
     clamp_count    = 0;
-    error          = 0.0;
-    running_error  = 0.0;
-    ideal_sum      = 0.0;
-    code_sum       = 0.0;
-    samples        = 0;
+    largest_error  = 0.0;
+    largest_step   = 0.0;
+    last_error     = 0.0;
+    last_valid     = 1'b0;
     for (int index = 0; index + 1 < edges; index++) begin
       if (!mode_log[index]) begin
-        error         = 0.0;
-        running_error = 0.0;
+        last_valid = 1'b0;
         if (ratio_log[index] != n_value || coarse_log[index] != 0 || fine_log[index] != 0)
           integer_errors++;
         continue;
       end
-      model_code(residue_log[index + 1] / 65536.0, gain_steps, tap_steps, error, tap,
-                 fine_count, clamped);
-      if (clamped) clamp_count++;
+      model_code(residue_log[index + 1] / 65536.0, gain_steps, tap_steps, tap, fine_count,
+                 clamped);
       if (coarse_log[index] != tap || fine_log[index] != fine_count) begin
         code_errors++;
         if (code_errors <= 3)
           $display("  edge %0d: residue %0d, code %0d/%0d, expected %0d/%0d", index,
                    residue_log[index + 1], coarse_log[index], fine_log[index], tap, fine_count);
       end
-      if (!expect_clamp) begin
-        ideal = residue_log[index + 1] / 65536.0 * gain_steps;
-        running_error += coarse_log[index] * tap_steps + fine_log[index]
-                         - $floor(ideal * 4096.0) / 4096.0;
-        if (running_error > 1.0e-9 || running_error <= -1.0) bound_errors++;
-        ideal_sum += ideal;
-        code_sum  += coarse_log[index] * tap_steps + fine_log[index];
-        samples++;
+      if (clamped) begin
+        clamp_count++;
+        last_valid = 1'b0;
+        continue;
       end
+
+      // error of the code against the product it was split from
+      code_error = coarse_log[index] * tap_steps + fine_log[index]
+                   - model_product(residue_log[index + 1] / 65536.0, gain_steps);
+      if (code_error <= -0.5 || code_error > 0.5) bound_errors++;
+      if (magnitude(code_error) > largest_error) largest_error = magnitude(code_error);
+      if (last_valid) begin
+        if (magnitude(code_error - last_error) > 1.0) step_errors++;
+        if (magnitude(code_error - last_error) > largest_step)
+          largest_step = magnitude(code_error - last_error);
+      end
+      last_error = code_error;
+      last_valid = 1'b1;
     end
     report("code against residue", code_errors);
-    report("thermometer form", thermometer_errors);
-    if (expect_clamp) begin
+    if (expect_clamp)
       report("clamp reached", clamp_count == 0);
-    end else begin
+    else
       report("clamp not reached", clamp_count);
-      report("error feedback bound", bound_errors);
-      if (samples > 0) begin
-        mean_error = (code_sum - ideal_sum) / samples;
-        report("mean code within 1/16 step", mean_error >= 1.0 / 16 || mean_error <= -1.0 / 16,
-               $sformatf("(mean error %0.5f step)", mean_error));
-      end
-    end
+    report("code error within half a step", bound_errors,
+           $sformatf("(largest %0.4f step)", largest_error));
+    report("code error step at most one step", step_errors,
+           $sformatf("(largest %0.4f step)", largest_step));
 
     // phase of each fb edge, counted in output cycles: the periods the
     // divider was given plus the DTC residue must advance by N + alpha
@@ -325,15 +320,18 @@ module frac_tb;
     end
     report("sign paired with its edge", sign_errors);
     report("no unknown output", unknown_count);
-    $display("case %s: %0d edges", name, edges);
+    $display("case %s: %0d edges, code error up to %0.4f step, edge-to-edge %0.4f step", name,
+             edges, largest_error, largest_step);
   endtask
 
   // CASES
 
   int words[7] = '{0, 1, 16'h4000, 16'h8000, 16'hF000, 16'hFFFF, 655};
   int integers[3] = '{10, 15, 19};
-  int steps_per_reference[4] = '{2500, 4000, 2500, 3000};
-  int tap_ratios[4] = '{576, 896, 656, 736};   // 9.0, 14.0, 10.25, 11.5
+  // Fine steps per reference period and per coarse tap, near tt, ff, ss and
+  // between ff and tt.
+  int steps_per_reference[4] = '{6667, 11111, 4000, 8000};
+  int tap_ratios[4] = '{2128, 2528, 1968, 2304};   // 33.25, 39.5, 30.75, 36.0
 
   int case_index = 0;
   int gain_value;
@@ -353,12 +351,13 @@ module frac_tb;
       end
     end
 
-    run_case("tap clamp", 10, 16'hF000, 16'hFFFF, 640, 1024, 1'b1);
-    run_case("fine clamp", 14, 16'h8000 + 655, 250 * 64, 1016, 1024, 1'b1);
-    run_case("zero tap ratio", 12, 16'h4000, 100 * 64, 0, 256, 1'b1);
-    run_case("integer mode from reset", 15, 655, 170 * 64, 656, 256, 1'b0, 1'b0, 0, 256);
-    run_case("integer mode pause", 19, 655, 125 * 64, 656, 1024, 1'b0, 1'b0, 300, 37);
-    run_case("reset in mid period", 17, 16'hF000, 140 * 64, 656, 1024, 1'b0, 1'b1);
+    run_case("tap clamp", 10, 16'hF000, 17'h1FFFF, 40 * 64, 1024, 1'b1);
+    run_case("fine clamp", 14, 16'h8000 + 655, 1100 * 64, 12'hFFF, 1024, 1'b1);
+    run_case("zero tap ratio", 12, 16'h4000, 200 * 64, 0, 256, 1'b1);
+    run_case("half-step ties", 19, 16'h4000, 334 * 64, 33 * 64, 256, 1'b0);
+    run_case("integer mode from reset", 15, 655, 444 * 64, 2112, 256, 1'b0, 1'b0, 0, 256);
+    run_case("integer mode pause", 19, 655, 350 * 64, 2128, 1024, 1'b0, 1'b0, 300, 37);
+    run_case("reset in mid period", 17, 16'hF000, 223 * 64, 1920, 1024, 1'b0, 1'b1);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);

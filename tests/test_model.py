@@ -307,16 +307,43 @@ def test_spur_sweep_worst_in_both_orders():
     assert forward["word"] == (19, 0x0100)
 
 
+def test_half_way_code_rounds_up():
+    n, fraction = 10, 0x8000
+    period_out = 1 / ((n + fraction / model.MODULUS) * model.F_REF)
+    dtc = model.Dtc(fine_step=period_out / 67, fine_per_coarse=33.0)
+    errors = model.dtc_errors(n, fraction, dtc, 64) / dtc.fine_step
+    # r = 1/2 asks for 33.5 steps: tap 1 and a fine part of exactly half a step.
+    assert errors == pytest.approx(np.tile([0.0, 0.5], 32), abs=1e-9)
+    # Error feedback would alternate +0.5 and -0.5 and bring this mean to 0.
+    assert np.mean(errors) == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("n, fraction, fine_step, fine_per_coarse", [
+    (10, 0xF000, 1.8e-12, 39.0),
+    (10, 655, 1.8e-12, 38.6),
+    (19, 655, 3e-12, 33.0),
+    (19, 0xF000, 3e-12, 33.3),
+    (19, 0xFFFF, 5e-12, 30.0),
+    (14, 0x8000 + 655, 5e-12, 29.7),
+])
+def test_rounding_error_steps_by_one_fine_step_at_most(n, fraction, fine_step, fine_per_coarse):
+    dtc = model.Dtc(fine_step=fine_step, fine_per_coarse=fine_per_coarse)
+    errors = model.dtc_errors(n, fraction, dtc, 4096) / fine_step
+    assert np.max(np.abs(errors)) <= 0.5 + 1e-9
+    assert np.max(np.abs(np.diff(errors))) <= 1 + 1e-9
+
+
 def test_integer_word_has_no_spur():
     assert model.fractional_spur(nominal_loop(14, 0), 14, 0)[0] == -math.inf
 
 
 @pytest.mark.parametrize("options", [
     {"coarse_inl": np.zeros(31)},
-    {"fine_inl": np.full(16, math.nan)},
+    {"fine_inl": np.full(64, math.nan)},
+    {"fine_inl": np.zeros(16)},
     {"gain_error": math.nan},
     {"fine_step": 0.0},
-    {"fine_per_coarse": 15.5},
+    {"fine_per_coarse": 63.5},
 ])
 def test_garbled_dtc_fails(options):
     with pytest.raises(ValueError):
@@ -332,7 +359,7 @@ def test_garbled_error_sequence_fails():
 
 def test_dtc_past_its_last_tap_fails():
     with pytest.raises(ValueError):
-        model.fractional_spur(nominal_loop(10, 0xF000), 10, 0xF000, model.Dtc(fine_step=4e-12))
+        model.fractional_spur(nominal_loop(10, 0xF000), 10, 0xF000, model.Dtc(fine_step=1.5e-12))
 
 
 # DTC GAIN CALIBRATION

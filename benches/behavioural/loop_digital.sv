@@ -9,12 +9,12 @@ module loop_digital (
     input  logic        frac_en,
     input  logic [4:0]  n_int,
     input  logic [15:0] f_frac,
-    input  logic [15:0] gain,
-    input  logic [9:0]  k_ratio,
+    input  logic [16:0] gain,
+    input  logic [11:0] k_ratio,
     input  logic        sign_in,
     output logic        divided,
     output logic [4:0]  coarse,
-    output logic [14:0] fine
+    output logic [5:0]  fine
 );
 
   logic [4:0]  ratio;

@@ -1,6 +1,6 @@
 # Fractional datapath in ngspice
 
-The loop deck runs grainclk_frac inside ngspice through the d_cosim code model, with Icarus as the digital simulator (simulation = "ivlng"). benches/cosim_trial.sp is the pattern. It feeds pulse sources through adc_bridge, holds the word on constant digital nodes, and brings ratio, coarse and fine back through dac_bridge with 80 ps edges.
+The loop deck runs grainclk_frac inside ngspice through the d_cosim code model, with Icarus as the digital simulator (simulation = "ivlng"). benches/cosim_trial.sp is the pattern. It feeds pulse sources through adc_bridge, holds the word on constant digital nodes, and brings ratio, coarse and fine back through dac_bridge with 80 ps edges. fine is a 6-bit binary count, so the deck weights its bits by 32 down to 1.
 
 ## Build and run
 
@@ -28,15 +28,15 @@ d_cosim takes one input vector and one output vector. The shim fills them from t
 |---|---|---|---|---|
 | 0 | fb_clk | | 0 to 4 | ratio[4:0] |
 | 1 | ref_clk | | 5 to 9 | coarse[4:0] |
-| 2 | rst_n | | 10 to 24 | fine[14:0] |
-| 3 | frac_en | | 25 | sign_captured |
-| 4 to 8 | n_int[4:0] | | 26 to 41 | residue_captured[15:0] |
+| 2 | rst_n | | 10 to 15 | fine[5:0] |
+| 3 | frac_en | | 16 | sign_captured |
+| 4 to 8 | n_int[4:0] | | 17 to 32 | residue_captured[15:0] |
 | 9 to 24 | f_frac[15:0] | | | |
-| 25 to 40 | gain[15:0] | | | |
-| 41 to 50 | k_ratio[9:0] | | | |
-| 51 | sign_in | | | |
+| 25 to 41 | gain[16:0] | | | |
+| 42 to 53 | k_ratio[11:0] | | | |
+| 54 | sign_in | | | |
 
-The instance must list exactly 52 inputs and 42 outputs. A wrong count gives only a warning ("mismatched XSPICE/co-simulator input counts"), after which every later bit lands on the wrong port, so the loop script should fail on that line in the log.
+The instance must list exactly 55 inputs and 33 outputs. A wrong count gives only a warning ("mismatched XSPICE/co-simulator input counts"), after which every later bit lands on the wrong port, so the loop script should fail on that line in the log.
 
 ## Static inputs
 
@@ -50,16 +50,16 @@ The shim advances Icarus in ticks of the simulation precision. The RTL therefore
 
 ## Trial result
 
-The trial runs N = 19, F = 0xF000 with gain 0x1F59 (125.39 fine steps per output period) and K = 10.25. The clocks are 50 MHz with fb_clk 1.5 ns after ref_clk, and reset is released at 105 ns. The run covers 1.52 µs with a 50 ps maximum step. One sample per fb period is taken for 64 periods from the seventh fb edge after reset.
+The trial runs N = 19, F = 0xF000 with gain 0x05399 (334.39 fine steps per output period, 6667 per reference period, a 3 ps step at tt) and K = 33.25 (0x850). The clocks are 50 MHz with fb_clk 1.5 ns after ref_clk, and reset is released at 105 ns. The run covers 1.52 µs with a 50 ps maximum step. One sample per fb period is taken for 64 periods from the seventh fb edge after reset.
 
 | Figure | Value | Expected |
 |---|---|---|
 | output_delay_ns | 0.476 | 0.4 (d_cosim delay) + 0.04 (half the bridge edge) + up to one time step |
 | ratio_changes | 8 | 2 per 16 periods |
 | ratio_mean | 19.9375 | N + α = 19.9375 |
-| code_mean (fine steps) | 58.7812 | 58.7769, mean of r · gain over the 16 residues |
+| code_mean (fine steps) | 156.75 | 156.75, the mean of the 16 rounded codes (the mean of r · gain is 156.7456) |
 
-The run took 1.1 to 1.6 s of user CPU for 32,889 time points, about 40 µs a point with 25 output bridges and no transistors. Wall time was 2.2 s on a quiet machine and 8.4 s under load.
+These are from ngspice 45 with Icarus 13, run from the repository root after make rtl. Two runs took 1.1 and 1.4 s of user CPU for 32,892 time points, about 33 to 42 µs a point with 16 output bridges and no transistors, and 2.2 and 3.5 s of wall time.
 
 ## Traps
 
