@@ -43,24 +43,32 @@ class Corner:
         includes = [f".include {self.header}", f".include {self.netlist}", *(f".include {path}" for path in extra)]
         return "\n".join([f"* {title}", *includes, f".param vdd={self.vdd}", body, ".end", ""])
 
-    def run(self, name, text, timeout_note=""):
+    def run(self, name, text):
         """Run one deck in batch mode; return its figures. Any ngspice error fails."""
         path = self.workdir / f"{name}.sp"
         path.write_text(text)
-        log = self.workdir / f"{name}.log"
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-        for line in (result.stdout + result.stderr).splitlines():
-            if re.search(r"\b(Error|error:|Fatal|aborted|singular matrix|Timestep too small)\b", line):
-                raise SimulationError(f"{path}: {line.strip()}")
-        figures = {}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1).lower()] = float(match.group(2))
-        return figures
+        return ngspice(path, self.workdir, self.workdir / f"{name}.log")
+
+
+def ngspice(deck, folder, log):
+    """Run a deck in batch mode in folder and return the figures it printed.
+
+    Any ngspice error fails, and so does a non-zero exit.
+    """
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck} in {folder} (exit {result.returncode}), see {log}")
+    for line in text.splitlines():
+        if re.search(r"\b(Error|error:|Fatal|aborted|singular matrix|Timestep too small)\b", line):
+            raise SimulationError(f"{deck} in {folder}: {line.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
 
 
 def band_bits(band):
@@ -143,66 +151,29 @@ def preset_for(corner, target, window=(0.5, 1.2), name="preset_oscillator"):
 
 # DTC STEPS
 
-DTC_STEPS = """
-vsup vdda 0 {{vdd}}
-xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
-xvcol ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-xcpl ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-vin in_src 0 pulse(0 {{vdd}} 20n 50p 50p 5n 20n)
-rin in_src in 1k
-{codes}
-xdtc vdda 0 in out c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 ib_dtc dtc
-cout out 0 15f
-.control
-set num_threads=1
-option klu
-option reltol=1e-4
-tran 10p 180n 0 100p
-{measures}
-.endc
-"""
+DTC_DECK = Path(__file__).resolve().parent.parent / "benches" / "dtc_steps.sp"
 
-# Each code is held for two input pulses and the second is measured; codes
-# change 15 ns after a rising input edge, while the line is quiet.
-DTC_POINTS = [("c0", 0, 0), ("c31", 31, 0), ("c15f0", 15, 0), ("c15f15", 15, 15)]
+# Taps 0 and 31 at fine 0 give the coarse step, fine 0 and 63 at tap 15 the fine step.
+DTC_POINTS = [("c0", 0, 0), ("c31", 31, 0), ("c15f0", 15, 0), ("c15f63", 15, 63)]
 
 
 def dtc_steps(corner):
-    """Mean fine and coarse step of the DTC (s): coarse from taps 0 and 31,
-    fine from codes 0 and 15 at tap 15."""
-    codes = []
-    for bit in range(5):
-        levels = [(coarse >> bit) & 1 for _, coarse, _ in DTC_POINTS]
-        codes.append(f"vc{bit} c{bit} 0 " + pwl(levels, corner.vdd))
-    for bit in range(15):
-        levels = [int(fine > bit) for _, _, fine in DTC_POINTS]
-        codes.append(f"vf{bit} f{bit} 0 " + pwl(levels, corner.vdd))
-    half = corner.vdd / 2
-    measures = []
-    for index, (name, _, _) in enumerate(DTC_POINTS):
-        start = 20e-9 + (2 * index + 1) * 20e-9 - 1e-9
-        measures.append(f"meas tran d_{name} trig v(in) val={half} rise=1 td={start:.4g} "
-                        f"targ v(out) val={half} rise=1 td={start:.4g}")
-    body = DTC_STEPS.format(codes="\n".join(codes), measures="\n".join(measures))
-    figures = corner.run("preset_dtc", corner.deck("DTC steps for the loop preset", body))
+    """Mean fine and coarse step of the DTC (s), each code read on the second
+    pulse after it was loaded."""
+    lines = DTC_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    codes = " ".join(f"tap{index}={tap} fine{index}={fine}" for index, (_, tap, fine) in enumerate(DTC_POINTS, 1))
+    text = corner.deck("DTC steps for the loop preset", "\n".join([f".param {codes}", *body]))
+    figures = corner.run("preset_dtc", text)
     try:
-        delay = {name: figures[f"d_{name}"] for name, _, _ in DTC_POINTS}
+        delay = {name: figures[f"d{index}"] for index, (name, _, _) in enumerate(DTC_POINTS, 1)}
     except KeyError as error:
         raise SimulationError(f"no DTC delay {error.args[0]}") from None
     coarse = (delay["c31"] - delay["c0"]) / 31
-    fine = (delay["c15f15"] - delay["c15f0"]) / 15
+    fine = (delay["c15f63"] - delay["c15f0"]) / 63
     if not (0 < fine < coarse):
         raise MeasureError(f"fine step {fine:.3g} s and coarse step {coarse:.3g} s make no DTC")
     return fine, coarse
-
-
-def pwl(levels, vdd, period=40e-9, first=15e-9, edge=50e-12):
-    """Piecewise-linear source holding each level for one period, changing at first + k period."""
-    points = [f"0 {levels[0] * vdd}"]
-    for k in range(1, len(levels)):
-        at = first + k * period
-        points.append(f"{at:.4g} {levels[k - 1] * vdd} {at + edge:.4g} {levels[k] * vdd}")
-    return "pwl(" + " ".join(points) + ")"
 
 
 def oscillator_table(corner, band, volts=tuple(np.round(np.arange(0.3, 1.41, 0.1), 2))):

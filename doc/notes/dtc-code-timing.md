@@ -1,28 +1,28 @@
 # dtc: code timing at the latches
 
-The code latches are open while both in and the output of the selected path are low. Unselected sections never switch, so this is the quiet time after the falling edge has left the path. The latches close on the next rising edge of in.
+The code latches are open while both in and the output of the dummy tap after tap 31 are low. Every tap switches on every edge whatever the code, so this is the quiet time after the falling edge has left the whole line. The latches close on the next rising edge of in.
 
-## What was seen
+## Testbench code timing
 
-The first testbench changed the code 0.5 ns after the rising edge of in, before out rose. At tt_27C_1v80 (schematic) code 31 measured 4033 ps where 4099 ps was due, the step from 30 to 31 was 12 ps, and one output edge was missing over the run.
+The first testbench of the binary-section line changed the code 0.5 ns after the rising edge of in, before out rose. At tt_27C_1v80 (schematic) code 31 measured 4033 ps where 4099 ps was due, the step from 30 to 31 was 12 ps, and one output edge was missing over the run.
 
-## Cause
+With in high for 3 ns and a delay of 4 ns, in fell while the edge was still in the line. The window then also opened, and the new code steered the edge mid-flight. The logic that feeds the DTC changes the code 0.5 to 1 ns after the rising edge of out, so the fault was in the testbench, not in the DTC.
 
-With in high for 3 ns and a delay of 4 ns, in falls while the edge is still in the line. The window then also opens, because in and the path output are both low, and the new code steered the edge mid-flight (here bit 4 went low and the edge left through the bypass).
+The testbench therefore holds each code bit in a track-and-hold that follows the next code while out, delayed by 1 ns, is high. Every code change lands 1 ns after a rising edge of out, as in the logic.
 
-The logic that feeds the DTC changes the code 0.5 to 1 ns after the rising edge of out. While out is high the window is shut, so a code change at that time cannot reach the steering gates. The fault was in the testbench, not in the DTC.
+## Falling edge through the line
 
-## Fix
+With the unary line the window waits for the falling edge to pass all 33 taps at every code. In a scratch deck with a static code (tt_27C_1v80, schematic, not kept in the repository), both tap inverters starved at 90 µA let the dummy tap fall 4.6 ns after in, which scales to about 6 ns at ss_125C_1v71. At 1 GHz in is low for only 6 output cycles, so the window would not open in time and the latches would keep the old code for one more period.
 
-The testbench now holds each code bit in a track-and-hold that follows the next code while out, delayed by 1 ns, is high. Every code change lands 1 ns after a rising edge of out, as in the logic. The missing edge in the same run came from a transient that ended 1 ns after an extra rising edge of in, and the run now stops before it.
+The second inverter of each tap is now starved at 240 µA. It sets only the falling edge, because the rising edge passes it on its unstarved PMOS. In the same deck the dummy tap then fell 2.8 ns after in at tt_27C_1v80 and 3.8 ns at ss_125C_1v71, while the coarse step stayed with the first inverter.
 
 ## Timing rules
 
 | Rule | Value |
 |---|---|
 | Code may change | from the rising edge of out |
-| Code must not change | from the rising edge of in until the rising edge of out |
-| Code stable before the next rising edge of in | a few gate delays (the latch settling was not simulated apart) |
-| in low before its next rise | longer than the falling-edge delay of the code |
+| Code must be stable | from the falling edge of in until the next rising edge of in |
+| in high | longer than the rising delay to the dummy tap, 5.3 ns at ss_125C_1v71 |
+| in low | longer than the falling delay to the dummy tap and the latch, 3.8 ns at ss_125C_1v71 |
 
-The falling-edge delay is close to the rising one, so at code 31 with fine 15 in must stay low for about 4.1 ns at tt_27C_1v80 and 5.6 ns at ss_125C_1v71 (delay testbench, schematic). The 3 ns low time allowed at the divider is therefore too short for the longest codes. If in rises earlier, the window never opens and the latches keep the old code for one more period. There is no extra edge in that case.
+The divider keeps in high for at least 7.3 ns (N = 10 with the fraction near 1) and low for 6 output cycles, 6 ns at 1 GHz. If in fell before the rising edge reached the dummy tap, the window would open with an edge still in the line and a code change could cut a second edge. If in rises before the window opens, the latches keep the old code for one more period and no extra edge appears.
