@@ -3,13 +3,13 @@ PYTHON ?= python3
 CONFIG := signoff/grainclk.toml
 CORNER ?= tt_27C_1v80
 BUILD := build
-BENCHES := oscillator detector clock divide delay sampler model loop
+BENCHES := oscillator detector clock divide delay sampler model loop loop_whole
 
 export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl loop-whole test pytest logic signoff pending run $(BENCHES) clean
+.PHONY: all setup rtl test pytest logic signoff pending run $(BENCHES) clean
 
 all: rtl
 
@@ -54,10 +54,7 @@ $(BENCHES): rtl
 
 # MAIN JOB
 run: setup rtl
-	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop --corner $(CORNER)
-
-loop-whole: setup rtl
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80
 
 clean:
 	rm -rf $(BUILD)

@@ -132,3 +132,52 @@ yet and the case is listed in ``signoff/pending``.
      - The bank holds: at vctrl 0.85 V band 0 runs at 467.7 MHz at ff and
        band 15 at 1196.6 MHz at ss (oscillator bench band table). The band
        decision inside hop_settle: pending (band search not built).
+
+Review of the first loop
+------------------------
+
+The built loop was read again at its first landing. The cases below are the
+ones answered so far. T1, T3, T5, T7 and T8 are not answered yet, and the rows
+they touch (model_agreement, the lock rows at ff and frac_spur) stay in
+``signoff/pending`` while they are unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - The ring's frequency for the preset and the fitted ring is read from
+       its first edges, before it settles, so the preset runs 0.35% off.
+     - misses lock_sign
+     - The preset is read from a 2 us run of the ring alone, corrected once by
+       Kvco and checked by a second run. The slow part turned out to be the
+       band bank's open plates, not the bias filter
+       (``doc/notes/vco-band-plates.md``), so the whole loop starts those
+       plates and the bias filter where the check run leaves them, and the
+       settling run's fitted ring is scaled to the check run.
+     - preset_error_ppm, printed by the loop and loop_whole benches: covered
+       for the preset. The oscillator bench still reads early, and the plates
+       still drift: pending (vco_band_plates).
+   * - T4
+     - The lock_typical rows came from a settling run whose ring and divider
+       were behavioural.
+     - blocks the first loop's claim
+     - Bench loop_whole: every block on transistors and the datapath in
+       Icarus, from a 0.5 ns step through 50 reference periods at tt.
+     - Rows lock_typical_frequency and lock_typical_phase on loop_whole.
+   * - T6
+     - The settled detector error stepped by 5 to 20 ps from edge to edge
+       (8.6 ps fine step with error feedback, binary coarse sections with 4 to
+       10 ps of DNL), so single reference periods reached 134 ppm.
+     - misses lock_typical_frequency
+     - A unary coarse line with equal tap loads and a balanced selection
+       tree, a 63-unit binary fine stage of about 3 ps, the fine part rounded
+       to the nearest step, and G and K taken from the DTC's measured steps at
+       the corner.
+     - Row lock_typical_frequency on loop_whole; dnl_max_ps from the delay
+       bench; attempts in ``doc/notes/loop-frequency.md``.

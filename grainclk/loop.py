@@ -2,6 +2,7 @@
 cosimulated in Icarus, and the figures of its lock."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import sys
@@ -17,68 +18,126 @@ VVP = ROOT / "build" / "rtl" / "grainclk_frac.vvp"
 F_REF = 50e6
 T_REF = 1 / F_REF
 UNIT_CURRENT = 5e-6
-BRIDGE_EDGE = 80e-12
 
-# FRACTIONAL DATAPATH IN THE LOOP
+# DECKS
+# The loop decks under benches/ are plain ngspice. Each run writes their
+# parameters and includes into loop_setup.inc in the run folder, and links the
+# Icarus images there, because d_cosim names its image relative to that folder.
 
-def bits(value, width):
-    """MSB first, as d_cosim takes a vector port."""
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+SETTLE_DECK = ROOT / "benches" / "loop_settle.sp"
+SETTLE_VVP = ROOT / "build" / "rtl" / "loop_digital.vvp"
+GAIN_BITS = 17
+K_BITS = 12
+TRIM_MIDDLE = 32
 
-
-# The Icarus shim passes no output until the datapath has seen a clock edge, and
-# none at all if reset ends first. A bench-only pulse on the fb clock input while
-# reset is asserted starts it; reset dominates, so the datapath state is unchanged.
-START_KICK = [
-    "vkick kick 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0)",
-    ".model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
-    "abridge_in [fb refbuf rst_n sign kick] [fb_raw_d refbuf_d rst_n_d sign_d kick_d] to_logic",
-    ".model start_or d_or(rise_delay=1p fall_delay=1p)",
-    "astart [fb_raw_d kick_d] fb_d start_or",
-]
+LOOP_WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
+SETTLE_WAVES = ["ref_in", "fb", "vctrl", "div", "vc1", "supply"]
 
 
-def cosim_lines(n_int, f_frac, gain, k_ratio, frac_en=True):
+def word_codes(gain, k_ratio):
+    """Gain (11.6) and K (6.6) as the datapath's integer codes."""
     gain_code = int(round(gain * 64))
     k_code = int(round(k_ratio * 64))
-    if not (0 <= gain_code < 2 ** 16 and 0 <= k_code < 2 ** 10):
+    if not (0 <= gain_code < 2 ** GAIN_BITS and 0 <= k_code < 2 ** K_BITS):
         raise ValueError(f"gain {gain} or K {k_ratio} out of the datapath's range")
-    static = [int(frac_en), *bits(n_int, 5), *bits(f_frac, 16), *bits(gain_code, 16), *bits(k_code, 10)]
-    names = ["one" if bit else "zero" for bit in static]
-    inputs = ["fb_d", "refbuf_d", "rst_n_d", *names, "sign_d"]
-    ratio = [f"ratio{k}" for k in reversed(range(5))]
-    coarse = [f"coarse{k}" for k in reversed(range(5))]
-    fine = [f"fine{k}" for k in reversed(range(15))]
-    residue = [f"residue{k}" for k in reversed(range(16))]
-    outputs = [*ratio, *coarse, *fine, "sign_captured", *residue]
-    analog = [f"p{k}" for k in reversed(range(5))] + [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
-    return "\n".join([
-        *START_KICK,
-        ".model logic_one d_pullup",
-        ".model logic_zero d_pulldown",
-        "aone one logic_one",
-        "azero zero logic_zero",
-        f'.model frac_logic d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=0.4n',
-        "afrac [" + " ".join(inputs) + "]",
-        "+ [" + " ".join(outputs) + "] frac_logic",
-        f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})",
-        "abridge_out [" + " ".join(ratio + coarse + fine) + "]",
-        "+ [" + " ".join(analog) + "] to_analog",
-    ])
+    return gain_code, k_code
 
 
-def static_sources(band, pump_code, pump_on, trim=32):
-    """Band, trim and preset are held; the pump code steps from 0 to N at pump_on."""
-    lines = []
-    for name, value, width in (("b", band, 4), ("cp", pump_code, 5), ("t", trim, 6)):
-        for bit in range(width):
-            high = (value >> bit) & 1
-            if name == "cp" and high:
-                lines.append(f"v{name}{bit} {name}{bit} 0 pwl(0 0 {pump_on:.12g} 0 {pump_on + 50e-12:.12g} {{vdd}})")
-            else:
-                lines.append(f"v{name}{bit} {name}{bit} 0 {'{vdd}' if high else '0'}")
-    lines.append("vpreset preset 0 0")
-    return "\n".join(lines)
+def setup_lines(corner, preset, stop, ref_start, pump_on):
+    gain_code, k_code = word_codes(preset["gain"], preset["k_ratio"])
+    values = {
+        "vdd": corner.vdd, "t_ref": T_REF, "ref_start": ref_start, "pump_on": pump_on, "stop": stop,
+        "frac_en": 1, "n_int": preset["n_int"], "f_frac": preset["f_frac"], "gain_code": gain_code,
+        "k_code": k_code, "band": preset["band"], "trim": TRIM_MIDDLE,
+        "vctrl": preset["vctrl"], "vc1": preset.get("vc1", preset["vctrl"]),
+        "ring_bias": preset["ring_bias"], **preset["plates"],
+    }
+    return include_lines(corner) + [f".param {name}={value:.12g}" for name, value in values.items()]
+
+
+def include_lines(corner):
+    return [f".include {Path(corner.header).resolve()}", f".include {Path(corner.netlist).resolve()}"]
+
+
+def ring_model_line(table):
+    volts = " ".join(f"{v:.4f}" for v, _ in table)
+    freqs = " ".join(f"{f:.6e}" for _, f in table)
+    return (f".model ring_fit d_osc(cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 "
+            "init_phase=0 rise_delay=1p fall_delay=1p)")
+
+
+def link(folder, target):
+    path = folder / target.name
+    if path.is_symlink() or path.exists():
+        path.unlink()
+    path.symlink_to(target)
+
+
+def check_cosim_log(log):
+    text = log.read_text()
+    for bad in ("Unable to open", "mismatched XSPICE", "0 inputs"):
+        if bad in text:
+            raise SimulationError(f"d_cosim did not start the datapath ({bad}), see {log}")
+
+
+def run_deck(corner, deck, name, setup, ring=None):
+    """Run one deck in its own folder under the corner's; return the folder and its figures."""
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_setup.inc").write_text("\n".join(setup) + "\n")
+    if ring is not None:
+        (folder / "loop_ring.inc").write_text(ring + "\n")
+    for image in (VVP, SETTLE_VVP):
+        link(folder, image)
+    wave = folder / "loop.wrdata"
+    if wave.exists():
+        wave.unlink()
+    log = folder / "run.log"
+    figures = blocks.ngspice(deck, folder, log)
+    check_cosim_log(log)
+    return folder, figures
+
+
+def read_waves(folder, waves):
+    time, values = measure.read_wrdata(folder / "loop.wrdata", len(waves))
+    return time, dict(zip(waves, values))
+
+
+def run_loop(corner, preset, stop, ref_start, pump_on, name):
+    folder, _ = run_deck(corner, LOOP_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on))
+    return read_waves(folder, LOOP_WAVES)
+
+
+def run_settle(corner, preset, table, stop, ref_start, pump_on, name):
+    folder, _ = run_deck(corner, SETTLE_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on),
+                         ring=ring_model_line(table))
+    return read_waves(folder, SETTLE_WAVES)
+
+
+# RING AT THE PRESET
+
+RING_DECK = ROOT / "benches" / "ring_check.sp"
+RING_RUN = 2e-6
+RING_WINDOW = 100e-9
+RING_PERIODS = 40
+PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
+
+
+def ring_check(corner, band, vctrl, name):
+    """Ring frequency (Hz), bias filter voltage and band-bank plate voltages,
+    read over the last 100 ns of a 2 us run of the ring alone."""
+    values = {"vdd": corner.vdd, "band": band, "vctrl": vctrl, "stop": RING_RUN, "window": RING_WINDOW}
+    setup = include_lines(corner) + [f".param {key}={value:.12g}" for key, value in values.items()]
+    _, figures = run_deck(corner, RING_DECK, name, setup)
+    try:
+        span, bias = figures["ring_span"], figures["ring_gf"]
+        plates = {plate: figures[f"ring_{plate}"] for plate in PLATES}
+    except KeyError as error:
+        raise SimulationError(f"the ring check {name} printed no {error.args[0]}") from None
+    if span <= 0:
+        raise SimulationError(f"the ring check {name} gave no frequency")
+    return RING_PERIODS / span, bias, plates
 
 
 # The first two divided edges after reset are not the accumulator's: the
@@ -88,135 +147,6 @@ def static_sources(band, pump_code, pump_on, trim=32):
 # preset filter voltages with the phase error it was given.
 PUMP_ON_EDGE = 2
 START = 70e-9
-
-# Supply, reference through its source resistance, reset and held controls.
-STIMULUS = """
-vsup vdda 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} {ref_start} 150p 150p {ref_high} {t_ref})
-rref ref_src ref_in 200
-vrst rst_n 0 pwl(0 0 3n 0 3.1n {{vdd}})
-{static}
-"""
-
-
-LOOP = STIMULUS + """
-x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
-+ cp0 cp1 cp2 cp3 cp4 preset grainclk
-cload clk_out 0 200f
-{cosim}
-.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1}
-.control
-set num_threads=1
-{xtrtol}
-option noinit
-option klu
-tran 20p {stop} 0 20p
-wrdata {wave} v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk) v(p4) v(p3) v(p2) v(p1) v(p0) v(x1.xlf.nz) i(vsup)
-rusage
-.endc
-"""
-
-WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
-
-
-def loop_deck(corner, preset, stop, ref_start, pump_on, wave, xtrtol=False):
-    band, vctrl, gain, k_ratio, n_int, f_frac = (preset[k] for k in ("band", "vctrl", "gain", "k_ratio", "n_int", "f_frac"))
-    body = LOOP.format(
-        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
-        static=static_sources(band, n_int, pump_on), cosim=cosim_lines(n_int, f_frac, gain, k_ratio),
-        vctrl=vctrl, vc1=preset.get("vc1", vctrl), xtrtol="set xtrtol=7" if xtrtol else "", stop=stop, wave=wave)
-    return corner.deck(f"grainclk loop, N={n_int} F=0x{f_frac:04X}", body, extra=[ROOT / "spice" / "grainclk.sp"])
-
-
-def check_cosim_log(corner, name):
-    text = (corner.workdir / f"{name}.log").read_text()
-    for bad in ("Unable to open", "mismatched XSPICE", "0 inputs"):
-        if bad in text:
-            raise SimulationError(f"d_cosim did not start the datapath ({bad}), see {name}.log")
-
-
-def run_loop(corner, preset, stop, ref_start, pump_on, name):
-    wave = corner.workdir / f"{name}.wrdata"
-    if wave.exists():
-        wave.unlink()
-    corner.run(name, loop_deck(corner, preset, stop, ref_start, pump_on, wave.name))
-    check_cosim_log(corner, name)
-    time, values = measure.read_wrdata(wave, len(WAVES))
-    return time, dict(zip(WAVES, values))
-
-
-# SETTLING RUN WITH A BEHAVIOURAL RING AND DIVIDER
-
-SETTLE_VVP = ROOT / "build" / "rtl" / "loop_digital.vvp"
-
-SETTLE = STIMULUS + """
-xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
-xvcol ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
-xpfd vdda 0 ref_in fb up upb dn dnb refbuf pfd
-xcp vdda 0 up upb dn dnb cp0 cp1 cp2 cp3 cp4 preset ib_cp vpre vctrl chargepump
-xlf vctrl 0 loopfilter
-xdtc vdda 0 div fb c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 ib_dtc dtc
-xbb vdda 0 refbuf fb t0 t1 t2 t3 t4 t5 sign bbpd
-cw_vctrl vctrl 0 20f
-cw_div div 0 10f
-cw_fb fb 0 20f
-cw_refbuf refbuf 0 20f
-.model ring_fit d_osc(cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-aring vctrl ring_d ring_fit
-{start}
-.model logic_one d_pullup
-.model logic_zero d_pulldown
-aone one logic_one
-azero zero logic_zero
-.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.4n
-adigital [ring_d fb_d refbuf_d rst_n_d {static_bits} sign_d]
-+ [div_d {code_bits}] loop_logic
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise={edge} t_fall={edge})
-abridge_out [div_d {code_bits}] [div {code_nets}] to_analog
-.ic v(vctrl)={vctrl} v(xlf.nz)={vc1}
-.control
-set num_threads=1
-option noinit
-option klu
-* reltol 1e-4 keeps the fitted ring's phase and the DTC edges within a
-* picosecond of a 10 ps-step run, at a sixth of its time points.
-option reltol=1e-4
-tran 20p {stop} 0 200p
-wrdata {wave} v(ref_in) v(fb) v(vctrl) v(div) v(xlf.nz) i(vsup)
-rusage
-.endc
-"""
-
-SETTLE_WAVES = ["ref_in", "fb", "vctrl", "div", "vc1", "supply"]
-
-
-def settle_deck(corner, preset, table, stop, ref_start, pump_on, wave):
-    gain_code = int(round(preset["gain"] * 64))
-    k_code = int(round(preset["k_ratio"] * 64))
-    static = [1, *bits(preset["n_int"], 5), *bits(preset["f_frac"], 16), *bits(gain_code, 16), *bits(k_code, 10)]
-    coarse = [f"coarse{k}" for k in reversed(range(5))]
-    fine = [f"fine{k}" for k in reversed(range(15))]
-    nets = [f"c{k}" for k in reversed(range(5))] + [f"f{k}" for k in reversed(range(15))]
-    body = SETTLE.format(
-        ref_start=ref_start, ref_high=T_REF / 2 - 150e-12, t_ref=T_REF,
-        static=static_sources(preset["band"], preset["n_int"], pump_on),
-        volts=" ".join(f"{v:.4f}" for v, _ in table), freqs=" ".join(f"{f:.6e}" for _, f in table),
-        start="\n".join(START_KICK), vvp=SETTLE_VVP,
-        static_bits=" ".join("one" if bit else "zero" for bit in static),
-        code_bits=" ".join(coarse + fine), code_nets=" ".join(nets), edge=BRIDGE_EDGE,
-        vctrl=preset["vctrl"], vc1=preset.get("vc1", preset["vctrl"]), stop=stop, wave=wave)
-    return corner.deck(f"grainclk settling run, behavioural ring and divider, N={preset['n_int']} F=0x{preset['f_frac']:04X}", body)
-
-
-def run_settle(corner, preset, table, stop, ref_start, pump_on, name):
-    wave = corner.workdir / f"{name}.wrdata"
-    if wave.exists():
-        wave.unlink()
-    corner.run(name, settle_deck(corner, preset, table, stop, ref_start, pump_on, wave.name))
-    check_cosim_log(corner, name)
-    time, values = measure.read_wrdata(wave, len(SETTLE_WAVES))
-    return time, dict(zip(SETTLE_WAVES, values))
 
 
 # LOCK FIGURES
@@ -289,11 +219,24 @@ def window_mean(time, value, start, stop):
 # PRESET
 
 def loop_preset(corner, n_int, f_frac):
+    """Band, vctrl and ring bias for the target, and the DTC gain and ratio.
+
+    The band search's vctrl is read from the ring's first edges, before the
+    open plates of its band bank have been pumped to their working level, so a
+    2 us check run corrects it once by Kvco and a second one measures what is
+    left (preset_error_ppm) and gives the ring state that the loop starts from.
+    """
     n_total = n_int + f_frac / 65536
     target = n_total * F_REF
-    band, vctrl, kvco = blocks.preset_for(corner, target)
-    fine, coarse = blocks.dtc_steps(corner)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        steps = pool.submit(blocks.dtc_steps, corner)
+        band, vctrl, kvco = blocks.preset_for(corner, target)
+        first, _, _ = ring_check(corner, band, vctrl, "ring_check_first")
+        vctrl += (target - first) / kvco
+        settled, ring_bias, plates = ring_check(corner, band, vctrl, "ring_check")
+        fine, coarse = steps.result()
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "n_int": n_int, "f_frac": f_frac, "n_total": n_total,
+            "ring_bias": ring_bias, "plates": plates, "ring_hz": settled, "preset_error_ppm": (settled / target - 1) * 1e6,
             "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse}
 
 
@@ -374,7 +317,12 @@ def whole_loop(corner, preset, args):
 
 def two_runs(corner, preset, args):
     """Settling with a fitted ring and divider, then ten cycles on transistors alone from lock."""
+    # The table is read from 40 ns runs, before the band bank's open plates
+    # settle, so it is scaled to the 2 us check run at the preset.
     table = blocks.oscillator_table(corner, preset["band"])
+    volts, freqs = np.array(table).T
+    scale = preset["ring_hz"] / float(np.interp(preset["vctrl"], volts, freqs))
+    table = [(volt, freq * scale) for volt, freq in table]
     t, waves = run_settle(corner, preset, table, START, 1.0, 1.0, "settle_start")
     ref_start, pump_on = start_times(t, waves, corner.vdd, START, args.phase_error)
     stop = ref_start + (args.periods + 0.5) * T_REF
@@ -419,8 +367,9 @@ def main(argv=None):
 
     corner = Corner.from_environment()
     preset = loop_preset(corner, args.n_int, args.f_frac)
-    for key in ("band", "vctrl", "gain", "k_ratio"):
+    for key in ("band", "vctrl", "kvco", "gain", "k_ratio", "ring_bias"):
         print_figure(f"preset_{key}", preset[key])
+    print_figure("preset_error_ppm", preset["preset_error_ppm"])
 
     result = whole_loop(corner, preset, args) if args.whole or args.trial else two_runs(corner, preset, args)
     if result is None:
@@ -429,11 +378,12 @@ def main(argv=None):
     for name, value in figures.items():
         print_figure(name, value)
     if args.plot:
-        plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset)
+        run = "whole transistor loop" if args.whole else "settling run, fitted ring and divider"
+        plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset, f"{run}, {os.environ.get('SIGNOFF_CORNER', '')}")
     return 0
 
 
-def plot_lock(path, time, waves, errors, reference, predicted, preset):
+def plot_lock(path, time, waves, errors, reference, predicted, preset, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -446,7 +396,7 @@ def plot_lock(path, time, waves, errors, reference, predicted, preset):
     bottom.set_ylabel("detector error (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.legend()
-    top.set_title(f"N={preset['n_int']} F=0x{preset['f_frac']:04X}, band {preset['band']}")
+    top.set_title(f"{run}: N={preset['n_int']} F=0x{preset['f_frac']:04X}, band {preset['band']}", fontsize=10)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)

@@ -1,6 +1,6 @@
 .subckt grainclk vdda vssa ref_in clk_out refbuf fb sign
 + p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
++ f0 f1 f2 f3 f4 f5
 + t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 cp0 cp1 cp2 cp3 cp4 preset
 
 * BIAS
@@ -17,7 +17,7 @@ xbuf vdda vssa ring clk_out div_clk clkbuf
 
 * FEEDBACK PATH
 xdiv vdda vssa div_clk p0 p1 p2 p3 p4 div divider
-xdtc vdda vssa div fb c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 ib_dtc dtc
+xdtc vdda vssa div fb c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 ib_dtc dtc
 xbb vdda vssa refbuf fb t0 t1 t2 t3 t4 t5 sign bbpd
 
 * WIRES BETWEEN BLOCKS

@@ -1,0 +1,76 @@
+grainclk closed loop, every block on transistors, datapath in Icarus
+
+* Corner header, cell netlists and the run's parameters (vdd, word, preset,
+* reference timing, stop time), written by grainclk/loop.py into the run folder.
+.include loop_setup.inc
+.func bit(value, weight) {floor(value/weight) - 2*floor(value/(2*weight))}
+
+* SUPPLY, REFERENCE AND RESET
+vsup vdda 0 {vdd}
+vref ref_src 0 pulse(0 {vdd} {ref_start} 150p 150p {t_ref/2 - 150p} {t_ref})
+rref ref_src ref_in 200
+vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
+
+* HELD CONTROLS
+* The pump code steps from 0 to N at pump_on, so the datapath's start-up edges
+* pass with the pump off.
+vb0 b0 0 {vdd*bit(band, 1)}
+vb1 b1 0 {vdd*bit(band, 2)}
+vb2 b2 0 {vdd*bit(band, 4)}
+vb3 b3 0 {vdd*bit(band, 8)}
+vcp0 cp0 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 1)})
+vcp1 cp1 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 2)})
+vcp2 cp2 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 4)})
+vcp3 cp3 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 8)})
+vcp4 cp4 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 16)})
+vt0 t0 0 {vdd*bit(trim, 1)}
+vt1 t1 0 {vdd*bit(trim, 2)}
+vt2 t2 0 {vdd*bit(trim, 4)}
+vt3 t3 0 {vdd*bit(trim, 8)}
+vt4 t4 0 {vdd*bit(trim, 16)}
+vt5 t5 0 {vdd*bit(trim, 32)}
+vpreset preset 0 0
+
+* CLOCK GENERATOR
+.include ../spice/grainclk.sp
+x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
++ f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
++ cp0 cp1 cp2 cp3 cp4 preset grainclk
+cload clk_out 0 200f
+
+* DATAPATH
+.include loop_datapath.inc
+.model frac_logic d_cosim simulation="ivlng" sim_args=["grainclk_frac.vvp"] delay=0.4n
+afrac [fb_d refbuf_d rst_n_d d_en d_n4 d_n3 d_n2 d_n1 d_n0
++ d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
++ d_g16 d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
++ d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 sign_d]
++ [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine5 fine4 fine3 fine2 fine1 fine0 sign_captured
++ residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
++ residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0] frac_logic
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
+abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine5 fine4 fine3 fine2 fine1 fine0]
++ [p4 p3 p2 p1 p0 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0] to_analog
+
+* The ring's bias filter and the open plates of its band bank start where a
+* long run of the ring alone leaves them, because the plates are pumped by the
+* ring's swing for microseconds and the ring drifts with them.
+.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.xvco.gf)={ring_bias}
+.ic v(x1.xvco.bp0_0)={plate00} v(x1.xvco.bp0_1)={plate01} v(x1.xvco.bp0_2)={plate02}
+.ic v(x1.xvco.bp1_0)={plate10} v(x1.xvco.bp1_1)={plate11} v(x1.xvco.bp1_2)={plate12}
+.ic v(x1.xvco.bp2_0)={plate20} v(x1.xvco.bp2_1)={plate21} v(x1.xvco.bp2_2)={plate22}
+.ic v(x1.xvco.bp3_0)={plate30} v(x1.xvco.bp3_1)={plate31} v(x1.xvco.bp3_2)={plate32}
+.csparam stop={stop}
+
+.control
+set num_threads=1
+option noinit
+option klu
+tran 20p $&stop 0 20p
+wrdata loop.wrdata v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk)
++ v(p4) v(p3) v(p2) v(p1) v(p0) v(x1.xlf.nz) i(vsup)
+rusage
+.endc
+.end

@@ -1,0 +1,71 @@
+grainclk ring at the loop preset, read after its bias filter has settled
+
+* Corner header, cell netlists and the run's parameters (vdd, band, vctrl, run
+* length), written by grainclk/loop.py into the run folder.
+.include loop_setup.inc
+.func bit(value, weight) {floor(value/weight) - 2*floor(value/(2*weight))}
+
+* SUPPLY AND BIAS
+vsup vdda 0 {vdd}
+xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
+* pump and DTC bias inputs, as their mirrors load biasgen in the loop
+xcpl ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+xdtl ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5
+
+* CONTROL AND BAND
+vctl vctrl_src 0 {vctrl}
+rctl vctrl_src vctrl 1k
+vb0 b0 0 {vdd*bit(band, 1)}
+vb1 b1 0 {vdd*bit(band, 2)}
+vb2 b2 0 {vdd*bit(band, 4)}
+vb3 b3 0 {vdd*bit(band, 8)}
+
+* RING, BUFFER AND LOADS
+xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
+xbuf vdda 0 ring clk div_clk clkbuf
+cload clk 0 200f
+* the divider's clock input, about 25 fF of TSPC gates behind the buffer's tap
+cdivl div_clk 0 25f
+
+* The open plates of the band bank float on their switches' junctions and are
+* pumped by the ring's swing for microseconds, so the ring is read, and its
+* plates and bias filter are saved for the loop's start, at the end of a long run.
+.csparam stop={stop}
+.csparam window={window}
+
+.control
+set num_threads=1
+option noinit
+tran 20p $&stop 0 20p
+let half = v(vdda)[0]/2
+let start = $&stop - $&window
+meas tran span trig v(clk) val=half rise=1 td=start targ v(clk) val=half rise=41 td=start
+meas tran gf_mean avg v(xvco.gf) from=start to=$&stop
+echo "ring_span = $&span"
+echo "ring_gf = $&gf_mean"
+meas tran plate00 avg v(xvco.bp0_0) from=start to=$&stop
+meas tran plate01 avg v(xvco.bp0_1) from=start to=$&stop
+meas tran plate02 avg v(xvco.bp0_2) from=start to=$&stop
+meas tran plate10 avg v(xvco.bp1_0) from=start to=$&stop
+meas tran plate11 avg v(xvco.bp1_1) from=start to=$&stop
+meas tran plate12 avg v(xvco.bp1_2) from=start to=$&stop
+meas tran plate20 avg v(xvco.bp2_0) from=start to=$&stop
+meas tran plate21 avg v(xvco.bp2_1) from=start to=$&stop
+meas tran plate22 avg v(xvco.bp2_2) from=start to=$&stop
+meas tran plate30 avg v(xvco.bp3_0) from=start to=$&stop
+meas tran plate31 avg v(xvco.bp3_1) from=start to=$&stop
+meas tran plate32 avg v(xvco.bp3_2) from=start to=$&stop
+echo "ring_plate00 = $&plate00"
+echo "ring_plate01 = $&plate01"
+echo "ring_plate02 = $&plate02"
+echo "ring_plate10 = $&plate10"
+echo "ring_plate11 = $&plate11"
+echo "ring_plate12 = $&plate12"
+echo "ring_plate20 = $&plate20"
+echo "ring_plate21 = $&plate21"
+echo "ring_plate22 = $&plate22"
+echo "ring_plate30 = $&plate30"
+echo "ring_plate31 = $&plate31"
+echo "ring_plate32 = $&plate32"
+.endc
+.end

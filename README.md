@@ -18,7 +18,7 @@ ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf -->
            |  fb             |                                 |          | div_clk
            +---- dtc <-- divider (8 to 31) <-------------------+----------+
                   ^ code      ^ ratio
-  bbpd (sign) ----+-----------+---- logic: accumulator, code, error feedback (Icarus in the loop run)
+  bbpd (sign) ----+-----------+---- logic: accumulator, code, rounding (Icarus in the loop run)
 ```
 
 ## Layout of the repository
@@ -37,9 +37,10 @@ ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf -->
 
 Two commands do the whole set-up on a machine with the project's tools:
 
-- `make run` runs the main job: the closed loop on transistors at the typical
-  corner, at N = 19, F = 0xF000 (996.875 MHz), prints its lock figures and writes
-  `doc/plots/lock_transient.png`.
+- `make run` runs the main job: the whole closed loop on transistors at the
+  typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) from
+  a 0.5 ns phase step, prints its lock figures and writes
+  `doc/plots/lock_transient.png`. It takes about 70 minutes.
 - `make test` builds the logic, runs its bench, pytest, the whole sign-off on
   every configuration in signoff/, and prints the list of open items. CI runs it
   through `.ci/run`.
@@ -57,26 +58,21 @@ off. `SIGNOFF OPEN` means that every item still failing is listed in
 
 ## Results
 
-The table gives the worst figure of each row of the specification over the
-three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and 10 mismatch samples
-where the row asks for them). Every figure comes from `signoff run
-signoff/grainclk.toml` in CI, through the bench named, on the schematic
-(transistors with estimated wire loads) or from the model. No block has been
-drawn, so no figure comes from an extracted layout. Rows not met, and parts not
-built, are listed in `signoff/pending`. The loop figures at tt and ss were read
-from a `signoff sim` run of the loop bench on the same schematic before the
-last CI run. The power row covers the analog supply of the transistor loop
-with clk_out driving 200 fF; the logic is not in the transistor run, and its
-0.5 mW budget is not included.
+The table gives the worst figure of each row over the three corners
+(tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and 10 mismatch samples where the
+row asks for them), on the schematic (transistors with estimated wire loads)
+or from the model. No block has been drawn, so no figure comes from an
+extracted layout. Rows not met, and parts not built, are listed in
+`signoff/pending`. Each figure was read from a `signoff sim` run of the bench
+named, on the cells as committed, unless the row says otherwise; `signoff run
+signoff/grainclk.toml` in CI makes them all again.
 
 | Row | Limit | Worst | Bench and source | Status |
 |---|---|---|---|---|
-| lock_typical_phase, lock_phase | at most 200 ps | 35 ps (tt), 81 ps (ss), 19 ps (ff) | loop, settling run: fitted ring and divider, other blocks on transistors, datapath in Icarus | lock_typical_phase met; lock_phase pending, because the ten-cycle run finds no operating point at ff and the bench gives no figure there |
-| lock_typical_frequency, lock_frequency | at most 100 ppm per reference period | 134 ppm (tt), 219 ppm (ss); means of 21 and 58 ppm | loop, settling run | not met, pending |
-| lock_count | 0 wrong periods | 0 of 11 at tt and ss; no figure at ff | loop, ten cycles on transistors from the settled vctrl | pending at ff |
-| lock_sign | 0 wrong corrections | 1 (tt), 1 (ss); no figure at ff | loop, ten cycles on transistors from the settled vctrl | not met, pending |
-| model_agreement | at most 20 % | 21.4 % (ss); 8.0 % at tt | loop, settling run against the model | not met at ss, pending |
-| power | at most 22 mW | 2.9 mW (tt), analog supply only | loop, ten cycles on transistors at tt | met |
+| lock_typical_frequency | at most 100 ppm per reference period | 80.7 ppm (tt); mean of the last 16 periods 29.9 ppm | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step, 50 periods | met |
+| lock_typical_phase | at most 200 ps | 43.7 ps (tt) | loop_whole, as above | met |
+| lock_frequency, lock_phase, lock_count, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
+| power | at most 22 mW | 3.25 mW (tt), analog supply of the whole transistor loop, logic not included | loop_whole at tt; the row itself reads the loop bench's ten transistor cycles at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
 | output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
@@ -85,10 +81,11 @@ with clk_out driving 200 fF; the logic is not in the transistor run, and its
 | static_phase_error | at most 100 ps | 63.9 ps (ss, sample 8) | detector, schematic | met |
 | duty_low, duty_high | 45 to 55 % | 48.59 to 50.99 % | clock, schematic | met |
 | divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
-| dtc_range | at least 2 ns | 2.138 ns (ff) | delay, schematic | met |
-| dtc_fine_step | at most 15 ps | 14.96 ps (ss) | delay, schematic | met |
-| dtc_fine_span | at least 1 | 1.015 (ff) | delay, schematic | met |
+| dtc_range | at least 2 ns | 2.41 ns (ff) | delay, schematic | met |
+| dtc_fine_step | at most 15 ps | 6.00 ps (ss) | delay, schematic | met |
+| dtc_fine_span | at least 1 | 1.53 (ff) | delay, schematic | met |
 | dtc_glitches | 0 extra edges | 0 | delay, schematic | met |
+| dtc_dnl | 3 ps, reported | 0.93 ps (tt), 0.67 ps (ff), 4.82 ps (ss) | delay, schematic | reported |
 | sampler_sign | 0 wrong signs | 0 | sampler, schematic | met |
 | sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
 | bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
@@ -96,3 +93,8 @@ with clk_out driving 200 fF; the logic is not in the transistor run, and its
 | hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
 | frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
+
+The oscillator, detector, clock, divide, sampler and model figures are from
+the previous cells of those blocks, which did not change; the DTC and lock
+figures are from the unary DTC and the rounded fine code. The whole loop's
+lock transient against the model is in `doc/plots/lock_transient.png`.

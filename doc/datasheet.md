@@ -22,7 +22,7 @@ figures here were read from the named `signoff sim` runs.
 | fb | output | DTC output, clock of the logic's fb domain |
 | sign | output | bang-bang sampler decision, 1 when fb is early |
 | p[4:0] | input | divider ratio, 8 to 31, taken at the divider's edge for the period after next |
-| c[4:0], f[14:0] | input | DTC coarse tap and fine thermometer code |
+| c[4:0], f[5:0] | input | DTC coarse tap (0 to 31) and binary fine count (0 to 63) |
 | t[5:0] | input | sampler threshold trim, code 32 nominal |
 | b[3:0] | input | oscillator band, higher is faster |
 | cp[4:0] | input | pump current in 5 µA units, set to N |
@@ -44,8 +44,9 @@ c and f.
 | pfd | reset delay | 0.390 ns | schematic, detector bench, tt_27C_1v80 |
 | chargepump | static phase error, worst of 10 samples | 45.9 ps | schematic, detector bench, tt_27C_1v80 |
 | chargepump | Icp up and down, code 19 at 0.85 V | 97.9 and 98.9 µA | schematic, detector bench, tt_27C_1v80 |
-| dtc | coarse range, fine step, fine span | 2.75 ns, 9.18 ps, 1.34 coarse steps | schematic, delay bench, tt_27C_1v80 |
+| dtc | coarse range, mean fine step, fine span, DNL | 3.10 ns, 3.08 ps, 1.93 coarse steps, 0.93 ps | schematic, delay bench, tt_27C_1v80 |
 | bbpd | trim half span, wrong signs over 10 samples | 198.9 ps, 0 | schematic, sampler bench, tt_27C_1v80 |
+| loop | worst period frequency error, detector error and analog supply, N = 19, F = 0xF000, 0.5 ns step | 80.7 ppm, 43.7 ps, 3.25 mW | whole transistor loop, loop_whole bench, tt_27C_1v80 |
 
 Each row of the specification is judged at every corner by `signoff run`; the
 corner figures are in the notes of each block under `doc/notes/`.

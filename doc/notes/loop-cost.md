@@ -23,8 +23,28 @@ the 25 minutes we allow a corner, so the loop bench uses two runs:
 - ten reference cycles on transistors alone, started from the settled filter
   voltages and phase.
 
-The whole transistor loop stays available as `python3 -m grainclk.loop --whole`
-(`make loop-whole`).
+## Whole transistor loop at tt
+
+The rows lock_typical_frequency and lock_typical_phase read the bench
+loop_whole, which runs benches/loop.sp with every block on transistors and the
+datapath in Icarus at tt_27C_1v80 alone. With the unary DTC the loop holds
+about 1,000 MOSFETs.
+
+| Run | Simulated | Time points | ngspice time | Per point |
+|---|---|---|---|---|
+| trial from the first reference edge | 224 ns | 14,734 | 640 s | 43 ms |
+| start run, pump off, operating point by source stepping | 70 ns | 5,177 | 290 s | |
+| loop_whole, 0.5 ns step and 50 reference periods | 1,002 ns | 75,903 | 3,368 s | 44 ms |
+
+The machine carried three to five other ngspice runs during these. The whole
+bench took 67 minutes from its first preset run to its figures: about 5
+minutes of presets (band search on the ring, two 2 us ring checks, the DTC's
+steps), 5 minutes of start run and 56 minutes of loop. Its limit in
+signoff/grainclk.toml is 100 minutes, for a fully loaded machine.
+
+Fifty periods are needed, not fewer, because the tail of the step's settling
+still moves the output by 40 to 50 ppm a period 30 to 40 periods after the
+step (doc/notes/loop-frequency.md).
 
 ## Solver settings
 

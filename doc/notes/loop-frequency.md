@@ -23,9 +23,42 @@ in that period: 3.4 ps is 100 ppm. Per-period frequency within 100 ppm thus
 needs the deterministic detector error to vary by less than about 3 ps from
 cycle to cycle.
 
-## Next steps
+## Attempt 2
 
-- A finer DTC step (about 3 ps) in the fine stage, or plain rounding instead of
-  error feedback at this word, which halves the cycle-to-cycle step.
-- Calibrated K and G from the LMS instead of the preset from mean steps, and
-  the coarse INL trimmed.
+The DTC and the code mapping were rebuilt for the edge-to-edge step:
+
+- The coarse line is unary, 32 taps with equal loads, read through a balanced
+  tree of identical 2:1 cells, so no tap sees a gate or stack that another
+  does not (doc/notes/dtc-unary-line.md).
+- The fine stage holds 63 unit MIM loads in binary groups, each unit with its
+  own switch, at about 3 ps a step at tt.
+- The fine part of the code is rounded to the nearest step instead of fed
+  back, so the code error moves by at most one step from edge to edge
+  (doc/notes/frac-datapath.md).
+- G and K come from the DTC's mean fine and coarse steps measured at the
+  corner (benches/dtc_steps.sp), and the ring is preset from a 2 us run of
+  itself, because the band bank's open plates drift for microseconds
+  (doc/notes/vco-band-plates.md).
+
+Delay testbench, schematic: fine step 3.08 ps mean (4.01 ps largest), coarse
+step 99.9 ps, DNL 0.93 ps and INL under 0.9 ps at tt_27C_1v80.
+
+Run: loop_whole, the whole transistor loop with the datapath in Icarus, at
+tt_27C_1v80, N = 19, F = 0xF000, from a 0.5 ns phase step through 50
+reference periods (preset band 13, vctrl 0.797 V, gain 325.85, K 32.45,
+preset error -287 ppm).
+
+| Figure | Value |
+|---|---|
+| freq_error_ppm, worst of the last 16 periods | 80.7 |
+| freq_error_mean_ppm | 29.9 |
+| phase_error_ps | 43.7 |
+| count_errors, sign_errors (last 10 periods) | 0, 0 |
+
+The row is met. The last 16 periods average -30 ppm and scatter by about
+±40 ppm around that. The mean is the tail of the loop's pole-zero doublet
+after the step, which the model puts at 0.8 to 1 ps of phase a period (40 to
+50 ppm) 30 to 40 periods after a 0.5 ns step. The scatter is the DTC's
+rounding and INL seen through the proportional path. Ending the run five
+periods earlier would have given 112 ppm, so the run length is part of the
+margin.
