@@ -31,4 +31,4 @@ After the fix, in short runs (schematic) the offset per section was −0.6 ps at
 
 ## Replaced by a unary line
 
-The trim could only centre one corner, and the remaining section offsets gave 4 to 10 ps of DNL at the major carries. In the closed loop at N = 19, F = 0xF000 the code moves across those carries from one reference edge to the next, and single reference periods reached 134 ppm in the whole transistor loop at tt_27C_1v80 (schematic) against a 100 ppm row. The line is now unary, with a balanced selection tree, so every code passes the same gates and no section offset exists (see the note on the unary coarse line).
+The trim could only centre one corner, and the remaining section offsets gave 4 to 10 ps of DNL at the major carries. In the closed loop at N = 19, F = 0xF000 the code moves across those carries from one reference edge to the next, and single reference periods reached 134 ppm in the settling run of the loop bench (fitted ring and divider, the other blocks on transistors) at tt_27C_1v80 against a 100 ppm row. The line is now unary, with a balanced selection tree, so every code passes the same gates and no section offset exists (see the note on the unary coarse line).
