@@ -1,27 +1,13 @@
 # dtc: accuracy and cost of the delay testbench
 
+The delay testbench runs 101 input periods in one transient at reltol 1e-4 and trtol 1: the 32 taps at fine 0, the 64 fine counts at tap 15, and jumps between the ends of the code for the glitch count. Every edge runs through the whole unary line and the selection tree, so the cost no longer depends on the code.
+
 ## What was seen
 
-The delay testbench holds 343 MOSFETs, 334 of them in the dtc. One Newton iteration costs 2 to 4 ms on the shared machine, and a time point takes about 5 iterations.
-
-- With trtol 7 and reltol 1e-3, a fine sweep at tt_27C_1v80 (schematic) gave steps from 3.9 to 11.8 ps, where a run at reltol 1e-4 and trtol 1 gave 8.40 to 8.67 ps. The coarse steps scattered by ±4 ps in the same way.
-- The `bypass=1` option cut the time by a fifth but gave a false operating point with 75 mA through the dtc and the driver stuck at mid-rail. The transient then started from that state.
-- A PWL code source that ignores out broke the code timing (see the note on code timing).
-
-## Fix
-
-- The testbench runs twice. The fine sweep at tap 15 (18 periods) runs at reltol 1e-4 and trtol 1. The coarse sweep and the 20 alternating end codes (53 periods) run at reltol 1e-3 and trtol 1. `alterparam` and `reset` switch between the two code sequences.
-- bypass stays off. KLU is used.
-- Code bits come from a track-and-hold that is clocked by out, delayed 1 ns by an ideal line.
+- With trtol 7 and reltol 1e-3, a fine sweep of the first DTC at tt_27C_1v80 (schematic) gave steps from 3.9 to 11.8 ps, where a run at reltol 1e-4 and trtol 1 gave 8.40 to 8.67 ps. The present bench keeps the tight tolerance for every period.
+- The `bypass=1` option cut the time by a fifth but gave a false operating point with 75 mA through the dtc and the driver stuck at mid-rail. bypass stays off, and KLU is used.
+- At ss_125C_1v71 the bench read a repeated code 5.2 ps apart and one negative fine step (schematic, runs of 16:55). A later scratch run traced this to the code fixture, not to the cell: each bit tracks the next code for as long as out, delayed by 1 ns, is high, and with the input high for 14 ns out stays high past the point where the next code moves on. When out falls late, as at ss, a code is taken one period early. The dtc_dnl figure at ss (4.82 ps, a reported row) is therefore not the cell's. A fixture that samples each code for 0.5 ns from 1 ns after each rising edge of out is not in this commit, and the item stands in signoff/pending as delay_bench_fixture.
 
 ## Cost
 
-Wall time of one corner through `signoff sim` on the shared machine, with about eight ngspice runs on its eight cores:
-
-| Corner | Wall time |
-|---|---|
-| tt_27C_1v80 | 914 s |
-| ss_125C_1v71 | 498 s |
-| ff_m40C_1v89 | 1119 s |
-
-This is far over the 2-minute aim. The rows need 71 periods, and each period sends two edges through up to 31 taps. The fine sweep at the tight tolerance takes about half of the time. Sweeping the fine code at tap 0, or dropping to 10 alternating periods, would save about a third.
+Wall time of one corner through `signoff sim`, with the three corners side by side and three to eight other ngspice runs on the machine: about 50 minutes at each corner. This is far over the 2-minute aim for a block bench. The bench's rows start early in the sign-off run, so it does not hold up the loop runs, but it keeps three cores for most of the run.

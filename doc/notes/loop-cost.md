@@ -58,3 +58,21 @@ its time points. Raising trtol to 7 or leaving reltol at 1e-3 moved it by 11 to
 KLU took the operating point in a quarter of the iterations that the default
 solver needed (gmin stepping), and the transient cost was the same, so every
 loop deck sets `option klu`.
+
+## Two-run loop bench with the unary DTC
+
+With the unary DTC every divided edge runs through all 32 taps and the
+selection tree, so the settling run, whose ring and divider are behavioural,
+is no longer cheap. Its 70 ns start run took 270 to 430 s at each corner and
+its 1 us run more than 50 minutes, with 6 to 14 runs on the eight cores. In CI
+the loop bench's three corners start about half an hour in, behind the block
+benches, so the settling run is held to 20 periods after a 0.5 ns step and the
+bench to 75 minutes. The rows it feeds stay pending until it runs to the end.
+
+At ff the ten transistor cycles still find no operating point. Gmin and source
+stepping fail, and ngspice then starts its transient operating point, which
+runs a 10 us transient from the initial conditions. With the ring oscillating
+that never ends in useful time, so the ff job ends at the bench's limit. This
+is what the first loop's CI run showed as well, where the limit was 60
+minutes. Starting every transistor run from a supply ramp with uic is the fix
+(design review T5), not built yet.
