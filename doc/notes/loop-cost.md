@@ -66,7 +66,7 @@ selection tree, so the settling run, whose ring and divider are behavioural,
 is no longer cheap. Its 70 ns start run took 270 to 430 s at each corner and
 its 1 us run more than 50 minutes, with 6 to 14 runs on the eight cores. In CI
 the loop bench's three corners start about half an hour in, behind the block
-benches, so the settling run is held to 20 periods after a 0.5 ns step and the
+benches, so the settling run is held to 20 periods after its 2 ns step and the
 bench to 75 minutes. The rows it feeds stay pending until it runs to the end.
 
 At ff the ten transistor cycles still find no operating point. Gmin and source
