@@ -1,0 +1,148 @@
+// Register block on the synchronous register port, reference domain.
+`timescale 1ns / 1ps
+
+module grainclk_regs (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    output logic        enable,
+    output logic        fractional,
+    output logic        hop_mode,
+    output logic        lms_on,
+    output logic        soft_reset,          // one cycle
+    output logic [4:0]  word_n,              // running word
+    output logic [15:0] word_f,
+    output logic        word_commit,         // one cycle, with the new word already out
+    output logic        band_override,
+    output logic [3:0]  band_override_value,
+    output logic [15:0] hop_window,
+
+    input  logic        locked,
+    input  logic        lost_event,
+    input  logic        cal_failed,
+    input  logic        cal_settled,
+    input  logic [3:0]  band,
+    input  logic [3:0]  state,
+    input  logic [15:0] gain_readback,
+    input  logic [15:0] ratio_readback,
+    input  logic [5:0]  trim_readback,
+    output logic        lost
+);
+
+  localparam logic [3:0] ADDR_CTRL       = 4'd0;
+  localparam logic [3:0] ADDR_WORD_FRAC  = 4'd1;
+  localparam logic [3:0] ADDR_WORD_INT   = 4'd2;
+  localparam logic [3:0] ADDR_STATUS     = 4'd3;
+  localparam logic [3:0] ADDR_BAND       = 4'd4;
+  localparam logic [3:0] ADDR_HOP_WINDOW = 4'd5;
+  localparam logic [3:0] ADDR_DTC_GAIN   = 4'd6;
+  localparam logic [3:0] ADDR_DTC_RATIO  = 4'd7;
+  localparam logic [3:0] ADDR_TRIM       = 4'd8;
+
+  localparam logic [4:0]  N_MIN = 5'd10;
+  localparam logic [4:0]  N_MAX = 5'd19;
+
+  // Half-span of a band (15%) less 4%, as a fraction of 2^16.
+  localparam logic [15:0] HOP_WINDOW_DEFAULT = 16'd7209;
+
+  logic [15:0] frac_pending;               // WORD_FRAC, taken at the next WORD_INT write
+  logic        refused;
+  logic        n_in_range;
+
+  assign n_in_range = (reg_wdata[4:0] >= N_MIN) && (reg_wdata[4:0] <= N_MAX)
+                      && (reg_wdata[15:5] == '0);
+
+  // WRITES
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable              <= 1'b0;
+      fractional          <= 1'b1;
+      hop_mode            <= 1'b1;
+      lms_on              <= 1'b1;
+      soft_reset          <= 1'b0;
+      frac_pending        <= '0;
+      word_n              <= N_MIN;
+      word_f              <= '0;
+      word_commit         <= 1'b0;
+      refused             <= 1'b0;
+      lost                <= 1'b0;
+      band_override       <= 1'b0;
+      band_override_value <= '0;
+      hop_window          <= HOP_WINDOW_DEFAULT;
+    end else begin
+      soft_reset  <= 1'b0;
+      word_commit <= 1'b0;
+
+      if (lost_event) lost <= 1'b1;
+
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CTRL: begin
+            enable     <= reg_wdata[0];
+            fractional <= reg_wdata[1];
+            hop_mode   <= reg_wdata[2];
+            lms_on     <= reg_wdata[3];
+            soft_reset <= reg_wdata[4];
+            if (reg_wdata[4]) begin
+              lost    <= 1'b0;
+              refused <= 1'b0;
+            end
+          end
+          ADDR_WORD_FRAC: frac_pending <= reg_wdata;
+          ADDR_WORD_INT: begin
+            // A refused N leaves the running word as it was.
+            if (n_in_range) begin
+              word_n      <= reg_wdata[4:0];
+              word_f      <= frac_pending;
+              word_commit <= 1'b1;
+              refused     <= 1'b0;
+            end else begin
+              refused <= 1'b1;
+            end
+          end
+          ADDR_STATUS: begin
+            // lost and word refused clear when written with a one
+            if (reg_wdata[1]) lost <= lost_event;
+            if (reg_wdata[3]) refused <= 1'b0;
+          end
+          ADDR_BAND: begin
+            band_override       <= reg_wdata[4];
+            band_override_value <= reg_wdata[3:0];
+          end
+          ADDR_HOP_WINDOW: hop_window <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // READS
+  // Read data is registered, so it follows reg_addr by one cycle.
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (reg_addr)
+        ADDR_CTRL:       reg_rdata <= {12'd0, lms_on, hop_mode, fractional, enable};
+        ADDR_WORD_FRAC:  reg_rdata <= frac_pending;
+        ADDR_WORD_INT:   reg_rdata <= {11'd0, word_n};
+        ADDR_STATUS:     reg_rdata <= {3'd0, cal_settled, state, band,
+                                       refused, cal_failed, lost, locked};
+        ADDR_BAND:       reg_rdata <= {11'd0, band_override, band_override_value};
+        ADDR_HOP_WINDOW: reg_rdata <= hop_window;
+        ADDR_DTC_GAIN:   reg_rdata <= gain_readback;
+        ADDR_DTC_RATIO:  reg_rdata <= ratio_readback;
+        ADDR_TRIM:       reg_rdata <= {10'd0, trim_readback};
+        default:         reg_rdata <= '0;
+      endcase
+    end
+  end
+
+endmodule
