@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest logic signoff pending run $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic synth signoff pending run $(BENCHES) clean
 
 all: rtl
 
@@ -28,8 +28,16 @@ $(BUILD)/rtl/loop_digital.vvp: rtl/grainclk_frac.sv benches/behavioural/divider_
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s loop_digital -o $@ $^
 
-logic: $(BUILD)/rtl/frac_tb.vvp
+frac: $(BUILD)/rtl/frac_tb.vvp
 	vvp -n $<
+
+# Self-checking bench of the whole control logic around a behavioural loop,
+# about five minutes
+logic:
+	tb/run_logic.sh
+
+synth:
+	yosys -q -p "read_slang rtl/*.sv $(if $(wildcard rtl/grainclk_lms.sv),,tb/grainclk_lms_stub.sv); hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"
 
 $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)
@@ -39,7 +47,7 @@ $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup rtl logic pytest signoff pending
+test: setup rtl frac logic pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -75,13 +75,20 @@ module grainclk_ctrl (
       .locked(lock_seen), .lost(lock_fail)
   );
 
-  // FB DOMAIN RESET
-  // Soft reset comes from a flop, so it may assert the fb reset directly.
+  // FB DOMAIN RESETS
+  // Soft reset comes from a flop, so it may assert the fb reset directly. The
+  // fb sides of both crossings take the chip reset alone: a soft reset must
+  // not drop the running word, which the reference side would not send again.
 
   logic fb_rst_n;
+  logic fb_crossing_rst_n;
 
   grainclk_reset_sync fb_reset (
       .clk(fb_clk), .rst_n(rst_n & ~soft_reset), .rst_out_n(fb_rst_n)
+  );
+
+  grainclk_reset_sync fb_crossing_reset (
+      .clk(fb_clk), .rst_n, .rst_out_n(fb_crossing_rst_n)
   );
 
   // CROSSINGS
@@ -105,7 +112,7 @@ module grainclk_ctrl (
   grainclk_handshake #(.WIDTH(WORD_WIDTH), .RESET_VALUE(WORD_RESET)) word_crossing (
       .src_clk(ref_clk), .src_rst_n(rst_n), .src_load(word_commit),
       .src_data({word_n, word_f}), .src_busy(),
-      .dst_clk(fb_clk), .dst_rst_n(fb_rst_n), .dst_data(fb_word), .dst_load(word_load)
+      .dst_clk(fb_clk), .dst_rst_n(fb_crossing_rst_n), .dst_data(fb_word), .dst_load(word_load)
   );
 
   grainclk_sync frac_en_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(fractional && enable), .out(frac_en_fb));
@@ -116,7 +123,7 @@ module grainclk_ctrl (
   grainclk_sync settled_sync    (.clk(ref_clk), .rst_n, .in(settled), .out(settled_ref));
 
   grainclk_handshake #(.WIDTH(READBACK_WIDTH)) readback_crossing (
-      .src_clk(fb_clk), .src_rst_n(fb_rst_n), .src_load(1'b1),
+      .src_clk(fb_clk), .src_rst_n(fb_crossing_rst_n), .src_load(1'b1),
       .src_data({gain_readback, ratio_readback, trim}), .src_busy(),
       .dst_clk(ref_clk), .dst_rst_n(rst_n), .dst_data(readback_ref), .dst_load()
   );
@@ -156,12 +163,21 @@ module grainclk_ctrl (
   end
 
   // CALIBRATION
+  // The LMS rescales its gain on word_load, so it also gets a load at the
+  // first fb edge after a soft reset, which keeps the running word.
+
+  logic word_reload;
+
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) word_reload <= 1'b1;
+    else           word_reload <= 1'b0;
+  end
 
   grainclk_lms lms (
       .fb_clk, .rst_n(fb_rst_n),
       .enable(lms_run_fb),
       .n_int(fb_word[20:16]), .f_frac(fb_word[15:0]),
-      .word_load,
+      .word_load(word_load || word_reload),
       .sign_valid(lms_run_fb), .sign_in(sign_captured),
       .residue_in(residue_captured), .fine_in(fine_captured),
       .gain, .k_ratio,

@@ -16,7 +16,6 @@ module grainclk_lock_detect #(
 );
 
   logic [5:0]             window_timer;
-  logic                   primed;
   logic [COUNT_WIDTH-1:0] window_start;
   logic [COUNT_WIDTH-1:0] window_count;
   logic signed [COUNT_WIDTH:0] window_error;
@@ -33,7 +32,6 @@ module grainclk_lock_detect #(
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       window_timer  <= '0;
-      primed        <= 1'b0;
       window_start  <= '0;
       slip          <= '0;
       equal_windows <= '0;
@@ -41,22 +39,22 @@ module grainclk_lock_detect #(
       lost          <= 1'b0;
     end else if (!run) begin
       window_timer  <= '0;
-      primed        <= 1'b0;
       window_start  <= fb_count;
       slip          <= '0;
       equal_windows <= '0;
       locked        <= 1'b0;
       lost          <= 1'b0;
     end else begin
+      // The window that starts as run rises is whole: window_start was
+      // taken in the last cycle with run low.
       window_timer <= window_timer + 1'b1;
       lost         <= 1'b0;
 
       if (window_end) begin
         window_start <= fb_count;
-        primed       <= 1'b1;
 
         // ACQUISITION
-        if (primed && !locked) begin
+        if (!locked) begin
           if (window_error == 0) begin
             if (equal_windows == 3'(EQUAL_WINDOWS - 1)) begin
               locked        <= 1'b1;

@@ -54,6 +54,17 @@ module logic_tb;
 
   // RESULTS
 
+
+  // CASE LISTS
+
+  int  r2_words[2] = '{16'h8000, 16'h4000};
+  real r2_delays[3] = '{0.1, 0.55, 1.0};
+  real r4_steps[6] = '{1.03, 1.03, 0.97, 0.97, 0.97, 1.25};
+  real r5_offsets[3] = '{50.0, 110.0, 150.0};
+  real s4_steps[2] = '{1.0, 10.0};
+  real t8_steps[2] = '{1.9, 4.75};
+  logic [15:0] refused_words[3] = '{16'd9, 16'd20, 16'h002C};
+
   real time_start_marker;
   int failures = 0;
   int checks = 0;
@@ -91,8 +102,16 @@ module logic_tb;
   int gate_open_in_search = 0;
   int lost_events = 0;
   logic [3:0] previous_state = '0;
+  logic previous_locked = 1'b0;
+  int cycle_count = 0;
+  int acquire_start = 0;
+  int lock_cycles = 0;                     // acquisition to lock, last lock
 
   always @(posedge ref_clk) begin
+    cycle_count++;
+    if (dut.state == ACQUIRE_STATE && previous_state != ACQUIRE_STATE) acquire_start = cycle_count;
+    if (locked && !previous_locked) lock_cycles = cycle_count - acquire_start;
+    previous_locked = locked;
     if (dut.state == SEARCH_STATE && previous_state != SEARCH_STATE) searches++;
     if ((dut.state == SEARCH_STATE || dut.state == PRESET_STATE) && clk_gate_en)
       gate_open_in_search++;
@@ -223,6 +242,11 @@ module logic_tb;
 
   // LOCK AND STEADY STATE
 
+  task automatic check_lock_windows(input string name);
+    check({name, " four windows"}, lock_cycles >= 256,
+          $sformatf("lock declared %0d reference cycles into acquisition", lock_cycles));
+  endtask
+
   task automatic lock_case(input string name, output bit ok);
     int  cycles;
     real error_ppm, spread_ps, mean_ps, stored, true_band;
@@ -230,6 +254,7 @@ module logic_tb;
     ok = (cycles >= 0);
     check({name, " lock"}, ok, $sformatf("locked after %0d reference cycles", cycles));
     if (!ok) return;
+    check_lock_windows(name);
     check({name, " band"}, expected_band_ok(band),
           $sformatf("band %0d, %.4f GHz at 0.85 V for a %.4f GHz target", band,
                     loop.band_frequency(band), target_ghz()));
@@ -261,7 +286,7 @@ module logic_tb;
   task automatic lms_case(input string name, input int periods, input real limit_pct,
                           input bit expect_failed);
     int  cycles, lost_before;
-    real gain_start, gain_end, ratio_after;
+    real gain_start, gain_end, ratio_after, threshold_ps;
     logic [15:0] status, gain_word, trim_word;
     wait_lock(LOCK_LIMIT_CYCLES, cycles);
     check({name, " lock"}, cycles >= 0, $sformatf("locked after %0d reference cycles", cycles));
@@ -284,9 +309,79 @@ module logic_tb;
     end else begin
       check({name, " calibration"}, status[2] == 1'b0 && status[11:8] == CAL_STATE,
             $sformatf("STATUS 0x%04h", status));
-      check({name, " gain gain_end LMS"}, gain_end < limit_pct && gain_end > -limit_pct,
+      threshold_ps = (loop.sampler_offset_ns + (trim_word - 32) * loop.trim_step_ns) * 1000.0;
+      check({name, " trim"}, threshold_ps < 10.0 && threshold_ps > -10.0,
+            $sformatf("trim %0d leaves the sampler %.1f ps from the fb edge", trim_word, threshold_ps));
+      check({name, " gain after LMS"}, gain_end < limit_pct && gain_end > -limit_pct,
             $sformatf("%.2f %% against %.1f %%", gain_end, limit_pct));
     end
+  endtask
+
+  // HOPS
+
+  function automatic int word_int_of(input real word);
+    return $rtoi(word);
+  endfunction
+
+  function automatic int word_frac_of(input real word);
+    return $rtoi((word - $rtoi(word)) * 65536.0 + 0.5) & 16'hFFFF;
+  endfunction
+
+  // A hop keeps the band inside HOP_WINDOW of the band's frequency at 0.85 V.
+  // Within 1.5% of the window's edge the stored count's resolution allows
+  // either answer.
+  function automatic int expected_keep(input real new_ghz);
+    real band_ghz, distance;
+    band_ghz = loop.band_frequency(band);
+    distance = (new_ghz - band_ghz) / band_ghz;
+    if (distance < 0.0) distance = -distance;
+    if (distance < HOP_WINDOW_FRACTION - 0.015) return 1;
+    if (distance > HOP_WINDOW_FRACTION + 0.015) return 0;
+    return 2;
+  endfunction
+
+  task automatic hop(input string name, input real new_word);
+    int  keep, searches_before, gate_closed, gate_open_before, cycles;
+    int  band_before;
+    bit  kept;
+    real error_ppm, spread_ps, mean_ps, new_ghz;
+    new_ghz = 0.05 * new_word;
+    keep = expected_keep(new_ghz);
+    band_before = band;
+    searches_before = searches;
+    gate_open_before = gate_open_in_search;
+    gate_closed = 0;
+    set_word(word_int_of(new_word), word_frac_of(new_word));
+    cycles = 0;
+    while (!(locked && dut.state != ACQUIRE_STATE) && cycles < LOCK_LIMIT_CYCLES || cycles < 4) begin
+      @(posedge ref_clk);
+      if (!clk_gate_en) gate_closed++;
+      cycles++;
+    end
+    kept = (searches == searches_before);
+    check({name, " band decision"}, keep == 2 || kept == keep,
+          $sformatf("%.4f GHz from band %0d (%.4f GHz): %s, expected %s", new_ghz, band_before,
+                    loop.band_frequency(band_before), kept ? "kept" : "searched",
+                    keep == 2 ? "either" : (keep == 1 ? "kept" : "searched")));
+    if (kept)
+      check({name, " gate open through the hop"}, gate_closed == 0,
+            $sformatf("%0d cycles closed", gate_closed));
+    else
+      check({name, " gate closed through the search"}, gate_open_in_search == gate_open_before,
+            $sformatf("%0d cycles open in preset or search", gate_open_in_search - gate_open_before));
+    check({name, " lock"}, locked, $sformatf("locked again after %0d reference cycles", cycles));
+    check_lock_windows(name);
+    measure(256, error_ppm, spread_ps, mean_ps);
+    check({name, " frequency"}, error_ppm < 50.0 && error_ppm > -50.0,
+          $sformatf("%.2f ppm over 256 reference periods at %.4f GHz", error_ppm, new_ghz));
+  endtask
+
+  // DTC AND SAMPLER SET-UP
+
+  task automatic set_dtc(input real fine_step_ps, input real offset_ps, input real delay_ns);
+    loop.fine_step_ns = fine_step_ps / 1000.0;
+    loop.sampler_offset_ns = offset_ps / 1000.0;
+    loop.sampler_delay_ns = delay_ns;
   endtask
 
   // CASES
@@ -304,7 +399,7 @@ module logic_tb;
     repeat (4) @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (4) @(negedge ref_clk);
-    count_unknowns("gain_end power-on");
+    count_unknowns("after power-on");
 
     // START-UP, S2: N = 19, F = 0xF000
     start(19, 16'hF000, 1'b1, 1'b0);
@@ -328,6 +423,174 @@ module logic_tb;
           $sformatf("%0d cycles open in preset or search, open after lock %0d",
                     gate_open_in_search, clk_gate_en));
     steady_phase("start-up", 30.0);
+
+    // R2: SAMPLER DELAY, gain starting 3% high
+    foreach (r2_words[word_index]) begin
+      foreach (r2_delays[delay_index]) begin
+        set_dtc(3.1 * 1.03, 0.0, r2_delays[delay_index]);
+        start(14, r2_words[word_index], 1'b1, 1'b1);
+        lms_case($sformatf("R2 F 0x%04h sampler delay %.2f ns", r2_words[word_index],
+                           r2_delays[delay_index]), lms_periods, 1.0, 1'b0);
+      end
+    end
+
+    // R4: SUCCESSIVE 3% HOPS AND A WORD OUT OF REACH
+    set_dtc(3.1, 0.0, 0.3);
+    start(14, 16'h8000, 1'b1, 1'b0);
+    lock_case("R4 N 14 F 0x8000", ok);
+    begin : r4
+      real word;
+      word = 14.5;
+      foreach (r4_steps[step_index]) begin
+        word = word * r4_steps[step_index];
+        hop($sformatf("R4 hop %0d by %.2f", step_index + 1, r4_steps[step_index]), word);
+      end
+    end
+
+    // R5: SAMPLER OFFSETS, gain starting 2% high; 150 ps lies beyond the trim
+    foreach (r5_offsets[offset_index]) begin
+      set_dtc(3.1 * 1.02, r5_offsets[offset_index], 0.3);
+      start(19, 16'hF000, 1'b1, 1'b1);
+      lms_case($sformatf("R5 sampler offset %.0f ps", r5_offsets[offset_index]), lms_periods, 1.0,
+               r5_offsets[offset_index] > 128.0);
+    end
+
+    // S4: TRIM LIMIT, continuing from 150 ps
+    set_dtc(3.1 * 1.02, 50.0, 0.3);
+    lms_case("S4 recovery from the trim limit", lms_periods, 1.0, 1'b0);
+
+    // S4: GAIN LIMITS, a DTC step outside every corner's range and back
+    foreach (s4_steps[step_index]) begin
+      set_dtc(s4_steps[step_index], 0.0, 0.3);
+      start(14, 16'h8000, 1'b1, 1'b1);
+      lms_case($sformatf("S4 gain limit, %.1f ps step", s4_steps[step_index]), lms_periods, 1.0, 1'b1);
+      set_dtc(3.1 * 1.03, 0.0, 0.3);
+      lms_case($sformatf("S4 recovery from the %.1f ps limit", s4_steps[step_index]),
+               lms_periods, 1.0, 1'b0);
+    end
+
+    // R6: NEAR-INTEGER WORD, gain 2% high
+    set_dtc(3.1 * 1.02, 0.0, 0.3);
+    start(19, 655, 1'b1, 1'b1);
+    lms_case("R6 N 19 F 655", lms_periods, 1.0, 1'b0);
+
+    // R7: GAIN AFTER A COMMIT
+    set_dtc(3.1 * 1.03, 0.0, 0.3);
+    start(14, 16'h8000, 1'b1, 1'b1);
+    lms_case("R7 learning at N 14 F 0x8000", lms_periods, 1.0, 1'b0);
+    begin : r7
+      real learned, word;
+      learned = gain_error_pct();
+      word = 14.5 * 1.03;
+      set_word(word_int_of(word), word_frac_of(word));
+      repeat (40) @(posedge ref_clk);
+      check("R7 gain after the commit", gain_error_pct() - learned < 0.3 && gain_error_pct() - learned > -0.3,
+            $sformatf("%.2f %% at N %0d F %0d, %.2f %% before the commit", gain_error_pct(),
+                      word_n, word_f, learned));
+    end
+
+    // T8: FASTEST AND SLOWEST DTC STEP against a start for 3.1 ps
+    foreach (t8_steps[step_index]) begin
+      set_dtc(t8_steps[step_index], 0.0, 0.3);
+      start(14, 16'h8000, 1'b1, 1'b1);
+      lms_case($sformatf("T8 fine step %.2f ps", t8_steps[step_index]), 2 * lms_periods, 1.0, 1'b0);
+    end
+
+    // S5: CONSTANT 0.3% ERROR
+    set_dtc(3.1, 0.0, 0.3);
+    start(16, 16'h2000, 1'b1, 1'b0);
+    lock_case("S5 N 16 F 0x2000", ok);
+    begin : s5
+      searches_before = searches;
+      reg_write(STATUS, 16'h000A);
+      loop.forced_ghz = target_ghz() * 1.003;
+      windows = 0;
+      while (locked && windows < 64 * 32) begin
+        @(posedge ref_clk);
+        windows++;
+      end
+      check("S5 loss of lock", !locked && windows >= 6 * 64 && windows <= 16 * 64,
+            $sformatf("lost after %.1f windows", windows / 64.0));
+      loop.forced_ghz = 0.0;
+      reg_read(STATUS, data);
+      check("S5 lost flag", data[1] && lock_lost, $sformatf("STATUS 0x%04h", data));
+      wait_lock(LOCK_LIMIT_CYCLES, cycles);
+      check("S5 search rerun and lock", searches == searches_before + 1 && cycles >= 0,
+            $sformatf("%0d searches, locked after %0d cycles", searches - searches_before, cycles));
+      reg_write(STATUS, 16'h0002);
+      reg_read(STATUS, data);
+      check("S5 lost flag cleared", !data[1] && !lock_lost, $sformatf("STATUS 0x%04h", data));
+    end
+
+    // S6: 3% HOPS AT BOTH ENDS OF THE RANGE
+    start(10, 0, 1'b1, 1'b0);
+    lock_case("S6 500 MHz", ok);
+    hop("S6 500 to 515 MHz", 10.3);
+    hop("S6 515 to 500 MHz", 10.0);
+    start(19, 16'hFAE1, 1'b1, 1'b0);
+    lock_case("S6 999.2 MHz", ok);
+    hop("S6 999.2 to 970 MHz", 19.4);
+    hop("S6 970 to 999.2 MHz", 19.0 + 16'hFAE1 / 65536.0);
+
+    // INTEGER MODE
+    start(15, 16'h8000, 1'b0, 1'b1);
+    lock_case("integer mode N 15", ok);
+    begin : integer_mode
+      int code_moves;
+      code_moves = 0;
+      repeat (256) begin
+        @(posedge fb_clk);
+        if (ratio != 5'd15 || coarse != 0 || fine != 0) code_moves++;
+      end
+      check("integer mode codes", code_moves == 0,
+            $sformatf("%0d fb edges with a ratio other than 15 or a DTC code", code_moves));
+      check("integer mode LMS off", dut.state == LOCKED_STATE && !dut.lms_run_fb,
+            $sformatf("state %0d", dut.state));
+    end
+
+    // REFUSED WORD
+    begin : refused
+      searches_before = searches;
+      reg_write(WORD_FRAC, 16'h1234);
+      foreach (refused_words[word_index]) begin
+        reg_write(WORD_INT, refused_words[word_index]);
+        reg_read(STATUS, data);
+        reg_read(WORD_INT, word_before);
+        check($sformatf("refused word 0x%04h", refused_words[word_index]),
+              data[3] && word_before == 16'd15 && locked,
+              $sformatf("STATUS 0x%04h, WORD_INT %0d", data, word_before));
+        reg_write(STATUS, 16'h0008);
+      end
+      measure(256, error_ppm, spread_ps, mean_ps);
+      check("refused word keeps the loop", searches == searches_before && locked
+            && error_ppm < 50.0 && error_ppm > -50.0,
+            $sformatf("%0d searches, %.2f ppm", searches - searches_before, error_ppm));
+      reg_read(STATUS, data);
+      check("refused flag cleared", !data[3], $sformatf("STATUS 0x%04h", data));
+    end
+
+    // RESET IN MID-SEARCH
+    set_dtc(3.1, 0.0, 0.3);
+    start(12, 16'h3000, 1'b1, 1'b0);
+    wait (dut.state == SEARCH_STATE && dut.sequencer.step == 2'd2);
+    hard_reset();
+    repeat (2) @(negedge ref_clk);
+    count_unknowns("in mid-search");
+    check("reset in mid-search: sequencer off", dut.state == 4'd0 && !pump_en && !preset_en
+          && !clk_gate_en && !locked, $sformatf("state %0d", dut.state));
+    fractional = 1'b1;
+    set_word(12, 16'h3000);
+    reg_write(CTRL, 16'h0007);
+    lock_case("reset in mid-search", ok);
+
+    set_word(17, 0);
+    wait (dut.state == SEARCH_STATE && dut.sequencer.step == 2'd1);
+    reg_write(CTRL, 16'h0017);
+    @(posedge ref_clk);
+    #1.0;
+    check("soft reset in mid-search", dut.state == 4'd0 || dut.state == 4'd1,
+          $sformatf("state %0d", dut.state));
+    lock_case("soft reset in mid-search", ok);
 
     $display("SUMMARY failures %0d of %0d checks", failures, checks);
     foreach (misses[index]) $display("MISS %s", misses[index]);
