@@ -1,0 +1,113 @@
+# Control logic
+
+grainclk_ctrl is the synthesisable control logic of grainclk. It has two clock domains. The reference domain (ref_clk, 50 MHz) holds the register block, the start-up sequencer with band search and hop control, and lock detection. The fb domain (fb_clk, the DTC output) holds the fractional datapath (grainclk_frac), the LMS calibration with its trim integrator (grainclk_lms) and the fb edge counter that band search and lock detection read.
+
+| Module | Domain | Contents |
+|---|---|---|
+| grainclk_ctrl | both | top, crossings, fine count capture |
+| grainclk_regs | ref | register block |
+| grainclk_sequencer | ref | start-up states, band search, hop decision, clock gate enable |
+| grainclk_lock_detect | ref | 64-cycle windows, lock and loss of lock |
+| grainclk_count_sync | ref | Gray count synchroniser |
+| grainclk_fb_counter | fb | free-running fb edge count in Gray code |
+| grainclk_handshake | both | request and acknowledge crossing of a word |
+| grainclk_sync, grainclk_reset_sync | either | two-flop synchronisers for a bit and for a reset release |
+| grainclk_frac | fb | accumulator, ratio, DTC code, sampler capture |
+| grainclk_lms | fb | sign-error LMS of G and K, trim integrator |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | buffered reference, 50 MHz |
+| fb_clk | input | DTC output |
+| rst_n | input | chip reset, asynchronous assertion |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | input | register writes, sampled on the rising ref_clk |
+| reg_rdata[15:0] | output | read data of reg_addr, one cycle later |
+| locked, lock_lost | output | STATUS bits 0 and 1 |
+| sign_in | input | bbpd decision, 1 when the fb edge came before the sampling instant |
+| band[3:0] | output | ring band, a set bit makes the ring faster |
+| pump_en, preset_en | output | charge pump on, vctrl preset to 0.85 V |
+| ratio[4:0], coarse[4:0], fine[5:0] | output | divider ratio and DTC code |
+| trim[5:0] | output | sampler trim, a higher code samples later |
+| clk_gate_en | output | tile clock gate, low from the start of every band search until lock |
+
+The pump code (N) is not a port of grainclk_ctrl. The logic bench takes it from the running word.
+
+## Registers
+
+A write takes effect at the rising ref_clk edge with reg_we high. Read data is registered, so reg_rdata follows reg_addr by one cycle.
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 fractional, 2 hop, 3 lms, 4 soft reset | 0x000E | read and write; soft reset reads 0 and clears the lost and refused flags |
+| 1 | WORD_FRAC | F[15:0] | 0 | read and write; held until WORD_INT is written |
+| 2 | WORD_INT | N[4:0] | 10 | a write commits N with WORD_FRAC; reads the running N |
+| 3 | STATUS | 0 locked, 1 lost, 2 calibration failed, 3 word refused, 7:4 band, 11:8 state, 12 calibration settled | 0 | read; writing a one clears lost or word refused |
+| 4 | BAND | 3:0 band, 4 override | 0 | read and write |
+| 5 | HOP_WINDOW | fraction of the stored band frequency, units of 2^-16 | 7209 (11%) | read and write |
+| 6 | DTC_GAIN | G, fine steps per reference period | | read |
+| 7 | DTC_RATIO | K, fine steps per coarse tap | | read |
+| 8 | TRIM | 5:0 sampler trim | | read |
+
+A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The readbacks at 6 to 8 are refreshed through a handshake every few cycles of the slower clock.
+
+## Sequencer
+
+The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is cleared or on a soft reset. Times are counted in reference cycles.
+
+| State | Code | Outputs | Leaves | Time |
+|---|---|---|---|---|
+| OFF | 0 | everything off, gate closed | enable | |
+| SETTLE | 1 | bias settles | after 100 cycles | 2 us |
+| PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
+| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps | 11.52 us (14.40 us when band 0 is chosen) |
+| ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.12 us |
+| LOCKED | 5 | locked, gate open | | |
+| CALIBRATE | 6 | locked, gate open, LMS on | | |
+
+LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss of lock in ACQUIRE, LOCKED or CALIBRATE sets STATUS.lost and goes back to PRESET, so band search runs again.
+
+### Band search
+
+Each step sets one band bit from the top, lets the ring settle for 16 cycles and counts fb edges over 128 cycles. The accumulator runs, so the count compares the ring at 0.85 V with 50 MHz × (N + α). A bit stays set while the count is below 128. The result is the fastest band whose frequency at 0.85 V lies below the target, so vctrl settles above 0.85 V. When every trial ran fast, band 0 is counted in one more step.
+
+The chosen band's count is stored with the word it was counted at, as the band's frequency at 0.85 V in units of the reference (count × (N + α) / 128). A word committed during the search restarts it.
+
+### Lock detection
+
+A window is 64 reference cycles. Its fb count is the difference of two samples of the fb edge counter. Lock is declared after four windows in a row whose count is exactly 64. While locked, the count error of every window is added up, and lock is lost when the sum reaches ±2. A small steady error therefore trips the loss even when no single window is two edges off. A constant 0.3% error trips it after about 8 windows.
+
+### Hops
+
+A word commit in ACQUIRE, LOCKED or CALIBRATE is a hop. The band stays, and the sequencer goes to ACQUIRE with the clock gate open, when CTRL.hop is set and the new N + α lies within HOP_WINDOW of the stored band frequency (or when the band is overridden). Any other commit goes to PRESET and band search runs again with the gate closed. In integer mode the target is N alone.
+
+HOP_WINDOW's default is the guaranteed half-span of a band (15%) less a 4% margin.
+
+### Integer mode
+
+With CTRL.fractional clear the accumulator, the DTC and the LMS are off. The ratio is N and the DTC code is 0.
+
+## Crossings
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| running word N and F, 21 bits | ref | fb | request and acknowledge; the fb side takes N and F together and pulses word_load |
+| fb edge count, 10 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk |
+| fractional and enable (frac_en), dtc_on, lms_run | ref | fb | two-flop synchronisers |
+| cal_failed, settled | fb | ref | two-flop synchronisers |
+| DTC_GAIN, DTC_RATIO, TRIM, 38 bits | fb | ref | request and acknowledge, resent whenever the channel is free |
+| soft reset | ref | fb | asserts the fb reset at once, released by two fb flops |
+| sign_in | bbpd | ref | captured on the falling ref_clk in grainclk_frac |
+| residue and fine count of an fb edge | fb | ref | captured on the falling ref_clk without a synchroniser |
+| captured sign, residue and fine count | ref | fb | read at the next fb edge without a synchroniser |
+
+The last two rows are timed by construction. In lock the fb edge sits near the rising ref_clk, so the falling edge is about 10 ns from both, and the LMS reads the pair only in CALIBRATE. The flow must treat them as paths of half a reference period, not as asynchronous.
+
+The first stage of the fb count synchroniser clocks on the falling ref_clk for the same reason. In lock every window then reads the same fb edges, and the lock windows do not see a count of 63 or 65 from an edge that lands at the sampling instant. It leaves the synchroniser 10 ns of resolution time.
+
+The fb sides of both handshakes are reset by the chip reset alone, so a soft reset keeps the running word (doc/notes/logic-soft-reset-word.md).
+
+## Logic bench
+
+tb/logic_tb.sv runs grainclk_ctrl in Icarus around tb/loop_behavioural.sv: a ring with 16 bands from 0.47 to 1.06 GHz at 0.85 V and a Kvco/f of 0.45 per volt, the divider, the DTC with a gain error and a 2 ps INL, a pfd with a 0.3 ns reset, a charge pump of N × 5 µA with 1% mismatch into the loop filter (8.4 kΩ, 37.8 pF, 2.5 pF), and a sampler with an offset, a delay, 1 ps rms of seeded noise and the 4 ps trim. Every run is limited by reference cycles. `make logic` runs it, and it prints `failures` and `reset_unknowns` for the rows logic_bench and logic_reset.
