@@ -15,7 +15,8 @@ module grainclk_frac (
     output logic [4:0]  coarse,
     output logic [5:0]  fine,              // binary fine count
     output logic        sign_captured,
-    output logic [15:0] residue_captured
+    output logic [15:0] residue_captured,
+    output logic [5:0]  fine_captured      // fine count of the same edge
 );
 
   localparam int GAIN_FRACTION = 6;
@@ -115,6 +116,7 @@ module grainclk_frac (
 
   logic [15:0] code_residue;
   logic [15:0] edge_residue;
+  logic [5:0]  edge_fine;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -133,25 +135,31 @@ module grainclk_frac (
   end
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       edge_residue <= '0;
-    else
+      edge_fine    <= '0;
+    end else begin
       edge_residue <= code_residue;
+      edge_fine    <= fine;
+    end
   end
 
   // SAMPLER CAPTURE
   // Captured on the falling reference edge, 10 ns clear of the reference and,
-  // in lock, of the fb edge, so the sign and the residue belong to the same
-  // edge. edge_residue crosses from the fb domain unsynchronised on purpose,
-  // which holds only in lock (the only time the pair is used).
+  // in lock, of the fb edge, so the sign, the residue and the fine count
+  // belong to the same edge. edge_residue and edge_fine cross from the fb
+  // domain unsynchronised on purpose, which holds only in lock (the only
+  // time they are used).
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       sign_captured    <= 1'b0;
       residue_captured <= '0;
+      fine_captured    <= '0;
     end else begin
       sign_captured    <= sign_in;
       residue_captured <= edge_residue;
+      fine_captured    <= edge_fine;
     end
   end
 

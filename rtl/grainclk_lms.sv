@@ -1,0 +1,396 @@
+// Sign-error LMS of the DTC gain and tap ratio, with the sampler trim, in the fb domain.
+`timescale 1ns / 1ps
+
+module grainclk_lms (
+    input  logic        fb_clk,
+    input  logic        rst_n,
+    input  logic        enable,            // LMS on, synchronised to fb_clk
+    input  logic [4:0]  n_int,
+    input  logic [15:0] f_frac,
+    input  logic        word_load,         // one fb_clk pulse when a new word is taken
+    input  logic        sign_valid,        // sign_in, residue_in and fine_in are new
+    input  logic        sign_in,           // sampler decision, 1 when fb is early
+    input  logic [15:0] residue_in,        // residue of the edge judged, 0.16
+    input  logic [5:0]  fine_in,           // fine count of the edge judged
+    output logic [16:0] gain,              // fine steps per output period, 11.6
+    output logic [11:0] k_ratio,           // fine steps per coarse tap, 6.6
+    output logic [15:0] gain_readback,     // G, fine steps per reference period
+    output logic [15:0] ratio_readback,    // K, 6.10
+    output logic [5:0]  trim,              // sampler trim code, 32 at mid-scale
+    output logic        cal_failed,        // trim or G at a limit
+    output logic        settled
+);
+
+  // FORMATS AND LIMITS
+  // G is 16.12 and K is 6.14. The start values sit near the typical DTC, and
+  // the G range spans the fast and slow corners with about 30% to spare.
+
+  localparam int G_FRACTION = 12;
+  localparam int K_FRACTION = 14;
+  localparam int X_FRACTION = 12;          // regressors and replica
+  localparam int G_WIDTH = 16 + G_FRACTION;
+  localparam int K_WIDTH = 6 + K_FRACTION;
+
+  localparam logic [G_WIDTH-1:0] G_START = G_WIDTH'(6500) << G_FRACTION;
+  localparam logic [G_WIDTH-1:0] G_MIN   = G_WIDTH'(3000) << G_FRACTION;
+  localparam logic [G_WIDTH-1:0] G_MAX   = G_WIDTH'(14000) << G_FRACTION;
+  localparam logic [K_WIDTH-1:0] K_START = K_WIDTH'(33) << K_FRACTION;
+  localparam logic [K_WIDTH-1:0] K_MIN   = K_WIDTH'(20) << K_FRACTION;
+  localparam logic [K_WIDTH-1:0] K_MAX   = K_WIDTH'(62) << K_FRACTION;
+
+  localparam logic [5:0] TRIM_MID = 6'd32;
+  localparam int TRIM_COUNT = 16;          // net decisions per trim code
+
+  // Gear g steps G by 2^(3-g) fine steps per unit regressor. A window is 256
+  // decisions; gear 0 may take 16 windows and every other gear 4.
+  localparam int GEAR_LAST = 7;
+  localparam int WINDOW_BITS = 8;
+  localparam int FIRST_GEAR_WINDOWS = 16;
+  localparam int GEAR_WINDOWS = 4;
+  localparam int TRIM_WINDOWS = 8;
+  localparam int K_STEP_SHIFT = 2;         // K step at gear 0, 2^2 K LSB per regressor LSB
+
+  localparam int REPLICA_WIDTH = 18;
+  localparam int SUM_WIDTH = 26;
+
+  // CONTROL STATE
+
+  typedef enum logic [1:0] {
+    IDLE,
+    TRIM_ONLY,
+    LEARN
+  } phase_t;
+
+  phase_t                 phase;
+  logic [2:0]             gear;
+  logic [WINDOW_BITS-1:0] window_count;
+  logic [4:0]             windows_in_gear;
+  logic                   window_end;
+
+  // TRIM INTEGRATOR
+  // Ones mean fb early, so the threshold sits too late and the code goes down.
+
+  logic signed [5:0] trim_integral;
+  logic              trim_low, trim_high, trim_at_limit;
+  logic              trim_last_up, trim_moved, trim_reversed;
+  logic              trim_up, trim_down;
+
+  assign trim_low      = trim == 6'd0;
+  assign trim_high     = trim == 6'd63;
+  assign trim_at_limit = trim_low || trim_high;
+  assign trim_up       = !sign_in && trim_integral == 6'(TRIM_COUNT - 1);
+  assign trim_down     = sign_in && trim_integral == -6'(TRIM_COUNT - 1);
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim          <= TRIM_MID;
+      trim_integral <= '0;
+      trim_last_up  <= 1'b0;
+      trim_moved    <= 1'b0;
+      trim_reversed <= 1'b0;
+    end else if (phase == IDLE) begin
+      trim_integral <= '0;
+      trim_moved    <= 1'b0;
+      trim_reversed <= 1'b0;
+    end else if (sign_valid) begin
+      if (trim_up) begin
+        trim_integral <= '0;
+        if (!trim_high) begin
+          trim          <= trim + 6'd1;
+          trim_reversed <= trim_reversed || (trim_moved && !trim_last_up);
+          trim_moved    <= 1'b1;
+          trim_last_up  <= 1'b1;
+        end
+      end else if (trim_down) begin
+        trim_integral <= '0;
+        if (!trim_low) begin
+          trim          <= trim - 6'd1;
+          trim_reversed <= trim_reversed || (trim_moved && trim_last_up);
+          trim_moved    <= 1'b1;
+          trim_last_up  <= 1'b0;
+        end
+      end else begin
+        trim_integral <= sign_in ? trim_integral - 6'sd1 : trim_integral + 6'sd1;
+      end
+    end
+  end
+
+  // REGRESSORS
+  // Running means over about 1024 decisions. The replica removes any constant
+  // anyway; the means only shorten its start-up transient.
+
+  logic [23:0]                     residue_mean;         // 0.24
+  logic [19:0]                     fine_mean;            // 6.14
+  logic signed [24:0]              residue_deviation;
+  logic signed [20:0]              fine_deviation;
+  logic signed [REPLICA_WIDTH-1:0] gain_regressor;       // r - mean
+  logic signed [REPLICA_WIDTH-1:0] ratio_regressor;      // (fine - mean) / 64
+
+  assign residue_deviation = $signed({1'b0, residue_in, 8'b0}) - $signed({1'b0, residue_mean});
+  assign fine_deviation    = $signed({1'b0, fine_in, 14'b0}) - $signed({1'b0, fine_mean});
+  assign gain_regressor    = REPLICA_WIDTH'(residue_deviation >>> (24 - X_FRACTION));
+  assign ratio_regressor   = REPLICA_WIDTH'(fine_deviation >>> (14 - X_FRACTION + 6));
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      residue_mean <= 24'h80_0000;
+      fine_mean    <= 20'(16) << 14;
+    end else if (sign_valid && phase != IDLE) begin
+      residue_mean <= residue_mean + 24'(residue_deviation >>> 10);
+      fine_mean    <= fine_mean + 20'(fine_deviation >>> 10);
+    end
+  end
+
+  // LOOP REPLICA
+  // a(k+1) = a(k) + kp e(k) + ki sum(e), e = x - a, with kp = c/64 and
+  // ki = c/1024. c = 39 (N + alpha) / 32 follows the pump code N.
+
+  logic [5:0] replica_gain;                // c
+  logic [8:0] word_coarse;                 // N + alpha, 5.4
+
+  assign word_coarse = {n_int, f_frac[15:12]};
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      replica_gain <= 6'd23;
+    else if (word_load)
+      replica_gain <= 6'((15'(word_coarse) * 15'd39) >> 9);
+  end
+
+  logic signed [REPLICA_WIDTH-1:0] gain_advance, ratio_advance;
+  logic signed [SUM_WIDTH-1:0]     gain_sum, ratio_sum;
+  logic signed [REPLICA_WIDTH-1:0] gain_filtered, ratio_filtered;
+  logic signed [SUM_WIDTH-1:0]     gain_sum_next, ratio_sum_next;
+  logic signed [SUM_WIDTH+7:0]     gain_push, ratio_push;
+
+  assign gain_filtered  = gain_regressor - gain_advance;
+  assign ratio_filtered = ratio_regressor - ratio_advance;
+  assign gain_sum_next  = gain_sum + SUM_WIDTH'(gain_filtered);
+  assign ratio_sum_next = ratio_sum + SUM_WIDTH'(ratio_filtered);
+  assign gain_push  = ((SUM_WIDTH+8)'(gain_filtered) * 16 + (SUM_WIDTH+8)'(gain_sum_next))
+                      * $signed({1'b0, replica_gain});
+  assign ratio_push = ((SUM_WIDTH+8)'(ratio_filtered) * 16 + (SUM_WIDTH+8)'(ratio_sum_next))
+                      * $signed({1'b0, replica_gain});
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_advance  <= '0;
+      ratio_advance <= '0;
+      gain_sum      <= '0;
+      ratio_sum     <= '0;
+    end else if (phase == IDLE) begin
+      gain_advance  <= '0;
+      ratio_advance <= '0;
+      gain_sum      <= '0;
+      ratio_sum     <= '0;
+    end else if (sign_valid) begin
+      gain_sum      <= gain_sum_next;
+      ratio_sum     <= ratio_sum_next;
+      gain_advance  <= gain_advance + REPLICA_WIDTH'(gain_push >>> 10);
+      ratio_advance <= ratio_advance + REPLICA_WIDTH'(ratio_push >>> 10);
+    end
+  end
+
+  // UPDATE PIPELINE
+  // The filtered regressors and their sign are registered, and the update
+  // follows one fb cycle later.
+
+  logic                            update_valid;
+  logic                            update_early;
+  logic signed [REPLICA_WIDTH-1:0] gain_term, ratio_term;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      update_valid <= 1'b0;
+      update_early <= 1'b0;
+      gain_term    <= '0;
+      ratio_term   <= '0;
+    end else begin
+      update_valid <= sign_valid && phase == LEARN;
+      update_early <= sign_in;
+      gain_term    <= gain_filtered;
+      ratio_term   <= ratio_filtered;
+    end
+  end
+
+  // G AND K
+  // An early fb edge (sign 1) with a positive regressor means too little
+  // delay, so G rises. Only inward updates pass at a limit, and the whole
+  // update stops while the trim sits at a limit.
+
+  logic [G_WIDTH-1:0]         g_value;
+  logic [K_WIDTH-1:0]         k_value;
+  logic signed [G_WIDTH+1:0]  g_step, g_next;
+  logic signed [K_WIDTH+1:0]  k_step, k_next;
+  logic signed [G_WIDTH+1:0]  g_scaled;
+  logic                       g_low, g_high, g_at_limit;
+  logic                       learning;
+
+  assign g_low      = g_value <= G_MIN;
+  assign g_high     = g_value >= G_MAX;
+  assign g_at_limit = g_low || g_high;
+  assign learning   = update_valid && !trim_at_limit;
+
+  assign g_scaled = (G_WIDTH + 2)'(gain_term) <<< 3;
+  assign g_step   = update_early ? (g_scaled >>> gear) : -(g_scaled >>> gear);
+  assign g_next   = $signed({2'b0, g_value}) + g_step;
+  assign k_step   = update_early ? ((K_WIDTH + 2)'(ratio_term) <<< K_STEP_SHIFT) >>> gear
+                                 : -(((K_WIDTH + 2)'(ratio_term) <<< K_STEP_SHIFT) >>> gear);
+  assign k_next   = $signed({2'b0, k_value}) + k_step;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      g_value <= G_START;
+      k_value <= K_START;
+    end else if (learning) begin
+      if (g_next >= $signed({2'b0, G_MAX}))
+        g_value <= (g_high && g_step > 0) ? g_value : G_MAX;
+      else if (g_next <= $signed({2'b0, G_MIN}))
+        g_value <= (g_low && g_step < 0) ? g_value : G_MIN;
+      else
+        g_value <= G_WIDTH'(g_next);
+
+      if (!g_at_limit) begin
+        if (k_next >= $signed({2'b0, K_MAX}))
+          k_value <= K_MAX;
+        else if (k_next <= $signed({2'b0, K_MIN}))
+          k_value <= K_MIN;
+        else
+          k_value <= K_WIDTH'(k_next);
+      end
+    end
+  end
+
+  // GEAR SCHEDULE
+  // Each window sums the signed G steps. A window whose sum turns against the
+  // previous one at the same gear halves the step, and so does the last
+  // window a gear may take. The gear starts again at 0 while G sits at a
+  // limit, so it leaves the limit with large steps.
+
+  logic signed [31:0] window_sum;
+  logic               previous_up, previous_known;
+  logic               window_up, reversal, gear_done;
+
+  assign window_end = learning && window_count == '1;
+  assign window_up  = window_sum + 32'(g_step) > 0;
+  assign reversal   = previous_known && window_up != previous_up;
+  assign gear_done  = reversal ||
+                      windows_in_gear == 5'((gear == 0 ? FIRST_GEAR_WINDOWS : GEAR_WINDOWS) - 1);
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase           <= IDLE;
+      gear            <= '0;
+      window_count    <= '0;
+      windows_in_gear <= '0;
+      window_sum      <= '0;
+      previous_up     <= 1'b0;
+      previous_known  <= 1'b0;
+    end else if (!enable) begin
+      phase           <= IDLE;
+      gear            <= '0;
+      window_count    <= '0;
+      windows_in_gear <= '0;
+      window_sum      <= '0;
+      previous_known  <= 1'b0;
+    end else if (phase == IDLE) begin
+      phase <= TRIM_ONLY;
+    end else if (phase == TRIM_ONLY) begin
+      if (sign_valid) begin
+        window_count <= window_count + 1'b1;
+        if (window_count == '1)
+          windows_in_gear <= windows_in_gear + 5'd1;
+        if (trim_reversed || (window_count == '1 && windows_in_gear == 5'(TRIM_WINDOWS - 1))) begin
+          phase           <= LEARN;
+          window_count    <= '0;
+          windows_in_gear <= '0;
+        end
+      end
+    end else if (g_at_limit && learning) begin
+      gear            <= '0;
+      window_count    <= '0;
+      windows_in_gear <= '0;
+      window_sum      <= '0;
+      previous_known  <= 1'b0;
+    end else if (learning) begin
+      window_count <= window_count + 1'b1;
+      if (window_end) begin
+        window_sum <= '0;
+        if (gear_done && gear != 3'(GEAR_LAST)) begin
+          gear            <= gear + 3'd1;
+          windows_in_gear <= '0;
+          previous_known  <= 1'b0;
+        end else begin
+          windows_in_gear <= (gear == 3'(GEAR_LAST)) ? windows_in_gear : windows_in_gear + 5'd1;
+          previous_known  <= 1'b1;
+          previous_up     <= window_up;
+        end
+      end else begin
+        window_sum <= window_sum + 32'(g_step);
+      end
+    end
+  end
+
+  // GAIN DIVIDE
+  // gain = G 64 / (N + alpha) by restoring division, one quotient bit a
+  // cycle, restarted by word_load and run again whenever it ends, so the
+  // output follows G about 20 cycles behind. G < 32 (N + alpha) keeps the
+  // quotient within 17 bits.
+
+  logic [20:0] divisor;                    // N + alpha, 5.16
+  logic [21:0] remainder;
+  logic [17:0] quotient;
+  logic [4:0]  divide_count;
+  logic [21:0] remainder_doubled;
+
+  assign remainder_doubled = remainder << 1;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      divisor      <= '0;
+      remainder    <= '0;
+      quotient     <= '0;
+      divide_count <= '0;
+      gain         <= '0;
+    end else if (word_load || divide_count == 5'd0) begin
+      divisor      <= {n_int, f_frac};
+      remainder    <= 22'(g_value[G_WIDTH-1:G_FRACTION-4]);
+      quotient     <= '0;
+      divide_count <= 5'd18;
+    end else begin
+      if (remainder_doubled >= 22'(divisor)) begin
+        remainder <= remainder_doubled - 22'(divisor);
+        quotient  <= {quotient[16:0], 1'b1};
+      end else begin
+        remainder <= remainder_doubled;
+        quotient  <= {quotient[16:0], 1'b0};
+      end
+      divide_count <= divide_count - 5'd1;
+      if (divide_count == 5'd1)
+        gain <= (remainder_doubled >= 22'(divisor)) ? {quotient[15:0], 1'b1} : {quotient[15:0], 1'b0};
+    end
+  end
+
+  // OUTPUTS
+
+  logic [K_WIDTH-K_FRACTION+6:0] k_rounded;
+
+  assign k_rounded = 13'(k_value[K_WIDTH-1:K_FRACTION-6]) + 13'(k_value[K_FRACTION-7]);
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      k_ratio        <= 12'(K_START >> (K_FRACTION - 6));
+      gain_readback  <= 16'(G_START >> G_FRACTION);
+      ratio_readback <= 16'(K_START >> (K_FRACTION - 10));
+      cal_failed     <= 1'b0;
+      settled        <= 1'b0;
+    end else begin
+      k_ratio        <= k_rounded[11:0];
+      gain_readback  <= g_value[G_WIDTH-1:G_FRACTION];
+      ratio_readback <= k_value[K_WIDTH-1:K_FRACTION-10];
+      cal_failed     <= trim_at_limit || g_at_limit;
+      settled        <= phase == LEARN && gear == 3'(GEAR_LAST) && !trim_at_limit && !g_at_limit;
+    end
+  end
+
+endmodule
