@@ -48,7 +48,7 @@ module grainclk_lms (
   localparam int FIRST_GEAR_WINDOWS = 16;
   localparam int GEAR_WINDOWS = 4;
   localparam int TRIM_WINDOWS = 8;
-  localparam int K_STEP_SHIFT = 2;         // K step at gear 0, 2^2 K LSB per regressor LSB
+  localparam int K_STEP_SHIFT = 0;         // K step at gear 0, one K LSB per regressor LSB
 
   localparam int REPLICA_WIDTH = 18;
   localparam int SUM_WIDTH = 26;
@@ -116,20 +116,20 @@ module grainclk_lms (
   end
 
   // REGRESSORS
-  // Running means over about 1024 decisions. The replica removes any constant
-  // anyway; the means only shorten its start-up transient.
+  // Running means over about 1024 decisions. The replica passes no constant,
+  // so the means only shorten its start-up transient.
 
   logic [23:0]                     residue_mean;         // 0.24
   logic [19:0]                     fine_mean;            // 6.14
   logic signed [24:0]              residue_deviation;
   logic signed [20:0]              fine_deviation;
   logic signed [REPLICA_WIDTH-1:0] gain_regressor;       // r - mean
-  logic signed [REPLICA_WIDTH-1:0] ratio_regressor;      // (fine - mean) / 64
+  logic signed [REPLICA_WIDTH-1:0] fine_regressor;       // (fine - mean) / 64
 
   assign residue_deviation = $signed({1'b0, residue_in, 8'b0}) - $signed({1'b0, residue_mean});
   assign fine_deviation    = $signed({1'b0, fine_in, 14'b0}) - $signed({1'b0, fine_mean});
   assign gain_regressor    = REPLICA_WIDTH'(residue_deviation >>> (24 - X_FRACTION));
-  assign ratio_regressor   = REPLICA_WIDTH'(fine_deviation >>> (14 - X_FRACTION + 6));
+  assign fine_regressor    = REPLICA_WIDTH'(fine_deviation >>> (14 - X_FRACTION + 6));
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -139,6 +139,34 @@ module grainclk_lms (
       residue_mean <= residue_mean + 24'(residue_deviation >>> 10);
       fine_mean    <= fine_mean + 20'(fine_deviation >>> 10);
     end
+  end
+
+  // DECORRELATION
+  // The fine count follows r wherever the code crosses few taps (at N = 10,
+  // F = 0x8000 it takes two values). Its part along r is removed by a slope
+  // learned by sign-data LMS, so K only learns from what r cannot explain.
+  // Without it K and G ran together to their limits.
+
+  localparam int SLOPE_FRACTION = 8;
+  localparam int SLOPE_SHIFT = 4;
+
+  logic signed [15:0]                    fine_slope;     // 8.8
+  logic signed [REPLICA_WIDTH+15:0]      slope_product;
+  logic signed [REPLICA_WIDTH-1:0]       ratio_regressor;
+  logic signed [16:0]                    slope_next;
+
+  assign slope_product   = fine_slope * gain_regressor;
+  assign ratio_regressor = fine_regressor - REPLICA_WIDTH'(slope_product >>> SLOPE_FRACTION);
+  assign slope_next      = 17'(fine_slope)
+                           + 17'((gain_regressor < 0 ? -ratio_regressor : ratio_regressor)
+                                 >>> (X_FRACTION - SLOPE_FRACTION + SLOPE_SHIFT));
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      fine_slope <= '0;
+    else if (sign_valid && phase != IDLE && gain_regressor != 0)
+      fine_slope <= (slope_next > 17'sh7FFF) ? 16'sh7FFF :
+                    (slope_next < -17'sh7FFF) ? -16'sh7FFF : 16'(slope_next);
   end
 
   // LOOP REPLICA
@@ -233,9 +261,9 @@ module grainclk_lms (
 
   assign g_scaled = (G_WIDTH + 2)'(gain_term) <<< 3;
   assign g_step   = update_early ? (g_scaled >>> gear) : -(g_scaled >>> gear);
-  assign g_next   = $signed({2'b0, g_value}) + g_step;
-  assign k_step   = update_early ? ((K_WIDTH + 2)'(ratio_term) <<< K_STEP_SHIFT) >>> gear
-                                 : -(((K_WIDTH + 2)'(ratio_term) <<< K_STEP_SHIFT) >>> gear);
+  assign g_next   = $signed({2'b0, g_value}) + g_step + (k_step <<< 5) + (k_step <<< 4);
+  assign k_step   = update_early ? (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear)
+                                 : -((K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear));
   assign k_next   = $signed({2'b0, k_value}) + k_step;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
