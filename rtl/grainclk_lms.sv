@@ -54,9 +54,15 @@ module grainclk_lms (
   localparam int SUM_WIDTH = 26;
 
   // CONTROL STATE
+  // G is first acquired at gear 0 with the trim running beside it. The DTC
+  // error pattern of a gain far from its value shifts the sampler's median by
+  // tens of ps and can carry the trim to a limit, so during the acquisition
+  // a trim limit neither freezes LMS nor raises cal_failed. The trim then
+  // settles alone, and gears 1 to GEAR_LAST follow with the trim tracking.
 
   typedef enum logic [1:0] {
     IDLE,
+    ACQUIRE,
     TRIM_ONLY,
     LEARN
   } phase_t;
@@ -65,10 +71,13 @@ module grainclk_lms (
   logic [2:0]             gear;
   logic [WINDOW_BITS-1:0] window_count;
   logic [4:0]             windows_in_gear;
-  logic                   window_end;
+  logic                   trim_judged;     // a trim limit counts as a failure
+
+  assign trim_judged = phase == TRIM_ONLY || phase == LEARN;
 
   // TRIM INTEGRATOR
-  // Ones mean fb early, so the threshold sits too late and the code goes down.
+  // Ones mean fb early, so the threshold sits too late and the code goes
+  // down. A reversal of its direction ends the trim phase.
 
   logic signed [5:0] trim_integral;
   logic              trim_low, trim_high, trim_at_limit;
@@ -111,6 +120,10 @@ module grainclk_lms (
         end
       end else begin
         trim_integral <= sign_in ? trim_integral - 6'sd1 : trim_integral + 6'sd1;
+      end
+      if (phase == ACQUIRE) begin
+        trim_moved    <= 1'b0;
+        trim_reversed <= 1'b0;
       end
     end
   end
@@ -234,7 +247,7 @@ module grainclk_lms (
       gain_term    <= '0;
       ratio_term   <= '0;
     end else begin
-      update_valid <= sign_valid && phase == LEARN;
+      update_valid <= sign_valid && (phase == ACQUIRE || phase == LEARN);
       update_early <= sign_in;
       gain_term    <= gain_filtered;
       ratio_term   <= ratio_filtered;
@@ -243,27 +256,32 @@ module grainclk_lms (
 
   // G AND K
   // An early fb edge (sign 1) with a positive regressor means too little
-  // delay, so G rises. Only inward updates pass at a limit, and the whole
-  // update stops while the trim sits at a limit.
+  // delay, so G rises. The fine count's step moves K and G by the same
+  // fraction (G/K is taken as 192), which changes only the fine part of the
+  // delay. G is clamped at its limits, so only inward updates pass there,
+  // and K then learns alone. Nothing moves while the trim sits at a limit
+  // after the acquisition.
+
+  localparam logic [G_WIDTH-1:0] G_MARGIN = G_WIDTH'(64) << G_FRACTION;
 
   logic [G_WIDTH-1:0]         g_value;
   logic [K_WIDTH-1:0]         k_value;
   logic signed [G_WIDTH+1:0]  g_step, g_next;
   logic signed [K_WIDTH+1:0]  k_step, k_next;
   logic signed [G_WIDTH+1:0]  g_scaled;
-  logic                       g_low, g_high, g_at_limit;
+  logic signed [G_WIDTH+1:0]  g_follow;    // G's share of a K step
+  logic                       g_limit;     // G flagged at a limit
   logic                       learning;
 
-  assign g_low      = g_value <= G_MIN;
-  assign g_high     = g_value >= G_MAX;
-  assign g_at_limit = g_low || g_high;
-  assign learning   = update_valid && !trim_at_limit;
+  assign learning = update_valid && !(trim_at_limit && trim_judged);
 
   assign g_scaled = (G_WIDTH + 2)'(gain_term) <<< 3;
   assign g_step   = update_early ? (g_scaled >>> gear) : -(g_scaled >>> gear);
-  assign g_next   = $signed({2'b0, g_value}) + g_step + (k_step <<< 5) + (k_step <<< 4);
   assign k_step   = update_early ? (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear)
                                  : -((K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear));
+  assign g_follow = g_limit ? (G_WIDTH + 2)'(0)
+                            : ((G_WIDTH + 2)'(k_step) <<< 5) + ((G_WIDTH + 2)'(k_step) <<< 4);
+  assign g_next   = $signed({2'b0, g_value}) + g_step + g_follow;
   assign k_next   = $signed({2'b0, k_value}) + k_step;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
@@ -272,34 +290,43 @@ module grainclk_lms (
       k_value <= K_START;
     end else if (learning) begin
       if (g_next >= $signed({2'b0, G_MAX}))
-        g_value <= (g_high && g_step > 0) ? g_value : G_MAX;
+        g_value <= G_MAX;
       else if (g_next <= $signed({2'b0, G_MIN}))
-        g_value <= (g_low && g_step < 0) ? g_value : G_MIN;
+        g_value <= G_MIN;
       else
         g_value <= G_WIDTH'(g_next);
 
-      if (!g_at_limit) begin
-        if (k_next >= $signed({2'b0, K_MAX}))
-          k_value <= K_MAX;
-        else if (k_next <= $signed({2'b0, K_MIN}))
-          k_value <= K_MIN;
-        else
-          k_value <= K_WIDTH'(k_next);
-      end
+      if (k_next >= $signed({2'b0, K_MAX}))
+        k_value <= K_MAX;
+      else if (k_next <= $signed({2'b0, K_MIN}))
+        k_value <= K_MIN;
+      else
+        k_value <= K_WIDTH'(k_next);
     end
+  end
+
+  // The flag rises when G reaches a limit and falls once G is 64 fine steps
+  // inside, so it does not chatter while single updates step off the limit.
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      g_limit <= 1'b0;
+    else if (g_value <= G_MIN || g_value >= G_MAX)
+      g_limit <= 1'b1;
+    else if (g_value > G_MIN + G_MARGIN && g_value < G_MAX - G_MARGIN)
+      g_limit <= 1'b0;
   end
 
   // GEAR SCHEDULE
   // Each window sums the signed G steps. A window whose sum turns against the
-  // previous one at the same gear halves the step, and so does the last
-  // window a gear may take. The gear starts again at 0 while G sits at a
-  // limit, so it leaves the limit with large steps.
+  // previous one at the same gear ends the gear, and so does the last window
+  // a gear may take. Gear 0 is the acquisition. While G is flagged the
+  // calibration goes back to it, so G leaves the limit with large steps.
 
   logic signed [31:0] window_sum;
   logic               previous_up, previous_known;
-  logic               window_up, reversal, gear_done;
+  logic               window_end, window_up, reversal, gear_done;
 
-  assign window_end = learning && window_count == '1;
+  assign window_end = window_count == '1;
   assign window_up  = window_sum + 32'(g_step) > 0;
   assign reversal   = previous_known && window_up != previous_up;
   assign gear_done  = reversal ||
@@ -314,37 +341,35 @@ module grainclk_lms (
       window_sum      <= '0;
       previous_up     <= 1'b0;
       previous_known  <= 1'b0;
-    end else if (!enable) begin
-      phase           <= IDLE;
+    end else if (!enable || phase == IDLE || (learning && g_limit)) begin
+      phase           <= phase_t'(enable ? ACQUIRE : IDLE);
       gear            <= '0;
       window_count    <= '0;
       windows_in_gear <= '0;
       window_sum      <= '0;
       previous_known  <= 1'b0;
-    end else if (phase == IDLE) begin
-      phase <= TRIM_ONLY;
     end else if (phase == TRIM_ONLY) begin
       if (sign_valid) begin
         window_count <= window_count + 1'b1;
-        if (window_count == '1)
+        if (window_end)
           windows_in_gear <= windows_in_gear + 5'd1;
-        if (trim_reversed || (window_count == '1 && windows_in_gear == 5'(TRIM_WINDOWS - 1))) begin
+        if (trim_reversed || (window_end && windows_in_gear == 5'(TRIM_WINDOWS - 1))) begin
           phase           <= LEARN;
+          gear            <= 3'd1;
           window_count    <= '0;
           windows_in_gear <= '0;
         end
       end
-    end else if (g_at_limit && learning) begin
-      gear            <= '0;
-      window_count    <= '0;
-      windows_in_gear <= '0;
-      window_sum      <= '0;
-      previous_known  <= 1'b0;
     end else if (learning) begin
       window_count <= window_count + 1'b1;
       if (window_end) begin
         window_sum <= '0;
-        if (gear_done && gear != 3'(GEAR_LAST)) begin
+        if (gear_done && phase == ACQUIRE) begin
+          phase           <= TRIM_ONLY;
+          window_count    <= '0;
+          windows_in_gear <= '0;
+          previous_known  <= 1'b0;
+        end else if (gear_done && gear != 3'(GEAR_LAST)) begin
           gear            <= gear + 3'd1;
           windows_in_gear <= '0;
           previous_known  <= 1'b0;
@@ -416,8 +441,8 @@ module grainclk_lms (
       k_ratio        <= k_rounded[11:0];
       gain_readback  <= g_value[G_WIDTH-1:G_FRACTION];
       ratio_readback <= k_value[K_WIDTH-1:K_FRACTION-10];
-      cal_failed     <= trim_at_limit || g_at_limit;
-      settled        <= phase == LEARN && gear == 3'(GEAR_LAST) && !trim_at_limit && !g_at_limit;
+      cal_failed     <= (trim_at_limit && trim_judged) || g_limit;
+      settled        <= phase == LEARN && gear == 3'(GEAR_LAST) && !trim_at_limit && !g_limit;
     end
   end
 
