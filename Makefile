@@ -37,7 +37,7 @@ logic:
 	tb/run_logic.sh
 
 synth:
-	yosys -q -p "read_slang rtl/*.sv $(if $(wildcard rtl/grainclk_lms.sv),,tb/grainclk_lms_stub.sv); hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"
 
 $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)

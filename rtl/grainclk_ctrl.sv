@@ -136,6 +136,7 @@ module grainclk_ctrl (
   logic [11:0] k_ratio;
   logic        sign_captured;
   logic [15:0] residue_captured;
+  logic [5:0]  fine_captured;
 
   // Band search runs the accumulator with the DTC at code 0, so the gain is
   // held at zero until acquisition.
@@ -143,24 +144,8 @@ module grainclk_ctrl (
       .fb_clk, .ref_clk, .rst_n(fb_rst_n), .frac_en(frac_en_fb),
       .n_int(fb_word[20:16]), .f_frac(fb_word[15:0]),
       .gain(dtc_on_fb ? gain : 17'd0), .k_ratio, .sign_in,
-      .ratio, .coarse, .fine, .sign_captured, .residue_captured
+      .ratio, .coarse, .fine, .sign_captured, .residue_captured, .fine_captured
   );
-
-  // The fine count of each edge is captured beside its residue: it leaves
-  // the code register at the edge it serves and is taken on the falling
-  // reference edge, which in lock lies 10 ns clear of the fb edge.
-  logic [5:0] edge_fine;
-  logic [5:0] fine_captured;
-
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) edge_fine <= '0;
-    else           edge_fine <= fine;
-  end
-
-  always_ff @(negedge ref_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) fine_captured <= '0;
-    else           fine_captured <= edge_fine;
-  end
 
   // CALIBRATION
   // The LMS rescales its gain on word_load, so it also gets a load at the

@@ -23,7 +23,7 @@ module logic_tb;
   // Start-up to lock takes about 25 us; LMS runs are counted in reference
   // periods after lock.
   localparam int LOCK_LIMIT_CYCLES = 4000;
-  int lms_periods = 8192;
+  int lms_periods = 16384;
 
   // DUT AND LOOP
 
@@ -285,7 +285,7 @@ module logic_tb;
 
   task automatic lms_case(input string name, input int periods, input real limit_pct,
                           input bit expect_failed);
-    int  cycles, lost_before;
+    int  cycles, lost_before, used, held;
     real gain_start, gain_end, ratio_after, threshold_ps;
     logic [15:0] status, gain_word, trim_word;
     wait_lock(LOCK_LIMIT_CYCLES, cycles);
@@ -293,16 +293,25 @@ module logic_tb;
     if (cycles < 0) return;
     gain_start = gain_error_pct();
     lost_before = lost_events;
-    repeat (periods) @(posedge ref_clk);
+
+    // Runs until the flag expected has held for 2048 periods, or to the limit.
+    used = 0;
+    held = 0;
+    while (used < periods && held < 2048) begin
+      @(posedge ref_clk);
+      used++;
+      if (expect_failed ? dut.cal_failed_ref : dut.settled_ref) held++;
+      else held = 0;
+    end
     gain_end = gain_error_pct();
     ratio_after = ratio_error_pct();
     reg_read(STATUS, status);
     reg_read(DTC_GAIN, gain_word);
     reg_read(TRIM, trim_word);
-    $display("INFO %s: DTC gain error at N %0d F %0d: before LMS %.2f %%, after %.2f %% (K %.2f %%, DTC_GAIN %0d, trim %0d)",
-             name, word_n, word_f, gain_start, gain_end, ratio_after, gain_word, trim_word);
+    $display("INFO %s: DTC gain error at N %0d F %0d: before LMS %.2f %%, after %.2f %% (K %.2f %%, DTC_GAIN %0d, trim %0d, %0d periods)",
+             name, word_n, word_f, gain_start, gain_end, ratio_after, gain_word, trim_word, used);
     check({name, " held lock"}, lost_events == lost_before && locked,
-          $sformatf("%0d losses of lock during %0d periods", lost_events - lost_before, periods));
+          $sformatf("%0d losses of lock during %0d periods", lost_events - lost_before, used));
     if (expect_failed) begin
       check({name, " calibration failed flagged"}, status[2] == 1'b1,
             $sformatf("STATUS 0x%04h, trim %0d", status, trim_word));

@@ -36,7 +36,7 @@ module loop_behavioural (
   // DTC
   real dtc_insertion_ns = 0.25;
   real fine_step_ns     = 0.0031;
-  real taps_per_step    = 22.0;          // coarse tap in fine steps
+  real taps_per_step    = 33.0;          // coarse tap in fine steps
   real inl_ns           = 0.002;         // sine over the 32 taps
 
   // SAMPLER

@@ -7,17 +7,8 @@ cd "$(dirname "$0")/.."
 work="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$work"
 
-# The LMS block is built on its own; until it lands, the bench runs a
-# stand-in with the agreed ports that learns nothing.
-if [ -f rtl/grainclk_lms.sv ]; then
-  lms=""
-else
-  lms="tb/grainclk_lms_stub.sv"
-  echo "INFO LMS stand-in tb/grainclk_lms_stub.sv: the LMS cases fail until rtl/grainclk_lms.sv exists"
-fi
-
 iverilog -g2012 -Wall \
-  -s logic_tb -o "$work/logic_tb.vvp" rtl/*.sv $lms tb/loop_behavioural.sv tb/logic_tb.sv \
+  -s logic_tb -o "$work/logic_tb.vvp" rtl/*.sv tb/loop_behavioural.sv tb/logic_tb.sv \
   2> "$work/iverilog.log" || { cat "$work/iverilog.log"; exit 1; }
 
 vvp -n "$work/logic_tb.vvp" "$@" | tee "$work/logic_tb.log"
