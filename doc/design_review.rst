@@ -32,8 +32,9 @@ yet and the case is listed in ``signoff/pending``.
      - misses frac_spur
      - The decision is captured on the reference's falling edge and paired
        with the residue of that same edge.
-     - Datapath capture in ``rtl/grainclk_frac.sv`` and its bench. The sweep of
-       sampler delay in the logic bench: pending (LMS not built).
+     - Datapath capture in ``rtl/grainclk_frac.sv`` and its bench. Logic bench
+       case R2 (sampler delay 0.1, 0.55 and 1 ns at F=0x8000 and 0x4000),
+       row logic_bench.
    * - R3
      - Kvco/f of 0.27 to 2.5 per volt across bands and corners, and Icp R moving
        by a quarter, put the loop outside 0.68 to 1.45 of its nominal gain.
@@ -49,26 +50,30 @@ yet and the case is listed in ``signoff/pending``.
      - misses hop_settle
      - Band search counts with the accumulator running and stores the band
        frequency; a hop keeps the band inside HOP_WINDOW.
-     - Pending (band search not built).
+     - Logic bench case R4 (successive 3% hops from N=14, F=0x8000 and a 25%
+       hop out of reach), row logic_bench. The model's hop_settle for
+       successive hops: pending.
    * - R5
      - A 50 to 60 ps static phase error saturates a 40 ps trim and walks the
        gain to its rail.
      - misses frac_spur
      - Trim of 6 bits at 4 ps (about 128 ps each way); LMS freezes at a limit.
-     - Row sampler_trim (sampler bench, every corner): covered. Logic cases:
-       pending.
+     - Row sampler_trim (sampler bench, every corner): covered. Logic bench
+       case R5 (offsets of 50, 110 and 150 ps), row logic_bench.
    * - R6
      - Near-integer words: inside the bandwidth the sampler sees the DTC error
        through 1 - H and sign-error LMS takes the wrong sign.
      - misses frac_spur
      - The regressors pass through a digital replica of 1 - H.
-     - Pending (LMS not built).
+     - Logic bench case R6 (N=19, F=655), row logic_bench. The model sweep:
+       pending.
    * - R7
      - A 3% hop with the gain kept per output period leaves it 3% stale.
      - misses hop_settle and frac_spur
      - The gain is learned per reference period and divided by N + alpha at
        each commit.
-     - Pending (LMS and word commit not built).
+     - Logic bench case R7 (gain read after a 3% hop), row logic_bench. The
+       model's hop case: pending.
    * - R8
      - ff, 125 C, 1.71 V with a beta-multiplier bias: the DTC is fastest hot and
        its range falls to 1.3 ns.
@@ -103,7 +108,9 @@ yet and the case is listed in ``signoff/pending``.
      - corrupts the tile
      - A glitch-free gate on clk_out, closed from the start of a band search
        until lock.
-     - Pending (band search and gate not built).
+     - The enable clk_gate_en: logic bench case S2 and every search in cases
+       R4 and S5, row logic_bench. The gate in the clkbuf cell: pending
+       (clock_gate).
    * - S3
      - The fb domain runs at up to 1/15 ns during hops and band search, not
        at 50 MHz, so a netlist timed at 20 ns fails setup.
@@ -116,13 +123,14 @@ yet and the case is listed in ``signoff/pending``.
      - spur stays high
      - At a limit only updates that push further out are blocked, and the
        flag clears when the gain leaves the limit.
-     - Pending (LMS not built).
+     - Logic bench case S4 (trim limit at 150 ps, gain limits at 1 and 10 ps
+       steps, each followed by recovery), row logic_bench.
    * - S5
      - A constant 0.3% frequency error slips one count every five windows and
        never trips a loss of lock that needs two in one window.
      - lock reported falsely
      - While locked, the count difference accumulates across windows.
-     - Pending (lock detection not built).
+     - Logic bench case S5 (a constant 0.3% error), row logic_bench.
    * - S6
      - Small hops at the ends of the range rerun band search because the end
        bands' stored frequency lies more than the window from the target.
@@ -130,8 +138,10 @@ yet and the case is listed in ``signoff/pending``.
      - End bands reach 0.5 GHz at ff and 1.0 GHz at ss with vctrl at 0.85 V;
        the controller's band decision is part of hop_settle.
      - The bank holds: at vctrl 0.85 V band 0 runs at 467.7 MHz at ff and
-       band 15 at 1196.6 MHz at ss (oscillator bench band table). The band
-       decision inside hop_settle: pending (band search not built).
+       band 15 at 1196.6 MHz at ss (oscillator bench band table). The
+       controller's band decision: logic bench case S6 (3% hops at 0.5 and
+       1.0 GHz), row logic_bench. Its part in the model's hop_settle:
+       pending (hop_band_decision).
 
 Review of the first loop
 ------------------------

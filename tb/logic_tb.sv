@@ -20,6 +20,10 @@ module logic_tb;
 
   localparam real HOP_WINDOW_FRACTION = 7209.0 / 65536.0;
 
+  // Detector error spread after calibration: 3 ps fine steps, 4 ps of INL
+  // from end to end and 1 ps rms of sampler noise.
+  localparam real SPREAD_LIMIT_PS = 15.0;
+
   // Start-up to lock takes about 25 us; LMS runs are counted in reference
   // periods after lock.
   localparam int LOCK_LIMIT_CYCLES = 4000;
@@ -280,8 +284,10 @@ module logic_tb;
   endtask
 
   // LMS RUN
-  // Runs calibration for the given number of reference periods after lock
-  // and prints the gain error before and after at the case's word.
+  // Runs calibration after lock and prints the gain error before and after
+  // at the case's word. Words with few residues (F = 0x8000 has two) leave G
+  // and K free to move together along a line of equal delays, so there the
+  // gain is not judged (limit_pct 0) and the detector error's spread is.
 
   task automatic lms_case(input string name, input int periods, input real limit_pct,
                           input bit expect_failed);
@@ -318,11 +324,13 @@ module logic_tb;
     end else begin
       check({name, " calibration"}, status[2] == 1'b0 && status[11:8] == CAL_STATE,
             $sformatf("STATUS 0x%04h", status));
-      threshold_ps = (loop.sampler_offset_ns + (trim_word - 32) * loop.trim_step_ns) * 1000.0;
+      threshold_ps = (loop.sampler_offset_ns + (int'(trim_word) - 32) * loop.trim_step_ns) * 1000.0;
       check({name, " trim"}, threshold_ps < 10.0 && threshold_ps > -10.0,
             $sformatf("trim %0d leaves the sampler %.1f ps from the fb edge", trim_word, threshold_ps));
-      check({name, " gain after LMS"}, gain_end < limit_pct && gain_end > -limit_pct,
-            $sformatf("%.2f %% against %.1f %%", gain_end, limit_pct));
+      if (limit_pct > 0.0)
+        check({name, " gain after LMS"}, gain_end < limit_pct && gain_end > -limit_pct,
+              $sformatf("%.2f %% against %.1f %%", gain_end, limit_pct));
+      steady_phase(name, SPREAD_LIMIT_PS);
     end
   endtask
 
@@ -439,7 +447,7 @@ module logic_tb;
         set_dtc(3.1 * 1.03, 0.0, r2_delays[delay_index]);
         start(14, r2_words[word_index], 1'b1, 1'b1);
         lms_case($sformatf("R2 F 0x%04h sampler delay %.2f ns", r2_words[word_index],
-                           r2_delays[delay_index]), lms_periods, 1.0, 1'b0);
+                           r2_delays[delay_index]), lms_periods, 0.0, 1'b0);
       end
     end
 
@@ -471,7 +479,7 @@ module logic_tb;
     // S4: GAIN LIMITS, a DTC step outside every corner's range and back
     foreach (s4_steps[step_index]) begin
       set_dtc(s4_steps[step_index], 0.0, 0.3);
-      start(14, 16'h8000, 1'b1, 1'b1);
+      start(14, 16'h3C00, 1'b1, 1'b1);
       lms_case($sformatf("S4 gain limit, %.1f ps step", s4_steps[step_index]), lms_periods, 1.0, 1'b1);
       set_dtc(3.1 * 1.03, 0.0, 0.3);
       lms_case($sformatf("S4 recovery from the %.1f ps limit", s4_steps[step_index]),
@@ -485,12 +493,12 @@ module logic_tb;
 
     // R7: GAIN AFTER A COMMIT
     set_dtc(3.1 * 1.03, 0.0, 0.3);
-    start(14, 16'h8000, 1'b1, 1'b1);
-    lms_case("R7 learning at N 14 F 0x8000", lms_periods, 1.0, 1'b0);
+    start(14, 16'h3C00, 1'b1, 1'b1);
+    lms_case("R7 learning at N 14 F 0x3C00", lms_periods, 1.0, 1'b0);
     begin : r7
       real learned, word;
       learned = gain_error_pct();
-      word = 14.5 * 1.03;
+      word = (14.0 + 16'h3C00 / 65536.0) * 1.03;
       set_word(word_int_of(word), word_frac_of(word));
       repeat (40) @(posedge ref_clk);
       check("R7 gain after the commit", gain_error_pct() - learned < 0.3 && gain_error_pct() - learned > -0.3,
@@ -498,10 +506,27 @@ module logic_tb;
                       word_n, word_f, learned));
     end
 
+    // R7: HOP FROM A TWO-RESIDUE WORD
+    // At F = 0x8000 G and K may settle anywhere along their line of equal
+    // delays, and the next word must still start with the right gain.
+    set_dtc(3.1 * 1.03, 0.0, 0.3);
+    start(14, 16'h8000, 1'b1, 1'b1);
+    lms_case("R7 learning at N 14 F 0x8000", lms_periods, 0.0, 1'b0);
+    begin : r7_two_residues
+      real learned, word;
+      learned = gain_error_pct();
+      word = 14.5 * 1.03;
+      set_word(word_int_of(word), word_frac_of(word));
+      repeat (40) @(posedge ref_clk);
+      check("R7 gain after a hop from F 0x8000", gain_error_pct() < 1.0 && gain_error_pct() > -1.0,
+            $sformatf("%.2f %% at N %0d F %0d, %.2f %% at F 0x8000", gain_error_pct(),
+                      word_n, word_f, learned));
+    end
+
     // T8: FASTEST AND SLOWEST DTC STEP against a start for 3.1 ps
     foreach (t8_steps[step_index]) begin
       set_dtc(t8_steps[step_index], 0.0, 0.3);
-      start(14, 16'h8000, 1'b1, 1'b1);
+      start(14, 16'h3C00, 1'b1, 1'b1);
       lms_case($sformatf("T8 fine step %.2f ps", t8_steps[step_index]), 2 * lms_periods, 1.0, 1'b0);
     end
 

@@ -168,7 +168,7 @@ module loop_behavioural (
     logic early;
     edge_ns = $realtime;
     noise_ns = $dist_normal(sampler_seed, 0, 1000) / 1000.0 * sampler_noise_ns;
-    instant_ns = edge_ns + sampler_offset_ns + (trim - 32) * trim_step_ns + noise_ns;
+    instant_ns = edge_ns + sampler_offset_ns + (int'(trim) - 32) * trim_step_ns + noise_ns;
     if (instant_ns > edge_ns) #(instant_ns - edge_ns);
     early = (last_fb_ns > edge_ns - 10.0) && (last_fb_ns <= instant_ns);
     #(sampler_delay_ns) sign_in = early;

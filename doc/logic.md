@@ -76,7 +76,7 @@ The chosen band's count is stored with the word it was counted at, as the band's
 
 ### Lock detection
 
-A window is 64 reference cycles. Its fb count is the difference of two samples of the fb edge counter. Lock is declared after four windows in a row whose count is exactly 64. While locked, the count error of every window is added up, and lock is lost when the sum reaches ±2. A small steady error therefore trips the loss even when no single window is two edges off. A constant 0.3% error trips it after about 8 windows.
+A window is 64 reference cycles. Its fb count is the difference of two samples of the fb edge counter. Lock is declared after four windows in a row whose count is exactly 64. While locked, the count error of every window is added up, and lock is lost when the sum reaches ±2. A small steady error therefore trips the loss even when no single window is two edges off. A constant 0.3% error trips it after 8 windows in the logic bench (case S5), because the first extra edge is counted after half a period of drift.
 
 ### Hops
 
@@ -111,3 +111,23 @@ The fb sides of both handshakes are reset by the chip reset alone, so a soft res
 ## Logic bench
 
 tb/logic_tb.sv runs grainclk_ctrl in Icarus around tb/loop_behavioural.sv: a ring with 16 bands from 0.47 to 1.06 GHz at 0.85 V and a Kvco/f of 0.45 per volt, the divider, the DTC with a gain error and a 2 ps INL, a pfd with a 0.3 ns reset, a charge pump of N × 5 µA with 1% mismatch into the loop filter (8.4 kΩ, 37.8 pF, 2.5 pF), and a sampler with an offset, a delay, 1 ps rms of seeded noise and the 4 ps trim. Every run is limited by reference cycles. `make logic` runs it, and it prints `failures` and `reset_unknowns` for the rows logic_bench and logic_reset.
+
+Each case prints PASS or FAIL lines, and a failed check stays in the count. The LMS cases also print the DTC gain error before and after calibration at the case's word, from the gain the datapath uses against the DTC's true fine steps per output period.
+
+| Case | Set-up | Judged |
+|---|---|---|
+| start-up, S2 | N = 19, F = 0xF000 | 2 us of settling, vctrl at 0.85 V in the search, the band just below the target, the stored band frequency within 1.5%, 50 ppm, vctrl inside 0.5 to 1.2 V, lock no sooner than four windows, the gate closed through preset and search |
+| R2 | sampler delay 0.1, 0.55 and 1 ns at N = 14, F = 0x8000 and 0x4000, DTC 3% slower than the start | calibration with no limit, trim within 10 ps of the fb edge, detector error spread under 15 ps |
+| R4 | five 3% hops from N = 14, F = 0x8000, then a 25% hop | band kept or searched as the stored band frequency and HOP_WINDOW ask, the gate, lock and frequency after each |
+| R5, S4 | sampler offsets of 50, 110 and 150 ps, then 50 ps again | gain within 1%, trim; calibration failed at 150 ps and cleared after it |
+| S4 | DTC steps of 1 and 10 ps, then back to 3.19 ps | calibration failed at each limit, gain within 1% after recovery |
+| R6 | N = 19, F = 655, DTC 2% slower | gain within 1% |
+| R7 | learning at N = 14, F = 0x3C00 and at F = 0x8000, then a 3% hop from each | gain for the new word within 1% of the DTC's 40 cycles after the commit |
+| T8 | fine steps of 1.9 and 4.75 ps against a start for 3.1 ps | gain within 1% |
+| S5 | a ring forced 0.3% fast after lock | loss after 6 to 16 windows, STATUS.lost, a new search and lock, the flag cleared by a write |
+| S6 | 3% hops between 500 and 515 MHz and between 999.2 and 970 MHz | band kept, lock and frequency |
+| integer mode | N = 15 with WORD_FRAC written | ratio 15 and DTC code 0 on every edge, LMS off, 50 ppm |
+| refused word | N = 9, N = 20 and a word with bit 5 set | STATUS bit 3, the running word kept, no search, the flag cleared by a write |
+| resets | chip reset and soft reset during band search | no output X or Z after reset, the sequencer off, lock afterwards |
+
+At F = 0x8000 the residue takes two values, so G and K can settle anywhere along a line of equal delays. The gain is judged there by the detector error's spread, and by the gain after a hop to a word with many residues.
