@@ -115,7 +115,15 @@ module grainclk_ctrl (
       .dst_clk(fb_clk), .dst_rst_n(fb_crossing_rst_n), .dst_data(fb_word), .dst_load(word_load)
   );
 
-  grainclk_sync frac_en_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(fractional && enable), .out(frac_en_fb));
+  // Taken from a flop, so the AND never glitches into the synchroniser
+  logic frac_run;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) frac_run <= 1'b0;
+    else        frac_run <= fractional && enable;
+  end
+
+  grainclk_sync frac_en_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(frac_run), .out(frac_en_fb));
   grainclk_sync dtc_on_sync  (.clk(fb_clk), .rst_n(fb_rst_n), .in(dtc_on), .out(dtc_on_fb));
   grainclk_sync lms_run_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(lms_run), .out(lms_run_fb));
 

@@ -94,7 +94,7 @@ With CTRL.fractional clear the accumulator, the DTC and the LMS are off. The rat
 |---|---|---|---|
 | running word N and F, 21 bits | ref | fb | request and acknowledge; the fb side takes N and F together and pulses word_load |
 | fb edge count, 10 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk |
-| fractional and enable (frac_en), dtc_on, lms_run | ref | fb | two-flop synchronisers |
+| fractional and enable (frac_run), dtc_on, lms_run | ref | fb | two-flop synchronisers, each from a flop |
 | cal_failed, settled | fb | ref | two-flop synchronisers |
 | DTC_GAIN, DTC_RATIO, TRIM, 38 bits | fb | ref | request and acknowledge, resent whenever the channel is free |
 | soft reset | ref | fb | asserts the fb reset at once, released by two fb flops |

@@ -2,7 +2,7 @@
 
 ## What failed
 
-Logic bench (`make logic`, tb/run_logic.sh, run of 20 December with the merged LMS), case "R7 gain after a hop from F 0x8000". With a DTC 3% slower than the LMS start (3.19 ps fine step, 33 fine steps a tap), the loop calibrated at N = 14, F = 0x8000 for 6,695 periods and ended with G 18.98% low and K 20.45% low. The hop of 3% to N = 14, F = 61276 then started with the gain 18.98% low, against the 1% the case allows.
+Logic bench (`make logic`, tb/run_logic.sh, with rtl/grainclk_lms.sv), case "R7 gain after a hop from F 0x8000". With a DTC 3% slower than the LMS start (3.19 ps fine step, 33 fine steps a tap), the loop calibrated at N = 14, F = 0x8000 for 6,695 periods and ended with G 18.98% low and K 20.45% low. The hop of 3% to N = 14, F = 61276 then started with the gain 18.98% low, against the 1% the case allows.
 
 ## Cause
 
