@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest logic signoff pending run $(BENCHES) clean
+.PHONY: all setup rtl test pytest logic lms signoff pending run $(BENCHES) clean
 
 all: rtl
 
@@ -35,11 +35,19 @@ $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# The LMS bench prints failures = N and exits with status 1 on any miss.
+lms: $(BUILD)/rtl/lms_tb.vvp
+	vvp -n $<
+
+$(BUILD)/rtl/lms_tb.vvp: rtl/grainclk_frac.sv rtl/grainclk_lms.sv tb/lms_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup rtl logic pytest signoff pending
+test: setup rtl logic lms pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)

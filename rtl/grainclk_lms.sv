@@ -42,8 +42,8 @@ module grainclk_lms (
   localparam int TRIM_COUNT = 16;          // net decisions per trim code
 
   // Gear g steps G by 2^(3-g) fine steps per unit regressor. A window is 256
-  // decisions; gear 0 may take 16 windows and every other gear 4.
-  localparam int GEAR_LAST = 7;
+  // decisions. Gear 0 may take 16 windows and every other gear 4.
+  localparam int GEAR_LAST = 9;
   localparam int WINDOW_BITS = 8;
   localparam int FIRST_GEAR_WINDOWS = 16;
   localparam int GEAR_WINDOWS = 4;
@@ -51,7 +51,7 @@ module grainclk_lms (
   localparam int K_STEP_SHIFT = 0;         // K step at gear 0, one K LSB per regressor LSB
 
   localparam int REPLICA_WIDTH = 18;
-  localparam int SUM_WIDTH = 26;
+  localparam int SUM_WIDTH = 20;
 
   // CONTROL STATE
   // G is first acquired at gear 0 with the trim running beside it. The DTC
@@ -68,7 +68,7 @@ module grainclk_lms (
   } phase_t;
 
   phase_t                 phase;
-  logic [2:0]             gear;
+  logic [3:0]             gear;
   logic [WINDOW_BITS-1:0] window_count;
   logic [4:0]             windows_in_gear;
   logic                   trim_judged;     // a trim limit counts as a failure
@@ -163,23 +163,26 @@ module grainclk_lms (
   localparam int SLOPE_FRACTION = 8;
   localparam int SLOPE_SHIFT = 4;
 
-  logic signed [15:0]                    fine_slope;     // 8.8
-  logic signed [REPLICA_WIDTH+15:0]      slope_product;
+  logic signed [13:0]                    fine_slope;     // 6.8
+  logic signed [13:0]                    regressor_short;
+  logic signed [27:0]                    slope_product;
   logic signed [REPLICA_WIDTH-1:0]       ratio_regressor;
-  logic signed [16:0]                    slope_next;
+  logic signed [14:0]                    slope_next;
 
-  assign slope_product   = fine_slope * gain_regressor;
-  assign ratio_regressor = fine_regressor - REPLICA_WIDTH'(slope_product >>> SLOPE_FRACTION);
-  assign slope_next      = 17'(fine_slope)
-                           + 17'((gain_regressor < 0 ? -ratio_regressor : ratio_regressor)
+  assign regressor_short = 14'(gain_regressor >>> (X_FRACTION - SLOPE_FRACTION));
+  assign slope_product   = fine_slope * regressor_short;
+  assign ratio_regressor = fine_regressor
+                           - REPLICA_WIDTH'(slope_product >>> (2 * SLOPE_FRACTION - X_FRACTION));
+  assign slope_next      = 15'(fine_slope)
+                           + 15'((gain_regressor < 0 ? -ratio_regressor : ratio_regressor)
                                  >>> (X_FRACTION - SLOPE_FRACTION + SLOPE_SHIFT));
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n)
       fine_slope <= '0;
     else if (sign_valid && phase != IDLE && gain_regressor != 0)
-      fine_slope <= (slope_next > 17'sh7FFF) ? 16'sh7FFF :
-                    (slope_next < -17'sh7FFF) ? -16'sh7FFF : 16'(slope_next);
+      fine_slope <= (slope_next > 15'sh1FFF) ? 14'sh1FFF :
+                    (slope_next < -15'sh1FFF) ? -14'sh1FFF : 14'(slope_next);
   end
 
   // LOOP REPLICA
@@ -202,15 +205,15 @@ module grainclk_lms (
   logic signed [SUM_WIDTH-1:0]     gain_sum, ratio_sum;
   logic signed [REPLICA_WIDTH-1:0] gain_filtered, ratio_filtered;
   logic signed [SUM_WIDTH-1:0]     gain_sum_next, ratio_sum_next;
-  logic signed [SUM_WIDTH+7:0]     gain_push, ratio_push;
+  logic signed [SUM_WIDTH+9:0]     gain_push, ratio_push;
 
   assign gain_filtered  = gain_regressor - gain_advance;
   assign ratio_filtered = ratio_regressor - ratio_advance;
   assign gain_sum_next  = gain_sum + SUM_WIDTH'(gain_filtered);
   assign ratio_sum_next = ratio_sum + SUM_WIDTH'(ratio_filtered);
-  assign gain_push  = ((SUM_WIDTH+8)'(gain_filtered) * 16 + (SUM_WIDTH+8)'(gain_sum_next))
+  assign gain_push  = ((SUM_WIDTH+10)'(gain_filtered) * 16 + (SUM_WIDTH+10)'(gain_sum_next))
                       * $signed({1'b0, replica_gain});
-  assign ratio_push = ((SUM_WIDTH+8)'(ratio_filtered) * 16 + (SUM_WIDTH+8)'(ratio_sum_next))
+  assign ratio_push = ((SUM_WIDTH+10)'(ratio_filtered) * 16 + (SUM_WIDTH+10)'(ratio_sum_next))
                       * $signed({1'b0, replica_gain});
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
@@ -268,17 +271,20 @@ module grainclk_lms (
   logic [K_WIDTH-1:0]         k_value;
   logic signed [G_WIDTH+1:0]  g_step, g_next;
   logic signed [K_WIDTH+1:0]  k_step, k_next;
-  logic signed [G_WIDTH+1:0]  g_scaled;
+  logic signed [REPLICA_WIDTH:0] gain_signed;   // regressor times the sign
+  logic signed [G_WIDTH+1:0]  g_shifted;
+  logic signed [K_WIDTH+1:0]  k_shifted;
   logic signed [G_WIDTH+1:0]  g_follow;    // G's share of a K step
   logic                       g_limit;     // G flagged at a limit
   logic                       learning;
 
   assign learning = update_valid && !(trim_at_limit && trim_judged);
 
-  assign g_scaled = (G_WIDTH + 2)'(gain_term) <<< 3;
-  assign g_step   = update_early ? (g_scaled >>> gear) : -(g_scaled >>> gear);
-  assign k_step   = update_early ? (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear)
-                                 : -((K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear));
+  assign gain_signed = update_early ? (REPLICA_WIDTH + 1)'(gain_term) : -(REPLICA_WIDTH + 1)'(gain_term);
+  assign g_shifted = ((G_WIDTH + 2)'(gain_term) <<< 3) >>> gear;
+  assign k_shifted = (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear);
+  assign g_step    = update_early ? g_shifted : -g_shifted;
+  assign k_step    = update_early ? k_shifted : -k_shifted;
   assign g_follow = g_limit ? (G_WIDTH + 2)'(0)
                             : ((G_WIDTH + 2)'(k_step) <<< 5) + ((G_WIDTH + 2)'(k_step) <<< 4);
   assign g_next   = $signed({2'b0, g_value}) + g_step + g_follow;
@@ -317,17 +323,17 @@ module grainclk_lms (
   end
 
   // GEAR SCHEDULE
-  // Each window sums the signed G steps. A window whose sum turns against the
+  // Each window sums the signed G regressor. A window whose sum turns against the
   // previous one at the same gear ends the gear, and so does the last window
   // a gear may take. Gear 0 is the acquisition. While G is flagged the
   // calibration goes back to it, so G leaves the limit with large steps.
 
-  logic signed [31:0] window_sum;
+  logic signed [27:0] window_sum;
   logic               previous_up, previous_known;
   logic               window_end, window_up, reversal, gear_done;
 
   assign window_end = window_count == '1;
-  assign window_up  = window_sum + 32'(g_step) > 0;
+  assign window_up  = window_sum + 28'(gain_signed) > 0;
   assign reversal   = previous_known && window_up != previous_up;
   assign gear_done  = reversal ||
                       windows_in_gear == 5'((gear == 0 ? FIRST_GEAR_WINDOWS : GEAR_WINDOWS) - 1);
@@ -355,7 +361,7 @@ module grainclk_lms (
           windows_in_gear <= windows_in_gear + 5'd1;
         if (trim_reversed || (window_end && windows_in_gear == 5'(TRIM_WINDOWS - 1))) begin
           phase           <= LEARN;
-          gear            <= 3'd1;
+          gear            <= 4'd1;
           window_count    <= '0;
           windows_in_gear <= '0;
         end
@@ -369,17 +375,17 @@ module grainclk_lms (
           window_count    <= '0;
           windows_in_gear <= '0;
           previous_known  <= 1'b0;
-        end else if (gear_done && gear != 3'(GEAR_LAST)) begin
-          gear            <= gear + 3'd1;
+        end else if (gear_done && gear != 4'(GEAR_LAST)) begin
+          gear            <= gear + 4'd1;
           windows_in_gear <= '0;
           previous_known  <= 1'b0;
         end else begin
-          windows_in_gear <= (gear == 3'(GEAR_LAST)) ? windows_in_gear : windows_in_gear + 5'd1;
+          windows_in_gear <= (gear == 4'(GEAR_LAST)) ? windows_in_gear : windows_in_gear + 5'd1;
           previous_known  <= 1'b1;
           previous_up     <= window_up;
         end
       end else begin
-        window_sum <= window_sum + 32'(g_step);
+        window_sum <= window_sum + 28'(gain_signed);
       end
     end
   end
@@ -442,7 +448,7 @@ module grainclk_lms (
       gain_readback  <= g_value[G_WIDTH-1:G_FRACTION];
       ratio_readback <= k_value[K_WIDTH-1:K_FRACTION-10];
       cal_failed     <= (trim_at_limit && trim_judged) || g_limit;
-      settled        <= phase == LEARN && gear == 3'(GEAR_LAST) && !trim_at_limit && !g_limit;
+      settled        <= phase == LEARN && gear == 4'(GEAR_LAST) && !trim_at_limit && !g_limit;
     end
   end
 

@@ -21,10 +21,11 @@ module frac_tb;
   logic [5:0]  fine;
   logic        sign_captured;
   logic [15:0] residue_captured;
+  logic [5:0]  fine_captured;
 
   grainclk_frac dut (
       .fb_clk, .ref_clk, .rst_n, .frac_en, .n_int, .f_frac, .gain, .k_ratio, .sign_in,
-      .ratio, .coarse, .fine, .sign_captured, .residue_captured
+      .ratio, .coarse, .fine, .sign_captured, .residue_captured, .fine_captured
   );
 
   // RESULTS
@@ -51,14 +52,15 @@ module frac_tb;
   int  coarse_log[MAX_EDGES];
   int  fine_log[MAX_EDGES];
   int  residue_log[MAX_EDGES];
+  int  fine_captured_log[MAX_EDGES];
   bit  mode_log[MAX_EDGES];
   int  unknown_count;
   int  sign_errors;
 
   // Icarus 13 gives a wrong $isunknown on a concatenation, so the outputs
   // are gathered on one net and reduced instead.
-  logic [32:0] all_outputs;
-  assign all_outputs = {ratio, coarse, fine, sign_captured, residue_captured};
+  logic [38:0] all_outputs;
+  assign all_outputs = {ratio, coarse, fine, sign_captured, residue_captured, fine_captured};
 
   function automatic bit outputs_unknown();
     return (^all_outputs) === 1'bx;
@@ -89,6 +91,7 @@ module frac_tb;
       coarse_log[index]  = coarse;
       fine_log[index]    = fine;
       residue_log[index] = residue_captured;
+      fine_captured_log[index] = fine_captured;
       mode_log[index]    = frac_en;
     end
     #1.0;
@@ -98,7 +101,7 @@ module frac_tb;
 
   function automatic bit reset_values();
     return ratio === n_int && coarse === 0 && fine === 0 && sign_captured === 0 &&
-           residue_captured === 0;
+           residue_captured === 0 && fine_captured === 0;
   endfunction
 
   // The asynchronous form drops rst_n in the middle of a period, between
@@ -198,6 +201,7 @@ module frac_tb;
     real largest_error, largest_step;
     int  ratio_errors, residue_errors, code_errors, phase_errors, sum_errors, bound_errors;
     int  step_errors, integer_errors, hold_errors, clamp_count, tap, fine_count, segment_start;
+    int  pairing_errors;
     bit  clamped, fresh, last_valid;
 
     case_name  = name;
@@ -286,6 +290,12 @@ module frac_tb;
       last_valid = 1'b1;
     end
     report("code against residue", code_errors);
+
+    // the fine count captured with a sign is the one its edge carried
+    pairing_errors = 0;
+    for (int index = 1; index < edges; index++)
+      if (fine_captured_log[index] != fine_log[index - 1]) pairing_errors++;
+    report("fine count paired with its edge", pairing_errors);
     if (expect_clamp)
       report("clamp reached", clamp_count == 0);
     else

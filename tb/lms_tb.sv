@@ -4,7 +4,7 @@ module lms_tb;
 
   localparam real REF_PERIOD_PS = 20000.0;
   localparam real TRIM_STEP_PS = 4.0;
-  localparam int  SETTLING_BOUND = 13312;  // reference cycles from enable to the last gear
+  localparam int  SETTLING_BOUND = 15360;  // reference cycles from enable to the last gear
   localparam int  MEASURE_CYCLES = 2048;
   localparam real CALIBRATION_LIMIT_PS = 1.0;
   localparam real GAIN_LIMIT_PCT = 1.0;
@@ -334,6 +334,11 @@ module lms_tb;
 
   initial begin
     trace = $test$plusargs("trace");
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("noise=%f", noise_ps));
+    void'($value$plusargs("loop=%f", loop_scale));
+    $display("seed %0d, sampler noise %0.1f ps rms, loop gain %0.2f of the replica's", seed,
+             noise_ps, loop_scale);
 
     // fine step at the corners, start word and a word of many residues at N = 10
     converge("fastest fine step (ff)", 1.9, 39.5, 0.0, 19, 16'hF000);
@@ -366,6 +371,7 @@ module lms_tb;
     recover("trim at its upper limit", 3.1, 32.3, -150.0, 3.1, 32.3, -50.0);
 
     $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1);
     $finish(0);
   end
 
