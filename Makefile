@@ -18,11 +18,15 @@ setup:
 	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
 
 # LOGIC
-rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/loop_digital.vvp
+rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/grainclk_lms.vvp $(BUILD)/rtl/loop_digital.vvp
 
 $(BUILD)/rtl/grainclk_frac.vvp: rtl/grainclk_frac.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s grainclk_frac -o $@ $<
+
+$(BUILD)/rtl/grainclk_lms.vvp: rtl/grainclk_lms.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s grainclk_lms -o $@ $<
 
 $(BUILD)/rtl/loop_digital.vvp: rtl/grainclk_frac.sv benches/behavioural/divider_model.sv benches/behavioural/loop_digital.sv
 	mkdir -p $(dir $@)

@@ -280,7 +280,8 @@ module grainclk_lms (
 
   assign learning = update_valid && !(trim_at_limit && trim_judged);
 
-  assign gain_signed = update_early ? (REPLICA_WIDTH + 1)'(gain_term) : -(REPLICA_WIDTH + 1)'(gain_term);
+  assign gain_signed = update_early ? (REPLICA_WIDTH + 1)'(gain_term)
+                                    : -(REPLICA_WIDTH + 1)'(gain_term);
   assign g_shifted = ((G_WIDTH + 2)'(gain_term) <<< 3) >>> gear;
   assign k_shifted = (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear);
   assign g_step    = update_early ? g_shifted : -g_shifted;
@@ -323,10 +324,11 @@ module grainclk_lms (
   end
 
   // GEAR SCHEDULE
-  // Each window sums the signed G regressor. A window whose sum turns against the
-  // previous one at the same gear ends the gear, and so does the last window
-  // a gear may take. Gear 0 is the acquisition. While G is flagged the
-  // calibration goes back to it, so G leaves the limit with large steps.
+  // Each window sums the signed G regressor. A window whose sum turns
+  // against the previous one at the same gear ends the gear, and so does the
+  // last window a gear may take. Gear 0 is the acquisition. While G is
+  // flagged the calibration goes back to it, so G leaves the limit with
+  // large steps.
 
   logic signed [27:0] window_sum;
   logic               previous_up, previous_known;
@@ -426,7 +428,7 @@ module grainclk_lms (
       end
       divide_count <= divide_count - 5'd1;
       if (divide_count == 5'd1)
-        gain <= (remainder_doubled >= 22'(divisor)) ? {quotient[15:0], 1'b1} : {quotient[15:0], 1'b0};
+        gain <= {quotient[15:0], remainder_doubled >= 22'(divisor)};
     end
   end
 

@@ -176,7 +176,8 @@ module lms_tb;
   endtask
 
   task automatic report_after();
-    $display("  after LMS: gain error %0.3f %%, ratio error %0.2f %%, calibration error %0.2f ps, detector error up to %0.1f ps, trim %0d, settled at %0d, cal_failed for %0d cycles",
+    $display({"  after LMS: gain error %0.3f %%, ratio error %0.2f %%, calibration error %0.2f ps,",
+              " detector error up to %0.1f ps, trim %0d, settled at %0d, cal_failed for %0d cycles"},
              gain_mean, ratio_mean, calibration_peak, detector_peak, trim, settled_cycle,
              failed_cycles);
   endtask
@@ -267,7 +268,8 @@ module lms_tb;
       divide_cycles++;
     end
     wanted_gain = 64.0 * true_gain() / word_value();
-    $display("  gain %0d read %0d cycles after the commit, %0.3f %% from G/(N + alpha) of the true DTC (gain error %0.3f %% before)",
+    $display({"  gain %0d read %0d cycles after the commit, %0.3f %% from G/(N + alpha) of the",
+              " true DTC (gain error %0.3f %% before)"},
              gain, divide_cycles, 100.0 * (gain / wanted_gain - 1.0), gain_before_pct);
     check("gain divided within 20 cycles", divide_cycles <= 20,
           $sformatf("(%0d cycles)", divide_cycles));
@@ -293,7 +295,8 @@ module lms_tb;
       run_lms(1);
       if (gain_readback != gain_held || ratio_readback != ratio_held) moved++;
     end
-    $display("  after LMS: gain error %0.3f %%, ratio error %0.2f %%, trim %0d, cal_failed %0b for %0d cycles, G or K moved on %0d of 4096 cycles",
+    $display({"  after LMS: gain error %0.3f %%, ratio error %0.2f %%, trim %0d, cal_failed %0b for",
+              " %0d cycles, G or K moved on %0d of 4096 cycles"},
              gain_error_pct(), ratio_error_pct(), trim, cal_failed, failed_cycles, moved);
     check("calibration failure flagged", cal_failed === 1'b1);
     check("trim at its limit", trim == 0 || trim == 63, $sformatf("(trim %0d)", trim));

@@ -1,0 +1,134 @@
+# DTC calibration
+
+grainclk_lms (rtl/grainclk_lms.sv) learns the DTC gain G (fine steps per reference period), the tap ratio K (fine steps per coarse tap) and the sampler trim. It runs in the fb domain on the decisions that grainclk_frac captures at the falling reference edge, one a reference cycle, each paired with the residue r and the fine count of the edge it judged. G does not depend on the word, so it is kept per reference period, and a sequential divide gives the datapath gain = G/(N + α) in fine steps per output period.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| fb_clk, rst_n | input | 1 | fb-domain clock, asynchronous reset (active low) |
+| enable | input | 1 | LMS on, synchronised to fb_clk (CTRL.lms, fractional mode, after lock) |
+| n_int, f_frac | input | 5, 16 | the word, taken by the divide at word_load |
+| word_load | input | 1 | one fb_clk pulse when a new word is taken |
+| sign_valid | input | 1 | sign_in, residue_in and fine_in are new |
+| sign_in | input | 1 | sampler decision, 1 when fb is early |
+| residue_in | input | 16 | residue of the judged edge, 0.16 |
+| fine_in | input | 6 | fine count of the judged edge |
+| gain | output | 17 | G/(N + α), 11.6, to grainclk_frac |
+| k_ratio | output | 12 | K rounded to 6.6, to grainclk_frac |
+| gain_readback | output | 16 | G, whole fine steps (DTC_GAIN) |
+| ratio_readback | output | 16 | K, 6.10 (DTC_RATIO) |
+| trim | output | 6 | sampler trim code, 32 at mid-scale |
+| cal_failed | output | 1 | the trim or G sits at a limit |
+| settled | output | 1 | the last gear is reached and nothing sits at a limit |
+
+grainclk_frac gained one output for this, fine_captured, the fine count captured with the sign and residue.
+
+## Learning rule
+
+The detector error of an edge is the DTC error seen through the loop's error transfer 1 − H. The regressors therefore pass through a replica of the loop before they meet the sign:
+
+- a(k+1) = a(k) + kp·e(k) + ki·Σe, with e = x − a the filtered regressor
+- kp = c/64 and ki = c/1024, with c = 39·(N + α)/32 taken at word_load, so the replica follows the pump code N as the loop does (kp 0.375, ki 0.0234 at N = 19)
+
+This is the model's replica of a type-II loop with C2 left out. It passes no constant, so the running means (about 1,024 decisions) only shorten its start-up.
+
+Two parameters are learned from two regressors:
+
+- G from x = r − mean. An early edge (sign 1) with a positive filtered regressor means too little delay, so G rises by μ·x.
+- The common scale of G and K from the fine count. Scaling G and K by the same fraction leaves the tap count alone and changes only the fine part of the delay, so the fine count is its own regressor there. Each K step of ΔK moves G by 192·ΔK (192 stands for G/K, 143 at ss to 266 at ff).
+
+Where the code crosses few taps the fine count follows r, and at N = 10, F = 0x8000 it takes only two values. The fine regressor is therefore decorrelated from r by a slope learned by sign-data LMS (6.8, moved by 1/16 of the residual at each decision), so the scale learns only what r cannot explain.
+
+The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached.
+
+## Start and gear schedule
+
+| Item | Value |
+|---|---|
+| start after reset | G = 6,500, K = 33.0, trim 32 |
+| G range | 3,000 to 14,000 fine steps per reference period |
+| K range | 20.0 to 62.0 |
+| step at gear g | G: 2^(3−g) fine steps per unit filtered regressor. K: 2^(−g) per unit of (fine − mean)/64 after decorrelation and replica |
+| gears | 0 to 9, so the last G step is 1/64 fine step per unit regressor |
+| window | 256 decisions |
+| trim integrator | one code per 16 net decisions of one sign |
+
+The calibration runs in three phases after enable:
+
+| Phase | What moves | Ends |
+|---|---|---|
+| acquisition (gear 0) | G, K and the trim | a window whose summed G steps turn against the previous window's, or 16 windows |
+| trim | the trim alone | the first reversal of the trim's direction, or 8 windows |
+| gears 1 to 9 | G, K and the trim | each gear ends at a reversal between windows or after 4 windows; gear 9 stays |
+
+The bound from enable to the last gear is 16 + 8 + 9 × 4 = 60 windows, 15,360 reference cycles (307 µs at 50 MHz), counting decisions in which LMS may move. It holds again from the last time G left a limit, because a G limit sends the calibration back to the acquisition. In the bench the last gear came after 4,370 to 8,990 cycles.
+
+The trim runs during the acquisition, but a trim limit there is neither a failure nor a freeze. A gain far from its value gives an error pattern of hundreds of ps, which shifts the sampler's median far enough to carry the trim to a limit, and the trim comes back as G closes in (note "lms: trim driven to its limit by the acquisition"). The trim phase follows, so the finer gears start from a trimmed sampler.
+
+## Limits and the failure flag
+
+- G is clamped at its limits, so only inward updates pass there. The G flag rises when G reaches a limit and falls once G is 64 fine steps inside, so single updates stepping off the limit do not make it chatter.
+- While G is flagged, K learns alone (G takes no share of its steps) and the calibration returns to the acquisition, so G leaves the limit with large steps once the conditions allow.
+- cal_failed is set while G is flagged, or while the trim sits at 0 or 63 after the acquisition. In the second case G and K hold still, because a trim at its limit leaves an offset that the sign cannot see past (design review, R5).
+- K is clamped at 20 and 62 without a flag.
+
+## Trim
+
+The trim integrator counts decisions, up for zeros and down for ones, and moves the trim one code each time the count reaches ±16. A one means fb was early, so the threshold sits too late and the code must go down (bbpd: the threshold rises with the code). It runs in every phase after enable. In the trim phase it works alone, and its first reversal shows that ones and zeros have become equally frequent.
+
+## Gain divide
+
+gain = 64·G/(N + α) is formed by restoring division, one quotient bit a cycle, from G with four fractional bits. word_load restarts it with the new word, and it runs again whenever it ends, so gain follows G about 19 cycles behind. G below 32·(N + α) keeps the quotient within 17 bits, which the G range guarantees for N of 10 or more. In the hop case of the bench the new gain was out 18 cycles after word_load.
+
+## Bench
+
+tb/lms_tb.sv (`make lms`) runs grainclk_frac and grainclk_lms in Icarus around a discrete-time loop in real arithmetic, one reference cycle a step. The DTC delays code (tap, fine) by (K·tap + fine) true fine steps, and the detector sees the DTC error less the loop's advance. The loop is type II with the filter's 8 MHz pole, crossing over at about 2.7 MHz with 60° of margin at 1 GHz, its gains in proportion to N (0.95 of the replica's by default). The sampler reads 1 when the error plus seeded Gaussian noise (2 ps rms) lies below its threshold, which is the offset moved by 4 ps a trim code from mid-scale. Each case starts from reset and runs 200 cycles before enable.
+
+The calibration error is the DTC error less its fine rounding, so it holds what G and K leave. Its peak about its mean over the 2,048 cycles after the bound must stay within 1 ps, the share of the spur budget left beside DTC INL (architecture, Budgets). The gain error is G against the true 20 ns / fine step.
+
+The figures below are from a run of the LMS bench built from commit 07ad899, in Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
+
+| Case | Word (N, F) | Fine step (ps) | Offset (ps) | Gain error before (%) | Gain error after (%) | K error after (%) | Calibration error (ps) | Last gear at (cycles) |
+|---|---|---|---|---|---|---|---|---|
+| fastest fine step (ff) | 19, 0xF000 | 1.90 | 0 | −38.25 | 0.016 | −0.01 | 0.13 | 8,762 |
+| slowest fine step (ss) | 19, 0xF000 | 4.75 | 0 | 54.38 | 0.724 | 0.65 | 0.87 | 7,724 |
+| typical fine step (tt) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.209 | −0.16 | 0.35 | 6,276 |
+| fastest fine step at N = 10 | 10, 0x4CCD | 1.90 | 0 | −38.25 | −0.067 | −0.07 | 0.24 | 7,466 |
+| slowest fine step at N = 10 | 10, 0x4CCD | 4.75 | 0 | 54.38 | −0.279 | −0.25 | 0.41 | 7,934 |
+| two residues (ff) | 10, 0x8000 | 1.90 | 0 | −38.25 | 17.29 | 18.22 | 0.24 | 8,666 |
+| near-integer word, gain high (R6) | 19, 0x028F | 3.30 | 0 | 7.25 | −0.382 | −0.41 | 0.62 | 7,936 |
+| near-integer word, gain low (R6) | 19, 0x028F | 2.90 | 0 | −5.75 | −0.038 | −0.03 | 0.28 | 7,534 |
+| hop, first word (R7) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.183 | −0.14 | 0.36 | 5,934 |
+| hop, after the commit | 19, 0x5700 | 3.10 | 0 | | −0.198 | −0.16 | 0.33 | |
+| sampler offset 50 ps | 19, 0xF000 | 3.10 | 50 | 0.75 | 0.002 | 0.06 | 0.42 | 5,450 |
+| sampler offset 110 ps | 19, 0xF000 | 3.10 | 110 | 0.75 | −0.120 | −0.07 | 0.36 | 6,712 |
+| slowest fine step, offset 110 ps | 19, 0xF000 | 4.75 | 110 | 54.38 | 0.911 | 0.94 | 0.76 | 7,068 |
+| fastest fine step, offset −110 ps | 19, 0xF000 | 1.90 | −110 | −38.25 | −0.256 | −0.31 | 0.35 | 8,990 |
+| sampler offset 150 ps (cannot succeed) | 19, 0xF000 | 3.10 | 150 | 0.75 | 0.796 | 2.14 | | flagged, trim 0, G and K held |
+| G at its upper limit, then back | 19, 0xF000 | 1.30, then 1.90 | 0 | −57.75 | 0.093 | 0.08 | 0.13 | 6,782 |
+| G at its lower limit, then back | 19, 0xF000 | 7.50, then 4.75 | 0 | 143.75 | 0.838 | 0.79 | 0.76 | 6,436 |
+| trim at its lower limit, then back | 19, 0xF000 | 3.10 | 150, then 50 | 0.75 | −0.257 | −0.22 | 0.31 | 6,418 |
+| trim at its upper limit, then back | 19, 0xF000 | 3.10 | −150, then −50 | 0.75 | −0.162 | −0.12 | 0.33 | 4,370 |
+
+The log ends with `failures = 0`. In the hop case the new gain was out 18 cycles after word_load and 0.201 % below G/(N + α) of the true DTC, where G itself was 0.211 % low. In the recovery cases G left its limit 79 (upper) and 52 (lower) cycles after the fine step moved, and the trim 18 cycles after the offset moved.
+
+The two-residue case is not held to a gain error. One code cannot tell G from K, so G settles wherever the two residues are right.
+
+At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 07ad899, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
+
+The bench takes the loop gain, the seed and the sampler noise as plusargs (`+loop=`, `+seed=`, `+noise=`). Runs of the same build with other values, outside `make lms`:
+
+| Run | Worst calibration error (ps) | Worst gain error (%) | Last gear at (cycles) | Misses |
+|---|---|---|---|---|
+| default (loop 0.95, seed 4321, 2 ps) | 0.87 | 0.911 | 4,370 to 8,990 | 0 |
+| loop gain 0.65 of the replica's | 0.83 | 0.883 | 5,138 to 9,064 | 0 |
+| loop gain 1.4 of the replica's | 0.92 | 0.968 | 4,882 to 9,560 | 0 |
+| seed 99, noise 4 ps | 0.94 | 0.871 | 5,138 to 9,224 | 0 |
+| seed 7, noise 1 ps | 0.81 | 1.027 | 5,138 to 8,996 | 2 |
+
+The worst gain error leaves out the two-residue case. The two misses of the last run are the gain errors of the slow step at F = 0xF000 (1.024 %) and of the recovery to it from the lower limit (1.027 %), against the bench's 1 %. Their calibration errors were 0.79 ps. With less noise the fixed rounding pattern weighs more in the sign, which is the bias described above.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/grainclk_lms.sv rtl/grainclk_frac.sv; synth -top grainclk_lms"` (Yosys 0.69) reads the module with no warnings from the front end and gives 6,022 generic cells, 413 of them flops. Mapped with dfflibmap and abc onto sky130_fd_sc_hd (typical library, no timing constraint, no placement) the cells add up to 42,606 µm², about twice the architecture's estimate for the whole logic. How it divides between the parts has not been measured. This is an estimate from synthesis alone. The flow has not been run on it, so neither its area in the core nor its timing is known.
