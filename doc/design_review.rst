@@ -32,8 +32,9 @@ yet and the case is listed in ``signoff/pending``.
      - misses frac_spur
      - The decision is captured on the reference's falling edge and paired
        with the residue of that same edge.
-     - Datapath capture in ``rtl/grainclk_frac.sv`` and its bench. The sweep of
-       sampler delay in the logic bench: pending (LMS not built).
+     - Datapath capture in ``rtl/grainclk_frac.sv`` and its bench, which also
+       checks the fine count captured with each sign. The sweep of sampler
+       delay in the logic bench: pending (logic bench not built).
    * - R3
      - Kvco/f of 0.27 to 2.5 per volt across bands and corners, and Icp R moving
        by a quarter, put the loop outside 0.68 to 1.45 of its nominal gain.
@@ -55,20 +56,24 @@ yet and the case is listed in ``signoff/pending``.
        gain to its rail.
      - misses frac_spur
      - Trim of 6 bits at 4 ps (about 128 ps each way); LMS freezes at a limit.
-     - Row sampler_trim (sampler bench, every corner): covered. Logic cases:
-       pending.
+     - Row sampler_trim (sampler bench, every corner): covered. LMS bench
+       (``make lms``) with offsets of 50, 110 and -110 ps, and 150 ps flagged
+       with G and K held: covered.
    * - R6
      - Near-integer words: inside the bandwidth the sampler sees the DTC error
        through 1 - H and sign-error LMS takes the wrong sign.
      - misses frac_spur
      - The regressors pass through a digital replica of 1 - H.
-     - Pending (LMS not built).
+     - LMS bench at N=19, F=655 from 7% high and 6% low: covered. The model's
+       sweep of F: pending.
    * - R7
      - A 3% hop with the gain kept per output period leaves it 3% stale.
      - misses hop_settle and frac_spur
      - The gain is learned per reference period and divided by N + alpha at
        each commit.
-     - Pending (LMS and word commit not built).
+     - LMS bench: a 3% hop reads the new gain 18 cycles after the commit,
+       0.201% off against G's own 0.211%: covered. Word commit in the
+       controller: pending.
    * - R8
      - ff, 125 C, 1.71 V with a beta-multiplier bias: the DTC is fastest hot and
        its range falls to 1.3 ns.
@@ -115,8 +120,8 @@ yet and the case is listed in ``signoff/pending``.
        limit.
      - spur stays high
      - At a limit only updates that push further out are blocked, and the
-       flag clears when the gain leaves the limit.
-     - Pending (LMS not built).
+       flag clears when the gain is 64 fine steps inside the limit.
+     - LMS bench, recovery from each G and trim limit: covered.
    * - S5
      - A constant 0.3% frequency error slips one count every five windows and
        never trips a loss of lock that needs two in one window.
@@ -137,9 +142,9 @@ Review of the first loop
 ------------------------
 
 The built loop was read again at its first landing. The cases below are the
-ones answered so far. T1, T3, T5, T7 and T8 are not answered yet, and the rows
-they touch (model_agreement, the lock rows at ff and frac_spur) stay in
-``signoff/pending`` while they are unmet.
+ones answered so far. T1, T3, T5 and T7 are not answered yet, T8 only in the
+logic, and the rows they touch (model_agreement, the lock rows at ff and
+frac_spur) stay in ``signoff/pending`` while they are unmet.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +186,13 @@ they touch (model_agreement, the lock rows at ff and frac_spur) stay in
        the corner.
      - Row lock_typical_frequency on loop_whole; dnl_max_ps from the delay
        bench; attempts in ``doc/notes/loop-frequency.md``.
+   * - T8
+     - The fine step spans 1.9 ps (ff) to 4.75 ps (ss), so G spans about
+       10,500 to 4,200 steps per reference period, outside a narrow clamp
+       around a start at the typical value.
+     - misses frac_spur at ss and ff
+     - G starts at 6,500 in a range of 3,000 to 14,000, and a gear-shifted
+       step converges from either end within 15,360 reference cycles.
+     - LMS bench from the fastest and slowest steps at N=19 and N=10:
+       covered in the logic. The model's gain error rows from measured
+       gains: pending.

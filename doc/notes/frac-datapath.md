@@ -20,6 +20,7 @@ grainclk_frac (rtl/grainclk_frac.sv) holds the 16-bit accumulator, the divider r
 | fine | output | 6 | integer | fine count, 0 to 63 |
 | sign_captured | output | 1 | | sign_in at the last falling reference edge |
 | residue_captured | output | 16 | 0.16 | residue of the fb edge that the captured sign judged |
+| fine_captured | output | 6 | integer | fine count of the same edge, for the K regressor of the calibration |
 
 ## Timing
 
@@ -31,14 +32,14 @@ The divider takes the ratio just after its own output edge and uses it for the n
 | carry_ahead (ratio = n_int + carry_ahead) | carry of period j+2 |
 | product, product_residue | acc(j+2) · gain, acc(j+2) |
 | coarse, fine, code_residue | code of edge j+1, acc(j+1) |
-| edge_residue | acc(j), the residue that edge j carried |
+| edge_residue, edge_fine | acc(j) and the fine count that edge j carried |
 
 Here acc(k) = k·F mod 2^16, and period k (ending at divided edge k) holds N + carry(k) output cycles. Divided edge k is then early by r(k)·T_out with r(k) = acc(k) / 2^16, and the DTC delays it by exactly that.
 
 - coarse and fine come straight from flops, so they settle within a clock-to-output delay.
 - ratio is n_int plus a flop through a 5-bit incrementer. It can glitch for a few hundred ps after fb_clk, which is harmless because the divider samples it at least ten output cycles later.
 - The sampler settles 0.15 to 0.5 ns after the reference edge, and the fb flops clock within a few ns of it in lock. Both are captured on the falling reference edge, 10 ns clear of either, so the sign and residue_captured belong to the same edge (design review of the architecture plan, R2).
-- edge_residue crosses into the reference domain without a synchroniser. The pair is valid only in lock, which is the only time LMS uses it.
+- edge_residue and edge_fine cross into the reference domain without a synchroniser. They are valid only in lock, which is the only time LMS uses them.
 
 ## Code mapping
 
@@ -100,6 +101,7 @@ The reference is computed with real arithmetic. After reset, fb edge k carries r
 | integer mode | ratio N and code 0 on every integer-mode edge |
 | accumulator held | after a pause the second edge carries the residue two F steps past the last one applied |
 | sign pairing | sign_captured equals the sign driven for the same reference edge |
+| fine count pairing | fine_captured at reference period m equals the fine count edge m carried |
 | unknowns and reset values | no X or Z on any output during and after reset, and reset values on every output |
 
 Each case line of the log gives the largest code error and the largest edge-to-edge step it saw.
@@ -112,7 +114,7 @@ iverilog -g2012 -Wall -o build/rtl/frac_tb.vvp rtl/grainclk_frac.sv tb/frac_tb.s
 vvp -n build/rtl/frac_tb.vvp
 ```
 
-The last line is `367 passed, 0 failed` and the run takes about 5 s. On a failure vvp exits with status 1, and Icarus then prints its own two-line FATAL trailer after the result line. In that run the largest code error was 0.5 step (on ties) and the largest edge-to-edge step 0.994 step.
+The last line is `395 passed, 0 failed` and the run takes about 5 s. On a failure vvp exits with status 1, and Icarus then prints its own two-line FATAL trailer after the result line. In that run the largest code error was 0.5 step (on ties) and the largest edge-to-edge step 0.994 step.
 
 The bench was also run against modified copies of the RTL, kept outside the repository:
 
@@ -138,4 +140,4 @@ The last two cannot change any output, for the reason given under code mapping. 
 
 - Icarus 13 returns a wrong $isunknown for a concatenation. The bench gathers the outputs on one net and tests the XOR reduction against X.
 - Icarus prints "constant selects in always_* processes are not fully supported" for part-selects of a variable assigned in always_comb. The rounding slices are continuous assigns for that reason.
-- Yosys 0.69 (read_slang, generic synth) takes the file with no warnings from the front end. ABC prints "The network is combinational", which is informational. The run gives 110 flops and 2,165 generic gates, most of them in the 16 × 17 multiplier and the division. This is not a sky130 mapping, and the area must still be checked against the logic's share in the flow.
+- Yosys 0.69 (read_slang, generic synth) takes the file with no warnings from the front end. ABC prints "The network is combinational", which is informational. The run gives 122 flops and 2,165 generic gates, most of them in the 16 × 17 multiplier and the division. This is not a sky130 mapping, and the area must still be checked against the logic's share in the flow.
