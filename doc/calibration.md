@@ -113,6 +113,8 @@ The figures below are from a run of the LMS bench built from commit 07ad899, in 
 
 The log ends with `failures = 0`. In the hop case the new gain was out 18 cycles after word_load and 0.201 % below G/(N + α) of the true DTC, where G itself was 0.211 % low. In the recovery cases G left its limit 79 (upper) and 52 (lower) cycles after the fine step moved, and the trim 18 cycles after the offset moved.
 
+A copy of the module with the replica's advance held at zero (a scratch build on commit 7adab02, not kept) shows why the replica is there. At N = 19, F = 655 G ran from 7.25 % high to 54.2 % high, and from 5.75 % low to its lower limit (56.5 % low, cal_failed), while the same copy settled at F = 0xF000 with a gain error of −0.29 %. The bench's two near-integer cases fail on such a copy.
+
 The two-residue case is not held to a gain error. One code cannot tell G from K, so G settles wherever the two residues are right.
 
 At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 07ad899, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
