@@ -154,11 +154,36 @@ module grainclk_lms (
     end
   end
 
+  // REGRESSOR PIPELINE
+  // Two register stages, one after the means and one after the
+  // decorrelation, keep the wide subtractions and the product out of the
+  // replica's own cycle. The sign travels with its regressors.
+
+  logic                            stage1_valid, stage2_valid;
+  logic                            stage1_early, stage2_early;
+  logic signed [REPLICA_WIDTH-1:0] stage1_gain, stage1_fine;
+  logic signed [REPLICA_WIDTH-1:0] stage2_gain, stage2_ratio;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage1_valid <= 1'b0;
+      stage1_early <= 1'b0;
+      stage1_gain  <= '0;
+      stage1_fine  <= '0;
+    end else begin
+      stage1_valid <= sign_valid && phase != IDLE;
+      stage1_early <= sign_in;
+      stage1_gain  <= gain_regressor;
+      stage1_fine  <= fine_regressor;
+    end
+  end
+
   // DECORRELATION
   // The fine count follows r wherever the code crosses few taps (at N = 10,
   // F = 0x8000 it takes two values). Its part along r is removed by a slope
   // learned by sign-data LMS, so K only learns from what r cannot explain.
-  // Without it K and G ran together to their limits.
+  // Without it K and G ran together to their limits. The slope learns from
+  // the registered residual, one decision late.
 
   localparam int SLOPE_FRACTION = 8;
   localparam int SLOPE_SHIFT = 4;
@@ -169,20 +194,34 @@ module grainclk_lms (
   logic signed [REPLICA_WIDTH-1:0]       ratio_regressor;
   logic signed [14:0]                    slope_next;
 
-  assign regressor_short = 14'(gain_regressor >>> (X_FRACTION - SLOPE_FRACTION));
+  assign regressor_short = 14'(stage1_gain >>> (X_FRACTION - SLOPE_FRACTION));
   assign slope_product   = fine_slope * regressor_short;
-  assign ratio_regressor = fine_regressor
+  assign ratio_regressor = stage1_fine
                            - REPLICA_WIDTH'(slope_product >>> (2 * SLOPE_FRACTION - X_FRACTION));
   assign slope_next      = 15'(fine_slope)
-                           + 15'((gain_regressor < 0 ? -ratio_regressor : ratio_regressor)
+                           + 15'((stage2_gain < 0 ? -stage2_ratio : stage2_ratio)
                                  >>> (X_FRACTION - SLOPE_FRACTION + SLOPE_SHIFT));
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n)
       fine_slope <= '0;
-    else if (sign_valid && phase != IDLE && gain_regressor != 0)
+    else if (stage2_valid && phase != IDLE && stage2_gain != 0)
       fine_slope <= (slope_next > 15'sh1FFF) ? 14'sh1FFF :
                     (slope_next < -15'sh1FFF) ? -14'sh1FFF : 14'(slope_next);
+  end
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage2_valid <= 1'b0;
+      stage2_early <= 1'b0;
+      stage2_gain  <= '0;
+      stage2_ratio <= '0;
+    end else begin
+      stage2_valid <= stage1_valid && phase != IDLE;
+      stage2_early <= stage1_early;
+      stage2_gain  <= stage1_gain;
+      stage2_ratio <= ratio_regressor;
+    end
   end
 
   // LOOP REPLICA
@@ -207,8 +246,8 @@ module grainclk_lms (
   logic signed [SUM_WIDTH-1:0]     gain_sum_next, ratio_sum_next;
   logic signed [SUM_WIDTH+9:0]     gain_push, ratio_push;
 
-  assign gain_filtered  = gain_regressor - gain_advance;
-  assign ratio_filtered = ratio_regressor - ratio_advance;
+  assign gain_filtered  = stage2_gain - gain_advance;
+  assign ratio_filtered = stage2_ratio - ratio_advance;
   assign gain_sum_next  = gain_sum + SUM_WIDTH'(gain_filtered);
   assign ratio_sum_next = ratio_sum + SUM_WIDTH'(ratio_filtered);
   assign gain_push  = ((SUM_WIDTH+10)'(gain_filtered) * 16 + (SUM_WIDTH+10)'(gain_sum_next))
@@ -227,7 +266,7 @@ module grainclk_lms (
       ratio_advance <= '0;
       gain_sum      <= '0;
       ratio_sum     <= '0;
-    end else if (sign_valid) begin
+    end else if (stage2_valid) begin
       gain_sum      <= gain_sum_next;
       ratio_sum     <= ratio_sum_next;
       gain_advance  <= gain_advance + REPLICA_WIDTH'(gain_push >>> 10);
@@ -250,8 +289,8 @@ module grainclk_lms (
       gain_term    <= '0;
       ratio_term   <= '0;
     end else begin
-      update_valid <= sign_valid && (phase == ACQUIRE || phase == LEARN);
-      update_early <= sign_in;
+      update_valid <= stage2_valid && (phase == ACQUIRE || phase == LEARN);
+      update_early <= stage2_early;
       gain_term    <= gain_filtered;
       ratio_term   <= ratio_filtered;
     end
@@ -286,16 +325,35 @@ module grainclk_lms (
   assign k_shifted = (K_WIDTH + 2)'(ratio_term) >>> (K_STEP_SHIFT + gear);
   assign g_step    = update_early ? g_shifted : -g_shifted;
   assign k_step    = update_early ? k_shifted : -k_shifted;
-  assign g_follow = g_limit ? (G_WIDTH + 2)'(0)
-                            : ((G_WIDTH + 2)'(k_step) <<< 5) + ((G_WIDTH + 2)'(k_step) <<< 4);
-  assign g_next   = $signed({2'b0, g_value}) + g_step + g_follow;
-  assign k_next   = $signed({2'b0, k_value}) + k_step;
+  assign g_follow  = g_limit ? (G_WIDTH + 2)'(0)
+                             : ((G_WIDTH + 2)'(k_step) <<< 5) + ((G_WIDTH + 2)'(k_step) <<< 4);
+
+  // The two steps are registered and added to G and K one cycle later,
+  // which keeps the shifts and the clamp in separate cycles.
+  logic                      apply_valid;
+  logic signed [G_WIDTH+1:0] g_delta;
+  logic signed [K_WIDTH+1:0] k_delta;
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      apply_valid <= 1'b0;
+      g_delta     <= '0;
+      k_delta     <= '0;
+    end else begin
+      apply_valid <= learning;
+      g_delta     <= g_step + g_follow;
+      k_delta     <= k_step;
+    end
+  end
+
+  assign g_next = $signed({2'b0, g_value}) + g_delta;
+  assign k_next = $signed({2'b0, k_value}) + k_delta;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
       g_value <= G_START;
       k_value <= K_START;
-    end else if (learning) begin
+    end else if (apply_valid && !(trim_at_limit && trim_judged)) begin
       if (g_next >= $signed({2'b0, G_MAX}))
         g_value <= G_MAX;
       else if (g_next <= $signed({2'b0, G_MIN}))
