@@ -42,6 +42,8 @@ Where the code crosses few taps the fine count follows r, and at N = 10, F = 0x8
 
 The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached.
 
+The regressors pass two register stages, after the means and after the decorrelation, and the G and K steps pass one more before they are applied, so a decision reaches G four cycles after it is taken. The sign travels with its regressors, and the slope learns from the registered residual one decision late.
+
 ## Start and gear schedule
 
 | Item | Value |
@@ -62,7 +64,7 @@ The calibration runs in three phases after enable:
 | trim | the trim alone | the first reversal of the trim's direction, or 8 windows |
 | gears 1 to 9 | G, K and the trim | each gear ends at a reversal between windows or after 4 windows; gear 9 stays |
 
-The bound from enable to the last gear is 16 + 8 + 9 × 4 = 60 windows, 15,360 reference cycles (307 µs at 50 MHz), counting decisions in which LMS may move. It holds again from the last time G left a limit, because a G limit sends the calibration back to the acquisition. In the bench the last gear came after 4,370 to 8,990 cycles.
+The bound from enable to the last gear is 16 + 8 + 9 × 4 = 60 windows, 15,360 reference cycles (307 µs at 50 MHz), counting decisions in which LMS may move. It holds again from the last time G left a limit, because a G limit sends the calibration back to the acquisition. In the bench the last gear came after 4,882 to 10,954 cycles.
 
 The trim runs during the acquisition, but a trim limit there is neither a failure nor a freeze. A gain far from its value gives an error pattern of hundreds of ps, which shifts the sampler's median far enough to carry the trim to a limit, and the trim comes back as G closes in (note "lms: trim driven to its limit by the acquisition"). The trim phase follows, so the finer gears start from a trimmed sampler.
 
@@ -87,37 +89,37 @@ tb/lms_tb.sv (`make lms`) runs grainclk_frac and grainclk_lms in Icarus around a
 
 The calibration error is the DTC error less its fine rounding, so it holds what G and K leave. Its peak about its mean over the 2,048 cycles after the bound must stay within 1 ps, the share of the spur budget left beside DTC INL (architecture, Budgets). The gain error is G against the true 20 ns / fine step.
 
-The figures below are from a run of the LMS bench built from commit 07ad899, in Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
+The figures below are from `make lms` on commit 85e0622, in Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
 
 | Case | Word (N, F) | Fine step (ps) | Offset (ps) | Gain error before (%) | Gain error after (%) | K error after (%) | Calibration error (ps) | Last gear at (cycles) |
 |---|---|---|---|---|---|---|---|---|
-| fastest fine step (ff) | 19, 0xF000 | 1.90 | 0 | −38.25 | 0.016 | −0.01 | 0.13 | 8,762 |
-| slowest fine step (ss) | 19, 0xF000 | 4.75 | 0 | 54.38 | 0.724 | 0.65 | 0.87 | 7,724 |
-| typical fine step (tt) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.209 | −0.16 | 0.35 | 6,276 |
-| fastest fine step at N = 10 | 10, 0x4CCD | 1.90 | 0 | −38.25 | −0.067 | −0.07 | 0.24 | 7,466 |
-| slowest fine step at N = 10 | 10, 0x4CCD | 4.75 | 0 | 54.38 | −0.279 | −0.25 | 0.41 | 7,934 |
-| two residues (ff) | 10, 0x8000 | 1.90 | 0 | −38.25 | 17.29 | 18.22 | 0.24 | 8,666 |
-| near-integer word, gain high (R6) | 19, 0x028F | 3.30 | 0 | 7.25 | −0.382 | −0.41 | 0.62 | 7,936 |
-| near-integer word, gain low (R6) | 19, 0x028F | 2.90 | 0 | −5.75 | −0.038 | −0.03 | 0.28 | 7,534 |
-| hop, first word (R7) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.183 | −0.14 | 0.36 | 5,934 |
-| hop, after the commit | 19, 0x5700 | 3.10 | 0 | | −0.198 | −0.16 | 0.33 | |
-| sampler offset 50 ps | 19, 0xF000 | 3.10 | 50 | 0.75 | 0.002 | 0.06 | 0.42 | 5,450 |
-| sampler offset 110 ps | 19, 0xF000 | 3.10 | 110 | 0.75 | −0.120 | −0.07 | 0.36 | 6,712 |
-| slowest fine step, offset 110 ps | 19, 0xF000 | 4.75 | 110 | 54.38 | 0.911 | 0.94 | 0.76 | 7,068 |
-| fastest fine step, offset −110 ps | 19, 0xF000 | 1.90 | −110 | −38.25 | −0.256 | −0.31 | 0.35 | 8,990 |
-| sampler offset 150 ps (cannot succeed) | 19, 0xF000 | 3.10 | 150 | 0.75 | 0.796 | 2.14 | | flagged, trim 0, G and K held |
-| G at its upper limit, then back | 19, 0xF000 | 1.30, then 1.90 | 0 | −57.75 | 0.093 | 0.08 | 0.13 | 6,782 |
-| G at its lower limit, then back | 19, 0xF000 | 7.50, then 4.75 | 0 | 143.75 | 0.838 | 0.79 | 0.76 | 6,436 |
-| trim at its lower limit, then back | 19, 0xF000 | 3.10 | 150, then 50 | 0.75 | −0.257 | −0.22 | 0.31 | 6,418 |
-| trim at its upper limit, then back | 19, 0xF000 | 3.10 | −150, then −50 | 0.75 | −0.162 | −0.12 | 0.33 | 4,370 |
+| fastest fine step (ff) | 19, 0xF000 | 1.90 | 0 | −38.25 | 0.079 | 0.05 | 0.25 | 9,906 |
+| slowest fine step (ss) | 19, 0xF000 | 4.75 | 0 | 54.38 | 0.835 | 0.79 | 0.76 | 7,020 |
+| typical fine step (tt) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.304 | −0.26 | 0.33 | 5,516 |
+| fastest fine step at N = 10 | 10, 0x4CCD | 1.90 | 0 | −38.25 | −0.030 | −0.03 | 0.22 | 7,558 |
+| slowest fine step at N = 10 | 10, 0x4CCD | 4.75 | 0 | 54.38 | −0.297 | −0.27 | 0.50 | 7,182 |
+| two residues (ff) | 10, 0x8000 | 1.90 | 0 | −38.25 | 18.23 | 19.22 | 0.24 | 7,394 |
+| near-integer word, gain high (R6) | 19, 0x028F | 3.30 | 0 | 7.25 | −0.279 | −0.24 | 0.30 | 7,636 |
+| near-integer word, gain low (R6) | 19, 0x028F | 2.90 | 0 | −5.75 | −0.048 | −0.04 | 0.28 | 8,738 |
+| hop, first word (R7) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.238 | −0.20 | 0.34 | 6,822 |
+| hop, after the commit | 19, 0x5700 | 3.10 | 0 | | −0.244 | −0.21 | 0.37 | |
+| sampler offset 50 ps | 19, 0xF000 | 3.10 | 50 | 0.75 | −0.257 | −0.22 | 0.31 | 8,006 |
+| sampler offset 110 ps | 19, 0xF000 | 3.10 | 110 | 0.75 | −0.033 | 0.01 | 0.38 | 6,184 |
+| slowest fine step, offset 110 ps | 19, 0xF000 | 4.75 | 110 | 54.38 | 0.794 | 0.74 | 0.78 | 7,252 |
+| fastest fine step, offset −110 ps | 19, 0xF000 | 1.90 | −110 | −38.25 | −0.203 | −0.20 | 0.12 | 9,514 |
+| sampler offset 150 ps (cannot succeed) | 19, 0xF000 | 3.10 | 150 | 0.75 | 0.921 | 2.27 | | flagged, trim 0, G and K held |
+| G at its upper limit, then back | 19, 0xF000 | 1.30, then 1.90 | 0 | −57.75 | −0.003 | −0.07 | 0.40 | 10,954 |
+| G at its lower limit, then back | 19, 0xF000 | 7.50, then 4.75 | 0 | 143.75 | 0.889 | 0.85 | 0.77 | 7,026 |
+| trim at its lower limit, then back | 19, 0xF000 | 3.10 | 150, then 50 | 0.75 | −0.170 | −0.12 | 0.35 | 4,882 |
+| trim at its upper limit, then back | 19, 0xF000 | 3.10 | −150, then −50 | 0.75 | −0.203 | −0.15 | 0.35 | 5,650 |
 
-The log ends with `failures = 0`. In the hop case the new gain was out 18 cycles after word_load and 0.201 % below G/(N + α) of the true DTC, where G itself was 0.211 % low. In the recovery cases G left its limit 79 (upper) and 52 (lower) cycles after the fine step moved, and the trim 18 cycles after the offset moved.
+The log ends with `failures = 0`, and the run takes about 75 s. In the hop case the new gain was out 18 cycles after word_load and 0.248 % below G/(N + α) of the true DTC, where G itself was 0.257 % low. In the recovery cases G left its limit 105 (upper) and 51 (lower) cycles after the fine step moved, and the trim 18 cycles after the offset moved. In the case that cannot succeed G moved in the acquisition, as allowed, and held still once the trim was judged at its limit.
 
 A copy of the module with the replica's advance held at zero (a scratch build on commit 7adab02, not kept) shows why the replica is there. At N = 19, F = 655 G ran from 7.25 % high to 54.2 % high, and from 5.75 % low to its lower limit (56.5 % low, cal_failed), while the same copy settled at F = 0xF000 with a gain error of −0.29 %. The bench's two near-integer cases fail on such a copy.
 
 The two-residue case is not held to a gain error. One code cannot tell G from K, so G settles wherever the two residues are right.
 
-At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 07ad899, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
+At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 7adab02, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
 
 The bench takes the loop gain, the seed and the sampler noise as plusargs (`+loop=`, `+seed=`, `+noise=`). Runs of the same build with other values, outside `make lms`:
 
@@ -133,4 +135,6 @@ The worst gain error leaves out the two-residue case. The two misses of the last
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/grainclk_lms.sv rtl/grainclk_frac.sv; synth -top grainclk_lms"` (Yosys 0.69) reads the module with no warnings from the front end and gives 6,022 generic cells, 413 of them flops. Mapped with dfflibmap and abc onto sky130_fd_sc_hd (typical library, no timing constraint, no placement) the cells add up to 42,606 µm², about twice the architecture's estimate for the whole logic. How it divides between the parts has not been measured. This is an estimate from synthesis alone. The flow has not been run on it, so neither its area in the core nor its timing is known.
+`yosys -p "read_slang rtl/grainclk_lms.sv rtl/grainclk_frac.sv; synth -top grainclk_lms"` (Yosys 0.69) reads the module with no warnings from the front end and gives 6,133 generic cells, 518 of them flops. Mapped with dfflibmap and abc onto sky130_fd_sc_hd (typical library, no timing constraint, no placement) the cells add up to 45,258 µm², about twice the architecture's estimate for the whole logic. How it divides between the parts has not been measured.
+
+A rough timing check was made the same way with the ss_100C_1v60 library (abc with a 10 ns target) and OpenSTA, with the fb clock at 10 ns, 1 ns of input and output delay, ideal clocks, no wire load and no resizing. The worst setup slack was −16.5 ns, against −36.7 ns before the regressor and step registers were added, and −22.5 ns for grainclk_frac in the same check. Generic synthesis builds its adders as ripple chains, so this says little about what the flow will reach. The flow has not been run on the module, so neither its area in the core nor its timing is known.
