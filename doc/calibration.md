@@ -121,17 +121,17 @@ The two-residue case is not held to a gain error. One code cannot tell G from K,
 
 At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 7adab02, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
 
-The bench takes the loop gain, the seed and the sampler noise as plusargs (`+loop=`, `+seed=`, `+noise=`). Runs of the same build with other values, outside `make lms`:
+The bench takes the loop gain, the seed and the sampler noise as plusargs (`+loop=`, `+seed=`, `+noise=`). Runs of commit 85e0622 with other values, outside `make lms`:
 
 | Run | Worst calibration error (ps) | Worst gain error (%) | Last gear at (cycles) | Misses |
 |---|---|---|---|---|
-| default (loop 0.95, seed 4321, 2 ps) | 0.87 | 0.911 | 4,370 to 8,990 | 0 |
-| loop gain 0.65 of the replica's | 0.83 | 0.883 | 5,138 to 9,064 | 0 |
-| loop gain 1.4 of the replica's | 0.92 | 0.968 | 4,882 to 9,560 | 0 |
-| seed 99, noise 4 ps | 0.94 | 0.871 | 5,138 to 9,224 | 0 |
-| seed 7, noise 1 ps | 0.81 | 1.027 | 5,138 to 8,996 | 2 |
+| default (loop 0.95, seed 4321, 2 ps) | 0.78 | 0.889 | 4,882 to 10,954 | 0 |
+| loop gain 0.65 of the replica's | 0.77 | 0.930 | 4,882 to 8,798 | 0 |
+| loop gain 1.4 of the replica's | 0.77 | 0.915 | 5,394 to 9,806 | 0 |
+| seed 99, noise 4 ps | 0.96 | 0.875 | 4,640 to 10,278 | 0 |
+| seed 7, noise 1 ps | 0.87 | 1.104 | 4,882 to 8,740 | 2 |
 
-The worst gain error leaves out the two-residue case. The two misses of the last run are the gain errors of the slow step at F = 0xF000 (1.024 %) and of the recovery to it from the lower limit (1.027 %), against the bench's 1 %. Their calibration errors were 0.79 ps. With less noise the fixed rounding pattern weighs more in the sign, which is the bias described above.
+The worst gain error leaves out the two-residue case. The two misses of the last run are the gain errors of the slow step at F = 0xF000 (1.104 %) and of the recovery to it from the lower limit (1.066 %), against the bench's 1 %. Their calibration errors were 0.75 and 0.79 ps. With less noise the fixed rounding pattern weighs more in the sign, which is the bias described above.
 
 ## Synthesis
 
