@@ -60,7 +60,7 @@ The calibration runs in three phases after enable:
 
 | Phase | What moves | Ends |
 |---|---|---|
-| acquisition (gear 0) | G, K and the trim | a window whose summed G steps turn against the previous window's, or 16 windows |
+| acquisition (gear 0) | G, K and the trim | a window whose sum of signed G regressors turns against the previous window's, or 16 windows |
 | trim | the trim alone | the first reversal of the trim's direction, or 8 windows |
 | gears 1 to 9 | G, K and the trim | each gear ends at a reversal between windows or after 4 windows; gear 9 stays |
 
@@ -132,6 +132,19 @@ The bench takes the loop gain, the seed and the sampler noise as plusargs (`+loo
 | seed 7, noise 1 ps | 0.87 | 1.104 | 4,882 to 8,740 | 2 |
 
 The worst gain error leaves out the two-residue case. The two misses of the last run are the gain errors of the slow step at F = 0xF000 (1.104 %) and of the recovery to it from the lower limit (1.066 %), against the bench's 1 %. Their calibration errors were 0.75 and 0.79 ps. With less noise the fixed rounding pattern weighs more in the sign, which is the bias described above.
+
+The bench was also run against modified copies of the module on commit 85e0622, kept outside the repository:
+
+| Modified copy | Misses | Cases that caught it |
+|---|---|---|
+| trim moved the wrong way | 66 | almost every case |
+| sign of the G step reversed | 56 | almost every case |
+| K steps without G's share | 31 | most converging cases |
+| no freeze at a trim limit | 4 | offset 150 ps (G and K moved), recovery from both trim limits |
+| slope held at zero (no decorrelation) | 3 | two residues (K and G to their limits) |
+| no gear change on a reversal | 2 | offset 150 ps (G and K still moving in the long acquisition), lower G limit (gain error 1.011 %) |
+| G flag released at the limit itself | 2 | recovery from both G limits (flag chattering after the step moved) |
+| replica's advance held at zero | see above | both near-integer cases |
 
 ## Synthesis
 
