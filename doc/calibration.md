@@ -144,7 +144,7 @@ The bench was also run against modified copies of the module on commit 85e0622, 
 | slope held at zero (no decorrelation) | 3 | two residues (K and G to their limits) |
 | no gear change on a reversal | 2 | offset 150 ps (G and K still moving in the long acquisition), lower G limit (gain error 1.011 %) |
 | G flag released at the limit itself | 2 | recovery from both G limits (flag chattering after the step moved) |
-| replica's advance held at zero | see above | both near-integer cases |
+| replica's advance held at zero | 5 | both near-integer cases (gain errors 11.3 % and −55.0 %), recovery from the lower trim limit (gain error −1.128 %) |
 
 ## Synthesis
 
