@@ -134,7 +134,9 @@ The bench was also run against modified copies of the RTL, kept outside the repo
 | product's last bit dropped | 0 |
 | product cut to 1/64 step | 0 |
 
-The last two cannot change any output, for the reason given under code mapping. The error-feedback copy moved its code error by up to 1.99 fine steps between edges.
+The last two cannot change any output, for the reason given under code mapping.
+
+A later copy that captured the fine count one edge early (fine in place of edge_fine) failed the fine count pairing check in 24 of the 28 cases and no other check. The error-feedback copy moved its code error by up to 1.99 fine steps between edges.
 
 ## Notes on the tools
 
