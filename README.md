@@ -27,7 +27,7 @@ ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf -->
 |---|---|
 | spice/ | one subcircuit a block, hand-written on the kit's devices, and the top cell grainclk |
 | benches/ | ngspice decks, one a block bench |
-| rtl/, tb/ | the fractional datapath in SystemVerilog and its self-checking bench |
+| rtl/, tb/ | the fractional datapath and the DTC calibration in SystemVerilog, with their self-checking benches |
 | grainclk/ | the loop script, the phase-domain model and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review, notes on each design failure, plots |
@@ -46,7 +46,8 @@ Two commands do the whole set-up on a machine with the project's tools:
   through `.ci/run`.
 
 While designing, `make BENCH` runs one bench at the typical corner (for example
-`make delay`), and `make BENCH CORNER=ss_125C_1v71` at another.
+`make delay`), and `make BENCH CORNER=ss_125C_1v71` at another. `make logic`
+runs the datapath's bench and `make lms` the calibration's.
 
 ## Sign-off
 
