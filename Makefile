@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic synth signoff pending run $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run $(BENCHES) clean
 
 all: rtl
 
@@ -18,11 +18,15 @@ setup:
 	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
 
 # LOGIC
-rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/loop_digital.vvp
+rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/grainclk_lms.vvp $(BUILD)/rtl/loop_digital.vvp
 
 $(BUILD)/rtl/grainclk_frac.vvp: rtl/grainclk_frac.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s grainclk_frac -o $@ $<
+
+$(BUILD)/rtl/grainclk_lms.vvp: rtl/grainclk_lms.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s grainclk_lms -o $@ $<
 
 $(BUILD)/rtl/loop_digital.vvp: rtl/grainclk_frac.sv benches/behavioural/divider_model.sv benches/behavioural/loop_digital.sv
 	mkdir -p $(dir $@)
@@ -43,11 +47,19 @@ $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# The LMS bench prints failures = N and exits with status 1 on any miss.
+lms: $(BUILD)/rtl/lms_tb.vvp
+	vvp -n $<
+
+$(BUILD)/rtl/lms_tb.vvp: rtl/grainclk_frac.sv rtl/grainclk_lms.sv tb/lms_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup rtl frac logic pytest signoff pending
+test: setup rtl frac logic lms pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)

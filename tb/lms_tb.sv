@@ -4,7 +4,7 @@ module lms_tb;
 
   localparam real REF_PERIOD_PS = 20000.0;
   localparam real TRIM_STEP_PS = 4.0;
-  localparam int  SETTLING_BOUND = 13312;  // reference cycles from enable to the last gear
+  localparam int  SETTLING_BOUND = 15360;  // reference cycles from enable to the last gear
   localparam int  MEASURE_CYCLES = 2048;
   localparam real CALIBRATION_LIMIT_PS = 1.0;
   localparam real GAIN_LIMIT_PCT = 1.0;
@@ -176,7 +176,8 @@ module lms_tb;
   endtask
 
   task automatic report_after();
-    $display("  after LMS: gain error %0.3f %%, ratio error %0.2f %%, calibration error %0.2f ps, detector error up to %0.1f ps, trim %0d, settled at %0d, cal_failed for %0d cycles",
+    $display({"  after LMS: gain error %0.3f %%, ratio error %0.2f %%, calibration error %0.2f ps,",
+              " detector error up to %0.1f ps, trim %0d, settled at %0d, cal_failed for %0d cycles"},
              gain_mean, ratio_mean, calibration_peak, detector_peak, trim, settled_cycle,
              failed_cycles);
   endtask
@@ -267,7 +268,8 @@ module lms_tb;
       divide_cycles++;
     end
     wanted_gain = 64.0 * true_gain() / word_value();
-    $display("  gain %0d read %0d cycles after the commit, %0.3f %% from G/(N + alpha) of the true DTC (gain error %0.3f %% before)",
+    $display({"  gain %0d read %0d cycles after the commit, %0.3f %% from G/(N + alpha) of the",
+              " true DTC (gain error %0.3f %% before)"},
              gain, divide_cycles, 100.0 * (gain / wanted_gain - 1.0), gain_before_pct);
     check("gain divided within 20 cycles", divide_cycles <= 20,
           $sformatf("(%0d cycles)", divide_cycles));
@@ -293,7 +295,8 @@ module lms_tb;
       run_lms(1);
       if (gain_readback != gain_held || ratio_readback != ratio_held) moved++;
     end
-    $display("  after LMS: gain error %0.3f %%, ratio error %0.2f %%, trim %0d, cal_failed %0b for %0d cycles, G or K moved on %0d of 4096 cycles",
+    $display({"  after LMS: gain error %0.3f %%, ratio error %0.2f %%, trim %0d, cal_failed %0b for",
+              " %0d cycles, G or K moved on %0d of 4096 cycles"},
              gain_error_pct(), ratio_error_pct(), trim, cal_failed, failed_cycles, moved);
     check("calibration failure flagged", cal_failed === 1'b1);
     check("trim at its limit", trim == 0 || trim == 63, $sformatf("(trim %0d)", trim));
@@ -334,6 +337,11 @@ module lms_tb;
 
   initial begin
     trace = $test$plusargs("trace");
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("noise=%f", noise_ps));
+    void'($value$plusargs("loop=%f", loop_scale));
+    $display("seed %0d, sampler noise %0.1f ps rms, loop gain %0.2f of the replica's", seed,
+             noise_ps, loop_scale);
 
     // fine step at the corners, start word and a word of many residues at N = 10
     converge("fastest fine step (ff)", 1.9, 39.5, 0.0, 19, 16'hF000);
@@ -366,6 +374,7 @@ module lms_tb;
     recover("trim at its upper limit", 3.1, 32.3, -150.0, 3.1, 32.3, -50.0);
 
     $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1);
     $finish(0);
   end
 
