@@ -1,6 +1,4 @@
 #!/bin/bash
-# Builds the control logic with its behavioural loop in Icarus and runs the
-# self-checking bench. Exits non-zero when the build or the simulation fails.
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
