@@ -316,8 +316,20 @@ module grainclk_lms (
   logic signed [G_WIDTH+1:0]  g_follow;    // G's share of a K step
   logic                       g_limit;     // G flagged at a limit
   logic                       learning;
+  logic                       ratio_hidden;   // word too coarse to tell K from G
 
   assign learning = update_valid && !(trim_at_limit && trim_judged);
+
+  // A first-order accumulator visits 65536 / 2^z residues, z being the
+  // trailing zeros of F. With four or fewer the fine count follows r, and G
+  // and K drifted together by about 20% at F = 0x8000, so K and its G share
+  // are held there and G learns alone against the last K.
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n)
+      ratio_hidden <= 1'b0;
+    else if (word_load)
+      ratio_hidden <= f_frac[13:0] == 14'd0;
+  end
 
   assign gain_signed = update_early ? (REPLICA_WIDTH + 1)'(gain_term)
                                     : -(REPLICA_WIDTH + 1)'(gain_term);
@@ -341,8 +353,8 @@ module grainclk_lms (
       k_delta     <= '0;
     end else begin
       apply_valid <= learning;
-      g_delta     <= g_step + g_follow;
-      k_delta     <= k_step;
+      g_delta     <= ratio_hidden ? g_step : g_step + g_follow;
+      k_delta     <= ratio_hidden ? (K_WIDTH + 2)'(0) : k_step;
     end
   end
 
