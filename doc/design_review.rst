@@ -79,8 +79,9 @@ yet and the case is listed in ``signoff/pending``.
      - LMS bench: a 3% hop reads the new gain 18 cycles after the commit,
        0.201% off against G's own 0.211%: covered. Logic bench case R7 (gain
        read after a 3% hop through the controller's word commit), row
-       logic_bench, where the hop after calibrating at F=0x8000 misses
-       (``doc/notes/lms-two-residue-word.md``). The model's hop case: pending.
+       logic_bench, passing from F=0x3C00 and from F=0x8000, where K is
+       held (``doc/notes/lms-two-residue-word.md``). The model's hop case:
+       pending.
    * - R8
      - ff, 125 C, 1.71 V with a beta-multiplier bias: the DTC is fastest hot and
        its range falls to 1.3 ns.

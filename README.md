@@ -95,7 +95,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
 | frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
-| logic_bench | 0 failed checks | 1 of 217 (a 3% hop after calibrating at F = 0x8000 starts with the gain 19.6% low) | logic: RTL in Icarus around a behavioural loop | pending |
+| logic_bench | 0 failed checks | 0 of 217 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
 | flow rows | | not built | | pending |
 

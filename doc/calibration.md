@@ -40,6 +40,8 @@ Two parameters are learned from two regressors:
 
 Where the code crosses few taps the fine count follows r, and at N = 10, F = 0x8000 it takes only two values. The fine regressor is therefore decorrelated from r by a slope learned by sign-data LMS (6.8, moved by 1/16 of the residual at each decision), so the scale learns only what r cannot explain.
 
+At a word of four residues or fewer even the decorrelated fine count cannot separate the common scale from G. With nothing to pull it back, the pair drifted together by about 20% in the logic bench at F = 0x8000 (note "lms: G and K drift together at a two-residue word"). The accumulator has no dither, so a word visits exactly 65536/2^z residues, z being the trailing zeros of F. A flag taken at word_load when F[13:0] is zero drops every K step and G's share of it, and G learns alone against the last K. The next word_load clears it.
+
 The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached.
 
 The regressors pass two register stages, after the means and after the decorrelation, and the G and K steps pass one more before they are applied, so a decision reaches G four cycles after it is taken. The sign travels with its regressors, and the slope learns from the registered residual one decision late.
@@ -89,7 +91,7 @@ tb/lms_tb.sv (`make lms`) runs grainclk_frac and grainclk_lms in Icarus around a
 
 The calibration error is the DTC error less its fine rounding, so it holds what G and K leave. Its peak about its mean over the 2,048 cycles after the bound must stay within 1 ps, the share of the spur budget left beside DTC INL (architecture, Budgets). The gain error is G against the true 20 ns / fine step.
 
-The figures below are from `make lms` on commit 85e0622, in Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
+The figures below are from `make lms` on commit 85e0622, with the two-residue row from commit e4c0783 (run build/lmsfix-lms1). Every other case printed the same figures with and without the hold, because no other word of the bench has F[13:0] at zero. They come from Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
 
 | Case | Word (N, F) | Fine step (ps) | Offset (ps) | Gain error before (%) | Gain error after (%) | K error after (%) | Calibration error (ps) | Last gear at (cycles) |
 |---|---|---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ The figures below are from `make lms` on commit 85e0622, in Icarus around the be
 | typical fine step (tt) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.304 | −0.26 | 0.33 | 5,516 |
 | fastest fine step at N = 10 | 10, 0x4CCD | 1.90 | 0 | −38.25 | −0.030 | −0.03 | 0.22 | 7,558 |
 | slowest fine step at N = 10 | 10, 0x4CCD | 4.75 | 0 | 54.38 | −0.297 | −0.27 | 0.50 | 7,182 |
-| two residues (ff) | 10, 0x8000 | 1.90 | 0 | −38.25 | 18.23 | 19.22 | 0.24 | 7,394 |
+| two residues (ff) | 10, 0x8000 | 1.90 | 0 | −38.25 | −15.52 | −16.46 (held) | 0.24 | 6,878 |
 | near-integer word, gain high (R6) | 19, 0x028F | 3.30 | 0 | 7.25 | −0.279 | −0.24 | 0.30 | 7,636 |
 | near-integer word, gain low (R6) | 19, 0x028F | 2.90 | 0 | −5.75 | −0.048 | −0.04 | 0.28 | 8,738 |
 | hop, first word (R7) | 19, 0xF000 | 3.10 | 0 | 0.75 | −0.238 | −0.20 | 0.34 | 6,822 |
@@ -117,7 +119,9 @@ The log ends with `failures = 0`, and the run takes about 75 s. In the hop case 
 
 A copy of the module with the replica's advance held at zero (a scratch build on commit 7adab02, not kept) shows why the replica is there. At N = 19, F = 655 G ran from 7.25 % high to 54.2 % high, and from 5.75 % low to its lower limit (56.5 % low, cal_failed), while the same copy settled at F = 0xF000 with a gain error of −0.29 %. The bench's two near-integer cases fail on such a copy.
 
-The two-residue case is not held to a gain error. One code cannot tell G from K, so G settles wherever the two residues are right.
+The two-residue case is not held to a gain error. One code cannot tell G from K, so K keeps its start of 33 and G settles where that one code is right. At the fast corner this leaves the gain 15.52% low, and a hop from such a word would start with that error until K is learned at the next word. Before the hold the same case ended with G 18.23% and K 19.22% high.
+
+Words with more residues can still leave the pair unresolved. A scratch copy of the bench (build/lmsfix-scratch-eight, not kept in tb/) at N = 10, F = 0xA000 (eight residues) ended with G 15.53% and K 16.22% high at the fast corner, with a calibration error of 0.14 ps. The same word at the typical and slow steps, the same word at N = 14, and words of 16 and 32 residues at N = 10 (both at the fast step) ended within 0.7%. The figures and a variant that was tried are in the note.
 
 At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 7adab02, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
 
@@ -141,12 +145,14 @@ The bench was also run against modified copies of the module on commit 85e0622, 
 | sign of the G step reversed | 56 | almost every case |
 | K steps without G's share | 31 | most converging cases |
 | no freeze at a trim limit | 4 | offset 150 ps (G and K moved), recovery from both trim limits |
-| slope held at zero (no decorrelation) | 3 | two residues (K and G to their limits) |
+| slope held at zero (no decorrelation) | 3 | two residues (K and G to their limits), none on commit e4c0783 |
 | no gear change on a reversal | 2 | offset 150 ps (G and K still moving in the long acquisition), lower G limit (gain error 1.011 %) |
 | G flag released at the limit itself | 2 | recovery from both G limits (flag chattering after the step moved) |
 | replica's advance held at zero | 5 | both near-integer cases (gain errors 11.3 % and −55.0 %), recovery from the lower trim limit (gain error −1.128 %) |
 
 ## Synthesis
+
+`make synth` (read_slang and synth of grainclk_ctrl) ran without a message on commit e4c0783. The figures below were taken before the K hold was added.
 
 `yosys -p "read_slang rtl/grainclk_lms.sv rtl/grainclk_frac.sv; synth -top grainclk_lms"` (Yosys 0.69) reads the module with no warnings from the front end and gives 6,133 generic cells, 518 of them flops. Mapped with dfflibmap and abc onto sky130_fd_sc_hd (typical library, no timing constraint, no placement) the cells add up to 45,258 µm², about twice the architecture's estimate for the whole logic. How it divides between the parts has not been measured.
 

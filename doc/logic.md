@@ -130,4 +130,4 @@ Each case prints PASS or FAIL lines, and a failed check stays in the count. The 
 | refused word | N = 9, N = 20 and a word with bit 5 set | STATUS bit 3, the running word kept, no search, the flag cleared by a write |
 | resets | chip reset and soft reset during band search | no output X or Z after reset, the sequencer off, lock afterwards |
 
-At F = 0x8000 the residue takes two values, so G and K can settle anywhere along a line of equal delays. The gain is judged there by the detector error's spread, and by the gain after a hop to a word with many residues.
+At F = 0x8000 the residue takes two values, so the word cannot tell G from K, and the LMS holds K there and learns G alone (DTC calibration, Learning rule). The gain is judged there by the detector error's spread, and by the gain after a hop to a word with many residues.
