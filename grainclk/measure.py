@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import scipy.signal
 
 
 class MeasureError(ValueError):
@@ -174,12 +175,18 @@ def spur_dbc(edge_error, out_frequency, sample_rate):
     edge_error holds the output edge displacement in seconds, one sample a
     reference period. A sinusoidal phase of peak p radians gives sidebands of
     20 log10(p / 2).
+
+    The record is weighted by a flat-top window, whose peak reads within 0.01 dB
+    of the tone wherever it falls between two bins. A Hann window reads a tone
+    half-way between bins 1.4 dB low, on the side that passes a limit.
     """
     edge_error = np.asarray(edge_error, float)
-    if edge_error.size < 16:
+    if edge_error.ndim != 1 or edge_error.size < 16:
         raise MeasureError("fewer than 16 samples")
+    if not np.all(np.isfinite(edge_error)):
+        raise MeasureError("an edge error is not a number")
     phase = 2 * math.pi * out_frequency * (edge_error - np.mean(edge_error))
-    window = np.hanning(phase.size)
+    window = scipy.signal.windows.flattop(phase.size, sym=False)
     spectrum = np.abs(np.fft.rfft(phase * window)) * 2 / np.sum(window)
     spectrum[0] = 0
     peak = float(np.max(spectrum))

@@ -150,6 +150,24 @@ def test_known_spur_level():
     assert doubled - level == pytest.approx(6.02, abs=0.1)
 
 
+@pytest.mark.parametrize("bins", [100.5, 100.25, 37.5])
+def test_spur_between_bins_reads_its_level(bins):
+    out_frequency = 1e9
+    k = np.arange(4096)
+    edge_error = 10e-12 * np.sin(2 * np.pi * bins * k / k.size + 0.3)
+    expected = 20 * math.log10(2 * math.pi * out_frequency * 10e-12 / 2)
+    assert measure.spur_dbc(edge_error, out_frequency, 50e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_of_garbled_record_fails():
+    edge_error = np.zeros(64)
+    edge_error[5] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(edge_error, 1e9, 50e6)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(np.zeros(8), 1e9, 50e6)
+
+
 def test_average_power():
     time = np.linspace(0, 1e-6, 1001)
     current = np.full_like(time, 2e-3)
