@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest logic signoff pending run $(BENCHES) clean
+.PHONY: all setup rtl test pytest logic signoff pending run plots oscillator-runs $(BENCHES) clean
 
 all: rtl
 
@@ -54,7 +54,19 @@ $(BENCHES): rtl
 
 # MAIN JOB
 run: setup rtl
-	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80
+	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80 \
+		--out $(BUILD)/signoff/loop_whole-tt
+
+# PLOTS
+# Drawn from recorded runs: the oscillator bench at three corners
+# (make oscillator-runs) and the whole loop at tt (make run).
+plots:
+	$(PYTHON) -m grainclk.plots
+
+oscillator-runs:
+	signoff sim $(CONFIG) oscillator --corner tt_27C_1v80 --out $(BUILD)/signoff/oscillator-tt
+	signoff sim $(CONFIG) oscillator --corner ss_125C_1v71 --out $(BUILD)/signoff/oscillator-ss
+	signoff sim $(CONFIG) oscillator --corner ff_m40C_1v89 --out $(BUILD)/signoff/oscillator-ff
 
 clean:
 	rm -rf $(BUILD)

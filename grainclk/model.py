@@ -10,8 +10,10 @@ Random jitter and phase noise are estimates from noise levels and sensitivities,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 """
 
+import argparse
 import dataclasses
 import math
+import sys
 
 import numpy as np
 import scipy.interpolate
@@ -450,24 +452,167 @@ def hop_settle(loop, hop=0.03, limit_ppm=100.0, periods=2000):
     return 0.0 if outside.size == 0 else float((outside[-1] + 1) * period)
 
 
-def hop_sweep(band_table, hop=0.03, limit_ppm=100.0, words=None, **loop_options):
-    """Worst hop settling over words, each hop up and down within the starting word's band."""
+# START-UP AND BAND DECISION
+
+BIAS_SETTLE = 2e-6              # s from reset; the vctrl preset completes inside it
+SEARCH_STEPS = 4                # binary steps of band search
+SEARCH_CYCLES = 128             # reference cycles counted for each step
+LOCK_WINDOW = 64                # reference cycles a lock window
+LOCK_WINDOWS = 4                # equal windows in a row declare lock
+HOP_WINDOW = 0.15 - 0.04        # of the stored band frequency: half-span less margin
+SETTLE_PPM = 100.0
+ACQUIRE_PERIODS = 400
+
+
+def search_time(f_ref=F_REF):
+    """Band search, four steps of 128 reference cycles (s)."""
+    return SEARCH_STEPS * SEARCH_CYCLES / f_ref
+
+
+def acquire(loop, offset, periods=ACQUIRE_PERIODS):
+    """Detector errors (s) at each reference edge after release from the vctrl preset.
+
+    offset is the preset less the settled vctrl (V), on both filter capacitors. The
+    phase starts aligned, as the divider restarts on a reference edge.
+    """
+    if not math.isfinite(offset):
+        raise ValueError(f"the vctrl offset must be a number, not {offset}")
+    return loop.phase_step(0.0, periods, filter_state=(offset, offset))
+
+
+def settle_time(errors, f_ref=F_REF, limit_ppm=SETTLE_PPM):
+    """Time (s) after which the frequency error averaged over each reference period
+    stays within limit_ppm, from the detector errors at successive reference edges."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise ValueError("the detector errors must be three numbers or more")
+    error_ppm = 1e6 * np.abs(np.diff(errors)) * f_ref
+    outside = np.nonzero(error_ppm > limit_ppm)[0]
+    if outside.size and outside[-1] >= error_ppm.size - 1:
+        raise ValueError("the loop has not settled by the end of the run")
+    return 0.0 if outside.size == 0 else float((outside[-1] + 1) / f_ref)
+
+
+def lock_detect_time(errors, f_ref=F_REF, window=LOCK_WINDOW, windows=LOCK_WINDOWS):
+    """Time (s) from release to the end of the first run of equal-count windows.
+
+    Feedback edge k falls at k T + errors[k]. The windows are counted between
+    falling reference edges, half a period clear of the rising ones, so a settled
+    error near zero never moves an edge across a window boundary.
+    """
+    errors = np.asarray(errors, float)
+    period = 1 / f_ref
+    edges = np.arange(errors.size) * period + errors
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the feedback edges do not rise")
+    count = (errors.size - 1) // window
+    bounds = (np.arange(count + 1) * window + 0.5) * period
+    counts = np.diff(np.searchsorted(edges, bounds))
+    run = 0
+    for index, fb_count in enumerate(counts):
+        run = run + 1 if fb_count == window else 0
+        if run == windows:
+            return float(bounds[index + 1] - 0.5 * period)
+    raise ValueError(f"no {windows} equal windows in a row within {count} windows")
+
+
+def lock_time(bands, n, fraction, **loop_options):
+    """Reset to lock (s) at a word, with the band chosen by search and the loop
+    released from the vctrl preset: bias settling, band search, acquisition and
+    the equal-count windows."""
+    band, vctrl, loop = word_loop(bands, n, fraction, **loop_options)
+    errors = acquire(loop, VCTRL_SEARCH - vctrl)
+    return BIAS_SETTLE + search_time(loop.f_ref) + lock_detect_time(errors, loop.f_ref)
+
+
+def start_words():
+    """Every N at the bottom, middle and top of its fraction, for lock and band-change sweeps."""
+    return word_grid([0, 0x8000, MODULUS - 1])
+
+
+def lock_sweep(band_table, words=None, **loop_options):
+    """Worst lock time over words."""
     bands = Bands(band_table)
-    worst = {"hop_settle_us": 0.0, "word": None, "to": None}
+    worst = {"lock_time_us": 0.0, "word": None}
+    for n, fraction in words or start_words():
+        time = lock_time(bands, n, fraction, **loop_options) * 1e6
+        if time >= worst["lock_time_us"]:
+            worst = {"lock_time_us": time, "word": (n, fraction)}
+    return worst
+
+
+def word_ratio(n_total):
+    """The word (N, F) nearest a division ratio, or None outside the range."""
+    n, fraction = int(n_total), int(round((n_total - int(n_total)) * MODULUS))
+    if fraction == MODULUS:
+        n, fraction = n + 1, 0
+    return (n, fraction) if n in N_RANGE else None
+
+
+def hop(bands, start, end, **loop_options):
+    """Settling (s) of a hop between words, with the controller's band decision,
+    and whether the band was kept.
+
+    The band in use is the one search chose at the start word, and its frequency at
+    the search vctrl is the stored one. A target within HOP_WINDOW of it keeps the
+    band, and the loop settles linearly to the new ratio. Any other reruns band
+    search with vctrl preset, then acquires from the preset.
+    """
+    band, _, before = word_loop(bands, *start, **loop_options)
+    stored = bands.frequency(band, VCTRL_SEARCH)
+    n, fraction = _word(*end)
+    target = (n + fraction / MODULUS) * before.f_ref
+    if abs(target / stored - 1) <= HOP_WINDOW:
+        _, _, after = word_loop(bands, n, fraction, band=band, **loop_options)
+        return hop_settle(after, after.n_total / before.n_total - 1, SETTLE_PPM), True
+    _, vctrl, after = word_loop(bands, n, fraction, **loop_options)
+    errors = acquire(after, VCTRL_SEARCH - vctrl)
+    return search_time(after.f_ref) + settle_time(errors, after.f_ref), False
+
+
+def end_hops(size=0.03):
+    """Hops of the given size onto and off both ends of the range."""
+    low, high = (10, 0), (19, MODULUS - 1)
+    inner_low = word_ratio(10 * (1 + size))
+    inner_high = word_ratio((19 + (MODULUS - 1) / MODULUS) * (1 - size))
+    return [(low, inner_low), (inner_low, low), (high, inner_high), (inner_high, high)]
+
+
+def hop_sweep(band_table, hop_size=0.03, words=None, **loop_options):
+    """Worst settling of hops of hop_size up and down from every word, and onto and
+    off both ends of the range, each with the controller's band decision."""
+    bands = Bands(band_table)
+    pairs = []
     for n, fraction in words or word_grid():
-        band, _, loop = word_loop(bands, n, fraction, **loop_options)
         for sign in (1, -1):
-            ratio = loop.n_total * (1 + sign * hop)
-            n_new, fraction_new = int(ratio), int(round((ratio - int(ratio)) * MODULUS))
-            if fraction_new == MODULUS:
-                n_new, fraction_new = n_new + 1, 0
-            if n_new not in N_RANGE:
+            end = word_ratio((n + fraction / MODULUS) * (1 + sign * hop_size))
+            if end is not None:
+                pairs.append(((n, fraction), end))
+    if words is None:
+        pairs += end_hops(hop_size)
+    worst = {"hop_settle_us": 0.0, "word": None, "to": None, "band_searches": 0}
+    for start, end in pairs:
+        time, kept = hop(bands, start, end, **loop_options)
+        worst["band_searches"] += not kept
+        if time * 1e6 >= worst["hop_settle_us"]:
+            worst.update({"hop_settle_us": time * 1e6, "word": start, "to": end})
+    return worst
+
+
+def band_change_sweep(band_table, words=None, **loop_options):
+    """Worst settling of hops that leave the band, from every word to both ends of
+    the range and to the word 20% away, where in range."""
+    bands = Bands(band_table)
+    worst = {"hop_band_change_us": 0.0, "word": None, "to": None}
+    for n, fraction in words or start_words():
+        ratio = n + fraction / MODULUS
+        ends = [(10, 0), (19, MODULUS - 1), word_ratio(ratio * 1.2), word_ratio(ratio / 1.2)]
+        for end in ends:
+            if end is None or end == (n, fraction):
                 continue
-            _, _, after = word_loop(bands, n_new, fraction_new, band=band, **loop_options)
-            step = after.n_total / loop.n_total - 1
-            time = hop_settle(after, step, limit_ppm)
-            if time * 1e6 >= worst["hop_settle_us"]:
-                worst = {"hop_settle_us": time * 1e6, "word": (n, fraction), "to": (n_new, fraction_new)}
+            time, kept = hop(bands, (n, fraction), end, **loop_options)
+            if not kept and time * 1e6 >= worst["hop_band_change_us"]:
+                worst = {"hop_band_change_us": time * 1e6, "word": (n, fraction), "to": end}
     return worst
 
 
@@ -584,20 +729,54 @@ def spur_sweep(band_table, dtc=None, words=None, cap=16384, **loop_options):
 
 # DTC GAIN CALIBRATION
 
-def dtc_lms(loop, fraction, start_error=0.05, cycles=20000, step_size=2 ** -14, replica=True,
-            replica_loop=None, fine_step=12e-12, sampler_noise=2e-12, limit=0.25, seed=1):
-    """Sign-error LMS of the DTC gain against the sampled loop, one reference cycle a step.
+# The logic's gain register G counts fine steps per reference period. Until the
+# logic's own numbers land, these follow the plan: G runs from about 4,200 (ss) to
+# 10,500 (ff) fine steps, the register starts at the typical 6,500, and the LMS
+# step drops a gear after each stated number of cycles.
+GAIN_START = 6500
+GAIN_LIMITS = (3072, 14336)
+GEARS = ((512, 32.0), (1024, 8.0), (2048, 2.0), (4096, 0.5), (None, 0.125))     # (cycles, step in fine steps)
+LMS_CYCLES = 16384
+LMS_SETTLE_PCT = 0.5            # settled once the gain stays this close to the true one
 
-    The sampler sees the DTC error through the loop's 1 - H, plus Gaussian noise of
-    sampler_noise rms, its offset taken as trimmed out. The regressor r - 1/2 passes
-    through the second-order replica of 1 - H (from replica_loop, the loop itself by
-    default) unless replica is False. The gain freezes at +-limit.
+
+def gear_steps(gears, cycles):
+    """LMS step of every cycle from a gear schedule of (cycles, step), the last held."""
+    steps = np.empty(cycles)
+    start = 0
+    for count, step in gears:
+        if not math.isfinite(step) or step <= 0:
+            raise ValueError(f"a gear's step must be positive, not {step}")
+        stop = cycles if count is None else min(start + int(count), cycles)
+        steps[start:stop] = step
+        start = stop
+        if count is None:
+            break
+    if start < cycles:
+        raise ValueError("the gear schedule must end with a gear held to the end (cycles None)")
+    return steps
+
+
+def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, gears=GEARS, limits=GAIN_LIMITS,
+            cycles=LMS_CYCLES, replica=True, replica_loop=None, sampler_noise=2e-12, settle_pct=LMS_SETTLE_PCT,
+            seed=1):
+    """Sign-error LMS of the DTC gain G against the sampled loop, one reference cycle a step.
+
+    fine_step (s) is the DTC's own, so the true gain is one reference period in fine
+    steps. The code r G / (N + alpha) is rounded with error feedback. The sampler sees
+    the DTC error through the loop's 1 - H, plus Gaussian noise of sampler_noise rms,
+    its offset taken as trimmed out. The regressor r - 1/2 passes through the
+    second-order replica of 1 - H (from replica_loop, the loop itself by default)
+    unless replica is False. At a limit only updates that push further out are lost.
     """
-    if not math.isfinite(start_error) or abs(start_error) >= limit:
-        raise ValueError("the starting gain error must be a number inside the limit")
+    fine_step = _positive("fine_step", fine_step)
+    gain_true = 1 / (loop.f_ref * fine_step)
+    low, high = limits
+    if not (math.isfinite(gain_start) and low <= gain_start <= high):
+        raise ValueError(f"the starting gain must lie within {low} to {high}, not {gain_start}")
     if int(fraction) != fraction or not 0 < fraction < MODULUS:
         raise ValueError("LMS needs a fractional word")
-    period_out = 1 / loop.f_out
+    steps = gear_steps(gears, cycles).tolist()
     transition, kick = loop.discrete()
     transition = transition.tolist()
     kick = float(kick[1])
@@ -605,18 +784,16 @@ def dtc_lms(loop, fraction, start_error=0.05, cycles=20000, step_size=2 ** -14, 
     noise = sampler_noise * np.random.default_rng(seed).standard_normal(cycles)
     residue = residues(fraction, cycles).tolist()
 
-    gain = 1 + start_error
+    gain = float(gain_start)
     state = [0.0, 0.0, 0.0]
     rounding = replica_advance = replica_sum = 0.0
     trace = np.empty(cycles)
     for k in range(cycles):
         # DTC, rounded with error feedback
-        wanted = residue[k] * period_out * gain
-        if fine_step:
-            code = math.floor(wanted / fine_step + rounding + 0.5)
-            rounding += wanted / fine_step - code
-            wanted = code * fine_step
-        error = wanted - residue[k] * period_out - state[2]
+        wanted = residue[k] * gain / loop.n_total
+        code = math.floor(wanted + rounding + 0.5)
+        rounding += wanted - code
+        error = code * fine_step - residue[k] / loop.f_out - state[2]
 
         # loop, one period
         state[1] += kick * error
@@ -630,13 +807,18 @@ def dtc_lms(loop, fraction, start_error=0.05, cycles=20000, step_size=2 ** -14, 
             replica_sum += regressor
             replica_advance += proportional * regressor + integral * replica_sum
         sign = 1.0 if error + noise[k] > 0 else -1.0
-        gain = min(max(gain - step_size * sign * regressor, 1 - limit), 1 + limit)
-        trace[k] = gain - 1
+        gain = min(max(gain - steps[k] * sign * regressor, low), high)
+        trace[k] = gain / gain_true - 1
 
     tail = trace[-max(cycles // 10, 1):]
+    outside = np.nonzero(np.abs(trace) > settle_pct / 100)[0]
+    settled = outside.size == 0 or outside[-1] < cycles - tail.size
     return {
-        "dtc_gain_error_before_pct": 100 * start_error,
+        "dtc_gain_true": gain_true,
+        "dtc_gain_error_before_pct": 100 * (gain_start / gain_true - 1),
         "dtc_gain_error_after_pct": 100 * float(np.mean(tail)),
+        "lms_settle_us": (0.0 if outside.size == 0 else (outside[-1] + 1) / loop.f_ref * 1e6) if settled else math.inf,
+        "at_limit": gain in limits,
         "trace": trace,
     }
 
@@ -648,18 +830,24 @@ LMS_WORD = (19, 0xF000)         # start word of the loop run
 
 
 def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0,
-                  temperature=27.0, start_error=0.05, **loop_options):
-    """Every model figure of the limits file but lock time, for one corner's band table and DTC."""
+                  temperature=27.0, gain_start=GAIN_START, **loop_options):
+    """Every model figure of the limits file for one corner's band table and DTC.
+
+    The spur is taken with the gain that the LMS learns from the logic's start, and
+    with the DTC's ratio K taken as learned exactly.
+    """
     bands = Bands(band_table)
+    dtc = dtc or Dtc()
     sweep = word_sweep(band_table, ring_dbc=ring_dbc, reference_dbc=reference_dbc, ring_corner=ring_corner,
                        **loop_options)
 
     band, _, loop = word_loop(bands, *JITTER_WORD, **loop_options)
-    level = _ring_level(ring_dbc, band)
-    noise = jitter(loop, level, reference_dbc, ring_corner, temperature)
+    noise = jitter(loop, _ring_level(ring_dbc, band), reference_dbc, ring_corner, temperature)
 
     _, _, loop = word_loop(bands, *LMS_WORD, **loop_options)
-    calibration = dtc_lms(loop, LMS_WORD[1], start_error)
+    calibration = dtc_lms(loop, LMS_WORD[1], dtc.fine_step, gain_start)
+    learned = dataclasses.replace(dtc, gain_error=calibration["dtc_gain_error_after_pct"] / 100)
+    spur = spur_sweep(band_table, learned, **loop_options)
 
     figures = {key: value for key, value in sweep.items() if key != "words"}
     figures.update({
@@ -668,8 +856,77 @@ def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFEREN
         "jitter_reference_ps": noise["reference_ps"],
         "jitter_resistor_ps": noise["resistor_ps"],
         "hop_settle_us": hop_sweep(band_table, **loop_options)["hop_settle_us"],
-        "spur_dbc": spur_sweep(band_table, dtc, **loop_options)["spur_dbc"],
+        "hop_band_change_us": band_change_sweep(band_table, **loop_options)["hop_band_change_us"],
+        "lock_time_us": lock_sweep(band_table, **loop_options)["lock_time_us"],
+        "spur_dbc": spur["spur_dbc"],
+        "spur_word_n": spur["word"][0],
+        "spur_word_f": spur["word"][1],
+        "spur_offset_mhz": spur["offset_hz"] / 1e6,
         "dtc_gain_error_before_pct": calibration["dtc_gain_error_before_pct"],
         "dtc_gain_error_after_pct": calibration["dtc_gain_error_after_pct"],
+        "lms_settle_us": calibration["lms_settle_us"],
     })
     return figures
+
+
+# TYPICAL PARAMETERS
+# Measured by the model bench at tt_27C_1v80 on the schematic (signoff sim
+# signoff/grainclk.toml model --corner tt_27C_1v80): the band table from its run of
+# the oscillator deck, the pump unit from its pulsed pump deck and the filter from
+# its admittance fit. The noise levels are the architecture's budget figures
+# (RING_DBC, REFERENCE_DBC), not measured ones.
+TYPICAL_BANDS = {
+    0: ((0.5, 280.004e6), (0.85, 330.33e6), (1.2, 392.744e6)),
+    1: ((0.5, 295.88e6), (0.85, 348.446e6), (1.2, 414.091e6)),
+    2: ((0.5, 313.211e6), (0.85, 368.716e6), (1.2, 437.951e6)),
+    3: ((0.5, 332.788e6), (0.85, 391.297e6), (1.2, 464.86e6)),
+    4: ((0.5, 354.819e6), (0.85, 417.016e6), (1.2, 495.267e6)),
+    5: ((0.5, 379.843e6), (0.85, 446.124e6), (1.2, 529.499e6)),
+    6: ((0.5, 408.758e6), (0.85, 479.917e6), (1.2, 569.072e6)),
+    7: ((0.5, 442.058e6), (0.85, 518.813e6), (1.2, 614.941e6)),
+    8: ((0.5, 483.03e6), (0.85, 569.545e6), (1.2, 676.649e6)),
+    9: ((0.5, 530.125e6), (0.85, 624.744e6), (1.2, 741.284e6)),
+    10: ((0.5, 586.853e6), (0.85, 691.521e6), (1.2, 819.429e6)),
+    11: ((0.5, 658.667e6), (0.85, 773.884e6), (1.2, 915.312e6)),
+    12: ((0.5, 752.43e6), (0.85, 892.396e6), (1.2, 1059.43e6)),
+    13: ((0.5, 871.21e6), (0.85, 1030.09e6), (1.2, 1218.6e6)),
+    14: ((0.5, 1034.55e6), (0.85, 1217.17e6), (1.2, 1433.16e6)),
+    15: ((0.5, 1266.21e6), (0.85, 1478.03e6), (1.2, 1726.16e6)),
+}
+TYPICAL_LOOP = {"pump_unit": 5.70045e-6, "resistance": 8.4795e3, "c1": 38.185e-12, "c2": 2.5357e-12}
+
+
+def word_figures(n, fraction, band_table=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, **loop_options):
+    """Lock time (us, reset to lock) and random jitter (ps rms, 10 kHz to 25 MHz) at
+    one word, with the typical parameters unless others are given."""
+    n, fraction = _word(n, fraction)
+    bands = Bands(TYPICAL_BANDS if band_table is None else band_table)
+    options = dict(TYPICAL_LOOP, **loop_options)
+    band, _, loop = word_loop(bands, n, fraction, **options)
+    return {
+        "lock_time_us": lock_time(bands, n, fraction, **options) * 1e6,
+        "jitter_ps": jitter(loop, _ring_level(ring_dbc, band), reference_dbc)["jitter_ps"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m grainclk.model",
+                                     description="Lock time and jitter of the model at one word, typical corner.")
+    parser.add_argument("n", help="integer part N, 10 to 19")
+    parser.add_argument("fraction", metavar="f", help="fraction F, 0 to 65535, decimal or 0x hex")
+    args = parser.parse_args(argv)
+    try:
+        n, fraction = int(args.n, 0), int(args.fraction, 0)
+    except ValueError:
+        parser.error(f"N and F must be integers, not {args.n} and {args.fraction}")
+    if n not in N_RANGE:
+        parser.error(f"N must be from 10 to 19, not {n}")
+    if not 0 <= fraction < MODULUS:
+        parser.error(f"F must be from 0 to 65535 (0xFFFF), not {fraction}")
+    for name, value in word_figures(n, fraction).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,9 +1,5 @@
 """Model figures of the loop at one corner, from the band table, pump current, loop
-filter and DTC fine step measured at that corner.
-
-spur_dbc, jitter_ps and lock_time_us are not printed yet. The spur needs the DTC INL of
-the extracted layout, the jitter needs block noise runs that are not built, and lock
-time has no model yet."""
+filter and DTC steps and INL measured at that corner on the schematic."""
 
 import concurrent.futures
 import math
@@ -12,8 +8,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import scipy.interpolate
 
-from . import blocks, measure, model
+from . import measure, model
 from .blocks import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +18,6 @@ BAND_COUNT = 16
 BAND_VOLTS = (0.5, 0.85, 1.2)
 PUMP_CODE = 19
 PUMP_VCTRL = 0.85
-START_ERROR = 0.05
 
 
 def print_figure(name, value):
@@ -228,58 +224,155 @@ def filter_measured(corner):
     return filter_values(FILTER_FREQUENCIES, admittances)
 
 
+# DTC INL
+
+DTC_INL_DECK = ROOT / "benches" / "dtc_inl.sp"
+
+# Two runs side by side, each of six (tap, fine) codes from code 0, so both read
+# the same first delay. The fine codes are spread in powers of two, with 31 and 63
+# at the top. Taps 16 and 31 give the selection tree's part of the coarse delay
+# beside the tap nodes.
+DTC_INL_CODES = (((0, 0), (0, 1), (0, 2), (0, 4), (0, 8), (0, 31)),
+                 ((0, 0), (0, 16), (0, 32), (31, 0), (0, 63), (16, 0)))
+TAPS = 32
+FINE_BITS = 6
+FINE_CHECK = 31
+
+
+def dtc_inl_run(corner, codes, name):
+    """Delay (s) of each (tap, fine) code through the DTC, and of every tap node from t0."""
+    lines = DTC_INL_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    values = " ".join(f"tap{index}={tap} fine{index}={fine}" for index, (tap, fine) in enumerate(codes, 1))
+    figures = corner.run(name, corner.deck("DTC INL", "\n".join([f".param {values}", *body])))
+    try:
+        delays = {code: figures[f"d{index}"] for index, code in enumerate(codes, 1)}
+        taps = np.array([figures[f"t0_b{tap}"] for tap in range(TAPS)])
+    except KeyError as error:
+        raise SimulationError(f"the DTC INL deck printed no {error.args[0]}") from None
+    return delays, taps
+
+
+def dtc_line(delays, taps):
+    """Fine step, coarse step, ratio K and INL tables of the DTC from its measured delays.
+
+    The fine delay of every code is interpolated (PCHIP) through the measured codes
+    in the number of units switched. This holds on the schematic, whose units are
+    all alike, and it keeps the ramp's bend, which makes the single bits' weights
+    add up to more than code 63. Code 31 left out and interpolated again gives the
+    check. The coarse delay of a tap is its node's delay plus the tree's part, the
+    top select level taken from tap 16 and the four lower levels sharing the rest
+    of tap 31's equally. Each table is taken against its own least-squares line, as
+    LMS learns the gain and K.
+    """
+    needed = [(0, 0), (0, 63), (0, FINE_CHECK), (16, 0), (31, 0), *((0, 1 << bit) for bit in range(FINE_BITS))]
+    for code in needed:
+        if code not in delays:
+            raise measure.MeasureError(f"no delay for code {code}")
+    taps = np.asarray(taps, float)
+    if taps.shape != (TAPS,):
+        raise measure.MeasureError(f"{taps.size} tap delays, not {TAPS}")
+    values = np.array([*delays.values(), *taps], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("a DTC delay is not a positive number")
+    if np.any(np.diff(taps) <= 0):
+        raise measure.MeasureError("the tap delays must rise along the line")
+
+    # FINE STAGE
+    zero = delays[(0, 0)]
+    measured = sorted(fine for tap, fine in delays if tap == 0)
+    fine_delays = np.array([delays[(0, code)] - zero for code in measured])
+    if np.any(np.diff(fine_delays) <= 0):
+        raise measure.MeasureError("the fine delays must rise with the code")
+    codes = np.arange(1 << FINE_BITS)
+    fine = scipy.interpolate.PchipInterpolator(measured, fine_delays)(codes)
+    others = [index for index, code in enumerate(measured) if code != FINE_CHECK]
+    check = scipy.interpolate.PchipInterpolator(np.array(measured)[others], fine_delays[others])(FINE_CHECK)
+    weights = fine_delays[[measured.index(1 << bit) for bit in range(FINE_BITS)]]
+    fine_step, fine_offset = np.polyfit(codes, fine, 1)
+
+    # COARSE LINE
+    tree_top = delays[(16, 0)] - zero - (taps[16] - taps[0])
+    tree_all = delays[(31, 0)] - zero - (taps[31] - taps[0])
+    lower = (tree_all - tree_top) / 4
+    index = np.arange(TAPS)
+    coarse = taps + tree_top * (index >> 4 & 1) + lower * np.array([bin(tap & 15).count("1") for tap in index])
+    coarse_step, coarse_offset = np.polyfit(index, coarse, 1)
+    if not 0 < fine_step < coarse_step:
+        raise measure.MeasureError(f"fine step {fine_step:.3g} s and coarse step {coarse_step:.3g} s make no DTC")
+    return {
+        "fine_step": float(fine_step),
+        "coarse_step": float(coarse_step),
+        "fine_per_coarse": float(coarse_step / fine_step),
+        "fine_inl": fine - (fine_offset + fine_step * codes),
+        "coarse_inl": coarse - (coarse_offset + coarse_step * index),
+        # code 63 less the sum of the single bits
+        "fine_bow": float(fine_delays[-1] - weights.sum()),
+        "fine_check_error": float(delays[(0, FINE_CHECK)] - zero - check),
+        "tree_top": float(tree_top),
+        "tree_all": float(tree_all),
+    }
+
+
 # MODEL
 
-def model_figures(table, unit, filter_rc, fine_step):
+def model_figures(table, unit, filter_rc, dtc):
     """Figures of the model for one corner's measurements."""
     resistance, c1, c2 = filter_rc
     options = {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2}
-    sweep = model.word_sweep(table, **options)
-    hop = model.hop_sweep(table, **options)
-    _, _, loop = model.word_loop(model.Bands(table), *model.LMS_WORD, **options)
-    lms = model.dtc_lms(loop, model.LMS_WORD[1], START_ERROR, fine_step=fine_step)
-    return {
-        "bw_min_mhz": sweep["bw_min_mhz"],
-        "bw_max_mhz": sweep["bw_max_mhz"],
-        "pm_min_deg": sweep["pm_min_deg"],
-        "noise_crossing_mhz": sweep["noise_crossing_mhz"],
-        "hop_settle_us": hop["hop_settle_us"],
-        "dtc_gain_error_before_pct": lms["dtc_gain_error_before_pct"],
-        "dtc_gain_error_after_pct": lms["dtc_gain_error_after_pct"],
-        "pm_min_half_period_deg": sweep["pm_min_half_period_deg"],
-        "words_outside_window": sweep["words_outside_window"],
-    }
+    figures = model.model_figures(table, dtc, **options)
+    names = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "noise_crossing_mhz", "hop_settle_us", "hop_band_change_us",
+             "lock_time_us", "spur_dbc", "spur_word_n", "spur_word_f", "spur_offset_mhz",
+             "dtc_gain_error_before_pct", "dtc_gain_error_after_pct", "lms_settle_us",
+             "pm_min_half_period_deg", "words_outside_window")
+    return {name: figures[name] for name in names}
 
 
 def main():
     corner = Corner.from_environment()
 
-    # The DTC and band runs take most of the time, so they run side by side.
+    # The two DTC runs take most of the time, so they run side by side.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        delay_job = pool.submit(blocks.dtc_steps, corner)
+        inl_jobs = [pool.submit(dtc_inl_run, corner, codes, f"model_dtc_inl{index}")
+                    for index, codes in enumerate(DTC_INL_CODES, 1)]
         band_job = pool.submit(bands_measured, corner)
         pump_job = pool.submit(pump_currents, corner)
         filter_job = pool.submit(filter_measured, corner)
-        fine_step, _ = delay_job.result()
+        (first, taps), (second, _) = (job.result() for job in inl_jobs)
         table = band_job.result()
         up, down = pump_job.result()
         filter_rc = filter_job.result()
 
+    # Both runs read code 0 on the same pulses, so they must agree on it.
+    if abs(first[(0, 0)] - second[(0, 0)]) > 0.1e-12:
+        raise measure.MeasureError(f"the DTC runs disagree on code 0: {first[(0, 0)]:.6g} and {second[(0, 0)]:.6g} s")
+    line = dtc_line({**first, **second}, taps)
+    dtc = model.Dtc(line["fine_step"], line["fine_per_coarse"], line["coarse_inl"], line["fine_inl"])
     unit = pump_unit(up, down)
-    figures = model_figures(table, unit, filter_rc, fine_step)
+    figures = model_figures(table, unit, filter_rc, dtc)
     figures.update({
         "pump_unit_ua": unit * 1e6,
         "pump_mismatch_pct": 200 * (up - down) / (up + down),
         "filter_r_kohm": filter_rc[0] / 1e3,
         "filter_c1_pf": filter_rc[1] * 1e12,
         "filter_c2_pf": filter_rc[2] * 1e12,
-        "dtc_fine_step_ps": fine_step * 1e12,
+        "dtc_fine_step_ps": line["fine_step"] * 1e12,
+        "dtc_coarse_step_ps": line["coarse_step"] * 1e12,
+        "dtc_fine_per_coarse": line["fine_per_coarse"],
+        "dtc_coarse_inl_ps": float(np.max(np.abs(line["coarse_inl"]))) * 1e12,
+        "dtc_fine_inl_ps": float(np.max(np.abs(line["fine_inl"]))) * 1e12,
+        "dtc_fine_bow_ps": line["fine_bow"] * 1e12,
+        "dtc_fine_check_ps": line["fine_check_error"] * 1e12,
+        "dtc_tree_top_ps": line["tree_top"] * 1e12,
+        "dtc_tree_all_ps": line["tree_all"] * 1e12,
     })
+    # A figure that is not a number fails the bench after the others are printed.
+    missing = [name for name, value in figures.items() if not math.isfinite(value)]
     for name, value in figures.items():
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} is {value}")
-    for name, value in figures.items():
-        print_figure(name, value)
+        if name not in missing:
+            print_figure(name, value)
+    if missing:
+        raise measure.MeasureError(f"no finite value for {', '.join(missing)}")
     return 0
 
 

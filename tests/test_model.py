@@ -364,40 +364,215 @@ def test_dtc_past_its_last_tap_fails():
 
 # DTC GAIN CALIBRATION
 
-@pytest.mark.parametrize("starts", [(0.05, -0.03), (-0.05, 0.03)])
-def test_lms_converges_from_both_signs(starts):
+def fine_step_for(gain):
+    """Fine step (s) whose true gain is `gain` fine steps per reference period."""
+    return 1 / (model.F_REF * gain)
+
+
+def test_gear_schedule_known_steps():
+    steps = model.gear_steps(((2, 8.0), (3, 2.0), (None, 0.5)), 8)
+    assert steps.tolist() == [8, 8, 2, 2, 2, 0.5, 0.5, 0.5]
+    assert model.gear_steps(((2, 8.0), (None, 1.0)), 1).tolist() == [8]
+
+
+@pytest.mark.parametrize("gears", [((4, 1.0),), ((4, 1.0), (None, 0.0)), ((None, math.nan),)])
+def test_garbled_gear_schedule_fails(gears):
+    with pytest.raises(ValueError):
+        model.gear_steps(gears, 8)
+
+
+@pytest.mark.parametrize("gains", [(4200, 10500), (10500, 4200)])
+def test_lms_converges_from_both_far_ends(gains):
     loop = nominal_loop()
-    for start in starts:
-        result = model.dtc_lms(loop, 0xF000, start_error=start)
-        assert result["dtc_gain_error_before_pct"] == pytest.approx(100 * start)
-        assert abs(result["dtc_gain_error_after_pct"]) < 0.5
+    for gain in gains:
+        result = model.dtc_lms(loop, 0xF000, fine_step_for(gain))
+        assert result["dtc_gain_true"] == pytest.approx(gain)
+        assert result["dtc_gain_error_before_pct"] == pytest.approx(100 * (model.GAIN_START / gain - 1))
+        assert abs(result["dtc_gain_error_after_pct"]) < 0.1
+        assert 0 < result["lms_settle_us"] < 100
+        assert not result["at_limit"]
 
 
-@pytest.mark.parametrize("start", [0.02, -0.02])
+def test_lms_settles_later_from_further_away():
+    loop = nominal_loop()
+    near = model.dtc_lms(loop, 0xF000, fine_step_for(6000))["lms_settle_us"]
+    far = model.dtc_lms(loop, 0xF000, fine_step_for(4200))["lms_settle_us"]
+    assert far > near
+
+
+def test_lms_outside_its_register_ends_at_the_limit():
+    loop = nominal_loop()
+    result = model.dtc_lms(loop, 0xF000, fine_step_for(2000))
+    assert result["at_limit"]
+    assert result["trace"][-1] == pytest.approx(model.GAIN_LIMITS[0] / 2000 - 1)
+    assert result["lms_settle_us"] == math.inf
+
+
+@pytest.mark.parametrize("start", [1.02, 0.98])
 def test_near_integer_word_needs_the_replica(start):
     loop = nominal_loop(19, 655)
     assert 655 / model.MODULUS * model.F_REF == pytest.approx(500e3, rel=0.01)
-    without = model.dtc_lms(loop, 655, start_error=start, replica=False)
-    with_replica = model.dtc_lms(loop, 655, start_error=start)
-    assert abs(without["dtc_gain_error_after_pct"]) > abs(100 * start)
-    assert math.copysign(1, without["dtc_gain_error_after_pct"]) == math.copysign(1, start)
-    assert abs(with_replica["dtc_gain_error_after_pct"]) < 0.5 * abs(100 * start)
+    gain = 6500
+    options = {"gain_start": start * gain, "gears": ((None, 0.4),), "cycles": 20000}
+    without = model.dtc_lms(loop, 655, fine_step_for(gain), replica=False, **options)
+    with_replica = model.dtc_lms(loop, 655, fine_step_for(gain), **options)
+    before = 100 * (start - 1)
+    assert abs(without["dtc_gain_error_after_pct"]) > abs(before)
+    assert math.copysign(1, without["dtc_gain_error_after_pct"]) == math.copysign(1, before)
+    assert abs(with_replica["dtc_gain_error_after_pct"]) < 0.5 * abs(before)
 
 
 def test_lms_repeats_with_its_seed():
     loop = nominal_loop()
-    first = model.dtc_lms(loop, 0xF000, cycles=2000)
-    again = model.dtc_lms(loop, 0xF000, cycles=2000)
-    other = model.dtc_lms(loop, 0xF000, cycles=2000, seed=2)
+    first = model.dtc_lms(loop, 0xF000, 3e-12, cycles=2000)
+    again = model.dtc_lms(loop, 0xF000, 3e-12, cycles=2000)
+    other = model.dtc_lms(loop, 0xF000, 3e-12, cycles=2000, seed=2)
     assert np.array_equal(first["trace"], again["trace"])
     assert not np.array_equal(first["trace"], other["trace"])
 
 
 def test_lms_rejects_garbled_inputs():
     with pytest.raises(ValueError):
-        model.dtc_lms(nominal_loop(), 0xF000, start_error=math.nan)
+        model.dtc_lms(nominal_loop(), 0xF000, 3e-12, gain_start=math.nan)
     with pytest.raises(ValueError):
-        model.dtc_lms(nominal_loop(), 0)
+        model.dtc_lms(nominal_loop(), 0xF000, 3e-12, gain_start=model.GAIN_LIMITS[1] + 1)
+    with pytest.raises(ValueError):
+        model.dtc_lms(nominal_loop(), 0xF000, 0.0)
+    with pytest.raises(ValueError):
+        model.dtc_lms(nominal_loop(), 0, 3e-12)
+
+
+# START-UP AND BAND DECISION
+
+def test_settle_time_of_a_known_ramp():
+    errors = np.concatenate([np.arange(10) * 1e-12, np.full(20, 9e-12)])
+    # 1 ps a period at 50 MHz is 50 ppm, 3 ps is 150 ppm.
+    assert model.settle_time(errors) == 0.0
+    assert model.settle_time(3 * errors) == pytest.approx(9 / model.F_REF)
+    with pytest.raises(ValueError):
+        model.settle_time(3 * np.arange(30) * 1e-12)
+    with pytest.raises(ValueError):
+        model.settle_time([0.0, math.nan, 0.0, 0.0])
+
+
+def test_lock_windows_known_counts():
+    window = model.LOCK_WINDOW
+    quiet = np.zeros(8 * window + 1)
+    assert model.lock_detect_time(quiet) == pytest.approx(4 * window / model.F_REF)
+
+    # An error under half a period moves no edge across a window boundary.
+    late = np.full(8 * window + 1, 0.4 / model.F_REF)
+    assert model.lock_detect_time(late) == pytest.approx(4 * window / model.F_REF)
+
+    # A slip of more than a period inside the first window costs it a count.
+    slipped = quiet.copy()
+    slipped[40:] = 1.2 / model.F_REF
+    assert model.lock_detect_time(slipped) == pytest.approx(5 * window / model.F_REF)
+
+    drifting = np.arange(8 * window + 1) * 0.02 / model.F_REF
+    with pytest.raises(ValueError):
+        model.lock_detect_time(drifting)
+
+
+def test_lock_time_adds_the_sequence():
+    bands = model.Bands(model.nominal_band_table())
+    expected = model.BIAS_SETTLE + 4 * 128 / model.F_REF + 4 * 64 / model.F_REF
+    assert expected == pytest.approx(17.36e-6)
+    assert model.lock_time(bands, 19, 0xF000) == pytest.approx(expected)
+
+
+def test_acquisition_from_the_preset_settles():
+    bands = model.Bands(model.nominal_band_table())
+    band, vctrl, loop = model.word_loop(bands, 14, 0x8000)
+    errors = model.acquire(loop, model.VCTRL_SEARCH - vctrl)
+    assert errors[0] == 0.0
+    assert 0 < model.settle_time(errors) < 3e-6
+    # A larger offset takes longer.
+    assert model.settle_time(model.acquire(loop, 0.1)) > model.settle_time(model.acquire(loop, 0.01))
+
+
+def two_band_table(spacing):
+    """Two bands at 0.85 V of 500 MHz and 500 MHz x spacing, Kvco/f 0.45 per volt."""
+    return {band: [(v, 500e6 * spacing ** band * math.exp(0.45 * (v - 0.85))) for v in (0.5, 0.85, 1.2)]
+            for band in range(2)}
+
+
+def test_hop_keeps_the_band_inside_the_window():
+    bands = model.Bands(two_band_table(1.5))
+    start = (10, 0)
+    inside = model.word_ratio(10 * (1 + model.HOP_WINDOW - 0.002))
+    outside = model.word_ratio(10 * (1 + model.HOP_WINDOW + 0.002))
+    time, kept = model.hop(bands, start, inside)
+    assert kept and time < 3e-6
+    time, kept = model.hop(bands, start, outside)
+    assert not kept
+    assert time > model.search_time() == pytest.approx(10.24e-6)
+
+
+def test_hop_sweep_worst_in_both_orders():
+    table = model.nominal_band_table()
+    words = [(10, 0x4000), (19, 0x4000)]
+    forward = model.hop_sweep(table, words=words)
+    backward = model.hop_sweep(table, words=words[::-1])
+    assert forward == backward
+    assert forward["word"] == (19, 0x4000)
+    assert forward["hop_settle_us"] > model.hop_sweep(table, words=words[:1])["hop_settle_us"] > 0
+    assert forward["band_searches"] == 0
+
+
+def test_hop_sweep_holds_both_ends_of_the_range():
+    hops = model.end_hops()
+    assert ((10, 0), model.word_ratio(10.3)) in hops
+    assert ((19, 0xFFFF), model.word_ratio((19 + 0xFFFF / 65536) * 0.97)) in hops
+    assert all(start[0] in model.N_RANGE and end[0] in model.N_RANGE for start, end in hops)
+
+    # Bands 20% apart leave words near the ends far from their band, so a 3% hop
+    # there reruns band search and shows in the figure.
+    wide = model.nominal_band_table(bands=5, low=0.45e9, high=1.1e9)
+    result = model.hop_sweep(wide)
+    assert result["band_searches"] > 0
+    assert result["hop_settle_us"] > 10.24
+
+
+def test_band_change_costs_search_and_acquisition():
+    table = model.nominal_band_table()
+    result = model.band_change_sweep(table, words=[(10, 0), (19, 0)])
+    assert 10.24 < result["hop_band_change_us"] < 10.24 + 3
+    assert result["to"] in {(19, 0xFFFF), (10, 0)} or result["to"] is not None
+
+
+# MODEL CALL
+
+def test_word_figures_at_typical_parameters():
+    figures = model.word_figures(19, 0xF000)
+    assert set(figures) == {"lock_time_us", "jitter_ps"}
+    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert 3 < figures["jitter_ps"] < 15
+    assert model.word_figures(10, 0)["jitter_ps"] != figures["jitter_ps"]
+
+
+@pytest.mark.parametrize("word", [(9, 0), (20, 0), (14, 65536), (14, -1)])
+def test_word_figures_out_of_range_fails(word):
+    with pytest.raises(ValueError):
+        model.word_figures(*word)
+
+
+def test_command_line_prints_both_figures(capsys):
+    assert model.main(["19", "0xF000"]) == 0
+    hexadecimal = capsys.readouterr().out
+    assert model.main(["19", "61440"]) == 0
+    assert capsys.readouterr().out == hexadecimal
+    figures = dict(line.split(" = ") for line in hexadecimal.splitlines())
+    assert set(figures) == {"lock_time_us", "jitter_ps"}
+    assert float(figures["jitter_ps"]) == pytest.approx(model.word_figures(19, 0xF000)["jitter_ps"], rel=1e-5)
+
+
+@pytest.mark.parametrize("argv", [["20", "0"], ["9", "0"], ["14", "0x10000"], ["14", "-1"], ["14", "half"], ["14"]])
+def test_command_line_refuses_a_word_out_of_range(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        model.main(argv)
+    assert stop.value.code != 0
+    assert "error" in capsys.readouterr().err
 
 
 # FIGURES
@@ -408,6 +583,12 @@ def test_model_figures_on_nominal_bands():
     assert figures["pm_min_deg"] > 50
     assert figures["jitter_ps"] < 15
     assert figures["hop_settle_us"] < 3
+    assert figures["hop_band_change_us"] > 10.24
+    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
     assert figures["spur_dbc"] < -35
-    assert figures["dtc_gain_error_before_pct"] == 5
+    assert figures["spur_word_n"] in model.N_RANGE and 0 < figures["spur_word_f"] < model.MODULUS
+    assert 0 < figures["spur_offset_mhz"] <= 25
+    # The default DTC's 3 ps step makes the true gain 6,667 against the start of 6,500.
+    assert figures["dtc_gain_error_before_pct"] == pytest.approx(100 * (6500 / 6666.67 - 1), abs=0.01)
     assert abs(figures["dtc_gain_error_after_pct"]) < 0.5
+    assert figures["lms_settle_us"] < 100

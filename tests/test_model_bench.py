@@ -120,19 +120,122 @@ def test_filter_values_rejects_nan():
         model_bench.filter_values(frequencies, [1j, complex(math.nan, 1), 1j])
 
 
+# DTC INL
+
+def dtc_delays(fine_weights, taps, curvature=0.0, tree_top=0.0, tree_lower=0.0):
+    """Delays of the bench's codes for a DTC of the given bit weights, square-law
+    term (s a code squared), tap delays and tree delay for each select bit set."""
+    zero = 1.5e-9
+
+    def fine(code):
+        return sum(weight for bit, weight in enumerate(fine_weights) if code >> bit & 1) + curvature * code ** 2
+
+    def coarse(tap):
+        return taps[tap] - taps[0] + tree_top * (tap >> 4 & 1) + tree_lower * bin(tap & 15).count("1")
+
+    delays = {}
+    for codes in model_bench.DTC_INL_CODES:
+        for tap, code in codes:
+            delays[(tap, code)] = zero + coarse(tap) + fine(code)
+    return delays
+
+
+def test_dtc_line_known_steps_and_inl():
+    step, coarse = 3e-12, 100e-12
+    weights = [step * (1 << bit) for bit in range(6)]
+    bow = 2e-12 * np.sin(np.pi * np.arange(32) / 31)
+    taps = 50e-12 + coarse * np.arange(32) + bow
+    curvature = -1e-15
+    line = model_bench.dtc_line(dtc_delays(weights, taps, curvature, 0.8e-12, 0.25e-12), taps)
+    codes = np.arange(64)
+    parabola = step * codes + curvature * codes ** 2
+    slope, offset = np.polyfit(codes, parabola, 1)
+    assert line["fine_step"] == pytest.approx(slope, rel=1e-3)
+    assert line["fine_inl"] == pytest.approx(parabola - (offset + slope * codes), abs=0.05e-12)
+    assert line["coarse_step"] == pytest.approx(coarse + (0.8e-12 + 4 * 0.25e-12) / 31, rel=1e-2)
+    assert line["fine_per_coarse"] == pytest.approx(line["coarse_step"] / line["fine_step"])
+    assert line["fine_bow"] == pytest.approx(curvature * (63 ** 2 - 1365))
+    assert abs(line["fine_check_error"]) < 0.05e-12
+    assert line["tree_top"] == pytest.approx(0.8e-12)
+    assert line["tree_all"] == pytest.approx(0.8e-12 + 4 * 0.25e-12)
+    # The tree's lower levels step the coarse INL at every odd tap.
+    assert line["coarse_inl"][1] - line["coarse_inl"][0] == pytest.approx(
+        bow[1] - bow[0] + 0.25e-12 - (line["coarse_step"] - coarse), abs=1e-15)
+
+
+def test_dtc_line_heavy_top_bit_steps_the_inl():
+    weights = [3e-12 * (1 << bit) for bit in range(6)]
+    weights[5] += 1e-12
+    taps = 50e-12 + 100e-12 * np.arange(32)
+    line = model_bench.dtc_line(dtc_delays(weights, taps), taps)
+    # Code 31 to 32 steps by 4 ps, a whole picosecond more than the line.
+    assert line["fine_inl"][32] - line["fine_inl"][31] == pytest.approx(4e-12 - line["fine_step"], abs=1e-16)
+    assert line["fine_inl"][32] - line["fine_inl"][31] > 0.8e-12
+
+
+def test_dtc_line_straight_dtc_has_no_inl():
+    weights = [3e-12 * (1 << bit) for bit in range(6)]
+    taps = 50e-12 + 100e-12 * np.arange(32)
+    line = model_bench.dtc_line(dtc_delays(weights, taps), taps)
+    assert np.max(np.abs(line["fine_inl"])) < 1e-18
+    assert np.max(np.abs(line["coarse_inl"])) < 1e-18
+    assert abs(line["fine_bow"]) < 1e-18
+
+
+def test_dtc_line_reports_a_code_off_the_curve():
+    weights = [3e-12 * (1 << bit) for bit in range(6)]
+    taps = 50e-12 + 100e-12 * np.arange(32)
+    delays = dtc_delays(weights, taps)
+    delays[(0, 31)] += 0.5e-12
+    assert model_bench.dtc_line(delays, taps)["fine_check_error"] == pytest.approx(0.5e-12)
+
+
+def test_dtc_line_garbled_inputs_fail():
+    weights = [3e-12 * (1 << bit) for bit in range(6)]
+    taps = 50e-12 + 100e-12 * np.arange(32)
+    delays = dtc_delays(weights, taps)
+    missing = dict(delays)
+    del missing[(0, 16)]
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(missing, taps)
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(delays | {(0, 4): math.nan}, taps)
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(delays, taps[::-1])
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(delays, taps[:31])
+    # Swapped fine codes make the fine delay fall.
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(delays | {(0, 16): delays[(0, 32)], (0, 32): delays[(0, 16)]}, taps)
+    # A fine code read a nanosecond long gives a fine step above the coarse one.
+    with pytest.raises(MeasureError):
+        model_bench.dtc_line(delays | {(0, 63): delays[(0, 63)] + 10e-9}, taps)
+
+
+def test_dtc_inl_codes_cover_every_bit_once():
+    first, second = model_bench.DTC_INL_CODES
+    assert first[0] == second[0] == (0, 0)
+    codes = set(first) | set(second)
+    assert {(0, 1 << bit) for bit in range(6)} | {(0, 31), (0, 63), (16, 0), (31, 0)} <= codes
+    assert len(first) == len(second) == 6
+
+
 # MODEL
 
 def test_model_figures_at_nominal_values():
     table = model.nominal_band_table()
     nominal = (model.RESISTANCE, model.C1, model.C2)
-    figures = model_bench.model_figures(table, model.PUMP_UNIT, nominal, 12e-12)
+    dtc = model.Dtc(fine_step=3e-12, fine_per_coarse=33.0)
+    figures = model_bench.model_figures(table, model.PUMP_UNIT, nominal, dtc)
     sweep = model.word_sweep(table)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "noise_crossing_mhz"):
         assert figures[name] == pytest.approx(sweep[name])
     assert figures["hop_settle_us"] == pytest.approx(model.hop_sweep(table)["hop_settle_us"])
-    assert figures["dtc_gain_error_before_pct"] == pytest.approx(5.0)
-    assert abs(figures["dtc_gain_error_after_pct"]) < 1
-    assert not {"spur_dbc", "jitter_ps", "lock_time_us"} & set(figures)
+    assert figures["dtc_gain_error_before_pct"] == pytest.approx(100 * (6500 * 3e-12 * 50e6 - 1))
+    assert abs(figures["dtc_gain_error_after_pct"]) < 0.5
+    assert figures["spur_dbc"] < -35
+    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert "jitter_ps" not in figures
     assert all(np.isfinite(value) for value in figures.values())
 
 
