@@ -48,6 +48,24 @@ Two commands do the whole set-up on a machine with the project's tools:
 While designing, `make BENCH` runs one bench at the typical corner (for example
 `make delay`), and `make BENCH CORNER=ss_125C_1v71` at another.
 
+The phase-domain model gives the lock time (reset to lock) and the random
+jitter at any word, from the parameters that the model bench measured at the
+typical corner:
+
+```
+$ python3 -m grainclk.model 19 0xF000
+lock_time_us = 17.36
+jitter_ps = 6.81986
+```
+
+N runs from 10 to 19 and F from 0 to 65535, in decimal or 0x hex. A word out
+of range is refused with an error. From Python, `grainclk.model.word_figures(19,
+0xF000)` returns the same two figures. The jitter is an estimate from the
+budget's noise levels, not from measured device noise.
+
+`make plots` draws the tuning curves at the three corners and the lock transient
+into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine
@@ -90,8 +108,11 @@ signoff/grainclk.toml` in CI makes them all again.
 | sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
 | bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
 | phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
-| hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
-| frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
+| hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
+| frac_spur | -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the row asks for the extracted layout's INL | pending |
+| lock_time | reported | 17.36 us at every corner | model | reported |
+| dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.035 % (ss), 1.17 % to 0.017 % (tt), -37.2 % to 0.010 % (ff) | model, LMS from the register's start against the measured fine step | reported |
+| jitter | 15 ps | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
 
 The oscillator, detector, clock, divide, sampler and model figures are from

@@ -55,19 +55,35 @@ corner figures are in the notes of each block under `doc/notes/`.
 
 The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
-19, the loop filter from an AC run and the DTC steps, and fits the
-phase-domain model to them.
+19, the loop filter from an AC run and the DTC's steps and INL (benches/dtc_inl.sp,
+two runs of six codes with every tap node read), and fits the phase-domain
+model to them. Each column is one `signoff sim` run of the model bench
+(build/signoff/model-tt, model-ss and model-ff), on the schematic's blocks.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
 | bandwidth over every word | 1.73 to 3.21 MHz | 1.39 to 2.45 MHz | 2.02 to 3.76 MHz | model |
 | phase margin, least over words | 57.4 deg | 57.8 deg | 57.9 deg | model |
-| hop settling to 100 ppm, 3 % hop in band | 1.22 us | 1.64 us | 0.90 us | model |
-| DTC gain error before and after LMS, N = 19, F = 0xF000 | 5 % to -0.10 % | 5 % to -0.08 % | 5 % to 0.01 % | model |
+| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 12.12 us (band search) | 0.90 us | model |
+| hop that changes band, search and acquisition | 11.64 us | 12.18 us | 11.20 us | model |
+| reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
+| DTC fine and coarse step | 3.11 and 100.0 ps | 4.86 and 130.2 ps | 1.93 and 77.7 ps | schematic, INL deck |
+| DTC INL, coarse and fine, against their lines | 0.99 and 1.90 ps | 1.79 and 1.51 ps | 0.74 and 1.81 ps | schematic, INL deck |
+| DTC gain error before and after LMS, N = 19, F = 0xF000 | 1.17 % to 0.017 % | 57.9 % to -0.035 % | -37.2 % to 0.010 % | model, measured fine step |
+| LMS settling to 0.5 % of the gain | 8.4 us | 30.4 us | 23.8 us | model |
+| worst fractional spur over the spur words | -50.1 dBc (N = 18, F = 36864, 3.13 MHz) | -46.4 dBc (N = 19, F = 65523, 2.06 MHz) | -50.6 dBc (N = 16, F = 34816, 1.56 MHz) | model, schematic INL |
+
+The LMS starts from the register's typical value, 6,500 fine steps per
+reference period, and shifts its step down in five gears over 16,384 cycles.
+Its settling time moves with small changes of the loop (10.8 us at ss with the
+filter values rounded to five digits), because the second gear's noise is close
+to the 0.5 % band. The spur takes the coarse INL from the tap nodes and the
+selection tree's part from taps 16 and 31 (1.9 ps at tt, 3.6 ps at ss, almost
+all of it in the top select level). The specification asks for the INL of the
+extracted layout, so the spur row stays open until the DTC is drawn.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.6 to
 50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
-crossover) are not in the model. The random jitter and the fractional spur are
-not estimated yet: the block noise runs are not built and the DTC is not
-drawn.
+crossover) are not in the model. The random jitter is not estimated yet,
+because the block noise runs are not built.
