@@ -538,7 +538,10 @@ def test_band_change_costs_search_and_acquisition():
     table = model.nominal_band_table()
     result = model.band_change_sweep(table, words=[(10, 0), (19, 0)])
     assert 10.24 < result["hop_band_change_us"] < 10.24 + 3
-    assert result["to"] in {(19, 0xFFFF), (10, 0)} or result["to"] is not None
+    assert result["word"] in {(10, 0), (19, 0)}
+    assert result["to"] != result["word"]
+    # A word in the middle of the range leaves its band for either end.
+    assert model.band_change_sweep(model.nominal_band_table(), words=[(14, 0x8000)])["hop_band_change_us"] > 10.24
 
 
 # MODEL CALL
