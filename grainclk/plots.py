@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_m40C_1v89")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 DPI = 80
+TUNING_TICKS = (200, 300, 500, 700, 1000, 1500, 2000)
 
 
 class PlotError(RuntimeError):
@@ -80,10 +81,12 @@ def plot_tuning(runs, path):
             axis.plot(volts, freqs / 1e6, "o-", ms=2, lw=0.8, color=f"C{band % 10}")
         axis.axhspan(500, 1000, color="0.9", zorder=0)
         axis.set_yscale("log")
+        axis.set_yticks(TUNING_TICKS, [str(tick) for tick in TUNING_TICKS])
+        axis.minorticks_off()
         axis.set_xlabel("vctrl (V)")
         axis.set_title(f"{corner}\nrun {Path(run).name}", fontsize=8)
     np.atleast_1d(axes)[0].set_ylabel("clk_out (MHz)")
-    figure.suptitle("Tuning curves of the 16 bands, schematic (oscillator bench)", fontsize=9)
+    figure.suptitle("Tuning curves of the 16 bands, schematic (oscillator bench); shaded, 0.5 to 1.0 GHz", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
