@@ -729,45 +729,35 @@ def spur_sweep(band_table, dtc=None, words=None, cap=16384, **loop_options):
 
 # DTC GAIN CALIBRATION
 
-# The logic's gain register G counts fine steps per reference period. Until the
-# logic's own numbers land, these follow the plan: G runs from about 4,200 (ss) to
-# 10,500 (ff) fine steps, the register starts at the typical 6,500, and the LMS
-# step drops a gear after each stated number of cycles.
+# The gain register G of the logic (grainclk_lms) counts fine steps per reference
+# period. It starts at 6,500 and is held within 3,000 to 14,000. Its step is
+# 2^(3 - g) fine steps per unit filtered regressor in gear g, from 0 to 9. Each
+# gear lasts until the sum of signed regressors over a 256-decision window turns
+# against the previous window's, or 16 windows in the acquisition (gear 0) and 4
+# after it. A trim phase with G held follows the acquisition; the model's sampler
+# has no offset, so it is taken as one window. A G limit sends it back to gear 0.
 GAIN_START = 6500
-GAIN_LIMITS = (3072, 14336)
-GEARS = ((512, 32.0), (1024, 8.0), (2048, 2.0), (4096, 0.5), (None, 0.125))     # (cycles, step in fine steps)
-LMS_CYCLES = 16384
-LMS_SETTLE_PCT = 0.5            # settled once the gain stays this close to the true one
+GAIN_LIMITS = (3000, 14000)
+LMS_STEPS = tuple(2.0 ** (3 - gear) for gear in range(10))
+LMS_WINDOW = 256
+ACQUISITION_WINDOWS = 16
+GEAR_WINDOWS = 4
+TRIM_WINDOWS = 1
+LMS_CYCLES = 15360 + 2048       # the logic's bound to the last gear, then the averaged tail
+LMS_TAIL = 2048
 
 
-def gear_steps(gears, cycles):
-    """LMS step of every cycle from a gear schedule of (cycles, step), the last held."""
-    steps = np.empty(cycles)
-    start = 0
-    for count, step in gears:
-        if not math.isfinite(step) or step <= 0:
-            raise ValueError(f"a gear's step must be positive, not {step}")
-        stop = cycles if count is None else min(start + int(count), cycles)
-        steps[start:stop] = step
-        start = stop
-        if count is None:
-            break
-    if start < cycles:
-        raise ValueError("the gear schedule must end with a gear held to the end (cycles None)")
-    return steps
-
-
-def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, gears=GEARS, limits=GAIN_LIMITS,
-            cycles=LMS_CYCLES, replica=True, replica_loop=None, sampler_noise=2e-12, settle_pct=LMS_SETTLE_PCT,
-            seed=1):
+def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, steps=LMS_STEPS, limits=GAIN_LIMITS,
+            cycles=LMS_CYCLES, replica=True, replica_loop=None, sampler_noise=2e-12, seed=1):
     """Sign-error LMS of the DTC gain G against the sampled loop, one reference cycle a step.
 
     fine_step (s) is the DTC's own, so the true gain is one reference period in fine
-    steps. The code r G / (N + alpha) is rounded with error feedback. The sampler sees
-    the DTC error through the loop's 1 - H, plus Gaussian noise of sampler_noise rms,
-    its offset taken as trimmed out. The regressor r - 1/2 passes through the
-    second-order replica of 1 - H (from replica_loop, the loop itself by default)
-    unless replica is False. At a limit only updates that push further out are lost.
+    steps. The code r G / (N + alpha) is rounded with error feedback, and K is taken
+    as learned. The sampler sees the DTC error through the loop's 1 - H, plus
+    Gaussian noise of sampler_noise rms, its offset taken as trimmed out. The
+    regressor r - 1/2 passes through the second-order replica of 1 - H (from
+    replica_loop, the loop itself by default) unless replica is False. The gears
+    shift as in the logic, and the settling time is when the last gear is reached.
     """
     fine_step = _positive("fine_step", fine_step)
     gain_true = 1 / (loop.f_ref * fine_step)
@@ -776,17 +766,24 @@ def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, gears=GEARS, limit
         raise ValueError(f"the starting gain must lie within {low} to {high}, not {gain_start}")
     if int(fraction) != fraction or not 0 < fraction < MODULUS:
         raise ValueError("LMS needs a fractional word")
-    steps = gear_steps(gears, cycles).tolist()
+    if not steps or not all(math.isfinite(step) and step > 0 for step in steps):
+        raise ValueError(f"every gear needs a positive step, not {steps}")
+    if cycles < 4:
+        raise ValueError("LMS needs four cycles or more")
     transition, kick = loop.discrete()
     transition = transition.tolist()
     kick = float(kick[1])
     proportional, integral = (replica_loop or loop).replica_gains()
     noise = sampler_noise * np.random.default_rng(seed).standard_normal(cycles)
     residue = residues(fraction, cycles).tolist()
+    last = len(steps) - 1
 
     gain = float(gain_start)
     state = [0.0, 0.0, 0.0]
     rounding = replica_advance = replica_sum = 0.0
+    gear, windows, held = 0, 0, 0
+    window_sum, previous_sum = 0.0, None
+    settled_at = 0 if last == 0 else None
     trace = np.empty(cycles)
     for k in range(cycles):
         # DTC, rounded with error feedback
@@ -807,17 +804,41 @@ def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, gears=GEARS, limit
             replica_sum += regressor
             replica_advance += proportional * regressor + integral * replica_sum
         sign = 1.0 if error + noise[k] > 0 else -1.0
-        gain = min(max(gain - steps[k] * sign * regressor, low), high)
+        window_sum += sign * regressor
+        if not held:
+            gain = min(max(gain - steps[gear] * sign * regressor, low), high)
         trace[k] = gain / gain_true - 1
 
-    tail = trace[-max(cycles // 10, 1):]
-    outside = np.nonzero(np.abs(trace) > settle_pct / 100)[0]
-    settled = outside.size == 0 or outside[-1] < cycles - tail.size
+        # gears, judged at each window's end
+        if (k + 1) % LMS_WINDOW:
+            continue
+        if gain in limits and gear:
+            gear, windows, previous_sum, settled_at = 0, 0, None, None
+        elif held:
+            held -= 1
+            if not held:
+                gear, windows, previous_sum = 1, 0, None
+        elif gear < last:
+            windows += 1
+            turned = previous_sum is not None and window_sum * previous_sum < 0
+            if turned or windows >= (ACQUISITION_WINDOWS if gear == 0 else GEAR_WINDOWS):
+                if gear == 0 and TRIM_WINDOWS:
+                    held = TRIM_WINDOWS
+                else:
+                    gear, windows = gear + 1, 0
+                    if gear == last:
+                        settled_at = k + 1
+                previous_sum = None
+            else:
+                previous_sum = window_sum
+        window_sum = 0.0
+
+    tail = trace[-min(LMS_TAIL, cycles // 4):]
     return {
         "dtc_gain_true": gain_true,
         "dtc_gain_error_before_pct": 100 * (gain_start / gain_true - 1),
         "dtc_gain_error_after_pct": 100 * float(np.mean(tail)),
-        "lms_settle_us": (0.0 if outside.size == 0 else (outside[-1] + 1) / loop.f_ref * 1e6) if settled else math.inf,
+        "lms_settle_us": math.inf if settled_at is None else settled_at / loop.f_ref * 1e6,
         "at_limit": gain in limits,
         "trace": trace,
     }

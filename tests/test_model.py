@@ -369,16 +369,28 @@ def fine_step_for(gain):
     return 1 / (model.F_REF * gain)
 
 
-def test_gear_schedule_known_steps():
-    steps = model.gear_steps(((2, 8.0), (3, 2.0), (None, 0.5)), 8)
-    assert steps.tolist() == [8, 8, 2, 2, 2, 0.5, 0.5, 0.5]
-    assert model.gear_steps(((2, 8.0), (None, 1.0)), 1).tolist() == [8]
+def test_gears_shift_down_to_the_last():
+    loop = nominal_loop()
+    result = model.dtc_lms(loop, 0xF000, fine_step_for(6000))
+    trace = result["trace"] * 6000
+    # Steps of the gain, in fine steps, early in the acquisition and after the bound
+    early = np.max(np.abs(np.diff(trace[:model.LMS_WINDOW])))
+    late = np.max(np.abs(np.diff(trace[-model.LMS_TAIL:])))
+    assert 1 < early <= 8 * 1.5
+    assert late <= 2 ** -6 * 1.5
+    bound = (model.ACQUISITION_WINDOWS + model.TRIM_WINDOWS + 9 * model.GEAR_WINDOWS) * model.LMS_WINDOW
+    assert 0 < result["lms_settle_us"] <= bound / model.F_REF * 1e6
 
 
-@pytest.mark.parametrize("gears", [((4, 1.0),), ((4, 1.0), (None, 0.0)), ((None, math.nan),)])
-def test_garbled_gear_schedule_fails(gears):
+def test_single_gear_is_settled_from_the_start():
+    result = model.dtc_lms(nominal_loop(), 0xF000, fine_step_for(6000), steps=(0.5,), cycles=4096)
+    assert result["lms_settle_us"] == 0
+
+
+@pytest.mark.parametrize("steps", [(), (1.0, 0.0), (math.nan,), (-1.0,)])
+def test_garbled_gears_fail(steps):
     with pytest.raises(ValueError):
-        model.gear_steps(gears, 8)
+        model.dtc_lms(nominal_loop(), 0xF000, 3e-12, steps=steps)
 
 
 @pytest.mark.parametrize("gains", [(4200, 10500), (10500, 4200)])
@@ -389,15 +401,8 @@ def test_lms_converges_from_both_far_ends(gains):
         assert result["dtc_gain_true"] == pytest.approx(gain)
         assert result["dtc_gain_error_before_pct"] == pytest.approx(100 * (model.GAIN_START / gain - 1))
         assert abs(result["dtc_gain_error_after_pct"]) < 0.1
-        assert 0 < result["lms_settle_us"] < 100
+        assert 0 < result["lms_settle_us"] < 15360 / model.F_REF * 1e6
         assert not result["at_limit"]
-
-
-def test_lms_settles_later_from_further_away():
-    loop = nominal_loop()
-    near = model.dtc_lms(loop, 0xF000, fine_step_for(6000))["lms_settle_us"]
-    far = model.dtc_lms(loop, 0xF000, fine_step_for(4200))["lms_settle_us"]
-    assert far > near
 
 
 def test_lms_outside_its_register_ends_at_the_limit():
@@ -413,7 +418,7 @@ def test_near_integer_word_needs_the_replica(start):
     loop = nominal_loop(19, 655)
     assert 655 / model.MODULUS * model.F_REF == pytest.approx(500e3, rel=0.01)
     gain = 6500
-    options = {"gain_start": start * gain, "gears": ((None, 0.4),), "cycles": 20000}
+    options = {"gain_start": start * gain, "steps": (0.4,), "cycles": 20000}
     without = model.dtc_lms(loop, 655, fine_step_for(gain), replica=False, **options)
     with_replica = model.dtc_lms(loop, 655, fine_step_for(gain), **options)
     before = 100 * (start - 1)
@@ -594,4 +599,4 @@ def test_model_figures_on_nominal_bands():
     # The default DTC's 3 ps step makes the true gain 6,667 against the start of 6,500.
     assert figures["dtc_gain_error_before_pct"] == pytest.approx(100 * (6500 / 6666.67 - 1), abs=0.01)
     assert abs(figures["dtc_gain_error_after_pct"]) < 0.5
-    assert figures["lms_settle_us"] < 100
+    assert 0 < figures["lms_settle_us"] < 15360 / model.F_REF * 1e6
