@@ -111,7 +111,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
 | frac_spur | -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the row asks for the extracted layout's INL | pending |
 | lock_time | reported | 17.36 us at every corner | model | reported |
-| dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.035 % (ss), 1.17 % to 0.017 % (tt), -37.2 % to 0.010 % (ff) | model, LMS from the register's start against the measured fine step | reported |
+| dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
 | jitter | 15 ps | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
 

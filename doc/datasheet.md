@@ -69,18 +69,20 @@ model to them. Each column is one `signoff sim` run of the model bench
 | reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
 | DTC fine and coarse step | 3.11 and 100.0 ps | 4.86 and 130.2 ps | 1.93 and 77.7 ps | schematic, INL deck |
 | DTC INL, coarse and fine, against their lines | 0.99 and 1.90 ps | 1.79 and 1.51 ps | 0.74 and 1.81 ps | schematic, INL deck |
-| DTC gain error before and after LMS, N = 19, F = 0xF000 | 1.17 % to 0.017 % | 57.9 % to -0.035 % | -37.2 % to 0.010 % | model, measured fine step |
-| LMS settling to 0.5 % of the gain | 8.4 us | 30.4 us | 23.8 us | model |
-| worst fractional spur over the spur words | -50.1 dBc (N = 18, F = 36864, 3.13 MHz) | -46.4 dBc (N = 19, F = 65523, 2.06 MHz) | -50.6 dBc (N = 16, F = 34816, 1.56 MHz) | model, schematic INL |
+| DTC gain error before and after LMS, N = 19, F = 0xF000 | 1.17 % to 0.012 % | 57.9 % to -0.034 % | -37.2 % to 0.006 % | model, measured fine step |
+| LMS, enable to the last gear | 122.9 us | 153.6 us | 179.2 us | model |
+| worst fractional spur over the spur words | -49.8 dBc (N = 18, F = 36864, 3.13 MHz) | -46.4 dBc (N = 19, F = 65523, 2.06 MHz) | -50.6 dBc (N = 16, F = 34816, 1.56 MHz) | model, schematic INL |
 
-The LMS starts from the register's typical value, 6,500 fine steps per
-reference period, and shifts its step down in five gears over 16,384 cycles.
-Its settling time moves with small changes of the loop (10.8 us at ss with the
-filter values rounded to five digits), because the second gear's noise is close
-to the 0.5 % band. The spur takes the coarse INL from the tap nodes and the
-selection tree's part from taps 16 and 31 (1.9 ps at tt, 3.6 ps at ss, almost
-all of it in the top select level). The specification asks for the INL of the
-extracted layout, so the spur row stays open until the DTC is drawn.
+The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
+steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
+1/64 fine step through ten gears, each shifted at a reversal of the sign sum
+between 256-decision windows. The gain error after LMS is the mean over the
+last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
+
+The spur takes the coarse INL from the tap nodes and the selection tree's part
+from taps 16 and 31 (1.9 ps at tt, 3.6 ps at ss, almost all of it in the top
+select level). The specification asks for the INL of the extracted layout, so
+the spur row stays open until the DTC is drawn.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.6 to
