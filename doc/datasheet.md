@@ -55,19 +55,37 @@ corner figures are in the notes of each block under `doc/notes/`.
 
 The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
-19, the loop filter from an AC run and the DTC steps, and fits the
-phase-domain model to them.
+19, the loop filter from an AC run and the DTC's steps and INL (benches/dtc_inl.sp,
+two runs of six codes with every tap node read), and fits the phase-domain
+model to them. Each column is one `signoff sim` run of the model bench
+(build/signoff/model-tt, model-ss and model-ff), on the schematic's blocks.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
 | bandwidth over every word | 1.73 to 3.21 MHz | 1.39 to 2.45 MHz | 2.02 to 3.76 MHz | model |
 | phase margin, least over words | 57.4 deg | 57.8 deg | 57.9 deg | model |
-| hop settling to 100 ppm, 3 % hop in band | 1.22 us | 1.64 us | 0.90 us | model |
-| DTC gain error before and after LMS, N = 19, F = 0xF000 | 5 % to -0.10 % | 5 % to -0.08 % | 5 % to 0.01 % | model |
+| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 12.12 us (band search) | 0.90 us | model |
+| hop that changes band, search and acquisition | 11.64 us | 12.18 us | 11.20 us | model |
+| reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
+| DTC fine and coarse step | 3.11 and 100.0 ps | 4.86 and 130.2 ps | 1.93 and 77.7 ps | schematic, INL deck |
+| DTC INL, coarse and fine, against their lines | 0.99 and 1.90 ps | 1.79 and 1.51 ps | 0.74 and 1.81 ps | schematic, INL deck |
+| DTC gain error before and after LMS, N = 19, F = 0xF000 | 1.17 % to 0.012 % | 57.9 % to -0.034 % | -37.2 % to 0.006 % | model, measured fine step |
+| LMS, enable to the last gear | 122.9 us | 153.6 us | 179.2 us | model |
+| worst fractional spur over the spur words | -49.8 dBc (N = 18, F = 36864, 3.13 MHz) | -46.4 dBc (N = 19, F = 65523, 2.06 MHz) | -50.6 dBc (N = 16, F = 34816, 1.56 MHz) | model, schematic INL |
+
+The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
+steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
+1/64 fine step through ten gears, each shifted at a reversal of the sign sum
+between 256-decision windows. The gain error after LMS is the mean over the
+last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
+
+The spur takes the coarse INL from the tap nodes and the selection tree's part
+from taps 16 and 31 (1.9 ps at tt, 3.6 ps at ss, almost all of it in the top
+select level). The specification asks for the INL of the extracted layout, so
+the spur row stays open until the DTC is drawn.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.6 to
 50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
-crossover) are not in the model. The random jitter and the fractional spur are
-not estimated yet: the block noise runs are not built and the DTC is not
-drawn.
+crossover) are not in the model. The random jitter is not estimated yet,
+because the block noise runs are not built.
