@@ -56,5 +56,9 @@ $(BENCHES): rtl
 run: setup rtl
 	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80
 
+# PLOTS
+plots:
+	$(PYTHON) -m grainclk.noise_plot $(or $(NOISE_RUN),$(BUILD)/signoff/grainclk/spec/model/tt_27C_1v80) doc/plots/phase_noise.png
+
 clean:
 	rm -rf $(BUILD)

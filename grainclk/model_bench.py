@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model
+from . import blocks, measure, model, noise
 from .blocks import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -275,6 +275,11 @@ def main():
         "filter_c2_pf": filter_rc[2] * 1e12,
         "dtc_fine_step_ps": fine_step * 1e12,
     })
+
+    # NOISE
+    # Jitter and noise crossing from device noise and the ring's sensitivity at this corner.
+    figures.update(noise.model_figures(corner, table, unit, filter_rc))
+
     for name, value in figures.items():
         if not math.isfinite(value):
             raise measure.MeasureError(f"{name} is {value}")
