@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (("ring", "ring"), ("reference", "reference path"), ("resistor", "filter resistor"), ("total", "total"))
 
 
@@ -28,13 +29,17 @@ def plot(record_path, output):
     frequency = record["frequency_hz"]
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for key, label in SOURCES:
-        axes.semilogx(frequency, record["curves_dbc"][key], label=label, linewidth=2 if key == "total" else 1.2)
+        style = {"linewidth": 3, "color": "0.6", "zorder": 1} if key == "total" else {"linewidth": 1.4, "zorder": 2}
+        axes.semilogx(frequency, record["curves_dbc"][key], label=label, **style)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title(f"Phase noise at {record['n_total'] * 50:.1f} MHz, estimate from device noise and\n"
-                   f"sensitivities on the schematic, run {record['run']}", fontsize=9)
+    run = Path(record["run"])
+    if run.is_relative_to(ROOT):
+        run = run.relative_to(ROOT)
+    axes.set_title(f"Phase noise at {record['n_total'] * 50:.1f} MHz, an estimate from device noise and\n"
+                   f"sensitivities on the schematic, run {run}", fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=120)

@@ -1,0 +1,52 @@
+# Noise runs and the jitter estimate
+
+The model's jitter and noise crossing come from device noise of the schematic at each corner, not from typed-in levels. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure below is an estimate from held bias points and measured sensitivities.
+
+## Method
+
+The model bench runs four decks at its corner, on two threads, after it has measured the band table, the pump unit and the loop filter. The ring runs at the band and vctrl that the model picks for the jitter word (N = 19, F = 0xFFFF).
+
+| Deck | What it gives |
+|---|---|
+| benches/ring_noise.sp | The ring with its biasgen and the clkbuf load runs 40 ns with its bias filter node started at its operating point (gf moves 3 µV). At 16 instants over one period all three ring nodes are held at their voltages through noiseless switch resistors, and .noise (default solver) gives the noise current into each node, device by device, from 1 kHz to 10 GHz. One AC point gives each node's capacitance. |
+| benches/ring_isf.sp | 48 charge kicks of 0.5% of each node's swing charge, 16 a node at distinct phases, four periods apart, in one transient of the free-running ring. The run is made with both signs, and half the difference of the rising edges gives each kick's phase shift. |
+| benches/ref_noise.sp | .noise of the pump at code 19 with both sources on and vctrl held, the pump's on-time from a detector transient with coincident edges, the filter resistor's noise current, and the edges of the detector's up and down paths and of the divider's output stage. |
+| benches/dtc_noise.sp | The DTC edge at tap 7 and fine code 32, node by node from the input to the output. |
+
+grainclk/noise.py combines them as follows.
+
+- White noise, taken from the density at the carrier decade (1 GHz), gives L(df) = sum over nodes of mean(h^2 S) / (2 (2 pi df)^2). Here h = Gamma / q_max is the measured phase shift per coulomb, so this is Hajimiri's Gamma_rms^2 i^2/df / (2 q_max^2 (2 pi df)^2) with the cyclostationary weighting inside the mean.
+- Slow noise is each device's density at the offset less its density at 1 GHz. A slow source moves every instant together, so its sensitivity is mean(|h| sqrt(S)) over the cycle (Gamma_dc of an effective ISF). Each device's shares add in phase over instants and nodes, and devices add in power. The in-phase sum is the high side of the estimate, and it is the right sum for the bias devices that lead it, because they speed every edge together.
+- The 1/f^3 corner that the model takes is matched at 1 MHz. The slow part falls as about f^-2.8, so the model's 1/f^3 shape is a little high below 1 MHz, where the loop suppresses the ring.
+- An edge's jitter is its noise current integrated on its capacitance over the edge (supply over slope), divided by the slope. The edges add in power once a reference period, and the DTC's taps are scaled to the mean number of taps at the jitter word.
+- The pump's noise reaches the filter for its on-time each period, and is referred to the output through 2 pi / Icp and N^2. The reference-path floor is read at 1 MHz.
+- The filter resistor stays the model's 4kTR. Its noise current in ref_noise gives back the fitted resistance (filter_noise_kohm), so it carries no flicker with no DC current through it.
+
+The ring's level is used for every band, and the reference floor, referred to the detector input, for every word, so noise_crossing_mhz is an estimate from the jitter word's runs. No cell uses the kit's g5v0d10v5 devices, whose thermal noise goes negative when fully on, and the combination refuses any negative or undefined density and any plot whose devices do not add up to its total.
+
+## Figures
+
+Schematic, model bench through `signoff sim signoff/grainclk.toml model --corner CORNER --out build/signoff/noise-model-CORNER`. The jitter row is at tt alone.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| jitter_ps (limit 15) | 25.57 | | |
+| jitter_ring_ps | 25.53 | | |
+| jitter_reference_ps | 1.20 | | |
+| jitter_resistor_ps | 0.62 | | |
+| ring_dbc_1mhz (1/f^2 and slow, at 1 GHz) | -73.6 | | |
+| ring white level at 1 MHz | -94.4 | | |
+| ring_corner_khz | 119,170 | | |
+| reference_floor_dbc (at 1 GHz) | -113.9 | | |
+| pump_floor_dbc | -116.3 | | |
+| edge_floor_dbc | -117.6 | | |
+| noise_crossing_mhz (lowest word) | 23.3 | | |
+| bw_min_mhz to bw_max_mhz | 1.73 to 3.21 | | |
+
+At tt the ring's Gamma_rms is 1.61 to 1.73 on its three nodes and Gamma_dc -0.05 to -0.08, with swing charges of 136 to 145 fC. The edges' jitter is 124 fs on the up path, 180 fs on the down path, 241 fs on the divider's output stage and 1.44 ps in the DTC (mostly its threshold detector and the first and last levels of the selection tree). The pump is on for 0.233 ns a period.
+
+The white level (-94.4 dBc/Hz) sits near the architecture's budget of -93 dBc/Hz, but the slow part is 100 times larger at 1 MHz. Four bias devices of the ring carry 81% of it (doc/notes/vco-flicker-noise.md), and the jitter row is missed.
+
+## Run time
+
+At tt the four decks took 6.2 minutes of the model bench's 10.2 minutes (8 cores shared with other runs): ring_noise 0.6, ring_isf 2.5, dtc_noise 5.2 and ref_noise 3.0 minutes, the DTC deck on one thread and the ring decks then ref_noise on the other. Most of it is the operating point that every held edge needs.
