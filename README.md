@@ -91,10 +91,15 @@ signoff/grainclk.toml` in CI makes them all again.
 | bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
 | phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
-| frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
+| jitter | at most 15 ps | 25.57 ps (tt) | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
+| noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
+| frac_spur | -35 dBc | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
 
 The oscillator, detector, clock, divide, sampler and model figures are from
 the previous cells of those blocks, which did not change; the DTC and lock
 figures are from the unary DTC and the rounded fine code. The whole loop's
 lock transient against the model is in `doc/plots/lock_transient.png`.
+The phase noise by source at 1 GHz, from the model bench's noise runs at tt,
+is in `doc/plots/phase_noise.png`, which `make plots` draws again from the
+model run of `signoff run` (or from `NOISE_RUN=folder`).
