@@ -88,7 +88,9 @@ yet and the case is listed in ``signoff/pending``.
        the bandwidth row.
      - degrades margin
      - Re-budgeted to a -101 dBc/Hz floor and 4.5 ps from the ring.
-     - Row noise_crossing (model): pending.
+     - Row noise_crossing (model) from the noise runs: 23.3 MHz at tt, because
+       the ring's bias flicker puts its noise far above the budget's level
+       (``doc/notes/vco-flicker-noise.md``); the jitter row is pending.
    * - S1
      - Ratios alternating 15 and 16: the bypassed fourth cell rejoins the chain
        in an arbitrary state and the first period is about 8 cycles short.

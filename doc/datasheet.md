@@ -68,6 +68,8 @@ phase-domain model to them.
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.6 to
 50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
-crossover) are not in the model. The random jitter and the fractional spur are
-not estimated yet: the block noise runs are not built and the DTC is not
-drawn.
+crossover) are not in the model. The random jitter is estimated from the noise
+runs of the ring and the reference path on the schematic: 25.57 ps at tt,
+above the 15 ps limit, because of the ring's bias flicker
+(`doc/notes/noise-runs.md`). The fractional spur is not estimated yet, since
+the DTC is not drawn.
