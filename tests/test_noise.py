@@ -191,3 +191,12 @@ def test_undefined_density_fails():
     plot["onoise.m.xa.m1"] = np.array([np.nan, 1e-12])
     with pytest.raises(noise.NoiseError):
         noise.device_densities(plot)
+
+
+# PLOT
+
+def test_plot_needs_one_record(tmp_path):
+    from grainclk import noise_plot
+
+    with pytest.raises(FileNotFoundError):
+        noise_plot.find_record(tmp_path)
