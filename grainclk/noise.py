@@ -7,12 +7,14 @@ and the ring's sensitivity from small charge kicks in a transient.
 """
 
 import concurrent.futures
+import json
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .blocks import SimulationError
 from .measure import MeasureError, crossings, read_wrdata
 
@@ -428,6 +430,7 @@ def header_temperature(header):
         raise NoiseError(f"{header} sets no temperature")
     return float(match.group(1))
 
+
 # MODEL FIGURES
 
 def model_figures(corner, table, unit, filter_rc, f_ref=50e6):
@@ -437,10 +440,6 @@ def model_figures(corner, table, unit, filter_rc, f_ref=50e6):
     every band, and the reference floor, referred to the detector input, for every
     word. The curves are written to phase_noise.json in the run folder.
     """
-    import json
-
-    from . import model
-
     resistance, c1, c2 = filter_rc
     options = {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2}
     band, vctrl, loop = model.word_loop(model.Bands(table), *model.JITTER_WORD, **options)
@@ -457,17 +456,18 @@ def model_figures(corner, table, unit, filter_rc, f_ref=50e6):
     ring = ring_noise(ring_figures, plots, isf, corner.vdd)
     reference = reference_noise(ref_figures, dtc_figures, code * unit, loop.n_total, f_ref,
                                 mean_taps(loop.n_total, dtc_figures["tap_delay"], f_ref), corner.vdd)
-    filter_ohm = np.mean([4 * BOLTZMANN * (header_temperature(corner.header) + 273.15)
-                          / ref_figures[f"filter_noise_{k}"] ** 2 for k in range(PUMP_DECADES.size)])
-
     temperature = header_temperature(corner.header)
+    filter_ohm = np.mean([4 * BOLTZMANN * (temperature + 273.15) / ref_figures[f"filter_noise_{k}"] ** 2
+                          for k in range(PUMP_DECADES.size)])
+
     reference_input = reference["reference_floor_dbc"] - 20 * math.log10(loop.n_total)
     levels = {"ring_dbc": ring["ring_white_dbc"], "reference_dbc": reference_input,
               "ring_corner": ring["ring_corner_hz"]}
     result = model.jitter(loop, temperature=temperature, **levels)
     sweep = model.word_sweep(table, **levels, **options)
 
-    curves = {name: [float(value) for value in result[f"{name}_dbc"]] for name in ("ring", "reference", "resistor", "total")}
+    curves = {name: [float(value) for value in result[f"{name}_dbc"]]
+              for name in ("ring", "reference", "resistor", "total")}
     record = {
         "run": str(corner.workdir),
         "band": band, "vctrl": vctrl, "n_total": loop.n_total,
