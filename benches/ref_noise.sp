@@ -89,6 +89,9 @@ xh_oy xdiv.o_y s_oy p_oy hold
 xh_outb xdiv.outb s_outb p_outb hold
 xh_dout div_out s_dout p_dout hold
 
+* The detector's flip-flops have no DC state of their own, so both start idle.
+.ic v(xpfd.qb_up)={vdd} v(xpfd.qb_dn)={vdd} v(xpfd.x_up)={vdd} v(xpfd.x_dn)={vdd}
+
 .csparam vctrl_hold={vctrl}
 
 vnin nin 0 dc 0 ac 1
