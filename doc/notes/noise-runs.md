@@ -8,10 +8,10 @@ The model bench runs four decks at its corner, on two threads, after it has meas
 
 | Deck | What it gives |
 |---|---|
-| benches/ring_noise.sp | The ring with its biasgen and the clkbuf load runs 40 ns with its bias filter node started at its operating point (gf moves 3 µV). At 16 instants over one period all three ring nodes are held at their voltages through noiseless switch resistors, and .noise (default solver) gives the noise current into each node, device by device, from 1 kHz to 10 GHz. One AC point gives each node's capacitance. |
+| benches/ring_noise.sp | The ring with its biasgen and the clkbuf load runs 40 ns with its bias filter node started at its operating point (gf moves 3 µV). The period read at 12 ns and at 30 ns must agree within 0.5%, since the open band plates still drift slowly (they moved it 0.11% at ss). At 16 instants over one period all three ring nodes are held at their voltages through noiseless switch resistors, and .noise (default solver) gives the noise current into each node, device by device, from 1 kHz to 10 GHz. One AC point gives each node's capacitance. |
 | benches/ring_isf.sp | 48 charge kicks of 0.5% of each node's swing charge, 16 a node at distinct phases, four periods apart, in one transient of the free-running ring. The run is made with both signs, and half the difference of the rising edges gives each kick's phase shift. |
-| benches/ref_noise.sp | .noise of the pump at code 19 with both sources on and vctrl held, the pump's on-time from a detector transient with coincident edges, the filter resistor's noise current, and the edges of the detector's up and down paths and of the divider's output stage. |
-| benches/dtc_noise.sp | The DTC edge at tap 7 and fine code 32, node by node from the input to the output. |
+| benches/ref_noise.sp | .noise of the pump at code 19 with both sources on and vctrl held, the pump's on-time from a detector transient with coincident edges, the filter resistor's noise current, and the edges of the detector's up and down paths and of the divider's output stage. The detector's flip-flops start idle, because at ff the operating point left them half set and no edge could be read. |
+| benches/dtc_noise.sp | The DTC edge at tap 7 and fine code 32, node by node from the input to the output. At ff every held point of the DTC needs true gmin stepping to reach its operating point. |
 
 grainclk/noise.py combines them as follows.
 
@@ -26,27 +26,36 @@ The ring's level is used for every band, and the reference floor, referred to th
 
 ## Figures
 
-Schematic, model bench through `signoff sim signoff/grainclk.toml model --corner CORNER --out build/signoff/noise-model-CORNER`. The jitter row is at tt alone.
+Schematic, model bench through `signoff sim signoff/grainclk.toml model --corner CORNER --out build/signoff/noise-model-tt` (and noise-model-ss, noise-model-ff). The jitter row is at tt alone.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
-| jitter_ps (limit 15) | 25.57 | | |
-| jitter_ring_ps | 25.53 | | |
-| jitter_reference_ps | 1.20 | | |
-| jitter_resistor_ps | 0.62 | | |
-| ring_dbc_1mhz (1/f^2 and slow, at 1 GHz) | -73.6 | | |
-| ring white level at 1 MHz | -94.4 | | |
-| ring_corner_khz | 119,170 | | |
-| reference_floor_dbc (at 1 GHz) | -113.9 | | |
-| pump_floor_dbc | -116.3 | | |
-| edge_floor_dbc | -117.6 | | |
-| noise_crossing_mhz (lowest word) | 23.3 | | |
-| bw_min_mhz to bw_max_mhz | 1.73 to 3.21 | | |
+| band, vctrl and ring frequency of the noise runs | 13, 0.788 V, 999.8 MHz | 14, 0.930 V, 1005.6 MHz | 10, 0.930 V, 1003.6 MHz |
+| jitter_ps (limit 15 at tt) | 25.57 | 24.86 | 22.94 |
+| jitter_ring_ps | 25.53 | 24.81 | 22.90 |
+| jitter_reference_ps | 1.20 | 1.29 | 1.24 |
+| jitter_resistor_ps | 0.62 | 0.75 | 0.51 |
+| ring_dbc_1mhz, at 1 GHz | -73.6 | -76.2 | -73.0 |
+| ring white level at 1 MHz, at 1 GHz | -94.4 | -95.0 | -94.3 |
+| ring_corner_khz | 119,170 | 74,600 | 135,180 |
+| reference_floor_dbc, at 1 GHz | -113.9 | -111.9 | -114.6 |
+| pump_floor_dbc | -116.3 | -114.4 | -117.4 |
+| edge_floor_dbc | -117.6 | -115.5 | -117.9 |
+| noise_crossing_mhz, lowest word | 23.3 | 16.6 | 25.8 |
+| bw_min_mhz to bw_max_mhz | 1.73 to 3.21 | 1.39 to 2.45 | 2.02 to 3.76 |
 
-At tt the ring's Gamma_rms is 1.61 to 1.73 on its three nodes and Gamma_dc -0.05 to -0.08, with swing charges of 136 to 145 fC. The edges' jitter is 124 fs on the up path, 180 fs on the down path, 241 fs on the divider's output stage and 1.44 ps in the DTC (mostly its threshold detector and the first and last levels of the selection tree). The pump is on for 0.233 ns a period.
+The ring's Gamma_rms is 1.61 to 1.80 on its three nodes at every corner, with swing charges of 122 to 190 fC. Gamma_dc is -0.05 to -0.08 at tt, 0.06 to 0.08 at ss and -0.18 to -0.22 at ff. The pump is on for 0.232 ns a period at tt (0.301 ns at ss, 0.183 ns at ff). At tt the edges' jitter is 129 fs on the up path, 188 fs on the down path, 241 fs on the divider's output stage and 1.44 ps in the DTC, mostly its threshold detector and the first and last levels of the selection tree.
 
-The white level (-94.4 dBc/Hz) sits near the architecture's budget of -93 dBc/Hz, but the slow part is 100 times larger at 1 MHz. Four bias devices of the ring carry 81% of it (doc/notes/vco-flicker-noise.md), and the jitter row is missed.
+The white level sits near the architecture's budget of -93 dBc/Hz at every corner, but the slow part is about 100 times larger at 1 MHz. The same four bias devices of the ring carry 74 to 85% of it at every corner (doc/notes/vco-flicker-noise.md), and the jitter row is missed. The reference path is 10 dB or more under its -101 dBc/Hz budget. The plot doc/plots/phase_noise.png is drawn from the tt run.
 
 ## Run time
 
-At tt the four decks took 6.2 minutes of the model bench's 10.2 minutes (8 cores shared with other runs): ring_noise 0.6, ring_isf 2.5, dtc_noise 5.2 and ref_noise 3.0 minutes, the DTC deck on one thread and the ring decks then ref_noise on the other. Most of it is the operating point that every held edge needs.
+The four decks run after the model bench's own block runs, the DTC deck on one thread and the two ring decks then ref_noise on the other. Most of the time goes to the operating point of every held edge.
+
+| Corner | noise decks | whole model bench |
+|---|---|---|
+| tt_27C_1v80 | 3.9 min | 7.6 min |
+| ss_125C_1v71 | 5.0 min | 8.5 min |
+| ff_m40C_1v89 | 4.3 min | 8.4 min |
+
+An earlier tt run on a more heavily loaded machine took 6.2 of 10.2 minutes.

@@ -8,7 +8,7 @@ The ring's white level is -94.4 dBc/Hz at 1 MHz from 1 GHz, near the budget of -
 
 ## Cause
 
-The run splits the slow part by device. At 1 MHz it comes from:
+The run splits the slow part by device. At 1 MHz at tt it comes from the devices below, and the same four lead at ss (74% together) and ff (85%), where the jitter is 24.86 ps and 22.94 ps:
 
 | Device | Share | Role |
 |---|---|---|
