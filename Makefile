@@ -88,5 +88,9 @@ oscillator-runs:
 	signoff sim $(CONFIG) oscillator --corner ss_125C_1v71 --out $(BUILD)/signoff/oscillator-ss
 	signoff sim $(CONFIG) oscillator --corner ff_m40C_1v89 --out $(BUILD)/signoff/oscillator-ff
 
+# PLOTS
+plots:
+	$(PYTHON) -m grainclk.noise_plot $(or $(NOISE_RUN),$(BUILD)/signoff/grainclk/spec/model/tt_27C_1v80) doc/plots/phase_noise.png
+
 clean:
 	rm -rf $(BUILD)

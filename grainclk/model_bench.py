@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import scipy.interpolate
 
-from . import measure, model
+from . import blocks, measure, model, noise
 from .blocks import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -366,6 +366,10 @@ def main():
         "dtc_tree_top_ps": line["tree_top"] * 1e12,
         "dtc_tree_all_ps": line["tree_all"] * 1e12,
     })
+    # NOISE
+    # Jitter and noise crossing from device noise and the ring's sensitivity at this corner.
+    figures.update(noise.model_figures(corner, table, unit, filter_rc))
+
     # A figure that is not a number fails the bench after the others are printed.
     missing = [name for name, value in figures.items() if not math.isfinite(value)]
     for name, value in figures.items():

@@ -112,10 +112,11 @@ signoff/grainclk.toml` in CI makes them all again.
 | bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
 | phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
-| frac_spur | -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the row asks for the extracted layout's INL | pending |
+| frac_spur | at most -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the specification asks for the extracted layout's INL, and the DTC is not drawn yet | met on the schematic |
 | lock_time | reported | 17.36 us at every corner | model | reported |
 | dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
-| jitter | 15 ps | not measured | model | pending |
+| jitter | at most 15 ps | 25.57 ps (tt) | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
+| noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
 | logic_bench | 0 failed checks | 0 of 217 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
 | flow rows | | not built | | pending |
@@ -124,3 +125,6 @@ The oscillator, detector, clock, divide, sampler and model figures are from
 the previous cells of those blocks, which did not change; the DTC and lock
 figures are from the unary DTC and the rounded fine code. The whole loop's
 lock transient against the model is in `doc/plots/lock_transient.png`.
+The phase noise by source at 1 GHz, from the model bench's noise runs at tt,
+is in `doc/plots/phase_noise.png`, which `make plots` draws again from the
+model run of `signoff run` (or from `NOISE_RUN=folder`).

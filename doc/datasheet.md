@@ -87,5 +87,7 @@ the spur row stays open until the DTC is drawn.
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.6 to
 50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
-crossover) are not in the model. The random jitter is not estimated yet,
-because the block noise runs are not built.
+crossover) are not in the model. The random jitter is estimated from the noise
+runs of the ring and the reference path on the schematic: 25.57 ps at tt,
+above the 15 ps limit, because of the ring's bias flicker
+(`doc/notes/noise-runs.md`).
