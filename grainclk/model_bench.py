@@ -24,6 +24,14 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def filled_deck(corner, path, title, **values):
+    """A bench deck under the corner's includes, its parameters set on one .param line."""
+    lines = path.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    settings = " ".join(f"{name}={value:.12g}" for name, value in values.items())
+    return corner.deck(title, "\n".join([f".param {settings}", *body]))
+
+
 # BAND TABLE
 
 BAND_FIGURE = re.compile(r"^f_b(\d+)_v(\d{4})_mhz$")
@@ -71,73 +79,11 @@ def bands_measured(corner, deck=ROOT / "benches" / "oscillator.sp"):
 
 # PUMP CURRENT
 
-# The pump is pulsed rather than held in DC. With up held on, the down side draws
-# its whole current from the dump node, which the follower feeds with 10 uA at
-# most, so dump collapses and the replica sets the up side 30% high. Each current
-# is the charge of a 0.75 ns pulse less that of a 0.25 ns pulse, which also
-# cancels the charge that the switches inject.
-PUMP = """
-vsup vdda 0 {{vdd}}
-xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
-xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdtcload ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PUMP CODE AND HELD VCTRL
-{code}
-vpreset preset 0 0
-vhold vctrl 0 {vctrl}
-
-* STEERING
-{steering}
-xcp vdda 0 up upb dn dnb cp0 cp1 cp2 cp3 cp4 preset ib_cp vpre vctrl chargepump
-
-.control
-set num_threads=1
-tran 10p {stop} 0 100p
-{measures}
-let pump_up = (up_wide - up_narrow)/{extra}
-let pump_down = (down_narrow - down_wide)/{extra}
-echo "pump_up = $&pump_up"
-echo "pump_down = $&pump_down"
-.endc
-"""
-
-PUMP_SETTLE = 100e-9            # s before the first pulse
-PUMP_SLOT = 40e-9               # s, so the dump node recovers between pulses
-PUMP_WIDTHS = (0.25e-9, 0.75e-9)
-PUMP_EDGE = 40e-12
+PUMP_DECK = ROOT / "benches" / "pump_unit.sp"
 
 
 def pump_deck(corner, code=PUMP_CODE, vctrl=PUMP_VCTRL):
-    narrow, wide = PUMP_WIDTHS
-    starts = [PUMP_SETTLE + k * PUMP_SLOT for k in range(4)]
-
-    # up narrow, up wide, down narrow, down wide
-    steering = []
-    for side, slots in (("up", starts[:2]), ("dn", starts[2:])):
-        pulses = list(zip(slots, (narrow, wide)))
-        steering.append(steering_source(side, pulses, bar=False))
-        steering.append(steering_source(side + "b", pulses, bar=True))
-
-    measures = []
-    names = ["up_narrow", "up_wide", "down_narrow", "down_wide"]
-    for name, start in zip(names, starts):
-        measures.append(f"meas tran {name} integ i(vhold) from={start - 2e-9:.4g} to={start - 2e-9 + PUMP_SLOT:.4g}")
-
-    bits = "\n".join(f"vcp{bit} cp{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(5))
-    body = PUMP.format(code=bits, vctrl=vctrl, steering="\n".join(steering), measures="\n".join(measures),
-                       stop=f"{starts[-1] + PUMP_SLOT:.4g}", extra=f"{wide - narrow:.4g}")
-    return corner.deck(f"pump current at code {code}, vctrl {vctrl} V", body)
-
-
-def steering_source(node, pulses, bar):
-    """PWL of steering pulses. A true input rises for each pulse, a bar input falls."""
-    rest, active = ("{vdd}", "0") if bar else ("0", "{vdd}")
-    points = [f"0 {rest}"]
-    for start, width in pulses:
-        end = start + width
-        points.append(f"{start:.5g} {rest} {start + PUMP_EDGE:.5g} {active} {end:.5g} {active} {end + PUMP_EDGE:.5g} {rest}")
-    return f"v{node} {node} 0 pwl({' '.join(points)})"
+    return filled_deck(corner, PUMP_DECK, f"pump current at code {code}, vctrl {vctrl} V", code=code, vctrl=vctrl)
 
 
 def pump_unit(up, down, code=PUMP_CODE, tolerance=0.2):
@@ -165,25 +111,15 @@ def pump_currents(corner, code=PUMP_CODE):
 
 # LOOP FILTER
 
-FILTER = """
-vin vctrl 0 dc {vctrl} ac 1
-xlf vctrl 0 loopfilter
-.control
-set num_threads=1
-{runs}
-.endc
-"""
+FILTER_DECK = ROOT / "benches" / "filter_ac.sp"
 
 # Below the zero, near it and far above the pole.
 FILTER_FREQUENCIES = (1e3, 0.5e6, 100e6)
 
 
 def filter_deck(corner, vctrl=PUMP_VCTRL):
-    runs = []
-    for index, frequency in enumerate(FILTER_FREQUENCIES):
-        runs.append(f"ac lin 1 {frequency:g} {frequency:g}\nlet y = -i(vin)\nlet y_real = real(y)\nlet y_imag = imag(y)\n"
-                    f"echo \"y{index}_real = $&y_real\"\necho \"y{index}_imag = $&y_imag\"")
-    return corner.deck("loop filter admittance", FILTER.format(vctrl=vctrl, runs="\n".join(runs)))
+    frequencies = {f"f{index}": frequency for index, frequency in enumerate(FILTER_FREQUENCIES)}
+    return filled_deck(corner, FILTER_DECK, "loop filter admittance", vctrl=vctrl, **frequencies)
 
 
 def filter_values(frequencies, admittances, iterations=20):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from grainclk import model, model_bench
+from grainclk.blocks import Corner
 from grainclk.measure import MeasureError
 
 
@@ -239,15 +240,29 @@ def test_model_figures_at_nominal_values():
     assert all(np.isfinite(value) for value in figures.values())
 
 
-# STEERING
+# BENCH DECKS
 
-def test_steering_sources_are_complementary():
-    pulses = [(100e-9, 0.25e-9), (140e-9, 0.75e-9)]
-    true = model_bench.steering_source("up", pulses, bar=False).split("pwl(")[1].rstrip(")").split()
-    bar = model_bench.steering_source("upb", pulses, bar=True).split("pwl(")[1].rstrip(")").split()
-    assert true[0::2] == bar[0::2]
-    times = [float(value) for value in true[0::2]]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    levels = {"0": 0, "{vdd}": 1}
-    assert [levels[value] for value in true[1::2]] == [1 - levels[value] for value in bar[1::2]]
-    assert [levels[value] for value in true[1::2]] == [0, 0, 1, 1, 0, 0, 1, 1, 0]
+@pytest.fixture
+def corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    return Corner(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, tmp_path / "run")
+
+
+def bench_body(path):
+    lines = path.read_text().splitlines()
+    return [line for line in lines[1:] if line.strip().lower() != ".end"]
+
+
+def test_pump_deck_sets_only_parameters(corner):
+    lines = model_bench.pump_deck(corner, code=19, vctrl=0.85).splitlines()
+    assert lines[:5] == ["* pump current at code 19, vctrl 0.85 V", f".include {corner.header}",
+                         f".include {corner.netlist}", ".param vdd=1.8", ".param code=19 vctrl=0.85"]
+    assert lines[5:-1] == bench_body(model_bench.PUMP_DECK)
+    assert lines[-1] == ".end"
+
+
+def test_filter_deck_sets_only_parameters(corner):
+    lines = model_bench.filter_deck(corner).splitlines()
+    assert lines[4] == ".param vctrl=0.85 f0=1000 f1=500000 f2=100000000"
+    assert lines[5:-1] == bench_body(model_bench.FILTER_DECK)
