@@ -55,8 +55,9 @@ corner figures are in the notes of each block under `doc/notes/`.
 
 The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
-19, the loop filter from an AC run and the DTC's steps and INL (benches/dtc_inl.sp,
-two runs of six codes with every tap node read), and fits the phase-domain
+19 (benches/pump_unit.sp), the loop filter from an AC run at three frequencies
+(benches/filter_ac.sp) and the DTC's steps and INL (benches/dtc_inl.sp, two runs
+of six codes with every tap node read), and fits the phase-domain
 model to them. Each column is one `signoff sim` run of the model bench
 (build/signoff/model-tt, model-ss and model-ff), on the schematic's blocks.
 
