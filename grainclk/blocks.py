@@ -77,41 +77,18 @@ def band_bits(band):
 
 # OSCILLATOR PRESET
 
-OSCILLATOR = """
-vsup vdda 0 {{vdd}}
-xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
-xcpl ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
-xdtl ib_dtc ib_dtc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.param band=0 vc=0.85
-vctl vctrl_src 0 {{vc}}
-rctl vctrl_src vctrl 1k
-{bits}
-xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk div_clk clkbuf
-cload clk 0 200f
-* The divider's clock input, about 25 fF of TSPC gates behind the buffer's tap.
-cdivl div_clk 0 25f
-.control
-set num_threads=1
-{runs}
-.endc
-"""
+RING_DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_point.sp"
 
 
 def oscillator_frequencies(corner, points, name="preset_oscillator"):
-    """Ring frequency at clk_out (Hz) for each (band, vctrl) point."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))}}" for bit in range(4))
-    runs = []
-    for index, (band, vctrl) in enumerate(points):
-        half = 0.5 * corner.vdd
-        runs.append(f"alterparam band={band}\nalterparam vc={vctrl}\nreset\ntran 20p 40n\n"
-                    f"meas tran span{index} trig v(clk) val={half} rise=3 targ v(clk) val={half} rise=8\n"
-                    f"echo \"freq{index} = $&span{index}\"")
-    body = OSCILLATOR.format(bits=bits, runs="\n".join(runs))
-    figures = corner.run(name, corner.deck("ring frequency for the loop preset", body))
+    """Ring frequency at clk_out (Hz) for each (band, vctrl) point, one run a point."""
+    lines = RING_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     result = []
-    for index in range(len(points)):
-        span = figures.get(f"freq{index}")
+    for index, (band, vctrl) in enumerate(points):
+        settings = f".param band={int(band)} vc={float(vctrl)!r}"
+        text = corner.deck("ring frequency for the loop preset", "\n".join([settings, *body]))
+        span = corner.run(f"{name}_{index}", text).get("span")
         if span is None or span <= 0:
             raise SimulationError(f"no frequency for point {points[index]}")
         result.append(5 / span)
