@@ -46,6 +46,9 @@ xm8  vg vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 
 * OUTPUT MIRRORS
 xm10 ib_vco pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, 1:1
-xm11 ib_cp  pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA, 1:4
+* The pump takes a whole copy of the master and divides it by four in its own
+* reference. A W=1 copy ran 5% above a quarter of the master at tt, from its
+* narrow width.
+xm11 ib_cp  pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, 1:1
 xm12 ib_dtc pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, 1:2
 .ends

@@ -2,11 +2,13 @@
 
 * NMOS REFERENCE
 * ib_cp enters the cascode gate, and the drop across rbn leaves the unit
-* about 0.2 V of drain voltage, as in the output stack.
-xrbn ib_cp vbn vssa sky130_fd_pr__res_high_po w=0.5 l=75 $ 50 kOhm, 0.25 V at 5 uA
-xm1 vbn ib_cp sr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode at code-19 density
-xm2 sr vbn s0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one DAC unit
-xm6 s0 vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92 $ closed DAC switch, 5 of 7.5 uA
+* about 0.2 V of drain voltage, as in the output stack. The reference is four
+* DAC units with their cascodes and switches, so the 20 uA from biasgen sets
+* exactly 5 uA a unit.
+xrbn ib_cp vbn vssa sky130_fd_pr__res_high_po w=0.5 l=75 m=4 $ 12.5 kOhm, 0.25 V at 20 uA
+xm1 vbn ib_cp sr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ cascode at code-19 density
+xm2 sr vbn s0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four DAC units
+xm6 s0 vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.19 as=0.19 pd=1.92 ps=1.92 m=4 $ closed DAC switch, 5 of 7.5 uA a unit
 cw_ib ib_cp vssa 10f $ wire estimate
 
 * PMOS CASCODE BIAS

@@ -11,7 +11,7 @@ The pump is a pair of cascoded current sources whose switches sit in the source 
 | dn, dnb | input | from the pfd. dn high steers the down source to vctrl. dnb drives the dummy on the down side |
 | cp0 to cp4 | input | pump code, binary, cp0 is the LSB, CMOS levels. 10 to 19 in use |
 | preset | input | high ties vctrl to vpre through a transmission gate |
-| ib_cp | input | 5 uA sourced by biasgen into the pump's own reference |
+| ib_cp | input | 20 uA sourced by biasgen into the pump's own reference of four DAC units |
 | vpre | input | preset level from biasgen, 7/15 of vdda |
 | vctrl | output | pump output and control voltage |
 
@@ -47,4 +47,4 @@ mismatch_max_pct is taken from 1 ns one-sided pulses, in which the 2.5 pF on vct
 | code 19 up / down (uA) | 95.8 / 96.3 | 96.5 / 96.8 | 96.9 / 97.2 |
 | code 10 up / down (uA) | 52.2 / 52.3 | 52.4 / 52.4 | 52.5 / 52.5 |
 
-The pump draws 177 uA from vdda at code 19 and 111 uA at code 10 (tt_27C_1v80, DC). The cell holds 55 MOSFET instances (119 devices with the multipliers counted) and five 1 pF MIM caps (about 2,400 um2).
+The pump draws 177 uA from vdda at code 19 and 111 uA at code 10 (tt_27C_1v80, DC). The cell holds 55 MOSFET instances (128 devices with the multipliers counted) and five 1 pF MIM caps (about 2,400 um2).
