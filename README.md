@@ -78,7 +78,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
 | kvco_low, kvco_high | reported | 0.376 to 0.552 /V | oscillator, schematic | reported |
 | reset_delay | at most 10 ns | 0.513 ns (ss) | detector, schematic | met |
-| static_phase_error | at most 100 ps | 63.9 ps (ss, sample 8) | detector, schematic | met |
+| static_phase_error | at most 100 ps | 65.6 ps (ss, sample 8) | detector, schematic | met |
 | duty_low, duty_high | 45 to 55 % | 48.59 to 50.99 % | clock, schematic | met |
 | divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
 | dtc_range | at least 2 ns | 2.41 ns (ff) | delay, schematic | met |
@@ -88,13 +88,16 @@ signoff/grainclk.toml` in CI makes them all again.
 | dtc_dnl | 3 ps, reported | 0.93 ps (tt), 0.67 ps (ff), 4.82 ps (ss) | delay, schematic | reported |
 | sampler_sign | 0 wrong signs | 0 | sampler, schematic | met |
 | sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
-| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
-| phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
+| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.35 to 3.49 MHz | model, fitted to block runs | met |
+| phase_margin | at least 50 deg | 58.1 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 1.64 us (ss) | model, band kept | met |
 | frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
 
-The oscillator, detector, clock, divide, sampler and model figures are from
-the previous cells of those blocks, which did not change; the DTC and lock
-figures are from the unary DTC and the rounded fine code. The whole loop's
+The detector and model figures are from the pump bias that takes a whole
+copy of the biasgen master into a four-unit reference in the pump
+(note "Charge pump: unit current above 5 uA"). The oscillator, clock, divide and sampler
+figures are from the previous cells of those blocks, whose bias currents did
+not change. The DTC and lock figures are from the unary DTC and the rounded
+fine code, and the lock figures from the previous pump bias. The whole loop's
 lock transient against the model is in `doc/plots/lock_transient.png`.
