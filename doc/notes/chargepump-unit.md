@@ -25,7 +25,7 @@ In a 6 ns down pulse at tt after the change, the current rises over about 0.75 n
 
 - biasgen now gives the pump a whole copy of its master (W = 4, L = 1, 20 uA), the same device as the vco's copy.
 - The pump's reference (rbn, xm1, xm2 and the closed switch xm6) is four DAC units at the old density, so each DAC unit mirrors exactly a quarter of it. The reference gate and cascode voltages are those of the old cell.
-- The vco and dtc outputs are not touched. The DC deck gives the same ib_vco and ib_dtc, to five digits, before and after, at the three corners. The oscillator bench at tt_27C_1v80 gives the same figures to six digits before and after (output_low 280.004 MHz, output_high 1726.16 MHz, kvco 0.4419 to 0.4945 /V). After the change it gives output_high 1364.76 MHz and band_overlap 7.267% at ss_125C_1v71 and output_low 393.576 MHz at ff_m40C_1v89, as with the previous cell. The delay bench was not run again, so the dtc rests on its unchanged bias current alone.
+- The vco and dtc outputs are not touched. The DC deck gives the same ib_vco and ib_dtc, to five digits, before and after, at the three corners. The oscillator bench at tt_27C_1v80 gives the same figures to six digits before and after (output_low 280.004 MHz, output_high 1726.16 MHz, kvco 0.4419 to 0.4945 /V). After the change it gives output_high 1364.76 MHz and band_overlap 7.267% at ss_125C_1v71 and output_low 393.576 MHz at ff_m40C_1v89, equal to the previous cell's figures in the project's Results table (1364.8 MHz, 7.27 % and 393.6 MHz). The delay bench was not run again, so the dtc rests on its unchanged bias current alone.
 - biasgen draws 15 uA more from vdda.
 
 ib_cp is now 19.83 uA at tt, 15.91 uA at ss and 24.83 uA at ff, so 4.96, 3.98 and 6.21 uA a unit. The spread over corners is the V/R of biasgen and follows the filter resistor, as before.
