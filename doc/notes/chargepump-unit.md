@@ -19,7 +19,7 @@ The narrow copy carried 5.4% more than a quarter of the master. The rest of the 
 | unit before (uA) | 5.70 | 5.75 | 5.50 | 5.46 |
 | unit after (uA) | 5.39 | 5.46 | 5.19 | 5.14 |
 
-In a 6 ns down pulse at tt after the change, the current rises over about 0.75 ns and then settles at 96.5 uA (5.08 uA a unit). The 0.25/0.75 ns difference reads 6% above that settled current, while the 1/3 and 3/6 ns pairs read within 2% of it. Why the short pulses read high is not found yet. Holding vctrl through 1 kOhm and 2.5 pF, or setting reltol to 1e-4, moved the 0.25/0.75 ns figure by less than 0.5%. The detector bench, which measures between offsets of 50 ps and 1 ns through the pfd, gives 4.88 uA a unit at tt after the change.
+In a 6 ns down pulse at tt after the change, the current rises over about 0.75 ns and then settles at 96.5 uA (5.08 uA a unit). The 0.25/0.75 ns difference reads 6% above that settled current, while the 1/3 and 3/6 ns pairs read within 2% of it. Why the short pulses read high is not found yet. Holding vctrl through 1 kOhm and 2.5 pF, setting reltol to 1e-4, or cutting the maximum step from 100 to 10 ps moved the 0.25/0.75 ns figure by less than 0.5%. The detector bench, which measures between offsets of 50 ps and 1 ns through the pfd, gives 4.88 uA a unit at tt after the change.
 
 ## Fix
 
