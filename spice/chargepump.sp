@@ -3,8 +3,8 @@
 * NMOS REFERENCE
 * ib_cp enters the cascode gate, and the drop across rbn leaves the unit
 * about 0.2 V of drain voltage, as in the output stack. The reference is four
-* DAC units with their cascodes and switches, so the 20 uA from biasgen sets
-* exactly 5 uA a unit.
+* DAC units with their cascodes and switches, so each DAC unit carries a
+* quarter of the 20 uA from biasgen.
 xrbn ib_cp vbn vssa sky130_fd_pr__res_high_po w=0.5 l=75 m=4 $ 12.5 kOhm, 0.25 V at 20 uA
 xm1 vbn ib_cp sr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ cascode at code-19 density
 xm2 sr vbn s0 vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four DAC units

@@ -12,7 +12,7 @@ biasgen fed the pump through a W = 1 um copy of its W = 4 um master, meant as a 
 | ib_cp (uA) | 5.27 | 4.14 | 6.73 | 1:3.78, for 1:4 |
 | ib_dtc (uA) | 10.53 | 8.31 | 13.43 | 1:1.89, for 1:2 |
 
-The narrow copy carried 5.4% more than a quarter of the master. The rest of the 14% is in the pump. With the model bench's own pump deck (the charge of a wide pulse less that of a narrow one, code 19, vctrl 0.85 V) the unit at tt depends on the two pulse widths:
+The narrow copy carried 5.4% more than a quarter of the master, and the dtc's W = 2 um copy 5.3% more than a half. The rest of the 14% is in the pump's pulsed reading. With the model bench's own pump deck (the charge of a wide pulse less that of a narrow one, code 19, vctrl 0.85 V) the unit at tt depends on the two pulse widths:
 
 | Pulse widths (ns) | 0.25 / 0.75 | 0.75 / 1.5 | 1 / 3 | 3 / 6 |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ In a 6 ns down pulse at tt after the change, the current rises over about 0.75 n
 
 - biasgen now gives the pump a whole copy of its master (W = 4, L = 1, 20 uA), the same device as the vco's copy.
 - The pump's reference (rbn, xm1, xm2 and the closed switch xm6) is four DAC units at the old density, so each DAC unit mirrors exactly a quarter of it. The reference gate and cascode voltages are those of the old cell.
-- The vco and dtc outputs are not touched. The DC deck gives the same ib_vco and ib_dtc, to five digits, before and after, at the three corners. The oscillator bench at tt_27C_1v80 gives the same figures to six digits before and after (output_low 280.004 MHz, output_high 1726.16 MHz, kvco 0.4419 to 0.4945 /V). After the change it gives output_high 1364.76 MHz and band_overlap 7.267% at ss_125C_1v71 and output_low 393.576 MHz at ff_m40C_1v89, equal to the previous cell's figures in the project's Results table (1364.8 MHz, 7.27 % and 393.6 MHz). The delay bench was not run again, so the dtc rests on its unchanged bias current alone.
+- The vco and dtc outputs are not touched. The dtc copy stays 5% above half the master, because every delay figure was measured at that current. The DC deck gives the same ib_vco and ib_dtc, to five digits, before and after, at the three corners. The oscillator bench at tt_27C_1v80 gives the same figures to six digits before and after (output_low 280.004 MHz, output_high 1726.16 MHz, kvco 0.4419 to 0.4945 /V). After the change it gives output_high 1364.76 MHz and band_overlap 7.267% at ss_125C_1v71 and output_low 393.576 MHz at ff_m40C_1v89, equal to the previous cell's figures in the project's Results table (1364.8 MHz, 7.27 % and 393.6 MHz). The delay bench was not run again, so the dtc rests on its unchanged bias current alone.
 - biasgen draws 15 uA more from vdda.
 
 ib_cp is now 19.83 uA at tt, 15.91 uA at ss and 24.83 uA at ff, so 4.96, 3.98 and 6.21 uA a unit. The spread over corners is the V/R of biasgen and follows the filter resistor, as before.
