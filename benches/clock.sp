@@ -1,4 +1,4 @@
-clock: ring and clkbuf at 1.0 GHz into 200 fF, divider on the tap
+clock: ring and clkbuf at 1.0 GHz into 200 fF, divider on the tap, output gate toggled
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -21,9 +21,15 @@ rb1 b1_src b1 1k
 rb2 b2_src b2 1k
 rb3 b3_src b3 1k
 
+* OUTPUT GATE ENABLE
+* Held open through the search and the duty cycles. The control section then
+* rewrites the waveform with toggles at set phases against the tap.
+vgate gate_src 0 pwl(0 {vdd} 1 {vdd})
+rgate gate_src gate_en 1k
+
 * RING, BUFFER, DIVIDER
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xclkbuf vdda_buf 0 ring clk_out div_clk clkbuf
+xclkbuf vdda_buf 0 ring clk_out div_clk gate_en clkbuf
 cload clk_out 0 200f
 xdivider vdda 0 div_clk 0 0 vdda 0 vdda div_out divider $ ratio 20
 cdiv div_out 0 10f
@@ -63,7 +69,7 @@ alter vb1 dc = $&supply
 alter vb2 dc = $&supply
 alter vb3 dc = $&supply
 stop when time = $&segment
-tran 20p 75n 0 20p
+tran 20p 165n 0 20p
 while step lt 9
   let last = length(time) - 1
   let prior = last - 1
@@ -155,6 +161,8 @@ while step lt 9
   end
   if step lt 9
     stop when time = $&pause
+  else
+    stop when time = 75n
   end
   resume
 end
@@ -240,5 +248,176 @@ if ok = 1
 end
 echo band_code = $&code
 echo vctrl_v = $&vc
+
+* GATE SCHEDULE
+* Sixteen enable moves, alternately closing and opening the gate, about five
+* ring periods apart. The run pauses before each and places it at a set offset
+* from the tap's rising edge three periods ahead, predicted from the last four
+* tap edges. The synchroniser samples near that edge, so both kinds of move
+* meet the edge itself, both sides of it within 80 ps, and mid-period.
+compose offset values 0 0 (-10) 10 20 (-20) (-40) 40 80 (-80) (-5) 5 (-500) 250 500 (-250)
+let moves = length(offset)
+let period = (rprev - first)/14
+let points = vector(6)
+let points[0] = 0
+let level = supply
+let k = 0
+while k lt moves
+  let last = length(time) - 1
+  let prior = last - 1
+  let da = v(div_clk)[1,$&last]
+  let db = v(div_clk)[0,$&prior]
+  let ta = time[1,$&last]
+  let tb = time[0,$&prior]
+  let tapup = (da gt half) and (db le half)
+  let tapx = tb + (half - db)*(ta - tb)/(da - db + 1e-9)
+  let recent = vecmax(tapx*tapup)
+  let next = tapup and (tapx lt recent - 3.5*period)
+  let period = (recent - vecmax(tapx*next))/4
+  let at = recent + 3*period + 1e-12*offset[k]
+  let points[1] = level
+  let points[2] = at - 50p
+  let points[3] = level
+  let level = supply - level
+  let points[4] = at + 50p
+  let points[5] = level
+  alter @vgate[pwl] = points
+  let pause = at + 2*period
+  if k lt moves - 1
+    stop when time = $&pause
+  end
+  resume
+  let k = k + 1
+end
+
+* GATE WINDOW
+* From a quarter period after a tap edge, when clk_out is low, to the same
+* point after the last tap edge, so every edge inside is whole.
+let last = length(time) - 1
+let prior = last - 1
+let va = v(clk_out)[1,$&last]
+let vb = v(clk_out)[0,$&prior]
+let da = v(div_clk)[1,$&last]
+let db = v(div_clk)[0,$&prior]
+let ga = v(gate_en)[1,$&last]
+let gb = v(gate_en)[0,$&prior]
+let ta = time[1,$&last]
+let tb = time[0,$&prior]
+let span = ta - tb
+let tapup = (da gt half) and (db le half)
+let tapx = tb + (half - db)*span/(da - db + 1e-9)
+let next = tapup and (tapx gt 75n)
+let begin = vecmin(tapx*next + never*(1 - next)) + period/4
+let next = tapup and (tapx lt ta[length(ta) - 1] - period)
+let finish = vecmax(tapx*next) + period/4
+let inside = (tb gt begin) and (ta lt finish)
+let cross = tb + (half - vb)*span/(va - vb + 1e-9)
+let rising = (va gt half) and (vb le half) and inside
+let falling = (va lt half) and (vb ge half) and inside
+let either = rising or falling
+let taps = tapup and (tapx gt begin) and (tapx lt finish)
+let lowup = mean((va gt low) and (vb le low) and inside)*length(inside)
+let highup = mean((va gt high) and (vb le high) and inside)*length(inside)
+let highdown = mean((va lt high) and (vb ge high) and inside)*length(inside)
+let lowdown = mean((va lt low) and (vb ge low) and inside)*length(inside)
+let gatex = tb + (half - gb)*span/(ga - gb + 1e-9)
+let gatemove = ((ga gt half) and (gb le half)) or ((ga lt half) and (gb ge half))
+
+* PULSES ON CLK_OUT
+* A half cycle under 40% of the period, or an edge that crosses 10% of the
+* supply without reaching 90% (or the reverse), is a runt. The first crossing
+* is measured from the window's start and is not judged.
+let edges = mean(either)*length(either)
+let runts = abs(lowup - highup) + abs(highdown - lowdown)
+let openings = 0
+let closings = 0
+let cycles = 0
+let gdmin = 100
+let gdmax = 0
+let before = begin
+let high_now = 0
+let n = 0
+while n lt edges
+  let next = either and (cross gt before)
+  let at = vecmin(cross*next + never*(1 - next))
+  let width = at - before
+  if n gt 0 & width lt 0.4*period
+    let runts = runts + 1
+  end
+  if high_now = 0
+    let cycles = cycles + 1
+    if width gt 1.5*period
+      let openings = openings + 1
+      let closings = closings + 1
+    end
+  else
+    let duty = 100*width/period
+    if n gt 0 & duty lt gdmin
+      let gdmin = duty
+    end
+    if n gt 0 & duty gt gdmax
+      let gdmax = duty
+    end
+  end
+  let high_now = 1 - high_now
+  let before = at
+  let n = n + 1
+end
+if high_now = 0 & finish - before gt 1.5*period
+  let closings = closings + 1
+end
+let taken = mean(taps)*length(taps)
+let shut = taken - cycles
+
+* LATENCY
+* Tap edges from each move of gate_en to the first rising edge of clk_out
+* after an opening, or to the last falling edge after a closing.
+let lmin = 100
+let lmax = 0
+let nearest = 1
+let toggles = mean(gatemove)*length(gatemove)
+let before = begin - 2*period
+let k = 0
+while k lt moves
+  let next = gatemove and (gatex gt before)
+  let at = vecmin(gatex*next + never*(1 - next))
+  if at lt never
+    let next = gatemove and (gatex gt at)
+    let following = vecmin(gatex*next + never*(1 - next))
+    let near = vecmin(abs(tapx - at)*tapup + never*(1 - tapup))
+    if near lt nearest
+      let nearest = near
+    end
+    if k - 2*floor(k/2) = 1
+      let next = rising and (cross gt at)
+      let effect = vecmin(cross*next + never*(1 - next))
+    else
+      let next = falling and (cross gt at) and (cross lt following)
+      let effect = vecmax(cross*next)
+    end
+    let count = mean(tapup and (tapx gt at) and (tapx lt effect))*length(tapup)
+    if count lt lmin
+      let lmin = count
+    end
+    if count gt lmax
+      let lmax = count
+    end
+    let before = at
+  end
+  let k = k + 1
+end
+let nearest = 1e12*nearest
+
+echo gate_toggles = $&toggles
+echo gate_openings = $&openings
+echo gate_closings = $&closings
+echo gate_open_cycles = $&cycles
+echo gate_closed_cycles = $&shut
+echo gate_runts = $&runts
+echo gate_duty_min_pct = $&gdmin
+echo gate_duty_max_pct = $&gdmax
+echo gate_latency_min = $&lmin
+echo gate_latency_max = $&lmax
+echo gate_nearest_ps = $&nearest
 .endc
 .end

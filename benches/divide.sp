@@ -23,7 +23,7 @@ rb3 b3_src b3 1k
 
 * RING, BUFFER, DIVIDER
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk_out div_clk clkbuf
+xbuf vdda 0 ring clk_out div_clk vdda clkbuf
 cclk clk_out 0 200f
 xdiv vdda_div 0 div_clk p0 p1 p2 p3 p4 out divider
 cdtc out 0 10f

@@ -25,7 +25,7 @@ rb3 b3_src b3 1k
 
 * OSCILLATOR AND BUFFER
 xvco vdda_vco 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk_out div_clk clkbuf
+xbuf vdda 0 ring clk_out div_clk vdda clkbuf
 cclk clk_out 0 200f
 cdiv div_clk 0 5f
 

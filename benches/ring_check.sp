@@ -22,7 +22,7 @@ vb3 b3 0 {vdd*bit(band, 8)}
 
 * RING, BUFFER AND LOADS
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk div_clk clkbuf
+xbuf vdda 0 ring clk div_clk vdda clkbuf
 cload clk 0 200f
 * the divider's clock input, about 25 fF of TSPC gates behind the buffer's tap
 cdivl div_clk 0 25f

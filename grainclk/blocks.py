@@ -87,7 +87,7 @@ vctl vctrl_src 0 {{vc}}
 rctl vctrl_src vctrl 1k
 {bits}
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk div_clk clkbuf
+xbuf vdda 0 ring clk div_clk vdda clkbuf
 cload clk 0 200f
 * The divider's clock input, about 25 fF of TSPC gates behind the buffer's tap.
 cdivl div_clk 0 25f

@@ -13,7 +13,7 @@ xlf vctrl vssa loopfilter
 
 * OSCILLATOR AND BUFFER
 xvco vdda vssa vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda vssa ring clk_out div_clk clkbuf
+xbuf vdda vssa ring clk_out div_clk vdda clkbuf
 
 * FEEDBACK PATH
 xdiv vdda vssa div_clk p0 p1 p2 p3 p4 div divider
