@@ -69,6 +69,11 @@ alter vb1 dc = $&supply
 alter vb2 dc = $&supply
 alter vb3 dc = $&supply
 stop when time = $&segment
+let pause = 75n
+while pause lt 151n
+  stop when time = $&pause
+  let pause = pause + 5n
+end
 tran 20p 165n 0 20p
 while step lt 9
   let last = length(time) - 1
@@ -161,8 +166,6 @@ while step lt 9
   end
   if step lt 9
     stop when time = $&pause
-  else
-    stop when time = 75n
   end
   resume
 end
@@ -250,11 +253,13 @@ echo band_code = $&code
 echo vctrl_v = $&vc
 
 * GATE SCHEDULE
-* Sixteen enable moves, alternately closing and opening the gate, about five
-* ring periods apart. The run pauses before each and places it at a set offset
-* from the tap's rising edge three periods ahead, predicted from the last four
-* tap edges. The synchroniser samples near that edge, so both kinds of move
-* meet the edge itself, both sides of it within 80 ps, and mid-period.
+* Sixteen enable moves, alternately closing and opening the gate, one in each
+* 5 ns from 75 ns on. At each pause the move is placed at a set offset from
+* the tap's rising edge two periods ahead, predicted from the last four tap
+* edges. The synchroniser samples near that edge, so both kinds of move meet
+* the edge itself, both sides of it within 80 ps, and mid-period. The pauses
+* are all set before the run starts: stops set while the run was paused were
+* passed over in two of ten samples at ss.
 compose offset values 0 0 (-10) 10 20 (-20) (-40) 40 80 (-80) (-5) 5 (-500) 250 500 (-250)
 let moves = length(offset)
 let period = (rprev - first)/14
@@ -274,7 +279,7 @@ while k lt moves
   let recent = vecmax(tapx*tapup)
   let next = tapup and (tapx lt recent - 3.5*period)
   let period = (recent - vecmax(tapx*next))/4
-  let at = recent + 3*period + 1e-12*offset[k]
+  let at = recent + 2*period + 1e-12*offset[k]
   let points[1] = level
   let points[2] = at - 50p
   let points[3] = level
@@ -282,10 +287,6 @@ while k lt moves
   let points[4] = at + 50p
   let points[5] = level
   alter @vgate[pwl] = points
-  let pause = at + 2*period
-  if k lt moves - 1
-    stop when time = $&pause
-  end
   resume
   let k = k + 1
 end
