@@ -317,18 +317,20 @@ let rising = (va gt half) and (vb le half) and inside
 let falling = (va lt half) and (vb ge half) and inside
 let either = rising or falling
 let taps = tapup and (tapx gt begin) and (tapx lt finish)
-let lowup = mean((va gt low) and (vb le low) and inside)*length(inside)
-let highup = mean((va gt high) and (vb le high) and inside)*length(inside)
-let highdown = mean((va lt high) and (vb ge high) and inside)*length(inside)
-let lowdown = mean((va lt low) and (vb ge low) and inside)*length(inside)
+let lowup = floor(mean((va gt low) and (vb le low) and inside)*length(inside) + 0.5)
+let highup = floor(mean((va gt high) and (vb le high) and inside)*length(inside) + 0.5)
+let highdown = floor(mean((va lt high) and (vb ge high) and inside)*length(inside) + 0.5)
+let lowdown = floor(mean((va lt low) and (vb ge low) and inside)*length(inside) + 0.5)
 let gatex = tb + (half - gb)*span/(ga - gb + 1e-9)
 let gatemove = ((ga gt half) and (gb le half)) or ((ga lt half) and (gb ge half))
 
 * PULSES ON CLK_OUT
 * A half cycle under 40% of the period, or an edge that crosses 10% of the
 * supply without reaching 90% (or the reverse), is a runt. The first crossing
-* is measured from the window's start and is not judged.
-let edges = mean(either)*length(either)
+* is measured from the window's start and is not judged. Counts taken as a
+* mean times a length are rounded, because the product can land just above
+* the whole number and add a pass with no crossing.
+let edges = floor(mean(either)*length(either) + 0.5)
 let runts = abs(lowup - highup) + abs(highdown - lowdown)
 let openings = 0
 let closings = 0
@@ -367,7 +369,7 @@ end
 if high_now = 0 & finish - before gt 1.5*period
   let closings = closings + 1
 end
-let taken = mean(taps)*length(taps)
+let taken = floor(mean(taps)*length(taps) + 0.5)
 let shut = taken - cycles
 
 * LATENCY
@@ -376,7 +378,7 @@ let shut = taken - cycles
 let lmin = 100
 let lmax = 0
 let nearest = 1
-let toggles = mean(gatemove)*length(gatemove)
+let toggles = floor(mean(gatemove)*length(gatemove) + 0.5)
 let before = begin - 2*period
 let k = 0
 while k lt moves
@@ -396,7 +398,7 @@ while k lt moves
       let next = falling and (cross gt at) and (cross lt following)
       let effect = vecmax(cross*next)
     end
-    let count = mean(tapup and (tapx gt at) and (tapx lt effect))*length(tapup)
+    let count = floor(mean(tapup and (tapx gt at) and (tapx lt effect))*length(tapup) + 0.5)
     if count lt lmin
       let lmin = count
     end
