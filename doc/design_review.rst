@@ -103,7 +103,10 @@ yet and the case is listed in ``signoff/pending``.
      - corrupts the tile
      - A glitch-free gate on clk_out, closed from the start of a band search
        until lock.
-     - Pending (band search and gate not built).
+     - Gate in clkbuf: the clock bench moves gate_en 16 times at set offsets
+       from the tap edge and prints gate_runts = 0 at every corner and sample
+       (printed, not a row). The sequencer's enable: pending (logic not built,
+       gate_en tied high in the top cell).
    * - S3
      - The fb domain runs at up to 1/15 ns during hops and band search, not
        at 50 MHz, so a netlist timed at 20 ns fails setup.

@@ -94,7 +94,11 @@ signoff/grainclk.toml` in CI makes them all again.
 | frac_spur, jitter | -35 dBc, 15 ps | not measured | model | pending |
 | logic and flow rows | | not built | | pending |
 
-The oscillator, detector, clock, divide, sampler and model figures are from
-the previous cells of those blocks, which did not change; the DTC and lock
+The clock figures are from clkbuf with its output gate. The oscillator,
+divide, model and lock figures were made with clkbuf before the gate and the
+tap's own restore stage; of those benches only the oscillator was run again,
+at tt alone (notes, "clkbuf: clock gate on clk_out"). The detector and
+sampler figures are from the previous cells of those blocks, which did not
+change; the DTC and lock
 figures are from the unary DTC and the rounded fine code. The whole loop's
 lock transient against the model is in `doc/plots/lock_transient.png`.

@@ -39,8 +39,8 @@ c and f.
 | vco | band range over 0.5 to 1.2 V | 280 to 1726 MHz | schematic, oscillator bench, tt_27C_1v80 |
 | vco | Kvco/f over bands and window | 0.442 to 0.494 /V | schematic, oscillator bench, tt_27C_1v80 |
 | vco | least band overlap | 13.2 % | schematic, oscillator bench, tt_27C_1v80 |
-| clkbuf | duty at 1.0 GHz into 200 fF, 10 mismatch samples | 48.74 to 50.41 % | schematic, clock bench, tt_27C_1v80 |
-| clkbuf | supply at 1 GHz into 200 fF | 1.36 mW | schematic, clock bench, tt_27C_1v80 |
+| clkbuf | duty at 1.0 GHz into 200 fF, 10 mismatch samples | 48.92 to 50.61 % | schematic, clock bench, tt_27C_1v80 |
+| clkbuf | supply at 1 GHz into 200 fF, output gate open | 1.47 mW | schematic, clock bench, tt_27C_1v80 |
 | pfd | reset delay | 0.390 ns | schematic, detector bench, tt_27C_1v80 |
 | chargepump | static phase error, worst of 10 samples | 45.9 ps | schematic, detector bench, tt_27C_1v80 |
 | chargepump | Icp up and down, code 19 at 0.85 V | 97.9 and 98.9 µA | schematic, detector bench, tt_27C_1v80 |
