@@ -79,7 +79,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | kvco_low, kvco_high | reported | 0.376 to 0.552 /V | oscillator, schematic | reported |
 | reset_delay | at most 10 ns | 0.513 ns (ss) | detector, schematic | met |
 | static_phase_error | at most 100 ps | 63.9 ps (ss, sample 8) | detector, schematic | met |
-| duty_low, duty_high | 45 to 55 % | 48.59 to 50.99 % | clock, schematic | met |
+| duty_low, duty_high | 45 to 55 % | 48.54 (ss) to 51.48 % (ff) | clock, schematic, clkbuf with its output gate | met |
 | divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
 | dtc_range | at least 2 ns | 2.41 ns (ff) | delay, schematic | met |
 | dtc_fine_step | at most 15 ps | 6.00 ps (ss) | delay, schematic | met |
