@@ -40,13 +40,13 @@ Schematic, `signoff sim signoff/grainclk.toml clock --corner CORNER -j 1`, folde
 | ss_125C_1v71, 10 samples | clkgate-clock-ss | 48.54 to 50.58 | 0 | 48.48 to 50.67 | 1 to 3 | 0.76 to 1.70 | 92.8 to 94.1, 84.0 to 86.3 | 788.0 to 795.0 |
 | ff_m40C_1v89, 10 samples | clkgate-clock-ff | 50.06 to 51.48 | 0 | 50.07 to 51.52 | 1 to 3 | 0.0015 to 1.32 | 61.3 to 65.4, 50.6 to 52.1 | 840.1 to 851.4 |
 
-Every sample saw 16 moves, 8 openings and 8 closings, except sample 7 at tt, whose ninth opening was a fault of the deck's count (below). The tt run was made before that fix, the ss and ff runs after it. The rise at ss is 4 to 5 ps slower than the 89 ps recorded before the gate (notes, "clkbuf: output edges at the slow corner"), still under 100 ps. Its cause has not been traced. Before the gate, the same bench gave a duty of 48.74 to 50.41% and 748 to 758 µA over the 10 samples at tt (clkgate-base-clock-tt). The gate and its synchroniser add about 60 µA, so clkbuf draws 1.47 mW at 1 GHz and tt against its budget of 1.5 mW. The synchroniser's clock (sck and sckb, 16 gates toggling every cycle) takes most of it.
+Every sample saw 16 moves, 8 openings and 8 closings, except sample 7 at tt, whose ninth opening was a fault of the deck's count (below). The tt run was made before that fix, the ss and ff runs after it. The rise at ss is 4 to 5 ps slower than the 89 ps recorded before the gate (notes, "clkbuf: output edges at the slow corner"), still under 100 ps. Its cause has not been traced. Before the gate, the same bench gave a duty of 48.74 to 50.41% and 748 to 758 µA over the 10 samples at tt (clkgate-base-clock-tt). The gate and its synchroniser add about 60 µA, so clkbuf draws 1.47 mW at 1 GHz and tt against its budget of 1.5 mW. We expect most of it to be the synchroniser's clock (sck and sckb, 16 gates toggling every cycle), but no run has split the current.
 
 The delay from the ring to clk_out grew by about 6 ps (scratch run at nominal tt, ring at band 13 and 0.807 V, with an earlier sizing of the enable driver and a 12 µm enable device).
 
 ## First cut: en too slow
 
-In the first cut the slave of the second flop drove en through a 2/1 µm inverter into an 18 µm enable device, and sck came from a 0.84/0.42 µm inverter. In a scratch run of the clock deck at nominal tt, en settled 364 ps after n2 fell, 143 ps before n2 rose. The stage delays in that run were 70 ps to sck, 60 ps more to sckb, on which the slave's p-channel gate waits, and 190 to 270 ps from sck to en. At ss the same chain would not settle inside half a period.
+In the first cut the slave of the second flop drove en through a 2/1 µm inverter into an 18 µm enable device, and sck came from a 0.84/0.42 µm inverter. In a scratch run of the clock deck at nominal tt, en settled 364 ps after n2 fell, 143 ps before n2 rose. In that run sck rose 91 ps after n2 fell, and en crossed mid-supply 190 ps (opening) and 273 ps (closing) after sck. The chain is slower at ss, so this left too little margin there. The first cut was not run at ss.
 
 The enable device went to 10 µm and the clock device to 8 µm, the slave's gate to 0.84 µm, the inverters to 2/1 µm (sck), 1.68/0.84 µm (sckb) and 3/2 µm (en). en then settled 336 ps after n2 fell at ss (170 ps to spare at 1 GHz) and 209 ps at ff (292 ps to spare), in scratch runs at nominal corners.
 
