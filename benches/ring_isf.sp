@@ -31,7 +31,7 @@ vb3 b3 0 {vdd*bit(band, 8)}
 
 * OSCILLATOR AND BUFFER
 xvco vdda 0 vctrl b0 b1 b2 b3 ib_vco ring vco
-xbuf vdda 0 ring clk_out div_clk clkbuf
+xbuf vdda 0 ring clk_out div_clk vdda clkbuf
 cclk clk_out 0 200f
 cdiv div_clk 0 25f
 
