@@ -54,21 +54,44 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 + fine5 fine4 fine3 fine2 fine1 fine0]
 + [p4 p3 p2 p1 p0 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0] to_analog
 
-* The ring's bias filter and the open plates of its band bank start where a
-* long run of the ring alone leaves them, because the plates are pumped by the
-* ring's swing for microseconds and the ring drifts with them.
-.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.xvco.gf)={ring_bias}
-.ic v(x1.xvco.bp0_0)={plate00} v(x1.xvco.bp0_1)={plate01} v(x1.xvco.bp0_2)={plate02}
-.ic v(x1.xvco.bp1_0)={plate10} v(x1.xvco.bp1_1)={plate11} v(x1.xvco.bp1_2)={plate12}
-.ic v(x1.xvco.bp2_0)={plate20} v(x1.xvco.bp2_1)={plate21} v(x1.xvco.bp2_2)={plate22}
-.ic v(x1.xvco.bp3_0)={plate30} v(x1.xvco.bp3_1)={plate31} v(x1.xvco.bp3_2)={plate32}
+* START
+* The whole loop has no DC operating point that gmin or source stepping finds at
+* ff, so the run starts with uic from each block's own operating point. The
+* filter, the ring's bias, node and plate levels come from a long run of the
+* ring alone (its open plates are pumped by its swing for microseconds), and the
+* bias and pump nodes from an operating point of those blocks at code 0. The
+* supply is at vdd from the start, and the logic and divider nodes start low and
+* settle in the first nanosecond, before reset ends. Ring1 and its plates start
+* 0.1 V below their means, together, so the ring leaves its balance at once.
+.ic v(vdda)={vdd}
+.ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
+.ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn} v(x1.xbuf.g1)={ring_g1}
+.ic v(x1.ring)={ring_out} v(x1.xvco.ring1)={ring_ring1 - 0.1} v(x1.xvco.ring2)={ring_ring2}
+.ic v(x1.xvco.bn0)={vdd*(1 - bit(band, 1))} v(x1.xvco.bn1)={vdd*(1 - bit(band, 2))}
+.ic v(x1.xvco.bn2)={vdd*(1 - bit(band, 4))} v(x1.xvco.bn3)={vdd*(1 - bit(band, 8))}
+.ic v(x1.xvco.bp0_0)={plate00} v(x1.xvco.bp0_1)={plate01 - 0.1} v(x1.xvco.bp0_2)={plate02}
+.ic v(x1.xvco.bp1_0)={plate10} v(x1.xvco.bp1_1)={plate11 - 0.1} v(x1.xvco.bp1_2)={plate12}
+.ic v(x1.xvco.bp2_0)={plate20} v(x1.xvco.bp2_1)={plate21 - 0.1} v(x1.xvco.bp2_2)={plate22}
+.ic v(x1.xvco.bp3_0)={plate30} v(x1.xvco.bp3_1)={plate31 - 0.1} v(x1.xvco.bp3_2)={plate32}
+.ic v(x1.xbias.pg)={bias_pg} v(x1.xbias.vg)={bias_vg} v(x1.xbias.o1)={bias_o1}
+.ic v(x1.xbias.da)={bias_da} v(x1.xbias.tail)={bias_tail} v(x1.xbias.vr)={bias_vr}
+.ic v(x1.ib_vco)={bias_ib_vco} v(x1.ib_cp)={bias_ib_cp} v(x1.ib_dtc)={bias_ib_dtc} v(x1.vpre)={bias_vpre}
+.ic v(x1.xcp.vbn)={bias_cp_vbn} v(x1.xcp.sr)={bias_cp_sr} v(x1.xcp.s0)={bias_cp_s0} v(x1.xcp.vbpc)={bias_cp_vbpc}
+.ic v(x1.xcp.vbpr)={bias_cp_vbpr} v(x1.xcp.spr)={bias_cp_spr} v(x1.xcp.xn)={bias_cp_xn} v(x1.xcp.d0)={bias_cp_d0}
+.ic v(x1.xcp.d1)={bias_cp_d1} v(x1.xcp.d2)={bias_cp_d2} v(x1.xcp.d3)={bias_cp_d3} v(x1.xcp.d4)={bias_cp_d4}
+.ic v(x1.xcp.sn)={bias_cp_sn} v(x1.xcp.sd)={bias_cp_sd} v(x1.xcp.dnl)={bias_cp_dnl} v(x1.xcp.xp)={bias_cp_xp}
+.ic v(x1.xcp.sp)={bias_cp_sp} v(x1.xcp.su)={bias_cp_su} v(x1.xcp.upl)={bias_cp_upl} v(x1.xcp.rxn)={bias_cp_rxn}
+.ic v(x1.xcp.rsn)={bias_cp_rsn} v(x1.xcp.rxp)={bias_cp_rxp} v(x1.xcp.rsp)={bias_cp_rsp} v(x1.xcp.vbp)={bias_cp_vbp}
+.ic v(x1.xcp.vrep)={bias_cp_vrep} v(x1.xcp.da)={bias_cp_da} v(x1.xcp.ta)={bias_cp_ta} v(x1.xcp.dump)={bias_cp_dump}
+.ic v(x1.xcp.db)={bias_cp_db} v(x1.xcp.tb)={bias_cp_tb} v(x1.xcp.presetb)={bias_cp_presetb}
+.ic v(x1.xdtc.vbp)={bias_dtc_vbp}
 .csparam stop={stop}
 
 .control
 set num_threads=1
 option noinit
 option klu
-tran 20p $&stop 0 20p
+tran 20p $&stop 0 20p uic
 wrdata loop.wrdata v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk)
 + v(p4) v(p3) v(p2) v(p1) v(p0) v(x1.xlf.nz) i(vsup)
 rusage

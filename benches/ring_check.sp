@@ -28,8 +28,9 @@ cload clk 0 200f
 cdivl div_clk 0 25f
 
 * The open plates of the band bank float on their switches' junctions and are
-* pumped by the ring's swing for microseconds, so the ring is read, and its
-* plates and bias filter are saved for the loop's start, at the end of a long run.
+* pumped by the ring's swing for microseconds, so the ring is read at the end of
+* a long run, and its bias, node and plate levels are saved there for the loop's
+* start. The bias filter settles in 5 of its 88 ns time constants.
 .csparam stop={stop}
 .csparam window={window}
 
@@ -43,6 +44,18 @@ meas tran span trig v(clk) val=half rise=1 td=start targ v(clk) val=half rise=41
 meas tran gf_mean avg v(xvco.gf) from=start to=$&stop
 echo "ring_span = $&span"
 echo "ring_gf = $&gf_mean"
+meas tran vp_mean avg v(xvco.vp) from=start to=$&stop
+meas tran vn_mean avg v(xvco.vn) from=start to=$&stop
+meas tran out_mean avg v(ring) from=start to=$&stop
+meas tran ring1_mean avg v(xvco.ring1) from=start to=$&stop
+meas tran ring2_mean avg v(xvco.ring2) from=start to=$&stop
+meas tran coupled_mean avg v(xbuf.g1) from=start to=$&stop
+echo "ring_vp = $&vp_mean"
+echo "ring_vn = $&vn_mean"
+echo "ring_out = $&out_mean"
+echo "ring_ring1 = $&ring1_mean"
+echo "ring_ring2 = $&ring2_mean"
+echo "ring_g1 = $&coupled_mean"
 meas tran plate00 avg v(xvco.bp0_0) from=start to=$&stop
 meas tran plate01 avg v(xvco.bp0_1) from=start to=$&stop
 meas tran plate02 avg v(xvco.bp0_2) from=start to=$&stop

@@ -10,14 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model
+from . import blocks, measure, model, model_bench
 from .blocks import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "rtl" / "grainclk_frac.vvp"
 F_REF = 50e6
 T_REF = 1 / F_REF
-UNIT_CURRENT = 5e-6
 
 # DECKS
 # The loop decks under benches/ are plain ngspice. Each run writes their
@@ -51,7 +50,7 @@ def setup_lines(corner, preset, stop, ref_start, pump_on):
         "frac_en": 1, "n_int": preset["n_int"], "f_frac": preset["f_frac"], "gain_code": gain_code,
         "k_code": k_code, "band": preset["band"], "trim": TRIM_MIDDLE,
         "vctrl": preset["vctrl"], "vc1": preset.get("vc1", preset["vctrl"]),
-        "ring_bias": preset["ring_bias"], **preset["plates"],
+        **preset["ring_state"], **preset["bias"],
     }
     return include_lines(corner) + [f".param {name}={value:.12g}" for name, value in values.items()]
 
@@ -122,22 +121,40 @@ RING_RUN = 2e-6
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
+RING_NODES = ["gf", "vp", "vn", "out", "ring1", "ring2", "g1"]
 
 
 def ring_check(corner, band, vctrl, name):
-    """Ring frequency (Hz), bias filter voltage and band-bank plate voltages,
-    read over the last 100 ns of a 2 us run of the ring alone."""
+    """Ring frequency (Hz) and the levels of its bias, nodes and band-bank
+    plates, read over the last 100 ns of a 2 us run of the ring alone."""
     values = {"vdd": corner.vdd, "band": band, "vctrl": vctrl, "stop": RING_RUN, "window": RING_WINDOW}
     setup = include_lines(corner) + [f".param {key}={value:.12g}" for key, value in values.items()]
     _, figures = run_deck(corner, RING_DECK, name, setup)
     try:
-        span, bias = figures["ring_span"], figures["ring_gf"]
-        plates = {plate: figures[f"ring_{plate}"] for plate in PLATES}
+        span = figures["ring_span"]
+        state = {f"ring_{node}": figures[f"ring_{node}"] for node in RING_NODES}
+        state.update({plate: figures[f"ring_{plate}"] for plate in PLATES})
     except KeyError as error:
         raise SimulationError(f"the ring check {name} printed no {error.args[0]}") from None
     if span <= 0:
         raise SimulationError(f"the ring check {name} gave no frequency")
-    return RING_PERIODS / span, bias, plates
+    return RING_PERIODS / span, state
+
+
+BIAS_DECK = ROOT / "benches" / "loop_bias.sp"
+BIAS_NODES = ["pg", "vg", "o1", "da", "tail", "vr", "ib_vco", "ib_cp", "ib_dtc", "vpre", "dtc_vbp"] + [
+    f"cp_{node}" for node in ("vbn sr s0 vbpc vbpr spr xn d0 d1 d2 d3 d4 sn sd dnl xp sp su upl "
+                              "rxn rsn rxp rsp vbp vrep da ta dump db tb presetb").split()]
+
+
+def bias_point(corner, vctrl, name):
+    """Bias, pump and DTC bias nodes at their own operating point, pump at code 0."""
+    setup = include_lines(corner) + [f".param vdd={corner.vdd:.12g}", f".param vctrl={vctrl:.12g}"]
+    _, figures = run_deck(corner, BIAS_DECK, name, setup)
+    try:
+        return {f"bias_{node}": figures[f"bias_{node}"] for node in BIAS_NODES}
+    except KeyError as error:
+        raise SimulationError(f"the bias point {name} printed no {error.args[0]}") from None
 
 
 # The first two divided edges after reset are not the accumulator's: the
@@ -219,11 +236,13 @@ def window_mean(time, value, start, stop):
 # PRESET
 
 def loop_preset(corner, n_int, f_frac):
-    """Band, vctrl and ring bias for the target, and the DTC gain and ratio.
+    """Band, vctrl and ring state for the target, the DTC gain and ratio, and
+    the pump unit and filter that the comparison model is built from.
 
     The band search's vctrl is read from the ring's first edges, before the
-    open plates of its band bank have been pumped to their working level, so a
-    2 us check run corrects it once by Kvco and a second one measures what is
+    open plates of its band bank have been pumped to their working level, so it
+    is corrected by 2 us check runs: once by the band search's Kvco, then by
+    the secant through the two check runs. A third check run measures what is
     left (preset_error_ppm) and gives the ring state that the loop starts from.
     """
     n_total = n_int + f_frac / 65536
@@ -231,13 +250,27 @@ def loop_preset(corner, n_int, f_frac):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         steps = pool.submit(blocks.dtc_steps, corner)
         band, vctrl, kvco = blocks.preset_for(corner, target)
-        first, _, _ = ring_check(corner, band, vctrl, "ring_check_first")
-        vctrl += (target - first) / kvco
-        settled, ring_bias, plates = ring_check(corner, band, vctrl, "ring_check")
+        first, _ = ring_check(corner, band, vctrl, "ring_check_first")
+        pump = pool.submit(model_bench.pump_currents, corner, n_int)
+        loop_filter = pool.submit(model_bench.filter_measured, corner)
+        corrected = vctrl + (target - first) / kvco
+        second, _ = ring_check(corner, band, corrected, "ring_check_second")
+        slope = (second - first) / (corrected - vctrl) if corrected != vctrl else 0.0
+        if not slope > 0:
+            raise measure.MeasureError(f"the check runs at {vctrl:.5f} and {corrected:.5f} V give no Kvco ({slope:.4g} Hz/V)")
+        vctrl = corrected + (target - second) / slope
+        settled, ring_state = ring_check(corner, band, vctrl, "ring_check")
+        bias = pool.submit(bias_point, corner, vctrl, "bias_point")
         fine, coarse = steps.result()
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "n_int": n_int, "f_frac": f_frac, "n_total": n_total,
-            "ring_bias": ring_bias, "plates": plates, "ring_hz": settled, "preset_error_ppm": (settled / target - 1) * 1e6,
-            "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse}
+        unit = model_bench.pump_unit(*pump.result(), code=n_int)
+        resistance, c1, c2 = loop_filter.result()
+        bias = bias.result()
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "kvco_secant": slope, "n_int": n_int, "f_frac": f_frac,
+            "n_total": n_total, "ring_state": ring_state, "bias": bias, "ring_hz": settled,
+            "first_error_ppm": (first / target - 1) * 1e6, "second_error_ppm": (second / target - 1) * 1e6,
+            "preset_error_ppm": (settled / target - 1) * 1e6,
+            "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse,
+            "pump_unit": unit, "filter": (resistance, c1, c2)}
 
 
 def print_figure(name, value):
@@ -280,12 +313,18 @@ def settled_figures(time, waves, vdd, table, n_total, settled=16):
     }, errors, reference
 
 
-def model_agreement(preset, n_int, errors, reference, time, waves, start=PUMP_ON_EDGE + 2, compare=40):
+def comparison_model(preset, kvco):
+    """Phase-domain loop from the pump unit, filter and Kvco measured at the corner."""
+    resistance, c1, c2 = preset["filter"]
+    return model.Loop(kvco=kvco, icp=preset["n_int"] * preset["pump_unit"], n_total=preset["n_total"],
+                      resistance=resistance, c1=c1, c2=c2)
+
+
+def model_agreement(loop_model, errors, reference, time, waves, start=PUMP_ON_EDGE + 2, compare=40):
     """Model against the run from the second edge after the step, by when the
     pump's DAC has come up from code 0 (its bias nodes take about 40 ns). The
     model starts from the error and the filter voltages measured there, less
     their settled values."""
-    loop_model = model.Loop(kvco=preset["kvco"], icp=n_int * UNIT_CURRENT, n_total=preset["n_total"])
     edge = reference[start]
     settled = time >= reference[-2]
     state = [window_mean(time, waves[name], edge - 1.5e-9, edge - 0.5e-9) - float(np.mean(waves[name][settled]))
@@ -311,8 +350,24 @@ def whole_loop(corner, preset, args):
     stop = ref_start + (args.periods + 0.5) * T_REF
     t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop")
     figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
-    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
+    loop_model = comparison_model(preset, preset["kvco"])
+    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves)
+    figures.update(model_values(loop_model, preset))
     return figures, (t, waves, errors, reference, predicted)
+
+
+def model_values(loop_model, preset):
+    return {"model_pump_unit_ua": preset["pump_unit"] * 1e6, "model_filter_r_kohm": loop_model.resistance / 1e3,
+            "model_filter_c1_pf": loop_model.c1 * 1e12, "model_filter_c2_pf": loop_model.c2 * 1e12,
+            "model_kvco_mhz_per_v": loop_model.kvco / 1e6}
+
+
+def fitted_gain(table, vctrl):
+    """Gain (Hz/V) of the fitted ring at vctrl: d_osc interpolates its table
+    linearly, so this is the slope of the segment that holds vctrl."""
+    volts, freqs = np.array(table).T
+    index = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2))
+    return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
 
 
 def two_runs(corner, preset, args):
@@ -328,13 +383,16 @@ def two_runs(corner, preset, args):
     stop = ref_start + (args.periods + 0.5) * T_REF
     t, waves = run_settle(corner, preset, table, stop, ref_start, pump_on, "settle")
     figures, errors, reference = settled_figures(t, waves, corner.vdd, table, preset["n_total"])
-    figures["model_error_pct"], predicted = model_agreement(preset, args.n_int, errors, reference, t, waves)
+    loop_model = comparison_model(preset, fitted_gain(table, preset["vctrl"]))
+    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves)
+    figures.update(model_values(loop_model, preset))
     shown = (t, waves, errors, reference, predicted)
 
     # Ten cycles on transistors, started from the settled filter state, 100 ps
     # from the settled phase so that every correction has a sign to show.
     last = t >= reference[-2]
     locked = dict(preset, vctrl=float(np.mean(waves["vctrl"][last])), vc1=float(np.mean(waves["vc1"][last])))
+    locked["bias"] = bias_point(corner, locked["vctrl"], "bias_point_locked")
     static = float(np.mean(errors[-16:]))
     t, waves = run_loop(corner, locked, START, 1.0, 1.0, "cycles_start")
     ref_start, pump_on = start_times(t, waves, corner.vdd, START, static + args.nudge)
@@ -367,8 +425,9 @@ def main(argv=None):
 
     corner = Corner.from_environment()
     preset = loop_preset(corner, args.n_int, args.f_frac)
-    for key in ("band", "vctrl", "kvco", "gain", "k_ratio", "ring_bias"):
+    for key in ("band", "vctrl", "kvco", "kvco_secant", "gain", "k_ratio", "first_error_ppm", "second_error_ppm"):
         print_figure(f"preset_{key}", preset[key])
+    print_figure("preset_ring_gf", preset["ring_state"]["ring_gf"])
     print_figure("preset_error_ppm", preset["preset_error_ppm"])
 
     result = whole_loop(corner, preset, args) if args.whole or args.trial else two_runs(corner, preset, args)
