@@ -66,6 +66,9 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
 .ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn} v(x1.xbuf.g1)={ring_g1}
+.ic v(x1.xvco.sv)={ring_sv} v(x1.xvco.sa)={ring_sa} v(x1.xvco.sb)={ring_sb} v(x1.xvco.sc)={ring_sc} v(x1.xvco.sq)={ring_sq}
+.ic v(x1.xvco.tp0)={ring_tp0} v(x1.xvco.tp1)={ring_tp1} v(x1.xvco.tp2)={ring_tp2}
+.ic v(x1.xvco.tn0)={ring_tn0} v(x1.xvco.tn1)={ring_tn1} v(x1.xvco.tn2)={ring_tn2}
 .ic v(x1.ring)={ring_out} v(x1.xvco.ring1)={ring_ring1 - 0.1} v(x1.xvco.ring2)={ring_ring2}
 .ic v(x1.xvco.bn0)={vdd*(1 - bit(band, 1))} v(x1.xvco.bn1)={vdd*(1 - bit(band, 2))}
 .ic v(x1.xvco.bn2)={vdd*(1 - bit(band, 4))} v(x1.xvco.bn3)={vdd*(1 - bit(band, 8))}

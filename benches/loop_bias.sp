@@ -1,16 +1,109 @@
 grainclk bias and pump nodes at their own operating point, for the start of the transistor loop
-foreach node pg vg o1 da tail vr
-  let value = v(xbias.$node)
-  echo "bias_$node = $&value"
-end
-foreach node ib_vco ib_cp ib_dtc vpre
-  let value = v($node)
-  echo "bias_$node = $&value"
-end
-foreach node vbn sr s0 vbpc vbpr spr xn d0 d1 d2 d3 d4 sn sd dnl xp sp su upl rxn rsn rxp rsp vbp vrep da ta dump db tb presetb
-  let value = v(xcp.$node)
-  echo "bias_cp_$node = $&value"
-end
+
+* Corner header, cell netlists and the run's parameters (vdd, vctrl), written
+* by grainclk/loop.py into the run folder.
+.include loop_setup.inc
+
+* SUPPLY, BIAS AND THEIR LOADS
+* The ring's bias input and the DTC load biasgen as they do in the loop.
+vsup vdda 0 {vdd}
+xbias vdda 0 ib_vco ib_cp ib_dtc vpre biasgen
+vctl vctrl 0 {vctrl}
+vzero zero 0 0
+xvco vdda 0 vctrl zero zero zero zero ib_vco ring vco
+xdtc vdda 0 zero fb zero zero zero zero zero zero zero zero zero zero zero ib_dtc dtc
+
+* PUMP AT CODE 0, IDLE
+* As at the start of every loop run: no pulses and the DAC switched off.
+vhigh high 0 {vdd}
+xcp vdda 0 zero high zero high zero zero zero zero zero zero ib_cp vpre vctrl chargepump
+
+.control
+set num_threads=1
+option klu
+op
+let value = v(xbias.pg)
+echo "bias_pg = $&value"
+let value = v(xbias.vg)
+echo "bias_vg = $&value"
+let value = v(xbias.o1)
+echo "bias_o1 = $&value"
+let value = v(xbias.da)
+echo "bias_da = $&value"
+let value = v(xbias.tail)
+echo "bias_tail = $&value"
+let value = v(xbias.vr)
+echo "bias_vr = $&value"
+let value = v(ib_vco)
+echo "bias_ib_vco = $&value"
+let value = v(ib_cp)
+echo "bias_ib_cp = $&value"
+let value = v(ib_dtc)
+echo "bias_ib_dtc = $&value"
+let value = v(vpre)
+echo "bias_vpre = $&value"
+let value = v(xcp.vbn)
+echo "bias_cp_vbn = $&value"
+let value = v(xcp.sr)
+echo "bias_cp_sr = $&value"
+let value = v(xcp.s0)
+echo "bias_cp_s0 = $&value"
+let value = v(xcp.vbpc)
+echo "bias_cp_vbpc = $&value"
+let value = v(xcp.vbpr)
+echo "bias_cp_vbpr = $&value"
+let value = v(xcp.spr)
+echo "bias_cp_spr = $&value"
+let value = v(xcp.xn)
+echo "bias_cp_xn = $&value"
+let value = v(xcp.d0)
+echo "bias_cp_d0 = $&value"
+let value = v(xcp.d1)
+echo "bias_cp_d1 = $&value"
+let value = v(xcp.d2)
+echo "bias_cp_d2 = $&value"
+let value = v(xcp.d3)
+echo "bias_cp_d3 = $&value"
+let value = v(xcp.d4)
+echo "bias_cp_d4 = $&value"
+let value = v(xcp.sn)
+echo "bias_cp_sn = $&value"
+let value = v(xcp.sd)
+echo "bias_cp_sd = $&value"
+let value = v(xcp.dnl)
+echo "bias_cp_dnl = $&value"
+let value = v(xcp.xp)
+echo "bias_cp_xp = $&value"
+let value = v(xcp.sp)
+echo "bias_cp_sp = $&value"
+let value = v(xcp.su)
+echo "bias_cp_su = $&value"
+let value = v(xcp.upl)
+echo "bias_cp_upl = $&value"
+let value = v(xcp.rxn)
+echo "bias_cp_rxn = $&value"
+let value = v(xcp.rsn)
+echo "bias_cp_rsn = $&value"
+let value = v(xcp.rxp)
+echo "bias_cp_rxp = $&value"
+let value = v(xcp.rsp)
+echo "bias_cp_rsp = $&value"
+let value = v(xcp.vbp)
+echo "bias_cp_vbp = $&value"
+let value = v(xcp.vrep)
+echo "bias_cp_vrep = $&value"
+let value = v(xcp.da)
+echo "bias_cp_da = $&value"
+let value = v(xcp.ta)
+echo "bias_cp_ta = $&value"
+let value = v(xcp.dump)
+echo "bias_cp_dump = $&value"
+let value = v(xcp.db)
+echo "bias_cp_db = $&value"
+let value = v(xcp.tb)
+echo "bias_cp_tb = $&value"
+let value = v(xcp.presetb)
+echo "bias_cp_presetb = $&value"
 let value = v(xdtc.vbp)
 echo "bias_dtc_vbp = $&value"
 .endc

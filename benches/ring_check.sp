@@ -50,12 +50,34 @@ meas tran out_mean avg v(ring) from=start to=$&stop
 meas tran ring1_mean avg v(xvco.ring1) from=start to=$&stop
 meas tran ring2_mean avg v(xvco.ring2) from=start to=$&stop
 meas tran coupled_mean avg v(xbuf.g1) from=start to=$&stop
+meas tran sv_mean avg v(xvco.sv) from=start to=$&stop
+meas tran sa_mean avg v(xvco.sa) from=start to=$&stop
+meas tran sb_mean avg v(xvco.sb) from=start to=$&stop
+meas tran sc_mean avg v(xvco.sc) from=start to=$&stop
+meas tran sq_mean avg v(xvco.sq) from=start to=$&stop
+meas tran tp0_mean avg v(xvco.tp0) from=start to=$&stop
+meas tran tp1_mean avg v(xvco.tp1) from=start to=$&stop
+meas tran tp2_mean avg v(xvco.tp2) from=start to=$&stop
+meas tran tn0_mean avg v(xvco.tn0) from=start to=$&stop
+meas tran tn1_mean avg v(xvco.tn1) from=start to=$&stop
+meas tran tn2_mean avg v(xvco.tn2) from=start to=$&stop
 echo "ring_vp = $&vp_mean"
 echo "ring_vn = $&vn_mean"
 echo "ring_out = $&out_mean"
 echo "ring_ring1 = $&ring1_mean"
 echo "ring_ring2 = $&ring2_mean"
 echo "ring_g1 = $&coupled_mean"
+echo "ring_sv = $&sv_mean"
+echo "ring_sa = $&sa_mean"
+echo "ring_sb = $&sb_mean"
+echo "ring_sc = $&sc_mean"
+echo "ring_sq = $&sq_mean"
+echo "ring_tp0 = $&tp0_mean"
+echo "ring_tp1 = $&tp1_mean"
+echo "ring_tp2 = $&tp2_mean"
+echo "ring_tn0 = $&tn0_mean"
+echo "ring_tn1 = $&tn1_mean"
+echo "ring_tn2 = $&tn2_mean"
 meas tran plate00 avg v(xvco.bp0_0) from=start to=$&stop
 meas tran plate01 avg v(xvco.bp0_1) from=start to=$&stop
 meas tran plate02 avg v(xvco.bp0_2) from=start to=$&stop

@@ -121,7 +121,8 @@ RING_RUN = 2e-6
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
-RING_NODES = ["gf", "vp", "vn", "out", "ring1", "ring2", "g1"]
+RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "ring2", "g1",
+              "tp0", "tp1", "tp2", "tn0", "tn1", "tn2"]
 
 
 def ring_check(corner, band, vctrl, name):
