@@ -56,26 +56,33 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 
 * START
 * The whole loop has no DC operating point that gmin or source stepping finds at
-* ff, so the run starts with uic from each block's own operating point. The
-* filter, the ring's bias, node and plate levels come from a long run of the
-* ring alone (its open plates are pumped by its swing for microseconds), and the
-* bias and pump nodes from an operating point of those blocks at code 0. The
-* supply is at vdd from the start, and the logic and divider nodes start low and
-* settle in the first nanosecond, before reset ends. Ring1 and its plates start
-* 0.1 V below their means, together, so the ring leaves its balance at once.
+* ff, so the run starts with uic from each block's own state, with the supply at
+* vdd from the start. The ring, its bias and its clock buffer take every node
+* from one instant at the end of a long run of the ring alone, because its open
+* band-bank plates are pumped by its swing for microseconds. Biasgen, the pump
+* and the DTC's bias take theirs from an operating point of those blocks at code
+* 0. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
+* bias by about 1 mV while it charges, and the ring's 88 ns bias filter then
+* holds the ring 0.3% slow for the whole run. The logic and divider nodes start
+* low and settle in the first nanosecond, before reset ends.
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
-.ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn} v(x1.xbuf.g1)={ring_g1}
+.ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn}
 .ic v(x1.xvco.sv)={ring_sv} v(x1.xvco.sa)={ring_sa} v(x1.xvco.sb)={ring_sb} v(x1.xvco.sc)={ring_sc} v(x1.xvco.sq)={ring_sq}
 .ic v(x1.xvco.tp0)={ring_tp0} v(x1.xvco.tp1)={ring_tp1} v(x1.xvco.tp2)={ring_tp2}
 .ic v(x1.xvco.tn0)={ring_tn0} v(x1.xvco.tn1)={ring_tn1} v(x1.xvco.tn2)={ring_tn2}
-.ic v(x1.ring)={ring_out} v(x1.xvco.ring1)={ring_ring1 - 0.1} v(x1.xvco.ring2)={ring_ring2}
+.ic v(x1.ring)={ring_out} v(x1.xvco.ring1)={ring_ring1} v(x1.xvco.ring2)={ring_ring2}
+.ic v(x1.xbuf.g1)={ring_g1} v(x1.xbuf.n1)={ring_n1} v(x1.xbuf.n2)={ring_n2} v(x1.xbuf.n4)={ring_n4}
+.ic v(clk_out)={ring_clk} v(x1.div_clk)={ring_div_clk}
 .ic v(x1.xvco.bn0)={vdd*(1 - bit(band, 1))} v(x1.xvco.bn1)={vdd*(1 - bit(band, 2))}
 .ic v(x1.xvco.bn2)={vdd*(1 - bit(band, 4))} v(x1.xvco.bn3)={vdd*(1 - bit(band, 8))}
-.ic v(x1.xvco.bp0_0)={plate00} v(x1.xvco.bp0_1)={plate01 - 0.1} v(x1.xvco.bp0_2)={plate02}
-.ic v(x1.xvco.bp1_0)={plate10} v(x1.xvco.bp1_1)={plate11 - 0.1} v(x1.xvco.bp1_2)={plate12}
-.ic v(x1.xvco.bp2_0)={plate20} v(x1.xvco.bp2_1)={plate21 - 0.1} v(x1.xvco.bp2_2)={plate22}
-.ic v(x1.xvco.bp3_0)={plate30} v(x1.xvco.bp3_1)={plate31 - 0.1} v(x1.xvco.bp3_2)={plate32}
+.ic v(x1.xvco.bp0_0)={plate00} v(x1.xvco.bp0_1)={plate01} v(x1.xvco.bp0_2)={plate02}
+.ic v(x1.xvco.bp1_0)={plate10} v(x1.xvco.bp1_1)={plate11} v(x1.xvco.bp1_2)={plate12}
+.ic v(x1.xvco.bp2_0)={plate20} v(x1.xvco.bp2_1)={plate21} v(x1.xvco.bp2_2)={plate22}
+.ic v(x1.xvco.bp3_0)={plate30} v(x1.xvco.bp3_1)={plate31} v(x1.xvco.bp3_2)={plate32}
+.ic v(x1.xbias.n1)={bias_n1} v(x1.xbias.n2)={bias_n2} v(x1.xbias.vref)={bias_vref} v(x1.xbias.n4)={bias_n4} v(x1.xbias.n5)={bias_n5}
+.ic v(x1.xbias.n6)={bias_n6} v(x1.xbias.n8)={bias_n8} v(x1.xbias.n9)={bias_n9} v(x1.xbias.n10)={bias_n10} v(x1.xbias.n11)={bias_n11}
+.ic v(x1.xbias.n12)={bias_n12} v(x1.xbias.n13)={bias_n13} v(x1.xbias.n14)={bias_n14}
 .ic v(x1.xbias.pg)={bias_pg} v(x1.xbias.vg)={bias_vg} v(x1.xbias.o1)={bias_o1}
 .ic v(x1.xbias.da)={bias_da} v(x1.xbias.tail)={bias_tail} v(x1.xbias.vr)={bias_vr}
 .ic v(x1.ib_vco)={bias_ib_vco} v(x1.ib_cp)={bias_ib_cp} v(x1.ib_dtc)={bias_ib_dtc} v(x1.vpre)={bias_vpre}

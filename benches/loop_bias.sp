@@ -34,6 +34,32 @@ let value = v(xbias.tail)
 echo "bias_tail = $&value"
 let value = v(xbias.vr)
 echo "bias_vr = $&value"
+let value = v(xbias.n1)
+echo "bias_n1 = $&value"
+let value = v(xbias.n2)
+echo "bias_n2 = $&value"
+let value = v(xbias.vref)
+echo "bias_vref = $&value"
+let value = v(xbias.n4)
+echo "bias_n4 = $&value"
+let value = v(xbias.n5)
+echo "bias_n5 = $&value"
+let value = v(xbias.n6)
+echo "bias_n6 = $&value"
+let value = v(xbias.n8)
+echo "bias_n8 = $&value"
+let value = v(xbias.n9)
+echo "bias_n9 = $&value"
+let value = v(xbias.n10)
+echo "bias_n10 = $&value"
+let value = v(xbias.n11)
+echo "bias_n11 = $&value"
+let value = v(xbias.n12)
+echo "bias_n12 = $&value"
+let value = v(xbias.n13)
+echo "bias_n13 = $&value"
+let value = v(xbias.n14)
+echo "bias_n14 = $&value"
 let value = v(ib_vco)
 echo "bias_ib_vco = $&value"
 let value = v(ib_cp)

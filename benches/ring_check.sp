@@ -41,55 +41,65 @@ tran 20p $&stop 0 20p
 let half = v(vdda)[0]/2
 let start = $&stop - $&window
 meas tran span trig v(clk) val=half rise=1 td=start targ v(clk) val=half rise=41 td=start
-meas tran gf_mean avg v(xvco.gf) from=start to=$&stop
+meas tran gf_at find v(xvco.gf) at=$&stop
 echo "ring_span = $&span"
-echo "ring_gf = $&gf_mean"
-meas tran vp_mean avg v(xvco.vp) from=start to=$&stop
-meas tran vn_mean avg v(xvco.vn) from=start to=$&stop
-meas tran out_mean avg v(ring) from=start to=$&stop
-meas tran ring1_mean avg v(xvco.ring1) from=start to=$&stop
-meas tran ring2_mean avg v(xvco.ring2) from=start to=$&stop
-meas tran coupled_mean avg v(xbuf.g1) from=start to=$&stop
-meas tran sv_mean avg v(xvco.sv) from=start to=$&stop
-meas tran sa_mean avg v(xvco.sa) from=start to=$&stop
-meas tran sb_mean avg v(xvco.sb) from=start to=$&stop
-meas tran sc_mean avg v(xvco.sc) from=start to=$&stop
-meas tran sq_mean avg v(xvco.sq) from=start to=$&stop
-meas tran tp0_mean avg v(xvco.tp0) from=start to=$&stop
-meas tran tp1_mean avg v(xvco.tp1) from=start to=$&stop
-meas tran tp2_mean avg v(xvco.tp2) from=start to=$&stop
-meas tran tn0_mean avg v(xvco.tn0) from=start to=$&stop
-meas tran tn1_mean avg v(xvco.tn1) from=start to=$&stop
-meas tran tn2_mean avg v(xvco.tn2) from=start to=$&stop
-echo "ring_vp = $&vp_mean"
-echo "ring_vn = $&vn_mean"
-echo "ring_out = $&out_mean"
-echo "ring_ring1 = $&ring1_mean"
-echo "ring_ring2 = $&ring2_mean"
-echo "ring_g1 = $&coupled_mean"
-echo "ring_sv = $&sv_mean"
-echo "ring_sa = $&sa_mean"
-echo "ring_sb = $&sb_mean"
-echo "ring_sc = $&sc_mean"
-echo "ring_sq = $&sq_mean"
-echo "ring_tp0 = $&tp0_mean"
-echo "ring_tp1 = $&tp1_mean"
-echo "ring_tp2 = $&tp2_mean"
-echo "ring_tn0 = $&tn0_mean"
-echo "ring_tn1 = $&tn1_mean"
-echo "ring_tn2 = $&tn2_mean"
-meas tran plate00 avg v(xvco.bp0_0) from=start to=$&stop
-meas tran plate01 avg v(xvco.bp0_1) from=start to=$&stop
-meas tran plate02 avg v(xvco.bp0_2) from=start to=$&stop
-meas tran plate10 avg v(xvco.bp1_0) from=start to=$&stop
-meas tran plate11 avg v(xvco.bp1_1) from=start to=$&stop
-meas tran plate12 avg v(xvco.bp1_2) from=start to=$&stop
-meas tran plate20 avg v(xvco.bp2_0) from=start to=$&stop
-meas tran plate21 avg v(xvco.bp2_1) from=start to=$&stop
-meas tran plate22 avg v(xvco.bp2_2) from=start to=$&stop
-meas tran plate30 avg v(xvco.bp3_0) from=start to=$&stop
-meas tran plate31 avg v(xvco.bp3_1) from=start to=$&stop
-meas tran plate32 avg v(xvco.bp3_2) from=start to=$&stop
+echo "ring_gf = $&gf_at"
+meas tran vp_at find v(xvco.vp) at=$&stop
+meas tran vn_at find v(xvco.vn) at=$&stop
+meas tran out_at find v(ring) at=$&stop
+meas tran ring1_at find v(xvco.ring1) at=$&stop
+meas tran ring2_at find v(xvco.ring2) at=$&stop
+meas tran g1_at find v(xbuf.g1) at=$&stop
+meas tran n1_at find v(xbuf.n1) at=$&stop
+meas tran n2_at find v(xbuf.n2) at=$&stop
+meas tran n4_at find v(xbuf.n4) at=$&stop
+meas tran clk_at find v(clk) at=$&stop
+meas tran div_clk_at find v(div_clk) at=$&stop
+meas tran sv_at find v(xvco.sv) at=$&stop
+meas tran sa_at find v(xvco.sa) at=$&stop
+meas tran sb_at find v(xvco.sb) at=$&stop
+meas tran sc_at find v(xvco.sc) at=$&stop
+meas tran sq_at find v(xvco.sq) at=$&stop
+meas tran tp0_at find v(xvco.tp0) at=$&stop
+meas tran tp1_at find v(xvco.tp1) at=$&stop
+meas tran tp2_at find v(xvco.tp2) at=$&stop
+meas tran tn0_at find v(xvco.tn0) at=$&stop
+meas tran tn1_at find v(xvco.tn1) at=$&stop
+meas tran tn2_at find v(xvco.tn2) at=$&stop
+echo "ring_vp = $&vp_at"
+echo "ring_vn = $&vn_at"
+echo "ring_out = $&out_at"
+echo "ring_ring1 = $&ring1_at"
+echo "ring_ring2 = $&ring2_at"
+echo "ring_g1 = $&g1_at"
+echo "ring_n1 = $&n1_at"
+echo "ring_n2 = $&n2_at"
+echo "ring_n4 = $&n4_at"
+echo "ring_clk = $&clk_at"
+echo "ring_div_clk = $&div_clk_at"
+echo "ring_sv = $&sv_at"
+echo "ring_sa = $&sa_at"
+echo "ring_sb = $&sb_at"
+echo "ring_sc = $&sc_at"
+echo "ring_sq = $&sq_at"
+echo "ring_tp0 = $&tp0_at"
+echo "ring_tp1 = $&tp1_at"
+echo "ring_tp2 = $&tp2_at"
+echo "ring_tn0 = $&tn0_at"
+echo "ring_tn1 = $&tn1_at"
+echo "ring_tn2 = $&tn2_at"
+meas tran plate00 find v(xvco.bp0_0) at=$&stop
+meas tran plate01 find v(xvco.bp0_1) at=$&stop
+meas tran plate02 find v(xvco.bp0_2) at=$&stop
+meas tran plate10 find v(xvco.bp1_0) at=$&stop
+meas tran plate11 find v(xvco.bp1_1) at=$&stop
+meas tran plate12 find v(xvco.bp1_2) at=$&stop
+meas tran plate20 find v(xvco.bp2_0) at=$&stop
+meas tran plate21 find v(xvco.bp2_1) at=$&stop
+meas tran plate22 find v(xvco.bp2_2) at=$&stop
+meas tran plate30 find v(xvco.bp3_0) at=$&stop
+meas tran plate31 find v(xvco.bp3_1) at=$&stop
+meas tran plate32 find v(xvco.bp3_2) at=$&stop
 echo "ring_plate00 = $&plate00"
 echo "ring_plate01 = $&plate01"
 echo "ring_plate02 = $&plate02"

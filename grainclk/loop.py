@@ -121,8 +121,8 @@ RING_RUN = 2e-6
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
-RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "ring2", "g1",
-              "tp0", "tp1", "tp2", "tn0", "tn1", "tn2"]
+RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "ring2", "tp0", "tp1", "tp2",
+              "tn0", "tn1", "tn2", "g1", "n1", "n2", "n4", "clk", "div_clk"]
 
 
 def ring_check(corner, band, vctrl, name):
@@ -143,7 +143,8 @@ def ring_check(corner, band, vctrl, name):
 
 
 BIAS_DECK = ROOT / "benches" / "loop_bias.sp"
-BIAS_NODES = ["pg", "vg", "o1", "da", "tail", "vr", "ib_vco", "ib_cp", "ib_dtc", "vpre", "dtc_vbp"] + [
+BIAS_NODES = ["pg", "vg", "o1", "da", "tail", "vr", "n1", "n2", "vref", "n4", "n5", "n6", "n8", "n9", "n10", "n11",
+              "n12", "n13", "n14", "ib_vco", "ib_cp", "ib_dtc", "vpre", "dtc_vbp"] + [
     f"cp_{node}" for node in ("vbn sr s0 vbpc vbpr spr xn d0 d1 d2 d3 d4 sn sd dnl xp sp su upl "
                               "rxn rsn rxp rsp vbp vrep da ta dump db tb presetb").split()]
 
