@@ -48,7 +48,8 @@ let current = vector(48)
 * next point is never slower and never more than 1.6 times faster. Four
 * periods of clk_out are measured after 8 ns, when the clock buffer's input
 * coupling has settled (the period moves 1% between 2 ns and 8 ns, 0.15%
-* after that).
+* after that). The ring's 88 ns bias filter needs no wait, because each run
+* starts it at its operating point.
 save v(clk_out) i(vivco)
 let period_max = 1/120e6
 let band = 0

@@ -69,10 +69,27 @@ the loop bench's three corners start about half an hour in, behind the block
 benches, so the settling run is held to 20 periods after its 2 ns step and the
 bench to 75 minutes. The rows it feeds stay pending until it runs to the end.
 
-At ff the ten transistor cycles still find no operating point. Gmin and source
-stepping fail, and ngspice then starts its transient operating point, which
-runs a 10 us transient from the initial conditions. With the ring oscillating
-that never ends in useful time, so the ff job ends at the bench's limit. This
-is what the first loop's CI run showed as well, where the limit was 60
-minutes. Starting every transistor run from a supply ramp with uic is the fix
-(design review T5), not built yet.
+At ff the ten transistor cycles found no operating point. Gmin and source
+stepping failed, and ngspice then started its transient operating point,
+which runs a 10 us transient from the initial conditions. With the ring
+oscillating that never ended in useful time, so the ff job ended at the
+bench's limit, as the first loop's CI run had with a 60-minute limit.
+
+## Start with uic
+
+Every transistor loop run now starts with uic from each block's own state
+(doc/notes/loop-ff-operating-point.md), so no run needs the whole loop's
+operating point. The preset gained a third 2 us check run for the secant
+correction (doc/notes/loop-frequency.md) and the pump, filter and bias decks.
+
+| Step, loop bench at ff_m40C_1v89 (build/signoff/loopfix-ff) | Wall time |
+|---|---|
+| band search, eight 40 ns runs | 45 s |
+| three ring check runs, one after the other | 3 min each |
+| DTC steps, pump and filter decks, beside the check runs | 5 min, 4 s, 4 s |
+| bias operating point | 20 s |
+| whole preset | 10 min |
+| settling start run, 70 ns, 3,199 time points | 339 s |
+
+The machine carried 11 to 13 running processes on its eight cores during
+these runs.

@@ -21,7 +21,29 @@ A set band bit opens the NMOS switch under its capacitors, and the bottom plate 
 ## Consequence and workaround
 
 - Any frequency read from the first hundreds of nanoseconds of a run is low by up to 0.6%. This affects the loop preset, the settling run's fitted ring and the oscillator bench's band table.
-- The loop runs now take their preset from a 2 us run of the ring alone (benches/ring_check.sp). The band search's vctrl is corrected once by Kvco from a first check run, a second check run gives the frequency left over (preset_error_ppm), and the whole transistor loop starts its gf node and the twelve plates at the levels that second run ends with. This sets the ring's own state from its own operating point, as is done for the filter. It does not remove the drift, which goes on at about 1 MHz/us after 2 us and is tracked by the loop.
+- The loop runs take their preset from 2 us runs of the ring alone
+  (benches/ring_check.sp), each read over its last 100 ns. The band search's
+  vctrl is corrected once by its Kvco and once more by the secant through the
+  first two check runs, and a third check run gives the frequency left over
+  (preset_error_ppm). The transistor loop starts its ring, bias and clock
+  buffer nodes at the levels that third run ends with (doc/notes/loop-ff-operating-point.md).
+  This does not remove the drift, which goes on at about 1 MHz/us after 2 us
+  and is tracked by the loop.
+- The settling run's fitted ring is read from 40 ns runs at eleven vctrl
+  points and scaled to the third check run at the preset.
+
+## Bias filter
+
+Each ring frequency is read either after the bias filter has settled or with
+its node started at the operating point. The check runs last 2 us, over 20
+time constants of the 88 ns filter. The band search, the fitted ring's table
+and the oscillator bench start every run from an operating point of the ring
+with its bias, so gf starts where it stays. A scratch run of the oscillator
+bench's circuit at ff_m40C_1v89 (band 13, vctrl 0.85 V, 600 ns, schematic)
+read gf at 0.885267 V at 0 ns, 0.885264 V at 8 ns and 0.885267 V averaged over
+500 to 600 ns. Its frequency still rose from 1397.2 MHz at 8 ns to 1400.7 MHz
+at 550 ns, which is the plates' drift, so the oscillator bench's reading time
+after 8 ns was left as it is.
 
 ## Fix
 
