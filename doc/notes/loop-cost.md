@@ -86,10 +86,31 @@ correction (doc/notes/loop-frequency.md) and the pump, filter and bias decks.
 |---|---|
 | band search, eight 40 ns runs | 45 s |
 | three ring check runs, one after the other | 3 min each |
-| DTC steps, pump and filter decks, beside the check runs | 5 min, 4 s, 4 s |
+| DTC steps, pump and filter decks, beside the check runs | 6 min, 4 s, 4 s |
 | bias operating point | 20 s |
 | whole preset | 10 min |
 | settling start run, 70 ns, 3,199 time points | 339 s |
 
 The machine carried 11 to 13 running processes on its eight cores during
 these runs.
+
+loop_whole takes the same start. It was not run whole with it. Instead its
+start was run at tt_27C_1v80 in a scratch run (build/scratch/whole-tt), on the
+cells and preset of the loop_whole run that gave 80.7 ppm and 43.7 ps (band 13,
+vctrl 0.79707 V), followed by 5.5 reference periods from the 0.5 ns step:
+
+| | Earlier start (DC operating point) | Start with uic |
+|---|---|---|
+| start run, 70 ns | 5,177 points, 290 s | 5,208 points, 420 s |
+| detector error at the first five governed edges (ps) | 1429.0, 496.1, 535.4, 562.8, 475.8 | 1437.7, 497.0, 526.9, 544.6, 449.5 |
+| vctrl at those edges (V) | 0.79706, 0.79648, 0.79357, 0.79575, 0.80453 | 0.79707, 0.79648, 0.79358, 0.79577, 0.80429 |
+| output cycles in the first four periods against N (ppm) | -437, -2084, -1270, 5060 | 83, -1578, -755, 5347 |
+
+The two starts agree within 9 ps over the first three edges and within 26 ps by
+the fifth. The ring of the new start ran about 500 ppm faster in each of the
+first three periods. It matches its 2 us check run (doc/notes/loop-ff-operating-point.md),
+while the earlier start set the plates by .ic against ring nodes held at their
+balance point. The trial's 120 ns took 9,080 points in 567 s (62 ms a point
+under the load above). At that rate loop_whole's 76,000 points, with its
+preset and start, would take about 95 minutes, close to its 100-minute limit. Its figures (80.7 ppm,
+43.7 ps) are from the earlier start and were not made again.

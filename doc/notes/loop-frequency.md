@@ -62,3 +62,22 @@ after the step, which the model puts at 0.8 to 1 ps of phase a period (40 to
 rounding and INL seen through the proportional path. Ending the run five
 periods earlier would have given 112 ppm, so the run length is part of the
 margin.
+
+## Preset of the ring
+
+The ring is preset from 2 us check runs of the ring alone
+(doc/notes/vco-band-plates.md). One correction of the band search's vctrl by
+its own Kvco, read from 40 ns runs, left -287 ppm at tt, -994 ppm at ss and
+-20 ppm at ff. The preset now takes a second correction along the secant
+through the first two check runs, and a third check run measures what is left
+(preset_error_ppm).
+
+| Corner | Band search's vctrl | One correction | Secant | Run |
+|---|---|---|---|---|
+| ff_m40C_1v89 | +3,755 ppm | -20.1 ppm | +39.7 ppm | build/signoff/loopfix-ff |
+| ss_125C_1v71 | +15,180 ppm | -993 ppm | +17.5 ppm | build/signoff/loopfix-ss |
+
+The check run reads 40 periods in its last 100 ns, and at ff the secant step
+of 36 uV, worth 20 ppm, moved the reading by 60 ppm. About 50 ppm is
+therefore the resolution of one reading, and the secant brings every corner to
+within it. tt was not run with the secant.
