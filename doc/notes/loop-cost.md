@@ -114,3 +114,30 @@ balance point. The trial's 120 ns took 9,080 points in 567 s (62 ms a point
 under the load above). At that rate loop_whole's 76,000 points, with its
 preset and start, would take about 95 minutes, close to its 100-minute limit. Its figures (80.7 ppm,
 43.7 ps) are from the earlier start and were not made again.
+
+## Loop bench runs with the uic start
+
+Loop bench (`python3 -m grainclk.loop --periods 20`), schematic, N = 19,
+F = 0xF000, 2 ns step, settling run held to 20 periods.
+
+| | ff_m40C_1v89 | ss_125C_1v71 |
+|---|---|---|
+| run folder | build/signoff/loopfix-ff | build/signoff/loopfix-ss |
+| settling start run | 3,199 points, 339 s | 2,849 points, 161 s |
+| settling run | 29,617 points, 1,512 s | 26,401 points, 1,226 s |
+| ten-cycle start run, uic | 5,995 points, 283 s | 4,692 points, 194 s |
+| ten-cycle run, uic | 22,710 points, 947 s | 18,440 points, 698 s |
+| whole bench, wall time | 63 min | 52 min |
+| freq_error_ppm, freq_error_mean_ppm | 34,407, 5,535 | 20,797, 7,014 |
+| phase_error_ps | 1137.5 | 1704.5 |
+| model_error_pct | 20.2 | 22.1 |
+| count_errors, sign_errors (10 cycles) | 0, 3 | 0, 3 |
+| cycles_phase_error_ps, cycles_freq_error_ppm | 145.6, 2,014 | 313.1, 4,532 |
+| power_mw | 3.88 | 2.83 |
+
+The ff job now ends with its figures, inside the 75-minute limit. The settling
+run's figures show a loop still far from settled after 20 periods. The
+ten-cycle runs start from its last period, where the mean vctrl lay 5.3 mV (ff)
+and 10.7 mV (ss) below the C1 node, so with the pump still off vctrl rose
+towards it and the ring ran 2,400 ppm (ff) and 2,800 ppm (ss) fast before the
+first correction. tt was not run.

@@ -56,4 +56,4 @@ in scratch runs of the ring alone at ff started with uic (build/scratch):
 | Run | Corner | Result |
 |---|---|---|
 | start run with uic, first form (build/signoff/loopfix-trial-ff) | ff_m40C_1v89 | 70 ns, 6,021 time points, 272 s; no operating point needed |
-| loop bench (build/signoff/loopfix-ff) | ff_m40C_1v89 | see loop-cost.md |
+| loop bench (build/signoff/loopfix-ff) | ff_m40C_1v89 | every figure printed in 63 min; ten-cycle start run 5,995 points, 283 s, ten-cycle run 22,710 points, 947 s (loop-cost.md) |

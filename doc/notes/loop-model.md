@@ -36,4 +36,4 @@ beside the preset's check runs.
 | ff_m40C_1v89 | 7.20 uA | 7.07 kOhm | 33.8 pF | 2.24 pF | build/signoff/loopfix-ff |
 | ss_125C_1v71 | 4.29 uA | 10.18 kOhm | 42.8 pF | 2.85 pF | build/signoff/loopfix-ss |
 
-The model_error_pct figures that these runs gave are in loop-cost.md.
+Against these models the settling run gave model_error_pct of 20.2% at ff (Kvco 553.6 MHz/V) and 22.1% at ss (387.0 MHz/V), over a run held to 20 periods. tt was not run.
