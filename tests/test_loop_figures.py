@@ -110,3 +110,10 @@ def test_pump_signs_against_the_static_error(static):
     pumped(time, waves, reference, errors, static, -1e7)
     figures, _, _ = loop.lock_figures(time, waves, VDD, n_total, settled=10, counted=8, static=static)
     assert figures["sign_errors"] == 8
+
+
+def test_fitted_gain_is_the_segment_slope():
+    table = [(0.5, 800e6), (0.6, 850e6), (0.7, 920e6)]
+    assert loop.fitted_gain(table, 0.55) == pytest.approx(500e6)
+    assert loop.fitted_gain(table, 0.65) == pytest.approx(700e6)
+    assert loop.fitted_gain(table, 0.75) == pytest.approx(700e6)
