@@ -28,9 +28,9 @@ cload clk 0 200f
 cdivl div_clk 0 25f
 
 * The open plates of the band bank float on their switches' junctions and are
-* pumped by the ring's swing for microseconds, so the ring is read at the end of
-* a long run, and its bias, node and plate levels are saved there for the loop's
-* start. The bias filter settles in 5 of its 88 ns time constants.
+* pumped by the ring's swing for microseconds, so the ring is read over the end
+* of a long run, and every node the loop starts from is taken at its last
+* instant, so that together they are one state of the ring.
 .csparam stop={stop}
 .csparam window={window}
 
