@@ -69,10 +69,75 @@ the loop bench's three corners start about half an hour in, behind the block
 benches, so the settling run is held to 20 periods after its 2 ns step and the
 bench to 75 minutes. The rows it feeds stay pending until it runs to the end.
 
-At ff the ten transistor cycles still find no operating point. Gmin and source
-stepping fail, and ngspice then starts its transient operating point, which
-runs a 10 us transient from the initial conditions. With the ring oscillating
-that never ends in useful time, so the ff job ends at the bench's limit. This
-is what the first loop's CI run showed as well, where the limit was 60
-minutes. Starting every transistor run from a supply ramp with uic is the fix
-(design review T5), not built yet.
+At ff the ten transistor cycles found no operating point. Gmin and source
+stepping failed, and ngspice then started its transient operating point,
+which runs a 10 us transient from the initial conditions. With the ring
+oscillating that never ended in useful time, so the ff job ended at the
+bench's limit, as the first loop's CI run had with a 60-minute limit.
+
+## Start with uic
+
+Every transistor loop run now starts with uic from each block's own state
+(doc/notes/loop-ff-operating-point.md), so no run needs the whole loop's
+operating point. The preset gained a third 2 us check run for the secant
+correction (doc/notes/loop-frequency.md) and the pump, filter and bias decks.
+
+| Step, loop bench at ff_m40C_1v89 (build/signoff/loopfix-ff) | Wall time |
+|---|---|
+| band search, eight 40 ns runs | 45 s |
+| three ring check runs, one after the other | 3 min each |
+| DTC steps, pump and filter decks, beside the check runs | 6 min, 4 s, 4 s |
+| bias operating point | 20 s |
+| whole preset | 10 min |
+| settling start run, 70 ns, 3,199 time points | 339 s |
+
+The machine carried 11 to 13 running processes on its eight cores during
+these runs.
+
+loop_whole takes the same start. It was not run whole with it. Instead its
+start was run at tt_27C_1v80 in a scratch run (build/scratch/whole-tt), on the
+cells and preset of the loop_whole run that gave 80.7 ppm and 43.7 ps (band 13,
+vctrl 0.79707 V), followed by 5.5 reference periods from the 0.5 ns step:
+
+| | Earlier start (DC operating point) | Start with uic |
+|---|---|---|
+| start run, 70 ns | 5,177 points, 290 s | 5,208 points, 420 s |
+| detector error at the first five governed edges (ps) | 1429.0, 496.1, 535.4, 562.8, 475.8 | 1437.7, 497.0, 526.9, 544.6, 449.5 |
+| vctrl at those edges (V) | 0.79706, 0.79648, 0.79357, 0.79575, 0.80453 | 0.79707, 0.79648, 0.79358, 0.79577, 0.80429 |
+| output cycles in the first four periods against N (ppm) | -437, -2084, -1270, 5060 | 83, -1578, -755, 5347 |
+
+The two starts agree within 9 ps over the first three edges and within 26 ps by
+the fifth. The ring of the new start ran about 500 ppm faster in each of the
+first three periods. It matches its 2 us check run (doc/notes/loop-ff-operating-point.md),
+while the earlier start set the plates by .ic against ring nodes held at their
+balance point. The trial's 120 ns took 9,080 points in 567 s (62 ms a point
+under the load above). At that rate loop_whole's 76,000 points, with its
+preset and start, would take about 95 minutes, close to its 100-minute limit. Its figures (80.7 ppm,
+43.7 ps) are from the earlier start and were not made again.
+
+## Loop bench runs with the uic start
+
+Loop bench (`python3 -m grainclk.loop --periods 20`), schematic, N = 19,
+F = 0xF000, 2 ns step, settling run held to 20 periods.
+
+| | ff_m40C_1v89 | ss_125C_1v71 |
+|---|---|---|
+| run folder | build/signoff/loopfix-ff | build/signoff/loopfix-ss |
+| settling start run | 3,199 points, 339 s | 2,849 points, 161 s |
+| settling run | 29,617 points, 1,512 s | 26,401 points, 1,226 s |
+| ten-cycle start run, uic | 5,995 points, 283 s | 4,692 points, 194 s |
+| ten-cycle run, uic | 22,710 points, 947 s | 18,440 points, 698 s |
+| whole bench, wall time | 63 min | 52 min |
+| freq_error_ppm, freq_error_mean_ppm | 34,407, 5,535 | 20,797, 7,014 |
+| phase_error_ps | 1137.5 | 1704.5 |
+| model_error_pct | 20.2 | 22.1 |
+| count_errors, sign_errors (10 cycles) | 0, 3 | 0, 3 |
+| cycles_phase_error_ps, cycles_freq_error_ppm | 145.6, 2,014 | 313.1, 4,532 |
+| power_mw | 3.88 | 2.83 |
+
+The ff job now ends with its figures, inside the 75-minute limit. The settling
+run's figures show a loop still far from settled after 20 periods. The
+ten-cycle runs start from its last period, where the mean vctrl lay 5.3 mV (ff)
+and 10.7 mV (ss) below the C1 node, so with the pump still off vctrl rose
+towards it and the ring ran 2,400 ppm (ff) and 2,800 ppm (ss) fast before the
+first correction. tt was not run.
