@@ -59,7 +59,8 @@ $(BUILD)/rtl/lms_tb.vvp: rtl/grainclk_frac.sv rtl/grainclk_lms.sv tb/lms_tb.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup rtl frac logic lms pytest signoff pending
+# The logic bench runs inside the sign-off, as bench logic.
+test: setup rtl frac lms pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)
@@ -79,18 +80,16 @@ run: setup rtl
 
 # PLOTS
 # Drawn from recorded runs: the oscillator bench at three corners
-# (make oscillator-runs) and the whole loop at tt (make run).
+# (make oscillator-runs), the whole loop at tt (make run) and the model
+# bench's noise runs at tt (the sign-off's run, or NOISE_RUN=folder).
 plots:
 	$(PYTHON) -m grainclk.plots
+	$(PYTHON) -m grainclk.noise_plot $(or $(NOISE_RUN),$(BUILD)/signoff/grainclk/spec/model/tt_27C_1v80) doc/plots/phase_noise.png
 
 oscillator-runs:
 	signoff sim $(CONFIG) oscillator --corner tt_27C_1v80 --out $(BUILD)/signoff/oscillator-tt
 	signoff sim $(CONFIG) oscillator --corner ss_125C_1v71 --out $(BUILD)/signoff/oscillator-ss
 	signoff sim $(CONFIG) oscillator --corner ff_m40C_1v89 --out $(BUILD)/signoff/oscillator-ff
-
-# PLOTS
-plots:
-	$(PYTHON) -m grainclk.noise_plot $(or $(NOISE_RUN),$(BUILD)/signoff/grainclk/spec/model/tt_27C_1v80) doc/plots/phase_noise.png
 
 clean:
 	rm -rf $(BUILD)
