@@ -42,6 +42,8 @@ Schematic, `signoff sim signoff/grainclk.toml clock --corner CORNER -j 1`, folde
 
 Every sample saw 16 moves, 8 openings and 8 closings, except sample 7 at tt, whose ninth opening was a fault of the deck's count (below). The tt run was made before that fix, the ss and ff runs after it. The rise at ss is 4 to 5 ps slower than the 89 ps recorded before the gate (notes, "clkbuf: output edges at the slow corner"), still under 100 ps. Its cause has not been traced. Before the gate, the same bench gave a duty of 48.74 to 50.41% and 748 to 758 µA over the 10 samples at tt (clkgate-base-clock-tt). The gate and its synchroniser add about 60 µA, so clkbuf draws 1.47 mW at 1 GHz and tt against its budget of 1.5 mW. We expect most of it to be the synchroniser's clock (sck and sckb, 16 gates toggling every cycle), but no run has split the current.
 
+The oscillator bench at tt (clkgate-oscillator-tt, gate_en tied high) gave output_low 280.42 MHz, output_high 1726.87 MHz, band_overlap 13.19% and Kvco/f 0.442 to 0.495 per volt, the same as the datasheet's figures from the cell before the gate (280 to 1726 MHz, 13.2%, 0.442 to 0.494 per volt). The oscillator bench was not run at ss or ff, and the divide, model and loop benches were not run with the gated cell.
+
 The delay from the ring to clk_out grew by about 6 ps (scratch run at nominal tt, ring at band 13 and 0.807 V, with an earlier sizing of the enable driver and a 12 µm enable device).
 
 ## First cut: en too slow
