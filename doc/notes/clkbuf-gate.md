@@ -36,11 +36,11 @@ Schematic, `signoff sim signoff/grainclk.toml clock --corner CORNER -j 1`, folde
 
 | Corner | Run | duty_min_pct to duty_max_pct | gate_runts | gate_duty_min_pct to max | latency | gate_nearest_ps | rise_ps, fall_ps | buffer_current_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80, 10 samples | clkgate-clock-tt | 48.92 to 50.61 | 0 | 48.91 to 50.68 | 1 to 3 | 0.21 to 1.85 | 76.2 to 78.9, 65.7 to 67.2 | 815.2 to 819.0 |
+| tt_27C_1v80, 10 samples | clkgate-clock-tt2 | 48.92 to 50.61 | 0 | 48.91 to 50.68 | 1 to 3 | 0.21 to 1.85 | 76.2 to 78.9, 65.7 to 67.2 | 815.2 to 819.0 |
 | ss_125C_1v71, 10 samples | clkgate-clock-ss | 48.54 to 50.58 | 0 | 48.48 to 50.67 | 1 to 3 | 0.76 to 1.70 | 92.8 to 94.1, 84.0 to 86.3 | 788.0 to 795.0 |
 | ff_m40C_1v89, 10 samples | clkgate-clock-ff | 50.06 to 51.48 | 0 | 50.07 to 51.52 | 1 to 3 | 0.0015 to 1.32 | 61.3 to 65.4, 50.6 to 52.1 | 840.1 to 851.4 |
 
-Every sample saw 16 moves, 8 openings and 8 closings, except sample 7 at tt, whose ninth opening was a fault of the deck's count (below). The tt run was made before that fix, the ss and ff runs after it. The rise at ss is 4 to 5 ps slower than the 89 ps recorded before the gate (notes, "clkbuf: output edges at the slow corner"), still under 100 ps. Its cause has not been traced. Before the gate, the same bench gave a duty of 48.74 to 50.41% and 748 to 758 µA over the 10 samples at tt (clkgate-base-clock-tt). The gate and its synchroniser add about 60 µA, so clkbuf draws 1.47 mW at 1 GHz and tt against its budget of 1.5 mW. We expect most of it to be the synchroniser's clock (sck and sckb, 16 gates toggling every cycle), but no run has split the current.
+Every sample saw 16 moves, 8 openings and 8 closings. An earlier run at tt (clkgate-clock-tt) printed a ninth opening in sample 7, a fault of the deck's count (below), and the same figures otherwise. The rise at ss is 4 to 5 ps slower than the 89 ps recorded before the gate (notes, "clkbuf: output edges at the slow corner"), still under 100 ps. Its cause has not been traced. Before the gate, the same bench gave a duty of 48.74 to 50.41% and 748 to 758 µA over the 10 samples at tt (clkgate-base-clock-tt). The gate and its synchroniser add about 60 µA, so clkbuf draws 1.47 mW at 1 GHz and tt against its budget of 1.5 mW. We expect most of it to be the synchroniser's clock (sck and sckb, 16 gates toggling every cycle), but no run has split the current.
 
 The oscillator bench at tt (clkgate-oscillator-tt, gate_en tied high) gave output_low 280.42 MHz, output_high 1726.87 MHz, band_overlap 13.19% and Kvco/f 0.442 to 0.495 per volt, the same as the datasheet's figures from the cell before the gate (280 to 1726 MHz, 13.2%, 0.442 to 0.494 per volt). The oscillator bench was not run at ss or ff, and the divide, model and loop benches were not run with the gated cell.
 
