@@ -158,10 +158,9 @@ yet and the case is listed in ``signoff/pending``.
 Review of the first loop
 ------------------------
 
-The built loop was read again at its first landing. The cases below are the
-ones answered so far. T1, T3, T5 and T7 are not answered yet, T8 only in the
-logic, and the rows they touch (model_agreement, the lock rows at ff and
-frac_spur) stay in ``signoff/pending`` while they are unmet.
+The built loop was read again at its first landing. Every case is answered
+below with its fix. Where a row it touches is still unmet, the row stays in
+``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -172,26 +171,57 @@ frac_spur) stay in ``signoff/pending`` while they are unmet.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The loop bench compared the run with a model built from nominal pump,
+       filter and Kvco values, while the model bench used the corner's.
+     - misses model_agreement
+     - The loop bench builds its comparison model from the pump unit at code
+       N, the filter fit and Kvco measured at that corner, and prints them
+       (model_pump_unit_ua, model_filter_r_kohm, model_kvco)
+       (``doc/notes/loop-model.md``).
+     - Row model_agreement at every corner: 20.2 % at ff and 22.1 % at ss on
+       a settling run held to 20 periods; pending.
    * - T2
      - The ring's frequency for the preset and the fitted ring is read from
        its first edges, before it settles, so the preset runs 0.35% off.
      - misses lock_sign
-     - The preset is read from a 2 us run of the ring alone, corrected once by
-       Kvco and checked by a second run. The slow part turned out to be the
-       band bank's open plates, not the bias filter
-       (``doc/notes/vco-band-plates.md``), so the whole loop starts those
-       plates and the bias filter where the check run leaves them, and the
-       settling run's fitted ring is scaled to the check run.
-     - preset_error_ppm, printed by the loop and loop_whole benches: covered
-       for the preset. The oscillator bench still reads early, and the plates
-       still drift: pending (vco_band_plates).
+     - The preset is read from 2 us runs of the ring alone, corrected by Kvco
+       and then by a secant step, and every loop run starts the ring, its bias
+       filter and the band plates from the last instant of the check run. The
+       oscillator bench starts the bias filter at its operating point, where
+       it moves by microvolts. The slow part is the band bank's open plates
+       (``doc/notes/vco-band-plates.md``).
+     - preset_error_ppm, printed by the loop and loop_whole benches (+39.7 ppm
+       at ff, +17.2 ppm at ss, loop bench): covered for the preset. The
+       plates still drift: pending (vco_band_plates).
+   * - T3
+     - The pump unit was 5.70 uA at tt, from a W=1 biasgen mirror against a
+       W=4 master, and the loop gain at ff reached 1.49 times nominal.
+     - degrades margin on bandwidth_high
+     - biasgen gives the pump a whole copy of its master, and the pump's
+       reference is four DAC units, so each unit mirrors a quarter
+       (``doc/notes/chargepump-unit.md``).
+     - pump_unit_ua printed by the model bench at every corner (5.38, 4.14
+       and 6.64 uA at tt, ss and ff); bandwidth_high 3.49 MHz at ff against
+       4 MHz: covered.
    * - T4
      - The lock_typical rows came from a settling run whose ring and divider
        were behavioural.
      - blocks the first loop's claim
      - Bench loop_whole: every block on transistors and the datapath in
-       Icarus, from a 0.5 ns step through 50 reference periods at tt.
+       Icarus, from a 0.5 ns step through its settled reference periods at tt.
      - Rows lock_typical_frequency and lock_typical_phase on loop_whole.
+   * - T5
+     - At ff the whole transistor loop found no DC operating point, so the
+       loop bench gave no figure there.
+     - misses lock_phase, lock_count and lock_sign at ff
+     - Every transistor loop run starts with uic from each block's own state:
+       the ring and clock buffer from the check run's last instant, biasgen,
+       pump and DTC bias from their own operating point
+       (``doc/notes/loop-ff-operating-point.md``).
+     - The loop bench gives every figure at ff (build/signoff/loopfix-ff in
+       the loop notes): covered. The rows themselves are pending on their
+       figures.
    * - T6
      - The settled detector error stepped by 5 to 20 ps from edge to edge
        (8.6 ps fine step with error feedback, binary coarse sections with 4 to
@@ -203,13 +233,22 @@ frac_spur) stay in ``signoff/pending`` while they are unmet.
        the corner.
      - Row lock_typical_frequency on loop_whole; dnl_max_ps from the delay
        bench; attempts in ``doc/notes/loop-frequency.md``.
+   * - T7
+     - The measured spur of a sampled edge error used a Hann window, which
+       reads an off-bin tone up to 0.9 dB low.
+     - degrades margin on frac_spur
+     - The spur reading uses a flat-top window.
+     - pytest cases with tones at bins 100.5, 100.25 and 37.5, read within
+       0.05 dB (``tests/test_measure.py``): covered.
    * - T8
      - The fine step spans 1.9 ps (ff) to 4.75 ps (ss), so G spans about
        10,500 to 4,200 steps per reference period, outside a narrow clamp
        around a start at the typical value.
      - misses frac_spur at ss and ff
      - G starts at 6,500 in a range of 3,000 to 14,000, and a gear-shifted
-       step converges from either end within 15,360 reference cycles.
-     - LMS bench from the fastest and slowest steps at N=19 and N=10:
-       covered in the logic. The model's gain error rows from measured
-       gains: pending.
+       step converges from either end within 15,360 reference cycles
+       (``doc/calibration.md``).
+     - LMS bench and logic bench from the fastest and slowest steps. The
+       model's dtc_gain_error_before is the start against the gain measured
+       at the corner (57.9 % at ss, -37.2 % at ff), and lms_settle_us is
+       printed: covered.

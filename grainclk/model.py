@@ -894,30 +894,35 @@ def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFEREN
 # Measured by the model bench at tt_27C_1v80 on the schematic (signoff sim
 # signoff/grainclk.toml model --corner tt_27C_1v80): the band table from its run of
 # the oscillator deck, the pump unit from its pulsed pump deck and the filter from
-# its admittance fit. The noise levels are the architecture's budget figures
-# (RING_DBC, REFERENCE_DBC), not measured ones.
+# its admittance fit, and the noise levels from its noise runs (ring white level
+# and 1/f^3 corner, reference-path floor at N = 20), all in one run of the cells as
+# committed.
 TYPICAL_BANDS = {
-    0: ((0.5, 280.004e6), (0.85, 330.33e6), (1.2, 392.744e6)),
-    1: ((0.5, 295.88e6), (0.85, 348.446e6), (1.2, 414.091e6)),
-    2: ((0.5, 313.211e6), (0.85, 368.716e6), (1.2, 437.951e6)),
-    3: ((0.5, 332.788e6), (0.85, 391.297e6), (1.2, 464.86e6)),
-    4: ((0.5, 354.819e6), (0.85, 417.016e6), (1.2, 495.267e6)),
-    5: ((0.5, 379.843e6), (0.85, 446.124e6), (1.2, 529.499e6)),
-    6: ((0.5, 408.758e6), (0.85, 479.917e6), (1.2, 569.072e6)),
-    7: ((0.5, 442.058e6), (0.85, 518.813e6), (1.2, 614.941e6)),
-    8: ((0.5, 483.03e6), (0.85, 569.545e6), (1.2, 676.649e6)),
-    9: ((0.5, 530.125e6), (0.85, 624.744e6), (1.2, 741.284e6)),
-    10: ((0.5, 586.853e6), (0.85, 691.521e6), (1.2, 819.429e6)),
-    11: ((0.5, 658.667e6), (0.85, 773.884e6), (1.2, 915.312e6)),
-    12: ((0.5, 752.43e6), (0.85, 892.396e6), (1.2, 1059.43e6)),
-    13: ((0.5, 871.21e6), (0.85, 1030.09e6), (1.2, 1218.6e6)),
-    14: ((0.5, 1034.55e6), (0.85, 1217.17e6), (1.2, 1433.16e6)),
-    15: ((0.5, 1266.21e6), (0.85, 1478.03e6), (1.2, 1726.16e6)),
+    0: ((0.5, 280.424e6), (0.85, 330.479e6), (1.2, 392.955e6)),
+    1: ((0.5, 296.044e6), (0.85, 348.571e6), (1.2, 414.275e6)),
+    2: ((0.5, 313.362e6), (0.85, 368.873e6), (1.2, 438.162e6)),
+    3: ((0.5, 332.989e6), (0.85, 391.547e6), (1.2, 465.074e6)),
+    4: ((0.5, 355.051e6), (0.85, 417.231e6), (1.2, 495.493e6)),
+    5: ((0.5, 380.082e6), (0.85, 446.305e6), (1.2, 529.826e6)),
+    6: ((0.5, 408.905e6), (0.85, 480.203e6), (1.2, 569.33e6)),
+    7: ((0.5, 442.309e6), (0.85, 519.09e6), (1.2, 615.207e6)),
+    8: ((0.5, 483.305e6), (0.85, 569.872e6), (1.2, 676.944e6)),
+    9: ((0.5, 530.397e6), (0.85, 625.019e6), (1.2, 741.601e6)),
+    10: ((0.5, 587.848e6), (0.85, 691.855e6), (1.2, 819.761e6)),
+    11: ((0.5, 659.049e6), (0.85, 774.225e6), (1.2, 915.689e6)),
+    12: ((0.5, 752.805e6), (0.85, 892.737e6), (1.2, 1059.85e6)),
+    13: ((0.5, 871.689e6), (0.85, 1030.46e6), (1.2, 1219.03e6)),
+    14: ((0.5, 1035.01e6), (0.85, 1217.65e6), (1.2, 1433.74e6)),
+    15: ((0.5, 1266.64e6), (0.85, 1478.58e6), (1.2, 1726.87e6)),
 }
-TYPICAL_LOOP = {"pump_unit": 5.70045e-6, "resistance": 8.4795e3, "c1": 38.185e-12, "c2": 2.5357e-12}
+TYPICAL_LOOP = {"pump_unit": 5.3823e-6, "resistance": 8.4795e3, "c1": 38.185e-12, "c2": 2.5357e-12}
+TYPICAL_RING_DBC = -94.40              # white (1/f^2) level at 1 MHz from 1 GHz
+TYPICAL_RING_CORNER = 119.19e6         # 1/f^3 corner, Hz
+TYPICAL_REFERENCE_DBC = -113.88 - 20 * math.log10(20.0)     # floor at 1 GHz out, referred to the 50 MHz input
 
 
-def word_figures(n, fraction, band_table=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, **loop_options):
+def word_figures(n, fraction, band_table=None, ring_dbc=TYPICAL_RING_DBC, reference_dbc=TYPICAL_REFERENCE_DBC,
+                 ring_corner=TYPICAL_RING_CORNER, **loop_options):
     """Lock time (us, reset to lock) and random jitter (ps rms, 10 kHz to 25 MHz) at
     one word, with the typical parameters unless others are given."""
     n, fraction = _word(n, fraction)
@@ -926,7 +931,7 @@ def word_figures(n, fraction, band_table=None, ring_dbc=RING_DBC, reference_dbc=
     band, _, loop = word_loop(bands, n, fraction, **options)
     return {
         "lock_time_us": lock_time(bands, n, fraction, **options) * 1e6,
-        "jitter_ps": jitter(loop, _ring_level(ring_dbc, band), reference_dbc)["jitter_ps"],
+        "jitter_ps": jitter(loop, _ring_level(ring_dbc, band), reference_dbc, ring_corner)["jitter_ps"],
     }
 
 

@@ -53,18 +53,19 @@ Yosys.
 
 The phase-domain model gives the lock time (reset to lock) and the random
 jitter at any word, from the parameters that the model bench measured at the
-typical corner:
+typical corner (band table, pump unit, filter and noise levels):
 
 ```
 $ python3 -m grainclk.model 19 0xF000
 lock_time_us = 17.36
-jitter_ps = 6.81986
+jitter_ps = 26.6767
 ```
 
 N runs from 10 to 19 and F from 0 to 65535, in decimal or 0x hex. A word out
 of range is refused with an error. From Python, `grainclk.model.word_figures(19,
-0xF000)` returns the same two figures. The jitter is an estimate from the
-budget's noise levels, not from measured device noise.
+0xF000)` returns the same two figures. The jitter is an estimate from device
+noise and sensitivities: the ring's and the reference path's noise levels that
+the model bench's noise runs measured at the typical corner on the schematic.
 
 `make plots` draws the tuning curves at the three corners and the lock transient
 into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`).
@@ -90,17 +91,17 @@ signoff/grainclk.toml` in CI makes them all again.
 
 | Row | Limit | Worst | Bench and source | Status |
 |---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm per reference period | 80.7 ppm (tt); mean of the last 16 periods 29.9 ppm | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step, 50 periods | met |
-| lock_typical_phase | at most 200 ps | 43.7 ps (tt) | loop_whole, as above | met |
-| lock_frequency, lock_phase, lock_count, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
-| power | at most 22 mW | 3.25 mW (tt), analog supply of the whole transistor loop, logic not included | loop_whole at tt; the row itself reads the loop bench's ten transistor cycles at tt | met |
+| lock_typical_frequency | at most 100 ppm per reference period | 101.3 ppm (tt) in a 50-period run of the cells as committed; the bench is held to 40 periods for CI time | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step | pending |
+| lock_typical_phase | at most 200 ps | 44.4 ps (tt) at 50 periods; 66.8 ps over periods 24 to 39 of the same run | loop_whole, as above | met |
+| lock_frequency, lock_phase, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
+| power | at most 22 mW | 3.37 mW (tt), analog supply of the whole transistor loop, logic not included | loop_whole at tt; the row itself reads the loop bench's ten transistor cycles at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
 | output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
 | kvco_low, kvco_high | reported | 0.376 to 0.552 /V | oscillator, schematic | reported |
 | reset_delay | at most 10 ns | 0.513 ns (ss) | detector, schematic | met |
 | static_phase_error | at most 100 ps | 65.6 ps (ss, sample 8) | detector, schematic | met |
-| duty_low, duty_high | 45 to 55 % | 48.59 to 50.99 % | clock, schematic | met |
+| duty_low, duty_high | 45 to 55 % | 48.54 to 51.48 %, with the gate in clkbuf | clock, schematic | met |
 | divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
 | dtc_range | at least 2 ns | 2.41 ns (ff) | delay, schematic | met |
 | dtc_fine_step | at most 15 ps | 6.00 ps (ss) | delay, schematic | met |
@@ -109,13 +110,14 @@ signoff/grainclk.toml` in CI makes them all again.
 | dtc_dnl | 3 ps, reported | 0.93 ps (tt), 0.67 ps (ff), 4.82 ps (ss) | delay, schematic | reported |
 | sampler_sign | 0 wrong signs | 0 | sampler, schematic | met |
 | sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
-| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.39 to 3.76 MHz | model, fitted to block runs | met |
-| phase_margin | at least 50 deg | 57.4 deg (tt) | model, fitted to block runs | met |
+| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.35 to 3.49 MHz | model, fitted to block runs | met |
+| phase_margin | at least 50 deg | 58.1 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
 | frac_spur | at most -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the specification asks for the extracted layout's INL, and the DTC is not drawn yet | met on the schematic |
+| lock_count | 0 wrong periods | 0 of 10 at ff and at ss (tt in CI) | loop, ten transistor cycles | met at ff and ss |
 | lock_time | reported | 17.36 us at every corner | model | reported |
 | dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
-| jitter | at most 15 ps | 25.57 ps (tt) | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
+| jitter | at most 15 ps | 26.68 ps (tt), ring 26.64 ps | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
 | noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
 | logic_bench | 0 failed checks | 0 of 217 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
@@ -123,10 +125,12 @@ signoff/grainclk.toml` in CI makes them all again.
 
 The detector and model figures are from the pump bias that takes a whole
 copy of the biasgen master into a four-unit reference in the pump
-(note "Charge pump: unit current above 5 uA"). The oscillator, clock, divide and sampler
-figures are from the previous cells of those blocks, whose bias currents did
-not change. The DTC and lock figures are from the unary DTC and the rounded
-fine code, and the lock figures from the previous pump bias. The whole loop's
+(note "Charge pump: unit current above 5 uA"), and the clock and oscillator
+figures from clkbuf with its clock gate. The divide, delay and sampler figures
+are from those blocks' cells, whose bias currents did not change. The lock
+figures of loop_whole are from the cells as committed (attempt 3 in the note
+on the loop's frequency error); those of the two-run loop bench are from the
+runs named in `signoff/pending`, before the pump was centred. The whole loop's
 lock transient against the model is in `doc/plots/lock_transient.png`.
 The phase noise by source at 1 GHz, from the model bench's noise runs at tt,
 is in `doc/plots/phase_noise.png`, which `make plots` draws again from the

@@ -63,6 +63,48 @@ rounding and INL seen through the proportional path. Ending the run five
 periods earlier would have given 112 ppm, so the run length is part of the
 margin.
 
+## Attempt 3
+
+Three repairs of the first loop's review came in together: the pump unit
+centred on 5 uA (T3, doc/notes/chargepump-unit.md), the start with uic from
+each block's own state and a secant second correction of the preset (T5 and
+T2), and the clock gate in clkbuf. The DTC and the datapath are those of
+attempt 2.
+
+Run: loop_whole at tt_27C_1v80 on those cells, N = 19, F = 0xF000, from a
+0.5 ns phase step through 50 reference periods (preset band 13, vctrl
+0.79695 V, gain 325.955, K 32.464, preset error +7.3 ppm). 77,038 time points,
+3,317 s of transient analysis, 4,360 s for the whole bench with 4 to 11 other
+runs on the eight cores.
+
+| Figure | Value |
+|---|---|
+| freq_error_ppm, worst of the last 16 periods | 101.3 (period 45) |
+| freq_error_mean_ppm | 36.9 |
+| phase_error_ps | 44.4 |
+| count_errors, sign_errors (last 10 periods) | 0, 0 |
+| model_error_pct, against the corner's pump, filter and Kvco | 28.4 |
+
+The row is missed by 1.3 ppm. The pump change alone, with the earlier start,
+gave 99.0 ppm in a run of its own. Read period by period, the run is still
+settling: the detector error moves from -74 ps at period 21 to -41 ps at
+period 49, vctrl falls by 1 mV over those periods, and every period from 21 to
+33 lies between -98 and -133 ppm. In the last 16 the periods lie between +35
+and -101 ppm around a mean of -37 ppm. The centred pump lowers the loop gain
+by 5 to 7 % (model bench), which slows the tail of the pole-zero doublet, but
+no run has separated that from the drift of the band plates
+(doc/notes/vco-band-plates.md), so the cause of the slow tail is not found
+yet.
+
+CI's time does not allow the 50 periods any longer. The preset grew by a third
+check run and the start run by the uic start, so loop_whole now takes about 75
+minutes under load, and it starts about half an hour into the sign-off.
+The bench is held to 40 periods. On the trajectory above, periods 24 to 39
+give 133.4 ppm at worst and 66.8 ps of detector error, so the phase row keeps
+its margin and the frequency row stays in the pending list with this
+record. The next step is the band plates' bias, then a longer run once the
+run's cost falls.
+
 ## Preset of the ring
 
 The ring is preset from 2 us check runs of the ring alone
