@@ -59,3 +59,12 @@ The four decks run after the model bench's own block runs, the DTC deck on one t
 | ff_m40C_1v89 | 4.3 min | 8.4 min |
 
 An earlier tt run on a more heavily loaded machine took 6.2 of 10.2 minutes.
+
+In a whole sign-off from a clean clone, the three model runs share the eight
+cores with the delay bench's three corners, loop_whole and the loop bench, so
+each held two runs at a time on a machine carrying about ten. There the model
+bench at tt_27C_1v80 reached its 20-minute limit during ref_noise and was
+stopped, ss_125C_1v71 finished just inside it, and ff_m40C_1v89 was still
+running at 19.5 minutes. The bench's limit is now 45 minutes. The run time
+stays well over the architecture's 6 minutes a corner, and the decks' held
+operating points are where it can be cut.
