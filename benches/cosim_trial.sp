@@ -49,7 +49,8 @@ afrac [fb_clk_d ref_clk_d rst_n_d one
 +      fine5 fine4 fine3 fine2 fine1 fine0
 +      sign_captured
 +      residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
-+      residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0]
++      residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0
++      fine_captured5 fine_captured4 fine_captured3 fine_captured2 fine_captured1 fine_captured0]
 +     frac_logic
 
 * OUTPUT BRIDGES

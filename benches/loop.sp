@@ -48,7 +48,8 @@ afrac [fb_d refbuf_d rst_n_d d_en d_n4 d_n3 d_n2 d_n1 d_n0
 + [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 sign_captured
 + residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
-+ residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0] frac_logic
++ residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0
++ fine_captured5 fine_captured4 fine_captured3 fine_captured2 fine_captured1 fine_captured0] frac_logic
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
 abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0]
