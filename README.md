@@ -94,7 +94,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | lock_typical_frequency | at most 100 ppm per reference period | 101.3 ppm (tt) in a 50-period run of the cells as committed; the bench is held to 40 periods for CI time | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step | pending |
 | lock_typical_phase | at most 200 ps | 44.4 ps (tt) at 50 periods; 66.8 ps over periods 24 to 39 of the same run | loop_whole, as above | met |
 | lock_frequency, lock_phase, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
-| power | at most 22 mW | 3.37 mW (tt), analog supply of the whole transistor loop, logic not included | loop_whole at tt; the row itself reads the loop bench's ten transistor cycles at tt | met |
+| power | at most 22 mW | 3.37 mW (tt), analog supply of the ten transistor cycles, logic not included | loop, ten transistor cycles at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
 | output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
 | band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
@@ -114,7 +114,7 @@ signoff/grainclk.toml` in CI makes them all again.
 | phase_margin | at least 50 deg | 58.1 deg (tt) | model, fitted to block runs | met |
 | hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
 | frac_spur | at most -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the specification asks for the extracted layout's INL, and the DTC is not drawn yet | met on the schematic |
-| lock_count | 0 wrong periods | 0 of 10 at ff and at ss (tt in CI) | loop, ten transistor cycles | met at ff and ss |
+| lock_count | 0 wrong periods | 0 of 10 at tt and ss (cells as committed), 0 at ff (before the pump was centred) | loop, ten transistor cycles | met |
 | lock_time | reported | 17.36 us at every corner | model | reported |
 | dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
 | jitter | at most 15 ps | 26.68 ps (tt), ring 26.64 ps | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
