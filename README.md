@@ -91,8 +91,8 @@ signoff/grainclk.toml` in CI makes them all again.
 
 | Row | Limit | Worst | Bench and source | Status |
 |---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm per reference period | 101.3 ppm (tt) in a 50-period run of the cells as committed; the bench is held to 40 periods for CI time | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step | pending |
-| lock_typical_phase | at most 200 ps | 44.4 ps (tt) at 50 periods; 66.8 ps over periods 24 to 39 of the same run | loop_whole, as above | met |
+| lock_typical_frequency | at most 100 ppm per reference period | 133.4 ppm (tt) at 40 periods; 101.3 ppm through 50 periods of the same cells | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step | pending |
+| lock_typical_phase | at most 200 ps | 66.8 ps (tt) at 40 periods | loop_whole, as above | met |
 | lock_frequency, lock_phase, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
 | power | at most 22 mW | 3.37 mW (tt), analog supply of the ten transistor cycles, logic not included | loop, ten transistor cycles at tt | met |
 | output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
