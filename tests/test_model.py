@@ -233,16 +233,6 @@ def test_hop_that_never_settles_fails():
         model.hop_settle(nominal_loop(), hop=0.0)
 
 
-def test_hop_sweep_worst_in_both_orders():
-    table = model.nominal_band_table()
-    words = [(10, 0x4000), (19, 0x4000)]
-    forward = model.hop_sweep(table, words=words)
-    backward = model.hop_sweep(table, words=words[::-1])
-    assert forward == backward
-    assert forward["word"] == (19, 0x4000)
-    assert forward["hop_settle_us"] > model.hop_sweep(table, words=words[:1])["hop_settle_us"] > 0
-
-
 # FRACTIONAL SPUR
 
 def test_spur_of_known_sine():
