@@ -457,7 +457,7 @@ def plot_lock(path, time, waves, errors, reference, predicted, preset, run):
     bottom.set_ylabel("detector error (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.legend()
-    top.set_title(f"{run}: N={preset['n_int']} F=0x{preset['f_frac']:04X}, band {preset['band']}", fontsize=10)
+    top.set_title(f"{run}\nN={preset['n_int']}, F=0x{preset['f_frac']:04X}, band {preset['band']}", fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)

@@ -115,14 +115,19 @@ def plot_lock(run, path, corner="tt_27C_1v80"):
     if not wave.is_file():
         raise PlotError(f"{wave} is missing")
     try:
-        preset = {"band": int(figures["preset_band"]), "kvco": figures["preset_kvco"], "n_int": n_int,
-                  "f_frac": f_frac, "n_total": n_int + f_frac / 65536}
+        # the comparison model takes the pump, filter and Kvco the run measured at its corner
+        preset = {"band": int(figures["preset_band"]), "kvco": figures["model_kvco_mhz_per_v"] * 1e6,
+                  "n_int": n_int, "f_frac": f_frac, "n_total": n_int + f_frac / 65536,
+                  "pump_unit": figures["model_pump_unit_ua"] * 1e-6,
+                  "filter": (figures["model_filter_r_kohm"] * 1e3, figures["model_filter_c1_pf"] * 1e-12,
+                             figures["model_filter_c2_pf"] * 1e-12)}
     except KeyError as error:
         raise PlotError(f"{folder / 'command.log'} has no {error.args[0]}") from None
     time, waves = loop.read_waves(folder / "loop", loop.LOOP_WAVES)
     _, errors, reference = loop.lock_figures(time, waves, vdd_of(corner), preset["n_total"])
-    _, predicted = loop.model_agreement(preset, n_int, errors, reference, time, waves)
-    label = f"whole transistor loop (schematic) and model, {corner}, run {Path(run).name}"
+    loop_model = loop.comparison_model(preset, preset["kvco"])
+    _, predicted = loop.model_agreement(loop_model, errors, reference, time, waves)
+    label = f"loop_whole bench at {corner}, every block on transistors (schematic), against the model"
     loop.plot_lock(path, time, waves, errors, reference, predicted, preset, label)
 
 
