@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run loop-long plots oscillator-runs $(BENCHES) clean
 
 all: rtl
 
@@ -77,6 +77,18 @@ $(BENCHES): rtl
 run: setup rtl
 	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80 \
 		--out $(BUILD)/signoff/loop_whole-tt
+
+# LONG SETTLING
+# The loop bench's settling run carried to 70 periods at one corner
+# (CORNER=...), past the tail that CI's 20 periods cut short; recorded in
+# the loop-frequency note. The copy of the configuration triples the
+# bench's time-out for the longer run.
+LONG_PERIODS ?= 70
+loop-long: rtl
+	mkdir -p $(BUILD)
+	{ echo "patience = 3"; cat $(CONFIG); } > $(BUILD)/loop-long.toml
+	signoff sim $(BUILD)/loop-long.toml loop --corner $(CORNER) -D loop_periods=$(LONG_PERIODS) -j 1 \
+		--out $(BUILD)/signoff/loop-long-$(CORNER)
 
 # PLOTS
 # Drawn from recorded runs: the oscillator bench at three corners

@@ -125,3 +125,40 @@ The check run reads 40 periods in its last 100 ns, and at ff the secant step
 of 36 uV, worth 20 ppm, moved the reading by 60 ppm. About 50 ppm is
 therefore the resolution of one reading, and the secant brings every corner to
 within it. tt was not run with the secant.
+
+## Why the settling run is still moving at period 20
+
+The settling run of the loop bench at tt (cells as committed, 20 periods
+after the 2 ns step) gives these detector errors at the reference edges:
+3878, 2937, 2000, 2057, 1620, 933, 291, -119, -335, -427, -437, -411, -370,
+-328, -286, -254, -230, -211, -193, -181 and -170 ps. The loop pulls the step
+in within about seven periods, overshoots to -437 ps and then creeps back with
+a time constant of about ten periods. The creep is 11 to 40 ps a period, which
+is 550 to 2,000 ppm, and the worst period of the last 16 falls in the pull-in,
+so the run gives 35,704 ppm and 933 ps.
+
+The comparison model built from the same corner's pump unit (5.38 uA), filter
+fit (8.48 kOhm, 38.2 pF, 2.54 pF) and Kvco (493 MHz/V) shows the same shape
+from the same 2 ns step: an overshoot to -330 ps at the eighth edge and a tail
+at the filter's zero (R C1 = 324 ns). The tail is the loop's own step response
+and not a fault of a block. Read with the rows' windows, the model needs the
+run lengths below, and the transistor run's tail is about 1.3 times the
+model's.
+
+| Periods after the step | Worst period of the last 16 (ppm) | Largest error of the last 16 (ps) |
+|---|---|---|
+| 20 | 10,360 | 331 |
+| 30 | 691 | 171 |
+| 40 | 289 | 81 |
+| 50 | 138 | 39 |
+| 60 | 66 | 19 |
+| 80 | 15 | 4 |
+
+From a 2 ns step the rows can only be met after about 60 periods, three
+times the settling run that CI's time allows. The loop_whole bench starts from
+0.5 ns, so its tail is a quarter of the size, and the same model gives 72 ppm
+at 40 periods where the transistors give 133.4 ppm. The remaining difference
+between the two is not explained yet.
+
+`make loop-long CORNER=...` runs the loop bench with a 70-period settling run,
+outside CI.
