@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run loop-long plots oscillator-runs $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth signoff pending results run loop-long plots oscillator-runs $(BENCHES) clean
 
 all: rtl
 
@@ -64,6 +64,10 @@ test: setup rtl frac lms pytest signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# The README's table of results, from the last whole sign-off run
+results:
+	$(PYTHON) -m grainclk.results $(BUILD)/signoff/grainclk
 
 pending:
 	@echo "== signoff/pending"
