@@ -78,6 +78,32 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every item still failing is listed in
 `signoff/pending` with its reason.
 
+### Planted faults
+
+After the clean run, the sign-off applies each `[[fault]]` patch of
+`signoff/grainclk.toml` to a copy of the project and simulates the row that
+must catch it, at that row's corners. Each patch under `tests/faults/` begins
+by saying that it is a deliberate test bug. The figures below are from `signoff
+sim` runs at tt_27C_1v80 on a copy with the patch applied.
+
+logic_three_windows makes the lock detector declare lock after three equal
+windows instead of four, and row logic_bench must catch it.
+
+sampler_trim_reversed wires the sampler's trim bus to the bank's switches in
+reverse bit order, so trim code 32 switches in one capacitor unit instead of
+32. Under the fault the sampler bench gave a trim half span of 7.52 ps
+(schematic), against the 110 ps of row sampler_trim and 198.9 ps on the cells
+as committed. The same run also gave up to 3 wrong signs over its 10 mismatch
+samples.
+
+filter_pole_capacitor gives the loop filter's C2 six units instead of two
+(7.60 pF in the model bench's filter fit), which moves the pole from 8 MHz to
+about 3 MHz. Under the fault the model bench gave a least phase margin of
+39.7 deg (model, fitted to the schematic's block runs), against the 50 deg of
+row phase_margin and 58.1 deg on the cells as committed. The bandwidth
+stayed inside its window (1.37 to 2.30 MHz). Its check runs the model bench at
+all three corners, and the run at tt took 21 minutes beside other simulations.
+
 ## Results
 
 The table gives the worst figure of each row over the three corners
