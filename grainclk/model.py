@@ -459,7 +459,12 @@ SEARCH_STEPS = 4                # binary steps of band search
 SEARCH_CYCLES = 128             # reference cycles counted for each step
 LOCK_WINDOW = 64                # reference cycles a lock window
 LOCK_WINDOWS = 4                # equal windows in a row declare lock
-HOP_WINDOW = 0.15 - 0.04        # of the stored band frequency: half-span less margin
+# Hop windows above and below the stored band frequency. Each holds the widest
+# 3% hop that the ss band table asks for (bands 13 and 14 lie 19.4% apart)
+# plus the count's 0.8%, and stays 1.6% inside the band's reach on that side
+# at every corner (at least 15.1% up and 14.0% down).
+HOP_WINDOW_UP = 8847 / 65536            # 13.5%
+HOP_WINDOW_DOWN = 7864 / 65536          # 12.0%
 SETTLE_PPM = 100.0
 ACQUIRE_PERIODS = 400
 
@@ -549,20 +554,26 @@ def word_ratio(n_total):
     return (n, fraction) if n in N_RANGE else None
 
 
+def keeps_band(stored, target):
+    """The sequencer's hop decision for a target against the stored band frequency."""
+    return stored * (1 - HOP_WINDOW_DOWN) <= target <= stored * (1 + HOP_WINDOW_UP)
+
+
 def hop(bands, start, end, **loop_options):
     """Settling (s) of a hop between words, with the controller's band decision,
     and whether the band was kept.
 
     The band in use is the one search chose at the start word, and its frequency at
-    the search vctrl is the stored one. A target within HOP_WINDOW of it keeps the
-    band, and the loop settles linearly to the new ratio. Any other reruns band
-    search with vctrl preset, then acquires from the preset.
+    the search vctrl is the stored one. A target within HOP_WINDOW_UP above it or
+    HOP_WINDOW_DOWN below it keeps the band, and the loop settles linearly to the
+    new ratio. Any other reruns band search with vctrl preset, then acquires from
+    the preset.
     """
     band, _, before = word_loop(bands, *start, **loop_options)
     stored = bands.frequency(band, VCTRL_SEARCH)
     n, fraction = _word(*end)
     target = (n + fraction / MODULUS) * before.f_ref
-    if abs(target / stored - 1) <= HOP_WINDOW:
+    if keeps_band(stored, target):
         _, _, after = word_loop(bands, n, fraction, band=band, **loop_options)
         return hop_settle(after, after.n_total / before.n_total - 1, SETTLE_PPM), True
     _, vctrl, after = word_loop(bands, n, fraction, **loop_options)

@@ -495,13 +495,44 @@ def two_band_table(spacing):
 def test_hop_keeps_the_band_inside_the_window():
     bands = model.Bands(two_band_table(1.5))
     start = (10, 0)
-    inside = model.word_ratio(10 * (1 + model.HOP_WINDOW - 0.002))
-    outside = model.word_ratio(10 * (1 + model.HOP_WINDOW + 0.002))
+    inside = model.word_ratio(10 * (1 + model.HOP_WINDOW_UP - 0.002))
+    outside = model.word_ratio(10 * (1 + model.HOP_WINDOW_UP + 0.002))
     time, kept = model.hop(bands, start, inside)
     assert kept and time < 3e-6
     time, kept = model.hop(bands, start, outside)
     assert not kept
     assert time > model.search_time() == pytest.approx(10.24e-6)
+
+
+def test_hop_window_on_each_side():
+    stored = 800e6
+    assert model.keeps_band(stored, stored * (1 + model.HOP_WINDOW_UP - 1e-4))
+    assert not model.keeps_band(stored, stored * (1 + model.HOP_WINDOW_UP + 1e-4))
+    assert model.keeps_band(stored, stored * (1 - model.HOP_WINDOW_DOWN + 1e-4))
+    assert not model.keeps_band(stored, stored * (1 - model.HOP_WINDOW_DOWN - 1e-4))
+    # 13% above is kept, 13% below is not.
+    assert model.keeps_band(stored, stored * 0.885)
+    assert model.keeps_band(stored, stored * 1.13) and not model.keeps_band(stored, stored * 0.87)
+
+
+def test_hop_windows_inside_the_band_reach():
+    # Kvco/f of 0.376 per volt, the lowest of any corner, still reaches past both windows.
+    reach_up = math.exp(0.376 * 0.35) - 1
+    reach_down = 1 - math.exp(-0.376 * 0.35)
+    assert model.HOP_WINDOW_UP < reach_up and model.HOP_WINDOW_DOWN < reach_down
+
+
+def test_hop_across_a_wide_band_step_keeps_the_band():
+    # Bands 13 and 14 of the ss band table, 810.6 and 968.1 MHz at 0.85 V. A
+    # 3% hop from 875 MHz lands 11.2% above band 13 and stays in it.
+    table = {0: [(0.5, 693.6e6), (0.85, 810.6e6), (1.2, 936.8e6)],
+             1: [(0.5, 832.2e6), (0.85, 968.1e6), (1.2, 1114.0e6)]}
+    bands = model.Bands(table)
+    time, kept = model.hop(bands, (17, 0x8000), (18, 1638))
+    assert kept and time < 3e-6
+    # 16% above band 13 lies past its reach, so search runs again.
+    time, kept = model.hop(bands, (17, 0x8000), model.word_ratio(810.6e6 * 1.16 / 50e6))
+    assert not kept and time > 10.24e-6
 
 
 def test_hop_sweep_worst_in_both_orders():
