@@ -37,7 +37,7 @@ module grainclk_ctrl (
   logic        word_commit;
   logic        band_override;
   logic [3:0]  band_override_value;
-  logic [15:0] hop_window;
+  logic [15:0] hop_window, hop_window_up;
   logic        lost_event;
   logic [3:0]  state;
   logic        dtc_on, lms_run, lock_run;
@@ -52,7 +52,7 @@ module grainclk_ctrl (
       .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
       .enable, .fractional, .hop_mode, .lms_on, .soft_reset,
       .word_n, .word_f, .word_commit,
-      .band_override, .band_override_value, .hop_window,
+      .band_override, .band_override_value, .hop_window, .hop_window_up,
       .locked, .lost_event, .cal_failed(cal_failed_ref), .cal_settled(settled_ref),
       .band, .state,
       .gain_readback(gain_readback_ref), .ratio_readback(ratio_readback_ref),
@@ -64,7 +64,7 @@ module grainclk_ctrl (
       .ref_clk, .rst_n,
       .enable, .fractional, .hop_mode, .lms_on, .soft_reset,
       .word_n, .word_f, .word_commit,
-      .band_override, .band_override_value, .hop_window,
+      .band_override, .band_override_value, .hop_window, .hop_window_up,
       .fb_count, .lock_seen, .lock_fail,
       .state, .band, .preset_en, .pump_en, .dtc_on, .lms_run, .lock_run,
       .locked, .lost_event, .clk_gate_en

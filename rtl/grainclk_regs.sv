@@ -20,7 +20,8 @@ module grainclk_regs (
     output logic        word_commit,         // one cycle, with the new word already out
     output logic        band_override,
     output logic [3:0]  band_override_value,
-    output logic [15:0] hop_window,
+    output logic [15:0] hop_window,          // below the stored band frequency
+    output logic [15:0] hop_window_up,       // above it
 
     input  logic        locked,
     input  logic        lost_event,
@@ -34,21 +35,24 @@ module grainclk_regs (
     output logic        lost
 );
 
-  localparam logic [3:0] ADDR_CTRL       = 4'd0;
-  localparam logic [3:0] ADDR_WORD_FRAC  = 4'd1;
-  localparam logic [3:0] ADDR_WORD_INT   = 4'd2;
-  localparam logic [3:0] ADDR_STATUS     = 4'd3;
-  localparam logic [3:0] ADDR_BAND       = 4'd4;
-  localparam logic [3:0] ADDR_HOP_WINDOW = 4'd5;
-  localparam logic [3:0] ADDR_DTC_GAIN   = 4'd6;
-  localparam logic [3:0] ADDR_DTC_RATIO  = 4'd7;
-  localparam logic [3:0] ADDR_TRIM       = 4'd8;
+  localparam logic [3:0] ADDR_CTRL          = 4'd0;
+  localparam logic [3:0] ADDR_WORD_FRAC     = 4'd1;
+  localparam logic [3:0] ADDR_WORD_INT      = 4'd2;
+  localparam logic [3:0] ADDR_STATUS        = 4'd3;
+  localparam logic [3:0] ADDR_BAND          = 4'd4;
+  localparam logic [3:0] ADDR_HOP_WINDOW    = 4'd5;
+  localparam logic [3:0] ADDR_DTC_GAIN      = 4'd6;
+  localparam logic [3:0] ADDR_DTC_RATIO     = 4'd7;
+  localparam logic [3:0] ADDR_TRIM          = 4'd8;
+  localparam logic [3:0] ADDR_HOP_WINDOW_UP = 4'd9;
 
   localparam logic [4:0]  N_MIN = 5'd10;
   localparam logic [4:0]  N_MAX = 5'd19;
 
-  // Half-span of a band (15%) less 4%, as a fraction of 2^16.
-  localparam logic [15:0] HOP_WINDOW_DEFAULT = 16'd7209;
+  // Fractions of 2^16. Each holds the widest 3% hop of the ss band table plus
+  // the search count's resolution, 1.6% or more inside the band's reach.
+  localparam logic [15:0] HOP_WINDOW_DEFAULT    = 16'd7864;   // 12.0%
+  localparam logic [15:0] HOP_WINDOW_UP_DEFAULT = 16'd8847;   // 13.5%
 
   logic [15:0] frac_pending;               // WORD_FRAC, taken at the next WORD_INT write
   logic        refused;
@@ -75,6 +79,7 @@ module grainclk_regs (
       band_override       <= 1'b0;
       band_override_value <= '0;
       hop_window          <= HOP_WINDOW_DEFAULT;
+      hop_window_up       <= HOP_WINDOW_UP_DEFAULT;
     end else begin
       soft_reset  <= 1'b0;
       word_commit <= 1'b0;
@@ -115,7 +120,8 @@ module grainclk_regs (
             band_override       <= reg_wdata[4];
             band_override_value <= reg_wdata[3:0];
           end
-          ADDR_HOP_WINDOW: hop_window <= reg_wdata;
+          ADDR_HOP_WINDOW:    hop_window    <= reg_wdata;
+          ADDR_HOP_WINDOW_UP: hop_window_up <= reg_wdata;
           default: ;
         endcase
       end
@@ -130,17 +136,18 @@ module grainclk_regs (
       reg_rdata <= '0;
     end else begin
       case (reg_addr)
-        ADDR_CTRL:       reg_rdata <= {12'd0, lms_on, hop_mode, fractional, enable};
-        ADDR_WORD_FRAC:  reg_rdata <= frac_pending;
-        ADDR_WORD_INT:   reg_rdata <= {11'd0, word_n};
-        ADDR_STATUS:     reg_rdata <= {3'd0, cal_settled, state, band,
-                                       refused, cal_failed, lost, locked};
-        ADDR_BAND:       reg_rdata <= {11'd0, band_override, band_override_value};
-        ADDR_HOP_WINDOW: reg_rdata <= hop_window;
-        ADDR_DTC_GAIN:   reg_rdata <= gain_readback;
-        ADDR_DTC_RATIO:  reg_rdata <= ratio_readback;
-        ADDR_TRIM:       reg_rdata <= {10'd0, trim_readback};
-        default:         reg_rdata <= '0;
+        ADDR_CTRL:          reg_rdata <= {12'd0, lms_on, hop_mode, fractional, enable};
+        ADDR_WORD_FRAC:     reg_rdata <= frac_pending;
+        ADDR_WORD_INT:      reg_rdata <= {11'd0, word_n};
+        ADDR_STATUS:        reg_rdata <= {3'd0, cal_settled, state, band,
+                                          refused, cal_failed, lost, locked};
+        ADDR_BAND:          reg_rdata <= {11'd0, band_override, band_override_value};
+        ADDR_HOP_WINDOW:    reg_rdata <= hop_window;
+        ADDR_DTC_GAIN:      reg_rdata <= gain_readback;
+        ADDR_DTC_RATIO:     reg_rdata <= ratio_readback;
+        ADDR_TRIM:          reg_rdata <= {10'd0, trim_readback};
+        ADDR_HOP_WINDOW_UP: reg_rdata <= hop_window_up;
+        default:            reg_rdata <= '0;
       endcase
     end
   end

@@ -22,7 +22,8 @@ module grainclk_sequencer #(
     input  logic                   word_commit,
     input  logic                   band_override,
     input  logic [3:0]             band_override_value,
-    input  logic [15:0]            hop_window,
+    input  logic [15:0]            hop_window,        // below the stored band frequency
+    input  logic [15:0]            hop_window_up,     // above it
     input  logic [COUNT_WIDTH-1:0] fb_count,
     input  logic                   lock_seen,
     input  logic                   lock_fail,
@@ -48,6 +49,7 @@ module grainclk_sequencer #(
   localparam logic [3:0] CALIBRATE = 4'd6;
 
   localparam logic [COUNT_WIDTH-1:0] TARGET_COUNT = COUNT_WIDTH'(SEARCH_CYCLES);
+  localparam logic [2*COUNT_WIDTH-1:0] TARGET_SQUARE = (2*COUNT_WIDTH)'(SEARCH_CYCLES * SEARCH_CYCLES);
 
   logic [11:0]            timer;
   logic [1:0]             step;            // band bit under trial
@@ -56,6 +58,9 @@ module grainclk_sequencer #(
   logic [COUNT_WIDTH-1:0] count_start;
   logic [COUNT_WIDTH-1:0] band_count;
   logic                   band_count_valid;
+  logic [COUNT_WIDTH-1:0] upper_count;     // band + 1, the last trial that ran fast
+  logic                   upper_count_valid;
+  logic                   choosing;        // between the band and band + 1
   logic [20:0]            search_word;     // N + alpha during the search, 5.16
 
   // WORD AND STORED BAND FREQUENCY
@@ -65,23 +70,29 @@ module grainclk_sequencer #(
   logic [20:0] running_word;
   logic [30:0] band_product;
   logic [23:0] band_frequency;
-  logic [39:0] window_product;
-  logic [23:0] window_width;
+  logic [39:0] window_product_down;
+  logic [39:0] window_product_up;
   logic [23:0] target;
-  logic [23:0] distance;
   logic        in_window;
   logic [COUNT_WIDTH-1:0] search_count;
+  logic [2*COUNT_WIDTH-1:0] count_product;
 
-  assign running_word   = {word_n, fractional ? word_f : 16'd0};
-  assign band_product   = band_count * search_word;
-  assign band_frequency = band_product[30:7];
-  assign window_product = band_frequency * hop_window;
-  assign window_width   = window_product[39:16];
-  assign target         = {3'd0, running_word};
-  assign distance       = (target > band_frequency) ? target - band_frequency
-                                                    : band_frequency - target;
-  assign in_window      = band_count_valid && (distance <= window_width);
-  assign search_count   = fb_count - count_start;
+  assign running_word        = {word_n, fractional ? word_f : 16'd0};
+  assign band_product        = band_count * search_word;
+  assign band_frequency      = band_product[30:7];
+  assign window_product_down = band_frequency * hop_window;
+  assign window_product_up   = band_frequency * hop_window_up;
+  assign target              = {3'd0, running_word};
+  assign search_count        = fb_count - count_start;
+
+  assign in_window = band_count_valid
+                     && ((target > band_frequency)
+                         ? (target - band_frequency <= window_product_up[39:16])
+                         : (band_frequency - target <= window_product_down[39:16]));
+
+  // The upper band is the nearer in log frequency when the product of the two
+  // counts lies below 128 squared.
+  assign count_product = band_count * upper_count;
 
   // STATE MACHINE
 
@@ -96,6 +107,9 @@ module grainclk_sequencer #(
       band             <= '0;
       band_count       <= '0;
       band_count_valid <= 1'b0;
+      upper_count      <= '0;
+      upper_count_valid <= 1'b0;
+      choosing         <= 1'b0;
       search_word      <= '0;
       lock_run         <= 1'b0;
       lost_event       <= 1'b0;
@@ -138,7 +152,9 @@ module grainclk_sequencer #(
                 band             <= 4'b1000;
                 counting         <= 1'b0;
                 measure_last     <= 1'b0;
+                choosing         <= 1'b0;
                 band_count_valid <= 1'b0;
+                upper_count_valid <= 1'b0;
                 search_word      <= running_word;
               end
             end
@@ -146,16 +162,31 @@ module grainclk_sequencer #(
 
           // Successive approximation from the top bit. A set band bit makes
           // the ring faster, so a bit stays when the ring still counts fewer
-          // fb edges than reference cycles.
+          // fb edges than reference cycles. The result is the fastest band
+          // below the target, and the last trial that ran fast was the next
+          // band up.
           SEARCH: begin
             if (word_commit) begin
               step         <= 2'd3;
               band         <= 4'b1000;
               counting     <= 1'b0;
               measure_last <= 1'b0;
+              choosing     <= 1'b0;
               timer        <= '0;
               search_word  <= running_word;
-              band_count_valid <= 1'b0;
+              band_count_valid  <= 1'b0;
+              upper_count_valid <= 1'b0;
+            end else if (choosing) begin
+              // Take the nearer of the two, so the loop settles near 0.85 V
+              // whatever the step between these bands.
+              choosing <= 1'b0;
+              timer    <= '0;
+              state    <= ACQUIRE;
+              lock_run <= 1'b1;
+              if (band_count_valid && upper_count_valid && count_product < TARGET_SQUARE) begin
+                band       <= band + 1'b1;
+                band_count <= upper_count;
+              end
             end else if (!counting) begin
               if (timer == 12'(BAND_SETTLE_CYCLES - 1)) begin
                 counting    <= 1'b1;
@@ -168,21 +199,21 @@ module grainclk_sequencer #(
               if (measure_last) begin
                 band_count       <= search_count;
                 band_count_valid <= 1'b1;
-                state            <= ACQUIRE;
-                lock_run         <= 1'b1;
+                choosing         <= 1'b1;
               end else begin
                 if (search_count < TARGET_COUNT) begin
                   band_count       <= search_count;
                   band_count_valid <= 1'b1;
                 end else begin
-                  band[step] <= 1'b0;
+                  band[step]        <= 1'b0;
+                  upper_count       <= search_count;
+                  upper_count_valid <= 1'b1;
                 end
                 if (step != 2'd0) begin
                   step             <= step - 1'b1;
                   band[step - 1'b1] <= 1'b1;
                 end else if (search_count < TARGET_COUNT || band_count_valid) begin
-                  state    <= ACQUIRE;
-                  lock_run <= 1'b1;
+                  choosing <= 1'b1;
                 end else begin
                   // Every trial ran fast, so band 0 has not been counted yet.
                   measure_last <= 1'b1;
@@ -197,7 +228,8 @@ module grainclk_sequencer #(
             if (word_commit) begin
               // HOP
               // The band stays when hops are allowed and the new target lies
-              // within HOP_WINDOW of the stored band frequency.
+              // within HOP_WINDOW below or HOP_WINDOW_UP above the stored band
+              // frequency.
               timer    <= '0;
               lock_run <= 1'b0;
               if (hop_mode && (band_override || in_window)) begin

@@ -11,6 +11,7 @@ module logic_tb;
   localparam logic [3:0] DTC_GAIN   = 4'd6;
   localparam logic [3:0] DTC_RATIO  = 4'd7;
   localparam logic [3:0] TRIM       = 4'd8;
+  localparam logic [3:0] HOP_WINDOW_UP = 4'd9;
 
   localparam logic [3:0] PRESET_STATE  = 4'd2;
   localparam logic [3:0] SEARCH_STATE  = 4'd3;
@@ -18,7 +19,14 @@ module logic_tb;
   localparam logic [3:0] LOCKED_STATE  = 4'd5;
   localparam logic [3:0] CAL_STATE     = 4'd6;
 
-  localparam real HOP_WINDOW_FRACTION = 7209.0 / 65536.0;
+  localparam real HOP_WINDOW_DOWN_FRACTION = 7864.0 / 65536.0;
+  localparam real HOP_WINDOW_UP_FRACTION   = 8847.0 / 65536.0;
+
+  // Bands at 0.85 V of the ss corner's oscillator run, with the step of 19.4%
+  // from band 13 to band 14, and the Kvco/f of its band 13.
+  real ss_bands_ghz[16] = '{0.2484, 0.2628, 0.2783, 0.2964, 0.3154, 0.3394, 0.3655, 0.3971,
+                            0.4338, 0.4791, 0.5321, 0.6008, 0.6933, 0.8106, 0.9681, 1.1971};
+  localparam real SS_KVCO_REL = 0.413;
 
   // Detector error spread after calibration: 3 ps fine steps, 4 ps of INL
   // from end to end and 1 ps rms of sampler noise.
@@ -235,12 +243,18 @@ module logic_tb;
     return (dut.lms.k_ratio / 64.0 / loop.taps_per_step - 1.0) * 100.0;
   endfunction
 
+  // The band nearest the target in log frequency. Each of the two counts
+  // compared is good to 0.8%, so a band 1.6% further than the nearest passes.
   function automatic int expected_band_ok(input int chosen);
-    // The band just below the target, within the 0.8% count resolution.
-    real target;
+    real target, chosen_distance, distance;
     target = target_ghz();
-    if (loop.band_frequency(chosen) > target * 1.008) return 0;
-    if (chosen < 15 && loop.band_frequency(chosen + 1) < target * 0.992) return 0;
+    chosen_distance = $ln(target / loop.band_frequency(chosen));
+    if (chosen_distance < 0.0) chosen_distance = -chosen_distance;
+    for (int code = 0; code < 16; code++) begin
+      distance = $ln(target / loop.band_frequency(code));
+      if (distance < 0.0) distance = -distance;
+      if (chosen_distance > distance + 0.016) return 0;
+    end
     return 1;
   endfunction
 
@@ -344,16 +358,20 @@ module logic_tb;
     return $rtoi((word - $rtoi(word)) * 65536.0 + 0.5) & 16'hFFFF;
   endfunction
 
-  // A hop keeps the band inside HOP_WINDOW of the band's frequency at 0.85 V.
-  // Within 1.5% of the window's edge the stored count's resolution allows
-  // either answer.
+  // A hop keeps the band inside HOP_WINDOW below and HOP_WINDOW_UP above the
+  // band's frequency at 0.85 V. Within 1.5% of either edge the stored count's
+  // resolution allows either answer.
   function automatic int expected_keep(input real new_ghz);
-    real band_ghz, distance;
+    real band_ghz, distance, window;
     band_ghz = loop.band_frequency(band);
     distance = (new_ghz - band_ghz) / band_ghz;
-    if (distance < 0.0) distance = -distance;
-    if (distance < HOP_WINDOW_FRACTION - 0.015) return 1;
-    if (distance > HOP_WINDOW_FRACTION + 0.015) return 0;
+    window = HOP_WINDOW_UP_FRACTION;
+    if (distance < 0.0) begin
+      distance = -distance;
+      window = HOP_WINDOW_DOWN_FRACTION;
+    end
+    if (distance < window - 0.015) return 1;
+    if (distance > window + 0.015) return 0;
     return 2;
   endfunction
 
@@ -391,6 +409,8 @@ module logic_tb;
     measure(256, error_ppm, spread_ps, mean_ps);
     check({name, " frequency"}, error_ppm < 50.0 && error_ppm > -50.0,
           $sformatf("%.2f ppm over 256 reference periods at %.4f GHz", error_ppm, new_ghz));
+    check({name, " vctrl"}, loop.vctrl > 0.5 && loop.vctrl < 1.2,
+          $sformatf("%.3f V in band %0d", loop.vctrl, band));
   endtask
 
   // DTC AND SAMPLER SET-UP
@@ -565,6 +585,36 @@ module logic_tb;
     lock_case("S6 999.2 MHz", ok);
     hop("S6 999.2 to 970 MHz", 19.4);
     hop("S6 970 to 999.2 MHz", 19.0 + 16'hFAE1 / 65536.0);
+
+    // SS BAND TABLE: HOPS ACROSS A WIDE BAND STEP AND AT THE LOW END
+    foreach (ss_bands_ghz[code]) loop.band_table_ghz[code] = ss_bands_ghz[code];
+    loop.kvco_rel = SS_KVCO_REL;
+    begin : ss_registers
+      logic [15:0] window_down, window_up;
+      reg_read(HOP_WINDOW, window_down);
+      reg_read(HOP_WINDOW_UP, window_up);
+      check("hop window defaults", window_down == 16'd7864 && window_up == 16'd8847,
+            $sformatf("HOP_WINDOW %0d, HOP_WINDOW_UP %0d", window_down, window_up));
+    end
+    start(17, 16'h8000, 1'b1, 1'b0);
+    lock_case("ss bands 875 MHz", ok);
+    hop("ss bands 875 to 901.2 MHz, 11.2% above band 13", 18.0 + 1638 / 65536.0);
+    hop("ss bands 901.2 to 875 MHz", 17.5);
+    hop("ss bands 875 to 940 MHz, past band 13's reach", 18.8);
+    hop("ss bands 940 to 902 MHz, below band 14", 18.04);
+    hop("ss bands 902 to 875 MHz, 9.6% below band 14", 17.5);
+    hop("ss bands 875 to 835 MHz, past band 14's reach", 16.7);
+    start(10, 0, 1'b1, 1'b0);
+    lock_case("ss bands 500 MHz", ok);
+    hop("ss bands 500 to 515 MHz", 10.3);
+    hop("ss bands 515 to 560 MHz, past band 9's reach", 11.2);
+    hop("ss bands 560 to 500 MHz, 6% below band 10", 10.0);
+    start(19, 16'hFAE1, 1'b1, 1'b0);
+    lock_case("ss bands 999.2 MHz", ok);
+    hop("ss bands 999.2 to 970 MHz", 19.4);
+    hop("ss bands 970 to 999.2 MHz", 19.0 + 16'hFAE1 / 65536.0);
+    foreach (ss_bands_ghz[code]) loop.band_table_ghz[code] = 0.0;
+    loop.kvco_rel = 0.45;
 
     // INTEGER MODE
     start(15, 16'h8000, 1'b0, 1'b1);

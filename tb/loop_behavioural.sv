@@ -23,6 +23,7 @@ module loop_behavioural (
   real kvco_rel      = 0.45;
   real preset_volts  = 0.85;
   real forced_ghz    = 0.0;              // above zero, the ring runs at this frequency
+  real band_table_ghz[16];               // at 0.85 V, a zero entry keeps the even log spacing
 
   // PUMP AND FILTER
   real pump_unit     = 5.0e-6;
@@ -63,6 +64,7 @@ module loop_behavioural (
   event fb_edge_seen;
 
   function automatic real band_frequency(input integer code);
+    if (band_table_ghz[code] > 0.0) return band_table_ghz[code];
     return band_low_ghz * $pow(band_high_ghz / band_low_ghz, code / 15.0);
   endfunction
 

@@ -45,10 +45,11 @@ A write takes effect at the rising ref_clk edge with reg_we high. Read data is r
 | 2 | WORD_INT | N[4:0] | 10 | a write commits N with WORD_FRAC; reads the running N |
 | 3 | STATUS | 0 locked, 1 lost, 2 calibration failed, 3 word refused, 7:4 band, 11:8 state, 12 calibration settled | 0 | read; writing a one clears lost or word refused |
 | 4 | BAND | 3:0 band, 4 override | 0 | read and write |
-| 5 | HOP_WINDOW | fraction of the stored band frequency, units of 2^-16 | 7209 (11%) | read and write |
+| 5 | HOP_WINDOW | hop window below the stored band frequency, as a fraction of it in units of 2^-16 | 7864 (12.0%) | read and write |
 | 6 | DTC_GAIN | G, fine steps per reference period | | read |
 | 7 | DTC_RATIO | K, fine steps per coarse tap | | read |
 | 8 | TRIM | 5:0 sampler trim | | read |
+| 9 | HOP_WINDOW_UP | hop window above the stored band frequency, units of 2^-16 | 8847 (13.5%) | read and write |
 
 A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The readbacks at 6 to 8 are refreshed through a handshake every few cycles of the slower clock.
 
@@ -61,7 +62,7 @@ The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is c
 | OFF | 0 | everything off, gate closed | enable | |
 | SETTLE | 1 | bias settles | after 100 cycles | 2 us |
 | PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
-| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps | 11.52 us (14.40 us when band 0 is chosen) |
+| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps and the choice of band | 11.54 us (14.42 us when every trial runs fast) |
 | ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.12 us |
 | LOCKED | 5 | locked, gate open | | |
 | CALIBRATE | 6 | locked, gate open, LMS on | | |
@@ -70,7 +71,9 @@ LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss 
 
 ### Band search
 
-Each step sets one band bit from the top, lets the ring settle for 16 cycles and counts fb edges over 128 cycles. The accumulator runs, so the count compares the ring at 0.85 V with 50 MHz × (N + α). A bit stays set while the count is below 128. The result is the fastest band whose frequency at 0.85 V lies below the target, so vctrl settles above 0.85 V. When every trial ran fast, band 0 is counted in one more step.
+Each step sets one band bit from the top, lets the ring settle for 16 cycles and counts fb edges over 128 cycles. The accumulator runs, so the count compares the ring at 0.85 V with 50 MHz × (N + α). A bit stays set while the count is below 128. The four steps find the fastest band whose frequency at 0.85 V lies below the target, and the last trial that ran fast is always the next band up, so both counts are at hand. When every trial ran fast, band 0 is counted in one more step.
+
+One more cycle picks the nearer of the two bands in log frequency. The upper band is taken when the product of the two counts is below 128², which puts the target within half a band step of 0.85 V. The band below alone is not enough at ss_125C_1v71, where bands 12 and 13 reach only 0.8% and 3.2% short of the next band's frequency at 1.2 V (doc/notes/hop-band-window.md).
 
 The chosen band's count is stored with the word it was counted at, as the band's frequency at 0.85 V in units of the reference (count × (N + α) / 128). A word committed during the search restarts it.
 
@@ -80,9 +83,14 @@ A window is 64 reference cycles. Its fb count is the difference of two samples o
 
 ### Hops
 
-A word commit in ACQUIRE, LOCKED or CALIBRATE is a hop. The band stays, and the sequencer goes to ACQUIRE with the clock gate open, when CTRL.hop is set and the new N + α lies within HOP_WINDOW of the stored band frequency (or when the band is overridden). Any other commit goes to PRESET and band search runs again with the gate closed. In integer mode the target is N alone.
+A word commit in ACQUIRE, LOCKED or CALIBRATE is a hop. The band stays, and the sequencer goes to ACQUIRE with the clock gate open, when CTRL.hop is set and the new N + α lies no more than HOP_WINDOW_UP above or HOP_WINDOW below the stored band frequency (or when the band is overridden). Any other commit goes to PRESET and band search runs again with the gate closed. In integer mode the target is N alone.
 
-HOP_WINDOW's default is the guaranteed half-span of a band (15%) less a 4% margin.
+The two windows are set from the band tables of the oscillator bench at the three corners:
+
+- A word lies at most half a band step from its band, and a 3% hop adds 3%. The widest step in the range is 19.4% (bands 13 and 14 at ss_125C_1v71), so the hops of the model's sweep land up to 12.4% above and 11.1% below the band. The search count adds up to 0.8%.
+- A band reaches at least 15.1% above and 14.0% below its frequency at 0.85 V over the control window at every corner, in the bands that the range uses.
+
+HOP_WINDOW_UP (13.5%) and HOP_WINDOW (12.0%) hold the first and stay at least 1.6% and 2.0% inside the second. A wider window would keep a band that cannot reach the target. A narrower one sends some 3% hops at ss through band search.
 
 ### Integer mode
 
@@ -116,16 +124,17 @@ Each case prints PASS or FAIL lines, and a failed check stays in the count. The 
 
 | Case | Set-up | Judged |
 |---|---|---|
-| start-up, S2 | N = 19, F = 0xF000 | 2 us of settling, vctrl at 0.85 V in the search, the band just below the target, the stored band frequency within 1.5%, 50 ppm, vctrl inside 0.5 to 1.2 V, lock no sooner than four windows, the gate closed through preset and search |
+| start-up, S2 | N = 19, F = 0xF000 | 2 us of settling, vctrl at 0.85 V in the search, the band nearest the target in log frequency (within 1.6%), the stored band frequency within 1.5%, 50 ppm, vctrl inside 0.5 to 1.2 V, lock no sooner than four windows, the gate closed through preset and search |
 | R2 | sampler delay 0.1, 0.55 and 1 ns at N = 14, F = 0x8000 and 0x4000, DTC 3% slower than the start | calibration with no limit, trim within 10 ps of the fb edge, detector error spread under 15 ps |
-| R4 | five 3% hops from N = 14, F = 0x8000, then a 25% hop | band kept or searched as the stored band frequency and HOP_WINDOW ask, the gate, lock and frequency after each |
+| R4 | five 3% hops from N = 14, F = 0x8000, then a 25% hop | band kept or searched as the stored band frequency, HOP_WINDOW and HOP_WINDOW_UP ask, the gate, lock, frequency and vctrl (0.5 to 1.2 V) after each |
 | R5, S4 | sampler offsets of 50, 110 and 150 ps, then 50 ps again | gain within 1%, trim; calibration failed at 150 ps and cleared after it |
 | S4 | DTC steps of 1 and 10 ps, then back to 3.19 ps | calibration failed at each limit, gain within 1% after recovery |
 | R6 | N = 19, F = 655, DTC 2% slower | gain within 1% |
 | R7 | learning at N = 14, F = 0x3C00 and at F = 0x8000, then a 3% hop from each | gain for the new word within 1% of the DTC's 40 cycles after the commit |
 | T8 | fine steps of 1.9 and 4.75 ps against a start for 3.1 ps | gain within 1% |
 | S5 | a ring forced 0.3% fast after lock | loss after 6 to 16 windows, STATUS.lost, a new search and lock, the flag cleared by a write |
-| S6 | 3% hops between 500 and 515 MHz and between 999.2 and 970 MHz | band kept, lock and frequency |
+| S6 | 3% hops between 500 and 515 MHz and between 999.2 and 970 MHz | band kept, lock, frequency and vctrl |
+| ss bands | the ring's bands at 0.85 V and Kvco/f (0.413 per volt) of the ss oscillator run; hops 875 to 901.2 to 875 to 940 to 902 to 875 to 835 MHz, 500 to 515 to 560 to 500 MHz, 999.2 to 970 to 999.2 MHz | the window defaults, the band at each lock, kept or searched as for R4 (940 and 835 MHz lie past the reach of bands 13 and 14, 560 MHz past band 9), the gate, lock, frequency and vctrl after each |
 | integer mode | N = 15 with WORD_FRAC written | ratio 15 and DTC code 0 on every edge, LMS off, 50 ppm |
 | refused word | N = 9, N = 20 and a word with bit 5 set | STATUS bit 3, the running word kept, no search, the flag cleared by a write |
 | resets | chip reset and soft reset during band search | no output X or Z after reset, the sequencer off, lock afterwards |
