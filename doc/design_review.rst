@@ -49,11 +49,13 @@ yet and the case is listed in ``signoff/pending``.
      - A 3% hop after a search at ratio N lands 6.7% from the searched band
        frequency and reruns a 10 us search.
      - misses hop_settle
-     - Band search counts with the accumulator running and stores the band
-       frequency; a hop keeps the band inside HOP_WINDOW.
-     - Logic bench case R4 (successive 3% hops from N=14, F=0x8000 and a 25%
-       hop out of reach), row logic_bench. The model's hop_settle for
-       successive hops: pending.
+     - Band search counts with the accumulator running, takes the nearer of
+       the two bands around the target and stores its frequency; a hop keeps
+       the band inside HOP_WINDOW below and HOP_WINDOW_UP above it.
+     - Logic bench cases R4 (successive 3% hops from N=14, F=0x8000 and a 25%
+       hop out of reach) and ss bands (hops across the 19.4% band step of
+       the ss band table), row logic_bench. The model's hop_settle with the
+       same decision, met at tt, ss and ff.
    * - R5
      - A 50 to 60 ps static phase error saturates a 40 ps trim and walks the
        gain to its rail.

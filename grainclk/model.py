@@ -461,8 +461,8 @@ LOCK_WINDOW = 64                # reference cycles a lock window
 LOCK_WINDOWS = 4                # equal windows in a row declare lock
 # Hop windows above and below the stored band frequency. Each holds the widest
 # 3% hop that the ss band table asks for (bands 13 and 14 lie 19.4% apart)
-# plus the count's 0.8%, and stays 1.6% inside the band's reach on that side
-# at every corner (at least 15.1% up and 14.0% down).
+# plus the count's 0.8%, and stays 1.6% or more inside the band's reach on that
+# side at every corner (at least 15.1% up and 14.0% down).
 HOP_WINDOW_UP = 8847 / 65536            # 13.5%
 HOP_WINDOW_DOWN = 7864 / 65536          # 12.0%
 SETTLE_PPM = 100.0

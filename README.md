@@ -112,14 +112,14 @@ signoff/grainclk.toml` in CI makes them all again.
 | sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
 | bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.35 to 3.49 MHz | model, fitted to block runs | met |
 | phase_margin | at least 50 deg | 58.1 deg (tt) | model, fitted to block runs | met |
-| hop_settle | at most 3 us | 12.12 us (ss), band search after a 3 % hop; 1.22 us (tt), 0.90 us (ff) | model with the band decision | pending |
+| hop_settle | at most 3 us | 1.64 us (ss), 1.22 us (tt), 0.90 us (ff), no 3 % hop reruns band search | model with the band decision, a window on each side of the band | met |
 | frac_spur | at most -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the specification asks for the extracted layout's INL, and the DTC is not drawn yet | met on the schematic |
 | lock_count | 0 wrong periods | 0 of 10 at tt, ss and ff | loop, ten transistor cycles | met |
 | lock_time | reported | 17.36 us at every corner | model | reported |
 | dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
 | jitter | at most 15 ps | 26.68 ps (tt), ring 26.64 ps | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
 | noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
-| logic_bench | 0 failed checks | 0 of 217 | logic: RTL in Icarus around a behavioural loop | met |
+| logic_bench | 0 failed checks | 0 of 312 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
 | flow rows | | not built | | pending |
 

@@ -64,13 +64,14 @@ model to them. Each column is one `signoff sim` run of the model bench on the
 schematic's blocks. The bandwidth and margin rows are from runs with the pump
 as committed (doc/notes/chargepump-unit.md); the other rows at ss and ff are
 from runs before the pump was centred, and the tt column from a run of the
-cells as committed.
+cells as committed. The hop settling row is from runs of the cells as committed
+with the hop windows on each side of the band (doc/notes/hop-band-window.md).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
 | bandwidth over every word | 1.64 to 3.06 MHz | 1.35 to 2.37 MHz | 1.88 to 3.49 MHz | model |
 | phase margin, least over words | 58.1 deg | 58.2 deg | 58.7 deg | model |
-| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 12.12 us (band search) | 0.90 us | model |
+| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
 | hop that changes band, search and acquisition | 11.64 us | 12.18 us | 11.20 us | model |
 | reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
 | DTC fine and coarse step | 3.12 and 100.0 ps | 4.86 and 130.2 ps | 1.93 and 77.7 ps | schematic, INL deck |

@@ -73,7 +73,7 @@ LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss 
 
 Each step sets one band bit from the top, lets the ring settle for 16 cycles and counts fb edges over 128 cycles. The accumulator runs, so the count compares the ring at 0.85 V with 50 MHz × (N + α). A bit stays set while the count is below 128. The four steps find the fastest band whose frequency at 0.85 V lies below the target, and the last trial that ran fast is always the next band up, so both counts are at hand. When every trial ran fast, band 0 is counted in one more step.
 
-One more cycle picks the nearer of the two bands in log frequency. The upper band is taken when the product of the two counts is below 128², which puts the target within half a band step of 0.85 V. The band below alone is not enough at ss_125C_1v71, where bands 12 and 13 reach only 0.8% and 3.2% short of the next band's frequency at 1.2 V (doc/notes/hop-band-window.md).
+One more cycle picks the nearer of the two bands in log frequency. The upper band is taken when the product of the two counts is below 128², which puts the target within half a band step of 0.85 V. The band below alone is not enough at ss_125C_1v71, where bands 12 and 13 at 1.2 V stay 0.8% and 3.2% below the next band's frequency at 0.85 V (doc/notes/hop-band-window.md).
 
 The chosen band's count is stored with the word it was counted at, as the band's frequency at 0.85 V in units of the reference (count × (N + α) / 128). A word committed during the search restarts it.
 
