@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs layout layout-plot $(BENCHES) clean
 
 all: rtl
 
@@ -54,6 +54,12 @@ lms: $(BUILD)/rtl/lms_tb.vvp
 $(BUILD)/rtl/lms_tb.vvp: rtl/grainclk_frac.sv rtl/grainclk_lms.sv tb/lms_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/dtc.py $(BUILD)/gds/dtc.gds
 
 # TESTS
 pytest:

@@ -7,8 +7,6 @@ xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 * The fine source kicks vbp through its overlap capacitance on every edge, so vbp
 * is held by about 1.8 pF and recovers within a reference period.
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_ib_dtc ib_dtc vssa 30f $ wire estimate, the bias runs along the whole line
-cw_vbp vbp vssa 10f $ wire estimate
 
 * INPUT AND FINE STAGE
 xmip inb in vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives the 16 um switch, so the ramp starts sharply
@@ -20,9 +18,6 @@ xmfn fine inb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * varies by less than 1.5:1 over the fine range. Without it the detector's own
 * slope dependence gave several ps of INL.
 xcbase fine vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF
-cw_inb inb vssa 2f $ wire estimate
-cw_fs fs vssa 5f $ wire estimate
-cw_fine fine vssa 10f $ wire estimate, 63 units and the detector
 * Units hang on a node that idles low, so an open switch never sees its plate below ground.
 * f0, 1 unit
 xc0_0 fine m0_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM, 2.6 fF
@@ -160,8 +155,6 @@ xmdp det fine vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xmdn det fine vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmtp t0 det vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ restores the edge for tap 0
 xmtn t0 det vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-cw_det det vssa 2f $ wire estimate
-cw_t0 t0 vssa 2f $ wire estimate
 
 * CODE LATCHES
 * Dynamic, transparent while load is high. Each bit is stored on an inverter gate and
@@ -172,99 +165,66 @@ xmicp0 sb0 q0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xmicn0 sb0 q0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmocp0 s0 sb0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmocn0 s0 sb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_q0 q0 vssa 1f $ wire estimate
-cw_sb0 sb0 vssa 5f $ wire estimate
-cw_s0 s0 vssa 10f $ wire estimate
 xmlcn1 c1 load q1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlcp1 c1 loadb q1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmicp1 sb1 q1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmicn1 sb1 q1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmocp1 s1 sb1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmocn1 s1 sb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_q1 q1 vssa 1f $ wire estimate
-cw_sb1 sb1 vssa 5f $ wire estimate
-cw_s1 s1 vssa 10f $ wire estimate
 xmlcn2 c2 load q2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlcp2 c2 loadb q2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmicp2 sb2 q2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmicn2 sb2 q2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmocp2 s2 sb2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmocn2 s2 sb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_q2 q2 vssa 1f $ wire estimate
-cw_sb2 sb2 vssa 5f $ wire estimate
-cw_s2 s2 vssa 10f $ wire estimate
 xmlcn3 c3 load q3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlcp3 c3 loadb q3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmicp3 sb3 q3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmicn3 sb3 q3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmocp3 s3 sb3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmocn3 s3 sb3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_q3 q3 vssa 1f $ wire estimate
-cw_sb3 sb3 vssa 5f $ wire estimate
-cw_s3 s3 vssa 10f $ wire estimate
 xmlcn4 c4 load q4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlcp4 c4 loadb q4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmicp4 sb4 q4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmicn4 sb4 q4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmocp4 s4 sb4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmocn4 s4 sb4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_q4 q4 vssa 1f $ wire estimate
-cw_sb4 sb4 vssa 5f $ wire estimate
-cw_s4 s4 vssa 10f $ wire estimate
 xmlfn0 f0 load r0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum transmission gate
 xmlfp0 f0 loadb r0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp0 gb0 r0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn0 gb0 r0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp0 g0 gb0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn0 g0 gb0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r0 r0 vssa 1f $ wire estimate
-cw_gb0 gb0 vssa 5f $ wire estimate
-cw_g0 g0 vssa 10f $ wire estimate
 xmlfn1 f1 load r1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlfp1 f1 loadb r1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp1 gb1 r1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn1 gb1 r1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp1 g1 gb1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn1 g1 gb1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r1 r1 vssa 1f $ wire estimate
-cw_gb1 gb1 vssa 5f $ wire estimate
-cw_g1 g1 vssa 10f $ wire estimate
 xmlfn2 f2 load r2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlfp2 f2 loadb r2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp2 gb2 r2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn2 gb2 r2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp2 g2 gb2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn2 g2 gb2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r2 r2 vssa 1f $ wire estimate
-cw_gb2 gb2 vssa 5f $ wire estimate
-cw_g2 g2 vssa 10f $ wire estimate
 xmlfn3 f3 load r3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlfp3 f3 loadb r3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp3 gb3 r3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn3 gb3 r3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp3 g3 gb3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn3 g3 gb3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r3 r3 vssa 1f $ wire estimate
-cw_gb3 gb3 vssa 5f $ wire estimate
-cw_g3 g3 vssa 10f $ wire estimate
 xmlfn4 f4 load r4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlfp4 f4 loadb r4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp4 gb4 r4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn4 gb4 r4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp4 g4 gb4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn4 g4 gb4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r4 r4 vssa 1f $ wire estimate
-cw_gb4 gb4 vssa 5f $ wire estimate
-cw_g4 g4 vssa 10f $ wire estimate
 xmlfn5 f5 load r5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmlfp5 f5 loadb r5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmifp5 gb5 r5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmifn5 gb5 r5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmofp5 g5 gb5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmofn5 g5 gb5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_r5 r5 vssa 1f $ wire estimate
-cw_gb5 gb5 vssa 5f $ wire estimate
-cw_g5 g5 vssa 10f $ wire estimate
 
 * LOAD WINDOW
 * The latches are open while both in and the dummy tap are low, which is after the
@@ -275,8 +235,6 @@ xmwn1 load in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmwn2 load tail vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmwip loadb load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmwin loadb load vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_load load vssa 15f $ wire estimate
-cw_loadb loadb vssa 10f $ wire estimate
 
 * COARSE LINE
 xtap0 vdda vssa t0 b0 l0 ib_dtc dtc_tap
@@ -313,7 +271,6 @@ xtap30 vdda vssa b29 b30 l30 ib_dtc dtc_tap
 xtap31 vdda vssa b30 b31 l31 ib_dtc dtc_tap
 * The dummy tap gives tap 31 the same load as every other tap and times the load window.
 xtapd vdda vssa b31 tail lend ib_dtc dtc_tap
-cw_tail tail vssa 2f $ wire estimate
 
 * SELECTION TREE
 * Five levels of the same 2:1 cell. Level k is steered by code bit k-1, so every
@@ -334,22 +291,6 @@ xmux1_12 vdda vssa l24 l25 x1_12 s0 sb0 dtc_mux
 xmux1_13 vdda vssa l26 l27 x1_13 s0 sb0 dtc_mux
 xmux1_14 vdda vssa l28 l29 x1_14 s0 sb0 dtc_mux
 xmux1_15 vdda vssa l30 l31 x1_15 s0 sb0 dtc_mux
-cw_x1_0 x1_0 vssa 2f $ wire estimate, level 1
-cw_x1_1 x1_1 vssa 2f $ wire estimate, level 1
-cw_x1_2 x1_2 vssa 2f $ wire estimate, level 1
-cw_x1_3 x1_3 vssa 2f $ wire estimate, level 1
-cw_x1_4 x1_4 vssa 2f $ wire estimate, level 1
-cw_x1_5 x1_5 vssa 2f $ wire estimate, level 1
-cw_x1_6 x1_6 vssa 2f $ wire estimate, level 1
-cw_x1_7 x1_7 vssa 2f $ wire estimate, level 1
-cw_x1_8 x1_8 vssa 2f $ wire estimate, level 1
-cw_x1_9 x1_9 vssa 2f $ wire estimate, level 1
-cw_x1_10 x1_10 vssa 2f $ wire estimate, level 1
-cw_x1_11 x1_11 vssa 2f $ wire estimate, level 1
-cw_x1_12 x1_12 vssa 2f $ wire estimate, level 1
-cw_x1_13 x1_13 vssa 2f $ wire estimate, level 1
-cw_x1_14 x1_14 vssa 2f $ wire estimate, level 1
-cw_x1_15 x1_15 vssa 2f $ wire estimate, level 1
 xmux2_0 vdda vssa x1_0 x1_1 x2_0 s1 sb1 dtc_mux
 xmux2_1 vdda vssa x1_2 x1_3 x2_1 s1 sb1 dtc_mux
 xmux2_2 vdda vssa x1_4 x1_5 x2_2 s1 sb1 dtc_mux
@@ -358,28 +299,13 @@ xmux2_4 vdda vssa x1_8 x1_9 x2_4 s1 sb1 dtc_mux
 xmux2_5 vdda vssa x1_10 x1_11 x2_5 s1 sb1 dtc_mux
 xmux2_6 vdda vssa x1_12 x1_13 x2_6 s1 sb1 dtc_mux
 xmux2_7 vdda vssa x1_14 x1_15 x2_7 s1 sb1 dtc_mux
-cw_x2_0 x2_0 vssa 3f $ wire estimate, level 2
-cw_x2_1 x2_1 vssa 3f $ wire estimate, level 2
-cw_x2_2 x2_2 vssa 3f $ wire estimate, level 2
-cw_x2_3 x2_3 vssa 3f $ wire estimate, level 2
-cw_x2_4 x2_4 vssa 3f $ wire estimate, level 2
-cw_x2_5 x2_5 vssa 3f $ wire estimate, level 2
-cw_x2_6 x2_6 vssa 3f $ wire estimate, level 2
-cw_x2_7 x2_7 vssa 3f $ wire estimate, level 2
 xmux3_0 vdda vssa x2_0 x2_1 x3_0 s2 sb2 dtc_mux
 xmux3_1 vdda vssa x2_2 x2_3 x3_1 s2 sb2 dtc_mux
 xmux3_2 vdda vssa x2_4 x2_5 x3_2 s2 sb2 dtc_mux
 xmux3_3 vdda vssa x2_6 x2_7 x3_3 s2 sb2 dtc_mux
-cw_x3_0 x3_0 vssa 4f $ wire estimate, level 3
-cw_x3_1 x3_1 vssa 4f $ wire estimate, level 3
-cw_x3_2 x3_2 vssa 4f $ wire estimate, level 3
-cw_x3_3 x3_3 vssa 4f $ wire estimate, level 3
 xmux4_0 vdda vssa x3_0 x3_1 x4_0 s3 sb3 dtc_mux
 xmux4_1 vdda vssa x3_2 x3_3 x4_1 s3 sb3 dtc_mux
-cw_x4_0 x4_0 vssa 6f $ wire estimate, level 4
-cw_x4_1 x4_1 vssa 6f $ wire estimate, level 4
 xmux5_0 vdda vssa x4_0 x4_1 root s4 sb4 dtc_mux
-cw_root root vssa 8f $ wire estimate, level 5
 
 * OUTPUT
 xmop out root vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives about 35 fF in 40 ps
@@ -399,10 +325,6 @@ xmlp lm out vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmln lm out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmkp leaf lm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xmkn leaf lm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-cw_a a vssa 1f $ wire estimate
-cw_out out vssa 2f $ wire estimate
-cw_lm lm vssa 1f $ wire estimate
-cw_leaf leaf vssa 1f $ wire estimate
 .ends
 
 .subckt dtc_mux vdda vssa in0 in1 out s sb
@@ -412,5 +334,4 @@ xmn1 in1 s y vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xmp1 in1 sb y vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xmip out y vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ drives the next level's wire and gate
 xmin out y vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-cw_y y vssa 1f $ wire estimate
 .ends

@@ -1,0 +1,554 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice" / "dtc.sp"
+
+# All coordinates are integer nanometres.
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44),
+    "met1_pin": (68, 16), "met1_label": (68, 5),
+    "met2_pin": (69, 16), "met2_label": (69, 5),
+}
+
+TRACK_PITCH = 500
+FINGER_GAP = 290        # source or drain strip between gates
+SLOT_EXTRA = 1120       # slot width beyond the fingers: margins and the gate column
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, half):
+    box(cell, name, x - half, y - half, x + half, y + half)
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+# SCHEMATIC DEVICES
+def read_devices():
+    devices, capacitors = {}, {}
+    subckt = None
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            subckt = words[1]
+            devices[subckt], capacitors[subckt] = [], []
+        elif words[0] == ".ends":
+            subckt = None
+        elif subckt and words[0].startswith("x") and any(w.startswith("sky130_fd_pr__") for w in words):
+            model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+            size = dict(re.findall(r"(\w+)=([\d.]+)", line.split("$")[0]))
+            nets = words[1:words.index(model)]
+            if "fet" in model:
+                devices[subckt].append({
+                    "name": words[0], "type": "p" if "pfet" in model else "n",
+                    "d": nets[0], "g": nets[1], "s": nets[2],
+                    "w": snap(float(size["w"]) * 1000), "l": snap(float(size["l"]) * 1000)})
+            elif "cap_mim" in model:
+                capacitors[subckt].append({
+                    "name": words[0], "top": nets[0], "bottom": nets[1],
+                    "w": snap(float(size["w"]) * 1000), "l": snap(float(size["l"]) * 1000)})
+    return devices, capacitors
+
+
+# ROW CELL
+# PMOS along the top in one n-well, NMOS along the bottom, each device in its own
+# column, and a channel of horizontal met2 tracks between the two rows. Every
+# source, drain and gate rises or falls on its own met1 strip to its net's track,
+# so columns never share metal and the wiring needs no search.
+class Row:
+    def __init__(self, name, devices, wmax_n, wmax_p, full=(), share=(), exits=None,
+                 order=None, x_start=0, width=None):
+        self.cell = layout.create_cell(name)
+        self.devices = devices
+        self.wmax_n, self.wmax_p = wmax_n, wmax_p
+        self.has_p = any(d["type"] == "p" for d in devices)
+        exits = exits or {}
+
+        # FINGERS AND COLUMNS
+        x = x_start
+        self.slots = []
+        for device in devices:
+            wmax = wmax_p if device["type"] == "p" else wmax_n
+            fingers = max(1, math.ceil(device["w"] / wmax))
+            while device["w"] % fingers or (device["w"] // fingers) % 5:
+                fingers += 1
+            pitch = FINGER_GAP + device["l"]
+            left = x + 350
+            right = left + fingers * pitch + FINGER_GAP
+            self.slots.append({"device": device, "fingers": fingers, "fw": device["w"] // fingers,
+                               "pitch": pitch, "left": left, "right": right, "gate_x": right + 315})
+            x += fingers * pitch + SLOT_EXTRA
+        self.width = width or x + 300
+
+        # TERMINALS
+        self.terminals = []
+        for slot in self.slots:
+            device = slot["device"]
+            for j in range(slot["fingers"] + 1):
+                net = device["s"] if j % 2 == 0 else device["d"]
+                self.terminals.append((slot, "sd", slot["left"] + 145 + j * slot["pitch"], net))
+            self.terminals.append((slot, "g", slot["gate_x"], device["g"]))
+        rail = {"n": "vssa", "p": "vdda"}
+        spans = {}
+        for slot, kind, x, net in self.terminals:
+            if net in ("vdda", "vssa"):
+                if kind == "g" or net != rail[slot["device"]["type"]]:
+                    raise ValueError(f"{name}: {slot['device']['name']} reaches {net} across the channel")
+                continue
+            spans.setdefault(net, []).append(x)
+        for net, xs in exits.items():
+            spans.setdefault(net, []).extend(xs)
+        for net in full:
+            spans.setdefault(net, [])
+        self.spans = {}
+        for net, xs in spans.items():
+            if net in full:
+                low, high = 0, self.width
+            else:
+                low, high = min(xs) - 200, max(xs) + 200
+            self.spans[net] = [low, high]
+        for group in share:
+            first, last = group
+            self.spans[first][0] = 0
+            self.spans[last][1] = self.width
+
+        # TRACKS
+        # Left-edge packing: nets whose spans are apart share a track.
+        self.track = {}
+        if order:
+            for index, net in enumerate(order):
+                self.track[net] = index
+        else:
+            ends = []
+            placed = set()
+            for group in share:
+                self.track[group[0]] = self.track[group[1]] = len(ends)
+                ends.append(self.width + 10 ** 9)
+                placed.update(group)
+            for net in sorted(self.spans, key=lambda n: self.spans[n][0]):
+                if net in placed:
+                    continue
+                low, high = self.spans[net]
+                for index, end in enumerate(ends):
+                    if end + 400 <= low:
+                        self.track[net] = index
+                        ends[index] = high
+                        break
+                else:
+                    self.track[net] = len(ends)
+                    ends.append(high)
+        self.tracks = max(self.track.values()) + 1
+
+        # HEIGHTS
+        self.rail_bottom = 400
+        self.n_top = 950 + wmax_n
+        self.n_bar = self.n_top + 365
+        self.channel = self.n_top + 880
+        self.channel_top = self.channel + TRACK_PITCH * self.tracks
+        if self.has_p:
+            self.p_bar = self.channel_top + 515
+            self.p_bottom = self.channel_top + 880
+            self.p_top = self.p_bottom + wmax_p
+            self.rail_top = self.p_top + 505
+            self.height = self.rail_top + 400
+        else:
+            self.height = self.channel_top + 400
+        self.draw()
+
+    def track_y(self, net):
+        return self.channel + 250 + TRACK_PITCH * self.track[net]
+
+    def draw(self):
+        cell = self.cell
+        tie(cell, 0, self.width, self.rail_bottom, "p")
+        box(cell, "nsdm", 0, 750, self.width, self.n_bar + 265)
+        if self.has_p:
+            tie(cell, 0, self.width, self.rail_top, "n")
+            box(cell, "psdm", 0, self.p_bar - 265, self.width, self.p_top + 125)
+            box(cell, "nwell", -200, self.channel_top + 150, self.width + 200, self.height)
+        for net, (low, high) in self.spans.items():
+            y = self.track_y(net)
+            box(cell, "met2", low, y - 150, high, y + 150)
+        for slot in self.slots:
+            self.draw_device(slot)
+
+    def draw_device(self, slot):
+        cell = self.cell
+        device = slot["device"]
+        is_p = device["type"] == "p"
+        fw, length = slot["fw"], device["l"]
+        if is_p:
+            d_low, d_high = self.p_bottom, self.p_bottom + fw
+            bar = self.p_bar
+        else:
+            d_low, d_high = self.n_top - fw, self.n_top
+            bar = self.n_bar
+
+        # DIFFUSION AND GATES
+        box(cell, "diff", slot["left"], d_low, slot["right"], d_high)
+        for i in range(slot["fingers"]):
+            gx = slot["left"] + FINGER_GAP + i * slot["pitch"]
+            if is_p:
+                box(cell, "poly", gx, bar - 165, gx + length, d_high + 130)
+            else:
+                box(cell, "poly", gx, d_low - 130, gx + length, bar + 165)
+        gate_x = slot["gate_x"]
+        box(cell, "poly", slot["left"] + FINGER_GAP, bar - 165, gate_x + 165, bar + 165)
+        square(cell, "licon", gate_x, bar, 85)
+        square(cell, "npc", gate_x, bar, 185)
+        square(cell, "li", gate_x, bar, 165)
+        square(cell, "mcon", gate_x, bar, 85)
+
+        # CONTACT STRIPS
+        count = max(1, (fw - 290) // 340 + 1)
+        first = d_low + (fw - (count - 1) * 340) // 2
+        first = snap(first)
+        rows = [first + 340 * k for k in range(count)]
+        for terminal_slot, kind, x, net in self.terminals:
+            if terminal_slot is not slot:
+                continue
+            if kind == "g":
+                self.strip(x, bar, net, is_p)
+                continue
+            for y in rows:
+                square(cell, "licon", x, y, 85)
+            box(cell, "li", x - 85, rows[0] - 165, x + 85, rows[-1] + 165)
+            to_rail = net in ("vdda", "vssa")
+            toward_top = (is_p and to_rail) or (not is_p and not to_rail)
+            y = rows[-1] if toward_top else rows[0]
+            square(cell, "mcon", x, y, 85)
+            self.strip(x, y, net, is_p)
+
+    def strip(self, x, y, net, is_p):
+        cell = self.cell
+        if net == "vdda":
+            target = self.rail_top
+        elif net == "vssa":
+            target = self.rail_bottom
+        else:
+            target = self.track_y(net)
+            square(cell, "via1", x, target, 75)
+        low, high = sorted((y, target))
+        box(cell, "met1", x - 130, low - 160, x + 130, high + 160)
+
+
+def tie(cell, x1, x2, y, kind):
+    box(cell, "tap", x1 + 150, y - 205, x2 - 150, y + 205)
+    box(cell, "nsdm" if kind == "n" else "psdm", x1, y - 330, x2, y + 330)
+    box(cell, "li", x1 + 150, y - 165, x2 - 150, y + 165)
+    box(cell, "met1", x1, y - 240, x2, y + 240)
+    x = x1 + 300
+    while x + 300 <= x2:
+        square(cell, "licon", x, y, 85)
+        square(cell, "mcon", x, y, 85)
+        x += 510
+
+
+# CONNECTIONS
+def via2_at(cell, x, y):
+    square(cell, "via2", x, y, 100)
+    square(cell, "met3", x, y, 200)
+    square(cell, "met2", x, y, 200)
+
+
+def via1_at(cell, x, y):
+    square(cell, "via1", x, y, 75)
+    square(cell, "met2", x, y, 200)
+
+
+def via3_at(cell, x, y):
+    square(cell, "via3", x, y, 100)
+    square(cell, "met3", x, y, 200)
+    square(cell, "met4", x, y, 200)
+
+
+def riser(cell, x, y1, y2):
+    box(cell, "met3", x - 200, min(y1, y2) - 200, x + 200, max(y1, y2) + 200)
+
+
+def link(cell, x1, y1, x2, y2, y_jog):
+    """Track at (x1, y1) to track at (x2, y2): met3 up or down, a met2 jog, met3 again."""
+    via2_at(cell, x1, y1)
+    via2_at(cell, x2, y2)
+    if x1 == x2:
+        riser(cell, x1, y1, y2)
+        return
+    riser(cell, x1, y1, y_jog)
+    riser(cell, x2, y_jog, y2)
+    via2_at(cell, x1, y_jog)
+    via2_at(cell, x2, y_jog)
+    box(cell, "met2", min(x1, x2) - 200, y_jog - 150, max(x1, x2) + 200, y_jog + 150)
+
+
+def rail_stack(cell, x, y):
+    via1_at(cell, x, y)
+    via2_at(cell, x, y)
+
+
+def label(cell, name, x, y, metal):
+    square(cell, metal + "_pin", x, y, 100)
+    cell.shapes(layer[metal + "_label"]).insert(db.Text(name, db.Trans(db.Point(x, y))))
+
+
+# FINE UNIT
+def unit_cell(bit):
+    device = {"name": "sw", "type": "n", "d": "m", "g": f"g{bit}", "s": "vssa", "w": 1000, "l": 150}
+    gates = [f"g{k}" for k in range(6)]
+    row = Row(f"unit_f{bit}", [device], wmax_n=1000, wmax_p=0, full=gates,
+              exits={"m": [1300]}, order=gates + ["m"], width=2600)
+    cell = row.cell
+    y_m = row.track_y("m")
+    # Plate tab down to the switch track, with the via beside the capacitor.
+    box(cell, "capm", 800, 6700, 1800, 7700)
+    box(cell, "met3", 660, 6560, 1940, 7840)
+    box(cell, "met3", 1100, y_m - 200, 1500, 6560)
+    square(cell, "via2", 1300, y_m, 100)
+    square(cell, "via3", 1300, 7200, 100)
+    box(cell, "met4", 0, 7000, 2600, 7400)
+    row.height = 8000
+    return row
+
+
+def mim(cell, x, y, width, height):
+    """MIM with its lower-left capm corner at (x, y); via3 on a 2 um grid."""
+    box(cell, "capm", x, y, x + width, y + height)
+    box(cell, "met3", x - 140, y - 140, x + width + 140, y + height + 140)
+    box(cell, "met4", x, y, x + width, y + height)
+    vx = x + 1000
+    while vx + 1000 <= x + width:
+        vy = y + 1000
+        while vy + 1000 <= y + height:
+            square(cell, "via3", vx, vy, 100)
+            vy += 2000
+        vx += 2000
+
+
+def trailing_zeros(value):
+    return (value & -value).bit_length() - 1
+
+
+def main(out):
+    devices, capacitors = read_devices()
+    top = layout.create_cell("dtc")
+
+    # LEFT ZONE
+    # Risers for the select lines, root, tail and both supplies pass left of
+    # every row, so no riser crosses the tap line or the tree.
+    X0 = 14000
+    zone = {}
+    names = ["root", "tail"] + [f"{p}{k}" for k in range(5) for p in ("s", "sb")] + ["vssa", "vdda"]
+    for index, net in enumerate(names):
+        zone[net] = 800 + 900 * index
+
+    # Risers from the control row into the tap line and the fine array.
+    x_t0, x_ib = X0 + 500, X0 + 1500
+    x_gate = {k: X0 + 3000 + 800 * k for k in range(6)}
+    x_fine = X0 + 8900
+    xa = X0 + 10000
+    x_spine = xa + 9 * 2600 + 1200
+    xcb_x = x_spine + 500                       # fine base capacitor, capm corner
+    xbp_x = x_spine + 16140                     # bias capacitor, capm corner
+    x_vbp = xbp_x + 30000 + 140 + 1500
+
+    # CONTROL ROW
+    control_devices = [d for d in devices["dtc"] if not d["name"].startswith("xmsw")]
+    exits = {"t0": [x_t0], "ib_dtc": [x_ib], "fine": [x_fine], "vbp": [x_vbp],
+             "root": [zone["root"]], "tail": [zone["tail"]]}
+    for k in range(6):
+        exits[f"g{k}"] = [x_gate[k]]
+    for k in range(5):
+        exits[f"s{k}"] = [zone[f"s{k}"]]
+        exits[f"sb{k}"] = [zone[f"sb{k}"]]
+    ports = ["in", "out", "ib_dtc"] + [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(6)]
+    control = Row("control", control_devices, wmax_n=4000, wmax_p=4000, exits=exits, x_start=X0)
+    top.insert(db.CellInstArray(control.cell.cell_index(), db.Trans(0, 0)))
+
+    # FINE ARRAY
+    # 7 x 9 common-centroid array: f0 in the centre, every other bit in pairs
+    # mirrored through it, pairs dealt out so that each bit spreads over the array.
+    ya = control.height + 2000
+    units = {bit: unit_cell(bit) for bit in range(6)}
+    bits = {(3, 4): 0}
+    for index in range(31):
+        bit = 5 - trailing_zeros(index + 1)
+        bits[divmod(index, 9)] = bit
+        bits[divmod(62 - index, 9)] = bit
+    unit_h = units[0].height
+    for (r, c), bit in bits.items():
+        top.insert(db.CellInstArray(units[bit].cell.cell_index(),
+                                    db.Trans(xa + 2600 * c, ya + unit_h * r)))
+    unit = units[0]
+    array_top = ya + 7 * unit_h
+    for r in range(7):
+        y0 = ya + unit_h * r
+        # Supply spine on the right, top-plate spine on the left.
+        box(top, "met1", xa + 9 * 2600, y0 + unit.rail_bottom - 240, x_spine + 200, y0 + unit.rail_bottom + 240)
+        box(top, "met4", x_fine - 300, y0 + 7000, xa, y0 + 7400)
+        for k in range(6):
+            y = y0 + unit.track_y(f"g{k}")
+            box(top, "met2", x_gate[k] - 200, y - 150, xa, y + 150)
+            via2_at(top, x_gate[k], y)
+    box(top, "met1", x_spine - 200, ya + unit.rail_bottom - 240, x_spine + 200,
+        ya + 6 * unit_h + unit.rail_bottom + 240)
+    box(top, "met4", x_fine - 300, ya + 7000, x_fine + 300, ya + 6 * unit_h + 7400)
+    for k in range(6):
+        y_top = ya + 6 * unit_h + unit.track_y(f"g{k}")
+        y_bottom = control.track_y(f"g{k}")
+        via2_at(top, x_gate[k], y_bottom)
+        riser(top, x_gate[k], y_bottom, y_top)
+    via2_at(top, x_fine, control.track_y("fine"))
+    riser(top, x_fine, control.track_y("fine"), ya + 7200)
+    via3_at(top, x_fine, ya + 7200)
+
+    # CAPACITORS
+    # The base capacitor's plate is vssa and reaches up to the tap line's rail;
+    # the bias capacitor's plate is vdda and sits on the control row's top rail.
+    base = next(c for c in capacitors["dtc"] if c["name"] == "xcbase")
+    bias = next(c for c in capacitors["dtc"] if c["name"] == "xcbp")
+    cb_y = array_top - 400 - base["l"]
+    mim(top, xcb_x, cb_y, base["w"], base["l"])
+    box(top, "met3", x_spine - 300, cb_y - 140, xcb_x + 2000, cb_y + base["l"] + 140)
+    for r in range(7):
+        y_strip = ya + unit_h * r + 7200
+        if cb_y + 200 < y_strip < cb_y + base["l"] - 200:
+            box(top, "met4", xa + 9 * 2600 - 100, y_strip - 200, xcb_x + 200, y_strip + 200)
+        rail = ya + unit_h * r + unit.rail_bottom
+        if cb_y < rail < cb_y + base["l"]:
+            rail_stack(top, x_spine, rail)
+
+    bp_y = control.rail_top + 800
+    mim(top, xbp_x, bp_y, bias["w"], bias["l"])
+    box(top, "met3", xbp_x - 140, control.rail_top - 240, xbp_x + bias["w"] + 140, bp_y)
+    for k in range(8):
+        rail_stack(top, xbp_x + 1000 + 4000 * k, control.rail_top)
+    y_vbp = bp_y + 3000
+    via2_at(top, x_vbp, control.track_y("vbp"))
+    riser(top, x_vbp, control.track_y("vbp"), y_vbp)
+    via3_at(top, x_vbp, y_vbp)
+    box(top, "met4", xbp_x + bias["w"] - 1000, y_vbp - 200, x_vbp + 200, y_vbp + 200)
+
+    # TAP LINE
+    # The 33 taps abut in signal order, so every tap drives the same wire to
+    # the next and the same riser to the tree.
+    tap_devices = devices["dtc_tap"]
+    order = ["xmp1", "xmn1", "xms1", "xmp2", "xmn2", "xms2", "xmlp", "xmln", "xmkp", "xmkn"]
+    tap_devices = sorted(tap_devices, key=lambda d: order.index(d["name"]))
+    probe = Row("probe_tap", tap_devices, wmax_n=4000, wmax_p=1680)
+    tap_w = probe.width
+    layout.delete_cell(probe.cell.cell_index())
+    tap = Row("tap", tap_devices, wmax_n=4000, wmax_p=1680, full=["ib_dtc"], share=[("in", "out")],
+              exits={"in": [500], "leaf": [snap(tap_w // 2)]}, width=tap_w)
+    y_band = array_top + 1000
+    y_root_jog, y_tail_jog = y_band + 250, y_band + 1250
+    y_tap = y_band + 3000
+    for k in range(33):
+        top.insert(db.CellInstArray(tap.cell.cell_index(), db.Trans(X0 + k * tap_w, y_tap)))
+    x_end = X0 + 33 * tap_w
+    tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_bottom, "p")
+    tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_top, "n")
+    box(top, "nwell", zone["vssa"] - 800, y_tap + tap.channel_top + 150, X0, y_tap + tap.height)
+    link(top, x_t0, control.track_y("t0"), x_t0, y_tap + tap.track_y("in"), 0)
+    link(top, x_ib, control.track_y("ib_dtc"), x_ib, y_tap + tap.track_y("ib_dtc"), 0)
+
+    # Base capacitor plate up to the tap line's vssa rail.
+    rail = y_tap + tap.rail_bottom
+    box(top, "met3", x_spine - 300, cb_y + base["l"], x_spine + 1700, rail + 240)
+    for k in range(3):
+        rail_stack(top, x_spine + 200 + 600 * k, rail)
+
+    # SELECTION TREE
+    mux_devices = sorted(devices["dtc_mux"], key=lambda d: ["xmn0", "xmp0", "xmn1", "xmp1", "xmip", "xmin"].index(d["name"]))
+    probe = Row("probe_mux", mux_devices, wmax_n=840, wmax_p=1680)
+    mux_w = probe.width + 600
+    layout.delete_cell(probe.cell.cell_index())
+    mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, full=["s", "sb"],
+              exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w)
+
+    children = [X0 + k * tap_w + snap(tap_w // 2) for k in range(32)]
+    child_y = y_tap + tap.track_y("leaf")
+    row_y = y_tap + tap.height + 3000
+    rows = [(y_tap, tap)]
+    for level in range(1, 6):
+        count = 32 >> level
+        span = tap_w << level
+        parents = []
+        gap_y = row_y - 1500
+        for j in range(count):
+            centre = X0 + span * j + snap(span // 2)
+            left = snap(centre - mux_w // 2)
+            top.insert(db.CellInstArray(mux.cell.cell_index(), db.Trans(left, row_y)))
+            link(top, children[2 * j], child_y, left + 600, row_y + mux.track_y("in0"), gap_y)
+            link(top, children[2 * j + 1], child_y, left + mux_w - 600, row_y + mux.track_y("in1"), gap_y)
+            parents.append((left, left + mux_w))
+        # Ties and select lines across the gaps between muxes.
+        edges = [zone["vssa"] - 600] + [x for pair in parents for x in pair] + [x_end]
+        for a, b in zip(edges[0::2], edges[1::2]):
+            if b - a >= 1000:
+                tie(top, a, b, row_y + mux.rail_bottom, "p")
+                tie(top, a, b, row_y + mux.rail_top, "n")
+                box(top, "nwell", a - 200, row_y + mux.channel_top + 150, b + 200, row_y + mux.height)
+        for net in ("s", "sb"):
+            y = row_y + mux.track_y(net)
+            name = f"{net}{level - 1}"
+            box(top, "met2", zone[name] - 200, y - 150, x_end, y + 150)
+            link(top, zone[name], control.track_y(name), zone[name], y, 0)
+        children = [left + snap(mux_w // 2) for left, _ in parents]
+        child_y = row_y + mux.track_y("out")
+        rows.append((row_y, mux))
+        row_y += mux.height + 3000
+
+    # ROOT AND TAIL
+    # Both come back to the control row along the band above the fine array.
+    link(top, children[0], child_y, zone["root"], y_root_jog, y_root_jog)
+    riser(top, zone["root"], y_root_jog, control.track_y("root"))
+    via2_at(top, zone["root"], control.track_y("root"))
+    x_tail = x_end - 600
+    link(top, x_tail, y_tap + tap.track_y("out"), zone["tail"], y_tail_jog, y_tail_jog)
+    riser(top, zone["tail"], y_tail_jog, control.track_y("tail"))
+    via2_at(top, zone["tail"], control.track_y("tail"))
+
+    # SUPPLIES
+    # One strap a supply on the left joins every row's rails; the control row's
+    # vssa is the only ground, and its ties are the substrate contact of the block.
+    rows.insert(0, (0, control))
+    for row_y, row in rows:
+        rail_stack(top, zone["vssa"], row_y + row.rail_bottom)
+        rail_stack(top, zone["vdda"], row_y + row.rail_top)
+    riser(top, zone["vssa"], control.rail_bottom, rows[-1][0] + rows[-1][1].rail_bottom)
+    riser(top, zone["vdda"], control.rail_top, rows[-1][0] + rows[-1][1].rail_top)
+
+    # PORTS
+    for name in ports:
+        low, high = control.spans[name]
+        label(top, name, (low + high) // 2 // 5 * 5, control.track_y(name), "met2")
+    label(top, "vssa", X0 + 2000, control.rail_bottom, "met1")
+    label(top, "vdda", X0 + 2000, control.rail_top, "met1")
+
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    width, height = top.bbox().width() / 1000, top.bbox().height() / 1000
+    print(f"dtc: {width:.1f} x {height:.1f} um, {len(control_devices)} control devices, "
+          f"tap {tap_w / 1000:.2f} um, mux {mux_w / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / "dtc.gds")
