@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs layout layout-plot $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
 
 all: rtl
 
@@ -61,6 +61,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/dtc.py $(BUILD)/gds/dtc.gds
 
+dtc-signoff: layout
+	signoff run signoff/dtc.toml
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/dtc.gds doc/plots/dtc_layout.png
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -87,8 +93,9 @@ run: setup rtl
 # PLOTS
 # Drawn from recorded runs: the oscillator bench at three corners
 # (make oscillator-runs), the whole loop at tt (make run) and the model
-# bench's noise runs at tt (the sign-off's run, or NOISE_RUN=folder).
-plots:
+# bench's noise runs at tt (the sign-off's run, or NOISE_RUN=folder). The DTC's
+# picture comes from the GDS that make layout writes.
+plots: layout-plot
 	$(PYTHON) -m grainclk.plots
 	$(PYTHON) -m grainclk.noise_plot $(or $(NOISE_RUN),$(BUILD)/signoff/grainclk/spec/model/tt_27C_1v80) doc/plots/phase_noise.png
 
