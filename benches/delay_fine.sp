@@ -45,8 +45,10 @@ vf5 f5 0 pulse(0 {vdd} 643.9n 50p 50p 639.95n 1280n)
 .control
 set num_threads=1
 
-* Steps are a few ps, so the run is held to a tight tolerance.
-option reltol=1e-4 trtol=1
+* Steps are a few ps, so the run is held to a tight tolerance. Only the
+* measured nodes are kept, because the extracted netlist has about a thousand.
+option reltol=1e-4
+save v(in) v(out) v(vdd)
 tran 10p 1302.5n 0 2n
 let half = v(vdd)[0]/2
 let delay = vector(65)

@@ -68,7 +68,12 @@ noise and sensitivities: the ring's and the reference path's noise levels that
 the model bench's noise runs measured at the typical corner on the schematic.
 
 `make plots` draws the tuning curves at the three corners and the lock transient
-into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`).
+into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`), and
+the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
+
+The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
+`layout/dtc.py`, and `make dtc-signoff` judges it with `signoff/dtc.toml`: DRC,
+LVS, extraction and the fine step on the extracted netlist at three corners.
 
 ## Sign-off
 

@@ -1,0 +1,77 @@
+# dtc: layout
+
+The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc.gds (`make layout`, under a second). It reads the device sizes from spice/dtc.sp and draws every device from the kit's layers. signoff/dtc.toml judges the drawn cell with Magic and KLayout DRC, Magic and Netgen LVS and Magic's capacitance extraction, and runs benches/delay_fine.sp on the extracted netlist for the row dtc_drawn_fine_step.
+
+## Floorplan
+
+The top cell dtc is 744.7 × 155.0 µm. From the bottom up it holds:
+
+- the control row (171 × 23.5 µm) with the 86 devices of the bias, input inverter, fine stage, detector, code latches, load window and output inverter;
+- the fine array and the two large MIMs above the control row;
+- a band where root and tail return to the control row on met2;
+- the tap line, 33 taps abutted in signal order;
+- five rows of the selection tree, one row a level.
+
+A zone 14 µm wide on the left carries the met3 risers of root, tail, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there.
+
+| Cell | Size (µm) | Instances | Contents |
+|---|---|---|---|
+| tap | 22.13 pitch × 11.2 | 33 | dtc_tap, 8 devices |
+| mux | 10.26 × 8.6 | 31 | dtc_mux, 6 devices |
+| unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
+| control | 171.3 × 23.5 | 1 | every other device of dtc but the MIMs |
+
+### Row cells
+
+Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks, one net a track, and nets whose spans lie apart share a track. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xms2 6 × 4 µm, xms1 3 × 3 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm), which LVS merges again.
+
+### Tap line and tree
+
+The taps abut, and a tap's out track meets the next tap's in track at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 at its tap's centre to a met2 jog and the input of its first-level mux. The two children of every mux lie mirrored about it, so each of the 32 paths has the same wire at every level. A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
+
+### Fine array
+
+The 63 units form a 7 × 9 common-centroid array. f0 sits in the centre and every other bit is placed in pairs mirrored through the centre, with the pairs dealt out by the trailing zeros of their index, so each bit spreads over the whole array. The unit pitch is 2.6 µm because bottom plates must lie 1.2 µm apart (capm.2b). Each unit's plate drops to its own switch inside the unit, and each array row carries g0 to g5 on met2 to the risers from the latches. The top plates (fine) are joined by one met4 strip a row and a met4 spine on the left, fed from the fine stage on met3.
+
+xcbase (14 × 14 µm) sits beside the array. Its bottom plate is vssa and reaches up to the tap line's vssa rail, and it also takes the array's vssa spine. xcbp (30 × 30 µm) stands on the control row's vdda rail, and vbp reaches its top plate on met4.
+
+### Supplies and ports
+
+Every p-tap is on vssa, so vssa is the one ground that taps the substrate. The ports are labelled in the top cell: in, out, c0 to c4, f0 to f5 and ib_dtc on the control row's met2 tracks, vdda and vssa on its met1 rails.
+
+The schematic spice/dtc.sp no longer carries the estimated wire capacitors (cw_*), because LVS refuses ideal elements and the extracted netlist now holds the wiring. The schematic simulations of the whole generator lose those estimates too.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, Magic and KLayout | no violation | build/signoff/dtc-full-1 |
+| LVS | matched | build/signoff/dtc-full-1 |
+| dtc.area_um2 (bounding box) | 115,440 µm² | build/signoff/dtc-full-1 |
+| dtc.wiring_fF | WIRING | build/signoff/dtc-full-1 |
+
+Tool times in that run: DRC 32 s, LVS 16 s, extraction 14 s.
+
+### Fine step
+
+benches/delay_fine.sp drives in at 50 MHz with the divider's shortest low time, holds tap 15 and counts the fine code from 0 to 63, one code a period. The bias is an ideal 10 µA into ib_dtc. fine_step_ps is the largest of the 63 steps.
+
+FINE_TABLE
+
+## Failures met
+
+### N-well enclosure of the n-taps
+
+Magic reported diff/tap.10 (n-well overlap of n-tap under 0.18 µm) in 112 places at the ends of the rows, for example at (11.165, 154.83) (build/signoff/dtclayout-1). The n-well stopped at the cell edge while the n-tap stopped 0.15 µm short of it, which is only enough where a neighbour continues the well. The n-well now runs 0.2 µm past both ends of every row cell and fill.
+
+### Wire estimates in the schematic
+
+LVS refused the schematic because it held ideal capacitors, the cw_* wire estimates, 237 of them after flattening (build/signoff/dtclayout-1). They were removed from spice/dtc.sp.
+
+### Open gate lines in the fine array
+
+LVS found 437 nets in the layout against 381 in the schematic, with g3, g4 and g5 unmatched and 60 single-gate nets in the array (build/signoff/dtclayout-2). A unit cell drew only the g track of its own bit, so each gate line broke at every unit of another bit. Every unit cell now draws all six g tracks across its width, and LVS matched in build/signoff/dtclayout-3.
+
+### Fine-step deck too slow
+
+The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It now keeps only in, out and vdd, runs at the default trtol with reltol 1e-4, and has a 45-minute bound. The run was not profiled, so which change saved the most is not known.
