@@ -56,7 +56,41 @@ Tool times in that run: DRC 32 s, LVS 16 s, extraction 14 s.
 
 benches/delay_fine.sp drives in at 50 MHz with the divider's shortest low time, holds tap 15 and counts the fine code from 0 to 63, one code a period. The bias is an ideal 10 µA into ib_dtc. fine_step_ps is the largest of the 63 steps.
 
-FINE_TABLE
+| Corner | fine_step_ps | Delay at fine 0 (ns) | Steps 16 to 63 (ps) | Netlist | Run time |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 43.26 | 5.610 | -2.02 to 3.31 | extracted | 36.7 min |
+| ss_125C_1v71 | 21.77 | 7.036 | -3.13 to 3.90 | extracted | 34.1 min |
+| ff_m40C_1v89 | FF_STEP | FF_DELAY | FF_RANGE | extracted | FF_TIME |
+| tt_27C_1v80 | SCH_STEP | SCH_DELAY | SCH_RANGE | schematic | SCH_TIME |
+
+The extracted runs are build/signoff/dtc-full-1, run two at a time beside other work on the machine. The schematic run is build/signoff/fine-sch-tt-2.
+
+On the extracted netlist none of these steps belongs to the code. The delay climbs by 157 ps over the first 14 periods and then stays flat within ±3 ps while the code runs on to 63, so the row's figure is the settling of the first periods. The row is not met and is listed in signoff/pending.
+
+## Extracted tap line too slow for the load window
+
+### What was seen
+
+Two short scratch decks of four periods at tt_27C_1v80, fine code 0 for two periods and 63 after, one on the extracted netlist and one on the schematic (build/scratch, not kept in the repository):
+
+| | Schematic | Extracted |
+|---|---|---|
+| in to out at tap 15 | 2.61 ns | 5.61 ns |
+| Rising edge, tap 15 to tap 31 | 79 ps a tap | 171 ps a tap |
+| Falling edge, tap 15 to tap 31 | 56 ps a tap | 123 ps a tap |
+| tail falls after in falls | 2.32 ns | 5.29 ns |
+| Load window before the next rising input | 3.6 ns | 0.7 ns, load reaches 0.15 V |
+| g5 after code 63 is applied | 1.8 V | 0 V |
+
+In the schematic deck the delay grew by 200 ps when the code went to 63. In the extracted deck the code never reached g0 to g5.
+
+### Cause
+
+The extraction puts 4.5 fF of wiring on each tap's internal node a, 6.8 fF on each line node b, and 124 fF on tail, which returns along the band across the whole block. The wire estimates had been 1 fF and 2 fF. With this load the taps are 2.2 times slower, the line's falling edge reaches tail only 0.7 ns before the next rising input, and load never rises far enough to open the latches. The codes set at the start are kept, so the fine stage never switches.
+
+### Fix
+
+Not done yet. The tap cell needs far less wire on a and b, which means shared diffusion and short local wiring in place of one met1 column for each terminal, and tail must not travel the width of the block before it reaches the load window logic. The extracted line must then be run again at three corners.
 
 ## Failures met
 
