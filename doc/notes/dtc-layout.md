@@ -61,9 +61,9 @@ benches/delay_fine.sp drives in at 50 MHz with the divider's shortest low time, 
 | tt_27C_1v80 | 43.26 | 5.610 | -2.02 to 3.31 | extracted | 36.7 min |
 | ss_125C_1v71 | 21.77 | 7.036 | -3.13 to 3.90 | extracted | 34.1 min |
 | ff_m40C_1v89 | 126.45 | 4.673 | -125.9 to 126.4 | extracted | 34.0 min |
-| tt_27C_1v80 | SCH_STEP | SCH_DELAY | SCH_RANGE | schematic | SCH_TIME |
+| tt_27C_1v80 | 5.44 | 2.609 | 0.96 to 5.44 | schematic | 19.7 min |
 
-The extracted runs are build/signoff/dtc-full-1, run two at a time beside other work on the machine. The schematic run is build/signoff/fine-sch-tt-2.
+The extracted runs are build/signoff/dtc-full-1, run two at a time beside other work on the machine. The schematic run is build/signoff/fine-sch-tt-2, on the schematic without wire estimates, where the mean step is 3.21 ps and the fine range 202 ps. The deck ran 1.9 times longer on the extracted netlist than on the schematic at tt (36.7 against 19.7 minutes, both beside other runs).
 
 At tt and ss none of these steps belongs to the code. The delay climbs by 157 ps (tt) over the first 14 periods and then stays flat within ±4 ps while the code runs on to 63, so the row's figure is the settling of the first periods. At ff the code is taken, but the steps swing between -125.9 and +126.4 ps in a pattern that repeats every four codes. The cause of that pattern is not found yet. The row is not met and is listed in signoff/pending.
 
