@@ -78,6 +78,12 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every item still failing is listed in
 `signoff/pending` with its reason.
 
+The corners that cross the sign-off pairings (slow and cold, fast and hot at
+low supply, typical with both passives high or low) are run by hand from
+`benches/crossings.toml`, which CI does not read, with `signoff sim
+benches/crossings.toml BENCH --corner CORNER`. Their figures are in
+doc/notes/crossings.md.
+
 ## Results
 
 The table gives the worst figure of each row over the three corners

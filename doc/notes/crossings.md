@@ -1,0 +1,85 @@
+# Range crossings
+
+The sign-off corners pair the slow process with heat, low supply and high passives, and the fast process with cold, high supply and low passives. The specification's ranges (1.8 V ±5 %, −40 to 125 °C) also allow corners that cross these pairings. Before the corners close, each block's shortest bench was run once at four of them, on the schematic, outside CI:
+
+| Corner | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_m40C_1v71 | ss | 1.71 V | −40 °C | high |
+| ff_125C_1v71 | ff | 1.71 V | 125 °C | low |
+| tt_27C_1v80_rchigh | tt | 1.80 V | 27 °C | high |
+| tt_27C_1v80_rclow | tt | 1.80 V | 27 °C | low |
+
+The slow crossing keeps the high passives of the slow corner, and the fast one the low passives of the fast corner, as in the design review's case R8.
+
+## Running them
+
+The corners are held in benches/crossings.toml, a configuration of kind cells with the same cells and block benches as the sign-off configuration, two DTC decks besides, and no limits. It is kept out of signoff/ because CI runs every configuration there. Each run was one bench at one corner on one core:
+
+```
+signoff sim benches/crossings.toml BENCH --corner CORNER -j 1 --out build/signoff/crossings-BENCH-CORNER
+```
+
+Because the file holds no rows, signoff prints the figures and judges none of them. The table below holds them against the specification's rows. No mismatch samples were run, so the rows that ask for 10 samples (static_phase_error, duty_low, duty_high, sampler_sign) are read at the nominal sample alone.
+
+## DTC step deck
+
+The delay bench takes about 65 minutes a corner when the machine is quiet. In its place the DTC step deck of the loop preset (benches/dtc_steps.sp) ran at every crossing, with the codes set by the corner's parameters. It reads the delay d(tap, fine) at (0, 0), (31, 0), (15, 0) and (15, 63), each on the second input pulse after the code is loaded. We take:
+
+- dtc_range as d(31, 0) − d(0, 0), which is the delay bench's own definition,
+- the mean coarse step as that range over 31, and the mean fine step as (d(15, 63) − d(15, 0))/63,
+- the fine span as d(15, 63) − d(15, 0) over the mean coarse step.
+
+The rows dtc_fine_step and dtc_fine_span use the largest fine step and the largest coarse step, which this deck does not see. Its figures for those two rows are therefore estimates. The deck gives no glitch count and no DNL.
+
+## Results
+
+Schematic, one nominal sample, each figure from the run folder build/signoff/crossings-BENCH-CORNER of its bench and corner.
+
+| Bench | Row | Limit | ss_m40C_1v71 | ff_125C_1v71 | tt_27C_1v80_rchigh | tt_27C_1v80_rclow |
+|---|---|---|---|---|---|---|
+| oscillator | output_low (MHz) | at most 500 | 173.8 | 404.8 | 223.8 | 358.0 |
+| oscillator | output_high (MHz) | at least 1000 | 1259.6 | 2028.2 | 1614.4 | 1867.8 |
+| oscillator | band_overlap (%) | at least 3 | 17.07 | 8.94 | 10.90 | 14.71 |
+| oscillator | kvco_low to kvco_high (1/V) | reported | 0.502 to 0.608 | 0.315 to 0.414 | 0.462 to 0.528 | 0.409 to 0.457 |
+| detector | reset_delay (ns) | at most 10 | 0.525 | 0.372 | 0.395 | 0.386 |
+| detector | static_phase_error (ps) | at most 100 | 14.5 | 27.3 | 29.1 | 10.2 |
+| clock | duty_low (%) | at least 45 | 48.73 | 49.34 | 49.89 | 50.00 |
+| clock | duty_high (%) | at most 55 | 48.76 | 49.34 | 49.91 | 50.02 |
+| divide | divider_ratios (wrong periods) | 0 | 1 of 88 | 0 of 88 | not run | not run |
+| dtc_steps | dtc_range (ns) | at least 2 | 3.969 | 2.896 | 3.146 | 3.048 |
+| dtc_steps | mean fine step (ps), for dtc_fine_step | at most 15 | 4.89 | 2.08 | 4.75 | 1.87 |
+| dtc_steps | fine span over the mean coarse step, for dtc_fine_span | at least 1 | 2.41 | 1.40 | 2.95 | 1.20 |
+| sampler | sampler_sign (wrong signs) | 0 | 0 | 0 | 0 | 0 |
+| sampler | sampler_trim (ps) | at least 110 | 399.9 | 140.1 | 259.1 | 148.3 |
+
+Other figures of the same runs:
+
+| Figure | ss_m40C_1v71 | ff_125C_1v71 | tt_27C_1v80_rchigh | tt_27C_1v80_rclow |
+|---|---|---|---|---|
+| pump current up and down at code 19 (µA) | 80.0, 80.7 | 98.8, 98.4 | 81.8, 81.9 | 107.0, 108.7 |
+| clock gate: runts, moves, openings, closings | 0, 16, 8, 8 | 0, 16, 8, 8 | 0, 16, 8, 8 | 0, 16, 8, 8 |
+| clk_out rise and fall (ps) | 91.7, 70.1 | 82.9, 77.1 | 79.0, 67.4 | 78.0, 67.1 |
+| DTC delay at code 0 (ns) | 2.351 | 1.472 | 1.858 | 1.536 |
+| DTC mean coarse step (ps) | 128.0 | 93.4 | 101.5 | 98.3 |
+| sampler offset with no trim (ps) | −116.4 | 44.1 | −53.3 | 43.1 |
+
+Every block works at every crossing it was run at, and every figure that was measured meets its row, except the divide bench at ss_m40C_1v71.
+
+## Miss: divide at ss_m40C_1v71
+
+The divide bench counted 1 wrong period of 88 at ss_m40C_1v71 (87 periods checked). The run at 1.0 GHz (case 1) checked all 44 of its periods with none wrong, so the miss is one entry of the fastest-band run (case 0), which reached 1261.5 MHz there. The run prints `case 0: 45 edges 43 periods checked 0 wrong`, so every period that was checked was right, and the last entry's period never came before the run ended.
+
+The bench counts an entry whose period never came as wrong, and the 44th entry's period needs a 46th edge of out. The fastest-band run is sized for a 1.4 GHz band (905 cycles of 1/1.4 GHz, with 3 % spare), and at 1261.5 MHz that length holds about 840 ring cycles. The ratio list alone needs 835, and the periods before the first entry come on top. At ss_125C_1v71 the fastest band reaches 1364.8 MHz (oscillator bench), and the sign-off results record all 88 periods checked there. The run was made twice with the same figures, and the folder holds the second.
+
+The fix is in the bench, not in the divider: the fastest-band run should take its length from the band's measured period (or from a floor of about 1.2 GHz) in place of the fixed 1.4 GHz. The bench is not changed here, and the miss is listed in signoff/pending as crossing_divide_ss_m40C.
+
+## Narrow fine span at tt with low passives
+
+The fine span is 1.20 mean coarse steps at tt_27C_1v80_rclow and 1.40 at ff_125C_1v71, against 2.95 at tt_27C_1v80_rchigh. The fine stage follows the passives much more than the coarse line does, so the low-passive corners narrow it. The row divides by the largest coarse step, which is longer than the mean where the selection tree adds its part. DTC_INL_PARAGRAPH
+
+## Not run
+
+- The delay bench at the crossings. A run at ff_125C_1v71 was stopped after 19 minutes with no figures, because it would not have finished in the time left. The rows dtc_fine_step and dtc_fine_span are therefore estimated from mean steps, and dtc_glitches and dtc_dnl have no figure at any crossing.
+- The divide bench at tt_27C_1v80_rchigh and tt_27C_1v80_rclow.
+- Mismatch samples at any crossing.
+- The model and loop benches, which are not block benches.
