@@ -29,7 +29,7 @@ The delay bench takes about 65 minutes a corner when the machine is quiet. In it
 - the mean coarse step as that range over 31, and the mean fine step as (d(15, 63) − d(15, 0))/63,
 - the fine span as d(15, 63) − d(15, 0) over the mean coarse step.
 
-The rows dtc_fine_step and dtc_fine_span use the largest fine step and the largest coarse step, which this deck does not see. Its figures for those two rows are therefore estimates, and the largest coarse step is estimated below from the INL deck at the two corners where the span is narrowest. Neither deck gives a glitch count or a DNL.
+The rows dtc_fine_step and dtc_fine_span use the largest fine step and the largest coarse step, which this deck does not see. Its figures for those two rows are therefore estimates, and the largest coarse step is estimated below from the INL deck. Neither deck gives a glitch count or a DNL.
 
 ## Results
 
@@ -49,7 +49,7 @@ Schematic, one nominal sample, each figure from the run folder build/signoff/cro
 | dtc_steps | dtc_range (ns) | at least 2 | 3.969 | 2.896 | 3.146 | 3.048 |
 | dtc_steps | mean fine step (ps), for dtc_fine_step | at most 15 | 4.89 | 2.08 | 4.75 | 1.87 |
 | dtc_steps | fine span over the mean coarse step, for dtc_fine_span | at least 1 | 2.41 | 1.40 | 2.95 | 1.20 |
-| dtc_inl | fine span over the largest coarse step, dtc_fine_span | at least 1 | not run | 1.35 | not run | 1.16 |
+| dtc_inl | fine span over the largest coarse step, dtc_fine_span | at least 1 | 2.33 | 1.35 | 2.82 | 1.16 |
 | sampler | sampler_sign (wrong signs) | 0 | 0 | 0 | 0 | 0 |
 | sampler | sampler_trim (ps) | at least 110 | 399.9 | 140.1 | 259.1 | 148.3 |
 
@@ -78,19 +78,19 @@ The fix is in the bench, not in the divider: the fastest-band run should take it
 
 The fine span is 1.20 mean coarse steps at tt_27C_1v80_rclow and 1.40 at ff_125C_1v71, against 2.95 at tt_27C_1v80_rchigh. From R and C high to low at tt, the fine span falls from 299.5 to 117.6 ps while the mean coarse step moves only from 101.5 to 98.3 ps, so the low-passive corners narrow it. The row divides by the largest coarse step, which is longer than the mean where the selection tree adds its part.
 
-To bound that step, the DTC INL deck of the model bench (benches/dtc_inl.sp) was run at these two corners with codes (0, 0), (31, 0), (15, 0), (15, 63), (16, 0) and (0, 63). It reads every tap node of the line, and the selection tree's part is added from taps 16 and 31 as the model bench does. Its first four delays equal those of the step deck to the printed digits.
+To bound that step, the DTC INL deck of the model bench (benches/dtc_inl.sp) was run at every crossing with codes (0, 0), (31, 0), (15, 0), (15, 63), (16, 0) and (0, 63). It reads every tap node of the line, and the selection tree's part is added from taps 16 and 31 as the model bench does. Its first four delays equal those of the step deck to the printed digits.
 
-| Figure | ff_125C_1v71 | tt_27C_1v80_rclow |
-|---|---|---|
-| node steps along the line (ps) | 93.32 to 93.46 | 98.27 to 98.37 |
-| largest coarse step with the tree's part (ps), tap 15 to 16 | 96.90 | 101.35 |
-| fine span over the largest coarse step | 1.35 | 1.16 |
+| Figure | ss_m40C_1v71 | ff_125C_1v71 | tt_27C_1v80_rchigh | tt_27C_1v80_rclow |
+|---|---|---|---|---|
+| node steps along the line (ps) | 127.93 to 128.08 | 93.32 to 93.46 | 101.43 to 101.51 | 98.27 to 98.37 |
+| largest coarse step with the tree's part (ps), tap 15 to 16 | 132.22 | 96.90 | 106.12 | 101.35 |
+| fine span over the largest coarse step | 2.33 | 1.35 | 2.82 | 1.16 |
 
-The split of the tree's part between its levels is an estimate. It predicts d(15, 0) − d(0, 0) within 1.8 ps of the measured delay at both corners, and an error of that size on the largest step moves the ratio by about 0.02. The row is met on this estimate at tt_27C_1v80_rclow, with less margin than at any sign-off corner (the least there is 1.53, at ff_m40C_1v89).
+The split of the tree's part between its levels is an estimate. It predicts d(15, 0) − d(0, 0) within 1.8 ps of the measured delay at ff_125C_1v71 and tt_27C_1v80_rclow (2.8 ps at tt_27C_1v80_rchigh), and an error of 1.8 ps on the largest step moves the ratio there by about 0.02. The row is met on this estimate at tt_27C_1v80_rclow, with less margin than at any sign-off corner (the least there is 1.53, at ff_m40C_1v89).
 
 ## Not run
 
-- The delay bench at the crossings. A run at ff_125C_1v71 (crossings-delay-ff_125C_1v71) was stopped after 19 minutes with no figures. At the step deck's pace under the same load (152 ns of simulated time in about 6 to 9 minutes), its 2022 ns would have taken about two hours. dtc_fine_step is therefore read from the mean step, dtc_fine_span from the estimated largest coarse step at two corners, and dtc_glitches and dtc_dnl have no figure at any crossing.
-- The divide bench at tt_27C_1v80_rchigh and tt_27C_1v80_rclow, and the INL deck at ss_m40C_1v71 and tt_27C_1v80_rchigh.
+- The delay bench at the crossings. A run at ff_125C_1v71 (crossings-delay-ff_125C_1v71) was stopped after 19 minutes with no figures. At the step deck's pace under the same load (152 ns of simulated time in about 6 to 9 minutes), its 2022 ns would have taken about two hours. dtc_fine_step is therefore read from the mean step, dtc_fine_span from the estimated largest coarse step, and dtc_glitches and dtc_dnl have no figure at any crossing.
+- The divide bench at tt_27C_1v80_rchigh and tt_27C_1v80_rclow.
 - Mismatch samples at any crossing.
 - The model and loop benches, which are not block benches.
