@@ -86,7 +86,7 @@ To bound that step, the DTC INL deck of the model bench (benches/dtc_inl.sp) was
 | largest coarse step with the tree's part (ps), tap 15 to 16 | 132.22 | 96.90 | 106.12 | 101.35 |
 | fine span over the largest coarse step | 2.33 | 1.35 | 2.82 | 1.16 |
 
-The split of the tree's part between its levels is an estimate. It predicts d(15, 0) − d(0, 0) within 1.8 ps of the measured delay at ff_125C_1v71 and tt_27C_1v80_rclow (2.8 ps at tt_27C_1v80_rchigh), and an error of 1.8 ps on the largest step moves the ratio there by about 0.02. The row is met on this estimate at tt_27C_1v80_rclow, with less margin than at any sign-off corner (the least there is 1.53, at ff_m40C_1v89).
+The split of the tree's part between its levels is an estimate. It predicts d(15, 0) − d(0, 0) within 1.8 ps of the measured delay at ff_125C_1v71 and tt_27C_1v80_rclow (2.3 ps at ss_m40C_1v71 and 2.8 ps at tt_27C_1v80_rchigh), and an error of 1.8 ps on the largest step moves the ratio there by about 0.02. The row is met on this estimate at tt_27C_1v80_rclow, with less margin than at any sign-off corner (the least there is 1.53, at ff_m40C_1v89).
 
 ## Not run
 
