@@ -27,13 +27,18 @@ xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 cload out 0 10f
 
 * CODE REGISTER
-* A track-and-hold per bit follows the next code while out, delayed by 1 ns, is high,
-* so every code change lands 1 ns after a rising edge of out, as in the logic.
+* A sample-and-hold per bit takes the next code from 1 ns to 1.5 ns after each
+* rising edge of out, so every code change lands 1 ns after a rising edge of
+* out, as in the logic. A wider window let a late falling edge at ss take the
+* following period's code as well.
 * Period 0 warms up at code 0. Periods 1 to 32 step the tap at fine 0, periods 33
 * to 96 step the fine count at tap 15, and the last four jump between the ends.
 eout outcopy 0 out 0 1
 tdelay outcopy 0 outlate 0 z0=1k td=1n
 rterm outlate 0 1k
+tclose outcopy 0 outclose 0 z0=1k td=1.5n
+rclose outclose 0 1k
+ewindow window 0 outlate outclose 1
 .model track sw vt={vdd/2} vh=0.05 ron=500 roff=1e12
 vc0 c0next 0 pwl(0 0 22.7n 0 22.75n {vdd*1} 42.7n {vdd*1} 42.75n 0 62.7n 0 62.75n {vdd*1}
 + 82.7n {vdd*1} 82.75n 0 102.7n 0 102.75n {vdd*1} 122.7n {vdd*1} 122.75n 0 142.7n 0 142.75n {vdd*1}
@@ -44,7 +49,7 @@ vc0 c0next 0 pwl(0 0 22.7n 0 22.75n {vdd*1} 42.7n {vdd*1} 42.75n 0 62.7n 0 62.75
 + 482.7n {vdd*1} 482.75n 0 502.7n 0 502.75n {vdd*1} 522.7n {vdd*1} 522.75n 0 542.7n 0 542.75n {vdd*1}
 + 562.7n {vdd*1} 562.75n 0 582.7n 0 582.75n {vdd*1} 602.7n {vdd*1} 602.75n 0 622.7n 0 622.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sc0 c0next c0hold outlate 0 track
+sc0 c0next c0hold window 0 track
 chc0 c0hold 0 100f
 rhc0 c0hold 0 1g
 rc0 c0hold c0 1k
@@ -53,26 +58,26 @@ vc1 c1next 0 pwl(0 0 42.7n 0 42.75n {vdd*1} 82.7n {vdd*1} 82.75n 0 122.7n 0 122.
 + 322.7n {vdd*1} 322.75n 0 362.7n 0 362.75n {vdd*1} 402.7n {vdd*1} 402.75n 0 442.7n 0 442.75n {vdd*1}
 + 482.7n {vdd*1} 482.75n 0 522.7n 0 522.75n {vdd*1} 562.7n {vdd*1} 562.75n 0 602.7n 0 602.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sc1 c1next c1hold outlate 0 track
+sc1 c1next c1hold window 0 track
 chc1 c1hold 0 100f
 rhc1 c1hold 0 1g
 rc1 c1hold c1 1k
 vc2 c2next 0 pwl(0 0 82.7n 0 82.75n {vdd*1} 162.7n {vdd*1} 162.75n 0 242.7n 0 242.75n {vdd*1}
 + 322.7n {vdd*1} 322.75n 0 402.7n 0 402.75n {vdd*1} 482.7n {vdd*1} 482.75n 0 562.7n 0 562.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sc2 c2next c2hold outlate 0 track
+sc2 c2next c2hold window 0 track
 chc2 c2hold 0 100f
 rhc2 c2hold 0 1g
 rc2 c2hold c2 1k
 vc3 c3next 0 pwl(0 0 162.7n 0 162.75n {vdd*1} 322.7n {vdd*1} 322.75n 0 482.7n 0 482.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sc3 c3next c3hold outlate 0 track
+sc3 c3next c3hold window 0 track
 chc3 c3hold 0 100f
 rhc3 c3hold 0 1g
 rc3 c3hold c3 1k
 vc4 c4next 0 pwl(0 0 322.7n 0 322.75n {vdd*1} 642.7n {vdd*1} 642.75n 0 1922.7n 0 1922.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sc4 c4next c4hold outlate 0 track
+sc4 c4next c4hold window 0 track
 chc4 c4hold 0 100f
 rhc4 c4hold 0 1g
 rc4 c4hold c4 1k
@@ -93,7 +98,7 @@ vf0 f0next 0 pwl(0 0 662.7n 0 662.75n {vdd*1} 682.7n {vdd*1} 682.75n 0 702.7n 0 
 + 1762.7n {vdd*1} 1762.75n 0 1782.7n 0 1782.75n {vdd*1} 1802.7n {vdd*1} 1802.75n 0 1822.7n 0 1822.75n {vdd*1}
 + 1842.7n {vdd*1} 1842.75n 0 1862.7n 0 1862.75n {vdd*1} 1882.7n {vdd*1} 1882.75n 0 1902.7n 0 1902.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sf0 f0next f0hold outlate 0 track
+sf0 f0next f0hold window 0 track
 chf0 f0hold 0 100f
 rhf0 f0hold 0 1g
 rf0 f0hold f0 1k
@@ -106,7 +111,7 @@ vf1 f1next 0 pwl(0 0 682.7n 0 682.75n {vdd*1} 722.7n {vdd*1} 722.75n 0 762.7n 0 
 + 1602.7n {vdd*1} 1602.75n 0 1642.7n 0 1642.75n {vdd*1} 1682.7n {vdd*1} 1682.75n 0 1722.7n 0 1722.75n {vdd*1}
 + 1762.7n {vdd*1} 1762.75n 0 1802.7n 0 1802.75n {vdd*1} 1842.7n {vdd*1} 1842.75n 0 1882.7n 0 1882.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sf1 f1next f1hold outlate 0 track
+sf1 f1next f1hold window 0 track
 chf1 f1hold 0 100f
 rhf1 f1hold 0 1g
 rf1 f1hold f1 1k
@@ -115,26 +120,26 @@ vf2 f2next 0 pwl(0 0 722.7n 0 722.75n {vdd*1} 802.7n {vdd*1} 802.75n 0 882.7n 0 
 + 1282.7n {vdd*1} 1282.75n 0 1362.7n 0 1362.75n {vdd*1} 1442.7n {vdd*1} 1442.75n 0 1522.7n 0 1522.75n {vdd*1}
 + 1602.7n {vdd*1} 1602.75n 0 1682.7n 0 1682.75n {vdd*1} 1762.7n {vdd*1} 1762.75n 0 1842.7n 0 1842.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sf2 f2next f2hold outlate 0 track
+sf2 f2next f2hold window 0 track
 chf2 f2hold 0 100f
 rhf2 f2hold 0 1g
 rf2 f2hold f2 1k
 vf3 f3next 0 pwl(0 0 802.7n 0 802.75n {vdd*1} 962.7n {vdd*1} 962.75n 0 1122.7n 0 1122.75n {vdd*1}
 + 1282.7n {vdd*1} 1282.75n 0 1442.7n 0 1442.75n {vdd*1} 1602.7n {vdd*1} 1602.75n 0 1762.7n 0 1762.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sf3 f3next f3hold outlate 0 track
+sf3 f3next f3hold window 0 track
 chf3 f3hold 0 100f
 rhf3 f3hold 0 1g
 rf3 f3hold f3 1k
 vf4 f4next 0 pwl(0 0 962.7n 0 962.75n {vdd*1} 1282.7n {vdd*1} 1282.75n 0 1602.7n 0 1602.75n {vdd*1}
 + 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1} 1982.7n {vdd*1} 1982.75n 0)
-sf4 f4next f4hold outlate 0 track
+sf4 f4next f4hold window 0 track
 chf4 f4hold 0 100f
 rhf4 f4hold 0 1g
 rf4 f4hold f4 1k
 vf5 f5next 0 pwl(0 0 1282.7n 0 1282.75n {vdd*1} 1942.7n {vdd*1} 1942.75n 0 1962.7n 0 1962.75n {vdd*1}
 + 1982.7n {vdd*1} 1982.75n 0)
-sf5 f5next f5hold outlate 0 track
+sf5 f5next f5hold window 0 track
 chf5 f5hold 0 100f
 rhf5 f5hold 0 1g
 rf5 f5hold f5 1k
