@@ -62,7 +62,7 @@ layout:
 	$(PYTHON_EXE) layout/dtc.py $(BUILD)/gds/dtc.gds
 
 dtc-signoff: layout
-	signoff run signoff/dtc.toml
+	signoff run layout/dtc.toml
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/dtc.gds doc/plots/dtc_layout.png

@@ -72,7 +72,7 @@ into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`), and
 the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
 
 The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
-`layout/dtc.py`, and `make dtc-signoff` judges it with `signoff/dtc.toml`: DRC,
+`layout/dtc.py`, and `make dtc-signoff` judges it with `layout/dtc.toml`: DRC,
 LVS, extraction and the fine step on the extracted netlist at three corners.
 
 ## Sign-off

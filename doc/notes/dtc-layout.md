@@ -1,6 +1,6 @@
 # dtc: layout
 
-The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc.gds (`make layout`, under a second). It reads the device sizes from spice/dtc.sp and draws every device from the kit's layers. signoff/dtc.toml judges the drawn cell with Magic and KLayout DRC, Magic and Netgen LVS and Magic's capacitance extraction, and runs benches/delay_fine.sp on the extracted netlist for the row dtc_drawn_fine_step.
+The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc.gds (`make layout`, under a second). It reads the device sizes from spice/dtc.sp and draws every device from the kit's layers. layout/dtc.toml judges the drawn cell with Magic and KLayout DRC, Magic and Netgen LVS and Magic's capacitance extraction, and runs benches/delay_fine.sp on the extracted netlist for the row dtc_drawn_fine_step.
 
 ## Floorplan
 
@@ -67,7 +67,7 @@ The extracted runs are build/signoff/dtc-full-1, run two at a time beside other 
 
 At tt and ss none of these steps belongs to the code. The delay climbs by 157 ps (tt) over the first 14 periods and then stays flat within ±4 ps while the code runs on to 63, so the row's figure is the settling of the first periods. At ff the code is taken, but the steps swing between -125.9 and +126.4 ps in a pattern that repeats every four codes. The cause of that pattern is not found yet. The row is not met and is listed in signoff/pending.
 
-The whole run of signoff/dtc.toml (build/signoff/dtc-full-1, two cores) took 68.9 minutes, almost all of it in the three corners of the deck. The planted fault tests/faults/dtc_layout_open_unit.patch, which drops the f0 unit's via1 cuts, failed LVS as it must, and the clean copy passed.
+The whole run of layout/dtc.toml (build/signoff/dtc-full-1, two cores) took 68.9 minutes, almost all of it in the three corners of the deck. The planted fault tests/faults/dtc_layout_open_unit.patch, which drops the f0 unit's via1 cuts, failed LVS as it must, and the clean copy passed.
 
 ## Extracted tap line too slow for the load window
 
@@ -111,3 +111,14 @@ LVS found 437 nets in the layout against 381 in the schematic, with g3, g4 and g
 ### Fine-step deck too slow
 
 The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It now keeps only in, out and vdd, runs at the default trtol with reltol 1e-4, and has a 45-minute bound. The run was not profiled, so which change saved the most is not known.
+
+## Not in CI yet
+
+The configuration of the drawn DTC lives in layout/dtc.toml and runs by `make
+dtc-signoff`, outside CI. Its three extracted runs of the fine-step deck took
+34 to 37 minutes each beside other work, and the whole generator's sign-off
+already takes most of CI's 120 minutes, so CI cannot hold both yet. The
+configuration moves to signoff/ once the tap cell is redrawn and the deck's
+cost on the extracted netlist falls. Until then signoff/grainclk.toml
+simulates the schematic DTC, now without the wire estimates that LVS refused,
+so every figure of the DTC in that configuration is from the schematic alone.
