@@ -28,39 +28,35 @@ module grainclk_frac (
   localparam int FINE_MAX = 63;
 
   // PHASE ACCUMULATOR
-  // The accumulator runs five edges ahead of the DTC edge it serves. The
+  // The accumulator runs six edges ahead of the DTC edge it serves. The
   // divider takes its ratio at its own edge j+1 for the period that ends at
   // edge j+3, so that ratio and the code for edge j+1 both leave flops at edge j.
-  // The code takes four edges from the accumulator (product and three split
-  // stages), so the carry is delayed by two edges to stay with its residue.
+  // The code takes five edges from the accumulator (product and four split
+  // stages), so the carry is delayed by three edges to stay with its residue.
 
   logic [15:0] accumulator;
   logic [16:0] accumulator_sum;
   logic        carry_ahead;
-  logic        carry_product;               // carry at the product stage
-  logic        carry_split;                 // carry at the first split stage
+  logic [2:0]  carry_delay;
 
   assign accumulator_sum = {1'b0, accumulator} + {1'b0, f_frac};
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator   <= '0;
-      carry_ahead   <= 1'b0;
-      carry_product <= 1'b0;
-      carry_split   <= 1'b0;
+      accumulator <= '0;
+      carry_ahead <= 1'b0;
+      carry_delay <= '0;
     end else if (frac_en) begin
-      accumulator   <= accumulator_sum[15:0];
-      carry_ahead   <= accumulator_sum[16];
-      carry_product <= carry_ahead;
-      carry_split   <= carry_product;
+      accumulator <= accumulator_sum[15:0];
+      carry_ahead <= accumulator_sum[16];
+      carry_delay <= {carry_delay[1:0], carry_ahead};
     end else begin
-      carry_ahead   <= 1'b0;
-      carry_product <= 1'b0;
-      carry_split   <= 1'b0;
+      carry_ahead <= 1'b0;
+      carry_delay <= '0;
     end
   end
 
-  assign ratio = n_int + {4'b0, carry_split};
+  assign ratio = n_int + {4'b0, carry_delay[2]};
 
   // CODE PRODUCT
 
@@ -86,97 +82,72 @@ module grainclk_frac (
   // COARSE AND FINE SPLIT
   // Restoring division for the five tap bits. A product of 32 taps or more
   // takes the last tap and leaves the rest to the fine clamp (so does K = 0).
-  // The division runs over two stages (the top check with bits 4 and 3, then
-  // bits 2 to 0), and the rounding takes a third, so that each fits one fb
-  // period at the slow corner. K travels with its product, so one code is
-  // never split with two values of K. A cleared stage is marked done, so a
-  // zero step there cannot set the low tap bits.
+  // The division runs over three stages (the top check with tap bit 4, bits
+  // 3 and 2, bits 1 and 0) and the rounding takes a fourth, so that each
+  // fits one fb period at the slow corner. K travels with its product, so one
+  // code is never split with two values of K. A cleared stage is marked
+  // done, so a zero step there cannot set tap bits.
+
+  typedef struct packed {
+    logic [CODE_WIDTH:0] remainder;
+    logic [CODE_WIDTH:0] step;
+    logic [4:0]          tap;
+    logic                done;
+    logic [15:0]         residue;
+  } split_t;
+
+  localparam split_t SPLIT_CLEARED = {{(2 * CODE_WIDTH + 2){1'b0}}, 5'd0, 1'b1, 16'd0};
+
+  function automatic split_t divide_bits(input split_t stage, input int high_bit,
+                                         input int low_bit);
+    split_t              result = stage;
+    logic [CODE_WIDTH:0] remainder = stage.remainder;
+    logic [4:0]          tap = stage.tap;
+    if (!stage.done) begin
+      for (int bit_index = high_bit; bit_index >= low_bit; bit_index--) begin
+        if (remainder >= (stage.step << bit_index)) begin
+          remainder      = remainder - (stage.step << bit_index);
+          tap[bit_index] = 1'b1;
+        end
+      end
+    end
+    result.remainder = remainder;
+    result.tap       = tap;
+    return result;
+  endfunction
 
   logic [CODE_WIDTH:0] tap_step;
-  logic [CODE_WIDTH:0] high_remainder;
-  logic [4:0]          high_tap;
-  logic                high_done;
+  split_t              high_split;
+  split_t              split_high, split_middle, split_low;
 
   assign tap_step = (CODE_WIDTH + 1)'(k_ratio) << (CODE_FRACTION - K_RATIO_FRACTION);
 
   always_comb begin
-    high_remainder = {1'b0, product};
-    high_tap       = '0;
-    high_done      = {1'b0, product} >= (tap_step << 5);
-    if (high_done) begin
-      high_tap       = 5'(TAP_MAX);
-      high_remainder = {1'b0, product} - (tap_step << 5) + tap_step;
+    high_split.step    = tap_step;
+    high_split.residue = product_residue;
+    high_split.done    = {1'b0, product} >= (tap_step << 5);
+    if (high_split.done) begin
+      high_split.tap       = 5'(TAP_MAX);
+      high_split.remainder = {1'b0, product} - (tap_step << 5) + tap_step;
     end else begin
-      for (int bit_index = 4; bit_index >= 3; bit_index--) begin
-        if (high_remainder >= (tap_step << bit_index)) begin
-          high_remainder      = high_remainder - (tap_step << bit_index);
-          high_tap[bit_index] = 1'b1;
-        end
-      end
+      high_split.tap       = '0;
+      high_split.remainder = {1'b0, product};
     end
   end
-
-  logic [CODE_WIDTH:0] split_remainder;
-  logic [CODE_WIDTH:0] split_step;
-  logic [4:0]          split_tap;
-  logic                split_done;
-  logic [15:0]         split_residue;
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
-      split_remainder <= '0;
-      split_step      <= '0;
-      split_tap       <= '0;
-      split_done      <= 1'b1;
-      split_residue   <= '0;
+      split_high   <= SPLIT_CLEARED;
+      split_middle <= SPLIT_CLEARED;
+      split_low    <= SPLIT_CLEARED;
     end else if (frac_en) begin
-      split_remainder <= high_remainder;
-      split_step      <= tap_step;
-      split_tap       <= high_tap;
-      split_done      <= high_done;
-      split_residue   <= product_residue;
+      split_high   <= divide_bits(high_split, 4, 4);
+      split_middle <= divide_bits(split_high, 3, 2);
+      split_low    <= divide_bits(split_middle, 1, 0);
     end else begin
-      split_remainder <= '0;
-      split_step      <= '0;
-      split_tap       <= '0;
-      split_done      <= 1'b1;
-      split_residue   <= '0;
-    end
-  end
-
-  logic [CODE_WIDTH:0] low_remainder;
-  logic [4:0]          low_tap;
-
-  always_comb begin
-    low_remainder = split_remainder;
-    low_tap       = split_tap;
-    if (!split_done) begin
-      for (int bit_index = 2; bit_index >= 0; bit_index--) begin
-        if (low_remainder >= (split_step << bit_index)) begin
-          low_remainder      = low_remainder - (split_step << bit_index);
-          low_tap[bit_index] = 1'b1;
-        end
-      end
-    end
-  end
-
-  logic [CODE_WIDTH:0] round_remainder;
-  logic [4:0]          round_tap;
-  logic [15:0]         round_residue;
-
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      round_remainder <= '0;
-      round_tap       <= '0;
-      round_residue   <= '0;
-    end else if (frac_en) begin
-      round_remainder <= low_remainder;
-      round_tap       <= low_tap;
-      round_residue   <= split_residue;
-    end else begin
-      round_remainder <= '0;
-      round_tap       <= '0;
-      round_residue   <= '0;
+      split_high   <= SPLIT_CLEARED;
+      split_middle <= SPLIT_CLEARED;
+      split_low    <= SPLIT_CLEARED;
     end
   end
 
@@ -188,7 +159,7 @@ module grainclk_frac (
   logic [CODE_WIDTH+1-CODE_FRACTION:0] fine_whole;
   logic [5:0]                          fine_count;
 
-  assign fine_sum   = {1'b0, round_remainder} + (CODE_WIDTH + 2)'(1 << (CODE_FRACTION - 1));
+  assign fine_sum   = {1'b0, split_low.remainder} + (CODE_WIDTH + 2)'(1 << (CODE_FRACTION - 1));
   assign fine_whole = fine_sum[CODE_WIDTH+1:CODE_FRACTION];
   assign fine_count = (fine_whole > FINE_MAX) ? 6'(FINE_MAX) : fine_whole[5:0];
 
@@ -206,9 +177,9 @@ module grainclk_frac (
       fine         <= '0;
       code_residue <= '0;
     end else if (frac_en) begin
-      coarse       <= round_tap;
+      coarse       <= split_low.tap;
       fine         <= fine_count;
-      code_residue <= round_residue;
+      code_residue <= split_low.residue;
     end else begin
       coarse       <= '0;
       fine         <= '0;

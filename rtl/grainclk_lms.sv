@@ -244,16 +244,24 @@ module grainclk_lms (
   logic signed [SUM_WIDTH-1:0]     gain_sum, ratio_sum;
   logic signed [REPLICA_WIDTH-1:0] gain_filtered, ratio_filtered;
   logic signed [SUM_WIDTH-1:0]     gain_sum_next, ratio_sum_next;
-  logic signed [SUM_WIDTH+9:0]     gain_push, ratio_push;
+  logic signed [SUM_WIDTH+9:0]     gain_total, ratio_total;
 
   assign gain_filtered  = stage2_gain - gain_advance;
   assign ratio_filtered = stage2_ratio - ratio_advance;
   assign gain_sum_next  = gain_sum + SUM_WIDTH'(gain_filtered);
   assign ratio_sum_next = ratio_sum + SUM_WIDTH'(ratio_filtered);
-  assign gain_push  = ((SUM_WIDTH+10)'(gain_filtered) * 16 + (SUM_WIDTH+10)'(gain_sum_next))
-                      * $signed({1'b0, replica_gain});
-  assign ratio_push = ((SUM_WIDTH+10)'(ratio_filtered) * 16 + (SUM_WIDTH+10)'(ratio_sum_next))
-                      * $signed({1'b0, replica_gain});
+
+  // The new advance a + ((16 e + s) c >>> 10) is taken as bits 27:10 of
+  // (a << 10) + 16 e c + s c. The low ten bits of a << 10 are zero, so no
+  // carry reaches bit 10 and the result is the same to the bit, while the
+  // two products and the add form one carry-save sum instead of three
+  // carry chains in a row.
+  assign gain_total  = ((SUM_WIDTH+10)'(gain_advance) <<< 10)
+                       + (SUM_WIDTH+10)'(gain_filtered) * 16 * $signed({1'b0, replica_gain})
+                       + (SUM_WIDTH+10)'(gain_sum_next) * $signed({1'b0, replica_gain});
+  assign ratio_total = ((SUM_WIDTH+10)'(ratio_advance) <<< 10)
+                       + (SUM_WIDTH+10)'(ratio_filtered) * 16 * $signed({1'b0, replica_gain})
+                       + (SUM_WIDTH+10)'(ratio_sum_next) * $signed({1'b0, replica_gain});
 
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -269,8 +277,8 @@ module grainclk_lms (
     end else if (stage2_valid) begin
       gain_sum      <= gain_sum_next;
       ratio_sum     <= ratio_sum_next;
-      gain_advance  <= gain_advance + REPLICA_WIDTH'(gain_push >>> 10);
-      ratio_advance <= ratio_advance + REPLICA_WIDTH'(ratio_push >>> 10);
+      gain_advance  <= gain_total[REPLICA_WIDTH+9:10];
+      ratio_advance <= ratio_total[REPLICA_WIDTH+9:10];
     end
   end
 
@@ -361,21 +369,32 @@ module grainclk_lms (
   assign g_next = $signed({2'b0, g_value}) + g_delta;
   assign k_next = $signed({2'b0, k_value}) + k_delta;
 
+  // The clamps test value + step - limit, each as one three-term sum beside
+  // the add, rather than comparing the sum after it. A step stays below
+  // 2^24 for G and 2^18 for K, so none of these sums can wrap.
+  logic signed [G_WIDTH+1:0] g_above, g_below;
+  logic signed [K_WIDTH+1:0] k_above, k_below;
+
+  assign g_above = $signed({2'b0, g_value}) + g_delta - $signed({2'b0, G_MAX});
+  assign g_below = $signed({2'b0, g_value}) + g_delta - $signed({2'b0, G_MIN});
+  assign k_above = $signed({2'b0, k_value}) + k_delta - $signed({2'b0, K_MAX});
+  assign k_below = $signed({2'b0, k_value}) + k_delta - $signed({2'b0, K_MIN});
+
   always_ff @(posedge fb_clk or negedge rst_n) begin
     if (!rst_n) begin
       g_value <= G_START;
       k_value <= K_START;
     end else if (apply_valid && !(trim_at_limit && trim_judged)) begin
-      if (g_next >= $signed({2'b0, G_MAX}))
+      if (g_above >= 0)
         g_value <= G_MAX;
-      else if (g_next <= $signed({2'b0, G_MIN}))
+      else if (g_below <= 0)
         g_value <= G_MIN;
       else
         g_value <= G_WIDTH'(g_next);
 
-      if (k_next >= $signed({2'b0, K_MAX}))
+      if (k_above >= 0)
         k_value <= K_MAX;
-      else if (k_next <= $signed({2'b0, K_MIN}))
+      else if (k_below <= 0)
         k_value <= K_MIN;
       else
         k_value <= K_WIDTH'(k_next);

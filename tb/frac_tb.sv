@@ -138,19 +138,19 @@ module frac_tb;
 
   // REFERENCE MODEL
   // Real arithmetic. With the accumulator cleared by reset, fb edge k after
-  // release carries the residue frac((k - 4) alpha), and the period ending at
+  // release carries the residue frac((k - 5) alpha), and the period ending at
   // divided edge k holds N plus the carry between edges k - 1 and k.
 
   function automatic real model_residue(input int edge_index, input real alpha);
     real phase;
-    if (edge_index < 4) return 0.0;
-    phase = (edge_index - 4) * alpha;
+    if (edge_index < 5) return 0.0;
+    phase = (edge_index - 5) * alpha;
     return phase - $floor(phase);
   endfunction
 
   function automatic int model_carry(input int edge_index, input real alpha);
-    if (edge_index < 5) return 0;
-    return int'($floor((edge_index - 4) * alpha) - $floor((edge_index - 5) * alpha));
+    if (edge_index < 6) return 0;
+    return int'($floor((edge_index - 5) * alpha) - $floor((edge_index - 6) * alpha));
   endfunction
 
   // The code is r times the gain, held to 1/4096 fine step, split into a tap
@@ -234,10 +234,10 @@ module frac_tb;
       if ((pause_start < 0 || index <= pause_start) &&
           residue_log[index] / 65536.0 != model_residue(index, alpha))
         residue_errors++;
-      if (fresh && index >= 3) begin
+      if (fresh && index >= 4) begin
         ratio_sum += ratio_log[index];
-        if (ratio_sum - (index - 2) * (n_value + alpha) >= 1.0 ||
-            ratio_sum - (index - 2) * (n_value + alpha) <= -1.0)
+        if (ratio_sum - (index - 3) * (n_value + alpha) >= 1.0 ||
+            ratio_sum - (index - 3) * (n_value + alpha) <= -1.0)
           sum_errors++;
       end
     end
@@ -262,9 +262,9 @@ module frac_tb;
           integer_errors++;
         continue;
       end
-      // The first two edges after reset come from cleared split stages, which
-      // give code 0 even where K = 0 asks for the last tap.
-      if (index < 2 && k_value == 0) continue;
+      // The first three edges after reset come from cleared split stages,
+      // which give code 0 even where K = 0 asks for the last tap.
+      if (index < 3 && k_value == 0) continue;
       model_code(residue_log[index + 1] / 65536.0, gain_steps, tap_steps, tap, fine_count,
                  clamped);
       if (coarse_log[index] != tap || fine_log[index] != fine_count) begin
@@ -317,7 +317,7 @@ module frac_tb;
         segment_start = index + 1;
         continue;
       end
-      if (index >= segment_start + 5) begin
+      if (index >= segment_start + 6) begin
         phase_step = ratio_log[index - 3] - n_value
                      + (residue_log[index] - residue_log[index - 1]) / 65536.0;
         if (phase_step != alpha) phase_errors++;
@@ -326,9 +326,9 @@ module frac_tb;
     report("fb phase advances by N + alpha", phase_errors);
 
     report("integer mode", integer_errors);
-    if (pause_start > 0 && pause_start + pause_length + 4 < edges) begin
-      hold_errors = residue_log[pause_start + pause_length + 4]
-                    != (residue_log[pause_start] + 4 * f_value) % 65536;
+    if (pause_start > 0 && pause_start + pause_length + 5 < edges) begin
+      hold_errors = residue_log[pause_start + pause_length + 5]
+                    != (residue_log[pause_start] + 5 * f_value) % 65536;
       report("accumulator held in integer mode", hold_errors);
     end
     report("sign paired with its edge", sign_errors);

@@ -24,20 +24,24 @@ grainclk_frac (rtl/grainclk_frac.sv) holds the 16-bit accumulator, the divider r
 
 ## Timing
 
-The divider takes the ratio just after its own output edge and uses it for the next period, and fb_clk follows that edge by 0.5 to 5 ns. The DTC loads its code at the falling edge out of its last tap, a few ns after fb_clk. So at fb edge j the logic must already present the ratio for period j+2 and the code for edge j+1. We run the accumulator three edges ahead and pipeline the code through a product register, which leaves one fb period for the multiply and one for the split.
+The divider takes the ratio just after its own output edge and uses it for the next period, and fb_clk follows that edge by 0.5 to 5 ns. The DTC loads its code at the falling edge out of its last tap, a few ns after fb_clk. So at fb edge j the logic must already present the ratio for period j+2 and the code for edge j+1. We run the accumulator six edges ahead and pipeline the code through a product register and four more stages, which leaves one fb period for the multiply, one for the top check with tap bit 4, one for tap bits 3 and 2, one for bits 1 and 0 and one for the rounding. The carry is delayed by three flops so that it stays with its residue.
 
 | Register | Holds after fb edge j |
 |---|---|
-| accumulator | acc(j+3) |
-| carry_ahead (ratio = n_int + carry_ahead) | carry of period j+2 |
-| product, product_residue | acc(j+2) · gain, acc(j+2) |
+| accumulator | acc(j+6) |
+| carry_ahead, carry_delay[0], carry_delay[1] | carries of periods j+5, j+4 and j+3 |
+| carry_delay[2] (ratio = n_int + carry_delay[2]) | carry of period j+2 |
+| product, product_residue | acc(j+5) · gain, acc(j+5) |
+| split_high | acc(j+4) after the top check and tap bit 4, with its K and residue |
+| split_middle | acc(j+3) after tap bits 3 and 2 |
+| split_low | acc(j+2) after tap bits 1 and 0 |
 | coarse, fine, code_residue | code of edge j+1, acc(j+1) |
 | edge_residue, edge_fine | acc(j) and the fine count that edge j carried |
 
 Here acc(k) = k·F mod 2^16, and period k (ending at divided edge k) holds N + carry(k) output cycles. Divided edge k is then early by r(k)·T_out with r(k) = acc(k) / 2^16, and the DTC delays it by exactly that.
 
 - coarse and fine come straight from flops, so they settle within a clock-to-output delay.
-- ratio is n_int plus a flop through a 5-bit incrementer. It can glitch for a few hundred ps after fb_clk, which is harmless because the divider samples it at least ten output cycles later.
+- ratio is n_int plus a flop through a 5-bit incrementer. It can glitch for a few hundred ps after fb_clk, which is harmless because the divider samples it at least ten output cycles later. N itself is not delayed, so for three edges after a word change the new N runs with carries of the old fraction.
 - The sampler settles 0.15 to 0.5 ns after the reference edge, and the fb flops clock within a few ns of it in lock. Both are captured on the falling reference edge, 10 ns clear of either, so the sign and residue_captured belong to the same edge (design review of the architecture plan, R2).
 - edge_residue and edge_fine cross into the reference domain without a synchroniser. They are valid only in lock, which is the only time LMS uses them.
 
@@ -59,7 +63,7 @@ K and the half-step threshold are both multiples of 1/64 fine step, so the produ
 
 ## Integer mode and band search
 
-With frac_en low, the accumulator holds its value, the ratio is n_int, and coarse and fine are 0. The pipeline is cleared, so the residue in flight is dropped. When frac_en returns, the first edge gets code 0 and the second gets the held accumulator, which is two F steps past the last residue applied before the pause.
+With frac_en low, the accumulator holds its value, the ratio is n_int, and coarse and fine are 0. The pipeline is cleared, so the residues in flight are dropped. When frac_en returns, the first four edges get code 0 and the fifth gets the held accumulator, which is five F steps past the last residue applied before the pause. A cleared split stage is marked done, so that K = 0 there cannot set tap bits.
 
 Band search runs with the accumulator going and the DTC code at 0. That is frac_en high with gain 0, and no extra port is needed.
 
@@ -86,20 +90,20 @@ The gains and K values follow the DTC at each corner. The word cases take G = 66
 
 In the half-step case two of every four residues put c − K · tap exactly half-way between two steps (17.5 and 19.5 steps).
 
-The reference is computed with real arithmetic. After reset, fb edge k carries r(k) = frac((k − 2)α), and the period ending at edge k holds N + floor((k − 2)α) − floor((k − 3)α). Each case checks:
+The reference is computed with real arithmetic. After reset, fb edge k carries r(k) = frac((k − 5)α), and the period ending at edge k holds N + floor((k − 5)α) − floor((k − 6)α). Each case checks:
 
 | Check | Rule |
 |---|---|
 | ratio against model | ratio after fb edge j equals N + carry(j+2) |
 | residue against model | residue_captured at reference period m equals r(m) |
-| ratio sum | every running sum of ratios from the second edge is within 1 of k(N + α) |
-| fb phase | ratio(j−2) − N + (r(j) − r(j−1)) equals α exactly, from the third edge of each run |
-| code against residue | coarse and fine after edge j equal the bench's split of r(j+1) · gain with round-to-nearest |
+| ratio sum | every running sum of ratios from the fifth edge is within 1 of (k − 3)(N + α) |
+| fb phase | ratio(j−2) − N + (r(j) − r(j−1)) equals α exactly, from the sixth edge of each run |
+| code against residue | coarse and fine after edge j equal the bench's split of r(j+1) · gain with round-to-nearest, except the first three edges after reset with K = 0, which come from cleared stages |
 | clamps | the clamp cases reach a clamp and the others never do |
 | code error within half a step | on every edge where no clamp acts, K · coarse + fine − c lies in (−½, ½] fine step |
 | code error step | between consecutive unclamped edges the code error moves by at most one fine step |
 | integer mode | ratio N and code 0 on every integer-mode edge |
-| accumulator held | after a pause the second edge carries the residue two F steps past the last one applied |
+| accumulator held | after a pause the fifth edge carries the residue five F steps past the last one applied |
 | sign pairing | sign_captured equals the sign driven for the same reference edge |
 | fine count pairing | fine_captured at reference period m equals the fine count edge m carried |
 | unknowns and reset values | no X or Z on any output during and after reset, and reset values on every output |
