@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth signoff pending run plots oscillator-runs $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending run plots oscillator-runs $(BENCHES) clean
 
 all: rtl
 
@@ -42,6 +42,17 @@ logic:
 
 synth:
 	yosys -q -p "read_slang rtl/*.sv; hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"
+
+# ORFS on sky130hd from the RTL to a routed block at the slow and fast corners,
+# about 15 minutes on two threads. It prints the flow bench's figures and
+# rewrites flow/logic_power.txt.
+flow:
+	flow/run.sh --power-file flow/logic_power.txt
+
+# The logic bench on the netlist that synthesis wrote, with the kit's cell
+# models and no timing. It needs the netlist of a `make flow` run.
+gate:
+	tb/run_gate.sh
 
 $(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)

@@ -90,19 +90,22 @@ With CTRL.fractional clear the accumulator, the DTC and the LMS are off. The rat
 
 ## Crossings
 
-| Signal | From | To | Scheme |
-|---|---|---|---|
-| running word N and F, 21 bits | ref | fb | request and acknowledge; the fb side takes N and F together and pulses word_load |
-| fb edge count, 10 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk |
-| fractional and enable (frac_run), dtc_on, lms_run | ref | fb | two-flop synchronisers, each from a flop |
-| cal_failed, settled | fb | ref | two-flop synchronisers |
-| DTC_GAIN, DTC_RATIO, TRIM, 38 bits | fb | ref | request and acknowledge, resent whenever the channel is free |
-| soft reset | ref | fb | asserts the fb reset at once, released by two fb flops |
-| sign_in | bbpd | ref | captured on the falling ref_clk in grainclk_frac |
-| residue and fine count of an fb edge | fb | ref | captured on the falling ref_clk without a synchroniser |
-| captured sign, residue and fine count | ref | fb | read at the next fb edge without a synchroniser |
+| Signal | From | To | Scheme | Constraint in flow/constraint.sdc |
+|---|---|---|---|---|
+| running word N and F, 21 bits | ref | fb | request and acknowledge; the fb side takes N and F together and pulses word_load | held data, request and acknowledge each bounded to 10 ns |
+| fb edge count, 10 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk | bounded to 10 ns, one fb period, so the count is off by one edge at most |
+| fractional and enable (frac_run), dtc_on, lms_run | ref | fb | two-flop synchronisers, each from a flop | bounded to 10 ns into the first stage |
+| cal_failed, settled | fb | ref | two-flop synchronisers | bounded to 10 ns into the first stage |
+| DTC_GAIN, DTC_RATIO, TRIM, 38 bits | fb | ref | request and acknowledge, resent whenever the channel is free | held data, request and acknowledge each bounded to 10 ns |
+| soft reset | ref | fb | asserts the fb reset at once, released by two fb flops | soft reset and rst_n into both fb reset synchronisers bounded to 10 ns |
+| fb reset | fb | ref | clears the three capture flops on the falling ref_clk, released without a synchroniser because the LMS reads them only in CALIBRATE | bounded to 10 ns |
+| sign_in | bbpd | ref | captured on the falling ref_clk in grainclk_frac | input delay on ref_clk |
+| residue and fine count of an fb edge | fb | ref | captured on the falling ref_clk without a synchroniser | bounded to 8 ns |
+| captured sign, residue and fine count | ref | fb | read at the next fb edge without a synchroniser | bounded to 8 ns |
 
-The last two rows are timed by construction. In lock the fb edge sits near the rising ref_clk, so the falling edge is about 10 ns from both, and the LMS reads the pair only in CALIBRATE. The flow must treat them as paths of half a reference period, not as asynchronous.
+Every bound is a `set_max_delay -ignore_clock_latency` on the data path alone, with `set_false_path -hold` on the same paths, and each names its crossing in a comment. Any path between the two clocks that is not listed is timed as a synchronous path between a 20 ns and a 10 ns clock, so a crossing added without a constraint shows up as a large setup miss.
+
+The last two rows are timed by construction. In lock the fb edge sits near the rising ref_clk, so the falling edge is about 10 ns from both, and the LMS reads the pair only in CALIBRATE. The flow treats them as paths of half a reference period, not as asynchronous. Their 8 ns bound leaves 2 ns of the 10 ns for the difference between the two clock trees and the offset of the fb edge. A hold miss cannot occur there, because the launching and capturing edges are 10 ns apart.
 
 The first stage of the fb count synchroniser clocks on the falling ref_clk for the same reason. In lock every window then reads the same fb edges, and the lock windows do not see a count of 63 or 65 from an edge that lands at the sampling instant. It leaves the synchroniser 10 ns of resolution time.
 
@@ -131,3 +134,20 @@ Each case prints PASS or FAIL lines, and a failed check stays in the count. The 
 | resets | chip reset and soft reset during band search | no output X or Z after reset, the sequencer off, lock afterwards |
 
 At F = 0x8000 the residue takes two values, so the word cannot tell G from K, and the LMS holds K there and learns G alone (DTC calibration, Learning rule). The gain is judged there by the detector error's spread, and by the gain after a hop to a word with many residues.
+
+## Flow
+
+`make flow` runs flow/run.sh, which synthesises the logic with flow/synth.tcl and takes the netlist through ORFS on sky130hd (floorplan, placement, clock tree, routing) in build/flow. The flow repairs timing at two corners, ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of hold margin, and uses two threads at most. The same script is the sign-off bench flow. After routing it reads the design back once for each corner with the extracted parasitics and flow/constraint.sdc, and prints:
+
+| Figure | Meaning |
+|---|---|
+| route_violations | detailed router's violations after its last iteration |
+| setup_slack_ns, hold_slack_ns | worst of the two corners, with the 5 % derate of the SDC |
+| setup_slack_slow_ns and the like | the same for each corner |
+| core_area_um2 | core area of the floorplan |
+| power_mw | total power at tt_025C_1v80 with both clocks at 50 MHz and the default input activity of 0.1 |
+| flow_minutes | run time of synthesis and ORFS |
+
+A figure that is missing from its report, or a stage that fails, makes the script exit non-zero. `make flow` also writes power_mw to flow/logic_power.txt, so that the loop's power row can include the logic.
+
+Synthesis maps cells with the slow corner's Liberty and a 10 ns delay target. The stock ORFS synthesis was not used, for the reasons in the note "Flow: synthesis stalls and ripple adders".
