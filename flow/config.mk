@@ -30,5 +30,9 @@ export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
 
+# Repair after global routing ran for over 15 minutes on the LMS replica's
+# miss, so it is skipped to keep the flow short.
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # RUN TIME
 export NUM_CORES ?= 2

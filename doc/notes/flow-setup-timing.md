@@ -8,8 +8,8 @@ The flow times the fb clock at 10 ns and the reference clock at 20 ns, at ss_100
 |---|---|---|---|
 | RTL as found, stock ORFS synthesis | −13.48 ns (frac, code split) | −10.17 ns (sequencer) | |
 | Tap division in two stages and rounding in a third, adders without the platform map, after detailed placement | −13.91 ns (LMS replica) | | −10.69 ns (residue mean) |
-| Tap division in three stages, replica and clamps as carry-save sums, own synthesis, synthesised netlist | −6.98 ns (LMS replica) | −2.14 ns (sequencer) | −2.63 ns (residue mean) |
-| Same RTL, after clock tree synthesis and repair | −6.39 ns (LMS replica) | −3.19 ns after placement (sequencer) | −2.89 ns (residue mean) |
+| Tap division in three stages, replica and clamps as carry-save sums, a register stage in the G step (later removed), own synthesis, synthesised netlist | −6.98 ns (LMS replica) | −2.14 ns (sequencer) | −2.63 ns (residue mean) |
+| Committed RTL (without the G step stage), make flow, after clock tree synthesis and repair | −6.39 ns (LMS replica) | −3.19 ns after placement (sequencer) | −2.89 ns (residue mean) |
 
 ## Cause
 

@@ -1,0 +1,29 @@
+# Logic flow: figures and run time
+
+The logic is taken through flow/run.sh (`make flow`, and the sign-off bench flow). Synthesis maps it with flow/synth.tcl against ss_100C_1v60 with a 10 ns delay target, and ORFS on sky130hd places, builds the clock tree and routes it while repairing at ss_100C_1v60 and ff_n40C_1v95. Every figure here is from the flow on the committed RTL (commit 4915480), with placement and routing estimates or extraction as stated, never from silicon.
+
+## Design size
+
+| Item | Value |
+|---|---|
+| Cells after synthesis | 14,696, of which 1,176 flip-flops |
+| Cell area after synthesis | 119,354 µm² |
+| Core area at 45 % utilisation | 270,763 µm² |
+| Cell area after placement and repair | 155,130 µm² |
+
+The logic is about six times the 20,000 µm² that the architecture's area estimate gives it. The LMS with its replica, the DTC code division and the sequencer's products take most of it.
+
+## Timing
+
+| Stage | Worst setup slack | Worst hold slack | Worst path |
+|---|---|---|---|
+| Global placement | −8.24 ns | −0.14 ns | LMS replica |
+| Detailed placement | −8.34 ns | −0.14 ns | LMS replica |
+| Clock tree and repair | −6.39 ns | +0.13 ns | LMS replica |
+| Global routing, during repair | −7.05 ns | | LMS replica |
+
+The misses and their causes are in the note "Flow: setup misses at the slow corner".
+
+## Run time
+
+With one thread (the sign-off's setting while other runs share the machine), synthesis took 33 s, the floorplan 26 s, placement 4.6 minutes and the clock tree with its repair 4.1 minutes. Repair after global routing was still going after 17 minutes, on the replica's miss. SKIP_INCREMENTAL_REPAIR now skips it.
