@@ -151,3 +151,13 @@ At F = 0x8000 the residue takes two values, so the word cannot tell G from K, an
 A figure that is missing from its report, or a stage that fails, makes the script exit non-zero. `make flow` also writes power_mw to flow/logic_power.txt, so that the loop's power row can include the logic.
 
 Synthesis maps cells with the slow corner's Liberty and a 10 ns delay target. The stock ORFS synthesis was not used, for the reasons in the note "Flow: synthesis stalls and ripple adders".
+
+## Gate-level run
+
+`make gate` (tb/run_gate.sh) runs tb/logic_tb.sv on the netlist that synthesis wrote, with the kit's functional cell models (primitives and sky130_fd_sc_hd, `FUNCTIONAL` defined) and no timing. tb/gate_wrapper.py wraps the netlist under the name grainclk_ctrl, and hands the bench's hierarchical probes (state, word_n, lms.gain, sequencer.step and the like) the Q pins of the flip-flops named after those registers. sequencer.band_frequency is the one probe that is not a register: the wrapper forms it from band_count and search_word, as the RTL does. The run is not part of the sign-off.
+
+| Run | failures | reset_unknowns |
+|---|---|---|
+| netlist of commit 4915480 | not obtained | not obtained |
+
+The netlist builds in Icarus in a few seconds, but the run is far slower than the RTL bench's five minutes. Two runs were stopped, after 4 and after more than 20 minutes, before the first case (start-up, S2) had printed its result, so no count exists yet.

@@ -26,4 +26,4 @@ The misses and their causes are in the note "Flow: setup misses at the slow corn
 
 ## Run time
 
-With one thread (the sign-off's setting while other runs share the machine), synthesis took 33 s, the floorplan 26 s, placement 4.6 minutes and the clock tree with its repair 4.1 minutes. Repair after global routing was still going after 17 minutes, on the replica's miss. SKIP_INCREMENTAL_REPAIR now skips it.
+With one thread (the setting of these runs, while other runs shared the machine), synthesis took 33 s, the floorplan 40 s, placement 5.2 minutes and the clock tree with its repair 4.1 minutes, in build/flow-b. Two runs gave the same figures to the last digit up to the clock tree. Repair after global routing was still going after 17 minutes on the replica's miss in the first run (build/flow), so SKIP_INCREMENTAL_REPAIR now skips it. Pin access and global routing alone took about ten minutes on one thread. No run has reached the end of detailed routing yet, so route_violations, the routed slacks, power_mw and the whole run time are not measured.
