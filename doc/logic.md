@@ -160,4 +160,4 @@ Synthesis maps cells with the slow corner's Liberty and a 10 ns delay target. Th
 |---|---|---|
 | netlist of commit 4915480 | not obtained | not obtained |
 
-The netlist builds in Icarus in a few seconds, but the run is far slower than the RTL bench's five minutes. Two runs were stopped, after 4 and after more than 20 minutes, before the first case (start-up, S2) had printed its result, so no count exists yet.
+The netlist builds in Icarus in a few seconds, but the run is far slower than the RTL bench's five minutes. Two runs were stopped, after 4 and after 12 minutes, before the first case (start-up, S2) had printed its result, so no count exists yet.

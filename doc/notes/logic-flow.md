@@ -11,6 +11,8 @@ The logic is taken through flow/run.sh (`make flow`, and the sign-off bench flow
 | Core area at 45 % utilisation | 270,763 µm² |
 | Cell area after placement and repair | 155,130 µm² |
 
+The flow bench takes core_area_um2 from the core box of the routed database. A scratch test of flow/report.tcl on the clock-tree database (placement parasitics in place of the extraction) gave 262,982 µm² from that box, against ORFS's 270,763 µm²; the difference between the two measures is not traced. The same test gave 6.55 mW at tt_025C_1v80 with both clocks at 50 MHz and the default activity, a placed estimate that is not the routed figure and is not written to flow/logic_power.txt.
+
 The logic is about six times the 20,000 µm² that the architecture's area estimate gives it. The LMS with its replica, the DTC code division and the sequencer's products take most of it.
 
 ## Timing
