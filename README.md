@@ -125,8 +125,8 @@ signoff/grainclk.toml` in CI makes them all again.
 | noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
 | logic_bench | 0 failed checks | 0 of 217 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
-| flow_setup | no negative slack at ss and ff with a 5 % derate | −6.39 ns (ss) after the clock tree, LMS replica | flow/run.sh in build/flow-b, not through signoff; placed design with estimated wires | pending |
-| flow_hold | no negative slack at ss and ff | +0.13 ns after the clock tree | flow, as above | pending (judged on the routed design) |
+| flow_setup | no negative slack at ss and ff with a 5 % derate | −7.75 ns (ss) after global routing, −6.39 ns after the clock tree, LMS replica | flow/run.sh in build/flow-b, not through signoff; placed and globally routed design with estimated wires | pending |
+| flow_hold | no negative slack at ss and ff | +0.14 ns after global routing | flow, as above | pending (judged on the routed design) |
 | flow_route | 0 violations | not measured, no run has finished routing | flow | pending |
 | logic_area | reported | 270,763 µm² core, 155,130 µm² of cells after placement | flow | reported |
 

@@ -22,10 +22,11 @@ The logic is about six times the 20,000 µm² that the architecture's area estim
 | Global placement | −8.24 ns | −0.14 ns | LMS replica |
 | Detailed placement | −8.34 ns | −0.14 ns | LMS replica |
 | Clock tree and repair | −6.39 ns | +0.13 ns | LMS replica |
-| Global routing, during repair | −7.05 ns | | LMS replica |
+| Global routing, during repair (build/flow) | −7.05 ns | | LMS replica |
+| Global routing, no repair (build/flow-b) | −7.75 ns | +0.14 ns | LMS replica |
 
 The misses and their causes are in the note "Flow: setup misses at the slow corner".
 
 ## Run time
 
-With one thread (the setting of these runs, while other runs shared the machine), synthesis took 33 s, the floorplan 40 s, placement 5.2 minutes and the clock tree with its repair 4.1 minutes, in build/flow-b. Two runs gave the same figures to the last digit up to the clock tree. Repair after global routing was still going after 17 minutes on the replica's miss in the first run (build/flow), so SKIP_INCREMENTAL_REPAIR now skips it. Pin access and global routing alone took about ten minutes on one thread. No run has reached the end of detailed routing yet, so route_violations, the routed slacks, power_mw and the whole run time are not measured.
+With one thread (the setting of these runs, while other runs shared the machine), synthesis took 33 s, the floorplan 40 s, placement 5.2 minutes and the clock tree with its repair 4.1 minutes, in build/flow-b. Two runs gave the same figures to the last digit up to the clock tree. Repair after global routing was still going after 17 minutes on the replica's miss in the first run (build/flow), so SKIP_INCREMENTAL_REPAIR now skips it. Pin access and global routing with antenna repair took about 15 minutes on one thread and left no antenna violation. Detailed routing had only started when the run was stopped, so no run has reached the end of detailed routing yet, so route_violations, the routed slacks, power_mw and the whole run time are not measured.
