@@ -49,7 +49,11 @@ While designing, `make BENCH` runs one bench at the typical corner (for example
 `make delay`), and `make BENCH CORNER=ss_125C_1v71` at another. `make logic`
 runs the logic bench (about 5 minutes), `make frac` the datapath's bench, `make
 lms` the calibration's, and `make synth` checks that the logic synthesises in
-Yosys.
+Yosys. `make flow` takes the logic through synthesis and the OpenROAD flow on
+sky130hd (flow/, work in build/flow), prints the flow bench's figures and
+rewrites flow/logic_power.txt, the routed logic's power at 50 MHz. `make gate`
+then runs the logic bench on the netlist that synthesis wrote, with the kit's
+cell models and no timing.
 
 The phase-domain model gives the lock time (reset to lock) and the random
 jitter at any word, from the parameters that the model bench measured at the
@@ -158,7 +162,10 @@ signoff/grainclk.toml` in CI makes them all again.
 | noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
 | logic_bench | 0 failed checks | 0 of 312 | logic: RTL in Icarus around a behavioural loop | met |
 | logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
-| flow rows | | not built | | pending |
+| flow_setup | no negative slack at ss and ff with a 5 % derate | −7.75 ns (ss) after global routing, −6.39 ns after the clock tree, LMS replica | flow/run.sh in build/flow-b, not through signoff; placed and globally routed design with estimated wires | pending |
+| flow_hold | no negative slack at ss and ff | +0.14 ns after global routing | flow, as above | pending (judged on the routed design) |
+| flow_route | 0 violations | not measured, no run has finished routing | flow | pending |
+| logic_area | reported | 270,763 µm² core, 155,130 µm² of cells after placement | flow | reported |
 
 The detector and model figures are from the pump bias that takes a whole
 copy of the biasgen master into a four-unit reference in the pump
