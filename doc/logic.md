@@ -146,7 +146,7 @@ At F = 0x8000 the residue takes two values, so the word cannot tell G from K, an
 
 ## Flow
 
-`make flow` runs flow/run.sh, which synthesises the logic with flow/synth.tcl and takes the netlist through ORFS on sky130hd (floorplan, placement, clock tree, routing) in build/flow. The flow repairs timing at two corners, ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of hold margin, and uses two threads at most. The same script is the sign-off bench flow. After routing it reads the design back once for each corner with the extracted parasitics and flow/constraint.sdc, and prints:
+`make flow` runs flow/run.sh, which synthesises the logic with flow/synth.tcl and takes the netlist through ORFS on sky130hd (floorplan, placement, clock tree, routing) in build/flow. The flow repairs timing at two corners, ss_100C_1v60 and ff_n40C_1v95, with 0.1 ns of hold margin, and uses two threads at most. It is not a bench of the sign-off yet, because one run takes longer than CI's time can hold beside the loop runs. After routing it reads the design back once for each corner with the extracted parasitics and flow/constraint.sdc, and prints:
 
 | Figure | Meaning |
 |---|---|
