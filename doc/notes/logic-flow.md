@@ -1,6 +1,6 @@
 # Logic flow: figures and run time
 
-The logic is taken through flow/run.sh (`make flow`, and the sign-off bench flow). Synthesis maps it with flow/synth.tcl against ss_100C_1v60 with a 10 ns delay target, and ORFS on sky130hd places, builds the clock tree and routes it while repairing at ss_100C_1v60 and ff_n40C_1v95. Every figure here is from the flow on the RTL of commit 4915480, in which the fractional datapath's tap division ran over three stages and its rounding over a fourth. That split moved the code and ratio three fb edges later, and it is not in the committed RTL, because the loop runs that drive the datapath were not run with it. The LMS rewrite of that commit is kept, with placement and routing estimates or extraction as stated, never from silicon.
+The logic is taken through flow/run.sh (`make flow`). Synthesis maps it with flow/synth.tcl against ss_100C_1v60 with a 10 ns delay target, and ORFS on sky130hd places, builds the clock tree and routes it while repairing at ss_100C_1v60 and ff_n40C_1v95. Every figure here is from the flow on the RTL of commit 4915480, in which the fractional datapath's tap division ran over three stages and its rounding over a fourth. That split moved the code and ratio three fb edges later, and it is not in the committed RTL, because the loop runs that drive the datapath were not run with it. The LMS rewrite of that commit is kept, with placement and routing estimates or extraction as stated, never from silicon.
 
 ## Design size
 
