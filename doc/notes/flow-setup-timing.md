@@ -21,11 +21,11 @@ The flow times the fb clock at 10 ns and the reference clock at 20 ns, at ss_100
 
 ## Fix so far
 
-- The tap division now runs over three fb stages and the rounding over a fourth (note "Fractional datapath"). The carry is delayed to match, so ratio and code stay paired, and the frac, logic and LMS benches pass.
+- The tap division was split over three fb stages and the rounding over a fourth, with the carry delayed to match, and the frac, logic and LMS benches passed. The split moves the code and ratio three fb edges later and leaves the first three edges after reset to cleared stages. The loop runs that drive the datapath were not run with it, so it is not in the committed RTL, and the committed datapath keeps its earlier stages.
 - flow/synth.tcl maps the design itself, against the slow corner's Liberty with a 10 ns delay target, and hands the netlist to ORFS.
 - The replica update is taken as one carry-save sum, (a << 10) + 16 e c + s c, whose bits 27:10 equal the old result to the bit (checked on two million random operands with wrapping values in a scratch Icarus run). The G and K clamps test value + step − limit as three-term sums beside the add.
 
-These took the fb domain from −13.9 ns to −6.4 ns. The replica still misses 10 ns, and so do the residue mean and the sequencer's window product. Their fixes are not built yet:
+With the split, these took the fb domain from −13.9 ns to −6.4 ns. The replica still misses 10 ns, and so do the residue mean and the sequencer's window product. Their fixes are not built yet:
 
 - The replica cannot be pipelined without changing its response. Folding the running sum into the carry-save tree as well would take its carry chain out of the path, but that form is exact only while the 20-bit sum cannot wrap, which is not shown, so it was not used.
 - The residue mean can take a register stage on the captured sign, residue and fine count, as plain pipelining.
