@@ -83,7 +83,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The logic bench runs inside the sign-off, as bench logic.
-test: setup rtl frac lms pytest signoff pending
+test: setup rtl frac lms pytest layout signoff pending
 
 signoff: rtl
 	signoff run $(CONFIG)
