@@ -1,10 +1,13 @@
 .subckt vco vdda vssa vctrl b0 b1 b2 b3 ib_vco out
 
 * FIXED CURRENT
-xmib ib_vco ib_vco vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=1 for matching to the fixed mirror
-xrf ib_vco gf vssa sky130_fd_pr__res_high_po w=1 l=150 $ 49 kOhm
-xcf gf vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, corner 1.8 MHz against bias noise
-xmfix vp gf vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2:1, 40 uA fixed share
+* Slow noise here moves all three stages together, so the fixed share comes
+* from long devices behind a 0.4 MHz filter (time constant about 0.4 us).
+xmib ib_vco ib_vco vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=4 cuts flicker 16 times at the same current
+xrf ib_vco gf vssa sky130_fd_pr__res_high_po w=1 l=120 $ 39 kOhm
+xcf gf vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+xcg vssa gf vssa vssa sky130_fd_pr__nfet_01v8 w=45 l=20 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 7.7 pF of gate, gf is about 0.82 V at tt
+xmfix vp gf vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2:1, 40 uA fixed share, L=4 as xmib
 
 * CONTROL CURRENT
 * The wide lvt device is already conducting at 0.5 V, so the low end of the
@@ -27,8 +30,8 @@ xrvq sq vssa vssa sky130_fd_pr__res_high_po w=1 l=5 $ 1.9 kOhm, light degenerati
 * which would leave the control devices no drain headroom at 1.71 V. The lvt
 * minimum length is 0.35.
 xmpd vp vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1:6.8 to the p starvers
-xmpc vn vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy for the n side
-xmnd vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1:6.8 to the n starvers
+xmpc vn vp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=0.35 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ full starver current, so the n-side diode mirrors 1:1 and its flicker is not multiplied
+xmnd vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=17 l=0.3 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 1:1 to the n starvers
 
 * RING
 * The inverters are at minimum length so that they stay stronger than the

@@ -576,8 +576,8 @@ def test_word_figures_at_typical_parameters():
     figures = model.word_figures(19, 0xF000)
     assert set(figures) == {"lock_time_us", "jitter_ps"}
     assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
-    # The model bench's noise runs at tt gave 26.68 ps at this word with the same levels.
-    assert figures["jitter_ps"] == pytest.approx(26.68, rel=0.01)
+    # The model bench's noise runs at tt gave 11.19 ps at this word with the same levels.
+    assert figures["jitter_ps"] == pytest.approx(11.19, rel=0.01)
     assert model.word_figures(10, 0)["jitter_ps"] != figures["jitter_ps"]
 
 

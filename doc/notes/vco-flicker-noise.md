@@ -21,4 +21,14 @@ These devices set the current of every starver, so their slow noise reaches all 
 
 ## Fix
 
-Not made yet. The run points at the starving bias: a larger gate area and longer channel on xmnd, xmpd and xmpc, and on xmib and xmfix and a filter on vp and vn as on gf. The ring must then be run again on the oscillator bench for its band table and Kvco, and the noise runs repeated. The in-phase sum of the slow part over the cycle is the high side of the estimate, and a frequency-modulation check of xmnd alone (its current noise times the ring's frequency sensitivity to the n-side current) has not been run.
+Attempt 1 is the design above, 26.68 ps at tt_27C_1v80 in the model bench.
+
+Attempt 2 is the ring as committed. It keeps the W/L and currents of the bias and cuts their slow noise by area:
+
+- xmib and xmfix go from L = 1 µm to L = 4 µm at the same W/L (8/4 and 16/4), which cuts their flicker about 16 times and keeps their 2:1 ratio between two long devices.
+- xmpc and xmnd are widened to 17 µm, the starvers' own width, so the n-side diode mirrors 1:1 and its flicker is no longer multiplied by 6.8. This adds about 0.3 mA to the ring at mid-window.
+- xrf falls to 39 kOhm and an nfet_01v8 gate capacitor of 45 by 20 µm (about 7.7 pF, gate on gf) sits beside the 1.8 pF MIM, which puts the bias filter's corner near 0.4 MHz. Its time constant rises from 88 ns to about 0.4 µs (calculated from the devices), so a ring read from a cold bias needs 2 µs. Every bench that reads the ring starts gf at its operating point, and the loop's check runs of the ring last 2 µs.
+
+The model bench at tt_27C_1v80 on this ring (signoff sim, run folder build/signoff/fl-model-tt of a scratch worktree) gave 11.19 ps (ring 11.09 ps, reference path 1.32 ps, filter resistor 0.66 ps), a ring corner of 24.1 MHz and a white level of -94.8 dBc/Hz at 1 MHz, so the jitter row and its 12 ps stretch are met at tt. The oscillator bench on the same ring met its rows at every corner: 257.9 to 1660.7 MHz at tt, 193.1 to 1310.3 MHz at ss and 376.8 to 2280.9 MHz at ff, with the least band overlap 10.9 % at ss. Every band is 6 to 9 % slower at 0.85 V than before.
+
+A variant that also held the band bank's open plates at half the supply through res_xhigh_po dividers gave 10.83 ps, but its oscillator bench took 120 s at tt against 62 s for the ring without them, and the loop benches could not carry that cost inside CI's time. It is not in this commit, and the open plates still float (note "vco: band plates").
