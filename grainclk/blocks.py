@@ -60,8 +60,14 @@ def ngspice(deck, folder, log):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} in {folder} (exit {result.returncode}), see {log}")
-    for line in text.splitlines():
-        if re.search(r"\b(Error|error:|Fatal|aborted|singular matrix|Timestep too small)\b", line):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if re.search(r"\b(Error|error:|Fatal|aborted|Timestep too small)\b", line):
+            raise SimulationError(f"{deck} in {folder}: {line.strip()}")
+        # A singular first matrix of an operating point is only a warning when
+        # gmin or source stepping then converges; anything else voids the run.
+        if re.search(r"\bsingular matrix\b", line) and not any(
+                re.search(r"(gmin|source) stepping completed", later, re.I) for later in lines[index + 1:]):
             raise SimulationError(f"{deck} in {folder}: {line.strip()}")
     figures = {}
     for line in result.stdout.splitlines():

@@ -33,3 +33,31 @@ def test_ring_point_without_span_fails(corner, monkeypatch):
     monkeypatch.setattr(corner, "run", lambda name, text: {})
     with pytest.raises(SimulationError, match="no frequency"):
         blocks.oscillator_frequencies(corner, [(3, 0.85)])
+
+
+class Finished:
+    def __init__(self, stdout, stderr="", returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def run_with_output(monkeypatch, tmp_path, stdout, stderr):
+    from grainclk import blocks
+    monkeypatch.setattr(blocks.subprocess, "run", lambda *args, **kwargs: Finished(stdout, stderr))
+    return blocks.ngspice(tmp_path / "deck.sp", tmp_path, tmp_path / "deck.log")
+
+
+def test_singular_matrix_rescued_by_gmin_stepping(monkeypatch, tmp_path):
+    stderr = ("Warning: singular matrix:  check node xdtc.xmux1_4.y\n\n"
+              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert run_with_output(monkeypatch, tmp_path, "bias_vp = 0.5\n", stderr) == {"bias_vp": 0.5}
+
+
+def test_singular_matrix_without_convergence_fails(monkeypatch, tmp_path):
+    stderr = "Warning: singular matrix:  check node x1.y\nNote: Starting dynamic gmin stepping\n"
+    with pytest.raises(SimulationError, match="singular matrix"):
+        run_with_output(monkeypatch, tmp_path, "bias_vp = 0.5\n", stderr)
+
+
+def test_timestep_too_small_fails(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        run_with_output(monkeypatch, tmp_path, "", "Error: Timestep too small\n")
