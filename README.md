@@ -40,9 +40,10 @@ Two commands do the whole set-up on a machine with the project's tools:
 - `make run` runs the main job: the whole closed loop on transistors at the
   typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) from
   a 0.5 ns phase step, prints its lock figures and writes
-  `doc/plots/lock_transient.png`. It takes about 70 minutes.
-- `make test` builds the logic, runs its bench, pytest, the whole sign-off on
-  every configuration in signoff/, and prints the list of open items. CI runs it
+  `doc/plots/lock_transient.png`. It takes about an hour.
+- `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
+  whole sign-off on every configuration in signoff/, and prints the list of
+  open items. CI runs it
   through `.ci/run`.
 
 While designing, `make BENCH` runs one bench at the typical corner (for example
@@ -62,7 +63,7 @@ typical corner (band table, pump unit, filter and noise levels):
 ```
 $ python3 -m grainclk.model 19 0xF000
 lock_time_us = 17.36
-jitter_ps = 26.6767
+jitter_ps = 11.1921
 ```
 
 N runs from 10 to 19 and F from 0 to 65535, in decimal or 0x hex. A word out
@@ -121,61 +122,19 @@ all three corners, and the run at tt took 21 minutes beside other simulations.
 
 ## Results
 
-The table gives the worst figure of each row over the three corners
-(tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and 10 mismatch samples where the
-row asks for them), on the schematic (transistors with estimated wire loads)
-or from the model. No block has been drawn, so no figure comes from an
-extracted layout. Rows not met, and parts not built, are listed in
-`signoff/pending`. Each figure was read from a `signoff sim` run of the bench
-named, on the cells as committed, unless the row says otherwise; `signoff run
-signoff/grainclk.toml` in CI makes them all again.
+The table is written by `make results` from the sign-off's own table
+(build/signoff/grainclk/spec/table.md) of the last whole run of
+`signoff run signoff/grainclk.toml`. It gives the worst figure of each row
+over the three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the
+mismatch samples where the row asks for them), with the bench that made it.
+Block benches run on transistors from the schematic. No figure of this
+configuration comes from an extracted layout: the drawn DTC is judged apart,
+in layout/dtc.toml (doc/notes/dtc-layout.md). The loop rows name their form:
+the whole transistor loop (loop_whole, tt only), or the two-run form (a
+settling run with a fitted ring and divider, then ten cycles on transistors).
+The model rows come from the phase-domain model fitted to block runs at each
+corner. Rows not met, with their best figures and reasons, are listed in
+`signoff/pending`.
 
-| Row | Limit | Worst | Bench and source | Status |
-|---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm per reference period | 133.4 ppm (tt) at 40 periods; 101.3 ppm through 50 periods of the same cells | loop_whole: every block on transistors, datapath in Icarus, 0.5 ns step | pending |
-| lock_typical_phase | at most 200 ps | 66.8 ps (tt) at 40 periods | loop_whole, as above | met |
-| lock_frequency, lock_phase, lock_sign, model_agreement | | see `signoff/pending` | loop, two-run form: settling run with a fitted ring and divider, then ten cycles on transistors | pending |
-| power | at most 22 mW | 3.37 mW (tt), analog supply of the ten transistor cycles, logic not included | loop, ten transistor cycles at tt | met |
-| output_low | at most 500 MHz | 393.6 MHz (ff) | oscillator, schematic | met |
-| output_high | at least 1000 MHz | 1364.8 MHz (ss) | oscillator, schematic | met |
-| band_overlap | at least 3 % | 7.27 % (ss) | oscillator, schematic | met |
-| kvco_low, kvco_high | reported | 0.376 to 0.552 /V | oscillator, schematic | reported |
-| reset_delay | at most 10 ns | 0.513 ns (ss) | detector, schematic | met |
-| static_phase_error | at most 100 ps | 65.6 ps (ss, sample 8) | detector, schematic | met |
-| duty_low, duty_high | 45 to 55 % | 48.54 to 51.48 %, with the gate in clkbuf | clock, schematic | met |
-| divider_ratios | 0 wrong periods | 0 of 88 at each corner | divide, schematic | met |
-| dtc_range | at least 2 ns | 2.41 ns (ff) | delay, schematic | met |
-| dtc_fine_step | at most 15 ps | 6.00 ps (ss) | delay, schematic | met |
-| dtc_fine_span | at least 1 | 1.53 (ff) | delay, schematic | met |
-| dtc_glitches | 0 extra edges | 0 | delay, schematic | met |
-| dtc_dnl | 3 ps, reported | 0.93 ps (tt), 0.67 ps (ff), 4.82 ps (ss) | delay, schematic | reported |
-| sampler_sign | 0 wrong signs | 0 | sampler, schematic | met |
-| sampler_trim | at least 110 ps | 116.2 ps (ff, mismatch) | sampler, schematic | met |
-| bandwidth_low, bandwidth_high | 1 to 4 MHz | 1.35 to 3.49 MHz | model, fitted to block runs | met |
-| phase_margin | at least 50 deg | 58.1 deg (tt) | model, fitted to block runs | met |
-| hop_settle | at most 3 us | 1.64 us (ss), 1.22 us (tt), 0.90 us (ff), no 3 % hop reruns band search | model with the band decision, a window on each side of the band | met |
-| frac_spur | at most -35 dBc | -46.4 dBc (ss) with the schematic's DTC INL | model; the specification asks for the extracted layout's INL, and the DTC is not drawn yet | met on the schematic |
-| lock_count | 0 wrong periods | 0 of 10 at tt, ss and ff | loop, ten transistor cycles | met |
-| lock_time | reported | 17.36 us at every corner | model | reported |
-| dtc_gain_error_before, dtc_gain_error_after | reported | 57.9 % to -0.034 % (ss), 1.17 % to 0.012 % (tt), -37.2 % to 0.006 % (ff) | model, LMS from the register's start against the measured fine step | reported |
-| jitter | at most 15 ps | 26.68 ps (tt), ring 26.64 ps | model, from .noise at held bias points and the ring's impulse sensitivity on the schematic (estimate) | pending |
-| noise_crossing | reported | 23.3 MHz (tt), lowest word | model, from the same noise runs | reported |
-| logic_bench | 0 failed checks | 0 of 312 | logic: RTL in Icarus around a behavioural loop | met |
-| logic_reset | 0 outputs X or Z after reset | 0 | logic, as above | met |
-| flow_setup | no negative slack at ss and ff with a 5 % derate | −7.75 ns (ss) after global routing, −6.39 ns after the clock tree, LMS replica | flow/run.sh in build/flow-b, not through signoff; placed and globally routed design with estimated wires | pending |
-| flow_hold | no negative slack at ss and ff | +0.14 ns after global routing | flow, as above | pending (judged on the routed design) |
-| flow_route | 0 violations | not measured, no run has finished routing | flow | pending |
-| logic_area | reported | 270,763 µm² core, 155,130 µm² of cells after placement | flow | reported |
-
-The detector and model figures are from the pump bias that takes a whole
-copy of the biasgen master into a four-unit reference in the pump
-(note "Charge pump: unit current above 5 uA"), and the clock and oscillator
-figures from clkbuf with its clock gate. The divide, delay and sampler figures
-are from those blocks' cells, whose bias currents did not change. The lock
-figures of loop_whole are from the cells as committed (attempt 3 in the note
-on the loop's frequency error); those of the two-run loop bench are from the
-runs named in `signoff/pending`, before the pump was centred. The whole loop's
-lock transient against the model is in `doc/plots/lock_transient.png`.
-The phase noise by source at 1 GHz, from the model bench's noise runs at tt,
-is in `doc/plots/phase_noise.png`, which `make plots` draws again from the
-model run of `signoff run` (or from `NOISE_RUN=folder`).
+<!-- results: written by python3 -m grainclk.results; do not edit by hand -->
+<!-- end of results -->
