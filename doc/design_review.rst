@@ -89,7 +89,9 @@ yet and the case is listed in ``signoff/pending``.
        its range falls to 1.3 ns.
      - misses dtc_range at a crossing
      - DTC bias is V/R on res_high_po, so its delay tracks R C.
-     - Delay bench at the three corners: covered. The crossings run: pending.
+     - Delay bench at the three corners: covered. The crossing at ff,
+       125 C, 1.71 V with R and C low: dtc_range 2.90 ns from the short DTC
+       deck (``doc/notes/crossings.md``): covered.
    * - R9
      - The transistor loop at a 10 ps step for 3 us costs 45 to 90 minutes a
        corner.
@@ -129,7 +131,10 @@ yet and the case is listed in ``signoff/pending``.
        at 50 MHz, so a netlist timed at 20 ns fails setup.
      - wrong codes after a hop
      - The fb clock is constrained at 10 ns in the flow.
-     - Pending (flow not built).
+     - The flow's constraints time fb_clk at 10 ns (flow/constraint.sdc).
+       The flow misses it by 7.75 ns at the slow corner after global routing,
+       in the LMS replica's recursion (``doc/notes/flow-setup-timing.md``),
+       and no run has reached the routed design: pending (flow_setup).
    * - S4
      - A gain that reaches a limit stays there, because LMS is frozen at a
        limit.
@@ -154,8 +159,9 @@ yet and the case is listed in ``signoff/pending``.
      - The bank holds: at vctrl 0.85 V band 0 runs at 467.7 MHz at ff and
        band 15 at 1196.6 MHz at ss (oscillator bench band table). The
        controller's band decision: logic bench case S6 (3% hops at 0.5 and
-       1.0 GHz), row logic_bench. Its part in the model's hop_settle:
-       pending (hop_band_decision).
+       1.0 GHz), row logic_bench. Its part in the model's hop_settle, with
+       hops onto and off both ends of the range: covered (row hop_settle at
+       tt, ss and ff).
 
 Review of the first loop
 ------------------------

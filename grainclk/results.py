@@ -1,4 +1,4 @@
-"""Write the README's table of results from a sign-off run's spec/table.md.
+"""Write the table of results in the README and the datasheet from a sign-off run's spec/table.md.
 
     python3 -m grainclk.results build/signoff/grainclk
 
@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "grainclk.limits.toml"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 BEGIN = "<!-- results: written by python3 -m grainclk.results; do not edit by hand -->"
 END = "<!-- end of results -->"
 
@@ -123,13 +124,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, nargs="?", default=ROOT / "build" / "signoff" / "grainclk",
                         help="folder of a whole sign-off run")
-    parser.add_argument("--print", action="store_true", help="print the table instead of writing README.md")
+    parser.add_argument("--print", action="store_true", help="print the table instead of writing the documents")
     args = parser.parse_args(argv)
     text = table(args.run)
     if args.print:
         print(text)
     else:
-        write_readme(text)
+        for document in (README, DATASHEET):
+            write_readme(text, document)
     return 0
 
 

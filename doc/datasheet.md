@@ -1,15 +1,39 @@
 # grainclk datasheet
 
-grainclk is a fractional-N clock generator for per-tile clocks in SKY130 at
-1.8 V. It multiplies a 50 MHz reference to f_out = 50 MHz × (N + F/65536), N
-from 10 to 19 and F a 16-bit fraction, between 0.5 and 1.0 GHz. A DTC in the
-feedback path cancels the fractional error before the detector.
+grainclk is a fractional-N clock generator for the per-tile clocks of a
+many-core processor, in SKY130 at 1.8 V. From a shared 50 MHz reference it
+makes a tile clock of f_out = 50 MHz × (N + F/65536), N from 10 to 19 and F a
+16-bit fraction (763 Hz steps), between 0.5 and 1.0 GHz. It is a type-II
+charge-pump loop around a three-stage current-starved ring with 16 bands. A
+first-order accumulator switches the divider between N and N+1, and a
+digital-to-time converter (DTC) delays each divided edge by the accumulator
+residue, so the detector sees almost none of the fractional error. A
+bang-bang sampler gives the sign of what is left, and an LMS calibration
+learns the DTC's gain from it. The control logic starts the loop, searches the
+band, detects lock, calibrates and hops between words.
 
-Every figure below names the run that made it and whether it comes from the
-schematic (transistors with estimated wire loads), the model, or an extracted
-layout. No block has been drawn yet, so nothing is from an extracted layout.
-Figures of `signoff run` are in `spec/table.md` of its output folder; the
-figures here were read from the named `signoff sim` runs.
+Every figure names the run that made it and whether it comes from the
+schematic (transistors), the model fitted to block runs, or an extracted
+layout. Only the DTC is drawn, and its extracted figures are judged apart
+(section Area).
+
+## Block diagram
+
+```
+                 +-------------------------- analog, 1.8 V (vdda) ---------------------------+
+ ref_in -------->| pfd --up/dn--> chargepump (Icp = N x 5 uA) --> loopfilter --vctrl--> vco   |
+                 |  ^                                                    b[3:0] --^     |      |
+                 |  | fb                                                                v      |
+                 | dtc <--div-- divider (N or N+1) <------------------------------- clkbuf --+---> clk_out
+                 |  ^ c[4:0] f[5:0]  ^ p[4:0]                                gate_en ^        |
+                 |  |   bbpd (fb against ref) --> sign                               |        |
+                 +--|----------------|----------------------|------------------------|--------+
+                    |                |                      v                        |
+                 +----------------------------- control logic -----------------------------+
+                 | fb domain: accumulator, DTC code, LMS of G and K, trim                   |
+                 | ref domain: registers, sequencer, band search, lock detect, hop, gate    |
+                 +------------------------------- register port ----------------------------+
+```
 
 ## Ports
 
@@ -18,40 +42,90 @@ figures here were read from the named `signoff sim` runs.
 | vdda, vssa | supply | 1.8 V analog |
 | ref_in | input | 50 MHz reference |
 | clk_out | output | tile clock into 200 fF |
-| refbuf | output | buffered reference, clock of the logic's reference domain |
-| fb | output | DTC output, clock of the logic's fb domain |
-| sign | output | bang-bang sampler decision, 1 when fb is early |
-| p[4:0] | input | divider ratio, 8 to 31, taken at the divider's edge for the period after next |
-| c[4:0], f[5:0] | input | DTC coarse tap (0 to 31) and binary fine count (0 to 63) |
-| t[5:0] | input | sampler threshold trim, code 32 nominal |
-| b[3:0] | input | oscillator band, higher is faster |
-| cp[4:0] | input | pump current in 5 µA units, set to N |
-| preset | input | ties vctrl to the preset level (about 0.84 V) |
+| rst_n | input | chip reset, asynchronous assertion |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | input | register writes, sampled on the rising reference clock |
+| reg_rdata[15:0] | output | read data of reg_addr, one cycle later |
+| locked, lock_lost | output | STATUS bits 0 and 1 |
 
-The logic, `rtl/grainclk_ctrl.sv` with its register port, rst_n, locked and
-lock_lost, drives these controls and the clock gate (`doc/logic.md` gives its
-registers, states and crossings). In the transistor loop runs the fractional
-datapath `rtl/grainclk_frac.sv` drives p, c and f, and the analog controls are
-held at their preset values.
+Inside the IP the logic drives the analog controls: band b[3:0], pump code
+(N), preset, divider ratio p[4:0], DTC code c[4:0] and f[5:0], sampler trim
+t[5:0] and the clock gate. The logic's own ports and crossings are in the note
+"Control logic".
 
-## Blocks at the typical corner
+## Registers
 
-| Block | Figure | Value | Source |
+A write takes effect at the rising ref_clk edge with reg_we high. Read data is registered, so reg_rdata follows reg_addr by one cycle.
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 fractional, 2 hop, 3 lms, 4 soft reset | 0x000E | read and write; soft reset reads 0 and clears the lost and refused flags |
+| 1 | WORD_FRAC | F[15:0] | 0 | read and write; held until WORD_INT is written |
+| 2 | WORD_INT | N[4:0] | 10 | a write commits N with WORD_FRAC; reads the running N |
+| 3 | STATUS | 0 locked, 1 lost, 2 calibration failed, 3 word refused, 7:4 band, 11:8 state, 12 calibration settled | 0 | read; writing a one clears lost or word refused |
+| 4 | BAND | 3:0 band, 4 override | 0 | read and write |
+| 5 | HOP_WINDOW | hop window below the stored band frequency, as a fraction of it in units of 2^-16 | 7864 (12.0%) | read and write |
+| 6 | DTC_GAIN | G, fine steps per reference period | | read |
+| 7 | DTC_RATIO | K, fine steps per coarse tap | | read |
+| 8 | TRIM | 5:0 sampler trim | | read |
+| 9 | HOP_WINDOW_UP | hop window above the stored band frequency, units of 2^-16 | 8847 (13.5%) | read and write |
+
+A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The readbacks at 6 to 8 are refreshed through a handshake every few cycles of the slower clock.
+
+## Modes
+
+| Mode | CTRL | Accumulator, DTC, LMS | Output |
 |---|---|---|---|
-| vco | band range over 0.5 to 1.2 V | 280 to 1726 MHz | schematic, oscillator bench, tt_27C_1v80 |
-| vco | Kvco/f over bands and window | 0.442 to 0.494 /V | schematic, oscillator bench, tt_27C_1v80 |
-| vco | least band overlap | 13.2 % | schematic, oscillator bench, tt_27C_1v80 |
-| clkbuf | duty at 1.0 GHz into 200 fF, 10 mismatch samples | 48.92 to 50.61 % | schematic, clock bench, tt_27C_1v80 |
-| clkbuf | supply at 1 GHz into 200 fF, output gate open | 1.47 mW | schematic, clock bench, tt_27C_1v80 |
-| pfd | reset delay | 0.390 ns | schematic, detector bench, tt_27C_1v80 |
-| chargepump | static phase error, worst of 10 samples | 46.7 ps | schematic, detector bench, tt_27C_1v80 |
-| chargepump | Icp up and down, code 19 at 0.85 V | 92.5 and 93.0 µA | schematic, detector bench, tt_27C_1v80 |
-| dtc | coarse range, mean fine step, fine span, DNL | 3.10 ns, 3.08 ps, 1.93 coarse steps, 0.93 ps | schematic, delay bench, tt_27C_1v80 |
-| bbpd | trim half span, wrong signs over 10 samples | 198.9 ps, 0 | schematic, sampler bench, tt_27C_1v80 |
-| loop | worst period frequency error of the last 16, detector error and analog supply, N = 19, F = 0xF000, 0.5 ns step, 50 periods | 101.3 ppm, 44.4 ps, 3.37 mW | whole transistor loop, loop_whole bench, tt_27C_1v80 (attempt 3 in doc/notes/loop-frequency.md) |
+| integer | enable, fractional clear | off; ratio N, DTC code 0 | 50 MHz × N, 0.5 to 0.95 GHz |
+| fractional | enable, fractional | on; LMS in CALIBRATE when CTRL.lms is set | 50 MHz × (N + F/65536) |
+| hop | CTRL.hop set | a new word inside the hop windows keeps the band and goes straight to acquisition | the new word within the hop settling time |
 
-Each row of the specification is judged at every corner by `signoff run`; the
-corner figures are in the notes of each block under `doc/notes/`.
+A word is committed by writing WORD_FRAC and then WORD_INT. A commit with the
+loop locked is a hop. It keeps the band when the new frequency lies no more
+than HOP_WINDOW_UP above or HOP_WINDOW below the band frequency stored at
+band search, and reruns band search otherwise, with the clock gate closed.
+
+## Start-up
+
+The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is cleared or on a soft reset. Times are counted in reference cycles.
+
+| State | Code | Outputs | Leaves | Time |
+|---|---|---|---|---|
+| OFF | 0 | everything off, gate closed | enable | |
+| SETTLE | 1 | bias settles | after 100 cycles | 2 us |
+| PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
+| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps and the choice of band | 11.54 us (14.42 us when every trial runs fast) |
+| ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.12 us |
+| LOCKED | 5 | locked, gate open | | |
+| CALIBRATE | 6 | locked, gate open, LMS on | | |
+
+Reset to lock takes 17.36 us at the slowest word in the model (lock_time_us,
+model bench at every corner): 2 us of bias settling, 0.64 us of preset, about
+11.5 us of band search and four lock windows. The tile clock is gated from the
+start of every band search until lock, through a glitch-free gate in clkbuf.
+
+## Driving the register port
+
+1. Assert rst_n, then release it. Its release is synchronised to each clock inside.
+2. Write WORD_FRAC with F, then WORD_INT with N. The second write commits the
+   word. Check STATUS bit 3 (word refused) if N may lie outside 10 to 19.
+3. Write CTRL with enable set, plus fractional, hop and lms as needed (0x000F
+   for every feature).
+4. Poll STATUS bit 0 (locked). In fractional mode with lms set, STATUS bit 12
+   (calibration settled) follows once the LMS reaches its last gear.
+5. For a hop, write WORD_FRAC and WORD_INT again. The clock stays open while
+   the band is kept.
+6. A set STATUS bit 1 (lost) means that lock was lost and band search ran
+   again. Writing a one to it clears it.
+
+## Results
+
+The table is written by `make results` from the sign-off's own table of its
+last whole run, as in the README.
+
+<!-- results: written by python3 -m grainclk.results; do not edit by hand -->
+<!-- end of results -->
+
+POWER_AREA
 
 ## Loop, from the model
 

@@ -36,38 +36,11 @@ The pump code (N) is not a port of grainclk_ctrl. The logic bench takes it from 
 
 ## Registers
 
-A write takes effect at the rising ref_clk edge with reg_we high. Read data is registered, so reg_rdata follows reg_addr by one cycle.
-
-| Address | Register | Bits | Reset | Access |
-|---|---|---|---|---|
-| 0 | CTRL | 0 enable, 1 fractional, 2 hop, 3 lms, 4 soft reset | 0x000E | read and write; soft reset reads 0 and clears the lost and refused flags |
-| 1 | WORD_FRAC | F[15:0] | 0 | read and write; held until WORD_INT is written |
-| 2 | WORD_INT | N[4:0] | 10 | a write commits N with WORD_FRAC; reads the running N |
-| 3 | STATUS | 0 locked, 1 lost, 2 calibration failed, 3 word refused, 7:4 band, 11:8 state, 12 calibration settled | 0 | read; writing a one clears lost or word refused |
-| 4 | BAND | 3:0 band, 4 override | 0 | read and write |
-| 5 | HOP_WINDOW | hop window below the stored band frequency, as a fraction of it in units of 2^-16 | 7864 (12.0%) | read and write |
-| 6 | DTC_GAIN | G, fine steps per reference period | | read |
-| 7 | DTC_RATIO | K, fine steps per coarse tap | | read |
-| 8 | TRIM | 5:0 sampler trim | | read |
-| 9 | HOP_WINDOW_UP | hop window above the stored band frequency, units of 2^-16 | 8847 (13.5%) | read and write |
-
-A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The readbacks at 6 to 8 are refreshed through a handshake every few cycles of the slower clock.
+The register map, with every field, reset value and access, is in the datasheet (section Registers). grainclk_regs implements it on the reference clock.
 
 ## Sequencer
 
-The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is cleared or on a soft reset. Times are counted in reference cycles.
-
-| State | Code | Outputs | Leaves | Time |
-|---|---|---|---|---|
-| OFF | 0 | everything off, gate closed | enable | |
-| SETTLE | 1 | bias settles | after 100 cycles | 2 us |
-| PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
-| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps and the choice of band | 11.54 us (14.42 us when every trial runs fast) |
-| ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.12 us |
-| LOCKED | 5 | locked, gate open | | |
-| CALIBRATE | 6 | locked, gate open, LMS on | | |
-
-LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss of lock in ACQUIRE, LOCKED or CALIBRATE sets STATUS.lost and goes back to PRESET, so band search runs again.
+The states, their outputs and their times are in the datasheet (section Start-up). LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss of lock in ACQUIRE, LOCKED or CALIBRATE sets STATUS.lost and goes back to PRESET, so band search runs again.
 
 ### Band search
 
@@ -90,7 +63,7 @@ The two windows are set from the band tables of the oscillator bench at the thre
 - A word lies at most half a band step from its band, and a 3% hop adds 3%. The widest step in the range is 19.4% (bands 13 and 14 at ss_125C_1v71), so the hops of the model's sweep land up to 12.4% above and 11.1% below the band. The search count adds up to 0.8%.
 - A band reaches at least 15.1% above and 14.0% below its frequency at 0.85 V over the control window at every corner, in the bands that the range uses.
 
-HOP_WINDOW_UP (13.5%) and HOP_WINDOW (12.0%) hold the first and stay at least 1.6% and 2.0% inside the second. A wider window would keep a band that cannot reach the target. A narrower one sends some 3% hops at ss through band search.
+HOP_WINDOW_UP (13.5%) and HOP_WINDOW (12.0%) hold the first and stay at least 1.6% and 2.0% inside the second. A wider window would keep a band that cannot reach the target. A narrower one sends some 3% hops at ss through band search. These margins come from the band tables of the ring before its bias was changed for flicker. On the present ring the model bench at ss_125C_1v71 kept every 3% hop of its sweep in band (hop_settle 1.64 us), but the reach on each side was not derived again.
 
 ### Integer mode
 
