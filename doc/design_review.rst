@@ -260,3 +260,38 @@ below with its fix. Where a row it touches is still unmet, the row stays in
        model's dtc_gain_error_before is the start against the gain measured
        at the corner (57.9 % at ss, -37.2 % at ff), and lms_settle_us is
        printed: covered.
+
+The drawn DTC
+-------------
+
+The DTC is the one drawn block (``layout/dtc.py``, judged by
+``layout/dtc.toml``, ``doc/notes/dtc-layout.md``). Three findings bear on its
+layout. None of them is closed by the layout yet, because the extracted line
+does not work at the loop's rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - What the layout does
+     - Covered by
+   * - R1
+     - The code latches and their load window sit in the control row beside
+       the fine stage, fed from tail, the falling edge out of the last tap.
+     - Extracted fine-step deck: at tt and ss the window closes 0.7 ns before
+       the next input edge, so the code is never loaded. Pending (dtc_drawn).
+   * - R8
+     - The bias devices and the fine stage share the control row with the
+       taps' supply rails, so the line's V/R bias is drawn as in the
+       schematic.
+     - The crossing runs are on the schematic. On the extracted netlist the
+       tap delay is 171 ps at tt against 79 ps in the schematic, from wire
+       load, not from the bias. Pending (dtc_drawn).
+   * - T6
+     - The 33 taps abut in signal order, so every tap drives the same wire
+       into the next, and the selection tree's two children always lie
+       mirrored about their parent, so each path has the same wire.
+     - Equal wire by construction, read from the drawing. The extracted DNL
+       is not measured, because the fine code is not loaded at tt and ss.
+       Pending (dtc_drawn).
