@@ -75,7 +75,7 @@ def read_devices():
 # source, drain and gate rises or falls on its own met1 strip to its net's track,
 # so columns never share metal and the wiring needs no search.
 class Row:
-    def __init__(self, name, devices, wmax_n, wmax_p, full=(), share=(), exits=None,
+    def __init__(self, name, devices, wmax_n, wmax_p, full=(), exits=None,
                  order=None, x_start=0, width=None):
         self.cell = layout.create_cell(name)
         self.devices = devices
@@ -126,10 +126,6 @@ class Row:
             else:
                 low, high = min(xs) - 200, max(xs) + 200
             self.spans[net] = [low, high]
-        for group in share:
-            first, last = group
-            self.spans[first][0] = 0
-            self.spans[last][1] = self.width
 
         # TRACKS
         # Left-edge packing: nets whose spans are apart share a track.
@@ -139,14 +135,7 @@ class Row:
                 self.track[net] = index
         else:
             ends = []
-            placed = set()
-            for group in share:
-                self.track[group[0]] = self.track[group[1]] = len(ends)
-                ends.append(self.width + 10 ** 9)
-                placed.update(group)
             for net in sorted(self.spans, key=lambda n: self.spans[n][0]):
-                if net in placed:
-                    continue
                 low, high = self.spans[net]
                 for index, end in enumerate(ends):
                     if end + 400 <= low:
@@ -328,6 +317,160 @@ def unit_cell(bit):
     return row
 
 
+# TAP CELL
+# Standard-cell style: both starving devices share one diffusion along the
+# bottom, the four inverters stand above them as PMOS-over-NMOS columns on
+# common gates, and the nodes inside the tap are joined on poly and li1. The
+# line (in, out) crosses the cell on met1 at gate height, so abutted taps see
+# the same wire from out to the next tap's input gate.
+class Tap:
+    FINGER = 3000       # starving finger width, divides both 9 and 24 um
+    COLUMNS = (         # n-side device, p-side device, gate, drain, n-side source
+        ("xmn1", "xmp1", "in", "a", "na"),
+        ("xmn2", "xmp2", "a", "out", "nb"),
+        ("xmln", "xmlp", "out", "lm", "vssa"),
+        ("xmkn", "xmkp", "lm", "leaf", "vssa"),
+    )
+
+    def __init__(self, devices):
+        size = {d["name"]: d for d in devices}
+        wiring = [(n, gate, drain, source) for n, _, gate, drain, source in self.COLUMNS]
+        wiring += [(p, gate, drain, "vdda") for _, p, gate, drain, _ in self.COLUMNS]
+        wiring += [("xms1", "ib_dtc", "na", "vssa"), ("xms2", "ib_dtc", "nb", "vssa")]
+        for name, gate, drain, source in wiring:
+            if (size[name]["g"], size[name]["d"], size[name]["s"]) != (gate, drain, source):
+                raise ValueError(f"tap: {name} is not wired as drawn")
+        self.cell = cell = layout.create_cell("tap")
+        fingers = {name: size[name]["w"] // self.FINGER for name in ("xms1", "xms2")}
+        if any(size[name]["w"] != count * self.FINGER for name, count in fingers.items()):
+            raise ValueError("tap: starving widths are not whole fingers")
+        length = size["xms1"]["l"]
+
+        # STRIP ORDER
+        # xms1 starts on na when its finger count is odd, so it ends on vssa and
+        # xms2 continues in the same diffusion from that shared source.
+        strips = ["na" if fingers["xms1"] % 2 else "vssa"]
+        for _ in range(fingers["xms1"]):
+            strips.append("vssa" if strips[-1] == "na" else "na")
+        for _ in range(fingers["xms2"]):
+            strips.append("nb" if strips[-1] == "vssa" else "vssa")
+        pitch = FINGER_GAP + length
+        strip_x = [500 + pitch * j for j in range(len(strips))]
+
+        # HEIGHTS
+        self.rail_bottom = 400
+        s_low, s_high = 950, 950 + self.FINGER
+        bar = s_high + 365
+        join = bar + 425
+        n_top = bar + 1485
+        mid = n_top + 500
+        self.nwell_bottom = n_top + 800
+        p_low = n_top + 1400
+        p_high = p_low + max(size[p]["w"] for _, p, *_ in self.COLUMNS)
+        self.rail_top = p_high + 505
+        self.height = self.rail_top + 400
+
+        # COLUMN PLACES
+        # Each gate is contacted at mid height over its own source column, which
+        # is free there, so a drain reaches the next gate on one short li1 stub.
+        sources = [strip_x[max(j for j, net in enumerate(strips) if net == "na")]]
+        for step in (1220, 1100, 1050):       # diffusion spacing and the li1 pads
+            sources.append(sources[-1] + step)
+        self.width = strip_x[-1] + 500
+        drains = [x + 290 + size[n]["l"] for x, (n, *_) in zip(sources, self.COLUMNS)]
+        self.leaf_x = drains[3]
+        self.y = {"in": mid, "out": mid, "ib_dtc": bar}
+
+        # WELLS AND IMPLANTS
+        tie(cell, 0, self.width, self.rail_bottom, "p")
+        tie(cell, 0, self.width, self.rail_top, "n")
+        box(cell, "nsdm", 0, 750, self.width, mid)
+        box(cell, "psdm", 0, self.nwell_bottom + 300, self.width, p_high + 125)
+        box(cell, "nwell", -200, self.nwell_bottom, self.width + 200, self.height)
+
+        # STARVING DIFFUSION
+        box(cell, "diff", strip_x[0] - 145, s_low, strip_x[-1] + 145, s_high)
+        for x in strip_x[:-1]:
+            box(cell, "poly", x + 145, s_low - 130, x + 145 + length, bar)
+        box(cell, "poly", strip_x[0] + 145, bar - 165, strip_x[-1] - 145, bar + 165)
+        rows = contact_rows(s_low, s_high)
+        for x, net in zip(strip_x, strips):
+            for y in rows:
+                square(cell, "licon", x, y, 85)
+            if net == "vssa":
+                box(cell, "li", x - 85, self.rail_bottom, x + 85, rows[-1] + 165)
+            else:
+                box(cell, "li", x - 85, rows[0] - 165, x + 85, join + 85)
+        for net in ("na", "nb"):
+            xs = [x for x, n in zip(strip_x, strips) if n == net]
+            xs.append(sources[0] if net == "na" else sources[1])
+            box(cell, "li", min(xs) - 85, join - 85, max(xs) + 85, join + 85)
+
+        # Bias contact on the bar above a vssa strip, whose li1 runs downward only.
+        x_bias = strip_x[strips.index("vssa")]
+        poly_contact(cell, x_bias, bar)
+        square(cell, "mcon", x_bias, bar, 85)
+        box(cell, "met1", x_bias - 145, bar - 165, x_bias + 145, bar + 165)
+        square(cell, "via1", x_bias, bar, 75)
+        box(cell, "met2", 0, bar - 150, self.width, bar + 150)
+
+        # INVERTER COLUMNS
+        for source, drain, (n_name, p_name, _, _, n_source) in zip(sources, drains, self.COLUMNS):
+            n_width, p_width = size[n_name]["w"], size[p_name]["w"]
+            gate_x = source + 145
+            box(cell, "diff", source - 145, n_top - n_width, drain + 145, n_top)
+            box(cell, "diff", source - 145, p_low, drain + 145, p_low + p_width)
+            box(cell, "poly", gate_x, n_top - n_width - 130, gate_x + size[n_name]["l"], p_low + p_width + 130)
+            poly_contact(cell, source, mid)
+            n_rows = contact_rows(n_top - n_width, n_top)
+            p_rows = contact_rows(p_low, p_low + p_width)
+            for x in (source, drain):
+                for y in n_rows + p_rows:
+                    square(cell, "licon", x, y, 85)
+            box(cell, "li", drain - 85, n_rows[0] - 165, drain + 85, p_rows[-1] + 165)
+            box(cell, "li", source - 85, p_rows[0] - 165, source + 85, self.rail_top)
+            if n_source == "vssa":
+                # No li1 path to the rail past the starving strips, so vssa drops on met1.
+                box(cell, "li", source - 85, n_rows[0] - 165, source + 85, n_rows[-1] + 165)
+                square(cell, "mcon", source, n_rows[-1], 85)
+                box(cell, "met1", source - 115, self.rail_bottom, source + 115, n_rows[-1] + 145)
+            else:
+                box(cell, "li", source - 85, join, source + 85, n_rows[-1] + 165)
+
+        # LOCAL NODES
+        box(cell, "li", drains[0], mid - 85, sources[1], mid + 85)        # a
+        box(cell, "li", drains[2], mid - 85, sources[3], mid + 85)        # lm
+
+        # LINE
+        square(cell, "mcon", sources[0], mid, 85)
+        box(cell, "met1", 0, mid - 150, sources[0] + 165, mid + 150)
+        for x in (drains[1], sources[2]):
+            square(cell, "mcon", x, mid, 85)
+        box(cell, "met1", drains[1] - 145, mid - 150, self.width, mid + 150)
+
+        # LEAF
+        self.y["leaf"] = p_low + size["xmkp"]["w"] // 2
+        square(cell, "mcon", self.leaf_x, self.y["leaf"], 85)
+        box(cell, "met1", self.leaf_x - 145, self.y["leaf"] - 165, self.leaf_x + 145, self.y["leaf"] + 165)
+        via1_at(cell, self.leaf_x, self.y["leaf"])
+
+    def track_y(self, net):
+        return self.y[net]
+
+
+def contact_rows(low, high):
+    count = max(1, (high - low - 290) // 340 + 1)
+    first = snap(low + (high - low - (count - 1) * 340) // 2)
+    return [first + 340 * k for k in range(count)]
+
+
+def poly_contact(cell, x, y):
+    square(cell, "poly", x, y, 165)
+    square(cell, "licon", x, y, 85)
+    square(cell, "npc", x, y, 185)
+    square(cell, "li", x, y, 165)
+
+
 def mim(cell, x, y, width, height):
     """MIM with its lower-left capm corner at (x, y); via3 on a 2 um grid."""
     box(cell, "capm", x, y, x + width, y + height)
@@ -351,11 +494,11 @@ def main(out):
     top = layout.create_cell("dtc")
 
     # LEFT ZONE
-    # Risers for the select lines, root, tail and both supplies pass left of
+    # Risers for the select lines, root and both supplies pass left of
     # every row, so no riser crosses the tap line or the tree.
     X0 = 14000
     zone = {}
-    names = ["root", "tail"] + [f"{p}{k}" for k in range(5) for p in ("s", "sb")] + ["vssa", "vdda"]
+    names = ["root"] + [f"{p}{k}" for k in range(5) for p in ("s", "sb")] + ["vssa", "vdda"]
     for index, net in enumerate(names):
         zone[net] = 800 + 900 * index
 
@@ -372,7 +515,7 @@ def main(out):
     # CONTROL ROW
     control_devices = [d for d in devices["dtc"] if not d["name"].startswith("xmsw")]
     exits = {"t0": [x_t0], "ib_dtc": [x_ib], "fine": [x_fine], "vbp": [x_vbp],
-             "root": [zone["root"]], "tail": [zone["tail"]]}
+             "root": [zone["root"]]}
     for k in range(6):
         exits[f"g{k}"] = [x_gate[k]]
     for k in range(5):
@@ -449,14 +592,8 @@ def main(out):
     # TAP LINE
     # The 33 taps abut in signal order, so every tap drives the same wire to
     # the next and the same riser to the tree.
-    tap_devices = devices["dtc_tap"]
-    order = ["xmp1", "xmn1", "xms1", "xmp2", "xmn2", "xms2", "xmlp", "xmln", "xmkp", "xmkn"]
-    tap_devices = sorted(tap_devices, key=lambda d: order.index(d["name"]))
-    probe = Row("probe_tap", tap_devices, wmax_n=4000, wmax_p=1680)
-    tap_w = probe.width
-    layout.delete_cell(probe.cell.cell_index())
-    tap = Row("tap", tap_devices, wmax_n=4000, wmax_p=1680, full=["ib_dtc"], share=[("in", "out")],
-              exits={"in": [500], "leaf": [snap(tap_w // 2)]}, width=tap_w)
+    tap = Tap(devices["dtc_tap"])
+    tap_w = tap.width
     y_band = array_top + 1000
     y_root_jog, y_tail_jog = y_band + 250, y_band + 1250
     y_tap = y_band + 3000
@@ -465,8 +602,9 @@ def main(out):
     x_end = X0 + 33 * tap_w
     tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_bottom, "p")
     tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_top, "n")
-    box(top, "nwell", zone["vssa"] - 800, y_tap + tap.channel_top + 150, X0, y_tap + tap.height)
+    box(top, "nwell", zone["vssa"] - 800, y_tap + tap.nwell_bottom, X0, y_tap + tap.height)
     link(top, x_t0, control.track_y("t0"), x_t0, y_tap + tap.track_y("in"), 0)
+    via1_at(top, x_t0, y_tap + tap.track_y("in"))
     link(top, x_ib, control.track_y("ib_dtc"), x_ib, y_tap + tap.track_y("ib_dtc"), 0)
 
     # Base capacitor plate up to the tap line's vssa rail.
@@ -478,22 +616,23 @@ def main(out):
     # SELECTION TREE
     mux_devices = sorted(devices["dtc_mux"], key=lambda d: ["xmn0", "xmp0", "xmn1", "xmp1", "xmip", "xmin"].index(d["name"]))
     probe = Row("probe_mux", mux_devices, wmax_n=840, wmax_p=1680)
-    mux_w = probe.width + 600
+    # At least a tap plus the input margins, so each first-level input sits
+    # straight above its leaf and needs no jog shorter than the via2 spacing.
+    mux_w = max(probe.width + 600, tap_w + 1200)
     layout.delete_cell(probe.cell.cell_index())
     mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, full=["s", "sb"],
               exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w)
 
-    children = [X0 + k * tap_w + snap(tap_w // 2) for k in range(32)]
+    children = [X0 + k * tap_w + tap.leaf_x for k in range(32)]
     child_y = y_tap + tap.track_y("leaf")
     row_y = y_tap + tap.height + 3000
     rows = [(y_tap, tap)]
     for level in range(1, 6):
         count = 32 >> level
-        span = tap_w << level
         parents = []
         gap_y = row_y - 1500
         for j in range(count):
-            centre = X0 + span * j + snap(span // 2)
+            centre = (children[2 * j] + children[2 * j + 1]) // 2
             left = snap(centre - mux_w // 2)
             top.insert(db.CellInstArray(mux.cell.cell_index(), db.Trans(left, row_y)))
             link(top, children[2 * j], child_y, left + 600, row_y + mux.track_y("in0"), gap_y)
@@ -517,14 +656,16 @@ def main(out):
         row_y += mux.height + 3000
 
     # ROOT AND TAIL
-    # Both come back to the control row along the band above the fine array.
+    # Root returns to the left zone along the band. Tail crosses the band only as
+    # far as the load window and drops straight onto its own short track, so it
+    # no longer runs beside root for the width of the block.
     link(top, children[0], child_y, zone["root"], y_root_jog, y_root_jog)
     riser(top, zone["root"], y_root_jog, control.track_y("root"))
     via2_at(top, zone["root"], control.track_y("root"))
     x_tail = x_end - 600
-    link(top, x_tail, y_tap + tap.track_y("out"), zone["tail"], y_tail_jog, y_tail_jog)
-    riser(top, zone["tail"], y_tail_jog, control.track_y("tail"))
-    via2_at(top, zone["tail"], control.track_y("tail"))
+    x_drop = snap(sum(control.spans["tail"]) // 2)
+    via1_at(top, x_tail, y_tap + tap.track_y("out"))
+    link(top, x_tail, y_tap + tap.track_y("out"), x_drop, control.track_y("tail"), y_tail_jog)
 
     # SUPPLIES
     # One strap a supply on the left joins every row's rails; the control row's
