@@ -21,8 +21,9 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1600, 340)
+    view.save_image(str(png), 1600, round(1600 * box.height() / box.width()) + 20)
     print(f"wrote {png}, {Path(png).stat().st_size // 1024} kB")
 
 
