@@ -4,30 +4,42 @@ The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc
 
 ## Floorplan
 
-The top cell dtc is 744.7 × 155.0 µm. From the bottom up it holds:
+The top cell dtc is 334.2 × 153.0 µm. From the bottom up it holds:
 
-- the control row (171 × 23.5 µm) with the 86 devices of the bias, input inverter, fine stage, detector, code latches, load window and output inverter;
+- the control row (171 × 23.1 µm) with the 86 devices of the bias, input inverter, fine stage, detector, code latches, load window and output inverter;
 - the fine array and the two large MIMs above the control row;
-- a band where root and tail return to the control row on met2;
+- a band where root returns to the left zone and tail crosses to the load window, both on met2;
 - the tap line, 33 taps abutted in signal order;
 - five rows of the selection tree, one row a level.
 
-A zone 14 µm wide on the left carries the met3 risers of root, tail, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there.
+A zone 14 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there. Tail does not use the zone. It leaves the dummy tap at the right end of the line, runs along the band only as far as the load window and drops on met3 to its own short track in the control row, over a part of the block that holds nothing else above the control row.
 
 | Cell | Size (µm) | Instances | Contents |
 |---|---|---|---|
-| tap | 22.13 pitch × 11.2 | 33 | dtc_tap, 8 devices |
-| mux | 10.26 × 8.6 | 31 | dtc_mux, 6 devices |
+| tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 10 devices |
+| mux | 10.89 × 8.6 | 31 | dtc_mux, 6 devices |
 | unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
-| control | 171.3 × 23.5 | 1 | every other device of dtc but the MIMs |
+| control | 170.9 × 23.1 | 1 | every other device of dtc but the MIMs |
 
 ### Row cells
 
-Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks, one net a track, and nets whose spans lie apart share a track. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xms2 6 × 4 µm, xms1 3 × 3 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm), which LVS merges again.
+The mux, the fine units and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks, one net a track, and nets whose spans lie apart share a track. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm), which LVS merges again.
+
+### Tap cell
+
+The tap is drawn like a standard cell rather than as a row cell, so that its inner nodes never reach metal:
+
+- The two starving devices share one diffusion along the bottom, 11 fingers of 3 µm at L = 0.5 µm on one poly bar (ib_dtc). xms1 takes three fingers from na and xms2 eight from nb, and the two meet on a shared vssa strip.
+- The four inverters (xmp1/xmn1, xmp2/xmn2, xmlp/xmln, xmkp/xmkn) stand above as PMOS-over-NMOS columns on common gates. Each gate is contacted at mid height over its own source column, where there is no other li1.
+- Node a is the drain strip of the first inverter and a 0.8 µm li1 stub to the next gate, and lm is done the same way. na and nb reach their sources on li1 strips from the starving diffusion.
+- The line crosses the cell on met1 at gate height. Out leaves the second inverter's drain, takes the gate of xmlp/xmln on its way, and runs to the right edge, where it becomes the next tap's in and ends on that tap's first gate. Every line node therefore has the same 8.3 µm of met1.
+- The vssa sources of the last two inverters drop to the rail on met1, because the starving strips take the li1 below them. ib_dtc runs across the cell on met2 and leaf rises from a met2 pad on the drain of xmkp.
+
+The old tap was a row cell of 22.13 µm with a met1 column and a met2 track for every terminal.
 
 ### Tap line and tree
 
-The taps abut, and a tap's out track meets the next tap's in track at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 at its tap's centre to a met2 jog and the input of its first-level mux. The two children of every mux lie mirrored about it, so each of the 32 paths has the same wire at every level. A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
+The taps abut, and a tap's out meets the next tap's in at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 straight into its first-level mux, which is made 10.89 µm wide so that its inputs sit exactly above the two leaves (a jog of 0.3 µm would break the via2 spacing). Higher levels use a met2 jog. Every mux is centred between its two children, so each of the 32 paths has the same wire at every level. A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
 
 ### Fine array
 
@@ -43,16 +55,29 @@ The schematic spice/dtc.sp no longer carries the estimated wire capacitors (cw_*
 
 ## Results
 
-| Figure | Value | Run |
-|---|---|---|
-| DRC, Magic and KLayout | no violation | build/signoff/dtc-full-1 |
-| LVS | matched | build/signoff/dtc-full-1 |
-| dtc.area_um2 (bounding box) | 115,440 µm² | build/signoff/dtc-full-1 |
-| dtc.wiring_fF | 5,385 fF | build/signoff/dtc-full-1 |
+All figures are from Magic's extraction of the drawn layout (parasitics "c"). The old tap cell's figures are from build/signoff/dtctap-before, which repeats the drawn checks of build/signoff/dtc-full-1 on that layout with the same results. The new tap cell's figures are from build/signoff/dtctap-4 (`signoff run layout/dtc.toml --only drc,lvs,pex`).
 
-Tool times in that run: DRC 32 s, LVS 16 s, extraction 14 s.
+| Figure | Old tap cell | New tap cell |
+|---|---|---|
+| DRC, Magic and KLayout | no violation | no violation |
+| LVS | matched | matched |
+| dtc.area_um2 (bounding box) | 115,440 µm² | 51,130 µm² |
+| dtc.wiring_fF | 5,385 fF | 3,235 fF |
+| Wiring on node a, tap 15 (taps 0 to 31) | 4.42 fF (4.42 to 4.46) | 0.93 fF (0.93 to 0.94) |
+| Wiring on line node b15 (b0 to b31) | 6.88 fF (6.79 to 6.88) | 2.20 fF (2.15 to 2.20) |
+| Wiring on na, tap 15 | 2.73 fF | 1.15 fF |
+| Wiring on nb, tap 15 | 4.09 fF | 2.66 fF |
+| Wiring on tail | 123.8 fF | 26.4 fF |
+| Wiring on t0 | 24.5 fF | 22.6 fF |
+| Wiring on root | 88.7 fF | 63.5 fF |
+
+A node's wiring is the sum of the extracted capacitors on it, to ground and to every other net. b15 is the highest line node in both layouts. In the new one its excess over the other line nodes (0.05 fF) is its coupling to root, which rises past tap 15. The leaves l0 to l31 carry 3.19 to 4.24 fF (6.91 to 7.96 fF before). That spread belongs to the tree and was not looked at.
+
+Tool times in build/signoff/dtctap-4, on a loaded machine at the lowest priority: DRC 20 s, LVS 25 s, extraction 25 s.
 
 ### Fine step
+
+The fine-step row has not been run on the new tap cell. Every figure in this section is from the old tap cell.
 
 benches/delay_fine.sp drives in at 50 MHz with the divider's shortest low time, holds tap 15 and counts the fine code from 0 to 63, one code a period. The bias is an ideal 10 µA into ib_dtc. fine_step_ps is the largest of the 63 steps.
 
@@ -67,7 +92,7 @@ The extracted runs are build/signoff/dtc-full-1, run two at a time beside other 
 
 At tt and ss none of these steps belongs to the code. The delay climbs by 157 ps (tt) over the first 14 periods and then stays flat within ±4 ps while the code runs on to 63, so the row's figure is the settling of the first periods. At ff the code is taken, but the steps swing between -125.9 and +126.4 ps in a pattern that repeats every four codes. The cause of that pattern is not found yet. The row is not met and is listed in signoff/pending.
 
-The whole run of layout/dtc.toml (build/signoff/dtc-full-1, two cores) took 68.9 minutes, almost all of it in the three corners of the deck. The planted fault tests/faults/dtc_layout_open_unit.patch, which drops the f0 unit's via1 cuts, failed LVS as it must, and the clean copy passed.
+The whole run of layout/dtc.toml (build/signoff/dtc-full-1, two cores) took 68.9 minutes, almost all of it in the three corners of the deck. The planted fault tests/faults/dtc_layout_open_unit.patch, which drops the f0 unit's via1 cuts, failed LVS as it must, and the clean copy passed. On the new tap cell the patch applies to layout/dtc.py, and one LVS run of a patched copy failed with 383 nets in the layout against 381 in the schematic and g0 unmatched (build/signoff/dtctap-fault). The whole fault check was not rerun.
 
 ## Extracted tap line too slow for the load window
 
@@ -92,9 +117,19 @@ The extraction puts 4.5 fF of wiring on each tap's internal node a, 6.8 fF on ea
 
 ### Fix
 
-Not done yet. The tap cell needs far less wire on a and b, which means shared diffusion and short local wiring in place of one met1 column for each terminal, and tail must not travel the width of the block before it reaches the load window logic. The extracted line must then be run again at three corners.
+The tap cell was redrawn with shared diffusion and local poly and li1 wiring (see Tap cell), and tail now drops straight onto the load window instead of returning along the band to the left zone and back along the control row beside root. The extracted wiring fell to 0.93 fF on a, 2.2 fF on b and 26.4 fF on tail (see Results).
+
+Whether the load window now opens is not known. No delay deck has been run on the new extracted netlist, so the tap delay, the tail timing and the fine-step row must still be run at the three corners.
 
 ## Failures met
+
+### Li1 spacing under the second inverter
+
+Magic and KLayout reported li.3 (li1 spacing under 0.17 µm) once in every tap, at the drain strip of xmn2 (build/signoff/dtctap-1). The li1 that joins the nb strips ran 0.16 µm below that drain strip, the only NMOS of the row wider than 0.55 µm. The join now sits 60 nm lower, and DRC passed in build/signoff/dtctap-2.
+
+### Via2 spacing at the first-level jogs
+
+Both DRC decks reported via2.2 at 32 places on the first tree level (build/signoff/dtctap-1). With the 9.69 µm tap, each leaf lay 0.3 µm from its mux input, so the two via2 cuts of the jog were too close. The mux was widened from 10.26 to 10.89 µm, which puts its inputs straight above the leaves, and DRC passed in build/signoff/dtctap-2.
 
 ### N-well enclosure of the n-taps
 
@@ -118,7 +153,7 @@ The configuration of the drawn DTC lives in layout/dtc.toml and runs by `make
 dtc-signoff`, outside CI. Its three extracted runs of the fine-step deck took
 34 to 37 minutes each beside other work, and the whole generator's sign-off
 already takes most of CI's 120 minutes, so CI cannot hold both yet. The
-configuration moves to signoff/ once the tap cell is redrawn and the deck's
-cost on the extracted netlist falls. Until then signoff/grainclk.toml
+configuration moves to signoff/ once the deck's cost on the extracted netlist
+falls, and the deck has not been run on the new tap cell yet. Until then signoff/grainclk.toml
 simulates the schematic DTC, now without the wire estimates that LVS refused,
 so every figure of the DTC in that configuration is from the schematic alone.
