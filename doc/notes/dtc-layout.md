@@ -119,6 +119,8 @@ The extraction puts 4.5 fF of wiring on each tap's internal node a, 6.8 fF on ea
 
 The tap cell was redrawn with shared diffusion and local poly and li1 wiring (see Tap cell), and tail now drops straight onto the load window instead of returning along the band to the left zone and back along the control row beside root. The extracted wiring fell to 0.93 fF on a, 2.2 fF on b and 26.4 fF on tail (see Results).
 
+Most of what is left on tail is to vssa (18.7 fF), and where it sits along the route was not traced. A return on met4 was tried and saved only 1.0 fF (25.5 fF, build/signoff/dtctap-5), while its via stacks broke the met3 minimum area (met3.6) at both ends, so tail stays on met2 and met3.
+
 Whether the load window now opens is not known. No delay deck has been run on the new extracted netlist, so the tap delay, the tail timing and the fine-step row must still be run at the three corners.
 
 ## Failures met
