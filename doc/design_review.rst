@@ -266,8 +266,11 @@ The drawn DTC
 
 The DTC is the one drawn block (``layout/dtc.py``, judged by
 ``layout/dtc.toml``, ``doc/notes/dtc-layout.md``). Three findings bear on its
-layout. None of them is closed by the layout yet, because the extracted line
-does not work at the loop's rate.
+layout. None of them is closed by the layout yet. On the first tap cell the
+extracted line did not work at the loop's rate. The tap cell and the tail
+return were then redrawn with about a fifth of the wire on each tap's inner
+node and a fifth on tail, and the fine-step deck has not been run on the
+redrawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -279,19 +282,20 @@ does not work at the loop's rate.
    * - R1
      - The code latches and their load window sit in the control row beside
        the fine stage, fed from tail, the falling edge out of the last tap.
-     - Extracted fine-step deck: at tt and ss the window closes 0.7 ns before
-       the next input edge, so the code is never loaded. Pending (dtc_drawn).
+     - Extracted fine-step deck on the first tap cell: at tt and ss the
+       window closed 0.7 ns before
+       the next input edge, so the code was never loaded. Pending (dtc_drawn).
    * - R8
      - The bias devices and the fine stage share the control row with the
        taps' supply rails, so the line's V/R bias is drawn as in the
        schematic.
-     - The crossing runs are on the schematic. On the extracted netlist the
-       tap delay is 171 ps at tt against 79 ps in the schematic, from wire
-       load, not from the bias. Pending (dtc_drawn).
+     - The crossing runs are on the schematic. On the first tap cell's
+       extracted netlist the tap delay was 171 ps at tt against 79 ps in the
+       schematic, from wire load, not from the bias. Pending (dtc_drawn).
    * - T6
      - The 33 taps abut in signal order, so every tap drives the same wire
        into the next, and the selection tree's two children always lie
        mirrored about their parent, so each path has the same wire.
      - Equal wire by construction, read from the drawing. The extracted DNL
-       is not measured, because the fine code is not loaded at tt and ss.
+       is not measured on the extracted netlist yet.
        Pending (dtc_drawn).
