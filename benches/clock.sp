@@ -40,6 +40,11 @@ cdiv div_out 0 10f
 * Pull one ring node low at the operating point so the ring starts at once.
 .ic v(ring)=0
 
+* The open plates of the ring's band bank have no DC path, and at ff with
+* one mismatch draw the operating point failed in gmin and source stepping.
+* A 1 TOhm shunt on every node gives them one and loads nothing at 1 GHz.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 let target = 1000
