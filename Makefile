@@ -107,7 +107,7 @@ run: setup rtl
 
 # LONG SETTLING
 # The loop bench's settling run carried to 70 periods at one corner
-# (CORNER=...), past the tail that CI's 12 periods cut short; recorded in
+# (CORNER=...), past the tail that CI's 20 periods cut short; recorded in
 # the loop-frequency note. The copy of the configuration triples the
 # bench's time-out for the longer run.
 LONG_PERIODS ?= 70
