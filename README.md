@@ -136,5 +136,60 @@ The model rows come from the phase-domain model fitted to block runs at each
 corner. Rows not met, with their best figures and reasons, are listed in
 `signoff/pending`.
 
+The table below is from the last whole run before this commit, on a clean
+clone. Three benches of that run gave no figure and were changed after it:
+the clock bench at ff_m40C_1v89 sample 4 found no operating point (a 1 TOhm
+shunt now gives the band plates a DC path, and a rerun of the clock bench at
+every corner and sample met both duty rows, 49.67 to 51.31 %), the delay
+bench at tt and ff ran past its 90-minute bound (now 120 minutes; ss gave
+3.17 ns, 6.31 ps, 2.92 and 1.52 ps of DNL), and the loop bench's settling run
+was held to 12 periods, too few for its 16-period window (now 20 again).
+
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
+| Row | Limit | Worst (where) | Run and source | Status |
+|---|---|---|---|---|
+| output_low | at most 500 MHz | 376.81 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
+| output_high | at least 1000 MHz | 1310.3 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| band_overlap | at least 3 % | 10.872 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| kvco_low | no limit | 0.48531 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| kvco_high | no limit | 0.53866 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
+| static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
+| duty_low | at least 45 % |  | clock bench, transistors | not measured |
+| duty_high | at most 55 % |  | clock bench, transistors | not measured |
+| divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
+| dtc_range | at least 2 ns |  | delay bench, transistors | not measured |
+| dtc_fine_step | at most 15 ps |  | delay bench, transistors | not measured |
+| dtc_fine_span | at least 1 |  | delay bench, transistors | not measured |
+| dtc_glitches | at most 0 |  | delay bench, transistors | not measured |
+| dtc_dnl | at most 3 ps |  | delay bench, transistors | not measured (stretch) |
+| sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
+| sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
+| bandwidth_low | at least 1 MHz |  | model fitted to block runs at the corner | not measured |
+| bandwidth_high | at most 4 MHz |  | model fitted to block runs at the corner | not measured |
+| phase_margin | at least 50 deg |  | model fitted to block runs at the corner | not measured |
+| frac_spur | at most -35 dBc |  | model fitted to block runs at the corner | not measured |
+| frac_spur_stretch | at most -40 dBc |  | model fitted to block runs at the corner | not measured (stretch) |
+| jitter | at most 15 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
+| jitter_stretch | at most 12 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| hop_settle | at most 3 us |  | model fitted to block runs at the corner | not measured |
+| noise_crossing | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| dtc_gain_error_before | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| dtc_gain_error_after | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| lock_time | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| lock_typical_frequency | at most 100 ppm | 172.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_typical_phase | at most 200 ps | 74.518 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
+| lock_phase | at most 200 ps |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
+| lock_count | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| lock_sign | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| model_agreement | at most 20 % |  | loop bench, two-run form: settling run against the model of the corner | not measured |
+| power | at most 22 mW |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
+| logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
+| flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| dtc_area | no limit |  | LVS of the drawn DTC | not measured (stretch) |
+| logic_area | no limit |  | flow bench, OpenROAD on sky130hd | not measured (stretch) |
 <!-- end of results -->

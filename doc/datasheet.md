@@ -120,39 +120,109 @@ start of every band search until lock, through a glitch-free gate in clkbuf.
 ## Results
 
 The table is written by `make results` from the sign-off's own table of its
-last whole run, as in the README.
+last whole run. The README says which benches of that run gave no figure and
+what changed after it.
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
+| Row | Limit | Worst (where) | Run and source | Status |
+|---|---|---|---|---|
+| output_low | at most 500 MHz | 376.81 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
+| output_high | at least 1000 MHz | 1310.3 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| band_overlap | at least 3 % | 10.872 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| kvco_low | no limit | 0.48531 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| kvco_high | no limit | 0.53866 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
+| static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
+| duty_low | at least 45 % |  | clock bench, transistors | not measured |
+| duty_high | at most 55 % |  | clock bench, transistors | not measured |
+| divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
+| dtc_range | at least 2 ns |  | delay bench, transistors | not measured |
+| dtc_fine_step | at most 15 ps |  | delay bench, transistors | not measured |
+| dtc_fine_span | at least 1 |  | delay bench, transistors | not measured |
+| dtc_glitches | at most 0 |  | delay bench, transistors | not measured |
+| dtc_dnl | at most 3 ps |  | delay bench, transistors | not measured (stretch) |
+| sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
+| sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
+| bandwidth_low | at least 1 MHz |  | model fitted to block runs at the corner | not measured |
+| bandwidth_high | at most 4 MHz |  | model fitted to block runs at the corner | not measured |
+| phase_margin | at least 50 deg |  | model fitted to block runs at the corner | not measured |
+| frac_spur | at most -35 dBc |  | model fitted to block runs at the corner | not measured |
+| frac_spur_stretch | at most -40 dBc |  | model fitted to block runs at the corner | not measured (stretch) |
+| jitter | at most 15 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
+| jitter_stretch | at most 12 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| hop_settle | at most 3 us |  | model fitted to block runs at the corner | not measured |
+| noise_crossing | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| dtc_gain_error_before | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| dtc_gain_error_after | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| lock_time | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
+| lock_typical_frequency | at most 100 ppm | 172.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_typical_phase | at most 200 ps | 74.518 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
+| lock_phase | at most 200 ps |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
+| lock_count | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| lock_sign | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| model_agreement | at most 20 % |  | loop bench, two-run form: settling run against the model of the corner | not measured |
+| power | at most 22 mW |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
+| logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
+| flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| dtc_area | no limit |  | LVS of the drawn DTC | not measured (stretch) |
+| logic_area | no limit |  | flow bench, OpenROAD on sky130hd | not measured (stretch) |
 <!-- end of results -->
 
-POWER_AREA
+## Power
+
+| Part | Power | Run and source |
+|---|---|---|
+| vco (ring and its bias) | 1.83 mW, 1015 uA at the point nearest 1.0 GHz | oscillator bench, tt_27C_1v80, schematic |
+| clkbuf | 1.46 mW, 811 uA at 1.0 GHz into 200 fF | clock bench, tt_27C_1v80 sample 1, schematic |
+| dtc | 0.28 mW, 163 uA at 50 MHz | delay bench, ss_125C_1v71 (the tt run did not finish inside its bound), schematic |
+| whole analog loop | 4.00 mW at N = 19, F = 0xF000 | loop_whole bench, tt_27C_1v80, every block on transistors |
+| logic | 6.55 mW at tt_025C_1v80, both clocks at 50 MHz, default activity | placed estimate of the OpenROAD flow, not routed (note "Logic flow") |
+
+The power row reads the analog loop alone, from the loop bench's ten
+transistor cycles. The logic's routed figure is not in it yet, because no run
+of the flow has reached the routed design (logic_power in the pending list).
+The figures above are from the last whole sign-off run before this commit
+unless a note is named.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| dtc | 51,130 um2, bounding box | LVS of the drawn DTC (signoff run of layout/dtc.toml, drawn checks) |
+| logic | 119,354 um2 of cells after synthesis, 270,763 um2 core at 45 % utilisation | flow/synth.tcl and the ORFS floorplan |
+| biasgen, pfd, chargepump, loopfilter, vco, clkbuf, divider, bbpd | not drawn | |
 
 ## Loop, from the model
 
 The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
 19 (benches/pump_unit.sp), the loop filter from an AC run at three frequencies
-(benches/filter_ac.sp) and the DTC's steps and INL (benches/dtc_inl.sp, two runs
-of six codes with every tap node read), and fits the phase-domain
-model to them. Each column is one `signoff sim` run of the model bench on the
-schematic's blocks. The bandwidth and margin rows are from runs with the pump
-as committed (doc/notes/chargepump-unit.md); the other rows at ss and ff are
-from runs before the pump was centred, and the tt column from a run of the
-cells as committed. The hop settling row is from runs of the cells as committed
-with the hop windows on each side of the band (doc/notes/hop-band-window.md).
+(benches/filter_ac.sp), the DTC's steps and INL (benches/dtc_inl.sp) and the
+noise runs, and fits the phase-domain model to them. Each column is the model
+bench of the last whole sign-off run before this commit, on the schematic's
+blocks. At ff_m40C_1v89 the bench stopped at N = 10, F = 13, where the
+schematic DTC without its wire estimates covers less than one 0.5 GHz period
+(row dtc_range), so it gave no figures there.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
-|---|---|---|---|---|
-| bandwidth over every word | 1.64 to 3.06 MHz | 1.35 to 2.37 MHz | 1.88 to 3.49 MHz | model |
-| phase margin, least over words | 58.1 deg | 58.2 deg | 58.7 deg | model |
-| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
-| hop that changes band, search and acquisition | 11.64 us | 12.18 us | 11.20 us | model |
-| reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
-| DTC fine and coarse step | 3.12 and 100.0 ps | 4.86 and 130.2 ps | 1.93 and 77.7 ps | schematic, INL deck |
-| DTC INL, coarse and fine, against their lines | 1.07 and 2.18 ps | 1.79 and 1.51 ps | 0.74 and 1.81 ps | schematic, INL deck |
-| DTC gain error before and after LMS, N = 19, F = 0xF000 | 1.39 % to 0.018 % | 57.9 % to -0.034 % | -37.2 % to 0.006 % | model, measured fine step |
-| LMS, enable to the last gear | 143.4 us | 153.6 us | 179.2 us | model |
-| worst fractional spur over the spur words | -50.0 dBc (N = 18, F = 36864, 3.13 MHz) | -46.4 dBc (N = 19, F = 65523, 2.06 MHz) | -50.6 dBc (N = 16, F = 34816, 1.56 MHz) | model, schematic INL |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | Source |
+|---|---|---|---|
+| bandwidth over every word | 1.79 to 3.24 MHz | 1.49 to 2.57 MHz | model |
+| phase margin, least over words | 57.3 deg | 57.2 deg | model |
+| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | model |
+| hop that changes band, search and acquisition | 11.66 us | 12.20 us | model |
+| reset to lock, worst word | 17.36 us | 17.36 us | model |
+| pump unit, filter R, C1, C2 | 5.38 uA, 8.48 kOhm, 38.2 pF, 2.54 pF | 4.14 uA, 10.18 kOhm, 42.8 pF, 2.85 pF | schematic, pump and filter decks |
+| DTC fine and coarse step | 3.08 and 77.8 ps | 4.81 and 102.5 ps | schematic, INL deck |
+| DTC INL, coarse and fine, against their lines | 1.03 and 1.85 ps | 1.56 and 1.66 ps | schematic, INL deck |
+| DTC gain error before and after LMS | -0.028 % to -0.003 % | 56.3 % to -0.029 % | model, measured fine step |
+| LMS, enable to the last gear | 102.4 us | 133.1 us | model |
+| worst fractional spur over the spur words | -48.8 dBc (N = 14, F = 61440, 3.13 MHz) | -47.1 dBc (N = 19, F = 12288, 3.13 MHz) | model, schematic INL |
+| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 11.19 ps (ring 11.09 ps) | 11.66 ps (ring 11.55 ps) | model, from the noise runs (estimate) |
+| ring 1/f^3 corner, noise crossing | 24.1 MHz, 13.8 MHz | 15.0 MHz, 10.7 MHz | model, from the noise runs |
 
 The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
 steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
@@ -161,17 +231,16 @@ between 256-decision windows. The gain error after LMS is the mean over the
 last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
 
 The spur takes the coarse INL from the tap nodes and the selection tree's part
-from taps 16 and 31 (1.9 ps at tt, 3.6 ps at ss, almost all of it in the top
-select level). The row is met on the schematic's INL at every corner. The
+from taps 16 and 31 (1.6 ps at tt, 2.6 ps at ss). The row is met on the
+schematic's INL at tt and ss, and ff has no figure (row dtc_range). The
 specification asks for the INL of the extracted layout, which comes with the
 drawn DTC.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
-the reference edge. The same loop with a plain half-period delay gives 47.6 to
-50.2 deg, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
+the reference edge. The same loop with a plain half-period delay gives 47.7 deg at
+tt and 49.2 deg at ss, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
 crossover) are not in the model. The random jitter is estimated from the noise
 runs of the ring and the reference path on the schematic, as an estimate
-from device noise and sensitivities: 26.68 ps at tt (ring 26.64 ps, reference
-path 1.17 ps, filter resistor 0.63 ps), above the 15 ps limit, because flicker
-of the ring's starving bias puts its 1/f^3 corner near 119 MHz
+from device noise and sensitivities. The ring's long-channel bias and its
+0.4 MHz filter keep its flicker corner near 24 MHz at tt
 (`doc/notes/noise-runs.md`, `doc/notes/vco-flicker-noise.md`).
