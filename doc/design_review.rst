@@ -55,7 +55,8 @@ yet and the case is listed in ``signoff/pending``.
      - Logic bench cases R4 (successive 3% hops from N=14, F=0x8000 and a 25%
        hop out of reach) and ss bands (hops across the 19.4% band step of
        the ss band table), row logic_bench. The model's hop_settle with the
-       same decision, met at tt, ss and ff.
+       same decision, met at tt and ss in the last whole run; at ff the model
+       bench stops at N=10, F=13 (row dtc_range): pending.
    * - R5
      - A 50 to 60 ps static phase error saturates a 40 ps trim and walks the
        gain to its rail.
@@ -105,9 +106,11 @@ yet and the case is listed in ``signoff/pending``.
        the bandwidth row.
      - degrades margin
      - Re-budgeted to a -101 dBc/Hz floor and 4.5 ps from the ring.
-     - Row noise_crossing (model) from the noise runs: 23.3 MHz at tt, because
-       the ring's bias flicker puts its noise far above the budget's level
-       (``doc/notes/vco-flicker-noise.md``); the jitter row is pending.
+     - Row noise_crossing (model) from the noise runs: 13.8 MHz at tt and
+       10.7 MHz at ss, because the ring's bias flicker still puts its noise
+       above the budget's level near the crossover; the jitter row is met at
+       tt (11.19 ps) after the bias was rebuilt with long devices
+       (``doc/notes/vco-flicker-noise.md``): covered for jitter.
    * - S1
      - Ratios alternating 15 and 16: the bypassed fourth cell rejoins the chain
        in an arbitrary state and the first period is about 8 cycles short.
@@ -160,8 +163,8 @@ yet and the case is listed in ``signoff/pending``.
        band 15 at 1196.6 MHz at ss (oscillator bench band table). The
        controller's band decision: logic bench case S6 (3% hops at 0.5 and
        1.0 GHz), row logic_bench. Its part in the model's hop_settle, with
-       hops onto and off both ends of the range: covered (row hop_settle at
-       tt, ss and ff).
+       hops onto and off both ends of the range: met at tt and ss, pending at ff
+       (row dtc_range).
 
 Review of the first loop
 ------------------------
