@@ -162,3 +162,13 @@ between the two is not explained yet.
 
 `make loop-long CORNER=...` runs the loop bench with a 70-period settling run,
 outside CI.
+
+## loop_whole on the present cells
+
+The ring's bias was rebuilt for flicker (note "vco: flicker noise"), the DTC's
+schematic lost its wire estimates, and loop_whole is held to 36 periods for
+CI's time. The last whole sign-off run before this commit gave 172.9 ppm at
+worst over the last 16 periods (mean 91.2 ppm), 74.5 ps of detector error and
+0 count errors at tt_27C_1v80, so lock_typical_phase is met and
+lock_typical_frequency stays in the pending list. Its comparison against the
+model of the run's own pump, filter and Kvco (550 MHz/V) gave 34.4 %.
