@@ -13,24 +13,15 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = """    input  logic        ref_clk,
-    input  logic        fb_clk,
-    input  logic        rst_n,
-    input  logic        reg_we,
-    input  logic [3:0]  reg_addr,
-    input  logic [15:0] reg_wdata,
-    output logic [15:0] reg_rdata,
-    output logic        locked,
-    output logic        lock_lost,
-    input  logic        sign_in,
-    output logic [3:0]  band,
-    output logic        pump_en,
-    output logic        preset_en,
-    output logic [4:0]  ratio,
-    output logic [4:0]  coarse,
-    output logic [5:0]  fine,
-    output logic [5:0]  trim,
-    output logic        clk_gate_en"""
+RTL_TOP = Path(__file__).resolve().parent.parent / "rtl" / "grainclk_ctrl.sv"
+
+
+def rtl_ports():
+    """The port list of grainclk_ctrl, as the RTL declares it."""
+    match = re.search(r"module grainclk_ctrl \((.*?)\n\);", RTL_TOP.read_text(), re.S)
+    if not match:
+        sys.exit(f"gate_wrapper: no port list of grainclk_ctrl in {RTL_TOP}")
+    return match.group(1).strip("\n")
 
 # name in the bench, width, candidate net names in the netlist, bits that
 # synthesis may remove as constant zero
@@ -96,7 +87,7 @@ def main():
     output_dir.mkdir(parents=True, exist_ok=True)
     (output_dir / "netlist.v").write_text(netlist)
 
-    lines = ["`timescale 1ns / 1ps", "", "module grainclk_ctrl (", PORTS, ");", "",
+    lines = ["`timescale 1ns / 1ps", "", "module grainclk_ctrl (", rtl_ports(), ");", "",
              "  grainclk_ctrl_netlist netlist (.*);", ""]
     for probe, width, candidates, constant_bits in PROBES["top"]:
         declared = f"[{width - 1}:0] " if width > 1 else ""
