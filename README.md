@@ -117,8 +117,10 @@ filter_pole_capacitor gives the loop filter's C2 six units instead of two
 about 3 MHz. Under the fault the model bench gave a least phase margin of
 39.7 deg (model, fitted to the schematic's block runs), against the 50 deg of
 row phase_margin and 58.1 deg on the cells as committed. The bandwidth
-stayed inside its window (1.37 to 2.30 MHz). Its check runs the model bench at
-all three corners, and the run at tt took 21 minutes beside other simulations.
+stayed inside its window (1.37 to 2.30 MHz). This patch is not an entry of
+the sign-off yet: its check runs the model bench at all three corners after
+the clean run, which CI's time cannot hold, so it stands in the pending list
+(fault_circuit_model) and was run by hand.
 
 ## Results
 
