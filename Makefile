@@ -3,13 +3,13 @@ PYTHON ?= python3
 CONFIG := signoff/grainclk.toml
 CORNER ?= tt_27C_1v80
 BUILD := build
-BENCHES := oscillator detector clock divide delay sampler model loop loop_whole
+BENCHES := oscillator detector clock divide delay sampler model loop_whole
 
 export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run loop-long plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
 
 all: rtl
 
@@ -18,7 +18,7 @@ setup:
 	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
 
 # LOGIC
-rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/grainclk_lms.vvp $(BUILD)/rtl/loop_digital.vvp
+rtl: $(BUILD)/rtl/grainclk_frac.vvp $(BUILD)/rtl/grainclk_lms.vvp
 
 $(BUILD)/rtl/grainclk_frac.vvp: rtl/grainclk_frac.sv
 	mkdir -p $(dir $@)
@@ -27,10 +27,6 @@ $(BUILD)/rtl/grainclk_frac.vvp: rtl/grainclk_frac.sv
 $(BUILD)/rtl/grainclk_lms.vvp: rtl/grainclk_lms.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s grainclk_lms -o $@ $<
-
-$(BUILD)/rtl/loop_digital.vvp: rtl/grainclk_frac.sv benches/behavioural/divider_model.sv benches/behavioural/loop_digital.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s loop_digital -o $@ $^
 
 frac: $(BUILD)/rtl/frac_tb.vvp
 	vvp -n $<
@@ -101,21 +97,14 @@ $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # MAIN JOB
+# The whole transistor loop at the typical corner, at the default word
+# (N = 19, F = 0xF000) or at another one: make run N=10 F=0xE000.
+N ?= 19
+F ?= 0xF000
 run: setup rtl
 	GRAINCLK_PLOT=$(CURDIR)/doc/plots/lock_transient.png signoff sim $(CONFIG) loop_whole --corner tt_27C_1v80 \
-		--out $(BUILD)/signoff/loop_whole-tt
-
-# LONG SETTLING
-# The loop bench's settling run carried to 70 periods at one corner
-# (CORNER=...), past the tail that CI's 20 periods cut short; recorded in
-# the loop-frequency note. The copy of the configuration triples the
-# bench's time-out for the longer run.
-LONG_PERIODS ?= 70
-loop-long: rtl
-	mkdir -p $(BUILD)
-	{ echo "patience = 3"; cat $(CONFIG); } > $(BUILD)/loop-long.toml
-	signoff sim $(BUILD)/loop-long.toml loop --corner $(CORNER) -D loop_periods=$(LONG_PERIODS) -j 1 \
-		--out $(BUILD)/signoff/loop-long-$(CORNER)
+		-D n_int=$(N) -D f_frac=$(F) \
+		--out $(BUILD)/signoff/loop_whole-tt-$(N)-$(F)
 
 # PLOTS
 # Drawn from recorded runs: the oscillator bench at three corners

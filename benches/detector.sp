@@ -136,6 +136,8 @@ while condition < 6
   let iup = (qup - qlate)/(fup - rup - late)
   let idown = (qearly - qdown)/(early - (fdown - rdown))
   let spread = 200*abs(iup - idown)/(iup + idown)
+  let zero_ps = zero*1e12
+  echo "zero_ps_$&condition = $&zero_ps"
   if abs(zero) > abs(worst)
     let worst = zero
   end

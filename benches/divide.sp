@@ -90,7 +90,9 @@ let go[0] = 15n
 let go[1] = 4n
 let band = 15
 let vc = 1.2
-let period = 1/1.4e9
+* The fastest band runs at 1.26 GHz at ss -40 C and above 1.3 GHz at every
+* sign-off corner, so its run is sized for 1.2 GHz to hold every entry's period.
+let period = 1/1.2e9
 let i_nominal = 0
 let delay_nominal = 0
 let high_min = 0

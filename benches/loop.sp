@@ -7,13 +7,17 @@ grainclk closed loop, every block on transistors, datapath in Icarus
 
 * SUPPLY, REFERENCE AND RESET
 vsup vdda 0 {vdd}
-vref ref_src 0 pulse(0 {vdd} {ref_start} 150p 150p {t_ref/2 - 150p} {t_ref})
+* The reference runs at rest for step_edge edges, then every later edge
+* comes phase_step early, so the detector sees the step with fb late.
+vref ref_src ref_step pulse(0 {vdd} {ref_start} 150p 150p {t_ref/2 - 150p} {t_ref} {step_edge})
+vstep ref_step 0 pulse(0 {vdd} {ref_start + step_edge*t_ref - phase_step} 150p 150p {t_ref/2 - 150p} {t_ref})
 rref ref_src ref_in 200
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * HELD CONTROLS
 * The pump code steps from 0 to N at pump_on, so the datapath's start-up edges
-* pass with the pump off.
+* pass with the pump off. pump_on comes at least six reference periods before
+* the step, so the pump's bias has settled at code N when the step arrives.
 vb0 b0 0 {vdd*bit(band, 1)}
 vb1 b1 0 {vdd*bit(band, 2)}
 vb2 b2 0 {vdd*bit(band, 4)}

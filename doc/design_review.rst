@@ -186,12 +186,13 @@ below with its fix. Where a row it touches is still unmet, the row stays in
      - The loop bench compared the run with a model built from nominal pump,
        filter and Kvco values, while the model bench used the corner's.
      - misses model_agreement
-     - The loop bench builds its comparison model from the pump unit at code
-       N, the filter fit and Kvco measured at that corner, and prints them
-       (model_pump_unit_ua, model_filter_r_kohm, model_kvco)
-       (``doc/notes/loop-model.md``).
-     - Row model_agreement at every corner: 20.2 % at ff and 22.1 % at ss on
-       a settling run held to 20 periods; pending.
+     - The comparison model takes the pump current at code N and the locked
+       vctrl, the filter fit and the settled Kvco measured at that corner, and
+       the loop delay measured in the run, and prints them
+       (model_pump_unit_ua, model_filter_r_kohm, model_kvco_mhz_per_v,
+       loop_delay_ns) (``doc/notes/loop-model.md``).
+     - Row model_agreement on loop_whole at every corner; its figures and
+       attempts are in ``doc/notes/loop-model.md``.
    * - T2
      - The ring's frequency for the preset and the fitted ring is read from
        its first edges, before it settles, so the preset runs 0.35% off.
@@ -202,9 +203,9 @@ below with its fix. Where a row it touches is still unmet, the row stays in
        oscillator bench starts the bias filter at its operating point, where
        it moves by microvolts. The slow part is the band bank's open plates
        (``doc/notes/vco-band-plates.md``).
-     - preset_error_ppm, printed by the loop and loop_whole benches (+39.7 ppm
-       at ff, +17.2 ppm at ss, loop bench): covered for the preset. The
-       plates still drift: pending (vco_band_plates).
+     - preset_error_ppm, printed by loop_whole at every corner (within 8 ppm
+       at tt, ss and ff): covered for the preset. The plates still drift:
+       pending (vco_band_plates).
    * - T3
      - The pump unit was 5.70 uA at tt, from a W=1 biasgen mirror against a
        W=4 master, and the loop gain at ff reached 1.49 times nominal.
@@ -220,8 +221,10 @@ below with its fix. Where a row it touches is still unmet, the row stays in
        were behavioural.
      - blocks the first loop's claim
      - Bench loop_whole: every block on transistors and the datapath in
-       Icarus, from a 0.5 ns step through its settled reference periods at tt.
-     - Rows lock_typical_frequency and lock_typical_phase on loop_whole.
+       Icarus, from a 0.5 ns step through its settled reference periods, now
+       at every corner.
+     - Rows lock_typical_frequency and lock_typical_phase on loop_whole:
+       covered.
    * - T5
      - At ff the whole transistor loop found no DC operating point, so the
        loop bench gave no figure there.
@@ -230,9 +233,8 @@ below with its fix. Where a row it touches is still unmet, the row stays in
        the ring and clock buffer from the check run's last instant, biasgen,
        pump and DTC bias from their own operating point
        (``doc/notes/loop-ff-operating-point.md``).
-     - The loop bench gives every figure at ff (build/signoff/loopfix-ff in
-       the loop notes): covered. The rows themselves are pending on their
-       figures.
+     - loop_whole gives every figure at ff, from the whole transistor loop:
+       covered. The rows themselves are met or pending on their figures.
    * - T6
      - The settled detector error stepped by 5 to 20 ps from edge to edge
        (8.6 ps fine step with error feedback, binary coarse sections with 4 to
@@ -263,6 +265,99 @@ below with its fix. Where a row it touches is still unmet, the row stays in
        model's dtc_gain_error_before is the start against the gain measured
        at the corner (57.9 % at ss, -37.2 % at ff), and lms_settle_us is
        printed: covered.
+
+Review of the third landing
+---------------------------
+
+The landed design was read again after the logic, the noise runs, the drawn
+DTC and the first flow runs came in. Where a row it touches is still unmet,
+the row stays in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Every loop run stepped the pump's code from 0 to N 15 ns before the
+       first governed edge, so the first corrections were lost or late and
+       the run overshot deeper than its model.
+     - misses model_agreement and lock_frequency
+     - The reference rests for six periods with the pump at code N before
+       it steps, and the comparison model takes the pump current at the
+       locked vctrl (``doc/notes/loop-startup.md``).
+     - Rows model_agreement and lock_frequency on loop_whole at every
+       corner; figures and attempts in ``doc/notes/loop-model.md`` and
+       ``doc/notes/loop-frequency.md``.
+   * - U2
+     - The two-run form started its ten transistor cycles from a settling
+       run still creeping, and judged signs against the mean of its last
+       errors, so its wrong signs were the bench's.
+     - misses lock_sign
+     - The two-run form is retired, every lock row reads loop_whole, and
+       sign_errors takes its static offset from the detector deck at the
+       corner, at code N and the preset vctrl (static_offset_ps).
+     - Rows lock_sign and lock_count on loop_whole at every corner: covered.
+   * - U3
+     - The model's lock time leaves out the sequencer's preset, band
+       settling and extra search cycles.
+     - reported figure untrue
+     - Not built yet: the cycle counts are still the model's own.
+     - Pending.
+   * - U4
+     - The logic is 17,415 cells after generic synthesis and misses 10 ns in
+       the fb domain by 6 to 8 ns.
+     - misses flow_setup and the power and area budgets
+     - Not built yet.
+     - Rows flow_route, flow_setup and flow_hold: pending.
+   * - U5
+     - The DTC's load window can open with an edge still in the line when
+       the divider's high time is short.
+     - blocks the product at low ratios
+     - Not built yet.
+     - Pending: the delay bench has no short-high case yet.
+   * - U6
+     - The sign-off did not fit CI's time.
+     - blocks sign-off
+     - The two-run loop bench is retired, loop_whole and the delay bench are
+       listed first. The delay bench's cost is not cut yet.
+     - CI's wall time of the last whole run, in the closing record of the
+       sign-off run; per-run costs are not recorded yet (pending).
+   * - U7
+     - The open plates of the band bank float and drift for microseconds.
+     - degrades lock_frequency and band search
+     - Not built yet. The preset reads the ring after 2 us, and the loop
+       starts the plates from that run's last instant.
+     - Pending (vco_band_plates). The drift goes on after 2 us: +7.3 ppm at
+       2.0 us and +855 ppm at 3.5 us at tt (``doc/notes/loop-model.md``).
+   * - U8
+     - At ff the schematic DTC covers about 1.85 ns against 2 ns, and the
+       model bench stopped before any of its rows at ff.
+     - misses dtc_range, and with it the model rows at ff
+     - The model bench prints the loop rows, calibration and noise before
+       the spur, and holds the loop's delay through the DTC and divider. Its
+       DTC clamps at tap 31 and fine 63 as the datapath does, so the spur at
+       ff is the spur of the short line. The line's range by design is not
+       built yet.
+     - Model rows at ff: covered. Row dtc_range at ff: pending.
+   * - U9
+     - loop_whole at N = 10 with a large fraction stopped before the loop
+       started, because its start window was sized for the default word.
+     - blocks the main job at other words
+     - The start run's length comes from the word (start_window in
+       ``grainclk/loop.py``), and ``make run N=.. F=..`` takes the word.
+     - pytest of the start window at both ends of the range; the loop run
+       at N = 10 has not been made (pending).
+   * - U10
+     - The delay bench's figures hold only at its tight tolerance, and its
+       cost is 73 minutes a corner.
+     - blocks the CPU budget
+     - Not built yet.
+     - Pending.
 
 The drawn DTC
 -------------

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, model_bench
+from . import blocks, measure, model, model_bench, rtl
 from .blocks import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,14 +24,13 @@ T_REF = 1 / F_REF
 # Icarus images there, because d_cosim names its image relative to that folder.
 
 LOOP_DECK = ROOT / "benches" / "loop.sp"
-SETTLE_DECK = ROOT / "benches" / "loop_settle.sp"
-SETTLE_VVP = ROOT / "build" / "rtl" / "loop_digital.vvp"
+DETECTOR_DECK = ROOT / "benches" / "detector.sp"
+LOGIC_POWER = ROOT / "flow" / "logic_power.txt"
 GAIN_BITS = 17
 K_BITS = 12
 TRIM_MIDDLE = 32
 
 LOOP_WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
-SETTLE_WAVES = ["ref_in", "fb", "vctrl", "div", "vc1", "supply"]
 
 
 def word_codes(gain, k_ratio):
@@ -43,10 +42,11 @@ def word_codes(gain, k_ratio):
     return gain_code, k_code
 
 
-def setup_lines(corner, preset, stop, ref_start, pump_on):
+def setup_lines(corner, preset, stop, ref_start, pump_on, phase_step=0.0):
     gain_code, k_code = word_codes(preset["gain"], preset["k_ratio"])
     values = {
         "vdd": corner.vdd, "t_ref": T_REF, "ref_start": ref_start, "pump_on": pump_on, "stop": stop,
+        "step_edge": STEP_EDGE, "phase_step": phase_step,
         "frac_en": 1, "n_int": preset["n_int"], "f_frac": preset["f_frac"], "gain_code": gain_code,
         "k_code": k_code, "band": preset["band"], "trim": TRIM_MIDDLE,
         "vctrl": preset["vctrl"], "vc1": preset.get("vc1", preset["vctrl"]),
@@ -57,13 +57,6 @@ def setup_lines(corner, preset, stop, ref_start, pump_on):
 
 def include_lines(corner):
     return [f".include {Path(corner.header).resolve()}", f".include {Path(corner.netlist).resolve()}"]
-
-
-def ring_model_line(table):
-    volts = " ".join(f"{v:.4f}" for v, _ in table)
-    freqs = " ".join(f"{f:.6e}" for _, f in table)
-    return (f".model ring_fit d_osc(cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 "
-            "init_phase=0 rise_delay=1p fall_delay=1p)")
 
 
 def link(folder, target):
@@ -80,15 +73,12 @@ def check_cosim_log(log):
             raise SimulationError(f"d_cosim did not start the datapath ({bad}), see {log}")
 
 
-def run_deck(corner, deck, name, setup, ring=None):
+def run_deck(corner, deck, name, setup):
     """Run one deck in its own folder under the corner's; return the folder and its figures."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop_setup.inc").write_text("\n".join(setup) + "\n")
-    if ring is not None:
-        (folder / "loop_ring.inc").write_text(ring + "\n")
-    for image in (VVP, SETTLE_VVP):
-        link(folder, image)
+    link(folder, VVP)
     wave = folder / "loop.wrdata"
     if wave.exists():
         wave.unlink()
@@ -103,15 +93,9 @@ def read_waves(folder, waves):
     return time, dict(zip(waves, values))
 
 
-def run_loop(corner, preset, stop, ref_start, pump_on, name):
-    folder, _ = run_deck(corner, LOOP_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on))
+def run_loop(corner, preset, stop, ref_start, pump_on, name, phase_step=0.0):
+    folder, _ = run_deck(corner, LOOP_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on, phase_step))
     return read_waves(folder, LOOP_WAVES)
-
-
-def run_settle(corner, preset, table, stop, ref_start, pump_on, name):
-    folder, _ = run_deck(corner, SETTLE_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on),
-                         ring=ring_model_line(table))
-    return read_waves(folder, SETTLE_WAVES)
 
 
 # RING AT THE PRESET
@@ -162,10 +146,22 @@ def bias_point(corner, vctrl, name):
 # The first two divided edges after reset are not the accumulator's: the
 # period ending at edge 1 is the one the divider held before reset, and edge 1
 # carries the residue of reset. The pump is therefore held off (code 0) until
-# after the second reference edge, and the run starts at the third from the
-# preset filter voltages with the phase error it was given.
+# after the second reference edge. The loop then rests at the detector's own
+# offset for six reference periods, long enough for the pump's bias to settle
+# at code N, before the reference steps.
 PUMP_ON_EDGE = 2
-START = 70e-9
+REST_PERIODS = 6
+
+# The reference source starts its 150 ps ramp at its delay, so ref_in crosses
+# half supply 75 ps later.
+REF_CROSSING = 75e-12
+STEP_EDGE = PUMP_ON_EDGE + REST_PERIODS
+
+
+def start_window(n_total):
+    """Run length that holds the first feedback edges of the word: reset, then
+    up to one extra ratio of output cycles and a DTC range before each edge."""
+    return 5e-9 + (PUMP_ON_EDGE + 1.5) * (n_total + 2) / (n_total * F_REF)
 
 
 # LOCK FIGURES
@@ -213,6 +209,16 @@ def lock_figures(time, waves, vdd, n_total, settled=16, counted=10, static=0.0):
         signs.append(after - before)
     sign_errors = measure.sign_errors(errors[-counted:] - static, np.array(signs), 20e-12)
 
+    # Loop delay: from the ring clock edge that ends the divider's count to
+    # the detector's fb edge, through the retimer and the DTC.
+    delays = []
+    for edge in feedback[feedback > last[0]]:
+        ended = divided[divided < edge]
+        if ended.size and clock[clock < ended[-1]].size:
+            delays.append(edge - clock[clock < ended[-1]][-1])
+    if not delays:
+        raise measure.MeasureError("no divider edge before the settled feedback edges")
+
     last_time = last[-1]
     first_time = last[0]
     mask = (time >= first_time) & (time <= last_time)
@@ -224,7 +230,8 @@ def lock_figures(time, waves, vdd, n_total, settled=16, counted=10, static=0.0):
         "count_errors": count_errors,
         "counted_periods": int(asked.size),
         "sign_errors": sign_errors,
-        "power_mw": power * 1e3,
+        "loop_delay_ns": float(np.mean(delays)) * 1e9,
+        "loop_power_mw": power * 1e3,
     }, errors, reference
 
 
@@ -251,6 +258,7 @@ def loop_preset(corner, n_int, f_frac):
     target = n_total * F_REF
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         steps = pool.submit(blocks.dtc_steps, corner)
+        detector = pool.submit(detector_offsets, corner)
         band, vctrl, kvco = blocks.preset_for(corner, target)
         first, _ = ring_check(corner, band, vctrl, "ring_check_first")
         pump = pool.submit(model_bench.pump_currents, corner, n_int)
@@ -263,167 +271,153 @@ def loop_preset(corner, n_int, f_frac):
         vctrl = corrected + (target - second) / slope
         settled, ring_state = ring_check(corner, band, vctrl, "ring_check")
         bias = pool.submit(bias_point, corner, vctrl, "bias_point")
+        locked_pump = pool.submit(pump_at, corner, n_int, vctrl)
         fine, coarse = steps.result()
         unit = model_bench.pump_unit(*pump.result(), code=n_int)
         resistance, c1, c2 = loop_filter.result()
         bias = bias.result()
+        locked_unit = model_bench.pump_unit(*locked_pump.result(), code=n_int)
+        static = static_offset(detector.result(), n_int, vctrl)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "kvco_secant": slope, "n_int": n_int, "f_frac": f_frac,
             "n_total": n_total, "ring_state": ring_state, "bias": bias, "ring_hz": settled,
             "first_error_ppm": (first / target - 1) * 1e6, "second_error_ppm": (second / target - 1) * 1e6,
             "preset_error_ppm": (settled / target - 1) * 1e6,
             "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse,
-            "pump_unit": unit, "filter": (resistance, c1, c2)}
+            "pump_unit": unit, "pump_unit_locked": locked_unit, "static": static, "filter": (resistance, c1, c2)}
+
+
+def pump_at(corner, code, vctrl):
+    """Up and down current of the pump at its code and the locked vctrl."""
+    figures = corner.run("loop_pump", model_bench.pump_deck(corner, code, vctrl))
+    try:
+        return figures["pump_up"], figures["pump_down"]
+    except KeyError as error:
+        raise SimulationError(f"the pump deck printed no {error.args[0]}") from None
+
+
+# Settings of the detector bench, in its order: pump code and held vctrl.
+DETECTOR_SETTINGS = ((10, 0.5), (10, 0.85), (10, 1.2), (19, 1.2), (19, 0.85), (19, 0.5))
+
+
+def detector_offsets(corner):
+    """Static phase error (s, fb minus ref) of the detector bench at each setting."""
+    lines = DETECTOR_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    figures = corner.run("loop_detector", corner.deck("detector offsets", "\n".join(body)))
+    try:
+        return [figures[f"zero_ps_{index}"] * 1e-12 for index in range(len(DETECTOR_SETTINGS))]
+    except KeyError as error:
+        raise SimulationError(f"the detector deck printed no {error.args[0]}") from None
+
+
+def static_offset(offsets, code, vctrl):
+    """Offset at the detector setting nearest the word's code, interpolated in vctrl."""
+    nearest = min({setting_code for setting_code, _ in DETECTOR_SETTINGS}, key=lambda value: abs(value - code))
+    points = sorted((volts, offset) for (setting_code, volts), offset in zip(DETECTOR_SETTINGS, offsets)
+                    if setting_code == nearest)
+    volts, values = np.array(points).T
+    return float(np.interp(vctrl, volts, values))
 
 
 def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def start_times(time, waves, vdd, window, phase_error):
+def start_times(time, waves, vdd, window, offset):
     """First reference edge and pump turn-on from a run with the pump off.
 
-    The reference is placed so that the detector error at the first feedback
-    edge that the accumulator governs is the phase error asked for. The pump
-    turns on 5 ns after the reference edge before it, once that edge's detector
-    pulses are over, because its DAC mirrors take several nanoseconds to come
-    up from code 0.
+    The reference is placed so that the detector sees its own static offset at
+    the first feedback edge that the accumulator governs, where the loop rests.
+    The pump turns on 5 ns after the reference edge before it, once that edge's
+    detector pulses are over.
     """
     edges = measure.crossings(time, waves["fb"], vdd / 2)
     if edges.size <= PUMP_ON_EDGE:
         raise measure.MeasureError(f"{edges.size} feedback edges in the first {window * 1e9:.0f} ns")
-    first_governed = float(edges[PUMP_ON_EDGE]) - phase_error
-    return first_governed - PUMP_ON_EDGE * T_REF - 75e-12, first_governed - T_REF + 5e-9
+    first_governed = float(edges[PUMP_ON_EDGE]) - offset
+    return first_governed - PUMP_ON_EDGE * T_REF - REF_CROSSING, first_governed - T_REF + 5e-9
 
 
-def settled_figures(time, waves, vdd, table, n_total, settled=16):
-    """Lock figures of the settling run, whose ring is the fitted f(vctrl)."""
-    half = vdd / 2
-    reference = measure.crossings(time, waves["ref_in"], half)
-    feedback = measure.crossings(time, waves["fb"], half)
-    if reference.size < settled + 2:
-        raise measure.MeasureError(f"only {reference.size} reference edges")
-    errors = measure.pair_edges(reference, feedback)
-    volts, freqs = np.array(table).T
-    frequency = np.interp(waves["vctrl"], volts, freqs)
-    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
-    last = reference[-(settled + 1):]
-    cycles = np.diff(np.interp(last, time, phase))
-    return {
-        "freq_error_ppm": float(np.max(np.abs(cycles / n_total - 1)) * 1e6),
-        "freq_error_mean_ppm": float(abs(cycles.sum() / (n_total * cycles.size) - 1) * 1e6),
-        "phase_error_ps": float(np.max(np.abs(errors[-settled:])) * 1e12),
-    }, errors, reference
-
-
-def comparison_model(preset, kvco):
-    """Phase-domain loop from the pump unit, filter and Kvco measured at the corner."""
+def comparison_model(preset, delay=0.0):
+    """Phase-domain loop from the pump current at the locked vctrl, the filter
+    measured at the corner and the ring's gain from the settled check runs."""
     resistance, c1, c2 = preset["filter"]
-    return model.Loop(kvco=kvco, icp=preset["n_int"] * preset["pump_unit"], n_total=preset["n_total"],
-                      resistance=resistance, c1=c1, c2=c2)
+    return model.Loop(kvco=preset["kvco_secant"], icp=preset["n_int"] * preset["pump_unit_locked"],
+                      n_total=preset["n_total"], resistance=resistance, c1=c1, c2=c2, delay=delay)
 
 
-def model_agreement(loop_model, errors, reference, time, waves, start=PUMP_ON_EDGE + 2, compare=40):
-    """Model against the run from the second edge after the step, by when the
-    pump's DAC has come up from code 0 (its bias nodes take about 40 ns). The
-    model starts from the error and the filter voltages measured there, less
-    their settled values."""
+def model_agreement(loop_model, errors, reference, time, waves, offset, start=STEP_EDGE, compare=40):
+    """Model against the run from the step edge on. The loop rests at the
+    detector's static offset, not at zero, so the model's error is taken from
+    that offset. The model starts from the error and the filter voltages
+    measured at the step edge, less their values over the last period."""
     edge = reference[start]
     settled = time >= reference[-2]
     state = [window_mean(time, waves[name], edge - 1.5e-9, edge - 0.5e-9) - float(np.mean(waves[name][settled]))
              for name in ("vc1", "vctrl")]
     measured = errors[start:]
-    predicted = loop_model.phase_step(-measured[0], measured.size, filter_state=state)
+    predicted = offset + loop_model.phase_step(-(measured[0] - offset), measured.size, filter_state=state)
     count = min(measured.size, compare)
     shown = np.concatenate([np.full(start, np.nan), predicted])
     return model.agreement_pct(predicted[:count], measured[:count]), shown
 
 
+def logic_power_mw(path=LOGIC_POWER):
+    """The routed logic's power, or None when the file is missing or names other RTL."""
+    if not path.is_file():
+        return None
+    fields = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line and not line.startswith("#"))
+    if fields.get("rtl_digest") != rtl.digest():
+        return None
+    return float(fields["power_mw"])
+
+
 def whole_loop(corner, preset, args):
-    """Every block on transistors from the phase error to the settled window."""
-    t, waves = run_loop(corner, preset, START, 1.0, 1.0, "loop_start")
-    ref_start, pump_on = start_times(t, waves, corner.vdd, START, args.phase_error)
+    """Every block on transistors from the start through the step to the settled window."""
+    window = start_window(preset["n_total"])
+    t, waves = run_loop(corner, preset, window, 1.0, 1.0, "loop_start")
+    ref_start, pump_on = start_times(t, waves, corner.vdd, window, preset["static"])
     if args.trial:
         import time as clock
         began = clock.time()
-        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, pump_on, "loop_trial")
+        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, pump_on, "loop_trial", args.phase_error)
         print_figure("trial_wall_s", clock.time() - began)
         print_figure("trial_points", t.size)
         return None
-    stop = ref_start + (args.periods + 0.5) * T_REF
-    t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop")
-    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"])
-    loop_model = comparison_model(preset, preset["kvco"])
-    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves)
+    stop = ref_start + (STEP_EDGE + args.periods + 0.5) * T_REF
+    t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop", args.phase_error)
+    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=preset["static"])
+    figures["rest_error_ps"] = float(errors[STEP_EDGE - 1]) * 1e12
+    figures["step_error_ps"] = float(errors[STEP_EDGE]) * 1e12
+    loop_model = comparison_model(preset, figures["loop_delay_ns"] * 1e-9)
+    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves,
+                                                             preset["static"])
     figures.update(model_values(loop_model, preset))
+    logic = logic_power_mw()
+    if logic is not None:
+        figures["logic_power_mw"] = logic
+        figures["power_mw"] = figures["loop_power_mw"] + logic
     return figures, (t, waves, errors, reference, predicted)
 
 
 def model_values(loop_model, preset):
-    return {"model_pump_unit_ua": preset["pump_unit"] * 1e6, "model_filter_r_kohm": loop_model.resistance / 1e3,
+    return {"model_pump_unit_ua": preset["pump_unit_locked"] * 1e6,
+            "model_filter_r_kohm": loop_model.resistance / 1e3,
             "model_filter_c1_pf": loop_model.c1 * 1e12, "model_filter_c2_pf": loop_model.c2 * 1e12,
             "model_kvco_mhz_per_v": loop_model.kvco / 1e6}
-
-
-def fitted_gain(table, vctrl):
-    """Gain (Hz/V) of the fitted ring at vctrl: d_osc interpolates its table
-    linearly, so this is the slope of the segment that holds vctrl."""
-    volts, freqs = np.array(table).T
-    index = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, volts.size - 2))
-    return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
-
-
-def two_runs(corner, preset, args):
-    """Settling with a fitted ring and divider, then ten cycles on transistors alone from lock."""
-    # The table is read from 40 ns runs, before the band bank's open plates
-    # settle, so it is scaled to the 2 us check run at the preset.
-    table = blocks.oscillator_table(corner, preset["band"])
-    volts, freqs = np.array(table).T
-    scale = preset["ring_hz"] / float(np.interp(preset["vctrl"], volts, freqs))
-    table = [(volt, freq * scale) for volt, freq in table]
-    t, waves = run_settle(corner, preset, table, START, 1.0, 1.0, "settle_start")
-    ref_start, pump_on = start_times(t, waves, corner.vdd, START, args.phase_error)
-    stop = ref_start + (args.periods + 0.5) * T_REF
-    t, waves = run_settle(corner, preset, table, stop, ref_start, pump_on, "settle")
-    figures, errors, reference = settled_figures(t, waves, corner.vdd, table, preset["n_total"])
-    loop_model = comparison_model(preset, fitted_gain(table, preset["vctrl"]))
-    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves)
-    figures.update(model_values(loop_model, preset))
-    shown = (t, waves, errors, reference, predicted)
-
-    # Ten cycles on transistors, started from the settled filter state, 100 ps
-    # from the settled phase so that every correction has a sign to show.
-    last = t >= reference[-2]
-    locked = dict(preset, vctrl=float(np.mean(waves["vctrl"][last])), vc1=float(np.mean(waves["vc1"][last])))
-    locked["bias"] = bias_point(corner, locked["vctrl"], "bias_point_locked")
-    static = float(np.mean(errors[-16:]))
-    t, waves = run_loop(corner, locked, START, 1.0, 1.0, "cycles_start")
-    ref_start, pump_on = start_times(t, waves, corner.vdd, START, static + args.nudge)
-    stop = ref_start + (args.cycles + PUMP_ON_EDGE + 0.5) * T_REF
-    t, waves = run_loop(corner, locked, stop, ref_start, pump_on, "cycles")
-    cycle_figures, cycle_errors, _ = lock_figures(t, waves, corner.vdd, preset["n_total"],
-                                                  settled=args.cycles, counted=args.cycles, static=static)
-    for key in ("count_errors", "counted_periods", "sign_errors", "power_mw"):
-        figures[key] = cycle_figures[key]
-    figures["cycles_phase_error_ps"] = cycle_figures["phase_error_ps"]
-    figures["cycles_freq_error_ppm"] = cycle_figures["freq_error_ppm"]
-    return figures, shown
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
-    parser.add_argument("--phase-error", type=float, default=2e-9, help="initial detector error, s (feedback late)")
-    parser.add_argument("--periods", type=int, default=75, help="reference periods after the first reference edge")
-    parser.add_argument("--cycles", type=int, default=10, help="reference cycles of the transistor run started in lock")
-    parser.add_argument("--nudge", type=float, default=100e-12, help="phase step of the ten-cycle run from the settled phase, s")
-    parser.add_argument("--whole", action="store_true", help="every block on transistors for the whole settling")
+    parser.add_argument("--phase-error", type=float, default=0.5e-9, help="reference phase step, s (feedback late)")
+    parser.add_argument("--periods", type=int, default=40, help="reference periods from the step edge on")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
     parser.add_argument("--plot", type=Path, default=os.environ.get("GRAINCLK_PLOT") or None)
     args = parser.parse_args(argv)
-    for path in (VVP, SETTLE_VVP):
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing: run make rtl")
+    if not VVP.is_file():
+        raise SimulationError(f"{VVP} is missing: run make rtl")
 
     corner = Corner.from_environment()
     preset = loop_preset(corner, args.n_int, args.f_frac)
@@ -431,16 +425,19 @@ def main(argv=None):
         print_figure(f"preset_{key}", preset[key])
     print_figure("preset_ring_gf", preset["ring_state"]["ring_gf"])
     print_figure("preset_error_ppm", preset["preset_error_ppm"])
+    print_figure("pump_unit_ua", preset["pump_unit"] * 1e6)
+    print_figure("pump_unit_locked_ua", preset["pump_unit_locked"] * 1e6)
+    print_figure("static_offset_ps", preset["static"] * 1e12)
 
-    result = whole_loop(corner, preset, args) if args.whole or args.trial else two_runs(corner, preset, args)
+    result = whole_loop(corner, preset, args)
     if result is None:
         return 0
     figures, shown = result
     for name, value in figures.items():
         print_figure(name, value)
     if args.plot:
-        run = "whole transistor loop" if args.whole else "settling run, fitted ring and divider"
-        plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset, f"{run}, {os.environ.get('SIGNOFF_CORNER', '')}")
+        plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset,
+                  f"whole transistor loop, {os.environ.get('SIGNOFF_CORNER', '')}")
     return 0
 
 
@@ -452,8 +449,11 @@ def plot_lock(path, time, waves, errors, reference, predicted, preset, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time * 1e9, waves["vctrl"], lw=0.6)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(reference * 1e9, errors * 1e12, "o-", ms=3, label="transistors")
-    bottom.plot(reference * 1e9, predicted * 1e12, "--", label="model")
+    # The edges before the pump turns on are the datapath's start-up, not the loop's.
+    shown = slice(PUMP_ON_EDGE, None)
+    bottom.plot(reference[shown] * 1e9, errors[shown] * 1e12, "o-", ms=3, label="transistors")
+    bottom.plot(reference[shown] * 1e9, predicted[shown] * 1e12, "--", label="model")
+    bottom.axvline(reference[STEP_EDGE] * 1e9, color="0.6", lw=0.8, ls=":")
     bottom.set_ylabel("detector error (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.legend()

@@ -61,10 +61,15 @@ class Loop:
     c1: float = C1
     c2: float = C2
     f_ref: float = F_REF
+    delay: float = 0.0          # divided edge from the ring to the detector, s
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
-            setattr(self, field.name, _positive(field.name, getattr(self, field.name)))
+            if field.name != "delay":
+                setattr(self, field.name, _positive(field.name, getattr(self, field.name)))
+        self.delay = float(self.delay)
+        if not 0 <= self.delay < 1 / self.f_ref:
+            raise ValueError(f"the loop delay must lie within one reference period, not {self.delay} s")
 
     @property
     def f_out(self):
@@ -78,11 +83,12 @@ class Loop:
 
     def open_loop(self, frequency, sampled=True):
         """Loop gain. Sampled, it is the exact per-period loop at the reference rate,
-        otherwise the continuous loop with half a reference period of delay."""
+        otherwise the continuous loop with half a reference period of delay. Both hold
+        the loop's own delay."""
         if sampled:
             return self._sampled(frequency, closed=False)
         s = 2j * math.pi * np.asarray(frequency, float)
-        delay = np.exp(-s / (2 * self.f_ref))
+        delay = np.exp(-s * (1 / (2 * self.f_ref) + self.delay))
         return self.icp / (2 * math.pi) * self.impedance(s) * 2 * math.pi * self.kvco / s / self.n_total * delay
 
     def closed_loop(self, frequency, sampled=True):
@@ -153,14 +159,25 @@ class Loop:
         kick = np.array([0.0, self.icp / self.c2, 0.0])
         return transition, kick
 
+    def sampled_update(self):
+        """Transition over one reference period, and the state gained per second of
+        detector error, for the state taken where each divided edge leaves the ring.
+
+        That point lies one loop delay before the reference edge, so the advance in
+        the state is what the detector sees at the next edge. The pump charge arrives
+        at the edge and then runs for the period less the delay.
+        """
+        transition, kick = self.discrete()
+        rest, _ = self.propagate(1 / self.f_ref - self.delay)
+        return transition, rest @ kick
+
     def _transfer(self, closed):
         """Numerator and denominator in z of the advance over the detector error (open)
         or over a disturbance of it (closed)."""
-        transition, kick = self.discrete()
+        transition, drive = self.sampled_update()
         observe = np.array([0.0, 0.0, 1.0])
-        matrix = transition @ (np.eye(3) - np.outer(kick, observe)) if closed else transition
-        numerator, denominator = scipy.signal.ss2tf(matrix, (transition @ kick)[:, None], observe[None, :],
-                                                    np.zeros((1, 1)))
+        matrix = transition - np.outer(drive, observe) if closed else transition
+        numerator, denominator = scipy.signal.ss2tf(matrix, drive[:, None], observe[None, :], np.zeros((1, 1)))
         return numerator[0], denominator
 
     def _sampled(self, frequency, closed):
@@ -200,26 +217,48 @@ class Loop:
         given deviations of the C1 and vctrl voltages from their settled values.
 
         The pump pulse lasts as long as the error, and the filter and ring are stepped
-        exactly over each substep with the pump current held.
+        exactly over each substep with the pump current held. With a loop delay, each
+        edge's error is the advance one delay before it, and the substep holding that
+        point is split there. The given state is taken one delay before the first edge.
         """
-        dt = 1 / (self.f_ref * substeps)
-        transition, drive = self.propagate(dt)
-        transition = transition.tolist()
-        drive = drive.tolist()
+        period = 1 / self.f_ref
+        dt = period / substeps
+        pieces = [(j * dt, dt) for j in range(substeps)]
+        observe_after = substeps - 1
+        if self.delay:
+            launch = period - self.delay
+            j = min(int(launch // dt), substeps - 1)
+            head = launch - j * dt
+            if head > 0:
+                pieces[j:j + 1] = [piece for piece in ((j * dt, head), (launch, dt - head)) if piece[1] > 0]
+                observe_after = j
+            else:
+                observe_after = j - 1
+        matrices = {}
+        for length in {length for _, length in pieces} | {self.delay}:
+            transition, drive = self.propagate(length)
+            matrices[length] = (transition.tolist(), drive.tolist())
 
         state = [float(filter_state[0]), float(filter_state[1]), 0.0]
+        observed = state[2]
+        if self.delay:
+            transition, _ = matrices[self.delay]
+            state = [sum(transition[row][col] * state[col] for col in range(3)) for row in range(3)]
         errors = np.empty(periods)
         for k in range(periods):
-            error = -step - state[2]
+            error = -step - observed
             errors[k] = error
             direction = math.copysign(self.icp, error)
-            for j in range(substeps):
-                current = direction * min(max((abs(error) - j * dt) / dt, 0.0), 1.0)
+            for index, (start, length) in enumerate(pieces):
+                transition, drive = matrices[length]
+                current = direction * min(max((abs(error) - start) / length, 0.0), 1.0)
                 state = [
                     transition[row][0] * state[0] + transition[row][1] * state[1]
                     + transition[row][2] * state[2] + drive[row] * current
                     for row in range(3)
                 ]
+                if index == observe_after:
+                    observed = state[2]
         return errors
 
     def settling_time(self, step, limit, periods=400):
@@ -304,7 +343,8 @@ def nominal_band_table(bands=16, kvco_rel=KVCO_REL, low=0.47e9, high=1.06e9, poi
             for band, centre in enumerate(centres)}
 
 
-def word_loop(bands, n, fraction, band=None, pump_unit=PUMP_UNIT, resistance=RESISTANCE, c1=C1, c2=C2, f_ref=F_REF):
+def word_loop(bands, n, fraction, band=None, pump_unit=PUMP_UNIT, resistance=RESISTANCE, c1=C1, c2=C2, f_ref=F_REF,
+              delay=0.0):
     """Band, vctrl and Loop at a word. The band is chosen at the search vctrl unless given."""
     n, fraction = _word(n, fraction)
     n_total = n + fraction / MODULUS
@@ -312,7 +352,7 @@ def word_loop(bands, n, fraction, band=None, pump_unit=PUMP_UNIT, resistance=RES
     if band is None:
         band = bands.choose(target)
     vctrl = bands.vctrl(band, target)
-    loop = Loop(bands.kvco(band, vctrl), n * pump_unit, n_total, resistance, c1, c2, f_ref)
+    loop = Loop(bands.kvco(band, vctrl), n * pump_unit, n_total, resistance, c1, c2, f_ref, delay)
     return band, vctrl, loop
 
 
@@ -629,6 +669,10 @@ def band_change_sweep(band_table, words=None, **loop_options):
 
 # FRACTIONAL SPUR
 
+TAP_MAX = 31
+FINE_MAX = 63
+
+
 @dataclasses.dataclass
 class Dtc:
     """DTC after calibration: the rest of its error against code.
@@ -667,15 +711,17 @@ def dtc_errors(n, fraction, dtc, cycles, f_ref=F_REF):
     fine steps, split into a coarse tap floor(c / K) and a fine count
     floor(c - K floor(c / K) + 1/2), the nearest step with halves rounded up. No error
     is carried from one edge to the next.
+
+    A code of 32 taps or more takes tap 31 and leaves the rest to the fine count,
+    which clamps at 63, as grainclk_frac does. A line shorter than the output period
+    therefore stops at its last code and the edges that ask for more arrive early.
     """
     n, fraction = _word(n, fraction)
     period_out = 1 / ((n + fraction / MODULUS) * f_ref)
     residue = residues(fraction, cycles)
     code = residue * period_out * (1 + dtc.gain_error) / dtc.fine_step
-    tap = np.floor(code / dtc.fine_per_coarse).astype(int)
-    if tap.max() > 31:
-        raise ValueError(f"N={n}, F={fraction}: the DTC code passes its last coarse tap")
-    fine = np.floor(code - tap * dtc.fine_per_coarse + 0.5).astype(int)
+    tap = np.minimum(np.floor(code / dtc.fine_per_coarse), TAP_MAX).astype(int)
+    fine = np.minimum(np.floor(code - tap * dtc.fine_per_coarse + 0.5), FINE_MAX).astype(int)
     delay = (dtc.fine_step * (tap * dtc.fine_per_coarse + fine)
              + dtc.coarse_inl[tap] + dtc.fine_inl[fine])
     return delay - residue * period_out
@@ -781,9 +827,9 @@ def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, steps=LMS_STEPS, l
         raise ValueError(f"every gear needs a positive step, not {steps}")
     if cycles < 4:
         raise ValueError("LMS needs four cycles or more")
-    transition, kick = loop.discrete()
+    transition, drive = loop.sampled_update()
     transition = transition.tolist()
-    kick = float(kick[1])
+    drive = drive.tolist()
     proportional, integral = (replica_loop or loop).replica_gains()
     noise = sampler_noise * np.random.default_rng(seed).standard_normal(cycles)
     residue = residues(fraction, cycles).tolist()
@@ -804,9 +850,8 @@ def dtc_lms(loop, fraction, fine_step, gain_start=GAIN_START, steps=LMS_STEPS, l
         error = code * fine_step - residue[k] / loop.f_out - state[2]
 
         # loop, one period
-        state[1] += kick * error
         state = [transition[row][0] * state[0] + transition[row][1] * state[1] + transition[row][2] * state[2]
-                 for row in range(3)]
+                 + drive[row] * error for row in range(3)]
 
         # regressor and update
         regressor = residue[k] - 0.5
@@ -861,25 +906,14 @@ JITTER_WORD = (19, 0xFFFF)      # 1.0 GHz
 LMS_WORD = (19, 0xF000)         # start word of the loop run
 
 
-def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0,
-                  temperature=27.0, gain_start=GAIN_START, **loop_options):
-    """Every model figure of the limits file for one corner's band table and DTC.
-
-    The spur is taken with the gain that the LMS learns from the logic's start, and
-    with the DTC's ratio K taken as learned exactly.
-    """
+def loop_figures(band_table, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0, temperature=27.0,
+                 **loop_options):
+    """Bandwidth, margin, noise crossing, jitter, hop, band change and lock figures."""
     bands = Bands(band_table)
-    dtc = dtc or Dtc()
     sweep = word_sweep(band_table, ring_dbc=ring_dbc, reference_dbc=reference_dbc, ring_corner=ring_corner,
                        **loop_options)
-
     band, _, loop = word_loop(bands, *JITTER_WORD, **loop_options)
     noise = jitter(loop, _ring_level(ring_dbc, band), reference_dbc, ring_corner, temperature)
-
-    _, _, loop = word_loop(bands, *LMS_WORD, **loop_options)
-    calibration = dtc_lms(loop, LMS_WORD[1], dtc.fine_step, gain_start)
-    learned = dataclasses.replace(dtc, gain_error=calibration["dtc_gain_error_after_pct"] / 100)
-    spur = spur_sweep(band_table, learned, **loop_options)
 
     figures = {key: value for key, value in sweep.items() if key != "words"}
     figures.update({
@@ -890,14 +924,47 @@ def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFEREN
         "hop_settle_us": hop_sweep(band_table, **loop_options)["hop_settle_us"],
         "hop_band_change_us": band_change_sweep(band_table, **loop_options)["hop_band_change_us"],
         "lock_time_us": lock_sweep(band_table, **loop_options)["lock_time_us"],
+    })
+    return figures
+
+
+def calibration_figures(band_table, dtc=None, gain_start=GAIN_START, **loop_options):
+    """Gain errors before and after LMS at the loop run's start word, and its settling time."""
+    dtc = dtc or Dtc()
+    _, _, loop = word_loop(Bands(band_table), *LMS_WORD, **loop_options)
+    calibration = dtc_lms(loop, LMS_WORD[1], dtc.fine_step, gain_start)
+    return {name: calibration[name] for name in ("dtc_gain_error_before_pct", "dtc_gain_error_after_pct",
+                                                 "lms_settle_us")}
+
+
+def learned_dtc(dtc, calibration):
+    """The DTC with the gain that LMS ended on, and K taken as learned exactly."""
+    return dataclasses.replace(dtc, gain_error=calibration["dtc_gain_error_after_pct"] / 100)
+
+
+def spur_figures(band_table, dtc, **loop_options):
+    """Worst fractional spur over the spur words, its word and its offset."""
+    spur = spur_sweep(band_table, dtc, **loop_options)
+    return {
         "spur_dbc": spur["spur_dbc"],
         "spur_word_n": spur["word"][0],
         "spur_word_f": spur["word"][1],
         "spur_offset_mhz": spur["offset_hz"] / 1e6,
-        "dtc_gain_error_before_pct": calibration["dtc_gain_error_before_pct"],
-        "dtc_gain_error_after_pct": calibration["dtc_gain_error_after_pct"],
-        "lms_settle_us": calibration["lms_settle_us"],
-    })
+    }
+
+
+def model_figures(band_table, dtc=None, ring_dbc=RING_DBC, reference_dbc=REFERENCE_DBC, ring_corner=0.0,
+                  temperature=27.0, gain_start=GAIN_START, **loop_options):
+    """Every model figure of the limits file for one corner's band table and DTC.
+
+    The spur is taken with the gain that the LMS learns from the logic's start, and
+    with the DTC's ratio K taken as learned exactly.
+    """
+    dtc = dtc or Dtc()
+    figures = loop_figures(band_table, ring_dbc, reference_dbc, ring_corner, temperature, **loop_options)
+    calibration = calibration_figures(band_table, dtc, gain_start, **loop_options)
+    figures.update(calibration)
+    figures.update(spur_figures(band_table, learned_dtc(dtc, calibration), **loop_options))
     return figures
 
 

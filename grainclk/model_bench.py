@@ -250,18 +250,70 @@ def dtc_line(delays, taps):
     }
 
 
+# LOOP DELAY
+
+# Only the divide bench measures the divider's clock-to-output delay through its
+# retimer, and it is too long to run here. Its div_delay_ps at ff_m40C_1v89 (126 ps)
+# stands in at every corner. The slower corners were not run, and each 100 ps
+# missing costs about 0.1 deg at a 2.7 MHz crossover.
+DIVIDER_DELAY = 126e-12
+DTC_MID_CODE = (16, 0)
+
+
+def loop_delay(delays, divider_delay=DIVIDER_DELAY):
+    """Delay (s) of a divided edge from the ring to the detector: the divider and the
+    DTC at the middle of its line."""
+    if DTC_MID_CODE not in delays:
+        raise measure.MeasureError(f"no delay for code {DTC_MID_CODE}")
+    return delays[DTC_MID_CODE] + divider_delay
+
+
 # MODEL
 
-def model_figures(table, unit, filter_rc, dtc):
-    """Figures of the model for one corner's measurements."""
+LOOP_FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "pm_min_half_period_deg", "words_outside_window",
+                "hop_settle_us", "hop_band_change_us", "lock_time_us")
+CALIBRATION_FIGURES = ("dtc_gain_error_before_pct", "dtc_gain_error_after_pct", "lms_settle_us")
+NOISE_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_reference_ps", "jitter_resistor_ps", "ring_dbc_1mhz",
+                 "ring_corner_khz", "reference_floor_dbc", "pump_floor_dbc", "edge_floor_dbc", "filter_noise_kohm",
+                 "noise_crossing_mhz")
+SPUR_FIGURES = ("spur_dbc", "spur_word_n", "spur_word_f", "spur_offset_mhz")
+BENCH_ERRORS = (SimulationError, measure.MeasureError, ValueError)
+
+
+def loop_options(unit, filter_rc, delay=0.0):
     resistance, c1, c2 = filter_rc
-    options = {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2}
-    figures = model.model_figures(table, dtc, **options)
-    names = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "noise_crossing_mhz", "hop_settle_us", "hop_band_change_us",
-             "lock_time_us", "spur_dbc", "spur_word_n", "spur_word_f", "spur_offset_mhz",
-             "dtc_gain_error_before_pct", "dtc_gain_error_after_pct", "lms_settle_us",
-             "pm_min_half_period_deg", "words_outside_window")
-    return {name: figures[name] for name in names}
+    return {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2, "delay": delay}
+
+
+def loop_figures(table, options):
+    """Bandwidth, margin, hop and lock figures of the model. Noise comes from the noise runs."""
+    figures = model.loop_figures(table, **options)
+    return {name: figures[name] for name in LOOP_FIGURES}
+
+
+class Report:
+    """Figures printed as each group is done, and the names that could not be given."""
+
+    def __init__(self):
+        self.missing = []
+
+    def print(self, figures):
+        for name, value in figures.items():
+            if math.isfinite(value):
+                print_figure(name, value)
+            else:
+                self.missing.append(name)
+
+    def group(self, names, compute):
+        """Print what compute returns. If it fails, its names are missing and None is returned."""
+        try:
+            figures = compute()
+        except BENCH_ERRORS as error:
+            print(f"model: no {', '.join(names)}: {error}", file=sys.stderr, flush=True)
+            self.missing.extend(names)
+            return None
+        self.print(figures)
+        return figures
 
 
 def main():
@@ -282,11 +334,16 @@ def main():
     # Both runs read code 0 on the same pulses, so they must agree on it.
     if abs(first[(0, 0)] - second[(0, 0)]) > 0.1e-12:
         raise measure.MeasureError(f"the DTC runs disagree on code 0: {first[(0, 0)]:.6g} and {second[(0, 0)]:.6g} s")
-    line = dtc_line({**first, **second}, taps)
+    delays = {**first, **second}
+    line = dtc_line(delays, taps)
     dtc = model.Dtc(line["fine_step"], line["fine_per_coarse"], line["coarse_inl"], line["fine_inl"])
     unit = pump_unit(up, down)
-    figures = model_figures(table, unit, filter_rc, dtc)
-    figures.update({
+    delay = loop_delay(delays)
+    options = loop_options(unit, filter_rc, delay)
+    report = Report()
+
+    # BLOCKS
+    report.print({
         "pump_unit_ua": unit * 1e6,
         "pump_mismatch_pct": 200 * (up - down) / (up + down),
         "filter_r_kohm": filter_rc[0] / 1e3,
@@ -301,18 +358,28 @@ def main():
         "dtc_fine_check_ps": line["fine_check_error"] * 1e12,
         "dtc_tree_top_ps": line["tree_top"] * 1e12,
         "dtc_tree_all_ps": line["tree_all"] * 1e12,
+        "dtc_mid_delay_ns": delays[DTC_MID_CODE] * 1e9,
+        "loop_delay_ns": delay * 1e9,
     })
+
+    # LOOP AND CALIBRATION
+    # The spur comes last, so a failure there costs no other figure.
+    report.group(LOOP_FIGURES, lambda: loop_figures(table, options))
+    calibration = report.group(CALIBRATION_FIGURES, lambda: model.calibration_figures(table, dtc, **options))
+
     # NOISE
     # Jitter and noise crossing from device noise and the ring's sensitivity at this corner.
-    figures.update(noise.model_figures(corner, table, unit, filter_rc))
+    report.group(NOISE_FIGURES, lambda: noise.model_figures(corner, table, unit, filter_rc, delay=delay))
 
-    # A figure that is not a number fails the bench after the others are printed.
-    missing = [name for name, value in figures.items() if not math.isfinite(value)]
-    for name, value in figures.items():
-        if name not in missing:
-            print_figure(name, value)
-    if missing:
-        raise measure.MeasureError(f"no finite value for {', '.join(missing)}")
+    # SPUR
+    if calibration is None:
+        report.missing.extend(SPUR_FIGURES)
+    else:
+        learned = model.learned_dtc(dtc, calibration)
+        report.group(SPUR_FIGURES, lambda: model.spur_figures(table, learned, **options))
+
+    if report.missing:
+        raise measure.MeasureError(f"no finite value for {', '.join(report.missing)}")
     return 0
 
 

@@ -433,7 +433,7 @@ def header_temperature(header):
 
 # MODEL FIGURES
 
-def model_figures(corner, table, unit, filter_rc, f_ref=50e6):
+def model_figures(corner, table, unit, filter_rc, f_ref=50e6, delay=0.0):
     """Jitter and noise crossing from device noise at this corner, for the model bench.
 
     The ring is run at the band and vctrl of the jitter word. Its level is used for
@@ -441,7 +441,7 @@ def model_figures(corner, table, unit, filter_rc, f_ref=50e6):
     word. The curves are written to phase_noise.json in the run folder.
     """
     resistance, c1, c2 = filter_rc
-    options = {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2}
+    options = {"pump_unit": unit, "resistance": resistance, "c1": c1, "c2": c2, "delay": delay}
     band, vctrl, loop = model.word_loop(model.Bands(table), *model.JITTER_WORD, **options)
     code = model.JITTER_WORD[0]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

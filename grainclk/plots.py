@@ -116,17 +116,19 @@ def plot_lock(run, path, corner="tt_27C_1v80"):
         raise PlotError(f"{wave} is missing")
     try:
         # the comparison model takes the pump, filter and Kvco the run measured at its corner
-        preset = {"band": int(figures["preset_band"]), "kvco": figures["model_kvco_mhz_per_v"] * 1e6,
+        preset = {"band": int(figures["preset_band"]), "kvco_secant": figures["model_kvco_mhz_per_v"] * 1e6,
                   "n_int": n_int, "f_frac": f_frac, "n_total": n_int + f_frac / 65536,
-                  "pump_unit": figures["model_pump_unit_ua"] * 1e-6,
+                  "pump_unit_locked": figures["model_pump_unit_ua"] * 1e-6,
                   "filter": (figures["model_filter_r_kohm"] * 1e3, figures["model_filter_c1_pf"] * 1e-12,
                              figures["model_filter_c2_pf"] * 1e-12)}
+        static = figures["static_offset_ps"] * 1e-12
+        delay = figures["loop_delay_ns"] * 1e-9
     except KeyError as error:
         raise PlotError(f"{folder / 'command.log'} has no {error.args[0]}") from None
     time, waves = loop.read_waves(folder / "loop", loop.LOOP_WAVES)
-    _, errors, reference = loop.lock_figures(time, waves, vdd_of(corner), preset["n_total"])
-    loop_model = loop.comparison_model(preset, preset["kvco"])
-    _, predicted = loop.model_agreement(loop_model, errors, reference, time, waves)
+    _, errors, reference = loop.lock_figures(time, waves, vdd_of(corner), preset["n_total"], static=static)
+    loop_model = loop.comparison_model(preset, delay)
+    _, predicted = loop.model_agreement(loop_model, errors, reference, time, waves, static)
     label = f"loop_whole bench at {corner}, every block on transistors (schematic), against the model"
     loop.plot_lock(path, time, waves, errors, reference, predicted, preset, label)
 
@@ -142,7 +144,7 @@ def main(argv=None):
     parser.add_argument("--oscillator", nargs=3, metavar="RUN", type=Path,
                         default=[ROOT / "build" / "signoff" / f"oscillator-{corner[:2]}" for corner in CORNERS],
                         help="oscillator bench run folders at tt, ss and ff")
-    parser.add_argument("--lock", type=Path, default=ROOT / "build" / "signoff" / "loop_whole-tt",
+    parser.add_argument("--lock", type=Path, default=ROOT / "build" / "signoff" / "loop_whole-tt-19-0xF000",
                         help="loop_whole run folder at tt")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)

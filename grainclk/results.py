@@ -4,8 +4,8 @@
 
 The table lists every row of the locked limits in their order, with the worst
 figure and its corner as signoff printed them, and the run each figure came
-from: a block bench on transistors, the whole transistor loop, the two-run
-form, the model fitted to block runs, the RTL or the logic's flow.
+from: a block bench on transistors, the whole transistor loop, the model
+fitted to block runs, the RTL or the logic's flow.
 """
 
 import argparse
@@ -28,19 +28,10 @@ SOURCES = {
     "delay": "delay bench, transistors",
     "sampler": "sampler bench, transistors",
     "model": "model fitted to block runs at the corner",
-    "loop": "loop bench, two-run form (fitted ring and divider, then ten cycles on transistors)",
     "loop_whole": "loop_whole bench, every block on transistors",
     "logic": "logic bench, RTL in Icarus around a behavioural loop",
     "flow": "flow bench, OpenROAD on sky130hd",
     "dtc": "LVS of the drawn DTC",
-}
-ROW_SOURCES = {
-    "lock_frequency": "loop bench, two-run form: settling run with a fitted ring and divider",
-    "lock_phase": "loop bench, two-run form: settling run with a fitted ring and divider",
-    "model_agreement": "loop bench, two-run form: settling run against the model of the corner",
-    "lock_count": "loop bench, two-run form: ten cycles on transistors",
-    "lock_sign": "loop bench, two-run form: ten cycles on transistors",
-    "power": "loop bench, two-run form: ten cycles on transistors",
 }
 NO_CORNERS = ("logic", "flow")
 
@@ -80,7 +71,7 @@ def netlists(path):
 
 def source(spec, kinds):
     bench = spec["figure"].split(".")[0]
-    text = ROW_SOURCES.get(spec["name"]) or SOURCES.get(bench, f"{bench} bench")
+    text = SOURCES.get(bench, f"{bench} bench")
     netlist = kinds.get(spec["name"])
     if bench not in ("model",) + NO_CORNERS and netlist:
         text += " (" + " and ".join(sorted(netlist)) + ")"

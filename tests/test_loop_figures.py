@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from grainclk import loop, measure
+from grainclk import loop, measure, rtl
 
 VDD = 1.8
 
@@ -55,7 +55,7 @@ def test_locked_loop_figures():
     assert figures["freq_error_ppm"] < 20
     assert figures["phase_error_ps"] == pytest.approx(30, abs=1)
     assert figures["count_errors"] == 0
-    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["loop_power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
 def test_wrong_ratio_on_the_bus_is_counted():
@@ -68,21 +68,6 @@ def test_phase_error_sign_follows_the_feedback():
     time, waves, n_total = locked_waves(error=-70e-12)
     _, errors, _ = loop.lock_figures(time, waves, VDD, n_total, settled=10, counted=8)
     assert np.median(errors) == pytest.approx(-70e-12, abs=2e-12)
-
-
-def test_settled_frequency_from_the_fitted_ring():
-    n_total = 19.9375
-    time = np.arange(0, 20 * loop.T_REF, 50e-12)
-    target = n_total * loop.F_REF
-    table = [(0.5, target * 0.9), (1.0, target * 1.1)]
-    waves = {"ref_in": square(time, np.arange(1, 20) * loop.T_REF, 10e-9),
-             "fb": square(time, np.arange(1, 20) * loop.T_REF, 4e-9),
-             "vctrl": np.full_like(time, 0.75)}
-    figures, _, _ = loop.settled_figures(time, waves, VDD, table, n_total)
-    assert figures["freq_error_ppm"] < 1
-    waves["vctrl"] = np.full_like(time, 0.75 + 0.0005)
-    figures, _, _ = loop.settled_figures(time, waves, VDD, table, n_total)
-    assert figures["freq_error_ppm"] == pytest.approx(200, rel=0.02)
 
 
 def test_too_short_a_record_fails():
@@ -112,8 +97,23 @@ def test_pump_signs_against_the_static_error(static):
     assert figures["sign_errors"] == 8
 
 
-def test_fitted_gain_is_the_segment_slope():
-    table = [(0.5, 800e6), (0.6, 850e6), (0.7, 920e6)]
-    assert loop.fitted_gain(table, 0.55) == pytest.approx(500e6)
-    assert loop.fitted_gain(table, 0.65) == pytest.approx(700e6)
-    assert loop.fitted_gain(table, 0.75) == pytest.approx(700e6)
+def test_static_offset_at_the_nearest_code():
+    offsets = [-10e-12, -20e-12, -30e-12, 30e-12, 20e-12, 10e-12]
+    assert loop.static_offset(offsets, 19, 0.85) == pytest.approx(20e-12)
+    assert loop.static_offset(offsets, 18, 1.025) == pytest.approx(25e-12)
+    assert loop.static_offset(offsets, 11, 0.5) == pytest.approx(-10e-12)
+
+
+def test_start_window_holds_the_first_governed_edge():
+    for n_total in (10.99, 19.9375):
+        window = loop.start_window(n_total)
+        assert window > 5e-9 + (loop.PUMP_ON_EDGE + 1) * (n_total + 1) / (n_total * loop.F_REF)
+
+
+def test_logic_power_needs_the_present_rtl(tmp_path):
+    path = tmp_path / "logic_power.txt"
+    assert loop.logic_power_mw(path) is None
+    path.write_text("# made by make flow\nrtl_digest = 0000\npower_mw = 0.8\n")
+    assert loop.logic_power_mw(path) is None
+    path.write_text(f"# made by make flow\nrtl_digest = {rtl.digest()}\npower_mw = 0.8\n")
+    assert loop.logic_power_mw(path) == pytest.approx(0.8)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -65,6 +66,60 @@ def test_loop_rejects_garbled_parameters(field, value):
         model.Loop(**parameters)
 
 
+@pytest.mark.parametrize("delay", [math.nan, -1e-12, 20e-9, math.inf])
+def test_loop_rejects_a_delay_outside_the_period(delay):
+    with pytest.raises(ValueError):
+        model.Loop(450e6, 95e-6, 20.0, delay=delay)
+
+
+# LOOP DELAY
+
+def test_delay_lowers_the_margin_by_its_phase_at_crossover():
+    delay = 4.5e-9
+    plain = nominal_loop()
+    late = dataclasses.replace(plain, delay=delay)
+
+    # The continuous loop keeps its crossover and loses exactly omega_c T_d.
+    frequency, margin = plain.crossover(sampled=False)
+    late_frequency, late_margin = late.crossover(sampled=False)
+    assert late_frequency == pytest.approx(frequency, rel=1e-9)
+    assert margin - late_margin == pytest.approx(math.degrees(2 * math.pi * frequency * delay), abs=1e-6)
+
+    # The sampled loop loses most of it. Part of the delay falls inside the
+    # sampling lag that the exact loop already holds.
+    frequency, margin = plain.crossover()
+    lost = margin - late.crossover()[1]
+    expected = math.degrees(2 * math.pi * frequency * delay)
+    assert expected == pytest.approx(4.26, abs=0.01)
+    assert 0.5 * expected < lost < expected
+
+
+def test_sampled_delay_is_the_aliased_continuous_delay():
+    """Charge kicks at the edges make the sampled gain the sum of the continuous
+    gain, delay included, over every image of the reference."""
+    delay = 4.5e-9
+    loop = dataclasses.replace(nominal_loop(), delay=delay)
+    frequency = 2.7e6
+    images = frequency + model.F_REF * np.arange(-100000, 100001)
+    s = 2j * math.pi * images
+    continuous = loop.icp * loop.impedance(s) * loop.kvco / (s * loop.n_total) * np.exp(-s * delay)
+    assert loop.open_loop(frequency) == pytest.approx(continuous.sum(), rel=1e-6)
+
+
+def test_zero_delay_leaves_the_loop_unchanged():
+    loop = nominal_loop()
+    assert loop.delay == 0
+    explicit = dataclasses.replace(loop, delay=0.0)
+    assert np.array_equal(loop.phase_step(2e-9, 50), explicit.phase_step(2e-9, 50))
+    assert loop.crossover() == explicit.crossover()
+
+
+def test_word_loop_carries_the_delay():
+    bands = model.Bands(model.nominal_band_table())
+    _, _, loop = model.word_loop(bands, 14, 0x8000, delay=4e-9)
+    assert loop.delay == 4e-9
+
+
 # STEP RESPONSE
 
 def test_phase_step_agrees_with_linear_model():
@@ -75,6 +130,15 @@ def test_phase_step_agrees_with_linear_model():
         assert model.agreement_pct(pulses, linear) < 2
         assert abs(pulses[-1]) < 0.01 * step
     assert loop.settling_time(2e-9, 20e-12) < 2e-6
+
+
+@pytest.mark.parametrize("delay", [4.5e-9, 5e-9])
+def test_phase_step_with_delay_agrees_with_linear_model(delay):
+    loop = dataclasses.replace(nominal_loop(), delay=delay)
+    for step in (50e-12, 2e-9):
+        pulses = loop.phase_step(step, 100)
+        assert model.agreement_pct(pulses, loop.linear_step(step, 100)) < 2
+        assert pulses[0] == -step
 
 
 def test_agreement_known_values():
@@ -347,9 +411,40 @@ def test_garbled_error_sequence_fails():
         model.spur(nominal_loop(), [1e-12, 0.0])
 
 
-def test_dtc_past_its_last_tap_fails():
-    with pytest.raises(ValueError):
-        model.fractional_spur(nominal_loop(10, 0xF000), 10, 0xF000, model.Dtc(fine_step=1.5e-12))
+def clamp_errors(code, fine_per_coarse=20.0):
+    """Error in fine steps of the edge at r = 1/2 whose code is `code` fine steps."""
+    n, fraction = 10, 0x8000
+    period_out = 1 / ((n + fraction / model.MODULUS) * model.F_REF)
+    dtc = model.Dtc(fine_step=period_out / (2 * code), fine_per_coarse=fine_per_coarse)
+    return model.dtc_errors(n, fraction, dtc, 2)[1] / dtc.fine_step
+
+
+def test_code_past_the_last_tap_holds_tap_31():
+    # 32 taps and 10.3 steps: tap 31 and the 30.3 steps left, rounded.
+    assert clamp_errors(32 * 20 + 10.3) == pytest.approx(-0.3, abs=1e-9)
+    # 31 taps and 70 steps: the fine count clamps at 63.
+    assert clamp_errors(31 * 20 + 70) == pytest.approx(-7.0, abs=1e-9)
+    assert clamp_errors(31 * 20 + 62.6) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_dtc_shorter_than_the_period_still_gives_a_spur():
+    n, fraction = 10, 0xF000
+    loop = nominal_loop(n, fraction)
+    period_out = 1 / loop.f_out
+    short = model.Dtc(fine_step=1.5e-12, fine_per_coarse=33.0)
+    reach = short.fine_step * (31 * short.fine_per_coarse + 63)
+    assert reach < 0.9375 * period_out
+
+    errors = model.dtc_errors(n, fraction, short, 16)
+    residue = model.residues(fraction, 16)
+    held = residue * period_out > reach + short.fine_step
+    assert np.any(held)
+    assert errors[held] == pytest.approx(reach - residue[held] * period_out, rel=1e-9)
+    assert np.max(np.abs(errors[~held])) <= short.fine_step
+
+    level, offset = model.fractional_spur(loop, n, fraction, short)
+    assert math.isfinite(level) and offset > 0
+    assert level > model.fractional_spur(loop, n, fraction, model.Dtc(fine_step=2e-12))[0] + 10
 
 
 # DTC GAIN CALIBRATION

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from grainclk import model, model_bench
-from grainclk.blocks import Corner
+from grainclk.blocks import Corner, SimulationError
 from grainclk.measure import MeasureError
 
 
@@ -221,23 +221,108 @@ def test_dtc_inl_codes_cover_every_bit_once():
     assert len(first) == len(second) == 6
 
 
+# LOOP DELAY
+
+def test_loop_delay_is_the_mid_code_and_the_divider():
+    delays = {(0, 0): 1.5e-9, (16, 0): 2.7e-9}
+    assert model_bench.loop_delay(delays) == pytest.approx(2.7e-9 + model_bench.DIVIDER_DELAY)
+    assert model_bench.loop_delay(delays, divider_delay=0.0) == pytest.approx(2.7e-9)
+    with pytest.raises(MeasureError):
+        model_bench.loop_delay({(0, 0): 1.5e-9})
+
+
 # MODEL
 
-def test_model_figures_at_nominal_values():
+NOMINAL_FILTER = (model.RESISTANCE, model.C1, model.C2)
+
+
+def test_loop_figures_hold_the_delay():
     table = model.nominal_band_table()
-    nominal = (model.RESISTANCE, model.C1, model.C2)
-    dtc = model.Dtc(fine_step=3e-12, fine_per_coarse=33.0)
-    figures = model_bench.model_figures(table, model.PUMP_UNIT, nominal, dtc)
+    plain = model_bench.loop_figures(table, model_bench.loop_options(model.PUMP_UNIT, NOMINAL_FILTER))
+    late = model_bench.loop_figures(table, model_bench.loop_options(model.PUMP_UNIT, NOMINAL_FILTER, 4.5e-9))
     sweep = model.word_sweep(table)
-    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "noise_crossing_mhz"):
-        assert figures[name] == pytest.approx(sweep[name])
-    assert figures["hop_settle_us"] == pytest.approx(model.hop_sweep(table)["hop_settle_us"])
-    assert figures["dtc_gain_error_before_pct"] == pytest.approx(100 * (6500 * 3e-12 * 50e6 - 1))
-    assert abs(figures["dtc_gain_error_after_pct"]) < 0.5
-    assert figures["spur_dbc"] < -35
-    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
-    assert "jitter_ps" not in figures
-    assert all(np.isfinite(value) for value in figures.values())
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert plain[name] == pytest.approx(sweep[name])
+    assert plain["hop_settle_us"] == pytest.approx(model.hop_sweep(table)["hop_settle_us"])
+    assert plain["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert "noise_crossing_mhz" not in plain and "jitter_ps" not in plain
+    assert 1.5 < plain["pm_min_deg"] - late["pm_min_deg"] < 5
+    assert all(np.isfinite(value) for value in late.values())
+
+
+# WHOLE BENCH
+
+def short_line_delays(codes):
+    """Delays of a DTC of 50 ps taps and 1.8 ps fine steps, which reaches 1.66 ns of
+    the 2 ns that N = 10 asks for."""
+    weights = [1.8e-12 * (1 << bit) for bit in range(6)]
+    taps = 40e-12 + 50e-12 * np.arange(32)
+    every = dtc_delays(weights, taps)
+    return {code: every[code] for code in codes}, taps
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """The bench's main with every simulation replaced by known block figures."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, tmp_path / "run")
+    points, frequencies = flat_table()
+    monkeypatch.setattr(model_bench.Corner, "from_environment", classmethod(lambda cls: corner))
+    monkeypatch.setattr(model_bench, "dtc_inl_run", lambda corner, codes, name: short_line_delays(codes))
+    monkeypatch.setattr(model_bench, "bands_measured", lambda corner: model_bench.band_table(points, frequencies))
+    monkeypatch.setattr(model_bench, "pump_currents", lambda corner: (96e-6, 94e-6))
+    monkeypatch.setattr(model_bench, "filter_measured", lambda corner: NOMINAL_FILTER)
+    noise_figures = {name: 1.0 for name in model_bench.NOISE_FIGURES}
+    monkeypatch.setattr(model_bench.noise, "model_figures", lambda corner, table, unit, filter_rc, delay=0.0: noise_figures)
+    return monkeypatch
+
+
+def printed(text):
+    """Figures in the order printed."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+ROWS_BEFORE_SPUR = ("loop_delay_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg", "hop_settle_us", "lock_time_us",
+                    "dtc_gain_error_before_pct", "dtc_gain_error_after_pct", "jitter_ps", "noise_crossing_mhz")
+
+
+def test_bench_prints_a_spur_for_a_line_shorter_than_the_period(bench, capsys):
+    assert model_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    names = list(figures)
+    for name in ROWS_BEFORE_SPUR:
+        assert names.index(name) < names.index("spur_dbc")
+    assert figures["loop_delay_ns"] == pytest.approx(1.5 + 16 * 0.05 + model_bench.DIVIDER_DELAY * 1e9, abs=1e-3)
+    # The edges held at the last code set the worst spur, at N = 10.
+    assert figures["spur_word_n"] == 10
+    assert figures["spur_dbc"] > -35
+
+
+def test_spur_failure_loses_no_other_row(bench, capsys):
+    def fail(*args, **kwargs):
+        raise ValueError("no spur here")
+
+    bench.setattr(model_bench.model, "spur_figures", fail)
+    with pytest.raises(MeasureError, match="spur_dbc"):
+        model_bench.main()
+    captured = capsys.readouterr()
+    names = printed(captured.out)
+    assert set(ROWS_BEFORE_SPUR) <= set(names)
+    assert "spur_dbc" not in names
+    assert "no spur here" in captured.err
+
+
+def test_noise_failure_loses_only_its_rows(bench, capsys):
+    def fail(*args, **kwargs):
+        raise SimulationError("the ring deck failed")
+
+    bench.setattr(model_bench.noise, "model_figures", fail)
+    with pytest.raises(MeasureError, match="jitter_ps"):
+        model_bench.main()
+    names = printed(capsys.readouterr().out)
+    assert {"bw_min_mhz", "pm_min_deg", "dtc_gain_error_after_pct", "spur_dbc"} <= set(names)
+    assert "jitter_ps" not in names and "noise_crossing_mhz" not in names
 
 
 # BENCH DECKS

@@ -31,7 +31,7 @@ def test_every_row_in_the_order_of_the_limits(tmp_path):
     logic = next(line for line in lines if line.startswith("| logic_bench "))
     assert "ss_125C_1v71" not in logic
     count = next(line for line in lines if line.startswith("| lock_count "))
-    assert "ten cycles on transistors" in count
+    assert "loop_whole bench, every block on transistors" in count
 
 
 def test_missing_row_fails(tmp_path):

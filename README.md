@@ -38,8 +38,10 @@ ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf -->
 Two commands do the whole set-up on a machine with the project's tools:
 
 - `make run` runs the main job: the whole closed loop on transistors at the
-  typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) from
-  a 0.5 ns phase step, prints its lock figures and writes
+  typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) or
+  at the word given as `make run N=10 F=0xE000`. The loop rests for six
+  reference periods with the pump at code N, takes a 0.5 ns phase step and
+  runs 40 periods after it. The command prints its lock figures and writes
   `doc/plots/lock_transient.png`. It takes about an hour.
 - `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
   whole sign-off on every configuration in signoff/, and prints the list of

@@ -45,7 +45,7 @@ Schematic, one nominal sample, each figure from the run folder build/signoff/cro
 | detector | static_phase_error (ps) | at most 100 | 14.5 | 27.3 | 29.1 | 10.2 |
 | clock | duty_low (%) | at least 45 | 48.73 | 49.34 | 49.89 | 50.00 |
 | clock | duty_high (%) | at most 55 | 48.76 | 49.34 | 49.91 | 50.02 |
-| divide | divider_ratios (wrong periods) | 0 | 1 of 88 | 0 of 88 | not run | not run |
+| divide | divider_ratios (wrong periods) | 0 | 1 of 88 (0 of 88 with the bench's run length fixed) | 0 of 88 | not run | not run |
 | dtc_steps | dtc_range (ns) | at least 2 | 3.969 | 2.896 | 3.146 | 3.048 |
 | dtc_steps | mean fine step (ps), for dtc_fine_step | at most 15 | 4.89 | 2.08 | 4.75 | 1.87 |
 | dtc_steps | fine span over the mean coarse step, for dtc_fine_span | at least 1 | 2.41 | 1.40 | 2.95 | 1.20 |
@@ -64,7 +64,7 @@ Other figures of the same runs:
 | DTC mean coarse step (ps) | 128.0 | 93.4 | 101.5 | 98.3 |
 | sampler offset with no trim (ps) | −116.4 | 44.1 | −53.3 | 43.1 |
 
-Every block works at every crossing it was run at, and every figure that was measured meets its row, except the divide bench at ss_m40C_1v71.
+Every block works at every crossing it was run at, and every figure that was measured meets its row. The divide bench missed one period at ss_m40C_1v71 until its run length was fixed.
 
 ## Miss: divide at ss_m40C_1v71
 
@@ -72,7 +72,7 @@ The divide bench counted 1 wrong period of 88 at ss_m40C_1v71 (87 periods checke
 
 The bench counts an entry whose period never came as wrong, and the 44th entry's period needs a 46th edge of out. The fastest-band run is sized for a 1.4 GHz band (905 cycles of 1/1.4 GHz, with 3 % spare), and at 1261.5 MHz that length holds about 840 ring cycles. The ratio list alone needs 835, and the periods before the first entry come on top. At ss_125C_1v71 the fastest band reaches 1364.8 MHz (oscillator bench), and the sign-off results record all 88 periods checked there. The run was made twice with the same figures, and the folder holds the second.
 
-The fix is in the bench, not in the divider: the fastest-band run should take its length from the band's measured period (or from a floor of about 1.2 GHz) in place of the fixed 1.4 GHz. The bench is not changed here, and the miss is listed in signoff/pending as crossing_divide_ss_m40C.
+The fix is in the bench, not in the divider: the fastest-band run is now sized for 1.2 GHz in place of 1.4 GHz, below the fastest band at every sign-off corner and crossing that was run. Rerun at ss_m40C_1v71 with that length (`signoff sim benches/crossings.toml divide --corner ss_m40C_1v71`, build/signoff/divide-ss_m40C), the bench checked all 88 periods and counted 0 wrong.
 
 ## Narrow fine span at tt with low passives
 

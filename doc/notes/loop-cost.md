@@ -141,3 +141,60 @@ ten-cycle runs start from its last period, where the mean vctrl lay 5.3 mV (ff)
 and 10.7 mV (ss) below the C1 node, so with the pump still off vctrl rose
 towards it and the ring ran 2,400 ppm (ff) and 2,800 ppm (ss) fast before the
 first correction. tt was not run.
+
+## Whole loop at every corner
+
+The two-run loop bench is retired, and every lock row reads loop_whole at
+every corner. A run now has three parts, each in its own folder under the
+corner's run folder:
+
+- the preset: band search on the ring alone, three 2 us check runs of the
+  ring one after the other, and beside them the DTC's steps, the pump at code
+  N (at the search vctrl and at the preset vctrl), the filter fit, the
+  detector deck for its static offset, and the bias operating point;
+- the start run, pump off and reference held low, which finds the first
+  feedback edges of the word (its length comes from the word, see
+  start_window in grainclk/loop.py);
+- the loop: two start-up edges, six periods at rest with the pump at code N,
+  the 0.5 ns step and the periods after it.
+
+First runs, 28 periods after the step (36.5 reference periods from the first
+reference edge), `signoff sim signoff/grainclk.toml loop_whole --corner ...`,
+schematic, with the three corners side by side and at times one or two model
+bench runs beside them (load average 3 to 10 on eight cores):
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| preset, wall time | 11.0 min | 10.5 min | 12.5 min |
+| start run, 78.5 ns | 6,166 points, 295 s | 5,466 points, 256 s | 6,962 points, 324 s |
+| loop, 739.7 ns | 57,066 points, 1,981 s | 50,380 points, 1,717 s | 64,504 points, 2,216 s |
+| per point | 34.7 ms | 34.1 ms | 34.3 ms |
+| whole bench, wall time | 49 min | 44 min | 55 min |
+
+The cost of a point is the same at every corner, and ff takes longer only
+because its faster edges take more points. The preset is over the budget's 5
+minutes: its three 2 us check runs must follow one another, because each
+corrects the vctrl of the next, and they are 2 us long because the band
+bank's open plates drift for microseconds (note "vco: open band-bank plates
+drift for microseconds"). Running the second check beside the first, 10 mV
+above it, was tried: the secant through two points both far from the target
+(the band search's reading is 1.0 % to 2.4 % off) left 55 to 733 ppm at the
+preset, against 3 to 8 ppm for the sequential form, so it was dropped.
+
+The rows need more periods than that: from the 0.5 ns step the comparison
+model at each corner's values needs 31 (tt), 34 (ss) and 36 (ff) periods
+before its last 16 meet 100 ppm, so the bench runs 40 periods after the step
+(48.5 from the first reference edge). With the reference placed 75 ps earlier
+than in the first runs (note "Model of the loop run"), same conditions:
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| preset, wall time | 9.4 min | 8.8 min | 9.8 min |
+| start run, 78.5 ns | 6,166 points, 5.0 min | 5,466 points, 4.0 min | 6,962 points, 6.0 min |
+| loop, 979.7 ns | 75,542 points, 2,935 s | 66,740 points, 2,494 s | 85,444 points, 3,258 s |
+| whole bench, wall time | 63.5 min | 54.5 min | 70.2 min |
+
+Every run is over the budget's 50 core-minutes a corner, by 5 to 20. The
+excess is the preset's three check runs and the 14 periods of start-up, rest
+and tail beyond the 16 that the rows read; the band plates' bias would cut the
+first, and nothing in this bench cuts the second.

@@ -172,3 +172,37 @@ worst over the last 16 periods (mean 91.2 ppm), 74.5 ps of detector error and
 0 count errors at tt_27C_1v80, so lock_typical_phase is met and
 lock_typical_frequency stays in the pending list. Its comparison against the
 model of the run's own pump, filter and Kvco (550 MHz/V) gave 34.4 %.
+
+## Attempt 4
+
+The review of the third landing found that the pump's code stepped to N only
+15 ns before the first governed edge, so the first corrections were lost and
+arrived late (design review U1). The loop now rests six reference periods
+with the pump at code N before the reference steps by 0.5 ns (note "Loop
+start-up in the transistor runs"), and the two-run form is retired, so the
+row reads loop_whole at every corner. The comparison model at each corner's
+values needs 31 (tt), 34 (ss) and 36 (ff) periods after the step before its
+last 16 meet 100 ppm, so the run lasts 40 periods after it.
+
+Run: loop_whole as committed (signoff sim, schematic), N = 19, F = 0xF000.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| freq_error_ppm, worst of the last 16 periods | 148.7 | 118.5 | 93.0 |
+| freq_error_mean_ppm | 53.1 | 68.3 | 41.3 |
+| phase_error_ps | 57.9 | 111.4 | 25.7 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 |
+| undershoot after the step, run and model | -142.4, -129.0 ps | -183.0, -170.5 ps | -120.1, -111.3 ps |
+| error at the last edge, run and model | -40.0, -23.5 ps | -87.6, -40.4 ps | -13.3, -6.6 ps |
+
+The row is met at ff and missed at tt and ss. At 28 periods after the step
+the same cells gave 225.0, 448.0 and 240.0 ppm, and the model predicts 200,
+415 and 238 ppm there, so the shortfall at 28 periods was the run's length.
+At 40 periods the transistor loop is still recovering from an undershoot
+deeper than its model's, and most of its last periods run slow (at tt 13 of
+the 16 lie between -37 and -149 ppm). The loop's tail is slower than the
+model's for a cause not found yet. Two candidates stand: the band plates,
+which drift the ring by about 0.6 ppm/ns after 2 us, and the rest before the
+step, which still carries the pump's turn-on transient (the detector error at
+the six rest edges moves between -52 and +85 ps). The row stays in the
+pending list with this record.

@@ -37,3 +37,53 @@ beside the preset's check runs.
 | ss_125C_1v71 | 4.29 uA | 10.18 kOhm | 42.8 pF | 2.85 pF | build/signoff/loopfix-ss |
 
 Against these models the settling run gave model_error_pct of 20.2% at ff (Kvco 553.6 MHz/V) and 22.1% at ss (387.0 MHz/V), over a run held to 20 periods. tt was not run.
+
+## Whole loop at every corner
+
+model_agreement now reads loop_whole at every corner. The comparison model
+takes:
+
+- the pump current measured at code N and the preset vctrl, where the loop
+  locks (pump_unit_locked_ua), not at the pump deck's 0.85 V;
+- Kvco from the secant through the two 2 us check runs of the preset, read
+  after the ring has settled, in place of the band search's 40 ns runs;
+- the filter fit of the corner, as before;
+- the loop's delay, measured in the run as the mean time from the ring clock
+  edge that ends the divider's count to the detector's fb edge over the
+  settled window (loop_delay_ns: 2.07 ns at tt, 2.60 ns at ss, 1.68 ns at ff).
+
+The attempts so far, each on the whole transistor loop from a 0.5 ns step:
+
+| Attempt | Run | tt | ss | ff |
+|---|---|---|---|---|
+| 1, corner values (pump at 0.85 V, band-search Kvco), pump code stepped 15 ns before the step | landed cells, 36 periods from the first edge | 34.4 % | 35.0 % | 18.5 % |
+| 2, six periods at rest with the pump at code N before the step, pump at the locked vctrl, settled Kvco, loop delay | 28 periods after the step (signoff sim, schematic) | 28.0 % | 36.1 % | 13.6 % |
+| 3, as 2, the model's error taken from the detector's static offset | the same runs, recomputed from their waveforms | 17.6 % | 26.0 % | 11.5 % |
+| 3, run again with the reference placed 75 ps earlier and 40 periods after the step | loop_whole as committed, signoff sim | 17.6 % | 25.4 % | 11.0 % |
+
+Attempt 3 corrects the comparison itself. The model settles to zero error,
+while the loop settles to the detector's static offset (-16.1 ps at tt,
+-19.9 ps at ss, -3.7 ps at ff from the detector deck at code N and the
+preset vctrl). Against a 0.5 ns step that offset is 3 to 4 % of the step, and
+it counted in every period of the comparison. The model now starts from the
+step edge's error less the offset and adds the offset back.
+
+What is left has the same shape at every corner. The transistor loop undershoots
+deeper than its model (-134.8 ps against -110.0 ps at tt, -174.7 ps against
+-133.4 ps at ss, -112.4 ps against -97.3 ps at ff), and then recovers more
+slowly (at the last edge -97.6 ps against -47.5 ps at ss). Its pre-step rest was not at rest either:
+the first governed edge saw -92.3 ps where -16.1 ps was asked for, and six
+periods left part of that transient in the filter when the step came. The
+feedback edge itself came within 2 ps of where the start run had put it; the
+reference was late, because its source starts a 150 ps ramp at its delay and
+crosses half supply 75 ps after it, which the placement no longer allowed for.
+The placement now takes the 75 ps off, and the runs were made again. The model
+starts from the filter voltages measured at the step edge, taken against
+their values over the last period, and those are still moving at the end of
+the run (vc1 falls by about 0.09 mV a period at tt). The ring
+itself drifts as well: run alone at the preset, its frequency rose from
++7.3 ppm at 2.0 us to +855 ppm at 3.5 us (two runs of benches/ring_check.sp
+at tt, 2.0 and 3.5 us long, band 13, 0.9066 V), which the band bank's open
+plates explain (note "vco: open band-bank plates drift for microseconds"),
+though no run has isolated them. Which of these sets the deeper
+undershoot at ss is not found yet.

@@ -50,3 +50,22 @@ current on the first pulse of the step (vctrl rose 27 mV where 76 mV were due
 at tt), because its 1 pF bias nodes charge from 5 uA units. The model is
 therefore compared from the second edge after the step, where the run and the
 model start from the same error and filter voltages.
+
+## The pump's bias at the step
+
+The pump's code still stepped from 0 to N only 15 ns before the first governed
+edge. At tt the up source's bias (vbp) was still 1.27 V 18 ns after the step,
+against 1.037 V settled, so the first correction was lost and part of the next
+two arrived late. That charge is not in the model, and it leaves only through
+the filter's zero, which lengthened the tail and widened the model error
+(design review U1).
+
+The reference now runs at rest before it steps. It is placed so that the
+detector sees its own static offset (from the detector bench's deck at the
+corner, at code N and the preset vctrl) at the first governed edge, and the
+pump's code steps to N 5 ns after the reference edge before that one, as
+before. Six reference periods later every reference edge comes 0.5 ns early,
+by a second pulse source in series with the first, so the step reaches a loop
+whose pump has been at code N for more than 120 ns. The model is compared from
+the step edge itself. The run prints the detector error at the last edge at
+rest (rest_error_ps) and at the step edge (step_error_ps).
