@@ -367,8 +367,9 @@ The DTC is the one drawn block (``layout/dtc.py``, judged by
 layout. None of them is closed by the layout yet. On the first tap cell the
 extracted line did not work at the loop's rate. The tap cell and the tail
 return were then redrawn with about a fifth of the wire on each tap's inner
-node and a fifth on tail, and the fine-step deck has not been run on the
-redrawn cell.
+node and a fifth on tail. On the redrawn cell the fine code is loaded at
+every corner, but single fine steps swing by about 85 ps, for a cause not
+found yet (``doc/notes/dtc-layout.md``).
 
 .. list-table::
    :header-rows: 1

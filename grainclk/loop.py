@@ -412,7 +412,7 @@ def main(argv=None):
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
     parser.add_argument("--phase-error", type=float, default=0.5e-9, help="reference phase step, s (feedback late)")
-    parser.add_argument("--periods", type=int, default=40, help="reference periods from the step edge on")
+    parser.add_argument("--periods", type=int, default=28, help="reference periods from the step edge on")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
     parser.add_argument("--plot", type=Path, default=os.environ.get("GRAINCLK_PLOT") or None)
     args = parser.parse_args(argv)

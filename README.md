@@ -41,7 +41,7 @@ Two commands do the whole set-up on a machine with the project's tools:
   typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) or
   at the word given as `make run N=10 F=0xE000`. The loop rests for six
   reference periods with the pump at code N, takes a 0.5 ns phase step and
-  runs 40 periods after it. The command prints its lock figures and writes
+  runs 28 periods after it. The command prints its lock figures and writes
   `doc/plots/lock_transient.png`. It takes about an hour.
 - `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
   whole sign-off on every configuration in signoff/, and prints the list of
@@ -117,8 +117,9 @@ samples.
 filter_pole_capacitor gives the loop filter's C2 six units instead of two
 (7.60 pF in the model bench's filter fit), which moves the pole from 8 MHz to
 about 3 MHz. Under the fault the model bench gave a least phase margin of
-39.7 deg (model, fitted to the schematic's block runs), against the 50 deg of
-row phase_margin and 58.1 deg on the cells as committed. The bandwidth
+39.7 deg (model, fitted to the schematic's block runs, before the model held
+the loop's delay), against the 50 deg of row phase_margin and 58.1 deg on
+the same cells without the fault. With the delay the clean cells give 55.4 deg. The bandwidth
 stayed inside its window (1.37 to 2.30 MHz). This patch is not an entry of
 the sign-off yet: its check runs the model bench at all three corners after
 the clean run, which CI's time cannot hold, so it stands in the pending list
@@ -133,21 +134,14 @@ over the three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the
 mismatch samples where the row asks for them), with the bench that made it.
 Block benches run on transistors from the schematic. No figure of this
 configuration comes from an extracted layout: the drawn DTC is judged apart,
-in layout/dtc.toml (doc/notes/dtc-layout.md). The loop rows name their form:
-the whole transistor loop (loop_whole, tt only), or the two-run form (a
-settling run with a fitted ring and divider, then ten cycles on transistors).
-The model rows come from the phase-domain model fitted to block runs at each
-corner. Rows not met, with their best figures and reasons, are listed in
+in layout/dtc.toml (doc/notes/dtc-layout.md). The loop rows read loop_whole,
+the whole transistor loop from a 0.5 ns phase step at every corner. The model
+rows come from the phase-domain model fitted to block runs at each corner.
+Rows not met, with their best figures and reasons, are listed in
 `signoff/pending`.
 
-The table below is from the last whole run before this commit, on a clean
-clone. Three benches of that run gave no figure and were changed after it:
-the clock bench at ff_m40C_1v89 sample 4 found no operating point (a 1 TOhm
-shunt now gives the band plates a DC path, and a rerun of the clock bench at
-every corner and sample met both duty rows, 49.67 to 51.31 %), the delay
-bench at tt and ff ran past its 90-minute bound (now 120 minutes; ss gave
-3.17 ns, 6.31 ps, 2.92 and 1.52 ps of DNL), and the loop bench's settling run
-was held to 12 periods, too few for its 16-period window (now 20 again).
+The table below is from the last whole run before this commit, `.ci/run` on
+a clean clone of the commit that carries the loop and model changes above.
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |

@@ -179,12 +179,15 @@ what changed after it.
 | vco (ring and its bias) | 1.83 mW, 1015 uA at the point nearest 1.0 GHz | oscillator bench, tt_27C_1v80, schematic |
 | clkbuf | 1.46 mW, 811 uA at 1.0 GHz into 200 fF | clock bench, tt_27C_1v80 sample 1, schematic |
 | dtc | 0.28 mW, 163 uA at 50 MHz | delay bench, ss_125C_1v71 (the tt run did not finish inside its bound), schematic |
-| whole analog loop | 4.00 mW at N = 19, F = 0xF000 | loop_whole bench, tt_27C_1v80, every block on transistors |
+| whole analog loop | 4.00 mW at N = 19, F = 0xF000 | loop_whole bench (loop_power_mw), tt_27C_1v80, every block on transistors |
 | logic | 6.55 mW at tt_025C_1v80, both clocks at 50 MHz, default activity | placed estimate of the OpenROAD flow, not routed (note "Logic flow") |
 
-The power row reads the analog loop alone, from the loop bench's ten
-transistor cycles. The logic's routed figure is not in it yet, because no run
-of the flow has reached the routed design (logic_power in the pending list).
+The power row reads the whole transistor loop's supply power with the routed
+logic's power added. loop_whole prints the loop's own power as loop_power_mw
+(4.00 mW at tt_27C_1v80 over the last 16 periods, signoff sim of loop_whole),
+and power_mw only once flow/logic_power.txt names the RTL in rtl/. No run of
+the flow has reached the routed design, so the row has no figure yet (power
+and logic_power in the pending list).
 The figures above are from the last whole sign-off run before this commit
 unless a note is named.
 
@@ -202,27 +205,35 @@ The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
 19 (benches/pump_unit.sp), the loop filter from an AC run at three frequencies
 (benches/filter_ac.sp), the DTC's steps and INL (benches/dtc_inl.sp) and the
-noise runs, and fits the phase-domain model to them. Each column is the model
-bench of the last whole sign-off run before this commit, on the schematic's
-blocks. At ff_m40C_1v89 the bench stopped at N = 10, F = 13, where the
-schematic DTC without its wire estimates covers less than one 0.5 GHz period
-(row dtc_range), so it gave no figures there.
+noise runs, and fits the phase-domain model to them. Each column is one
+`signoff sim signoff/grainclk.toml model --corner CORNER` run on the
+schematic's blocks, made for this commit. The open loop holds the delay of a
+divided edge through the divider and the DTC at mid code (loop_delay_ns).
+The ff run was made before the jitter took that delay too, so its jitter
+leaves it out; the jitter row is judged at tt alone.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | Source |
-|---|---|---|---|
-| bandwidth over every word | 1.79 to 3.24 MHz | 1.49 to 2.57 MHz | model |
-| phase margin, least over words | 57.3 deg | 57.2 deg | model |
-| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | model |
-| hop that changes band, search and acquisition | 11.66 us | 12.20 us | model |
-| reset to lock, worst word | 17.36 us | 17.36 us | model |
-| pump unit, filter R, C1, C2 | 5.38 uA, 8.48 kOhm, 38.2 pF, 2.54 pF | 4.14 uA, 10.18 kOhm, 42.8 pF, 2.85 pF | schematic, pump and filter decks |
-| DTC fine and coarse step | 3.08 and 77.8 ps | 4.81 and 102.5 ps | schematic, INL deck |
-| DTC INL, coarse and fine, against their lines | 1.03 and 1.85 ps | 1.56 and 1.66 ps | schematic, INL deck |
-| DTC gain error before and after LMS | -0.028 % to -0.003 % | 56.3 % to -0.029 % | model, measured fine step |
-| LMS, enable to the last gear | 102.4 us | 133.1 us | model |
-| worst fractional spur over the spur words | -48.8 dBc (N = 14, F = 61440, 3.13 MHz) | -47.1 dBc (N = 19, F = 12288, 3.13 MHz) | model, schematic INL |
-| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 11.19 ps (ring 11.09 ps) | 11.66 ps (ring 11.55 ps) | model, from the noise runs (estimate) |
-| ring 1/f^3 corner, noise crossing | 24.1 MHz, 13.8 MHz | 15.0 MHz, 10.7 MHz | model, from the noise runs |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
+|---|---|---|---|---|
+| bandwidth over every word | 1.78 to 3.21 MHz | 1.48 to 2.55 MHz | 1.94 to 3.62 MHz | model |
+| phase margin, least over words | 55.4 deg | 54.8 deg | 56.9 deg | model |
+| loop delay, divider and DTC at mid code | 2.77 ns | 3.64 ns | 2.13 ns | schematic, INL deck |
+| hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
+| hop that changes band, search and acquisition | 11.66 us | 12.20 us | 11.20 us | model |
+| reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
+| pump unit, filter R, C1, C2 | 5.38 uA, 8.48 kOhm, 38.2 pF, 2.54 pF | 4.14 uA, 10.18 kOhm, 42.8 pF, 2.85 pF | 6.64 uA, 7.07 kOhm, 33.8 pF, 2.24 pF | schematic, pump and filter decks |
+| DTC fine and coarse step | 3.08 and 77.8 ps | 4.81 and 102.5 ps | 1.91 and 59.7 ps | schematic, INL deck |
+| DTC INL, coarse and fine, against their lines | 1.03 and 1.85 ps | 1.56 and 1.66 ps | 0.63 and 1.91 ps | schematic, INL deck |
+| DTC gain error before and after LMS | -0.028 % to -0.004 % | 56.3 % to -0.026 % | -37.9 % to -0.010 % | model, measured fine step |
+| LMS, enable to the last gear | 148.5 us | 153.6 us | 179.2 us | model |
+| worst fractional spur over the spur words | -48.6 dBc (N = 14, F = 61440, 3.13 MHz) | -46.7 dBc (N = 19, F = 12288, 3.13 MHz) | -50.2 dBc (N = 18, F = 4096, 3.13 MHz) | model, schematic INL |
+| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 11.39 ps (ring 11.30 ps) | 11.91 ps (ring 11.79 ps) | 12.41 ps (ring 12.34 ps) | model, from the noise runs (estimate) |
+| ring 1/f^3 corner, noise crossing | 24.1 MHz, 13.8 MHz | 15.0 MHz, 10.7 MHz | 36.1 MHz, 17.2 MHz | model, from the noise runs |
+
+At ff the coarse line covers 31 taps of 59.7 ps, and with the fine stage
+1.97 ns, against the 2.0 ns that N = 10 asks. The datapath clamps the code at
+tap 31 and fine 63, and the model's DTC does the same, so the few edges that
+ask for more come up to 31 ps early. Their spur is about -60 dBc, below the
+worst word's.
 
 The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
 steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
@@ -231,10 +242,9 @@ between 256-decision windows. The gain error after LMS is the mean over the
 last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
 
 The spur takes the coarse INL from the tap nodes and the selection tree's part
-from taps 16 and 31 (1.6 ps at tt, 2.6 ps at ss). The row is met on the
-schematic's INL at tt and ss, and ff has no figure (row dtc_range). The
-specification asks for the INL of the extracted layout, which comes with the
-drawn DTC.
+from taps 16 and 31 (1.6 ps at tt, 2.6 ps at ss, 0.8 ps at ff). The row is met
+on the schematic's INL at every corner. The specification asks for the INL of
+the extracted layout, which comes with the drawn DTC.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge. The same loop with a plain half-period delay gives 47.7 deg at

@@ -77,7 +77,17 @@ Tool times in build/signoff/dtctap-4, on a loaded machine at the lowest priority
 
 ### Fine step
 
-The fine-step row has not been run on the new tap cell. Every figure in this section is from the old tap cell.
+The fine-step row was run once on the new tap cell (`make dtc-signoff`, build/signoff/dtc, with the three loop_whole runs and a divide run beside it). DRC, LVS, extraction and the layout fault passed, and the row failed at every corner:
+
+| Corner | fine_step_ps | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Netlist |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 85.52 | -85.05 | 3.35 | 211.3 | extracted, new tap cell |
+| ss_125C_1v71 | 129.38 | -77.28 | 3.28 | 206.8 | extracted, new tap cell |
+| ff_m40C_1v89 | 85.57 | -86.34 | 2.73 | 172.1 | extracted, new tap cell |
+
+The mean step and the span are close to the schematic's (3.21 ps, 202 ps), so the fine code is now loaded, unlike on the old cell at tt and ss. Single steps still swing by about ±85 ps, as on the old cell at ff. The deck prints only these figures, not the delay of each code, so the pattern of the swing and its cause are not found yet.
+
+The figures below are from the old tap cell.
 
 benches/delay_fine.sp drives in at 50 MHz with the divider's shortest low time, holds tap 15 and counts the fine code from 0 to 63, one code a period. The bias is an ideal 10 µA into ib_dtc. fine_step_ps is the largest of the 63 steps.
 
@@ -121,7 +131,7 @@ The tap cell was redrawn with shared diffusion and local poly and li1 wiring (se
 
 Most of what is left on tail is to vssa (18.7 fF), and where it sits along the route was not traced. A return on met4 was tried and saved only 1.0 fF (25.5 fF, build/signoff/dtctap-5), while its via stacks broke the met3 minimum area (met3.6) at both ends, so tail stays on met2 and met3.
 
-Whether the load window now opens is not known. No delay deck has been run on the new extracted netlist, so the tap delay, the tail timing and the fine-step row must still be run at the three corners.
+The fine-step deck on the new extracted netlist loads the fine code at every corner (mean steps of 2.7 to 3.4 ps, see Fine step), so the load window now opens. The tap delay and the tail timing on the new cell were not read.
 
 ## Failures met
 
