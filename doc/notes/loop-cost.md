@@ -183,9 +183,10 @@ preset, against 3 to 8 ppm for the sequential form, so it was dropped.
 
 The rows need more periods than that: from the 0.5 ns step the comparison
 model at each corner's values needs 31 (tt), 34 (ss) and 36 (ff) periods
-before its last 16 meet 100 ppm, so the bench runs 40 periods after the step
-(48.5 from the first reference edge). With the reference placed 75 ps earlier
-than in the first runs (note "Model of the loop run"), same conditions:
+before its last 16 meet 100 ppm. The runs were therefore made with 40 periods
+after the step (48.5 from the first reference edge), with the reference
+placed 75 ps earlier than in the first runs (note "Model of the loop run"),
+same conditions:
 
 | | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
@@ -195,6 +196,23 @@ than in the first runs (note "Model of the loop run"), same conditions:
 | whole bench, wall time | 63.5 min | 54.5 min | 70.2 min |
 
 Every run is over the budget's 50 core-minutes a corner, by 5 to 20. The
-excess is the preset's three check runs and the 14 periods of start-up, rest
+excess is the preset's three check runs and the periods of start-up, rest
 and tail beyond the 16 that the rows read; the band plates' bias would cut the
 first, and nothing in this bench cuts the second.
+
+The sign-off does not start this bench first. It starts its runs in the order
+of the rows in the limits, where the loop rows follow the block and model
+rows, so in a clean-clone run loop_whole had not started 21 minutes into the
+sign-off, with the 99 sample runs of the clock, detector and sampler benches
+and the model bench ahead of it. At 40 periods its ff run would then end past
+CI's 120 minutes, so the bench is held to 28 periods after the step, the
+length of the first runs. Its figures at 28 periods, read from the 40-period
+runs' waveforms cut at the 28-period stop (the runs are the same up to it):
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| freq_error_ppm | 245.9 | 456.0 | 272.3 |
+| phase_error_ps | 87.4 | 149.2 | 65.1 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 |
+| model_error_pct | 18.3 | 26.4 | 11.3 |
+| loop_power_mw | 3.99 | 3.21 | 4.65 |

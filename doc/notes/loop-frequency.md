@@ -195,7 +195,9 @@ Run: loop_whole as committed (signoff sim, schematic), N = 19, F = 0xF000.
 | undershoot after the step, run and model | -142.4, -129.0 ps | -183.0, -170.5 ps | -120.1, -111.3 ps |
 | error at the last edge, run and model | -40.0, -23.5 ps | -87.6, -40.4 ps | -13.3, -6.6 ps |
 
-The row is met at ff and missed at tt and ss. At 28 periods after the step
+The row is met at ff and missed at tt and ss. The bench is held to 28
+periods after the step for CI's time (note "Cost of the transistor loop"),
+where the same waveforms give 245.9, 456.0 and 272.3 ppm. At 28 periods after the step
 the same cells gave 225.0, 448.0 and 240.0 ppm, and the model predicts 200,
 415 and 238 ppm there, so the shortfall at 28 periods was the run's length.
 At 40 periods the transistor loop is still recovering from an undershoot
@@ -206,3 +208,7 @@ which drift the ring by about 0.6 ppm/ns after 2 us, and the rest before the
 step, which still carries the pump's turn-on transient (the detector error at
 the six rest edges moves between -52 and +85 ps). The row stays in the
 pending list with this record.
+
+doc/plots/lock_transient.png shows the tt run of this attempt (loop_whole,
+signoff sim, 40 periods after the step, schematic) against its comparison
+model, from the step edge on; the rest periods before it are drawn too.

@@ -59,7 +59,8 @@ The attempts so far, each on the whole transistor loop from a 0.5 ns step:
 | 1, corner values (pump at 0.85 V, band-search Kvco), pump code stepped 15 ns before the step | landed cells, 36 periods from the first edge | 34.4 % | 35.0 % | 18.5 % |
 | 2, six periods at rest with the pump at code N before the step, pump at the locked vctrl, settled Kvco, loop delay | 28 periods after the step (signoff sim, schematic) | 28.0 % | 36.1 % | 13.6 % |
 | 3, as 2, the model's error taken from the detector's static offset | the same runs, recomputed from their waveforms | 17.6 % | 26.0 % | 11.5 % |
-| 3, run again with the reference placed 75 ps earlier and 40 periods after the step | loop_whole as committed, signoff sim | 17.6 % | 25.4 % | 11.0 % |
+| 3, run again with the reference placed 75 ps earlier and 40 periods after the step | loop_whole, signoff sim | 17.6 % | 25.4 % | 11.0 % |
+| 3, the same runs read at the bench's 28 periods after the step | the same waveforms cut at the 28-period stop | 18.3 % | 26.4 % | 11.3 % |
 
 Attempt 3 corrects the comparison itself. The model settles to zero error,
 while the loop settles to the detector's static offset (-16.1 ps at tt,
