@@ -140,8 +140,10 @@ rows come from the phase-domain model fitted to block runs at each corner.
 Rows not met, with their best figures and reasons, are listed in
 `signoff/pending`.
 
-The table below is from the last whole run before this commit, `.ci/run` on
-a clean clone of the commit that carries the loop and model changes above.
+The table below is from the last whole run, `.ci/run` on a clean clone of
+the commit that set loop_whole to 28 periods; the commits after it change
+only documents. The sign-off's clean run took 89 minutes there. The power row
+has no figure because the routed logic's power does not exist yet (pending).
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
@@ -153,36 +155,36 @@ a clean clone of the commit that carries the loop and model changes above.
 | kvco_high | no limit | 0.53866 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
 | reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
 | static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
-| duty_low | at least 45 % |  | clock bench, transistors | not measured |
-| duty_high | at most 55 % |  | clock bench, transistors | not measured |
+| duty_low | at least 45 % | 49.673 % (ss_125C_1v71 sample 6) | clock bench, transistors (schematic) | met on the schematic |
+| duty_high | at most 55 % | 51.314 % (ff_m40C_1v89 sample 9) | clock bench, transistors (schematic) | met on the schematic |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
-| dtc_range | at least 2 ns |  | delay bench, transistors | not measured |
-| dtc_fine_step | at most 15 ps |  | delay bench, transistors | not measured |
-| dtc_fine_span | at least 1 |  | delay bench, transistors | not measured |
-| dtc_glitches | at most 0 |  | delay bench, transistors | not measured |
-| dtc_dnl | at most 3 ps |  | delay bench, transistors | not measured (stretch) |
+| dtc_range | at least 2 ns | 1.8485 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | missed on the schematic |
+| dtc_fine_step | at most 15 ps | 6.307 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 1.9704 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_dnl | at most 3 ps | 1.5202 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
 | sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
 | sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
-| bandwidth_low | at least 1 MHz |  | model fitted to block runs at the corner | not measured |
-| bandwidth_high | at most 4 MHz |  | model fitted to block runs at the corner | not measured |
-| phase_margin | at least 50 deg |  | model fitted to block runs at the corner | not measured |
-| frac_spur | at most -35 dBc |  | model fitted to block runs at the corner | not measured |
-| frac_spur_stretch | at most -40 dBc |  | model fitted to block runs at the corner | not measured (stretch) |
-| jitter | at most 15 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
-| jitter_stretch | at most 12 ps | 11.187 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
-| hop_settle | at most 3 us |  | model fitted to block runs at the corner | not measured |
-| noise_crossing | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
-| dtc_gain_error_before | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
-| dtc_gain_error_after | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
-| lock_time | no limit |  | model fitted to block runs at the corner | not measured (stretch) |
-| lock_typical_frequency | at most 100 ppm | 172.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_typical_phase | at most 200 ps | 74.518 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
-| lock_phase | at most 200 ps |  | loop bench, two-run form: settling run with a fitted ring and divider | not measured |
-| lock_count | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
-| lock_sign | at most 0 |  | loop bench, two-run form: ten cycles on transistors | not measured |
-| model_agreement | at most 20 % |  | loop bench, two-run form: settling run against the model of the corner | not measured |
-| power | at most 22 mW |  | loop bench, two-run form: ten cycles on transistors | not measured |
+| bandwidth_low | at least 1 MHz | 1.4845 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.616 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
+| phase_margin | at least 50 deg | 54.827 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur | at most -35 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| jitter | at most 15 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
+| jitter_stretch | at most 12 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| noise_crossing | no limit | 13.772 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | -0.027525 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | -0.0037883 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| lock_typical_frequency | at most 100 ppm | 245.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_typical_phase | at most 200 ps | 87.417 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 455.98 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 149.2 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| model_agreement | at most 20 % | 26.435 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
