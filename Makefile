@@ -69,7 +69,7 @@ layout:
 	$(PYTHON_EXE) layout/dtc.py $(BUILD)/gds/dtc.gds
 
 dtc-signoff: layout
-	signoff run layout/dtc.toml
+	signoff run $(DTC_CONFIG)
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/dtc.gds doc/plots/dtc_layout.png
@@ -81,8 +81,17 @@ pytest:
 # The logic bench runs inside the sign-off, as bench logic.
 test: setup rtl frac lms pytest layout signoff pending
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Both configurations side by side. The drawn DTC's few runs take the cores that
+# the whole generator's loop runs leave idle, and its log follows the main one.
+DTC_CONFIG := signoff/dtc.toml
+
+signoff: rtl layout
+	@mkdir -p $(BUILD); \
+	signoff run -j 3 $(DTC_CONFIG) > $(BUILD)/signoff-dtc.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); main=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	echo "== $(DTC_CONFIG)"; cat $(BUILD)/signoff-dtc.log; \
+	test $$main -eq 0 && test $$drawn_status -eq 0
 
 # The README's table of results, from the last whole sign-off run
 results:

@@ -43,7 +43,7 @@ cload dtc_out 0 10f
 
 * HOLDS
 xh_dtcin dtc_in s_dtcin p_dtcin hold
-xh_inb xdtc.inb s_inb p_inb hold
+xh_xb xdtc.xb s_xb p_xb hold
 xh_fine xdtc.fine s_fine p_fine hold
 xh_det xdtc.det s_det p_det hold
 xh_t0 xdtc.t0 s_t0 p_t0 hold
@@ -71,8 +71,8 @@ rnin nin 0 1k noisy=0
 
 .control
 set num_threads=1
-set dtc_nodes = ( inb fine det t0 a0 b0 a7 b7 lm7 l7 y1 x1 y2 x2 y3 x3 y4 x4 y5 root dtcout )
-set held = ( dtcin inb fine det t0 a0 b0 b6 a7 b7 lm7 l7 y1 x1 y2 x2 y3 x3 y4 x4 y5 root dtcout )
+set dtc_nodes = ( xb fine det t0 a0 b0 a7 b7 lm7 l7 y1 x1 y2 x2 y3 x3 y4 x4 y5 root dtcout )
+set held = ( dtcin xb fine det t0 a0 b0 b6 a7 b7 lm7 l7 y1 x1 y2 x2 y3 x3 y4 x4 y5 root dtcout )
 let supply = @vdd[dc]
 let half = supply/2
 

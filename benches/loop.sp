@@ -62,13 +62,13 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 * START
 * The whole loop has no DC operating point that gmin or source stepping finds at
 * ff, so the run starts with uic from each block's own state, with the supply at
-* vdd from the start. The ring, its bias and its clock buffer take every node
-* from one instant at the end of a long run of the ring alone, because its open
-* band-bank plates are pumped by its swing for microseconds. Biasgen, the pump
+* vdd from the start. The ring, its bias, its band-bank plates and its clock
+* buffer take every node from one instant at the end of a check run of the ring
+* alone at the preset. Biasgen, the pump
 * and the DTC's bias take theirs from an operating point of those blocks at code
 * 0. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
-* bias by about 1 mV while it charges, and the ring's 88 ns bias filter then
-* holds the ring 0.3% slow for the whole run. The logic and divider nodes start
+* bias by about 1 mV while it charges, and the ring's bias filter then
+* holds the ring slow for the whole run. The logic and divider nodes start
 * low and settle in the first nanosecond, before reset ends.
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}

@@ -1,4 +1,4 @@
-* oscillator: band table, range, overlap and Kvco/f of vco through clkbuf
+* oscillator: band table, range, overlap, Kvco/f and band settling of vco through clkbuf
 
 * SUPPLY AND BIAS
 vdd vdda 0 {vdd}
@@ -150,6 +150,56 @@ echo kvco_rel_min = $&kvco_rel_min
 echo kvco_rel_max = $&kvco_rel_max
 echo vco_current_ua = $&vco_current_ua
 echo vco_current_at_mhz = $&vco_current_at_mhz
+
+* BAND SETTLING
+* The ring runs in band 0 with every plate grounded, and bits 0 to 2 are set
+* at 10 ns. Band 7 keeps bit 3 clear, so the V-to-I gain does not change and
+* the reading follows the band bank alone. Forty periods of clk_out are read
+* 20 ns and 2 us after the change. The run is held at the low end of the
+* control window because its cost follows the number of ring cycles.
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter @vb0[pulse] = [ 0 $&supply 10n 100p 100p 1 2 ]
+alter @vb1[pulse] = [ 0 $&supply 10n 100p 100p 1 2 ]
+alter @vb2[pulse] = [ 0 $&supply 10n 100p 100p 1 2 ]
+alter vvctrl dc = 0.5
+save v(xvco.bp0_0) v(xvco.bp0_1) v(xvco.bp0_2) v(xvco.bp1_0) v(xvco.bp1_1) v(xvco.bp1_2) v(xvco.bp2_0) v(xvco.bp2_1) v(xvco.bp2_2)
+
+* New vectors made now would land in the last sweep run's plot and go with
+* it, so that plot is destroyed first.
+destroy all
+let period = 1/freq[21]
+let step = period/50
+let late_start = 10n + 2u
+let stop = late_start + 42*period
+tran $&step $&stop 0 $&step
+meas tran early_first when v(clk_out)=$&threshold rise=1 td=30n
+meas tran early_last when v(clk_out)=$&threshold rise=41 td=30n
+meas tran late_first when v(clk_out)=$&threshold rise=1 td=$&late_start
+meas tran late_last when v(clk_out)=$&threshold rise=41 td=$&late_start
+let band_settle_ppm = 1e6*((late_last - late_first)/(early_last - early_first) - 1)
+
+* Extremes of the opened plates after the change, against the rails.
+let plate_min_v = 1e3
+let plate_max_v = -1e3
+let after = time ge 10n
+foreach plate bp0_0 bp0_1 bp0_2 bp1_0 bp1_1 bp1_2 bp2_0 bp2_1 bp2_2
+  let level = v(xvco.$plate)
+  let low = vecmin(level + 1e3*(1 - after))
+  let high = vecmax(level - 1e3*(1 - after))
+  if low < plate_min_v
+    let plate_min_v = low
+  end
+  if high > plate_max_v
+    let plate_max_v = high
+  end
+end
+
+echo band_settle_ppm = $&band_settle_ppm
+echo plate_min_v = $&plate_min_v
+echo plate_max_v = $&plate_max_v
 .endc
 
 .end

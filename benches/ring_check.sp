@@ -27,10 +27,11 @@ cload clk 0 200f
 * the divider's clock input, about 25 fF of TSPC gates behind the buffer's tap
 cdivl div_clk 0 25f
 
-* The open plates of the band bank float on their switches' junctions and are
-* pumped by the ring's swing for microseconds, so the ring is read over the end
-* of a long run, and every node the loop starts from is taken at its last
-* instant, so that together they are one state of the ring.
+* The ring starts from its operating point, which is balanced, so one node is
+* held low at the start to kick it. It is read over the end of the run, and
+* every node the loop starts from is taken at the last instant, so that
+* together they are one state of the ring.
+.ic v(xvco.ring1)=0
 .csparam stop={stop}
 .csparam window={window}
 

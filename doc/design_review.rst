@@ -318,8 +318,16 @@ the row stays in ``signoff/pending`` with its figure.
      - The DTC's load window can open with an edge still in the line when
        the divider's high time is short.
      - blocks the product at low ratios
-     - Not built yet.
-     - Pending: the delay bench has no short-high case yet.
+     - The line runs from an internal input x, set by the rising input while
+       the block is armed and cleared when the edge reaches the dummy tap,
+       and the latches open on NOR(in, x, tail), so a short high time only
+       delays the load (``doc/notes/dtc-load-window.md``).
+     - Row dtc_glitches on the delay bench at every corner, which now ends
+       with four periods at the divider's shortest high time (2.0 ns) while
+       the code jumps between tap 0 and tap 31: 0 extra edges at tt and ss
+       on the schematic (signoff sim), where the earlier DTC gave 2. The
+       extracted netlist at three corners gave one output rise per input rise
+       in the same case (scratch decks).
    * - U6
      - The sign-off did not fit CI's time.
      - blocks sign-off
@@ -330,20 +338,27 @@ the row stays in ``signoff/pending`` with its figure.
    * - U7
      - The open plates of the band bank float and drift for microseconds.
      - degrades lock_frequency and band search
-     - Not built yet. The preset reads the ring after 2 us, and the loop
-       starts the plates from that run's last instant.
-     - Pending (vco_band_plates). The drift goes on after 2 us: +7.3 ppm at
-       2.0 us and +855 ppm at 3.5 us at tt (``doc/notes/loop-model.md``).
+     - A minimum NMOS, gated by the band bit, ties each open plate to its
+       own ring node, so the plate follows the node between the rails from
+       the first cycle (``doc/notes/vco-band-plates.md``). The preset's
+       check runs of the ring are 200 ns long instead of 2 us.
+     - The oscillator bench's band_settle_ppm (band 7, 20 ns against 2 us
+       after the change) at every corner: 0.6, 21.9 and 11.7 ppm at tt, ss
+       and ff on the schematic, against -1282 ppm without the ties at tt.
+       loop_whole starts the plates from a 200 ns check run.
    * - U8
      - At ff the schematic DTC covers about 1.85 ns against 2 ns, and the
        model bench stopped before any of its rows at ff.
      - misses dtc_range, and with it the model rows at ff
      - The model bench prints the loop rows, calibration and noise before
        the spur, and holds the loop's delay through the DTC and divider. Its
-       DTC clamps at tap 31 and fine 63 as the datapath does, so the spur at
-       ff is the spur of the short line. The line's range by design is not
-       built yet.
-     - Model rows at ff: covered. Row dtc_range at ff: pending.
+       DTC clamps at tap 31 and fine 63 as the datapath does. The first
+       starving device of each tap went from 9 to 6 um, so the schematic line
+       alone covers about 2.35 ns at ff; the extracted line covers 3.61 ns
+       there.
+     - Model rows at ff and row dtc_range at every corner, on the schematic
+       DTC. The extracted DTC is not yet held by this configuration
+       (dtc_layout_key, pending).
    * - U9
      - loop_whole at N = 10 with a large fraction stopped before the loop
        started, because its start window was sized for the default word.
@@ -356,20 +371,26 @@ the row stays in ``signoff/pending`` with its figure.
      - The delay bench's figures hold only at its tight tolerance, and its
        cost is 73 minutes a corner.
      - blocks the CPU budget
-     - Not built yet.
-     - Pending.
+     - Only the measured nodes are saved, the code fixture's delay lines set
+       no breakpoints on ripple, and trtol is 2 where the comparison run
+       moved every row's figure by less than a tenth of its margin
+       (``doc/notes/dtc-bench-cost.md``): 25.6 CPU-minutes at tt against 39.9
+       at the committed settings.
+     - The comparison runs in ``doc/notes/dtc-bench-cost.md``. The bench is
+       still over its 20 core-minutes (delay_bench_cost, pending).
 
 The drawn DTC
 -------------
 
 The DTC is the one drawn block (``layout/dtc.py``, judged by
-``layout/dtc.toml``, ``doc/notes/dtc-layout.md``). Three findings bear on its
-layout. None of them is closed by the layout yet. On the first tap cell the
-extracted line did not work at the loop's rate. The tap cell and the tail
-return were then redrawn with about a fifth of the wire on each tap's inner
-node and a fifth on tail. On the redrawn cell the fine code is loaded at
-every corner, but single fine steps swing by about 85 ps, for a cause not
-found yet (``doc/notes/dtc-layout.md``).
+``signoff/dtc.toml`` in CI, ``doc/notes/dtc-layout.md``). Three findings bear
+on its layout. On the earlier layouts the extracted line opened its load
+window too late for the code to reach the gate lines before the next edge,
+which made single fine steps swing by up to 85 ps. The line drive, the load
+gate and the latch buffers were redesigned for the extracted wire
+(``doc/notes/dtc-load-window.md``), and the fine step of the drawn DTC is
+now 10.46 ps at tt and 8.48 ps at ss on the extracted netlist. At ff its
+deck finds no operating point yet (pending).
 
 .. list-table::
    :header-rows: 1
@@ -379,22 +400,26 @@ found yet (``doc/notes/dtc-layout.md``).
      - What the layout does
      - Covered by
    * - R1
-     - The code latches and their load window sit in the control row beside
-       the fine stage, fed from tail, the falling edge out of the last tap.
-     - Extracted fine-step deck on the first tap cell: at tt and ss the
-       window closed 0.7 ns before
-       the next input edge, so the code was never loaded. Pending (dtc_drawn).
+     - The code latches, the armed latch and the load gate sit in the control
+       row beside the fine stage. The load gate waits for in, the line input
+       x and tail, which drops straight onto it from the dummy tap.
+     - Extracted scratch decks at three corners: the gate and select lines
+       settle 4.3 to 10 ns before the next input edge, and a 2.0 ns high
+       time gives one output rise per input rise. Row dtc_drawn_fine_step
+       at tt and ss.
    * - R8
      - The bias devices and the fine stage share the control row with the
-       taps' supply rails, so the line's V/R bias is drawn as in the
-       schematic.
-     - The crossing runs are on the schematic. On the first tap cell's
-       extracted netlist the tap delay was 171 ps at tt against 79 ps in the
-       schematic, from wire load, not from the bias. Pending (dtc_drawn).
+       taps' supply rails. No code line runs beside vbp or ib_dtc: a vssa
+       strip on met3 separates the g0 and ib_dtc risers.
+     - Extracted scratch decks: with g0 beside vbp (8.1 fF) the fine steps
+       alternated by +19 and -12 ps; after the move no code line couples to
+       vbp or ib_dtc by more than 0.25 fF and the steps no longer
+       alternate.
    * - T6
      - The 33 taps abut in signal order, so every tap drives the same wire
        into the next, and the selection tree's two children always lie
        mirrored about their parent, so each path has the same wire.
-     - Equal wire by construction, read from the drawing. The extracted DNL
-       is not measured on the extracted netlist yet.
-       Pending (dtc_drawn).
+     - A sweep of all 32 taps on the extracted netlist: the line itself is
+       even, but the first tree level makes steps from an even to an odd
+       tap 40 to 60 ps longer than the next, through the unselected leaf's
+       coupling into the mux. Not fixed yet (dtc_layout_key, pending).

@@ -101,7 +101,7 @@ def run_loop(corner, preset, stop, ref_start, pump_on, name, phase_step=0.0):
 # RING AT THE PRESET
 
 RING_DECK = ROOT / "benches" / "ring_check.sp"
-RING_RUN = 2e-6
+RING_RUN = 200e-9
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
@@ -111,7 +111,7 @@ RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "r
 
 def ring_check(corner, band, vctrl, name):
     """Ring frequency (Hz) and the levels of its bias, nodes and band-bank
-    plates, read over the last 100 ns of a 2 us run of the ring alone."""
+    plates, read over the last 100 ns of a 200 ns run of the ring alone."""
     values = {"vdd": corner.vdd, "band": band, "vctrl": vctrl, "stop": RING_RUN, "window": RING_WINDOW}
     setup = include_lines(corner) + [f".param {key}={value:.12g}" for key, value in values.items()]
     _, figures = run_deck(corner, RING_DECK, name, setup)
@@ -248,11 +248,13 @@ def loop_preset(corner, n_int, f_frac):
     """Band, vctrl and ring state for the target, the DTC gain and ratio, and
     the pump unit and filter that the comparison model is built from.
 
-    The band search's vctrl is read from the ring's first edges, before the
-    open plates of its band bank have been pumped to their working level, so it
-    is corrected by 2 us check runs: once by the band search's Kvco, then by
-    the secant through the two check runs. A third check run measures what is
-    left (preset_error_ppm) and gives the ring state that the loop starts from.
+    The band search interpolates between table points, so its vctrl is
+    corrected by 200 ns check runs of the ring alone: once by the band search's
+    Kvco, then by the secant through the two check runs. A third check run
+    measures what is left (preset_error_ppm) and gives the ring state that the
+    loop starts from. The open band plates are tied to their ring nodes, so the
+    ring has settled within its first cycles and 200 ns gave the same period as
+    2 us at every corner.
     """
     n_total = n_int + f_frac / 65536
     target = n_total * F_REF

@@ -36,7 +36,7 @@ FLOOR_OFFSET = 1e6              # the reference floor is read at this offset
 PFD_UP_NODES = ("refmid", "refbuf", "qbup", "qup", "upb")
 PFD_DOWN_NODES = ("fbmid", "fbbuf", "qbdn", "tgdn", "dn")
 DIVIDER_NODES = ("outb", "dout")
-DTC_FIXED_NODES = ("inb", "fine", "det", "t0", "lm7", "l7", "y1", "x1", "y2", "x2", "y3", "x3", "y4", "x4", "y5",
+DTC_FIXED_NODES = ("xb", "fine", "det", "t0", "lm7", "l7", "y1", "x1", "y2", "x2", "y3", "x3", "y4", "x4", "y5",
                    "root", "dtcout")
 DTC_TAP_NODES = (("a0", "b0"), ("a7", "b7"))
 DTC_TAP = 7                     # the tap the dtc_noise deck selects
@@ -395,8 +395,7 @@ def run_ring(corner, band, vctrl):
     for key in ["period", "period_early"] + [f"c_{k}_{node}" for k in range(INSTANTS) for node in range(RING_NODES)]:
         if key not in figures:
             raise SimulationError(f"the ring_noise deck printed no {key}")
-    # The open band plates drift for microseconds (vco_band_plates in the pending list),
-    # which moves the period by a few tenths of a percent and leaves the noise alone.
+    # The period is read twice, so a ring that is still settling is refused.
     if abs(figures["period_early"] / figures["period"] - 1) > 5e-3:
         raise NoiseError(f"the ring period moved from {figures['period_early']:.5g} s to {figures['period']:.5g} s")
     plots = read_noise_raw(raw)

@@ -40,6 +40,50 @@ def snap(value):
     return int(round(value / 5.0)) * 5
 
 
+def track_table(rows):
+    return {net: index for index, nets in enumerate(rows) for net in nets.split()}
+
+
+# TRACK TABLES
+# One line a track, from the NMOS side up. vbp and the fine ramp lie between nets
+# that switch the same way every period. A code line beside vbp kicked the fine
+# source by a code-dependent amount that was still there at the next ramp.
+CONTROL_TRACKS = track_table([
+    "root",
+    "s0 q1 q2 q3 q4 r0 r1 r2 r3 r4 r5 tail out",
+    "sb0 c1 c2 c3 c4 f0 gb0 f1 gb1 f2 gb2 f3 gb3 f4 gb4 f5 gb5 wn1",
+    "s1 wn2",
+    "sb1",
+    "s2",
+    "sb2",
+    "s3",
+    "sb3",
+    "s4",
+    "sb4",
+    "t0 q0",
+    "ib_dtc g2",
+    "g0",
+    "g1",
+    "g3",
+    "g4",
+    "g5",
+    "armed",
+    "in",
+    "vbp",
+    "fine",
+    "xb loadb",
+    "xs1 xs2 xp armedb fs det c0",
+    "x",
+    "tailb",
+    "load",
+    "am ap",
+])
+# The mux inputs lie between s and sb, away from y. Beside y, the unselected input,
+# which switches a tap after the selected one, sped up y and made even taps early.
+MUX_TRACKS = track_table(["y", "s", "in0 in1", "sb", "out"])
+UNIT_TRACKS = track_table(["g0", "g1", "g2", "g3", "g4", "g5", "m"])
+
+
 # SCHEMATIC DEVICES
 def read_devices():
     devices, capacitors = {}, {}
@@ -75,8 +119,8 @@ def read_devices():
 # source, drain and gate rises or falls on its own met1 strip to its net's track,
 # so columns never share metal and the wiring needs no search.
 class Row:
-    def __init__(self, name, devices, wmax_n, wmax_p, full=(), exits=None,
-                 order=None, x_start=0, width=None):
+    def __init__(self, name, devices, wmax_n, wmax_p, tracks, full=(), exits=None,
+                 x_start=0, width=None):
         self.cell = layout.create_cell(name)
         self.devices = devices
         self.wmax_n, self.wmax_p = wmax_n, wmax_p
@@ -128,23 +172,17 @@ class Row:
             self.spans[net] = [low, high]
 
         # TRACKS
-        # Left-edge packing: nets whose spans are apart share a track.
-        self.track = {}
-        if order:
-            for index, net in enumerate(order):
-                self.track[net] = index
-        else:
-            ends = []
-            for net in sorted(self.spans, key=lambda n: self.spans[n][0]):
-                low, high = self.spans[net]
-                for index, end in enumerate(ends):
-                    if end + 400 <= low:
-                        self.track[net] = index
-                        ends[index] = high
-                        break
-                else:
-                    self.track[net] = len(ends)
-                    ends.append(high)
+        # Assigned by hand in each cell's table. Nets on one track must lie apart.
+        if set(tracks) != set(self.spans):
+            raise ValueError(f"{name}: track table {sorted(set(tracks) ^ set(self.spans))}")
+        self.track = dict(tracks)
+        ends = {}
+        for net in sorted(self.spans, key=lambda n: self.spans[n][0]):
+            low, high = self.spans[net]
+            index = self.track[net]
+            if index in ends and ends[index][1] + 400 > low:
+                raise ValueError(f"{name}: {net} overlaps {ends[index][0]} on track {index}")
+            ends[index] = (net, high)
         self.tracks = max(self.track.values()) + 1
 
         # HEIGHTS
@@ -302,8 +340,8 @@ def label(cell, name, x, y, metal):
 def unit_cell(bit):
     device = {"name": "sw", "type": "n", "d": "m", "g": f"g{bit}", "s": "vssa", "w": 1000, "l": 150}
     gates = [f"g{k}" for k in range(6)]
-    row = Row(f"unit_f{bit}", [device], wmax_n=1000, wmax_p=0, full=gates,
-              exits={"m": [1300]}, order=gates + ["m"], width=2600)
+    row = Row(f"unit_f{bit}", [device], wmax_n=1000, wmax_p=0, tracks=UNIT_TRACKS, full=gates,
+              exits={"m": [1300]}, width=2600)
     cell = row.cell
     y_m = row.track_y("m")
     # Plate tab down to the switch track, with the via beside the capacitor.
@@ -324,7 +362,8 @@ def unit_cell(bit):
 # line (in, out) crosses the cell on met1 at gate height, so abutted taps see
 # the same wire from out to the next tap's input gate.
 class Tap:
-    FINGER = 3000       # starving finger width, divides both 9 and 24 um
+    FINGER = 3000       # starving finger width, divides both 6 and 24 um
+    PITCH = 9690
     COLUMNS = (         # n-side device, p-side device, gate, drain, n-side source
         ("xmn1", "xmp1", "in", "a", "na"),
         ("xmn2", "xmp2", "a", "out", "nb"),
@@ -376,7 +415,9 @@ class Tap:
         sources = [strip_x[max(j for j, net in enumerate(strips) if net == "na")]]
         for step in (1220, 1100, 1050):       # diffusion spacing and the li1 pads
             sources.append(sources[-1] + step)
-        self.width = strip_x[-1] + 500
+        # The pitch stays at 9.69 um whatever the starving widths, so each first-level
+        # mux input stays straight above its leaf.
+        self.width = max(strip_x[-1] + 500, self.PITCH)
         drains = [x + 290 + size[n]["l"] for x, (n, *_) in zip(sources, self.COLUMNS)]
         self.leaf_x = drains[3]
         self.y = {"in": mid, "out": mid, "ib_dtc": bar}
@@ -522,7 +563,8 @@ def main(out):
         exits[f"s{k}"] = [zone[f"s{k}"]]
         exits[f"sb{k}"] = [zone[f"sb{k}"]]
     ports = ["in", "out", "ib_dtc"] + [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(6)]
-    control = Row("control", control_devices, wmax_n=4000, wmax_p=4000, exits=exits, x_start=X0)
+    control = Row("control", control_devices, wmax_n=4000, wmax_p=4000, tracks=CONTROL_TRACKS,
+                  exits=exits, x_start=X0)
     top.insert(db.CellInstArray(control.cell.cell_index(), db.Trans(0, 0)))
 
     # FINE ARRAY
@@ -607,6 +649,14 @@ def main(out):
     via1_at(top, x_t0, y_tap + tap.track_y("in"))
     link(top, x_ib, control.track_y("ib_dtc"), x_ib, y_tap + tap.track_y("ib_dtc"), 0)
 
+    # A vssa strip on met3 between the ib_dtc and g0 risers. Without it g0 kicked
+    # ib_dtc through 3.4 fF in every load window, and the bias held the kick until
+    # the next edge, so odd fine codes ran about 8 ps early.
+    x_shield = (x_ib + x_gate[0]) // 2
+    rail_stack(top, x_shield, control.rail_bottom)
+    riser(top, x_shield, control.rail_bottom, y_tap + tap.rail_bottom)
+    rail_stack(top, x_shield, y_tap + tap.rail_bottom)
+
     # Base capacitor plate up to the tap line's vssa rail.
     rail = y_tap + tap.rail_bottom
     box(top, "met3", x_spine - 300, cb_y + base["l"], x_spine + 1700, rail + 240)
@@ -615,12 +665,12 @@ def main(out):
 
     # SELECTION TREE
     mux_devices = sorted(devices["dtc_mux"], key=lambda d: ["xmn0", "xmp0", "xmn1", "xmp1", "xmip", "xmin"].index(d["name"]))
-    probe = Row("probe_mux", mux_devices, wmax_n=840, wmax_p=1680)
+    probe = Row("probe_mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS)
     # At least a tap plus the input margins, so each first-level input sits
     # straight above its leaf and needs no jog shorter than the via2 spacing.
     mux_w = max(probe.width + 600, tap_w + 1200)
     layout.delete_cell(probe.cell.cell_index())
-    mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, full=["s", "sb"],
+    mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS, full=["s", "sb"],
               exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w)
 
     children = [X0 + k * tap_w + tap.leaf_x for k in range(32)]

@@ -59,6 +59,10 @@ cw_ring2 ring2 vssa 5f $ wire estimate
 * BAND BANK
 * A set band bit removes its capacitors, so each switch gate takes the
 * inverted bit. Unit 10.4 fF, switch width in step with the capacitor.
+* The set bit also turns on a tie from each open plate to its own ring node.
+* A floating plate rides on its switch junction and is pumped by the swing
+* for microseconds, whereas a tied plate follows the node between the rails
+* from the first cycle.
 xmbi0p bn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, minimum
 xmbi0n bn0 b0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum
 xmbi1p bn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -70,29 +74,41 @@ xmbi3n bn3 b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 
 xc0_0 out bp0_0 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13 $ 1 unit
 xms0_0 bp0_0 bn0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RC under 10 ps
+xmt0_0 out b0 bp0_0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, since both ends swing together and only its capacitance loads the ring
 xc0_1 ring1 bp0_1 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
 xms0_1 bp0_1 bn0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt0_1 ring1 b0 bp0_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc0_2 ring2 bp0_2 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
 xms0_2 bp0_2 bn0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt0_2 ring2 b0 bp0_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 xc1_0 out bp1_0 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=4.41 $ 2 units
 xms1_0 bp1_0 bn1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1_0 out b1 bp1_0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1_1 ring1 bp1_1 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=4.41
 xms1_1 bp1_1 bn1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1_1 ring1 b1 bp1_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc1_2 ring2 bp1_2 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=4.41
 xms1_2 bp1_2 bn1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1_2 ring2 b1 bp1_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 xc2_0 out bp2_0 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=8.97 $ 4 units
 xms2_0 bp2_0 bn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2_0 out b2 bp2_0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc2_1 ring1 bp2_1 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=8.97
 xms2_1 bp2_1 bn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2_1 ring1 b2 bp2_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc2_2 ring2 bp2_2 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=8.97
 xms2_2 bp2_2 bn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2_2 ring2 b2 bp2_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 xc3_0 out bp3_0 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=18.09 $ 8 units
 xms3_0 bp3_0 bn3 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3_0 out b3 bp3_0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc3_1 ring1 bp3_1 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=18.09
 xms3_1 bp3_1 bn3 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3_1 ring1 b3 bp3_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc3_2 ring2 bp3_2 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=18.09
 xms3_2 bp3_2 bn3 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3_2 ring2 b3 bp3_2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

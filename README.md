@@ -79,8 +79,11 @@ into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`), and
 the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
 
 The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
-`layout/dtc.py`, and `make dtc-signoff` judges it with `layout/dtc.toml`: DRC,
-LVS, extraction and the fine step on the extracted netlist at three corners.
+`layout/dtc.py`, and `signoff/dtc.toml` judges it: DRC, LVS, extraction, the
+fine step on the extracted netlist at three corners, and a planted layout
+fault that LVS must catch. `make test` runs it beside the whole generator's
+configuration and prints its verdict after the main one, and `make
+dtc-signoff` runs it alone.
 
 ## Sign-off
 
@@ -133,8 +136,9 @@ The table is written by `make results` from the sign-off's own table
 over the three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the
 mismatch samples where the row asks for them), with the bench that made it.
 Block benches run on transistors from the schematic. No figure of this
-configuration comes from an extracted layout: the drawn DTC is judged apart,
-in layout/dtc.toml (doc/notes/dtc-layout.md). The loop rows read loop_whole,
+configuration comes from an extracted layout yet: the dtc has no layout key in
+signoff/grainclk.toml, and the drawn DTC is judged apart, in signoff/dtc.toml
+(doc/notes/dtc-layout.md). The loop rows read loop_whole,
 the whole transistor loop from a 0.5 ns phase step at every corner. The model
 rows come from the phase-domain model fitted to block runs at each corner.
 Rows not met, with their best figures and reasons, are listed in

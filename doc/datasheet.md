@@ -195,7 +195,7 @@ unless a note is named.
 
 | Part | Area | Source |
 |---|---|---|
-| dtc | 51,130 um2, bounding box | LVS of the drawn DTC (signoff run of layout/dtc.toml, drawn checks) |
+| dtc | 51,965 um2, bounding box | LVS of the drawn DTC (signoff run of signoff/dtc.toml, drawn checks) |
 | logic | 119,354 um2 of cells after synthesis, 270,763 um2 core at 45 % utilisation | flow/synth.tcl and the ORFS floorplan |
 | biasgen, pfd, chargepump, loopfilter, vco, clkbuf, divider, bbpd | not drawn | |
 

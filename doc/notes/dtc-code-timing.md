@@ -21,8 +21,8 @@ The second inverter of each tap is now starved at 240 µA. It sets only the fall
 | Rule | Value |
 |---|---|
 | Code may change | from the rising edge of out |
-| Code must be stable | from the falling edge of in until the next rising edge of in |
-| in high | longer than the rising delay to the dummy tap, 5.3 ns at ss_125C_1v71 |
-| in low | longer than the falling delay to the dummy tap and the latch, 3.8 ns at ss_125C_1v71 |
+| Code must be stable | from the falling edge of in, or from tail falling if that comes later, until the next rising edge of in |
+| in high | any length: the line runs from x, which is held until the edge reaches the dummy tap |
+| in low | long enough for the window and the latch buffers; the shortest low time, 6 ns, left 4.3 ns of margin at ss_125C_1v71 on the extracted netlist (doc/notes/dtc-load-window.md) |
 
-The divider keeps in high for at least 7.3 ns (N = 10 with the fraction near 1) and low for 6 output cycles, 6 ns at 1 GHz. If in fell before the rising edge reached the dummy tap, the window would open with an edge still in the line and a code change could cut a second edge. If in rises before the window opens, the latches keep the old code for one more period and no extra edge appears.
+The divider keeps in high for as little as 2.0 ns (the divide bench's out_high_min_ns) and low for 6 output cycles, 6 ns at 1 GHz. The window waits for x and tail as well as in, so a high time shorter than the line only delays the load. If in rises before the window opens, the latches keep the old code for one more period and no extra edge appears.

@@ -1,35 +1,36 @@
 # dtc: layout
 
-The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc.gds (`make layout`, under a second). It reads the device sizes from spice/dtc.sp and draws every device from the kit's layers. layout/dtc.toml judges the drawn cell with Magic and KLayout DRC, Magic and Netgen LVS and Magic's capacitance extraction, and runs benches/delay_fine.sp on the extracted netlist for the row dtc_drawn_fine_step.
+The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc.gds (`make layout`, under a second). It reads the device sizes from spice/dtc.sp and draws every device from the kit's layers. signoff/dtc.toml judges the drawn cell with Magic and KLayout DRC, Magic and Netgen LVS and Magic's capacitance extraction, and runs benches/delay_fine.sp on the extracted netlist for the row dtc_drawn_fine_step.
 
 ## Floorplan
 
-The top cell dtc is 334.2 × 153.0 µm. From the bottom up it holds:
+The top cell dtc is 334.2 × 155.5 µm. From the bottom up it holds:
 
-- the control row (171 × 23.1 µm) with the 86 devices of the bias, input inverter, fine stage, detector, code latches, load window and output inverter;
+- the control row (207 × 25.5 µm) with the 106 devices of the bias, line drive, fine stage, detector, code latches, load window and output inverter;
 - the fine array and the two large MIMs above the control row;
 - a band where root returns to the left zone and tail crosses to the load window, both on met2;
 - the tap line, 33 taps abutted in signal order;
 - five rows of the selection tree, one row a level.
 
-A zone 14 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there. Tail does not use the zone. It leaves the dummy tap at the right end of the line, runs along the band only as far as the load window and drops on met3 to its own short track in the control row, over a part of the block that holds nothing else above the control row.
+A zone 14 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there. Right of the zone, the risers of t0, ib_dtc and g0 to g5 rise from the control row, with a vssa strip on met3 between ib_dtc and g0, because a code line beside the line's bias shifted the delay by the direction of its last change (see the note on the DTC's line drive and load window). Tail does not use the zone. It leaves the dummy tap at the right end of the line, runs along the band only as far as the load window and drops on met3 to its own short track in the control row, over a part of the block that holds nothing else above the control row. The load window therefore sits at the right end of the control row, and x and tailb run along the row from the line drive at its left end.
 
 | Cell | Size (µm) | Instances | Contents |
 |---|---|---|---|
 | tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 10 devices |
 | mux | 10.89 × 8.6 | 31 | dtc_mux, 6 devices |
 | unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
-| control | 170.9 × 23.1 | 1 | every other device of dtc but the MIMs |
+| control | 207.0 × 25.5 | 1 | every other device of dtc but the MIMs |
 
 ### Row cells
 
-The mux, the fine units and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks, one net a track, and nets whose spans lie apart share a track. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm), which LVS merges again.
+The mux, the fine units and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row the fine ramp's track lies between vbp and g1, which do not switch while the ramp runs. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
 
 ### Tap cell
 
 The tap is drawn like a standard cell rather than as a row cell, so that its inner nodes never reach metal:
 
-- The two starving devices share one diffusion along the bottom, 11 fingers of 3 µm at L = 0.5 µm on one poly bar (ib_dtc). xms1 takes three fingers from na and xms2 eight from nb, and the two meet on a shared vssa strip.
+- The two starving devices share one diffusion along the bottom, 10 fingers of 3 µm at L = 0.5 µm on one poly bar (ib_dtc). xms1 takes two fingers from na and xms2 eight from nb, and the two meet on a shared vssa strip.
+- The pitch stays at 9.69 µm, although the diffusion now needs only 8.9 µm, so each first-level mux input still sits straight above its leaf. The spare 0.79 µm lies at the right end of the cell, where the line's met1 runs on to the next tap.
 - The four inverters (xmp1/xmn1, xmp2/xmn2, xmlp/xmln, xmkp/xmkn) stand above as PMOS-over-NMOS columns on common gates. Each gate is contacted at mid height over its own source column, where there is no other li1.
 - Node a is the drain strip of the first inverter and a 0.8 µm li1 stub to the next gate, and lm is done the same way. na and nb reach their sources on li1 strips from the starving diffusion.
 - The line crosses the cell on met1 at gate height. Out leaves the second inverter's drain, takes the gate of xmlp/xmln on its way, and runs to the right edge, where it becomes the next tap's in and ends on that tap's first gate. Every line node therefore has the same 8.3 µm of met1.
@@ -39,7 +40,7 @@ The old tap was a row cell of 22.13 µm with a met1 column and a met2 track for 
 
 ### Tap line and tree
 
-The taps abut, and a tap's out meets the next tap's in at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 straight into its first-level mux, which is made 10.89 µm wide so that its inputs sit exactly above the two leaves (a jog of 0.3 µm would break the via2 spacing). Higher levels use a met2 jog. Every mux is centred between its two children, so each of the 32 paths has the same wire at every level. A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
+The taps abut, and a tap's out meets the next tap's in at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 straight into its first-level mux, which is made 10.89 µm wide so that its inputs sit exactly above the two leaves (a jog of 0.3 µm would break the via2 spacing). Higher levels use a met2 jog. Every mux is centred between its two children, so each of the 32 paths has the same wire at every level. Inside the mux, the inputs' track lies between s and sb, with y at the bottom and out at the top. With the inputs beside y, the unselected leaf of a first-level mux coupled 1.0 to 1.3 fF into y, and every odd tap came out about 40 ps late (see the note on the DTC's line drive and load window). A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
 
 ### Fine array
 
@@ -55,21 +56,21 @@ The schematic spice/dtc.sp no longer carries the estimated wire capacitors (cw_*
 
 ## Results
 
-All figures are from Magic's extraction of the drawn layout (parasitics "c"). The old tap cell's figures are from build/signoff/dtctap-before, which repeats the drawn checks of build/signoff/dtc-full-1 on that layout with the same results. The new tap cell's figures are from build/signoff/dtctap-4 (`signoff run layout/dtc.toml --only drc,lvs,pex`).
+All figures are from Magic's extraction of the drawn layout (parasitics "c"). The old tap cell's figures are from build/signoff/dtctap-before, which repeats the drawn checks of build/signoff/dtc-full-1 on that layout with the same results. The new tap cell's figures are from build/signoff/dtctap-4 (`signoff run layout/dtc.toml --only drc,lvs,pex`). The last column is the layout with the line drive and the two-finger xms1 (see the note on the DTC's line drive and load window), from build/signoff/dtc (`signoff run signoff/dtc.toml --only drc,lvs,pex`).
 
-| Figure | Old tap cell | New tap cell |
-|---|---|---|
-| DRC, Magic and KLayout | no violation | no violation |
-| LVS | matched | matched |
-| dtc.area_um2 (bounding box) | 115,440 µm² | 51,130 µm² |
-| dtc.wiring_fF | 5,385 fF | 3,235 fF |
-| Wiring on node a, tap 15 (taps 0 to 31) | 4.42 fF (4.42 to 4.46) | 0.93 fF (0.93 to 0.94) |
-| Wiring on line node b15 (b0 to b31) | 6.88 fF (6.79 to 6.88) | 2.20 fF (2.15 to 2.20) |
-| Wiring on na, tap 15 | 2.73 fF | 1.15 fF |
-| Wiring on nb, tap 15 | 4.09 fF | 2.66 fF |
-| Wiring on tail | 123.8 fF | 26.4 fF |
-| Wiring on t0 | 24.5 fF | 22.6 fF |
-| Wiring on root | 88.7 fF | 63.5 fF |
+| Figure | Old tap cell | New tap cell | Line drive |
+|---|---|---|---|
+| DRC, Magic and KLayout | no violation | no violation | no violation |
+| LVS | matched | matched | matched, 750 devices |
+| dtc.area_um2 (bounding box) | 115,440 µm² | 51,130 µm² | 51,965 µm² |
+| dtc.wiring_fF | 5,385 fF | 3,235 fF | 3,412 fF |
+| Wiring on node a, tap 15 (taps 0 to 31) | 4.42 fF (4.42 to 4.46) | 0.93 fF (0.93 to 0.94) | 0.93 fF (0.93 to 0.94) |
+| Wiring on line node b15 (b0 to b31) | 6.88 fF (6.79 to 6.88) | 2.20 fF (2.15 to 2.20) | 2.20 fF (2.15 to 2.20) |
+| Wiring on na, tap 15 | 2.73 fF | 1.15 fF | 0.59 fF |
+| Wiring on nb, tap 15 | 4.09 fF | 2.66 fF | 2.66 fF |
+| Wiring on tail | 123.8 fF | 26.4 fF | 29.3 fF |
+| Wiring on t0 | 24.5 fF | 22.6 fF | 29.4 fF |
+| Wiring on root | 88.7 fF | 63.5 fF | 70.0 fF |
 
 A node's wiring is the sum of the extracted capacitors on it, to ground and to every other net. b15 is the highest line node in both layouts. In the new one its excess over the other line nodes (0.05 fF) is its coupling to root, which rises past tap 15. The leaves l0 to l31 carry 3.19 to 4.24 fF (6.91 to 7.96 fF before). That spread belongs to the tree and was not looked at.
 
@@ -159,13 +160,18 @@ LVS found 437 nets in the layout against 381 in the schematic, with g3, g4 and g
 
 The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It now keeps only in, out and vdd, runs at the default trtol with reltol 1e-4, and has a 45-minute bound. The run was not profiled, so which change saved the most is not known.
 
-## Not in CI yet
+## In CI
 
-The configuration of the drawn DTC lives in layout/dtc.toml and runs by `make
-dtc-signoff`, outside CI. Its three extracted runs of the fine-step deck took
-34 to 37 minutes each beside other work, and the whole generator's sign-off
-already takes most of CI's 120 minutes, so CI cannot hold both yet. The
-configuration moves to signoff/ once the deck's cost on the extracted netlist
-falls, and the deck has not been run on the new tap cell yet. Until then signoff/grainclk.toml
-simulates the schematic DTC, now without the wire estimates that LVS refused,
-so every figure of the DTC in that configuration is from the schematic alone.
+signoff/dtc.toml runs in CI beside signoff/grainclk.toml (`make test` starts
+both, the drawn DTC on three cores), with its planted layout fault. Its deck
+starts from an operating point found with every line and control node set to
+its idle level, and runs nine periods at code 0 before it counts, because the
+first periods drift by up to about 2 ps a period.
+
+signoff/grainclk.toml still simulates the schematic DTC, without the wire
+estimates that LVS refused, so every figure of the DTC in that configuration
+is from the schematic alone. The dtc's layout key there is not given yet
+(dtc_layout_key in the pending list). A scratch run of the whole loop deck
+for 150 ns at tt took 516 s with the extracted DTC of the earlier layout
+against 430 s with the schematic (build/scratch/loopx, not kept), and the
+extracted deck finds no operating point at ff yet.

@@ -1,0 +1,129 @@
+# dtc: cost of the delay testbenches
+
+Two decks measure the DTC. benches/delay.sp runs the schematic dtc with biasgen for the rows dtc_range, dtc_fine_step, dtc_fine_span, dtc_glitches and dtc_dnl, and benches/delay_fine.sp runs the extracted dtc alone for dtc_drawn_fine_step. The CPU budget gives the first 20 core-minutes a corner and the second 10. In the clean-clone sign-off run the delay bench took 62.4, 56.5 and 67.6 minutes at tt_27C_1v80, ss_125C_1v71 and ff_m40C_1v89, and the last sign-off run of delay_fine took 34 to 37 minutes a corner.
+
+## Where the time goes
+
+Every input edge runs through the whole line of 33 taps and the selection tree, whatever the code, so a period costs the same at every code. In a trial at tt (run t3 below) the time points sit in the 6 ns after each input edge, and there is less than one point a period between the end of the rising edge and the falling input. A shorter quiet part would therefore save nothing, and the period stays at the reference period of 20 ns.
+
+The code fixture cost as much as the DTC. Its window is formed by copies of out through two ideal delay lines. ngspice's lossless line sets a breakpoint one delay after every point where the slope of its input reverses and both slopes exceed its `abs` parameter, 1 V/s by default, so every ripple on out set breakpoints 1 ns and 1.5 ns later, each with a cut step and a first-order restart. With `abs=1e9` (1 V/ns) the lines give the same delayed waveforms and no breakpoints on ripple.
+
+## Comparison runs
+
+Both groups ran at tt_27C_1v80 on the committed schematic (xf on the extracted netlist), one ngspice thread a run. The coarse trials run the delay bench's first 222.5 ns (warm-up and taps 0 to 9). The fine trials run the delay_fine deck on the schematic dtc with its ideal 10 µA bias for 17 periods (fine codes 0 to 15 at tap 15), because the fine steps are the figures that a looser setting moves most. Wall and CPU times are from /usr/bin/time, with 2 to 9 other ngspice runs on the eight cores, so the time points are the better measure of cost.
+
+| Run | Settings | Time points | Wall | CPU | Against the first run of its group |
+|---|---|---|---|---|---|
+| t1 | bench as committed: every node saved, reltol 1e-4, trtol 1, 2 ns maximum step | 23,468 | 302 s | 300 s | reference, steps 77.36 to 77.85 ps |
+| t2 | only in, out, vdd and i(vdtc) saved | 23,468 | 285 s | 284 s | the same delays |
+| t3 | t2 with the default trtol (7) | 18,114 | 214 s | 213 s | steps up to 1.22 ps and delays up to 4.05 ps off |
+| x_noreg | t2 with the code pins driven directly, to cost the fixture | 12,022 | 199 s | 197 s | steps within 0.26 ps, codes one period earlier |
+| x_tabs | t2 with `abs=1e9` on the fixture's delay lines | 12,096 | 244 s | 222 s | steps within 0.29 ps, delays within 0.42 ps |
+| fs_tight | fine trial, reltol 1e-4, trtol 1 | 19,065 | 304 s | 303 s | reference, steps 3.08 to 3.58 ps |
+| fs_tr2 | trtol 2 | 14,562 | 311 s | 269 s | steps up to 0.32 ps off |
+| fs_t7 | default trtol | 8,847 | 162 s | 160 s | steps up to 1.21 ps off, largest step 4.32 ps |
+| fs_t7r3 | default trtol, reltol 3e-4 | 5,702 | 137 s | 136 s | steps from −14.4 to 16.5 ps, the delay no longer follows the code |
+| xf | delay_fine as committed on the extracted dtc, 11 periods | 5,795 | 277 s | 231 s | |
+
+The run folders are under build/helper-bench/. The 0.29 ps by which x_tabs moves the steps of t2 comes only from where the breakpoints placed the time points, so it is the scatter of the tight setting itself.
+
+trtol was then compared over the whole new delay bench at tt, once on the committed schematic (wh_tt against wh2_tt) and once on the dtc schematic as it stood in the work tree during its redesign at 22:27 (whole-tt against wt2).
+
+| Figure | Committed, trtol 1 | trtol 2 | Change | Redesign, trtol 1 | trtol 2 | Change | Tenth of the margin (committed) |
+|---|---|---|---|---|---|---|---|
+| range_ns | 2.4089 | 2.4121 | +0.0031 | 2.7505 | 2.7535 | +0.0030 | 0.041 |
+| fine_step_ps | 4.057 | 3.910 | −0.147 | 4.791 | 4.774 | −0.017 | 1.09 |
+| fine_span_ratio | 2.4552 | 2.4469 | −0.0083 | 2.4861 | 2.4812 | −0.0049 | 0.146 |
+| extra_edges | 2 | 2 | 0 | 0 | 0 | 0 | |
+| dnl_max_ps | 1.017 | 0.870 | −0.148 | 1.272 | 1.254 | −0.018 | 0.198 |
+| dnl_coarse_ps | 0.330 | 0.473 | +0.143 | 0.544 | 0.838 | +0.294 | 0.267 |
+| dnl_fine_ps | 1.017 | 0.870 | −0.148 | 1.272 | 1.254 | −0.018 | 0.198 |
+| fine_step_min_ps | 2.863 | 2.733 | −0.130 | 3.385 | 3.147 | −0.238 | |
+| coarse_step_max_ps | 77.995 | 78.281 | +0.286 | 89.187 | 89.390 | +0.203 | |
+| inl_fine_max_ps | 1.154 | 1.033 | −0.121 | 1.489 | 1.404 | −0.085 | |
+| inl_coarse_max_ps | 0.483 | 0.722 | +0.239 | 0.870 | 0.942 | +0.072 | |
+| repeat_ps | −0.047 | 0.299 | +0.346 | 0.036 | −0.029 | −0.065 | |
+| supply_50mhz_ua | 166.83 | 166.85 | +0.01 | 167.77 | 168.11 | +0.34 | |
+| extra_edges_short_high | 2 | 2 | 0 | 0 | 0 | 0 | |
+| CPU | 39.9 min | 25.6 min | | 49.5 min | 26.8 min | | |
+
+In both, every figure that a row reads moved by less than a tenth of its margin. On the redesign's netlist dnl_coarse_ps, the coarse half of dtc_dnl that no row reads alone, moved by 0.29 ps, more than a tenth of its own margin (0.25 ps there), while dnl_max_ps moved by 0.02 ps. The figures without a limit moved by up to 0.35 ps, about what the tight setting itself gives when only the placement of its time points changes (below).
+
+## Settings
+
+| Deck | Saved | reltol | trtol | Maximum step | Fixture lines |
+|---|---|---|---|---|---|
+| delay | in, out, vdd, i(vdtc) | 1e-4 | 2 | 2 ns | abs=1e9 |
+| delay_fine | in, out, vdd | 1e-4 | default | 2 ns | none |
+
+- Only the measured nodes are saved, which saves 5%.
+- The fixture's lines take `abs=1e9`, which halves the time points and keeps the sampling window 1 ns to 1.5 ns after each rising edge of out.
+- The delay bench runs at trtol 2, which saves another 23% of the time points (36% of the CPU time on the committed schematic). The default trtol moved single steps by 1.2 ps and is not used.
+- reltol stays at 1e-4 in both decks, since 3e-4 loses the order of the fine codes.
+- The maximum step stays at 2 ns. At the tight tolerance the step inside the edges is already a few ps, and a bound tied to the edges would only add points in the quiet part.
+- delay_fine already runs at the default trtol, which moved its largest step by 0.74 ps in the fine trials, within a tenth of the row's margin (1.14 ps on the schematic's 3.58 ps). It is left as it was.
+
+A ramp-timed window (run x_ramp) gave the same delays as x_tabs, but it sampled only when out stayed high for 1 ns, which fails in the short-high periods below, so it was not kept.
+
+## Whole runs
+
+| Run | Deck | Netlist | Corner | Time points | Wall | CPU |
+|---|---|---|---|---|---|---|
+| clean-clone sign-off | delay as committed | committed schematic | tt, ss, ff | | 62.4, 56.5, 67.6 min | |
+| wh_tt | delay, new, trtol 1 | committed schematic | tt | 119,849 | 40.1 min | 39.9 min |
+| wh2_tt | delay, new, trtol 2 (as committed now) | committed schematic | tt | 92,269 | 25.7 min | 25.6 min |
+| whole-tt | delay, new, trtol 1 | dtc during its redesign (22:27) | tt | | 49.9 min | 49.5 min |
+| wt2 | delay, new, trtol 2 | the same | tt | | 27.1 min | 26.8 min |
+| whole-ss | delay, new, trtol 1 | dtc during its redesign (22:49) | ss | | 47.2 min | 47.1 min |
+| wf_tt | delay_fine as committed | extracted dtc, layout of 17:22 | tt | 34,318 | 20.4 min | 20.2 min |
+
+The machine carried six to nine ngspice runs on its eight cores throughout, so these are times under load, as in the sign-off.
+
+On the committed schematic the new delay bench at trtol 1 (wh_tt) against the clean-clone sign-off run at tt:
+
+| Figure | Clean clone | wh_tt | Change | Tenth of the margin |
+|---|---|---|---|---|
+| range_ns | 2.4070 | 2.4089 | +0.0019 | 0.041 |
+| fine_step_ps | 3.877 | 4.057 | +0.180 | 1.11 |
+| fine_span_ratio | 2.4555 | 2.4552 | −0.0003 | 0.146 |
+| extra_edges | 0 | 2 | +2, both in the short-high periods | 0 |
+| dnl_max_ps | 0.835 | 1.017 | +0.183 | 0.217 |
+| dnl_coarse_ps | 0.410 | 0.330 | −0.080 | |
+| inl_fine_max_ps | 1.357 | 1.154 | −0.203 | |
+| inl_coarse_max_ps | 0.783 | 0.483 | −0.300 | |
+| fine_step_min_ps | 2.635 | 2.863 | +0.228 | |
+| coarse_step_mean_ps | 77.646 | 77.708 | +0.061 | |
+| delay0_ns | 1.4003 | 1.4003 | 0 | |
+| supply_50mhz_ua | 166.75 | 166.83 | +0.08 | |
+| extra_edges_short_high | | 2 | | |
+| short_high_ns | | 1.997 | | |
+
+The tolerances are the same in both, so these changes show how far the figures move when only the placement of the time points changes. The INL figures move by up to 0.3 ps.
+
+delay_fine on the present extracted netlist read fine_step_ps 85.52 ps and fine_step_min_ps −85.11 ps, as the last sign-off run did. That layout is being redrawn, so these figures are not the drawn DTC's.
+
+## Short input high time
+
+The delay bench now ends with four periods in which in is high for 2.0 ns, the divider's shortest high time, while the code jumps between its ends (tap 0 at fine 0, and tap 31 at fine 63) as in the four periods before them. A series source cuts the pulse, so the first 101 periods are unchanged. Their rises are counted into extra_edges with the rest, and the deck also prints them alone as extra_edges_short_high, with the measured high time as short_high_ns.
+
+We ran these nine periods alone (the four long jumps first) on the committed schematic at each corner, with the bench's settings (runs xs2_tt, xs2_ss and xs2_ff).
+
+| Corner | in high | out high at tap 31, fine 63 | Extra rises of out |
+|---|---|---|---|
+| tt_27C_1v80 | 1.997 ns | 0.83 ns | 2 |
+| ss_125C_1v71 | 2.003 ns | 0.37 ns | 2 |
+| ff_m40C_1v89 | 1.992 ns | 1.12 ns | 2 |
+
+The two extra rises come in the two short periods that start at tap 0. Out rises through tap 0, the fixture presents tap 31 1 ns later, and because in has already fallen and the edge has not reached the dummy tap, the latches are open. The selection moves to tap 31 while it is still low, so out falls, and it rises a second time when the edge arrives there (at tt, out rises 1.40 ns after in, falls at 2.79 ns and rises again at 3.81 ns). This is the failure of finding U5 in the design review, and dtc_glitches fails at every corner on the committed schematic.
+
+Out stays high for only 0.37 to 1.12 ns in these periods, because the falling edge passes the DTC faster than the rising one (at ss, 3.72 ns against 5.35 ns at tap 31, fine 63). The fixture's window still opens, for as long as out was high, since it is formed from delayed copies of out.
+
+The whole runs on the dtc during its redesign (whole-tt, wt2 and whole-ss) read no extra edge in the short-high periods at tt and ss.
+
+## Open items
+
+- The delay bench costs 25.6 CPU-minutes at tt on the committed schematic (wh2_tt), over its line of 20. On the redesign's netlist the trtol 1 runs took 47 minutes at ss against 50 at tt, so ss costs about what tt does. Nothing else in the bench can go without dropping a code or case.
+- delay_fine costs 20.2 CPU-minutes at tt on the present extracted netlist (wf_tt), twice its line of 10, and none of the levers above applies to it.
+- dtc_glitches fails at every corner on the committed schematic, with 2 extra rises in the short-high periods.
+- In the short-high periods out stays high for only 0.37 ns at ss. Whether the fb-domain logic, clocked by out, takes so short a high time has not been checked.
+- Not run: the whole delay bench at ff, and at ss on the committed schematic; delay_fine at ss and ff; the comparison runs at any corner other than tt.
