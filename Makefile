@@ -81,13 +81,15 @@ pytest:
 # The logic bench runs inside the sign-off, as bench logic.
 test: setup rtl frac lms pytest layout signoff pending
 
-# Both configurations side by side. The drawn DTC's few runs take the cores that
-# the whole generator's loop runs leave idle, and its log follows the main one.
+# Both configurations side by side. The drawn DTC runs at the lowest priority,
+# so its three extracted runs take only the cores that the whole generator
+# leaves idle once its loop runs are the last ones going, and its log follows
+# the main one.
 DTC_CONFIG := signoff/dtc.toml
 
 signoff: rtl layout
 	@mkdir -p $(BUILD); \
-	signoff run -j 3 $(DTC_CONFIG) > $(BUILD)/signoff-dtc.log 2>&1 & drawn=$$!; \
+	nice -n 19 signoff run -j 3 $(DTC_CONFIG) > $(BUILD)/signoff-dtc.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG); main=$$?; \
 	wait $$drawn; drawn_status=$$?; \
 	echo "== $(DTC_CONFIG)"; cat $(BUILD)/signoff-dtc.log; \

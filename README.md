@@ -81,7 +81,7 @@ the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
 The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
 `layout/dtc.py`, and `signoff/dtc.toml` judges it: DRC, LVS, extraction, the
 fine step on the extracted netlist at three corners, and a planted layout
-fault that LVS must catch. `make test` runs it beside the whole generator's
+fault that LVS must catch. `make test` runs it at the lowest priority beside the whole generator's
 configuration and prints its verdict after the main one, and `make
 dtc-signoff` runs it alone.
 
@@ -102,8 +102,8 @@ doc/notes/crossings.md.
 ### Planted faults
 
 After the clean run, the sign-off applies each `[[fault]]` patch of
-`signoff/grainclk.toml` to a copy of the project and simulates the row that
-must catch it, at that row's corners. Each patch under `tests/faults/` begins
+`signoff/grainclk.toml` and `signoff/dtc.toml` to a copy of the project and
+runs the row or check that must catch it, at that row's corners. Each patch under `tests/faults/` begins
 by saying that it is a deliberate test bug. The figures below are from `signoff
 sim` runs at tt_27C_1v80 on a copy with the patch applied.
 
@@ -116,6 +116,11 @@ reverse bit order, so trim code 32 switches in one capacitor unit instead of
 (schematic), against the 110 ps of row sampler_trim and 198.9 ps on the cells
 as committed. The same run also gave up to 3 wrong signs over its 10 mismatch
 samples.
+
+dtc_layout_open_unit is the fault of signoff/dtc.toml: the drawn DTC's f0
+fine unit loses its via1 cuts, so its switch is cut off from g0 and from its
+plate, and LVS must fail on the patched copy's layout (393 nets against 391
+in the schematic, g0 unmatched, in a check of a patched copy).
 
 filter_pole_capacitor gives the loop filter's C2 six units instead of two
 (7.60 pF in the model bench's filter fit), which moves the pole from 8 MHz to
@@ -144,9 +149,12 @@ rows come from the phase-domain model fitted to block runs at each corner.
 Rows not met, with their best figures and reasons, are listed in
 `signoff/pending`.
 
-The table below is from the last whole run, `.ci/run` on a clean clone of
-the commit that set loop_whole to 28 periods; the commits after it change
-only documents. The sign-off's clean run took 89 minutes there. The power row
+The table below is from the last whole run that finished, `.ci/run` on a
+clean clone of the commit that set loop_whole to 28 periods, before the DTC's
+line drive, load window and bias and the ring's plate ties were changed. The
+sign-off's clean run took 89 minutes there. The figures of the changed blocks
+from single-bench runs are in doc/notes/dtc-load-window.md,
+doc/notes/vco-band-plates.md and doc/notes/loop-frequency.md. The power row
 has no figure because the routed logic's power does not exist yet (pending).
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->

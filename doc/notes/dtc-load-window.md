@@ -86,3 +86,7 @@ The delays drift over the first ten periods of each run at a fixed code, by abou
 - A DC operating point can leave the xb latch balanced. At ff_m40C_1v89 the first period of one run then gave no output (build/helper-dtc/v1_a_ff_m40C_1v89). On the final netlist at ff, gmin stepping fails and source stepping succeeds only from a node set on xb, x, armed, load, tail, t0, fine, every line node and the two bias nodes. A start from a 1 ns supply ramp with uic held x high with no edge in the line for the whole 122 ns run (build/helper-dtc/v5u2_b_ff_m40C_1v89). xcbp carried vbp up with vdda to 2.38 V, which kept the fine source off, and ib_dtc charged from its 10 µA to only 0.61 V by 110 ns, so xmbf could not pull vbp down. x is cleared only by an edge through the whole line, so the block gives no output until its bias is up. Recovery after that was not run. A deck that holds the dtc and starts from a ramp must start ib_dtc and vbp at their operating points.
 - The alternation of the coarse steps between even and odd taps (Coupling in the first tree level).
 - in now drives 11.8 µm of gate inside the block against 5.3 µm before, and in to t0 at fine code 0 grew by about 0.4 ns, mostly from the slower fine ramp.
+
+## A missing edge at ff
+
+The delay bench on the schematic of this design (signoff sim at each corner, build/verify/delay-CORNER) counted exactly one output rise per input rise at tt_27C_1v80 and ss_125C_1v71, and one rise fewer than the input's at ff_m40C_1v89 (extra_edges = -1). The four periods with the short high time gave no difference there (extra_edges_short_high = 0), and every step of the tap and fine sweeps stayed in order. A scratch run of the first three periods at ff found the first output edge 1.22 ns after the input's, so the lost edge lies in the four jumps between the ends (periods 97 to 100) or at the end of the run. A whole run that saves the line's nodes was started and stopped unfinished to keep CI's cores, so which period lost its edge is not found yet. The row dtc_glitches bounds extra edges only, so it passes, and the miss stands in the pending list as dtc_missing_edge.

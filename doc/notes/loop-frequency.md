@@ -212,3 +212,28 @@ pending list with this record.
 doc/plots/lock_transient.png shows the tt run of this attempt (loop_whole,
 signoff sim, 40 periods after the step, schematic) against its comparison
 model, from the step edge on; the rest periods before it are drawn too.
+
+## Attempt 5
+
+Two blocks changed under the loop: the band-bank plates are tied to their
+ring nodes (doc/notes/vco-band-plates.md), and the DTC's line now runs from an
+internal input held until the edge reaches the dummy tap, with its load window
+waiting for in, that input and tail (doc/notes/dtc-load-window.md). The bench
+is unchanged (28 periods after the 0.5 ns step). Two signoff sim runs of
+loop_whole at tt_27C_1v80, on the schematic, separate the two changes:
+
+| Figure | Tied plates, earlier DTC | Tied plates, redesigned DTC |
+|---|---|---|
+| freq_error_ppm, worst of the last 16 periods | 242.9 | 68.3 |
+| freq_error_mean_ppm | 145.6 | 1.0 |
+| phase_error_ps | 80.2 | 25.8 |
+| count_errors, sign_errors | 0, 0 | 0, 0 |
+| model_error_pct | 23.9 | 18.8 |
+| loop_delay_ns | 2.07 | 2.32 |
+| Run | build/verify/lw-vco-tt | build/verify/lw-all-tt |
+
+The tied plates alone left the tail as it was (245.9 ppm in the last whole
+run). With the redesigned DTC the slow tail is gone and the row is met at tt
+28 periods after the step. Which part of the DTC's change removed it (the load
+window, the line drive or the slower fine and coarse bias) was not separated.
+The runs at ss and ff come from the whole sign-off of this commit.

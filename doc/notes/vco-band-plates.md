@@ -35,15 +35,13 @@ A set band bit opens the NMOS switch under its capacitors, and the bottom plate 
 ## Bias filter
 
 Each ring frequency is read either after the bias filter has settled or with
-its node started at the operating point. The check runs last 2 us, over 20
-time constants of the 88 ns filter. The band search, the fitted ring's table
-and the oscillator bench start every run from an operating point of the ring
-with its bias, so gf starts where it stays. A scratch run of the oscillator
-bench's circuit at ff_m40C_1v89 (band 13, vctrl 0.85 V, 600 ns, schematic)
-read gf at 0.885267 V at 0 ns, 0.885264 V at 8 ns and 0.885267 V averaged over
-500 to 600 ns. Its frequency still rose from 1397.2 MHz at 8 ns to 1400.7 MHz
-at 550 ns, which is the plates' drift, so the oscillator bench's reading time
-after 8 ns was left as it is.
+its node started at the operating point. The band search, the preset's 200 ns
+check runs and the oscillator bench start every run from an operating point
+of the ring with its bias, so gf starts where it stays. A scratch run of the
+oscillator bench's circuit at ff_m40C_1v89 (band 13, vctrl 0.85 V, 600 ns,
+schematic, before the ties) read gf at 0.885267 V at 0 ns, 0.885264 V at 8 ns
+and 0.885267 V averaged over 500 to 600 ns, while its frequency rose from
+1397.2 MHz at 8 ns to 1400.7 MHz at 550 ns, which was the plates' drift.
 
 ## Fix
 
@@ -102,4 +100,8 @@ The ties move every band down, by under 1% in band 0, where every tie is off, an
 | kvco_rel_min | 0.4853 | 0.4930 | 0.4256 | 0.4309 | 0.4903 | 0.4980 |
 | kvco_rel_max | 0.5387 | 0.5385 | 0.5142 | 0.5156 | 0.5752 | 0.5747 |
 
-Every limit of these rows still holds. The clock bench's nominal run at tt_27C_1v80 with the ties (build/helper-vco/clock-tt, schematic) chose band 13 at 0.980 V and gave a duty cycle of 50.126 to 50.165%. The clock bench at ss and ff, the divide bench and the loop runs have not been run with the ties yet.
+Every limit of these rows still holds. The clock bench's nominal run at tt_27C_1v80 with the ties (build/helper-vco/clock-tt, schematic) chose band 13 at 0.980 V and gave a duty cycle of 50.126 to 50.165%. The clock bench at ss and ff, the divide bench and the loop at ss and ff were first run with the ties in the whole sign-off of this commit.
+
+### Ring noise
+
+The model bench with the ties and the redesigned DTC (signoff sim, build/verify/model-all-tt and model-all-ss, schematic) gave 10.50 ps of jitter at tt_27C_1v80, where the row is judged, against 11.39 ps in the last whole run. At ss_125C_1v71 the preset for 1 GHz moved from band 14 to band 15, where every tie is on, and the ring's noise at 1 MHz rose from -82.6 to -80.5 dBc/Hz, which gave 15.0 ps against 11.9 ps there. Whether the ties' own noise or the lower vctrl of band 15 makes the difference was not separated.
