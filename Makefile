@@ -85,12 +85,18 @@ test: setup rtl frac lms pytest layout signoff pending
 # so its three extracted runs take only the cores that the whole generator
 # leaves idle once its loop runs are the last ones going, and its log follows
 # the main one.
+# The sign-off starts runs in the order of the limits' rows, where loop_whole,
+# the longest bench, comes after 129 block and model runs. With eight slots
+# its runs waited for the divide runs and the last one started an hour in, so
+# the whole generator gets twelve slots and the loop runs start once the
+# sampler runs are through.
 DTC_CONFIG := signoff/dtc.toml
+SLOTS := 12
 
 signoff: rtl layout
 	@mkdir -p $(BUILD); \
 	nice -n 19 signoff run -j 3 $(DTC_CONFIG) > $(BUILD)/signoff-dtc.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG); main=$$?; \
+	signoff run -j $(SLOTS) $(CONFIG); main=$$?; \
 	wait $$drawn; drawn_status=$$?; \
 	echo "== $(DTC_CONFIG)"; cat $(BUILD)/signoff-dtc.log; \
 	test $$main -eq 0 && test $$drawn_status -eq 0

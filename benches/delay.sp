@@ -178,6 +178,17 @@ chf5 f5hold 0 100f
 rhf5 f5hold 0 1g
 rf5 f5hold f5 1k
 
+* START
+* The DTC starts idle: in, its line input x and the dummy tap low, the load
+* window open and the block armed. Held at these levels for the operating
+* point and released at the first time step, they let the extracted netlist
+* find its operating point at every corner, where node sets left
+* ff_m40C_1v89 without one at this tolerance. The bias nodes and the line
+* solve freely. These nets have the same names in the schematic and the
+* extracted netlist.
+.ic v(xdtc.xb)={vdd} v(xdtc.x)=0 v(xdtc.armed)={vdd} v(xdtc.armedb)=0
+.ic v(xdtc.load)={vdd} v(xdtc.loadb)=0 v(xdtc.tail)=0 v(xdtc.tailb)={vdd}
+
 .options klu noopiter
 .control
 set num_threads=1

@@ -44,23 +44,14 @@ vf4 f4 0 pulse(0 {vdd} 483.9n 50p 50p 319.95n 640n)
 vf5 f5 0 pulse(0 {vdd} 803.9n 50p 50p 639.95n 1280n)
 
 * START
-* The operating point is guided to the idle state (in, x, the line and tail
-* low, armed and load high, the bias nodes near their levels). With it gmin
-* stepping converges at tt and ss, and at ff it still fails. Net names are the
-* extracted netlist's.
-.nodeset v(ib_dtc)=0.83 v(xdtc.vbp)=0.62 v(xdtc.fs)={vdd}
-.nodeset v(xdtc.xb)={vdd} v(xdtc.x)=0 v(xdtc.armed)={vdd} v(xdtc.armedb)=0
-.nodeset v(xdtc.load)={vdd} v(xdtc.loadb)=0 v(xdtc.tail)=0 v(xdtc.tailb)={vdd}
-.nodeset v(xdtc.fine)=0 v(xdtc.det)={vdd} v(xdtc.t0)=0
-.nodeset v(xdtc.xtap0_a)={vdd} v(xdtc.xtap0_lm)={vdd} v(xdtc.b0)=0 v(xdtc.l0)=0 v(xdtc.xtap1_a)={vdd} v(xdtc.xtap1_lm)={vdd} v(xdtc.b1)=0 v(xdtc.l1)=0 v(xdtc.xtap2_a)={vdd} v(xdtc.xtap2_lm)={vdd} v(xdtc.b2)=0 v(xdtc.l2)=0 v(xdtc.xtap3_a)={vdd} v(xdtc.xtap3_lm)={vdd} v(xdtc.b3)=0 v(xdtc.l3)=0
-.nodeset v(xdtc.xtap4_a)={vdd} v(xdtc.xtap4_lm)={vdd} v(xdtc.b4)=0 v(xdtc.l4)=0 v(xdtc.xtap5_a)={vdd} v(xdtc.xtap5_lm)={vdd} v(xdtc.b5)=0 v(xdtc.l5)=0 v(xdtc.xtap6_a)={vdd} v(xdtc.xtap6_lm)={vdd} v(xdtc.b6)=0 v(xdtc.l6)=0 v(xdtc.xtap7_a)={vdd} v(xdtc.xtap7_lm)={vdd} v(xdtc.b7)=0 v(xdtc.l7)=0
-.nodeset v(xdtc.xtap8_a)={vdd} v(xdtc.xtap8_lm)={vdd} v(xdtc.b8)=0 v(xdtc.l8)=0 v(xdtc.xtap9_a)={vdd} v(xdtc.xtap9_lm)={vdd} v(xdtc.b9)=0 v(xdtc.l9)=0 v(xdtc.xtap10_a)={vdd} v(xdtc.xtap10_lm)={vdd} v(xdtc.b10)=0 v(xdtc.l10)=0 v(xdtc.xtap11_a)={vdd} v(xdtc.xtap11_lm)={vdd} v(xdtc.b11)=0 v(xdtc.l11)=0
-.nodeset v(xdtc.xtap12_a)={vdd} v(xdtc.xtap12_lm)={vdd} v(xdtc.b12)=0 v(xdtc.l12)=0 v(xdtc.xtap13_a)={vdd} v(xdtc.xtap13_lm)={vdd} v(xdtc.b13)=0 v(xdtc.l13)=0 v(xdtc.xtap14_a)={vdd} v(xdtc.xtap14_lm)={vdd} v(xdtc.b14)=0 v(xdtc.l14)=0 v(xdtc.xtap15_a)={vdd} v(xdtc.xtap15_lm)={vdd} v(xdtc.b15)=0 v(xdtc.l15)=0
-.nodeset v(xdtc.xtap16_a)={vdd} v(xdtc.xtap16_lm)={vdd} v(xdtc.b16)=0 v(xdtc.l16)=0 v(xdtc.xtap17_a)={vdd} v(xdtc.xtap17_lm)={vdd} v(xdtc.b17)=0 v(xdtc.l17)=0 v(xdtc.xtap18_a)={vdd} v(xdtc.xtap18_lm)={vdd} v(xdtc.b18)=0 v(xdtc.l18)=0 v(xdtc.xtap19_a)={vdd} v(xdtc.xtap19_lm)={vdd} v(xdtc.b19)=0 v(xdtc.l19)=0
-.nodeset v(xdtc.xtap20_a)={vdd} v(xdtc.xtap20_lm)={vdd} v(xdtc.b20)=0 v(xdtc.l20)=0 v(xdtc.xtap21_a)={vdd} v(xdtc.xtap21_lm)={vdd} v(xdtc.b21)=0 v(xdtc.l21)=0 v(xdtc.xtap22_a)={vdd} v(xdtc.xtap22_lm)={vdd} v(xdtc.b22)=0 v(xdtc.l22)=0 v(xdtc.xtap23_a)={vdd} v(xdtc.xtap23_lm)={vdd} v(xdtc.b23)=0 v(xdtc.l23)=0
-.nodeset v(xdtc.xtap24_a)={vdd} v(xdtc.xtap24_lm)={vdd} v(xdtc.b24)=0 v(xdtc.l24)=0 v(xdtc.xtap25_a)={vdd} v(xdtc.xtap25_lm)={vdd} v(xdtc.b25)=0 v(xdtc.l25)=0 v(xdtc.xtap26_a)={vdd} v(xdtc.xtap26_lm)={vdd} v(xdtc.b26)=0 v(xdtc.l26)=0 v(xdtc.xtap27_a)={vdd} v(xdtc.xtap27_lm)={vdd} v(xdtc.b27)=0 v(xdtc.l27)=0
-.nodeset v(xdtc.xtap28_a)={vdd} v(xdtc.xtap28_lm)={vdd} v(xdtc.b28)=0 v(xdtc.l28)=0 v(xdtc.xtap29_a)={vdd} v(xdtc.xtap29_lm)={vdd} v(xdtc.b29)=0 v(xdtc.l29)=0 v(xdtc.xtap30_a)={vdd} v(xdtc.xtap30_lm)={vdd} v(xdtc.b30)=0 v(xdtc.l30)=0 v(xdtc.xtap31_a)={vdd} v(xdtc.xtap31_lm)={vdd} v(xdtc.b31)=0 v(xdtc.l31)=0
-.nodeset v(xdtc.xtapd_a)={vdd} v(xdtc.xtapd_lm)={vdd}
+* The DTC starts idle: in, its line input x and the dummy tap low, the load
+* window open and the block armed. Held at these levels for the operating
+* point and released at the first time step, they let the extracted netlist
+* find its operating point at every corner, where node sets on them and on
+* every line node left ff_m40C_1v89 without one at this tolerance. The bias
+* nodes and the line solve freely. Net names are the extracted netlist's.
+.ic v(xdtc.xb)={vdd} v(xdtc.x)=0 v(xdtc.armed)={vdd} v(xdtc.armedb)=0
+.ic v(xdtc.load)={vdd} v(xdtc.loadb)=0 v(xdtc.tail)=0 v(xdtc.tailb)={vdd}
 
 .options klu noopiter
 .control

@@ -29,44 +29,43 @@ xdiv vdda_div 0 div_clk p0 p1 p2 p3 p4 out divider
 cdtc out 0 10f
 
 * RATIO SEQUENCER
-* Counts rising edges of out once hold is released and looks up the next
-* entry, which reaches the pins 3 ns after the edge through 1 kOhm. One
-* entry an edge: 16,16,8,8,31,31,8,9,10,10,11,11,10,12,13,14,15,15,16,16,15,16,15,17,18,19,19,20,20,19,21,22,23,24,25,26,27,28,29,30,30,31,31,30
-vhold hold_src 0 pwl(0 {vdd} 15n {vdd} 15.03n 0)
-ahold [hold_src] [hold] sense
-aout [out] [dout] sense
-.model sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
-ahigh one high
-.model high d_pullup(load=1f)
-alow zero low
-.model low d_pulldown(load=1f)
-.model toggle d_tff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-aedge0 one dout zero hold e0 eb0 toggle
-aedge1 one eb0 zero hold e1 eb1 toggle
-aedge2 one eb1 zero hold e2 eb2 toggle
-aedge3 one eb2 zero hold e3 eb3 toggle
-aedge4 one eb3 zero hold e4 eb4 toggle
-aedge5 one eb4 zero hold e5 eb5 toggle
-aedge6 one eb5 zero hold e6 eb6 toggle
-aedge7 one eb6 zero hold e7 eb7 toggle
-alut0 [e0 e1 e2 e3 e4 e5 e6 e7] s0 bit0
-.model bit0 d_lut(table_values="0000110100110010110010110110011010101010011000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000")
-alut1 [e0 e1 e2 e3 e4 e5 e6 e7] s1 bit1
-.model bit1 d_lut(table_values="0000110011111001110010101110010110011001111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111")
-alut2 [e0 e1 e2 e3 e4 e5 e6 e7] s2 bit2
-.model bit2 d_lut(table_values="0000110000000111110010100001101110000111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111")
-alut3 [e0 e1 e2 e3 e4 e5 e6 e7] s3 bit3
-.model bit3 d_lut(table_values="0011111111111111110010100000000001111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111")
-alut4 [e0 e1 e2 e3 e4 e5 e6 e7] s4 bit4
-.model bit4 d_lut(table_values="1100110000000000001101011111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111111")
-.model late d_buffer(rise_delay=3n fall_delay=3n)
-adelay0 s0 d0 late
-adelay1 s1 d1 late
-adelay2 s2 d2 late
-adelay3 s3 d3 late
-adelay4 s4 d4 late
-adrive [d0 d1 d2 d3 d4] [ps0 ps1 ps2 ps3 ps4] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+* The count steps by 1 V at each rising edge of out once run is high, and
+* every pin is a table of the count 4 ns later, driven through 1 kOhm. One
+* entry an edge, 30 after the list: 16,16,8,8,31,31,8,9,10,10,11,11,10,12,13,14,15,15,16,16,15,16,15,17,18,19,19,20,20,19,21,22,23,24,25,26,27,28,29,30,30,31,31,30
+* Keep XSPICE devices out of this deck, because every digital event is a
+* breakpoint for the analog step.
+* The two switches are closed at opposite levels of out with a gap between
+* their thresholds, so the stages never close together and run away.
+vrun run 0 pwl(0 0 15n 0 15.03n 1)
+bnext next 0 v=v(count)+v(run)
+sstage next staged 0 out low_out
+cstage staged 0 100f
+ebuffer held 0 staged 0 1
+sshift held count out 0 high_out
+ccount count 0 100f
+rcount count 0 1e12
+.model low_out sw vt={-0.4*vdd} vh={0.04*vdd} ron=1k roff=1e12
+.model high_out sw vt={0.6*vdd} vh={0.04*vdd} ron=1k roff=1e12
+ecopy countcopy 0 count 0 1
+tlate countcopy 0 countlate 0 z0=1k td=4n rel=1 abs=1e9
+rlate countlate 0 1k
+bp0 ps0 0 v={vdd}*pwl(v(countlate), -1,0, 3.3,0, 3.7,1, 5.3,1, 5.7,0, 6.3,0, 6.7,1, 7.3,1, 7.7,0,
++ 9.3,0, 9.7,1, 11.3,1, 11.7,0, 13.3,0, 13.7,1, 14.3,1, 14.7,0, 15.3,0, 15.7,1, 17.3,1, 17.7,0,
++ 19.3,0, 19.7,1, 20.3,1, 20.7,0, 21.3,0, 21.7,1, 23.3,1, 23.7,0, 24.3,0, 24.7,1, 26.3,1, 26.7,0,
++ 28.3,0, 28.7,1, 30.3,1, 30.7,0, 31.3,0, 31.7,1, 32.3,1, 32.7,0, 33.3,0, 33.7,1, 34.3,1, 34.7,0,
++ 35.3,0, 35.7,1, 36.3,1, 36.7,0, 37.3,0, 37.7,1, 38.3,1, 38.7,0, 40.3,0, 40.7,1, 42.3,1, 42.7,0,
++ 100,0)
+bp1 ps1 0 v={vdd}*pwl(v(countlate), -1,0, 3.3,0, 3.7,1, 5.3,1, 5.7,0, 7.3,0, 7.7,1, 12.3,1, 12.7,0,
++ 14.3,0, 14.7,1, 17.3,1, 17.7,0, 19.3,0, 19.7,1, 20.3,1, 20.7,0, 21.3,0, 21.7,1, 22.3,1, 22.7,0,
++ 23.3,0, 23.7,1, 26.3,1, 26.7,0, 28.3,0, 28.7,1, 29.3,1, 29.7,0, 30.3,0, 30.7,1, 32.3,1, 32.7,0,
++ 34.3,0, 34.7,1, 36.3,1, 36.7,0, 38.3,0, 38.7,1, 100,1)
+bp2 ps2 0 v={vdd}*pwl(v(countlate), -1,0, 3.3,0, 3.7,1, 5.3,1, 5.7,0, 12.3,0, 12.7,1, 17.3,1,
++ 17.7,0, 19.3,0, 19.7,1, 20.3,1, 20.7,0, 21.3,0, 21.7,1, 22.3,1, 22.7,0, 26.3,0, 26.7,1, 28.3,1,
++ 28.7,0, 29.3,0, 29.7,1, 32.3,1, 32.7,0, 36.3,0, 36.7,1, 100,1)
+bp3 ps3 0 v={vdd}*pwl(v(countlate), -1,0, 1.3,0, 1.7,1, 17.3,1, 17.7,0, 19.3,0, 19.7,1, 20.3,1,
++ 20.7,0, 21.3,0, 21.7,1, 22.3,1, 22.7,0, 32.3,0, 32.7,1, 100,1)
+bp4 ps4 0 v={vdd}*pwl(v(countlate), -1,1, 1.3,1, 1.7,0, 3.3,0, 3.7,1, 5.3,1, 5.7,0, 17.3,0, 17.7,1,
++ 19.3,1, 19.7,0, 20.3,0, 20.7,1, 21.3,1, 21.7,0, 22.3,0, 22.7,1, 100,1)
 rp0 ps0 p0 1k
 rp1 ps1 p1 1k
 rp2 ps2 p2 1k
@@ -74,7 +73,11 @@ rp3 ps3 p3 1k
 rp4 ps4 p4 1k
 
 * Start the ring off its metastable point.
-.ic v(xvco.ring1)=0
+.ic v(xvco.ring1)=0 v(staged)=0 v(count)=0
+
+* Hold trtol at 1, where ngspice put it while the deck had XSPICE devices. The
+* default of 7 moved div_fmax_case_mhz by 0.8% and div_delay_ps by 3 ps.
+.options trtol=1
 
 .control
 set num_threads=1
@@ -90,24 +93,28 @@ let go[0] = 15n
 let go[1] = 4n
 let band = 15
 let vc = 1.2
-* The fastest band runs at 1.26 GHz at ss -40 C and above 1.3 GHz at every
-* sign-off corner, so its run is sized for 1.2 GHz to hold every entry's period.
+* The fastest band runs at 1.23 GHz at ss_125C_1v71, the lowest of the three
+* sign-off corners, so its run is sized for 1.2 GHz to hold every entry's period.
 let period = 1/1.2e9
 let i_nominal = 0
 let delay_nominal = 0
 let high_min = 0
 let low_min = 0
-save v(div_clk) v(out) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdiv)
+save v(div_clk) v(out) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdiv) v(count)
 
 * Run 0 is the fastest band, run 1 about 1.0 GHz. The step limit is a
 * twentieth of a period because only counts are taken. The edges of the
-* ring and the divider hold the step near 8 ps anyway.
+* ring and the divider hold the step near 8 ps anyway. A run halts at the
+* 47th edge of out, one edge after the last period checked ends, and its stop
+* time only bounds a run whose count has failed.
 let case = 0
 while case < 2
   let start = go[case]
   let stop = start + (cycles + 70)*period*1.03
   let tmax = period/20
+  stop when v(count) > 46.5
   tran $&tmax $&stop 0 $&tmax
+  delete all
 
 * BAND FOR 1 GHZ
 * The period grows in even steps with the band code, so two probes give the
@@ -228,8 +235,7 @@ while case < 2
   end
   destroy $run
 
-* The digital sequencer starts again only from a reset, which also clears
-* the alters, so the 1.0 GHz setting is applied after it.
+* The reset also clears alters, so the 1.0 GHz setting follows it.
   if case = 0
     reset
     let bit0 = supply*(band % 2)
@@ -241,7 +247,7 @@ while case < 2
     alter @vb2[pwl] = [ 0 $&bit2 1e-9 $&bit2 ]
     alter @vb3[pwl] = [ 0 $&bit3 1e-9 $&bit3 ]
     alter @vvctrl[pwl] = [ 0 $&vc 1e-9 $&vc ]
-    alter @vhold[pwl] = [ 0 $&supply 4e-9 $&supply 4.03e-9 0 ]
+    alter @vrun[pwl] = [ 0 0 4e-9 0 4.03e-9 1 ]
   end
   let case = case + 1
 end

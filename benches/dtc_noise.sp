@@ -77,7 +77,7 @@ let supply = @vdd[dc]
 let half = supply/2
 
 * EDGE
-tran 5p 7n 0 5p
+tran 5p 14n 0 5p
 set edge_plot = $curplot
 meas tran dtc_edge when v(dtc_out)=$&half rise=1 td=2.9n
 meas tran tap0_edge when v(xdtc.b0)=$&half rise=1 td=2.9n

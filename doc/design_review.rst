@@ -390,7 +390,8 @@ which made single fine steps swing by up to 85 ps. The line drive, the load
 gate and the latch buffers were redesigned for the extracted wire
 (``doc/notes/dtc-load-window.md``), and the fine step of the drawn DTC is
 now 10.46 ps at tt and 8.48 ps at ss on the extracted netlist. At ff its
-deck finds no operating point yet (pending).
+deck found an operating point once the line drive and load window start idle
+(``doc/notes/dtc-operating-point.md``) and gave 8.31 ps.
 
 .. list-table::
    :header-rows: 1
@@ -422,4 +423,8 @@ deck finds no operating point yet (pending).
      - A sweep of all 32 taps on the extracted netlist: the line itself is
        even, but the first tree level makes steps from an even to an odd
        tap 40 to 60 ps longer than the next, through the unselected leaf's
-       coupling into the mux. Not fixed yet (dtc_layout_key, pending).
+       coupling into the mux. The delay bench on the extracted DTC at ff
+       read coarse steps of 73 to 122 ps and a DNL of 29.2 ps, and the model
+       at ss a coarse INL of 20.7 ps and a spur of -31.7 dBc
+       (``doc/notes/dtc-layout.md``). Not fixed yet (dtc_layout_key,
+       pending).

@@ -14,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "grainclk.toml"
 LIMITS = ROOT / "signoff" / "grainclk.limits.toml"
 README = ROOT / "README.md"
 DATASHEET = ROOT / "doc" / "datasheet.md"
@@ -69,11 +70,32 @@ def netlists(path):
     return kinds
 
 
-def source(spec, kinds):
+def drawn_benches(config=CONFIG):
+    """Each bench that holds a drawn cell, with the names of those cells.
+
+    signoff labels a row by the schematic as soon as one of its bench's cells is
+    a schematic, so the drawn cells are named from the configuration.
+    """
+    settings = tomllib.loads(config.read_text())
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    benches = {}
+    for bench in settings.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        held = sorted(drawn.intersection(cells))
+        if held:
+            benches[bench["name"]] = held
+    return benches
+
+
+def source(spec, kinds, drawn=None):
     bench = spec["figure"].split(".")[0]
     text = SOURCES.get(bench, f"{bench} bench")
     netlist = kinds.get(spec["name"])
-    if bench not in ("model",) + NO_CORNERS and netlist:
+    held = (drawn or {}).get(bench)
+    if held:
+        text += f" ({', '.join(held)} extracted, every other block from its schematic)"
+    elif bench not in ("model",) + NO_CORNERS and netlist:
         text += " (" + " and ".join(sorted(netlist)) + ")"
     return text
 
@@ -90,6 +112,7 @@ def table(run):
     specs = tomllib.loads(LIMITS.read_text())["spec"]
     rows = read_table(run / "spec" / "table.md")
     kinds = netlists(run / "spec" / "values.csv")
+    drawn = drawn_benches()
     lines = ["| Row | Limit | Worst (where) | Run and source | Status |", "|---|---|---|---|---|"]
     for spec in specs:
         row = rows.get(spec["about"])
@@ -97,7 +120,7 @@ def table(run):
             raise ResultsError(f"row {spec['name']} is not in {run / 'spec' / 'table.md'}")
         unit = f" {row['Unit']}" if row["Unit"] and row["Limit"] != "no limit" else ""
         bench = spec["figure"].split(".")[0]
-        lines.append(f"| {spec['name']} | {row['Limit']}{unit} | {worst(row, bench)} | {source(spec, kinds)} "
+        lines.append(f"| {spec['name']} | {row['Limit']}{unit} | {worst(row, bench)} | {source(spec, kinds, drawn)} "
                      f"| {row['Status']} |")
     return "\n".join(lines)
 

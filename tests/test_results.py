@@ -61,3 +61,17 @@ def test_readme_part_between_markers(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(results.ResultsError, match="markers"):
         results.write_readme("| new |", readme)
+
+
+def test_rows_of_a_drawn_cell_name_it(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "dtc"\nlayout = "build/gds/dtc.gds"\n\n[[cell]]\nname = "vco"\n\n'
+                      '[[bench]]\nname = "delay"\ncell = ["dtc", "biasgen"]\n\n'
+                      '[[bench]]\nname = "oscillator"\ncell = ["vco", "clkbuf", "biasgen"]\n')
+    drawn = results.drawn_benches(config)
+    assert drawn == {"delay": ["dtc"]}
+    delay = results.source({"name": "dtc_range", "figure": "delay.range_ns"}, {"dtc_range": {"schematic"}}, drawn)
+    assert delay == "delay bench, transistors (dtc extracted, every other block from its schematic)"
+    oscillator = results.source({"name": "output_low", "figure": "oscillator.fmin_mhz"},
+                                {"output_low": {"schematic"}}, drawn)
+    assert oscillator == "oscillator bench, transistors (schematic)"

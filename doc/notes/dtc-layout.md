@@ -163,15 +163,62 @@ The first delay_fine deck, with trtol=1 and every node saved, had not finished a
 ## In CI
 
 signoff/dtc.toml runs in CI beside signoff/grainclk.toml (`make test` starts
-both, the drawn DTC on three cores), with its planted layout fault. Its deck
-starts from an operating point found with every line and control node set to
-its idle level, and runs nine periods at code 0 before it counts, because the
-first periods drift by up to about 2 ps a period.
+both, the drawn DTC on three cores at the lowest priority), with its planted
+layout fault. Its deck starts the DTC idle (doc/notes/dtc-operating-point.md)
+and runs nine periods at code 0 before it counts, because the first periods
+drift by up to about 2 ps a period. With that start the deck found its
+operating point at ff_m40C_1v89 too and gave a fine step of 8.31 ps there
+(smallest step -0.81 ps, mean 2.73 ps, span 172.2 ps, build/x7/fine-ff, 32
+minutes of wall time beside six other runs).
+
+## In the whole generator
 
 signoff/grainclk.toml still simulates the schematic DTC, without the wire
 estimates that LVS refused, so every figure of the DTC in that configuration
-is from the schematic alone. The dtc's layout key there is not given yet
-(dtc_layout_key in the pending list). A scratch run of the whole loop deck
-for 150 ns at tt took 516 s with the extracted DTC of the earlier layout
-against 430 s with the schematic (build/scratch/loopx, not kept), and the
-extracted deck finds no operating point at ff yet.
+is from the schematic alone (dtc_layout_key in the pending list). With the
+dtc's layout key given, `signoff sim` runs of the delay, model and loop_whole
+benches started on the extracted netlist at ss_125C_1v71 and ff_m40C_1v89
+(build/x7, not kept). Beside them are the schematic's figures from the last
+whole sign-off run.
+
+| Figure | Schematic | Extracted | Corner | Bench |
+|---|---|---|---|---|
+| range | 2.19 ns | 3.17 ns | ff_m40C_1v89 | delay |
+| largest fine step | 2.85 ps | 3.56 ps | ff_m40C_1v89 | delay |
+| fine span over the largest coarse step | 2.24 | 1.05 | ff_m40C_1v89 | delay |
+| extra output edges | -1 | 0 | ff_m40C_1v89 | delay |
+| coarse steps | 70.2 to 71.2 ps | 73.0 to 122.5 ps | ff_m40C_1v89 | delay |
+| DNL | 1.18 ps | 29.2 ps | ff_m40C_1v89 | delay |
+| coarse and fine INL | 0.81 and 1.08 ps | 24.6 and 3.7 ps | ff_m40C_1v89 | delay |
+| CPU time of the run | 26 min (tt) | 61 min | ff_m40C_1v89 | delay |
+| fine and coarse step | 6.55 and 112.7 ps | 5.40 and 152.8 ps | ss_125C_1v71 | model |
+| coarse and fine INL | 3.23 and 3.40 ps | 20.7 and 4.5 ps | ss_125C_1v71 | model |
+| loop delay through divider and DTC | 4.09 ns | 6.52 ns | ss_125C_1v71 | model |
+| phase margin | 54.1 deg | 52.3 deg | ss_125C_1v71 | model |
+| fractional spur | -42.4 dBc | -31.7 dBc | ss_125C_1v71 | model |
+| jitter | 15.0 ps | 15.2 ps | ss_125C_1v71 | model |
+| per-period frequency error | 266.6 ppm | 572.9 ppm | ss_125C_1v71 | loop_whole |
+| phase error | 33.9 ps | 56.7 ps | ss_125C_1v71 | loop_whole |
+| sign errors | 0 | 3 | ss_125C_1v71 | loop_whole |
+| model agreement | 97.9 % | 18.5 % | ss_125C_1v71 | loop_whole |
+
+The schematic's model column predates the DTC INL deck's warm-up (see the note
+on the warm-up of the DTC INL deck), and the schematic loop run predates the preset's
+least secant span, which alone changed the comparison model's Kvco at ss from
+3870 to 491 MHz/V. The extracted model run at ss first read a fine INL of
+20.0 ps without the warm-up.
+
+The coarse steps of the extracted line alternate between even and odd taps
+(see the note on the DTC's line drive and load window), and the delay bench's
+DNL and coarse INL show it at ff. Whether it makes the loop's frequency and
+sign misses at ss is not found yet.
+
+The whole sign-off with the key was not run. The extracted delay bench costs
+about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml
+runs the same netlist beside it, so the two decks take about 90 CPU-minutes a
+corner against lines of 20 and 10. In the last whole run the three schematic
+delay runs took 54 to 60 minutes of wall time each and the run took 107
+minutes in CI, and an estimate from these costs puts the whole run with the
+extracted DTC past 120 minutes. Every input edge and its falling edge run all
+33 taps at every code, so every period of a delay deck costs about the same
+(doc/notes/dtc-bench-cost.md).

@@ -88,3 +88,18 @@ at tt, 2.0 and 3.5 us long, band 13, 0.9066 V), which the band bank's open
 plates explain (note "vco: open band-bank plates drift for microseconds"),
 though no run has isolated them. Which of these sets the deeper
 undershoot at ss is not found yet.
+
+## Attempt 4: the preset's secant span
+
+In the clean-clone sign-off run on the redesigned DTC and tied plates the
+model error at ss_125C_1v71 rose to 97.9 %. Its comparison model took a secant
+Kvco of 3870 MHz/V, against 624 MHz/V at tt, because the preset's second ring
+check sat only 16 uV from the first (the band search's Kvco corrected a
+-7.7 ppm error), and the two check runs differed by 62 ppm, far more than 16 uV
+moves the ring. The second check now sits at least 5 mV from the first
+(SECANT_SPAN in grainclk/loop.py), which moves the ring by about 3 MHz.
+
+With that change and the extracted DTC, loop_whole at ss gave a secant of
+491 MHz/V and a model error of 18.5 % (build/x7/loop_whole-ss_125C_1v71, a
+`signoff sim` run with the dtc's layout key, not kept). The figure on the
+schematic DTC comes from the sign-off run of this commit.
