@@ -56,12 +56,6 @@ vf4 f4 0 pwl(0 {vdd*bit(fine1,16)} 33n {vdd*bit(fine1,16)} 33.05n {vdd*bit(fine2
 vf5 f5 0 pwl(0 {vdd*bit(fine1,32)} 33n {vdd*bit(fine1,32)} 33.05n {vdd*bit(fine2,32)} 73n {vdd*bit(fine2,32)}
 + 73.05n {vdd*bit(fine3,32)} 113n {vdd*bit(fine3,32)} 113.05n {vdd*bit(fine4,32)})
 
-* START
-* The DTC starts idle (see the delay bench): in, x and the dummy tap low, the
-* load window open and the block armed, held for the operating point only.
-.ic v(xdtc.xb)={vdd} v(xdtc.x)=0 v(xdtc.armed)={vdd} v(xdtc.armedb)=0
-.ic v(xdtc.load)={vdd} v(xdtc.loadb)=0 v(xdtc.tail)=0 v(xdtc.tailb)={vdd}
-
 .options klu noopiter
 .control
 set num_threads=1

@@ -68,10 +68,8 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 * and the DTC's bias take theirs from an operating point of those blocks at code
 * 0. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
 * bias by about 1 mV while it charges, and the ring's bias filter then
-* holds the ring slow for the whole run. The DTC's latches start idle (in, x
-* and the dummy tap low, the load window open, the block armed), its idle
-* state at every code. The logic and divider nodes start low and settle in the
-* first nanosecond, before reset ends.
+* holds the ring slow for the whole run. The logic and divider nodes start
+* low and settle in the first nanosecond, before reset ends.
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
 .ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn}
@@ -102,8 +100,6 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 .ic v(x1.xcp.vrep)={bias_cp_vrep} v(x1.xcp.da)={bias_cp_da} v(x1.xcp.ta)={bias_cp_ta} v(x1.xcp.dump)={bias_cp_dump}
 .ic v(x1.xcp.db)={bias_cp_db} v(x1.xcp.tb)={bias_cp_tb} v(x1.xcp.presetb)={bias_cp_presetb}
 .ic v(x1.xdtc.vbp)={bias_dtc_vbp}
-.ic v(x1.xdtc.xb)={vdd} v(x1.xdtc.x)=0 v(x1.xdtc.armed)={vdd} v(x1.xdtc.armedb)=0
-.ic v(x1.xdtc.load)={vdd} v(x1.xdtc.loadb)=0 v(x1.xdtc.tail)=0 v(x1.xdtc.tailb)={vdd}
 .csparam stop={stop}
 
 .control

@@ -104,9 +104,6 @@ RING_DECK = ROOT / "benches" / "ring_check.sp"
 RING_RUN = 200e-9
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
-# Least spacing of the preset's two check runs: 5 mV moves the ring by about
-# 3 MHz, against a check run's repeatability of some tens of ppm.
-SECANT_SPAN = 5e-3
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
 RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "ring2", "tp0", "tp1", "tp2",
               "tn0", "tn1", "tn2", "g1", "n1", "n2", "n4", "clk", "div_clk"]
@@ -253,8 +250,7 @@ def loop_preset(corner, n_int, f_frac):
 
     The band search interpolates between table points, so its vctrl is
     corrected by 200 ns check runs of the ring alone: once by the band search's
-    Kvco (or by SECANT_SPAN, if that step is smaller), then by the secant
-    through the two check runs. A third check run
+    Kvco, then by the secant through the two check runs. A third check run
     measures what is left (preset_error_ppm) and gives the ring state that the
     loop starts from. The open band plates are tied to their ring nodes, so the
     ring has settled within its first cycles and 200 ns gave the same period as
@@ -270,13 +266,8 @@ def loop_preset(corner, n_int, f_frac):
         pump = pool.submit(model_bench.pump_currents, corner, n_int)
         loop_filter = pool.submit(model_bench.filter_measured, corner)
         corrected = vctrl + (target - first) / kvco
-        # The second check run sits at least SECANT_SPAN from the first, so the
-        # secant, which the comparison model takes as the ring's gain, is not
-        # the quotient of two check runs' repeatability over a few microvolts.
-        if abs(corrected - vctrl) < SECANT_SPAN:
-            corrected = vctrl + math.copysign(SECANT_SPAN, corrected - vctrl)
         second, _ = ring_check(corner, band, corrected, "ring_check_second")
-        slope = (second - first) / (corrected - vctrl)
+        slope = (second - first) / (corrected - vctrl) if corrected != vctrl else 0.0
         if not slope > 0:
             raise measure.MeasureError(f"the check runs at {vctrl:.5f} and {corrected:.5f} V give no Kvco ({slope:.4g} Hz/V)")
         vctrl = corrected + (target - second) / slope

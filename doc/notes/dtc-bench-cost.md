@@ -127,3 +127,15 @@ The whole runs on the dtc during its redesign (whole-tt, wt2 and whole-ss) read 
 - dtc_glitches fails at every corner on the committed schematic, with 2 extra rises in the short-high periods.
 - In the short-high periods out stays high for only 0.37 ns at ss. Whether the fb-domain logic, clocked by out, takes so short a high time has not been checked.
 - Not run: the whole delay bench at ff, and at ss on the committed schematic; delay_fine at ss and ff; the comparison runs at any corner other than tt.
+
+## On the extracted DTC
+
+With the dtc's layout key given, the delay bench at ff_m40C_1v89 took 61
+CPU-minutes on the extracted netlist of the present layout (build/x7/delay-ff,
+one signoff sim run with six to nine other runs on the machine), and the
+fine-step deck of signoff/dtc.toml about 32 minutes of wall time beside it
+(build/x7/fine-ff). The schematic's delay bench takes about 26 CPU-minutes at
+tt on an idle machine. Each period costs about 35 CPU-seconds on the extracted
+netlist, against about 15 on the schematic, so the bench, which must keep
+every code and case, runs at about three times its line of 20 there. The
+layout key is therefore not given yet (doc/notes/dtc-layout.md).

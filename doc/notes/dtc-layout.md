@@ -201,6 +201,10 @@ whole sign-off run.
 | phase error | 33.9 ps | 56.7 ps | ss_125C_1v71 | loop_whole |
 | sign errors | 0 | 3 | ss_125C_1v71 | loop_whole |
 | model agreement | 97.9 % | 18.5 % | ss_125C_1v71 | loop_whole |
+| per-period frequency error | 59.3 ppm | 320.6 ppm | ff_m40C_1v89 | loop_whole |
+| phase error | 13.3 ps | 23.1 ps | ff_m40C_1v89 | loop_whole |
+| sign errors | 0 | 0 | ff_m40C_1v89 | loop_whole |
+| model agreement | 4.75 % | 11.4 % | ff_m40C_1v89 | loop_whole |
 
 The schematic's model column predates the DTC INL deck's warm-up (see the note
 on the warm-up of the DTC INL deck), and the schematic loop run predates the preset's
@@ -211,7 +215,9 @@ least secant span, which alone changed the comparison model's Kvco at ss from
 The coarse steps of the extracted line alternate between even and odd taps
 (see the note on the DTC's line drive and load window), and the delay bench's
 DNL and coarse INL show it at ff. Whether it makes the loop's frequency and
-sign misses at ss is not found yet.
+sign misses at ss and the frequency miss at ff is not found yet. The loop runs
+took 52 and 68 minutes of wall time at ss and ff beside four to eight other
+runs.
 
 The whole sign-off with the key was not run. The extracted delay bench costs
 about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml

@@ -89,4 +89,6 @@ The delays drift over the first ten periods of each run at a fixed code, by abou
 
 ## A missing edge at ff
 
-The delay bench on the schematic of this design (signoff sim at each corner, build/verify/delay-CORNER) counted exactly one output rise per input rise at tt_27C_1v80 and ss_125C_1v71, and one rise fewer than the input's at ff_m40C_1v89 (extra_edges = -1). The four periods with the short high time gave no difference there (extra_edges_short_high = 0), and every step of the tap and fine sweeps stayed in order. A scratch run of the first three periods at ff found the first output edge 1.22 ns after the input's, so in the bench's run the lost edge lies in the four jumps between the ends (periods 97 to 100) or at the end of the run. A plain ngspice rerun of the same deck at ff that also saved x, tail, load, s0, s4 and root (build/scratch/ffedge, not kept) found one output rise in each of the 105 periods, 1.22 ns after the input's in the first, and the deck itself printed extra_edges = 0 there. The two runs differ only in the saved nodes, and why the bench's own run counts one rise fewer is not found yet. The row dtc_glitches bounds extra edges only, so it passes, and the miss stands in the pending list as dtc_missing_edge.
+The delay bench on the schematic of this design (signoff sim at each corner, build/verify/delay-CORNER) counted exactly one output rise per input rise at tt_27C_1v80 and ss_125C_1v71, and one rise fewer than the input's at ff_m40C_1v89 (extra_edges = -1). The four periods with the short high time gave no difference there (extra_edges_short_high = 0), and every step of the tap and fine sweeps stayed in order. A scratch run of the first three periods at ff found the first output edge 1.22 ns after the input's, so in the bench's run the lost edge lies in the four jumps between the ends (periods 97 to 100) or at the end of the run. A plain ngspice rerun of the same deck at ff that also saved x, tail, load, s0, s4 and root (build/scratch/ffedge, not kept) found one output rise in each of the 105 periods, 1.22 ns after the input's in the first, and the deck itself printed extra_edges = 0 there. The two runs differ only in the saved nodes, and why the bench's own run counts one rise fewer is not found yet. The row dtc_glitches bounds extra edges only, so it passes, and the miss stood in the pending list.
+
+Since the line drive and the load window start idle (doc/notes/dtc-operating-point.md), the bench counts one output rise per input rise at every corner, ff_m40C_1v89 included (clean-clone sign-off run of that change), and so did the bench on the extracted DTC at ff. Why the earlier run lost an edge is not found, and the miss is no longer listed.
