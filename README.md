@@ -127,7 +127,7 @@ filter_pole_capacitor gives the loop filter's C2 six units instead of two
 about 3 MHz. Under the fault the model bench gave a least phase margin of
 39.7 deg (model, fitted to the schematic's block runs, before the model held
 the loop's delay), against the 50 deg of row phase_margin and 58.1 deg on
-the same cells without the fault. With the delay the clean cells give 55.4 deg. The bandwidth
+the same cells without the fault. With the delay the clean cells give 55.0 deg at tt. The bandwidth
 stayed inside its window (1.37 to 2.30 MHz). This patch is not an entry of
 the sign-off yet: its check runs the model bench at all three corners after
 the clean run, which CI's time cannot hold, so it stands in the pending list
@@ -149,53 +149,51 @@ rows come from the phase-domain model fitted to block runs at each corner.
 Rows not met, with their best figures and reasons, are listed in
 `signoff/pending`.
 
-The table below is from the last whole run that finished, `.ci/run` on a
-clean clone of the commit that set loop_whole to 28 periods, before the DTC's
-line drive, load window and bias and the ring's plate ties were changed. The
-sign-off's clean run took 89 minutes there. The figures of the changed blocks
-from single-bench runs are in doc/notes/dtc-load-window.md,
-doc/notes/vco-band-plates.md and doc/notes/loop-frequency.md. The power row
-has no figure because the routed logic's power does not exist yet (pending).
+The table below is from `.ci/run` on a clean clone of the commit before this
+one (its code, decks and limits are this commit's), which took 88 minutes with
+an empty HOME. The power row has no figure because the routed logic's power
+does not exist yet (pending). loop_whole's lock figures at tt come with a
+transient of the bench before the step (loop_rest_start in the pending list).
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| output_low | at most 500 MHz | 376.81 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
-| output_high | at least 1000 MHz | 1310.3 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| band_overlap | at least 3 % | 10.872 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| kvco_low | no limit | 0.48531 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
-| kvco_high | no limit | 0.53866 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
+| output_high | at least 1000 MHz | 1224.8 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| band_overlap | at least 3 % | 13.742 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| kvco_low | no limit | 0.49301 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| kvco_high | no limit | 0.53846 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
 | reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
 | static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
-| duty_low | at least 45 % | 49.673 % (ss_125C_1v71 sample 6) | clock bench, transistors (schematic) | met on the schematic |
-| duty_high | at most 55 % | 51.314 % (ff_m40C_1v89 sample 9) | clock bench, transistors (schematic) | met on the schematic |
+| duty_low | at least 45 % | 48.915 % (ss_125C_1v71 sample 5) | clock bench, transistors (schematic) | met on the schematic |
+| duty_high | at most 55 % | 51.346 % (ff_m40C_1v89 sample 4) | clock bench, transistors (schematic) | met on the schematic |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
-| dtc_range | at least 2 ns | 1.8485 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | missed on the schematic |
-| dtc_fine_step | at most 15 ps | 6.307 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_fine_span | at least 1 | 1.9704 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_range | at least 2 ns | 2.1947 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_fine_step | at most 15 ps | 8.484 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 2.3044 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_dnl | at most 3 ps | 1.5202 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
+| dtc_dnl | at most 3 ps | 1.9915 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
 | sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
 | sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
-| bandwidth_low | at least 1 MHz | 1.4845 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| bandwidth_high | at most 4 MHz | 3.616 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
-| phase_margin | at least 50 deg | 54.827 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur | at most -35 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur_stretch | at most -40 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
-| jitter | at most 15 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
-| jitter_stretch | at most 12 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| bandwidth_low | at least 1 MHz | 1.4893 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.4875 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
+| phase_margin | at least 50 deg | 54.134 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur | at most -35 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| jitter | at most 15 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
+| jitter_stretch | at most 12 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
 | hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| noise_crossing | no limit | 13.772 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_before | no limit | -0.027525 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_after | no limit | -0.0037883 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| noise_crossing | no limit | 13.098 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | 38.7 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | 0.021684 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
 | lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| lock_typical_frequency | at most 100 ppm | 245.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_typical_phase | at most 200 ps | 87.417 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 455.98 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 149.2 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_typical_frequency | at most 100 ppm | 68.254 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 25.759 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 266.62 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 33.886 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
 | lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
 | lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| model_agreement | at most 20 % | 26.435 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| model_agreement | at most 20 % | 97.936 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
 | power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |

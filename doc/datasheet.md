@@ -126,42 +126,42 @@ what changed after it.
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| output_low | at most 500 MHz | 376.81 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
-| output_high | at least 1000 MHz | 1310.3 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| band_overlap | at least 3 % | 10.872 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| kvco_low | no limit | 0.48531 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
-| kvco_high | no limit | 0.53866 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
+| output_high | at least 1000 MHz | 1224.8 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| band_overlap | at least 3 % | 13.742 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| kvco_low | no limit | 0.49301 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| kvco_high | no limit | 0.53846 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
 | reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
 | static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
-| duty_low | at least 45 % | 49.673 % (ss_125C_1v71 sample 6) | clock bench, transistors (schematic) | met on the schematic |
-| duty_high | at most 55 % | 51.314 % (ff_m40C_1v89 sample 9) | clock bench, transistors (schematic) | met on the schematic |
+| duty_low | at least 45 % | 48.915 % (ss_125C_1v71 sample 5) | clock bench, transistors (schematic) | met on the schematic |
+| duty_high | at most 55 % | 51.346 % (ff_m40C_1v89 sample 4) | clock bench, transistors (schematic) | met on the schematic |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
-| dtc_range | at least 2 ns | 1.8485 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | missed on the schematic |
-| dtc_fine_step | at most 15 ps | 6.307 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_fine_span | at least 1 | 1.9704 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_range | at least 2 ns | 2.1947 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_fine_step | at most 15 ps | 8.484 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 2.3044 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_dnl | at most 3 ps | 1.5202 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
+| dtc_dnl | at most 3 ps | 1.9915 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
 | sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
 | sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
-| bandwidth_low | at least 1 MHz | 1.4845 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| bandwidth_high | at most 4 MHz | 3.616 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
-| phase_margin | at least 50 deg | 54.827 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur | at most -35 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur_stretch | at most -40 dBc | -46.75 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
-| jitter | at most 15 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
-| jitter_stretch | at most 12 ps | 11.393 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| bandwidth_low | at least 1 MHz | 1.4893 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.4875 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
+| phase_margin | at least 50 deg | 54.134 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur | at most -35 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
+| jitter | at most 15 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
+| jitter_stretch | at most 12 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
 | hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| noise_crossing | no limit | 13.772 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_before | no limit | -0.027525 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_after | no limit | -0.0037883 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| noise_crossing | no limit | 13.098 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | 38.7 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | 0.021684 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
 | lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| lock_typical_frequency | at most 100 ppm | 245.93 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_typical_phase | at most 200 ps | 87.417 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 455.98 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 149.2 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_typical_frequency | at most 100 ppm | 68.254 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 25.759 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 266.62 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 33.886 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
 | lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
 | lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| model_agreement | at most 20 % | 26.435 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| model_agreement | at most 20 % | 97.936 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
 | power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
@@ -205,35 +205,32 @@ The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
 19 (benches/pump_unit.sp), the loop filter from an AC run at three frequencies
 (benches/filter_ac.sp), the DTC's steps and INL (benches/dtc_inl.sp) and the
-noise runs, and fits the phase-domain model to them. Each column is one
-`signoff sim signoff/grainclk.toml model --corner CORNER` run on the
-schematic's blocks, made for this commit. The open loop holds the delay of a
-divided edge through the divider and the DTC at mid code (loop_delay_ns).
-The ff run was made before the jitter took that delay too, so its jitter
-leaves it out; the jitter row is judged at tt alone.
+noise runs, and fits the phase-domain model to them. Each column is the model
+bench's run at that corner in the clean-clone sign-off run of this commit, on
+the schematic's blocks. The open loop holds the delay of a divided edge
+through the divider and the DTC at mid code (loop_delay_ns), and so does the
+jitter. The jitter row is judged at tt alone.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
-| bandwidth over every word | 1.78 to 3.21 MHz | 1.48 to 2.55 MHz | 1.94 to 3.62 MHz | model |
-| phase margin, least over words | 55.4 deg | 54.8 deg | 56.9 deg | model |
-| loop delay, divider and DTC at mid code | 2.77 ns | 3.64 ns | 2.13 ns | schematic, INL deck |
+| bandwidth over every word | 1.80 to 3.23 MHz | 1.49 to 2.61 MHz | 1.94 to 3.49 MHz | model |
+| phase margin, least over words | 55.0 deg | 54.1 deg | 57.0 deg | model |
+| loop delay, divider and DTC at mid code | 3.18 ns | 4.09 ns | 2.48 ns | schematic, INL deck |
 | hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
-| hop that changes band, search and acquisition | 11.66 us | 12.20 us | 11.20 us | model |
+| hop that changes band, search and acquisition | 11.64 us | 12.16 us | 11.22 us | model |
 | reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
 | pump unit, filter R, C1, C2 | 5.38 uA, 8.48 kOhm, 38.2 pF, 2.54 pF | 4.14 uA, 10.18 kOhm, 42.8 pF, 2.85 pF | 6.64 uA, 7.07 kOhm, 33.8 pF, 2.24 pF | schematic, pump and filter decks |
-| DTC fine and coarse step | 3.08 and 77.8 ps | 4.81 and 102.5 ps | 1.91 and 59.7 ps | schematic, INL deck |
-| DTC INL, coarse and fine, against their lines | 1.03 and 1.85 ps | 1.56 and 1.66 ps | 0.63 and 1.91 ps | schematic, INL deck |
-| DTC gain error before and after LMS | -0.028 % to -0.004 % | 56.3 % to -0.026 % | -37.9 % to -0.010 % | model, measured fine step |
-| LMS, enable to the last gear | 148.5 us | 153.6 us | 179.2 us | model |
-| worst fractional spur over the spur words | -48.6 dBc (N = 14, F = 61440, 3.13 MHz) | -46.7 dBc (N = 19, F = 12288, 3.13 MHz) | -50.2 dBc (N = 18, F = 4096, 3.13 MHz) | model, schematic INL |
-| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 11.39 ps (ring 11.30 ps) | 11.91 ps (ring 11.79 ps) | 12.41 ps (ring 12.34 ps) | model, from the noise runs (estimate) |
-| ring 1/f^3 corner, noise crossing | 24.1 MHz, 13.8 MHz | 15.0 MHz, 10.7 MHz | 36.1 MHz, 17.2 MHz | model, from the noise runs |
+| DTC fine and coarse step | 4.27 and 88.8 ps | 6.59 and 112.6 ps | 2.68 and 70.9 ps | schematic, INL deck |
+| DTC INL, coarse and fine, against their lines | 1.86 and 4.21 ps | 2.34 and 5.60 ps | 1.36 and 3.50 ps | schematic, INL deck |
+| DTC gain error before and after LMS | 38.7 % to 0.022 % | 114.2 % to -0.043 % | -12.9 % to 0.005 % | model, measured fine step |
+| LMS, enable to the last gear | 153.6 us | 189.4 us | 133.1 us | model |
+| worst fractional spur over the spur words | -47.0 dBc (N = 18, F = 45056, 3.13 MHz) | -42.2 dBc (N = 19, F = 2048, 1.56 MHz) | -46.1 dBc (N = 17, F = 2048, 1.56 MHz) | model, schematic INL |
+| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 10.50 ps (ring 10.39 ps) | 15.00 ps (ring 14.90 ps) | 11.71 ps (ring 11.63 ps) | model, from the noise runs (estimate) |
+| ring 1/f^3 corner, noise crossing | 23.4 MHz, 13.1 MHz | 17.1 MHz, 12.4 MHz | 35.3 MHz, 16.0 MHz | model, from the noise runs |
 
-At ff the coarse line covers 31 taps of 59.7 ps, and with the fine stage
-1.97 ns, against the 2.0 ns that N = 10 asks. The datapath clamps the code at
-tap 31 and fine 63, and the model's DTC does the same, so the few edges that
-ask for more come up to 31 ps early. Their spur is about -60 dBc, below the
-worst word's.
+At ff the coarse line covers 31 taps of 70.9 ps, 2.20 ns, and about 2.37 ns
+with the fine stage, above the 2.0 ns that N = 10 asks. The datapath clamps
+the code at tap 31 and fine 63, and the model's DTC does the same.
 
 The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
 steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
@@ -242,15 +239,17 @@ between 256-decision windows. The gain error after LMS is the mean over the
 last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
 
 The spur takes the coarse INL from the tap nodes and the selection tree's part
-from taps 16 and 31 (1.6 ps at tt, 2.6 ps at ss, 0.8 ps at ff). The row is met
-on the schematic's INL at every corner. The specification asks for the INL of
-the extracted layout, which comes with the drawn DTC.
+from taps 16 and 31, read after nine pulses at the first code
+(doc/notes/dtc-inl-warmup.md). The row is met on the schematic's INL at every
+corner. The specification asks for the INL of the extracted layout. With the
+dtc's layout key given, the model at ss read a coarse INL of 20.7 ps and a spur
+of -31.7 dBc (doc/notes/dtc-layout.md), and that key is not given yet.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
-the reference edge. The same loop with a plain half-period delay gives 47.7 deg at
-tt and 49.2 deg at ss, and the few nanoseconds of divider and DTC delay (2 to 4 deg at
-crossover) are not in the model. The random jitter is estimated from the noise
+the reference edge after the loop delay through the divider and the DTC. The
+same loop with a plain half-period delay gives 43.9, 44.9 and 45.7 deg at tt,
+ss and ff. The random jitter is estimated from the noise
 runs of the ring and the reference path on the schematic, as an estimate
 from device noise and sensitivities. The ring's long-channel bias and its
-0.4 MHz filter keep its flicker corner near 24 MHz at tt
+0.4 MHz filter keep its flicker corner near 23 MHz at tt
 (`doc/notes/noise-runs.md`, `doc/notes/vco-flicker-noise.md`).

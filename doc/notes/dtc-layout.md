@@ -197,20 +197,23 @@ whole sign-off run.
 | phase margin | 54.1 deg | 52.3 deg | ss_125C_1v71 | model |
 | fractional spur | -42.4 dBc | -31.7 dBc | ss_125C_1v71 | model |
 | jitter | 15.0 ps | 15.2 ps | ss_125C_1v71 | model |
-| per-period frequency error | 266.6 ppm | 572.9 ppm | ss_125C_1v71 | loop_whole |
-| phase error | 33.9 ps | 56.7 ps | ss_125C_1v71 | loop_whole |
+| per-period frequency error | 472.0 ppm | 572.9 ppm | ss_125C_1v71 | loop_whole |
+| phase error | 103.7 ps | 56.7 ps | ss_125C_1v71 | loop_whole |
 | sign errors | 0 | 3 | ss_125C_1v71 | loop_whole |
-| model agreement | 97.9 % | 18.5 % | ss_125C_1v71 | loop_whole |
+| model agreement | 18.8 % | 18.5 % | ss_125C_1v71 | loop_whole |
 | per-period frequency error | 59.3 ppm | 320.6 ppm | ff_m40C_1v89 | loop_whole |
 | phase error | 13.3 ps | 23.1 ps | ff_m40C_1v89 | loop_whole |
 | sign errors | 0 | 0 | ff_m40C_1v89 | loop_whole |
 | model agreement | 4.75 % | 11.4 % | ff_m40C_1v89 | loop_whole |
 
 The schematic's model column predates the DTC INL deck's warm-up (see the note
-on the warm-up of the DTC INL deck), and the schematic loop run predates the preset's
-least secant span, which alone changed the comparison model's Kvco at ss from
-3870 to 491 MHz/V. The extracted model run at ss first read a fine INL of
-20.0 ps without the warm-up.
+on the warm-up of the DTC INL deck). The extracted model run at ss first read
+a fine INL of 20.0 ps without the warm-up. The loop runs on both sides at ss
+used the loop bench with the DTC started idle and the preset's ring checks
+spaced by 5 mV (the schematic's from the clean-clone run of that version,
+which was stopped before its ff run ended); the schematic's ff column is from
+the loop bench as committed, so it is not a like comparison. That loop bench
+was taken back (see the note on the loop and its model, attempt 4).
 
 The coarse steps of the extracted line alternate between even and odd taps
 (see the note on the DTC's line drive and load window), and the delay bench's

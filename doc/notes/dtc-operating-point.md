@@ -25,4 +25,4 @@ The supply ramp gives the stuck state that the note on the DTC's line drive and 
 
 ## Fix
 
-The `.ic` lines replace the node sets in the fine-step deck and were added to the delay, DTC steps and DTC INL decks and to the whole loop deck, whose `uic` start had left the eight nets at 0 V. With them the delay bench and the fine-step deck at ff_m40C_1v89 and the model and loop_whole benches at ss_125C_1v71 and ff_m40C_1v89 started on the extracted netlist (build/x7, `signoff sim` runs of this change).
+The `.ic` lines replace the node sets in the fine-step deck and were added to the delay and DTC INL decks. With them the delay bench and the fine-step deck at ff_m40C_1v89 started on the extracted netlist, and so did the model bench at ss_125C_1v71 and ff_m40C_1v89 (build/x7, `signoff sim` runs with the dtc's layout key). The same lines in the DTC steps deck of the loop preset and in the whole loop deck, whose `uic` start leaves the eight nets at 0 V, let loop_whole start on the extracted netlist at ss and ff too, but they were taken back with the preset change they came with (see the note on the loop and its model, attempt 4), so those two decks start as before.

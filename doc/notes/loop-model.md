@@ -96,10 +96,37 @@ model error at ss_125C_1v71 rose to 97.9 %. Its comparison model took a secant
 Kvco of 3870 MHz/V, against 624 MHz/V at tt, because the preset's second ring
 check sat only 16 uV from the first (the band search's Kvco corrected a
 -7.7 ppm error), and the two check runs differed by 62 ppm, far more than 16 uV
-moves the ring. The second check now sits at least 5 mV from the first
-(SECANT_SPAN in grainclk/loop.py), which moves the ring by about 3 MHz.
+moves the ring.
 
-With that change and the extracted DTC, loop_whole at ss gave a secant of
-491 MHz/V and a model error of 18.5 % (build/x7/loop_whole-ss_125C_1v71, a
-`signoff sim` run with the dtc's layout key, not kept). The figure on the
-schematic DTC comes from the sign-off run of this commit.
+We tried spacing the second check at least 5 mV from the first, which moves
+the ring by about 3 MHz, together with starting the DTC's line drive and load
+window idle in the loop deck (doc/notes/dtc-operating-point.md). In the
+clean-clone sign-off run of that version (killed once the tt and ss loop runs
+had ended) the secant came to 540 MHz/V at tt and 491 MHz/V at ss, and the
+model error to 16.2 % at tt and 18.8 % at ss, both met. The lock figures got
+worse, though: 272.8 ppm and 79.0 ps at tt (68.3 ppm and 25.8 ps before),
+472.0 ppm and 103.7 ps at ss (266.6 ppm and 33.9 ps before), with the rest
+error before the step at -46.6 ps at tt and +17.7 ps at ss. Both changes were taken
+back before their cause was read, and the loop bench is again the one of the
+earlier run.
+
+The two tt runs' waveforms (loop.wrdata of both clean-clone runs) show where
+the difference lies. The detector errors of the six periods at rest before the
+step were:
+
+| Loop deck | Errors at rest before the step (ps) | Error at the step edge | Last five errors |
+|---|---|---|---|
+| DTC latches from 0 V (committed) | -911, -685, -418, -205, -54 | 549 ps | -26, -19, -17, -19, -17 |
+| DTC latches started idle | 30, 63, 44, -6, -47 | 440 ps | -49, -44, -39, -40, -40 |
+
+With the latches from 0 V the rest is not at rest: the first governed edges
+come about 900 ps off and vctrl swings from 974.9 to 945.0 mV and back before
+the step. With the latches idle the rest stays within 63 ps, and after the
+step the error undershoots to -129 ps and creeps back to -40 ps by the end,
+against a static offset of -16.1 ps, with vctrl still falling by about
+0.05 mV a period. The preset's vctrl differs by 4 uV between the two runs, so
+the secant span does not make the difference. The committed deck's tt figure
+(68.3 ppm, met) therefore comes with a pre-step transient of the bench, as
+finding U1 warns, and the step response from a settled rest reads 272.8 ppm
+in the last 16 periods. Neither change is in this commit yet
+(loop_rest_start in the pending list).
