@@ -324,20 +324,10 @@ module grainclk_lms (
   logic signed [G_WIDTH+1:0]  g_follow;    // G's share of a K step
   logic                       g_limit;     // G flagged at a limit
   logic                       learning;
-  logic                       ratio_hidden;   // word too coarse to tell K from G
+  logic                       ratio_seen;  // the word's taps tell K from G
+  logic                       ratio_learning;
 
   assign learning = update_valid && !(trim_at_limit && trim_judged);
-
-  // A first-order accumulator visits 65536 / 2^z residues, z being the
-  // trailing zeros of F. With four or fewer the fine count follows r, and G
-  // and K drifted together by about 20% at F = 0x8000, so K and its G share
-  // are held there and G learns alone against the last K.
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n)
-      ratio_hidden <= 1'b0;
-    else if (word_load)
-      ratio_hidden <= f_frac[13:0] == 14'd0;
-  end
 
   assign gain_signed = update_early ? (REPLICA_WIDTH + 1)'(gain_term)
                                     : -(REPLICA_WIDTH + 1)'(gain_term);
@@ -347,6 +337,150 @@ module grainclk_lms (
   assign k_step    = update_early ? k_shifted : -k_shifted;
   assign g_follow  = g_limit ? (G_WIDTH + 2)'(0)
                              : ((G_WIDTH + 2)'(k_step) <<< 5) + ((G_WIDTH + 2)'(k_step) <<< 4);
+
+  // K OBSERVABILITY
+  // The residues of a word are c + k 2^z, k < 2^(16-z), z being the trailing
+  // zeros of F and c the low z bits of any residue. Their taps lie on a line
+  // in r exactly when every step from one residue to the next carries over
+  // a tap boundary the same way. There the fine count is a straight line in
+  // r as well, and G and K can move together without any error reaching the
+  // sampler (at N = 10, F = 0xA000 and a 1.9 ps step they ran 16% high), so K
+  // is held. Each pass replays the tap split of grainclk_frac on the gain and
+  // k_ratio in use: c gain >> 10 and gain 2^(z-10) are reduced modulo the
+  // tap step, and the walk compares the carries. Words of 32 residues or
+  // more step by less than a tap and cross more than one, so their carries
+  // always differ and no pass is needed. The first pass after word_load
+  // waits for the new gain and for residues of the new word, and K is held
+  // until it ends.
+
+  localparam int OBSERVE_WAIT = 31;
+
+  typedef enum logic [2:0] {
+    OBSERVE_HOLD,
+    OBSERVE_MULTIPLY,
+    OBSERVE_REDUCE_STEP,
+    OBSERVE_REDUCE_START,
+    OBSERVE_WALK
+  } observe_t;
+
+  observe_t    observe_state;
+  logic [4:0]  observe_count;
+  logic [16:0] observe_gain;
+  logic [17:0] observe_tap;                // k_ratio in 2^-12 fine steps
+  logic [15:0] observe_offset;             // c
+  logic [32:0] observe_product;            // c gain
+  logic [24:0] observe_rest;               // running remainder
+  logic [24:0] observe_step;               // gain 2^(z-10) modulo the tap
+  logic [24:0] observe_rest_next;
+  logic [24:0] observe_tap_shifted;
+  logic        observe_carry, observe_first_carry, observe_mixed;
+  logic [3:0]  observe_last;               // residues less one
+  logic [2:0]  observe_shift;              // z - 10
+  logic [15:0] offset_mask;
+  logic        two_residues, four_residues, eight_residues;   // or fewer
+
+  assign two_residues   = f_frac[14:0] == 15'd0;
+  assign four_residues  = f_frac[13:0] == 14'd0;
+  assign eight_residues = f_frac[12:0] == 13'd0;
+  assign observe_shift  = two_residues ? 3'd5 : four_residues ? 3'd4 : eight_residues ? 3'd3 : 3'd2;
+  assign observe_last   = two_residues ? 4'd1 : four_residues ? 4'd3 : eight_residues ? 4'd7 : 4'd15;
+  assign offset_mask    = two_residues ? 16'h7FFF : four_residues ? 16'h3FFF
+                        : eight_residues ? 16'h1FFF : 16'h0FFF;
+
+  // K waits for the end of the acquisition at words of eight residues or
+  // fewer. There G's error leaks into K's sign correlation while G is far
+  // off, and at N = 10, F = 0xA000 and a 1.9 ps step it carried K past the
+  // point where the word stops seeing it.
+  assign ratio_learning = learning && ratio_seen && (phase != ACQUIRE || g_limit || !eight_residues);
+
+  assign observe_tap_shifted = 25'(observe_tap) << (3'd6 - observe_count[2:0]);
+  assign observe_rest_next   = observe_rest + observe_step;
+  assign observe_carry       = observe_rest_next >= 25'(observe_tap);
+
+  always_ff @(posedge fb_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      observe_state       <= OBSERVE_HOLD;
+      observe_count       <= '0;
+      observe_gain        <= '0;
+      observe_tap         <= '0;
+      observe_offset      <= '0;
+      observe_product     <= '0;
+      observe_rest        <= '0;
+      observe_step        <= '0;
+      observe_first_carry <= 1'b0;
+      observe_mixed       <= 1'b0;
+      ratio_seen          <= 1'b0;
+    end else if (word_load) begin
+      observe_state <= OBSERVE_HOLD;
+      observe_count <= '0;
+      ratio_seen    <= 1'b0;
+    end else begin
+      case (observe_state)
+        OBSERVE_HOLD: begin
+          observe_count <= observe_count + 5'd1;
+          if (observe_count == 5'(OBSERVE_WAIT)) begin
+            observe_count <= '0;
+            if (f_frac == 16'd0) begin
+              ratio_seen <= 1'b0;
+            end else if (f_frac[11:0] != 12'd0) begin
+              ratio_seen <= 1'b1;
+            end else begin
+              observe_gain    <= gain;
+              observe_tap     <= {k_ratio, 6'd0};
+              observe_offset  <= residue_in & offset_mask;
+              observe_product <= '0;
+              observe_state   <= OBSERVE_MULTIPLY;
+            end
+          end
+        end
+
+        OBSERVE_MULTIPLY: begin
+          observe_product <= (observe_product << 1)
+                             + (observe_offset[15 - observe_count[3:0]] ? 33'(observe_gain) : '0);
+          observe_count   <= observe_count + 5'd1;
+          if (observe_count == 5'd15) begin
+            observe_count <= '0;
+            observe_rest  <= 25'(observe_gain) << observe_shift;
+            observe_state <= OBSERVE_REDUCE_STEP;
+          end
+        end
+
+        OBSERVE_REDUCE_STEP, OBSERVE_REDUCE_START: begin
+          if (observe_rest >= observe_tap_shifted)
+            observe_rest <= observe_rest - observe_tap_shifted;
+          observe_count <= observe_count + 5'd1;
+          if (observe_count == 5'd6) begin
+            observe_count <= '0;
+            if (observe_state == OBSERVE_REDUCE_STEP) begin
+              observe_step  <= (observe_rest >= observe_tap_shifted)
+                               ? observe_rest - observe_tap_shifted : observe_rest;
+              observe_rest  <= 25'(observe_product >> 10);
+              observe_state <= OBSERVE_REDUCE_START;
+            end else begin
+              observe_state <= OBSERVE_WALK;
+            end
+          end
+        end
+
+        default: begin
+          observe_rest  <= observe_carry ? observe_rest_next - 25'(observe_tap) : observe_rest_next;
+          observe_count <= observe_count + 5'd1;
+          if (observe_count == 5'd0)
+            observe_first_carry <= observe_carry;
+          if (observe_count == 5'd0)
+            observe_mixed <= 1'b0;
+          else if (observe_carry != observe_first_carry)
+            observe_mixed <= 1'b1;
+          if (observe_count == 5'(observe_last - 4'd1)) begin
+            ratio_seen    <= observe_count != 5'd0
+                             && (observe_mixed || observe_carry != observe_first_carry);
+            observe_count <= '0;
+            observe_state <= OBSERVE_HOLD;
+          end
+        end
+      endcase
+    end
+  end
 
   // The two steps are registered and added to G and K one cycle later,
   // which keeps the shifts and the clamp in separate cycles.
@@ -361,8 +495,8 @@ module grainclk_lms (
       k_delta     <= '0;
     end else begin
       apply_valid <= learning;
-      g_delta     <= ratio_hidden ? g_step : g_step + g_follow;
-      k_delta     <= ratio_hidden ? (K_WIDTH + 2)'(0) : k_step;
+      g_delta     <= ratio_learning ? g_step + g_follow : g_step;
+      k_delta     <= ratio_learning ? k_step : '0;
     end
   end
 
