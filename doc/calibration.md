@@ -40,11 +40,26 @@ Two parameters are learned from two regressors:
 
 Where the code crosses few taps the fine count follows r, and at N = 10, F = 0x8000 it takes only two values. The fine regressor is therefore decorrelated from r by a slope learned by sign-data LMS (6.8, moved by 1/16 of the residual at each decision), so the scale learns only what r cannot explain.
 
-At a word of four residues or fewer even the decorrelated fine count cannot separate the common scale from G. With nothing to pull it back, the pair drifted together by about 20% in the logic bench at F = 0x8000 (note "lms: G and K drift together at a two-residue word"). The accumulator has no dither, so a word visits exactly 65536/2^z residues, z being the trailing zeros of F. A flag taken at word_load when F[13:0] is zero drops every K step and G's share of it, and G learns alone against the last K. The next word_load clears it.
-
-The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached.
+The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached. The real G/K in place of 192, with the slope's part taken out so that a K step leaves G's regressor untouched, was built and tried. It raised the slow step's gain error at F = 0xF000 from a mean of about 0.85% to about 1.0% over eight seeds (note "lms: G and K at a word of eight residues", attempt 5), so 192 stays.
 
 The regressors pass two register stages, after the means and after the decorrelation, and the G and K steps pass one more before they are applied, so a decision reaches G four cycles after it is taken. The sign travels with its regressors, and the slope learns from the registered residual one decision late.
+
+## Where K is held
+
+The accumulator has no dither, so a word visits exactly the residues c + k·2^z (k below 2^(16−z)), z being the trailing zeros of F and c the low z bits of the residue at the word's start. Where the taps of these residues lie on a straight line in r, so does the fine count, and the delay error at every code is r·(ΔG_out − s_t·ΔK), s_t being the taps per unit r. G and K can then move together along ΔG_out = s_t·ΔK without any error reaching the sampler. At F = 0x8000 they drifted by about 20% (note "lms: G and K drift together at a two-residue word"), and at N = 10, F = 0xA000 with a 1.9 ps step and 39.5 fine steps a tap by about 16% (note "lms: G and K at a word of eight residues"). The count of residues does not decide it. The same word at a 4.75 ps step and 29.5 fine steps a tap gives taps 0, 1, 3, 5, 6, 8, 10, 11, and K is observed.
+
+The taps lie on a line exactly when each step from one residue to the next carries over a tap boundary the same way. A bit-serial pass tests this on the gain and k_ratio in use:
+
+| Step | Cycles | Work |
+|---|---|---|
+| wait | 32 | after word_load, for the new gain and residues of the new word |
+| offset | 16 | c·gain, shift and add |
+| reduce | 7 + 7 | gain·2^(z−10) and c·gain/1024, each modulo the tap step (64·k_ratio) |
+| walk | 2^(16−z) − 1 | add the step to the remainder and compare the carries |
+
+K learns only where the latest pass found carries both ways. A word of 32 residues or more steps by less than a tap and crosses more than one, so it needs no pass and K learns there 32 cycles after word_load. K is held at an integer word and from word_load until the first pass ends. G learns alone against the held K.
+
+At words of eight residues or fewer K also waits for the end of the acquisition. While G is far off, its error leaks into K's sign correlation, and at F = 0xA000 with the 1.9 ps step it carried K past the point where the word stops seeing it, after which K was held 10% high. Learned after the acquisition, K climbs from its start only until the taps turn straight, which bounds what the word leaves. At that word K stopped at 37.4 against the true 39.5 in a copy of the LMS bench, and the logic bench (tb/run_logic.sh on commit 5c5a28f, build/lms8/logic-final) ended with the gain 3.44% low, which the bench lists as a miss.
 
 ## Start and gear schedule
 
@@ -91,7 +106,7 @@ tb/lms_tb.sv (`make lms`) runs grainclk_frac and grainclk_lms in Icarus around a
 
 The calibration error is the DTC error less its fine rounding, so it holds what G and K leave. Its peak about its mean over the 2,048 cycles after the bound must stay within 1 ps, the share of the spur budget left beside DTC INL (architecture, Budgets). The gain error is G against the true 20 ns / fine step.
 
-The figures below are from `make lms` on commit 85e0622, with the two-residue row from commit e4c0783 (run build/lmsfix-lms1). Every other case printed the same figures with and without the hold, because no other word of the bench has F[13:0] at zero. They come from Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
+The figures below are from `make lms` on commit 85e0622, with the two-residue row from commit e4c0783 (run build/lmsfix-lms1). `make lms` on commit 5c5a28f (build/lms8/make-lms-final.log) printed the same figures, except 0.39 ps for the calibration error after the hop's commit, where K is now held for 32 cycles after word_load. They come from Icarus around the bench's own discrete-time loop (neither the model nor the schematic). Errors after LMS are means over the 2,048 cycles after the bound, and the last column counts cycles from enable (from the change of conditions in the recovery cases).
 
 | Case | Word (N, F) | Fine step (ps) | Offset (ps) | Gain error before (%) | Gain error after (%) | K error after (%) | Calibration error (ps) | Last gear at (cycles) |
 |---|---|---|---|---|---|---|---|---|
@@ -121,7 +136,7 @@ A copy of the module with the replica's advance held at zero (a scratch build on
 
 The two-residue case is not held to a gain error. One code cannot tell G from K, so K keeps its start of 33 and G settles where that one code is right. At the fast corner this leaves the gain 15.52% low, and a hop from such a word would start with that error until K is learned at the next word. Before the hold the same case ended with G 18.23% and K 19.22% high.
 
-Words with more residues can still leave the pair unresolved. A scratch copy of the bench (build/lmsfix-scratch-eight, not kept in tb/) at N = 10, F = 0xA000 (eight residues) ended with G 15.53% and K 16.22% high at the fast corner, with a calibration error of 0.14 ps. The same word at the typical and slow steps, the same word at N = 14, and words of 16 and 32 residues at N = 10 (both at the fast step) ended within 0.7%. The figures and a variant that was tried are in the note.
+The eight-residue word N = 10, F = 0xA000 is not in this bench. Run alone in a copy of it (build/lms8/sweep/eight_tb.sv) on commit 5c5a28f, the fast step ended with G 5.08% and K 5.28% low and a calibration error of 0.03 ps, against 14.72% and 15.37% high on commit 6e8c863. Run after the other cases it ended 5.78% and 6.02% low with 4.37 ps, because G dithers across the point where the code of r = 7/8 moves to the next tap while K is 2 fine steps low. The slow step at this word misses the 1 ps on every RTL tried (1.43 ps on commit 6e8c863, 1.22 ps on commit 5c5a28f), from the fixed rounding of its eight codes. The logic bench runs both steps (note "lms: G and K at a word of eight residues").
 
 At F = 0xF000 the 16 residues give 16 codes whose rounding errors are fixed, and sign-error LMS settles where the rounded pattern is balanced. This leaves G and K off together by up to 0.9 % at the slow step, along the common scale, which moves the delay by less than a third of a fine step. With the fine rounding removed from the bench's DTC (a scratch copy of the bench on commit 7adab02, not kept) the slow case settled with G 0.010 % low and K within 0.01 %.
 
@@ -152,7 +167,7 @@ The bench was also run against modified copies of the module on commit 85e0622, 
 
 ## Synthesis
 
-`make synth` (read_slang and synth of grainclk_ctrl) ran without a message on commit e4c0783. The figures below were taken before the K hold was added.
+`make synth` (read_slang and synth of grainclk_ctrl) ran without a message on commit e4c0783. `yosys -q -p "read_slang rtl/*.sv; hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"` ran without a message on commit 5c5a28f, and the pass took grainclk_ctrl from 17,415 to 18,527 generic cells and from 1,040 to 1,179 flops (build/lms8/synth). The figures below were taken before the K hold was added.
 
 `yosys -p "read_slang rtl/grainclk_lms.sv rtl/grainclk_frac.sv; synth -top grainclk_lms"` (Yosys 0.69) reads the module with no warnings from the front end and gives 6,133 generic cells, 518 of them flops. Mapped with dfflibmap and abc onto sky130_fd_sc_hd (typical library, no timing constraint, no placement) the cells add up to 45,258 µm², about twice the architecture's estimate for the whole logic. How it divides between the parts has not been measured.
 
