@@ -31,9 +31,9 @@ All LMS bench figures below are from the default seed (4321), sampler noise 2 ps
 
 ## What was taken
 
-The pass of attempt 1 replaces the hold at F[13:0] = 0, and K waits for the end of the acquisition at words of eight residues or fewer. The share stays at 192 applied at once. At words of more than 16 residues nothing changes, and `make lms` (build/lms8/make-lms-final.log) gives the figures of commit 6e8c863 to the digit, except 0.39 ps against 0.37 ps for the calibration error after the hop's commit, where K is now held for 32 cycles after word_load.
+Commit 5c5a28f takes the pass of attempt 1 in place of the hold at F[13:0] = 0, and K waits for the end of the acquisition at words of eight residues or fewer. The share stays at 192 applied at once. At words of more than 16 residues nothing changes, and `make lms` (build/lms8/make-lms-final.log) gives the figures of commit 6e8c863 to the digit, except 0.39 ps against 0.37 ps for the calibration error after the hop's commit, where K is now held for 32 cycles after word_load.
 
-On this RTL the eight-residue word, run alone in a copy of the LMS bench (build/lms8/sweep/eight_tb.sv), gave:
+On that commit the eight-residue word, run alone in a copy of the LMS bench (build/lms8/sweep/eight_tb.sv), gave:
 
 | RTL | Step | Gain after (%) | K after (%) | Calibration error (ps) |
 |---|---|---|---|---|
