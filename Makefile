@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run presets plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
 
 all: rtl
 
@@ -81,17 +81,13 @@ pytest:
 # The logic bench runs inside the sign-off, as bench logic.
 test: setup rtl frac lms pytest layout signoff pending
 
-# Both configurations side by side. The drawn DTC runs at the lowest priority,
-# so its three extracted runs take only the cores that the whole generator
-# leaves idle once its loop runs are the last ones going, and its log follows
-# the main one.
-# The sign-off starts runs in the order of the limits' rows, where loop_whole,
-# the longest bench, comes after 129 block and model runs. With eight slots
-# its runs waited for the divide runs and the last one started an hour in, so
-# the whole generator gets twelve slots and the loop runs start once the
-# sampler runs are through.
+# Both configurations side by side, the whole generator with a slot for each
+# core. Its loop rows come first in the limits, so its three loop runs start
+# first and the block runs pack the other cores. The drawn DTC runs at the
+# lowest priority, so its extracted runs take only the cores that the whole
+# generator leaves idle, and its log follows the main one.
 DTC_CONFIG := signoff/dtc.toml
-SLOTS := 12
+SLOTS := $(shell nproc)
 
 signoff: rtl layout
 	@mkdir -p $(BUILD); \
@@ -112,6 +108,19 @@ pending:
 # ONE BENCH AT ONE CORNER
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# PRESET SWEEP
+# The loop's preset alone (band search, secant and settled ring check) at six
+# words over the range and at every corner, about a minute each.
+PRESET_WORDS := 10:0xE000 11:0x0400 13:0x5555 15:0xA000 17:0x028F 19:0xF000
+PRESET_CORNERS := tt_27C_1v80,ss_125C_1v71,ff_m40C_1v89
+presets: rtl
+	@for word in $(PRESET_WORDS); do \
+	  n=$${word%%:*}; f=$${word##*:}; \
+	  signoff sim $(CONFIG) loop_whole --corner $(PRESET_CORNERS) \
+	    -D loop_stop=preset -D n_int=$$n -D f_frac=$$f --out $(BUILD)/signoff/preset-$$n-$$f \
+	    | grep '^loop_whole' || exit 1; \
+	done
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, at the default word

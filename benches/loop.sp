@@ -16,8 +16,9 @@ vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * HELD CONTROLS
 * The pump code steps from 0 to N at pump_on, so the datapath's start-up edges
-* pass with the pump off. pump_on comes at least six reference periods before
-* the step, so the pump's bias has settled at code N when the step arrives.
+* pass with the pump off. pump_on comes twelve reference periods before the
+* step, so the pump's bias and the loop have settled at code N when the step
+* arrives.
 vb0 b0 0 {vdd*bit(band, 1)}
 vb1 b1 0 {vdd*bit(band, 2)}
 vb2 b2 0 {vdd*bit(band, 4)}
@@ -68,8 +69,10 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 * and the DTC's bias take theirs from an operating point of those blocks at code
 * 0. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
 * bias by about 1 mV while it charges, and the ring's bias filter then
-* holds the ring slow for the whole run. The logic and divider nodes start
-* low and settle in the first nanosecond, before reset ends.
+* holds the ring slow for the whole run. The DTC's line drive and load window
+* start idle (in, x and the dummy tap low, the load window open, the block
+* armed), as they rest between edges at every code. The logic and divider
+* nodes start low and settle in the first nanosecond, before reset ends.
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
 .ic v(x1.xvco.gf)={ring_gf} v(x1.xvco.vp)={ring_vp} v(x1.xvco.vn)={ring_vn}
@@ -100,12 +103,16 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 .ic v(x1.xcp.vrep)={bias_cp_vrep} v(x1.xcp.da)={bias_cp_da} v(x1.xcp.ta)={bias_cp_ta} v(x1.xcp.dump)={bias_cp_dump}
 .ic v(x1.xcp.db)={bias_cp_db} v(x1.xcp.tb)={bias_cp_tb} v(x1.xcp.presetb)={bias_cp_presetb}
 .ic v(x1.xdtc.vbp)={bias_dtc_vbp}
+.ic v(x1.xdtc.xb)={vdd} v(x1.xdtc.x)=0 v(x1.xdtc.armed)={vdd} v(x1.xdtc.armedb)=0
+.ic v(x1.xdtc.load)={vdd} v(x1.xdtc.loadb)=0 v(x1.xdtc.tail)=0 v(x1.xdtc.tailb)={vdd}
 .csparam stop={stop}
 
 .control
 set num_threads=1
 option noinit
 option klu
+* only the vectors that the script reads are kept
+save ref_in fb clk_out x1.vctrl x1.div x1.div_clk p4 p3 p2 p1 p0 x1.xlf.nz vsup#branch
 tran 20p $&stop 0 20p uic
 wrdata loop.wrdata v(ref_in) v(fb) v(clk_out) v(x1.vctrl) v(x1.div) v(x1.div_clk)
 + v(p4) v(p3) v(p2) v(p1) v(p0) v(x1.xlf.nz) i(vsup)

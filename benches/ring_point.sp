@@ -27,6 +27,10 @@ cload clk 0 200f
 * The divider's clock input, about 25 fF of TSPC gates behind the buffer's tap.
 cdivl div_clk 0 25f
 
+* The ring's operating point is balanced, so one node is held low for the
+* operating point to kick it into oscillation.
+.ic v(xvco.ring1)=0
+
 .control
 set num_threads=1
 tran 20p 40n

@@ -104,6 +104,17 @@ RING_DECK = ROOT / "benches" / "ring_check.sp"
 RING_RUN = 200e-9
 RING_WINDOW = 100e-9
 RING_PERIODS = 40
+
+# The secant's two check runs sit 5 mV apart about the band search's vctrl.
+# 5 mV moves the ring by 0.2 % to 0.3 %, a hundred times a check run's
+# repeatability, where the band search's own error (tens of microvolts) gave a
+# quotient of noise. The secant must lie within a factor KVCO_BOUND of the band
+# search's 40 mV Kvco, or that bound is taken.
+SECANT_SPAN = 5e-3
+KVCO_BOUND = 2.0
+PRESET_TOLERANCE = 300e-6
+PRESET_CORRECTIONS = 2
+CONTROL_WINDOW = (0.5, 1.2)
 PLATES = [f"plate{bit}{stage}" for bit in range(4) for stage in range(3)]
 RING_NODES = ["gf", "vp", "vn", "sv", "sa", "sb", "sc", "sq", "out", "ring1", "ring2", "tp0", "tp1", "tp2",
               "tn0", "tn1", "tn2", "g1", "n1", "n2", "n4", "clk", "div_clk"]
@@ -147,10 +158,11 @@ def bias_point(corner, vctrl, name):
 # period ending at edge 1 is the one the divider held before reset, and edge 1
 # carries the residue of reset. The pump is therefore held off (code 0) until
 # after the second reference edge. The loop then rests at the detector's own
-# offset for six reference periods, long enough for the pump's bias to settle
-# at code N, before the reference steps.
+# offset for twelve reference periods before the reference steps, and the
+# comparison model takes its end point from the last eight of them.
 PUMP_ON_EDGE = 2
-REST_PERIODS = 6
+REST_PERIODS = 12
+REST_AVERAGED = 8
 
 # The reference source starts its 150 ps ramp at its delay, so ref_in crosses
 # half supply 75 ps later.
@@ -158,10 +170,19 @@ REF_CROSSING = 75e-12
 STEP_EDGE = PUMP_ON_EDGE + REST_PERIODS
 
 
+# Before the datapath has driven the ratio bus the divider may count up to its
+# longest ratio, so the first two divided periods can each be 31 output cycles
+# (at N = 10, F = 0xE000 the second was 31).
+DIVIDER_LONGEST = 31
+DTC_RANGE = 4e-9
+
+
 def start_window(n_total):
-    """Run length that holds the first feedback edges of the word: reset, then
-    up to one extra ratio of output cycles and a DTC range before each edge."""
-    return 5e-9 + (PUMP_ON_EDGE + 1.5) * (n_total + 2) / (n_total * F_REF)
+    """Run length that holds the first feedback edges of the word: reset, two
+    divided periods of up to the divider's longest ratio, two of the word's
+    ratio and a DTC range."""
+    cycles = 2 * DIVIDER_LONGEST + (PUMP_ON_EDGE) * (n_total + 2)
+    return 5e-9 + cycles / (n_total * F_REF) + DTC_RANGE
 
 
 # LOCK FIGURES
@@ -244,48 +265,83 @@ def window_mean(time, value, start, stop):
 
 # PRESET
 
-def loop_preset(corner, n_int, f_frac):
+def loop_preset(corner, n_int, f_frac, ring_only=False):
     """Band, vctrl and ring state for the target, the DTC gain and ratio, and
-    the pump unit and filter that the comparison model is built from.
+    the pump unit, filter and vctrl load that the comparison model is built from.
 
     The band search interpolates between table points, so its vctrl is
-    corrected by 200 ns check runs of the ring alone: once by the band search's
-    Kvco, then by the secant through the two check runs. A third check run
+    corrected by 200 ns check runs of the ring alone. Two check runs
+    SECANT_SPAN apart give the ring's gain, a third at the corrected vctrl
     measures what is left (preset_error_ppm) and gives the ring state that the
-    loop starts from. The open band plates are tied to their ring nodes, so the
+    loop starts from. Up to PRESET_CORRECTIONS more follow while that is over
+    PRESET_TOLERANCE. The open band plates are tied to their ring nodes, so the
     ring has settled within its first cycles and 200 ns gave the same period as
     2 us at every corner.
     """
     n_total = n_int + f_frac / 65536
     target = n_total * F_REF
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        steps = pool.submit(blocks.dtc_steps, corner)
-        detector = pool.submit(detector_offsets, corner)
-        band, vctrl, kvco = blocks.preset_for(corner, target)
-        first, _ = ring_check(corner, band, vctrl, "ring_check_first")
-        pump = pool.submit(model_bench.pump_currents, corner, n_int)
-        loop_filter = pool.submit(model_bench.filter_measured, corner)
-        corrected = vctrl + (target - first) / kvco
-        second, _ = ring_check(corner, band, corrected, "ring_check_second")
-        slope = (second - first) / (corrected - vctrl) if corrected != vctrl else 0.0
-        if not slope > 0:
-            raise measure.MeasureError(f"the check runs at {vctrl:.5f} and {corrected:.5f} V give no Kvco ({slope:.4g} Hz/V)")
-        vctrl = corrected + (target - second) / slope
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        if not ring_only:
+            steps = pool.submit(blocks.dtc_steps, corner)
+            detector = pool.submit(detector_offsets, corner)
+        band, searched, kvco = blocks.preset_for(corner, target, CONTROL_WINDOW)
+
+        # SECANT
+        low = pool.submit(ring_check, corner, band, searched - SECANT_SPAN / 2, "ring_check_low")
+        high, _ = ring_check(corner, band, searched + SECANT_SPAN / 2, "ring_check_high")
+        low, _ = low.result()
+        secant = (high - low) / SECANT_SPAN
+        slope = min(max(secant, kvco / KVCO_BOUND), kvco * KVCO_BOUND)
+        vctrl = searched + (target - (low + high) / 2) / slope
+
+        # SETTLED CHECK
         settled, ring_state = ring_check(corner, band, vctrl, "ring_check")
-        bias = pool.submit(bias_point, corner, vctrl, "bias_point")
+        corrections = 0
+        while abs(settled / target - 1) > PRESET_TOLERANCE and corrections < PRESET_CORRECTIONS:
+            corrections += 1
+            vctrl += (target - settled) / slope
+            if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
+                raise measure.MeasureError(f"band {band} needs vctrl {vctrl:.4f} V for {target / 1e6:.3f} MHz, "
+                                           f"outside the control window")
+            settled, ring_state = ring_check(corner, band, vctrl, f"ring_check_{corrections + 1}")
+        preset = {"band": band, "vctrl": vctrl, "vctrl_search": searched, "kvco": kvco, "kvco_secant": slope,
+                  "kvco_bounded": int(slope != secant), "corrections": corrections,
+                  "n_int": n_int, "f_frac": f_frac, "n_total": n_total, "ring_state": ring_state,
+                  "ring_hz": settled, "low_error_ppm": (low / target - 1) * 1e6,
+                  "high_error_ppm": (high / target - 1) * 1e6, "preset_error_ppm": (settled / target - 1) * 1e6}
+        if ring_only:
+            return preset
+
+        # BLOCKS AT THE PRESET
+        pump = pool.submit(model_bench.pump_currents, corner, n_int)
         locked_pump = pool.submit(pump_at, corner, n_int, vctrl)
+        loop_filter = pool.submit(model_bench.filter_measured, corner)
+        bias = bias_point(corner, vctrl, "bias_point")
+        load = vctrl_load(corner, band, n_int, vctrl)
         fine, coarse = steps.result()
         unit = model_bench.pump_unit(*pump.result(), code=n_int)
         resistance, c1, c2 = loop_filter.result()
-        bias = bias.result()
         locked_unit = model_bench.pump_unit(*locked_pump.result(), code=n_int)
         static = static_offset(detector.result(), n_int, vctrl)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "kvco_secant": slope, "n_int": n_int, "f_frac": f_frac,
-            "n_total": n_total, "ring_state": ring_state, "bias": bias, "ring_hz": settled,
-            "first_error_ppm": (first / target - 1) * 1e6, "second_error_ppm": (second / target - 1) * 1e6,
-            "preset_error_ppm": (settled / target - 1) * 1e6,
-            "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine, "coarse_s": coarse,
-            "pump_unit": unit, "pump_unit_locked": locked_unit, "static": static, "filter": (resistance, c1, c2)}
+    preset.update({"bias": bias, "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine,
+                   "coarse_s": coarse, "pump_unit": unit, "pump_unit_locked": locked_unit, "static": static,
+                   "filter": (resistance, c1, c2), "vctrl_load": load})
+    return preset
+
+
+VCTRL_LOAD_DECK = ROOT / "benches" / "vctrl_load.sp"
+
+
+def vctrl_load(corner, band, code, vctrl):
+    """Capacitance (F) on vctrl beside the filter: the ring's input, the idle
+    pump and the wire, at the preset."""
+    values = {"vdd": corner.vdd, "band": band, "n_int": code, "vctrl": vctrl}
+    setup = include_lines(corner) + [f".param {key}={value:.12g}" for key, value in values.items()]
+    _, figures = run_deck(corner, VCTRL_LOAD_DECK, "vctrl_load", setup)
+    load = figures.get("vctrl_load")
+    if load is None or not 0 < load < 10e-12:
+        raise SimulationError(f"the vctrl load deck gave {load} F")
+    return load
 
 
 def pump_at(corner, code, vctrl):
@@ -342,26 +398,37 @@ def start_times(time, waves, vdd, window, offset):
 
 def comparison_model(preset, delay=0.0):
     """Phase-domain loop from the pump current at the locked vctrl, the filter
-    measured at the corner and the ring's gain from the settled check runs."""
+    measured at the corner with the vctrl load beside C2, and the ring's gain
+    from the preset's secant."""
     resistance, c1, c2 = preset["filter"]
     return model.Loop(kvco=preset["kvco_secant"], icp=preset["n_int"] * preset["pump_unit_locked"],
-                      n_total=preset["n_total"], resistance=resistance, c1=c1, c2=c2, delay=delay)
+                      n_total=preset["n_total"], resistance=resistance, c1=c1, c2=c2 + preset["vctrl_load"],
+                      delay=delay)
 
 
-def model_agreement(loop_model, errors, reference, time, waves, offset, start=STEP_EDGE, compare=40):
-    """Model against the run from the step edge on. The loop rests at the
-    detector's static offset, not at zero, so the model's error is taken from
-    that offset. The model starts from the error and the filter voltages
-    measured at the step edge, less their values over the last period."""
+def rest_state(errors, reference, time, waves, start=STEP_EDGE, averaged=REST_AVERAGED):
+    """Detector error and the C1 and vctrl voltages averaged over the last
+    rest periods before the step, the state the loop returns to."""
+    rest_from, edge = reference[start - averaged], reference[start]
+    error = float(np.mean(errors[start - averaged:start]))
+    voltages = [window_mean(time, waves[name], rest_from, edge) for name in ("vc1", "vctrl")]
+    return error, voltages
+
+
+def model_agreement(loop_model, errors, reference, time, waves, start=STEP_EDGE, compare=40):
+    """Model against the run from the step edge on. A phase step leaves the
+    loop's end state where it rested before the step, so the model's error is
+    taken from the rest's mean error, and it starts from the filter voltages at
+    the step edge less their means over the rest."""
     edge = reference[start]
-    settled = time >= reference[-2]
-    state = [window_mean(time, waves[name], edge - 1.5e-9, edge - 0.5e-9) - float(np.mean(waves[name][settled]))
-             for name in ("vc1", "vctrl")]
+    rest_error, rest_voltages = rest_state(errors, reference, time, waves, start)
+    state = [window_mean(time, waves[name], edge - 1.5e-9, edge - 0.5e-9) - rest
+             for name, rest in zip(("vc1", "vctrl"), rest_voltages)]
     measured = errors[start:]
-    predicted = offset + loop_model.phase_step(-(measured[0] - offset), measured.size, filter_state=state)
+    predicted = rest_error + loop_model.phase_step(-(measured[0] - rest_error), measured.size, filter_state=state)
     count = min(measured.size, compare)
     shown = np.concatenate([np.full(start, np.nan), predicted])
-    return model.agreement_pct(predicted[:count], measured[:count]), shown
+    return model.agreement_pct(predicted[:count], measured[:count]), shown, rest_error
 
 
 def logic_power_mw(path=LOGIC_POWER):
@@ -389,11 +456,13 @@ def whole_loop(corner, preset, args):
     stop = ref_start + (STEP_EDGE + args.periods + 0.5) * T_REF
     t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop", args.phase_error)
     figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=preset["static"])
-    figures["rest_error_ps"] = float(errors[STEP_EDGE - 1]) * 1e12
+    rest = errors[PUMP_ON_EDGE + 1:STEP_EDGE]
+    figures["rest_error_min_ps"] = float(rest.min()) * 1e12
+    figures["rest_error_max_ps"] = float(rest.max()) * 1e12
     figures["step_error_ps"] = float(errors[STEP_EDGE]) * 1e12
     loop_model = comparison_model(preset, figures["loop_delay_ns"] * 1e-9)
-    figures["model_error_pct"], predicted = model_agreement(loop_model, errors, reference, t, waves,
-                                                             preset["static"])
+    figures["model_error_pct"], predicted, rest_error = model_agreement(loop_model, errors, reference, t, waves)
+    figures["rest_error_ps"] = rest_error * 1e12
     figures.update(model_values(loop_model, preset))
     logic = logic_power_mw()
     if logic is not None:
@@ -406,7 +475,7 @@ def model_values(loop_model, preset):
     return {"model_pump_unit_ua": preset["pump_unit_locked"] * 1e6,
             "model_filter_r_kohm": loop_model.resistance / 1e3,
             "model_filter_c1_pf": loop_model.c1 * 1e12, "model_filter_c2_pf": loop_model.c2 * 1e12,
-            "model_kvco_mhz_per_v": loop_model.kvco / 1e6}
+            "model_kvco_mhz_per_v": loop_model.kvco / 1e6, "model_vctrl_load_ff": preset["vctrl_load"] * 1e15}
 
 
 def main(argv=None):
@@ -414,7 +483,9 @@ def main(argv=None):
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
     parser.add_argument("--phase-error", type=float, default=0.5e-9, help="reference phase step, s (feedback late)")
-    parser.add_argument("--periods", type=int, default=28, help="reference periods from the step edge on")
+    parser.add_argument("--periods", type=int, default=40, help="reference periods from the step edge on")
+    parser.add_argument("--stop-after", choices=("preset", "loop"), default="loop",
+                        help="preset: the ring's preset alone, for a sweep of words")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
     parser.add_argument("--plot", type=Path, default=os.environ.get("GRAINCLK_PLOT") or None)
     args = parser.parse_args(argv)
@@ -422,14 +493,20 @@ def main(argv=None):
         raise SimulationError(f"{VVP} is missing: run make rtl")
 
     corner = Corner.from_environment()
-    preset = loop_preset(corner, args.n_int, args.f_frac)
-    for key in ("band", "vctrl", "kvco", "kvco_secant", "gain", "k_ratio", "first_error_ppm", "second_error_ppm"):
+    preset = loop_preset(corner, args.n_int, args.f_frac, ring_only=args.stop_after == "preset")
+    for key in ("band", "vctrl_search", "vctrl", "kvco", "kvco_secant", "kvco_bounded", "corrections",
+                "low_error_ppm", "high_error_ppm"):
         print_figure(f"preset_{key}", preset[key])
     print_figure("preset_ring_gf", preset["ring_state"]["ring_gf"])
     print_figure("preset_error_ppm", preset["preset_error_ppm"])
+    if args.stop_after == "preset":
+        return 0
+    for key in ("gain", "k_ratio"):
+        print_figure(f"preset_{key}", preset[key])
     print_figure("pump_unit_ua", preset["pump_unit"] * 1e6)
     print_figure("pump_unit_locked_ua", preset["pump_unit_locked"] * 1e6)
     print_figure("static_offset_ps", preset["static"] * 1e12)
+    print_figure("vctrl_load_ff", preset["vctrl_load"] * 1e15)
 
     result = whole_loop(corner, preset, args)
     if result is None:

@@ -120,7 +120,8 @@ def plot_lock(run, path, corner="tt_27C_1v80"):
                   "n_int": n_int, "f_frac": f_frac, "n_total": n_int + f_frac / 65536,
                   "pump_unit_locked": figures["model_pump_unit_ua"] * 1e-6,
                   "filter": (figures["model_filter_r_kohm"] * 1e3, figures["model_filter_c1_pf"] * 1e-12,
-                             figures["model_filter_c2_pf"] * 1e-12)}
+                             figures["model_filter_c2_pf"] * 1e-12),
+                  "vctrl_load": figures["model_vctrl_load_ff"] * 1e-15}
         static = figures["static_offset_ps"] * 1e-12
         delay = figures["loop_delay_ns"] * 1e-9
     except KeyError as error:
@@ -128,7 +129,7 @@ def plot_lock(run, path, corner="tt_27C_1v80"):
     time, waves = loop.read_waves(folder / "loop", loop.LOOP_WAVES)
     _, errors, reference = loop.lock_figures(time, waves, vdd_of(corner), preset["n_total"], static=static)
     loop_model = loop.comparison_model(preset, delay)
-    _, predicted = loop.model_agreement(loop_model, errors, reference, time, waves, static)
+    _, predicted, _ = loop.model_agreement(loop_model, errors, reference, time, waves)
     label = f"loop_whole bench at {corner}, every block on transistors (schematic), against the model"
     loop.plot_lock(path, time, waves, errors, reference, predicted, preset, label)
 

@@ -105,9 +105,13 @@ def test_static_offset_at_the_nearest_code():
 
 
 def test_start_window_holds_the_first_governed_edge():
-    for n_total in (10.99, 19.9375):
+    # Seen at N = 10, F = 0xE000 on transistors: divided edges at 17.4 and
+    # 74.4 ns, 31 output cycles apart, before the word's own ratio.
+    for n_total in (10.875, 10.99, 19.9375):
         window = loop.start_window(n_total)
-        assert window > 5e-9 + (loop.PUMP_ON_EDGE + 1) * (n_total + 1) / (n_total * loop.F_REF)
+        t_out = 1 / (n_total * loop.F_REF)
+        assert window > 74.4e-9 + (n_total + 1) * t_out + 2e-9
+        assert window > 5e-9 + (loop.PUMP_ON_EDGE + 1) * (n_total + 1) * t_out
 
 
 def test_logic_power_needs_the_present_rtl(tmp_path):

@@ -21,139 +21,23 @@ ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf -->
   bbpd (sign) ----+-----------+---- logic: accumulator, code, rounding (Icarus in the loop run)
 ```
 
-## Layout of the repository
-
-| Folder | Contents |
-|---|---|
-| spice/ | one subcircuit a block, hand-written on the kit's devices, and the top cell grainclk |
-| benches/ | ngspice decks, one a block bench |
-| rtl/, tb/ | the control logic in SystemVerilog (grainclk_ctrl, with the fractional datapath and the DTC calibration), their self-checking benches and the behavioural loop of the logic bench |
-| grainclk/ | the loop script, the phase-domain model and the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, notes on each design failure, plots |
-| tests/ | pytest, with the project's own test inputs in tests/cases |
-
-## Use
-
-Two commands do the whole set-up on a machine with the project's tools:
-
-- `make run` runs the main job: the whole closed loop on transistors at the
-  typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) or
-  at the word given as `make run N=10 F=0xE000`. The loop rests for six
-  reference periods with the pump at code N, takes a 0.5 ns phase step and
-  runs 28 periods after it. The command prints its lock figures and writes
-  `doc/plots/lock_transient.png`. It takes about an hour.
-- `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
-  whole sign-off on every configuration in signoff/, and prints the list of
-  open items. CI runs it
-  through `.ci/run`.
-
-While designing, `make BENCH` runs one bench at the typical corner (for example
-`make delay`), and `make BENCH CORNER=ss_125C_1v71` at another. `make logic`
-runs the logic bench (about 5 minutes), `make frac` the datapath's bench, `make
-lms` the calibration's, and `make synth` checks that the logic synthesises in
-Yosys. `make flow` takes the logic through synthesis and the OpenROAD flow on
-sky130hd (flow/, work in build/flow), prints the flow bench's figures and
-rewrites flow/logic_power.txt, the routed logic's power at 50 MHz. `make gate`
-then runs the logic bench on the netlist that synthesis wrote, with the kit's
-cell models and no timing.
-
-The phase-domain model gives the lock time (reset to lock) and the random
-jitter at any word, from the parameters that the model bench measured at the
-typical corner (band table, pump unit, filter and noise levels):
-
-```
-$ python3 -m grainclk.model 19 0xF000
-lock_time_us = 17.36
-jitter_ps = 11.1921
-```
-
-N runs from 10 to 19 and F from 0 to 65535, in decimal or 0x hex. A word out
-of range is refused with an error. From Python, `grainclk.model.word_figures(19,
-0xF000)` returns the same two figures. The jitter is an estimate from device
-noise and sensitivities: the ring's and the reference path's noise levels that
-the model bench's noise runs measured at the typical corner on the schematic.
-
-`make plots` draws the tuning curves at the three corners and the lock transient
-into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`), and
-the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
-
-The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
-`layout/dtc.py`, and `signoff/dtc.toml` judges it: DRC, LVS, extraction, the
-fine step on the extracted netlist at three corners, and a planted layout
-fault that LVS must catch. `make test` runs it at the lowest priority beside the whole generator's
-configuration and prints its verdict after the main one, and `make
-dtc-signoff` runs it alone.
-
-## Sign-off
-
-The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`). It judges every figure against the specification's limits at
-every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every item still failing is listed in
-`signoff/pending` with its reason.
-
-The corners that cross the sign-off pairings (slow and cold, fast and hot at
-low supply, typical with both passives high or low) are run by hand from
-`benches/crossings.toml`, which CI does not read, with `signoff sim
-benches/crossings.toml BENCH --corner CORNER`. Their figures are in
-doc/notes/crossings.md.
-
-### Planted faults
-
-After the clean run, the sign-off applies each `[[fault]]` patch of
-`signoff/grainclk.toml` and `signoff/dtc.toml` to a copy of the project and
-runs the row or check that must catch it, at that row's corners. Each patch under `tests/faults/` begins
-by saying that it is a deliberate test bug. The figures below are from `signoff
-sim` runs at tt_27C_1v80 on a copy with the patch applied.
-
-logic_three_windows makes the lock detector declare lock after three equal
-windows instead of four, and row logic_bench must catch it.
-
-sampler_trim_reversed wires the sampler's trim bus to the bank's switches in
-reverse bit order, so trim code 32 switches in one capacitor unit instead of
-32. Under the fault the sampler bench gave a trim half span of 7.52 ps
-(schematic), against the 110 ps of row sampler_trim and 198.9 ps on the cells
-as committed. The same run also gave up to 3 wrong signs over its 10 mismatch
-samples.
-
-dtc_layout_open_unit is the fault of signoff/dtc.toml: the drawn DTC's f0
-fine unit loses its via1 cuts, so its switch is cut off from g0 and from its
-plate, and LVS must fail on the patched copy's layout (393 nets against 391
-in the schematic, g0 unmatched, in a check of a patched copy).
-
-filter_pole_capacitor gives the loop filter's C2 six units instead of two
-(7.60 pF in the model bench's filter fit), which moves the pole from 8 MHz to
-about 3 MHz. Under the fault the model bench gave a least phase margin of
-39.7 deg (model, fitted to the schematic's block runs, before the model held
-the loop's delay), against the 50 deg of row phase_margin and 58.1 deg on
-the same cells without the fault. With the delay the clean cells give 55.0 deg at tt. The bandwidth
-stayed inside its window (1.37 to 2.30 MHz). This patch is not an entry of
-the sign-off yet: its check runs the model bench at all three corners after
-the clean run, which CI's time cannot hold, so it stands in the pending list
-(fault_circuit_model) and was run by hand.
-
 ## Results
 
-The table is written by `make results` from the sign-off's own table
-(build/signoff/grainclk/spec/table.md) of the last whole run of
-`signoff run signoff/grainclk.toml`. It gives the worst figure of each row
-over the three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the
-mismatch samples where the row asks for them), with the bench that made it.
-Block benches run on transistors from the schematic. No figure of this
-configuration comes from an extracted layout yet: the dtc has no layout key in
-signoff/grainclk.toml, and the drawn DTC is judged apart, in signoff/dtc.toml
-(doc/notes/dtc-layout.md). The loop rows read loop_whole,
-the whole transistor loop from a 0.5 ns phase step at every corner. The model
-rows come from the phase-domain model fitted to block runs at each corner.
-Rows not met, with their best figures and reasons, are listed in
-`signoff/pending`.
+The table gives the worst figure of each row of the specification over the
+three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the mismatch
+samples where the row asks for them), with the bench that made it. It is
+written by `make results` from the sign-off's own table
+(build/signoff/grainclk/spec/table.md) of the last whole run of `signoff run
+signoff/grainclk.toml`. Block benches run on transistors from the schematic.
+No figure of this configuration comes from an extracted layout yet: the drawn
+DTC is judged apart, in signoff/dtc.toml (doc/notes/dtc-layout.md). The loop
+rows read loop_whole, the whole transistor loop, which rests twelve reference
+periods with every block at its own operating point before a 0.5 ns phase
+step and runs 40 periods after it. The model rows come from the phase-domain
+model fitted to block runs at each corner. Rows not met, with their best
+figures and reasons, are listed in `signoff/pending`.
 
-The table below is from `.ci/run` on a clean clone of the commit before this
-one (its code, decks and limits are this commit's), which took 88 minutes with
-an empty HOME. The power row has no figure because the routed logic's power
-does not exist yet (pending). loop_whole's lock figures at tt come with a
-transient of the bench before the step (loop_rest_start in the pending list).
+RUN_SENTENCE
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
@@ -203,3 +87,121 @@ transient of the bench before the step (loop_rest_start in the pending list).
 | dtc_area | no limit |  | LVS of the drawn DTC | not measured (stretch) |
 | logic_area | no limit |  | flow bench, OpenROAD on sky130hd | not measured (stretch) |
 <!-- end of results -->
+
+## Use
+
+Two commands do the whole set-up on a machine with the project's tools:
+
+- `make run` runs the main job: the whole closed loop on transistors at the
+  typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) or
+  at the word given as `make run N=10 F=0xE000`. The loop rests for twelve
+  reference periods with the pump at code N, takes a 0.5 ns phase step and
+  runs 40 periods after it. The command prints its lock figures and writes
+  `doc/plots/lock_transient.png`. It takes about an hour
+  (doc/notes/loop-cost.md gives its time and figures at six words).
+- `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
+  whole sign-off on every configuration in signoff/, and prints the list of
+  open items. CI runs it
+  through `.ci/run`.
+
+`make presets` runs the loop's preset alone (band search and the ring checks
+that set vctrl) at six words over the range and at the three corners, about a
+minute each.
+
+While designing, `make BENCH` runs one bench at the typical corner (for example
+`make delay`), and `make BENCH CORNER=ss_125C_1v71` at another. `make logic`
+runs the logic bench (about 5 minutes), `make frac` the datapath's bench, `make
+lms` the calibration's, and `make synth` checks that the logic synthesises in
+Yosys. `make flow` takes the logic through synthesis and the OpenROAD flow on
+sky130hd (flow/, work in build/flow), prints the flow bench's figures and
+rewrites flow/logic_power.txt, the routed logic's power at 50 MHz. `make gate`
+then runs the logic bench on the netlist that synthesis wrote, with the kit's
+cell models and no timing.
+
+The phase-domain model gives the lock time (reset to lock) and the random
+jitter at any word, from the parameters that the model bench measured at the
+typical corner (band table, pump unit, filter and noise levels):
+
+```
+$ python3 -m grainclk.model 19 0xF000
+lock_time_us = 17.36
+jitter_ps = 11.1921
+```
+
+N runs from 10 to 19 and F from 0 to 65535, in decimal or 0x hex. A word out
+of range is refused with an error. From Python, `grainclk.model.word_figures(19,
+0xF000)` returns the same two figures. The jitter is an estimate from device
+noise and sensitivities: the ring's and the reference path's noise levels that
+the model bench's noise runs measured at the typical corner on the schematic.
+
+`make plots` draws the tuning curves at the three corners and the lock transient
+into doc/plots/ from recorded runs (`make oscillator-runs` and `make run`), and
+the drawn DTC (`doc/plots/dtc_layout.png`) from its GDS.
+
+The DTC is the one drawn block. `make layout` writes `build/gds/dtc.gds` from
+`layout/dtc.py`, and `signoff/dtc.toml` judges it: DRC, LVS, extraction, the
+fine step on the extracted netlist at three corners, and a planted layout
+fault that LVS must catch. `make test` runs it at the lowest priority beside the whole generator's
+configuration and prints its verdict after the main one, and `make
+dtc-signoff` runs it alone.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, hand-written on the kit's devices, and the top cell grainclk |
+| benches/ | ngspice decks, one a block bench |
+| rtl/, tb/ | the control logic in SystemVerilog (grainclk_ctrl, with the fractional datapath and the DTC calibration), their self-checking benches and the behavioural loop of the logic bench |
+| grainclk/ | the loop script, the phase-domain model and the measurement code |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | design review, notes on each design failure, plots |
+| tests/ | pytest, with the project's own test inputs in tests/cases |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`). It judges every figure against the specification's limits at
+every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every item still failing is listed in
+`signoff/pending` with its reason.
+
+The corners that cross the sign-off pairings (slow and cold, fast and hot at
+low supply, typical with both passives high or low) are run by hand from
+`benches/crossings.toml`, which CI does not read, with `signoff sim
+benches/crossings.toml BENCH --corner CORNER`. Their figures are in
+doc/notes/crossings.md.
+
+### Planted faults
+
+After the clean run, the sign-off applies each `[[fault]]` patch of
+`signoff/grainclk.toml` and `signoff/dtc.toml` to a copy of the project and
+runs the row or check that must catch it, at that row's corners. Each patch under `tests/faults/` begins
+by saying that it is a deliberate test bug. The figures below are from `signoff
+sim` runs at tt_27C_1v80 on a copy with the patch applied.
+
+logic_three_windows makes the lock detector declare lock after three equal
+windows instead of four, and row logic_bench must catch it.
+
+sampler_trim_reversed wires the sampler's trim bus to the bank's switches in
+reverse bit order, so trim code 32 switches in one capacitor unit instead of
+32. Under the fault the sampler bench gave a trim half span of 7.52 ps
+(schematic), against the 110 ps of row sampler_trim and 198.9 ps on the cells
+as committed. The same run also gave up to 3 wrong signs over its 10 mismatch
+samples.
+
+dtc_layout_open_unit is the fault of signoff/dtc.toml: the drawn DTC's f0
+fine unit loses its via1 cuts, so its switch is cut off from g0 and from its
+plate, and LVS must fail on the patched copy's layout (393 nets against 391
+in the schematic, g0 unmatched, in a check of a patched copy).
+
+filter_pole_capacitor gives the loop filter's C2 six units instead of two
+(7.60 pF in the model bench's filter fit), which moves the pole from 8 MHz to
+about 3 MHz. Under the fault the model bench gave a least phase margin of
+39.7 deg (model, fitted to the schematic's block runs, before the model held
+the loop's delay), against the 50 deg of row phase_margin and 58.1 deg on
+the same cells without the fault. With the delay the clean cells give 55.0 deg at tt. The bandwidth
+stayed inside its window (1.37 to 2.30 MHz). This patch is not an entry of
+the sign-off yet: its check runs the model bench at all three corners after
+the clean run, which CI's time cannot hold, so it stands in the pending list
+(fault_circuit_model) and was run by hand.
+

@@ -216,3 +216,32 @@ runs' waveforms cut at the 28-period stop (the runs are the same up to it):
 | count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 |
 | model_error_pct | 18.3 | 26.4 | 11.3 |
 | loop_power_mw | 3.99 | 3.21 | 4.65 |
+
+## Cost of a time point
+
+Three changes to the loop deck were tried, each against a 200 ns trial of
+the loop at tt_27C_1v80 (N = 19, F = 0xF000) from the first reference edge,
+started from the loop_setup.inc of the tt run below with its stop moved to
+200 ns after the first reference edge, and run by hand with the sign-off's
+ngspice start-up file. A change is kept only where every edge of ref_in, fb,
+clk_out and div lies within 0.3 ps of the trial before it.
+
+| Trial | Time points | CPU time | Peak memory | Largest edge move against the trial before |
+|---|---|---|---|---|
+| every vector kept (before) | 16,100 | 345.9 s | 1,471 MB | |
+| only the 13 vectors the script reads saved | 16,100 | 335.6 s | 932 MB | 0.000 ps (identical waveforms), kept |
+| as above, `option xtrtol=2` for the bridges | 13,302 | 305.1 s | | 12.6 ps (fb), not kept |
+| as above, largest step 40 ps instead of 20 ps | 14,991 | 372.2 s | | 6.4 ps (clk_out), not kept |
+
+The machine ran ten other ngspice jobs beside the trials, so the CPU times
+are only comparable with each other. The saved vectors leave the solution as
+it was and take a third off the memory. Both changes of the time step move
+the edges by far more than 0.3 ps, which at the detector is 300 ppm in one
+reference period, so the analog tolerance stays at the bridges' trtol of 1
+and the largest step at 20 ps. The remaining cost is the physics of about
+1,000 MOSFETs at 78 points a nanosecond, 21 ms a point.
+
+The schematic DTC's fine stage keeps one switch and one MIM a unit, because
+the drawn DTC's LVS compares its 63 units, each with its own node between
+switch and plate, against this schematic, and units in series with their own
+switch do not merge into one device with m.
