@@ -7,27 +7,31 @@ grainclk closed loop, every block on transistors, datapath in Icarus
 
 * SUPPLY, REFERENCE AND RESET
 vsup vdda 0 {vdd}
-* The reference runs at rest for step_edge edges, then every later edge
-* comes phase_step early, so the detector sees the step with fb late.
-vref ref_src ref_step pulse(0 {vdd} {ref_start} 150p 150p {t_ref/2 - 150p} {t_ref} {step_edge})
-vstep ref_step 0 pulse(0 {vdd} {ref_start + step_edge*t_ref - phase_step} 150p 150p {t_ref/2 - 150p} {t_ref})
+* The first two feedback edges after reset come from the divider's count
+* before the ratio bus was driven, so the reference's first two edges are
+* placed on them (early0, early1) and the detector sees its rest there too.
+* From the first edge that the accumulator governs the reference is periodic.
+* It rests for rest_edges edges, then every later edge comes phase_step early,
+* so the detector sees the step with fb late.
+vearly ref_src ref_rest pwl(0 0 {early0} 0 {early0 + 150p} {vdd} {early0 + 5n} {vdd} {early0 + 5.15n} 0
++ {early1} 0 {early1 + 150p} {vdd} {early1 + 5n} {vdd} {early1 + 5.15n} 0)
+vref ref_rest ref_step pulse(0 {vdd} {ref_start} 150p 150p {t_ref/2 - 150p} {t_ref} {rest_edges})
+vstep ref_step 0 pulse(0 {vdd} {ref_start + rest_edges*t_ref - phase_step} 150p 150p {t_ref/2 - 150p} {t_ref})
 rref ref_src ref_in 200
 vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * HELD CONTROLS
-* The pump code steps from 0 to N at pump_on, so the datapath's start-up edges
-* pass with the pump off. pump_on comes twelve reference periods before the
-* step, so the pump's bias and the loop have settled at code N when the step
-* arrives.
+* The pump sits at its code from its own operating point (bias_ nodes below).
+* The start run, which has no reference, holds it at code 0.
 vb0 b0 0 {vdd*bit(band, 1)}
 vb1 b1 0 {vdd*bit(band, 2)}
 vb2 b2 0 {vdd*bit(band, 4)}
 vb3 b3 0 {vdd*bit(band, 8)}
-vcp0 cp0 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 1)})
-vcp1 cp1 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 2)})
-vcp2 cp2 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 4)})
-vcp3 cp3 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 8)})
-vcp4 cp4 0 pwl(0 0 {pump_on} 0 {pump_on + 50p} {vdd*bit(n_int, 16)})
+vcp0 cp0 0 {vdd*bit(pump_code, 1)}
+vcp1 cp1 0 {vdd*bit(pump_code, 2)}
+vcp2 cp2 0 {vdd*bit(pump_code, 4)}
+vcp3 cp3 0 {vdd*bit(pump_code, 8)}
+vcp4 cp4 0 {vdd*bit(pump_code, 16)}
 vt0 t0 0 {vdd*bit(trim, 1)}
 vt1 t1 0 {vdd*bit(trim, 2)}
 vt2 t2 0 {vdd*bit(trim, 4)}
@@ -66,12 +70,15 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 * vdd from the start. The ring, its bias, its band-bank plates and its clock
 * buffer take every node from one instant at the end of a check run of the ring
 * alone at the preset. Biasgen, the pump
-* and the DTC's bias take theirs from an operating point of those blocks at code
-* 0. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
+* and the DTC's bias take theirs from an operating point of those blocks with
+* the pump at the run's code. Biasgen's reference ladder must be set too: left at 0 V it drops the ring's
 * bias by about 1 mV while it charges, and the ring's bias filter then
 * holds the ring slow for the whole run. The DTC's line drive and load window
 * start idle (in, x and the dummy tap low, the load window open, the block
-* armed), as they rest between edges at every code. The logic and divider
+* armed), as they rest between edges at every code. The pfd starts idle too,
+* both flip-flops reset and their outputs off: its dynamic nodes have no
+* operating point, and from 0 V it put out an up and a down pulse of about
+* 60 ps in the first 50 ps that moved vctrl by 1.3 mV. The logic and divider
 * nodes start low and settle in the first nanosecond, before reset ends.
 .ic v(vdda)={vdd}
 .ic v(x1.vctrl)={vctrl} v(x1.xlf.nz)={vc1} v(x1.upb)={vdd} v(x1.dnb)={vdd}
@@ -105,6 +112,12 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 .ic v(x1.xdtc.vbp)={bias_dtc_vbp}
 .ic v(x1.xdtc.xb)={vdd} v(x1.xdtc.x)=0 v(x1.xdtc.armed)={vdd} v(x1.xdtc.armedb)=0
 .ic v(x1.xdtc.load)={vdd} v(x1.xdtc.loadb)=0 v(x1.xdtc.tail)=0 v(x1.xdtc.tailb)={vdd}
+.ic v(x1.xpfd.ref_mid)={vdd} v(x1.refbuf)=0 v(x1.xpfd.fb_mid)={vdd} v(x1.xpfd.fb_buf)=0
+.ic v(x1.xpfd.s1_up)={vdd} v(x1.xpfd.x_up)={vdd} v(x1.xpfd.qb_up)={vdd} v(x1.xpfd.s2_up)=0
+.ic v(x1.xpfd.q_up)=0 v(x1.xpfd.tg_up)={vdd} v(x1.up)=0
+.ic v(x1.xpfd.s1_dn)={vdd} v(x1.xpfd.x_dn)={vdd} v(x1.xpfd.qb_dn)={vdd} v(x1.xpfd.s2_dn)=0
+.ic v(x1.xpfd.q_dn)=0 v(x1.xpfd.tg_dn)={vdd} v(x1.dn)=0
+.ic v(x1.xpfd.rst_n1)={vdd} v(x1.xpfd.rst_a)=0 v(x1.xpfd.rst_d)={vdd} v(x1.xpfd.rst)=0
 .csparam stop={stop}
 
 .control

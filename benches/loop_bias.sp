@@ -1,8 +1,9 @@
 grainclk bias and pump nodes at their own operating point, for the start of the transistor loop
 
-* Corner header, cell netlists and the run's parameters (vdd, vctrl), written
+* Corner header, cell netlists and the run's parameters (vdd, vctrl, code), written
 * by grainclk/loop.py into the run folder.
 .include loop_setup.inc
+.func bit(value, weight) {floor(value/weight) - 2*floor(value/(2*weight))}
 
 * SUPPLY, BIAS AND THEIR LOADS
 * The ring's bias input and the DTC load biasgen as they do in the loop.
@@ -13,10 +14,15 @@ vzero zero 0 0
 xvco vdda 0 vctrl zero zero zero zero ib_vco ring vco
 xdtc vdda 0 zero fb zero zero zero zero zero zero zero zero zero zero zero ib_dtc dtc
 
-* PUMP AT CODE 0, IDLE
-* As at the start of every loop run: no pulses and the DAC switched off.
+* PUMP AT ITS CODE, IDLE
+* As at the start of a loop run: no pulses, the DAC at the run's code.
 vhigh high 0 {vdd}
-xcp vdda 0 zero high zero high zero zero zero zero zero zero ib_cp vpre vctrl chargepump
+vcp0 cp0 0 {vdd*bit(code, 1)}
+vcp1 cp1 0 {vdd*bit(code, 2)}
+vcp2 cp2 0 {vdd*bit(code, 4)}
+vcp3 cp3 0 {vdd*bit(code, 8)}
+vcp4 cp4 0 {vdd*bit(code, 16)}
+xcp vdda 0 zero high zero high cp0 cp1 cp2 cp3 cp4 zero ib_cp vpre vctrl chargepump
 
 .control
 set num_threads=1

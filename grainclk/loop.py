@@ -42,15 +42,15 @@ def word_codes(gain, k_ratio):
     return gain_code, k_code
 
 
-def setup_lines(corner, preset, stop, ref_start, pump_on, phase_step=0.0):
+def setup_lines(corner, preset, stop, timing, pump_code, bias, phase_step=0.0):
     gain_code, k_code = word_codes(preset["gain"], preset["k_ratio"])
     values = {
-        "vdd": corner.vdd, "t_ref": T_REF, "ref_start": ref_start, "pump_on": pump_on, "stop": stop,
-        "step_edge": STEP_EDGE, "phase_step": phase_step,
+        "vdd": corner.vdd, "t_ref": T_REF, "stop": stop, "rest_edges": REST_PERIODS, "phase_step": phase_step,
+        **timing, "pump_code": pump_code,
         "frac_en": 1, "n_int": preset["n_int"], "f_frac": preset["f_frac"], "gain_code": gain_code,
         "k_code": k_code, "band": preset["band"], "trim": TRIM_MIDDLE,
         "vctrl": preset["vctrl"], "vc1": preset.get("vc1", preset["vctrl"]),
-        **preset["ring_state"], **preset["bias"],
+        **preset["ring_state"], **bias,
     }
     return include_lines(corner) + [f".param {name}={value:.12g}" for name, value in values.items()]
 
@@ -93,8 +93,9 @@ def read_waves(folder, waves):
     return time, dict(zip(waves, values))
 
 
-def run_loop(corner, preset, stop, ref_start, pump_on, name, phase_step=0.0):
-    folder, _ = run_deck(corner, LOOP_DECK, name, setup_lines(corner, preset, stop, ref_start, pump_on, phase_step))
+def run_loop(corner, preset, stop, timing, pump_code, bias, name, phase_step=0.0):
+    setup = setup_lines(corner, preset, stop, timing, pump_code, bias, phase_step)
+    folder, _ = run_deck(corner, LOOP_DECK, name, setup)
     return read_waves(folder, LOOP_WAVES)
 
 
@@ -144,9 +145,11 @@ BIAS_NODES = ["pg", "vg", "o1", "da", "tail", "vr", "n1", "n2", "vref", "n4", "n
                               "rxn rsn rxp rsp vbp vrep da ta dump db tb presetb").split()]
 
 
-def bias_point(corner, vctrl, name):
-    """Bias, pump and DTC bias nodes at their own operating point, pump at code 0."""
-    setup = include_lines(corner) + [f".param vdd={corner.vdd:.12g}", f".param vctrl={vctrl:.12g}"]
+def bias_point(corner, vctrl, code, name):
+    """Bias, pump and DTC bias nodes at their own operating point, the pump
+    idle at its code."""
+    setup = include_lines(corner) + [f".param vdd={corner.vdd:.12g}", f".param vctrl={vctrl:.12g}",
+                                     f".param code={code}"]
     _, figures = run_deck(corner, BIAS_DECK, name, setup)
     try:
         return {f"bias_{node}": figures[f"bias_{node}"] for node in BIAS_NODES}
@@ -156,18 +159,19 @@ def bias_point(corner, vctrl, name):
 
 # The first two divided edges after reset are not the accumulator's: the
 # period ending at edge 1 is the one the divider held before reset, and edge 1
-# carries the residue of reset. The pump is therefore held off (code 0) until
-# after the second reference edge. The loop then rests at the detector's own
-# offset for twelve reference periods before the reference steps, and the
-# comparison model takes its end point from the last eight of them.
-PUMP_ON_EDGE = 2
+# carries the residue of reset. The reference's first two edges are placed on
+# them, and the loop rests at the detector's own offset from the first edge
+# on, with the pump at code N from its own operating point. Twelve periods
+# from the first governed edge the reference steps, and the comparison model
+# takes its end point from the last eight periods before the step.
+GOVERNED_EDGE = 2
 REST_PERIODS = 12
 REST_AVERAGED = 8
 
 # The reference source starts its 150 ps ramp at its delay, so ref_in crosses
 # half supply 75 ps later.
 REF_CROSSING = 75e-12
-STEP_EDGE = PUMP_ON_EDGE + REST_PERIODS
+STEP_EDGE = GOVERNED_EDGE + REST_PERIODS
 
 
 # Before the datapath has driven the ratio bus the divider may count up to its
@@ -181,7 +185,7 @@ def start_window(n_total):
     """Run length that holds the first feedback edges of the word: reset, two
     divided periods of up to the divider's longest ratio, two of the word's
     ratio and a DTC range."""
-    cycles = 2 * DIVIDER_LONGEST + (PUMP_ON_EDGE) * (n_total + 2)
+    cycles = 2 * DIVIDER_LONGEST + GOVERNED_EDGE * (n_total + 2)
     return 5e-9 + cycles / (n_total * F_REF) + DTC_RANGE
 
 
@@ -316,14 +320,15 @@ def loop_preset(corner, n_int, f_frac, ring_only=False):
         pump = pool.submit(model_bench.pump_currents, corner, n_int)
         locked_pump = pool.submit(pump_at, corner, n_int, vctrl)
         loop_filter = pool.submit(model_bench.filter_measured, corner)
-        bias = bias_point(corner, vctrl, "bias_point")
+        bias = bias_point(corner, vctrl, n_int, "bias_point")
+        bias_start = bias_point(corner, vctrl, 0, "bias_start")
         load = vctrl_load(corner, band, n_int, vctrl)
         fine, coarse = steps.result()
         unit = model_bench.pump_unit(*pump.result(), code=n_int)
         resistance, c1, c2 = loop_filter.result()
         locked_unit = model_bench.pump_unit(*locked_pump.result(), code=n_int)
         static = static_offset(detector.result(), n_int, vctrl)
-    preset.update({"bias": bias, "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine,
+    preset.update({"bias": bias, "bias_start": bias_start, "gain": (1 / target) / fine, "k_ratio": coarse / fine, "fine_s": fine,
                    "coarse_s": coarse, "pump_unit": unit, "pump_unit_locked": locked_unit, "static": static,
                    "filter": (resistance, c1, c2), "vctrl_load": load})
     return preset
@@ -381,19 +386,24 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def start_times(time, waves, vdd, window, offset):
-    """First reference edge and pump turn-on from a run with the pump off.
+# The start run has no reference edge at all, which these times put past its end.
+NO_REFERENCE = {"early0": 1.0, "early1": 1.1, "ref_start": 1.2}
 
-    The reference is placed so that the detector sees its own static offset at
-    the first feedback edge that the accumulator governs, where the loop rests.
-    The pump turns on 5 ns after the reference edge before it, once that edge's
-    detector pulses are over.
+
+def start_times(time, waves, vdd, window, offset):
+    """Reference edges from a run with the pump at code 0 and no reference.
+
+    The reference is placed so that the detector sees its own static offset
+    at the first two feedback edges and at the first that the accumulator
+    governs, where its periodic edges begin.
     """
     edges = measure.crossings(time, waves["fb"], vdd / 2)
-    if edges.size <= PUMP_ON_EDGE:
+    if edges.size <= GOVERNED_EDGE:
         raise measure.MeasureError(f"{edges.size} feedback edges in the first {window * 1e9:.0f} ns")
-    first_governed = float(edges[PUMP_ON_EDGE]) - offset
-    return first_governed - PUMP_ON_EDGE * T_REF - REF_CROSSING, first_governed - T_REF + 5e-9
+    placed = edges[:GOVERNED_EDGE + 1] - offset - REF_CROSSING
+    if placed[0] < 1e-9:
+        raise measure.MeasureError(f"the first feedback edge at {edges[0] * 1e9:.2f} ns leaves no room for a reference edge")
+    return {"early0": float(placed[0]), "early1": float(placed[1]), "ref_start": float(placed[2])}
 
 
 def comparison_model(preset, delay=0.0):
@@ -444,19 +454,20 @@ def logic_power_mw(path=LOGIC_POWER):
 def whole_loop(corner, preset, args):
     """Every block on transistors from the start through the step to the settled window."""
     window = start_window(preset["n_total"])
-    t, waves = run_loop(corner, preset, window, 1.0, 1.0, "loop_start")
-    ref_start, pump_on = start_times(t, waves, corner.vdd, window, preset["static"])
+    t, waves = run_loop(corner, preset, window, NO_REFERENCE, 0, preset["bias_start"], "loop_start")
+    timing = start_times(t, waves, corner.vdd, window, preset["static"])
     if args.trial:
         import time as clock
         began = clock.time()
-        t, waves = run_loop(corner, preset, ref_start + args.trial, ref_start, pump_on, "loop_trial", args.phase_error)
+        t, waves = run_loop(corner, preset, timing["ref_start"] + args.trial, timing, preset["n_int"],
+                            preset["bias"], "loop_trial", args.phase_error)
         print_figure("trial_wall_s", clock.time() - began)
         print_figure("trial_points", t.size)
         return None
-    stop = ref_start + (STEP_EDGE + args.periods + 0.5) * T_REF
-    t, waves = run_loop(corner, preset, stop, ref_start, pump_on, "loop", args.phase_error)
+    stop = timing["ref_start"] + (REST_PERIODS + args.periods + 0.5) * T_REF
+    t, waves = run_loop(corner, preset, stop, timing, preset["n_int"], preset["bias"], "loop", args.phase_error)
     figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=preset["static"])
-    rest = errors[PUMP_ON_EDGE + 1:STEP_EDGE]
+    rest = errors[:STEP_EDGE]
     figures["rest_error_min_ps"] = float(rest.min()) * 1e12
     figures["rest_error_max_ps"] = float(rest.max()) * 1e12
     figures["step_error_ps"] = float(errors[STEP_EDGE]) * 1e12
@@ -528,8 +539,7 @@ def plot_lock(path, time, waves, errors, reference, predicted, preset, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time * 1e9, waves["vctrl"], lw=0.6)
     top.set_ylabel("vctrl (V)")
-    # The edges before the pump turns on are the datapath's start-up, not the loop's.
-    shown = slice(PUMP_ON_EDGE, None)
+    shown = slice(0, None)
     bottom.plot(reference[shown] * 1e9, errors[shown] * 1e12, "o-", ms=3, label="transistors")
     bottom.plot(reference[shown] * 1e9, predicted[shown] * 1e12, "--", label="model")
     bottom.axvline(reference[STEP_EDGE] * 1e9, color="0.6", lw=0.8, ls=":")

@@ -111,7 +111,7 @@ def test_start_window_holds_the_first_governed_edge():
         window = loop.start_window(n_total)
         t_out = 1 / (n_total * loop.F_REF)
         assert window > 74.4e-9 + (n_total + 1) * t_out + 2e-9
-        assert window > 5e-9 + (loop.PUMP_ON_EDGE + 1) * (n_total + 1) * t_out
+        assert window > 5e-9 + (loop.GOVERNED_EDGE + 1) * (n_total + 1) * t_out
 
 
 def test_logic_power_needs_the_present_rtl(tmp_path):

@@ -237,3 +237,49 @@ run). With the redesigned DTC the slow tail is gone and the row is met at tt
 28 periods after the step. Which part of the DTC's change removed it (the load
 window, the line drive or the slower fine and coarse bias) was not separated.
 The runs at ss and ff come from the whole sign-off of this commit.
+
+## Attempt 6
+
+The review of the fourth landing found the lock figures at tt belonging to a
+transient of the bench (design review V3). The loop deck now starts the DTC's
+line drive and load window idle, the loop rests twelve reference periods
+before the 0.5 ns step and runs 40 periods after it, and the preset takes its
+secant over a fixed 5 mV span (note "Cost of the transistor loop"). The pump
+still stepped from code 0 to N 15 ns before the first governed edge, with its
+bias from an operating point at code 0.
+
+Runs: `signoff sim signoff/grainclk.toml loop_whole`, schematic, N = 19,
+F = 0xF000 at three corners and four more words at tt, with the eight runs
+side by side on eight cores. The figures are from the runs' printed lines
+(logs in build/s); the run folders were not kept.
+
+| Figure | tt 19, 0xF000 | ss 19, 0xF000 | ff 19, 0xF000 | tt 11, 0x0400 | tt 13, 0x5555 | tt 15, 0xA000 | tt 17, 0x028F |
+|---|---|---|---|---|---|---|---|
+| freq_error_ppm | 135.8 | 99.1 | 114.1 | 237.0 | 186.8 | 108.9 | 114.3 |
+| freq_error_mean_ppm | 51.0 | 55.4 | 42.2 | 121.7 | 90.6 | 67.9 | 58.0 |
+| phase_error_ps | 48.3 | 63.2 | 22.9 | 70.3 | 63.8 | 48.6 | 48.3 |
+| count_errors, sign_errors | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_error_pct | 16.3 | 16.5 | 16.1 | 39.6 | 12.4 | 10.9 | 14.8 |
+| rest error, mean of the last eight (ps) | -46.6 | -20.1 | -29.0 | 28.2 | -20.6 | -30.1 | -43.9 |
+| static offset of the detector deck (ps) | -16.3 | -21.6 | -4.3 | -18.2 | -17.8 | -14.9 | -16.2 |
+
+The run at N = 10, F = 0xE000 stopped before its loop: its start run ended
+at 88 ns with only two feedback edges, because the divider counted 31 output
+cycles in its second period after reset (divided edges at 17.4 and 74.4 ns)
+before the datapath's ratio took over. The start run now holds two periods of
+the divider's longest ratio.
+
+The rest was not at rest. At tt the errors of the first governed edges ran
+-18, 30, 64, 44, -4, -47 ps, and vctrl fell by 1.9 mV in the period after the
+pump's code stepped to N (4.9 mV at ss), so the ring ran 2,560 ppm slow
+(3,115 ppm at ss). The code step itself moves vctrl: the DAC's source nodes
+change state under the output cascodes. The twelve periods then end on the
+tail of that transient, 30 ppm a period at tt, and the step's own tail adds
+to it, so the last 16 periods still creep (at tt the error moves from -46 to
+-29 ps over them). The ss sign error is one event of -25 to -37 ps beyond the
+offset, against which the creeping vctrl moved the wrong way.
+
+The fix that follows is the architecture's own start: the pump at code N
+from its own operating point, with no step of its code, and the reference's
+first two edges placed on the two feedback edges that precede the governed
+ones, so the detector rests from the first edge on (attempt 7).
