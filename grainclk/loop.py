@@ -466,13 +466,20 @@ def whole_loop(corner, preset, args):
         return None
     stop = timing["ref_start"] + (REST_PERIODS + args.periods + 0.5) * T_REF
     t, waves = run_loop(corner, preset, stop, timing, preset["n_int"], preset["bias"], "loop", args.phase_error)
-    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=preset["static"])
+    # The pump's sign is judged against the loop's own rest before the step,
+    # where its net charge is zero. The detector deck's static offset misses
+    # what the fractional pattern and the DTC's edge do to that point (23 ps at
+    # ss_125C_1v71), and its count is printed beside.
+    deck, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=preset["static"])
+    rest_error, _ = rest_state(errors, reference, t, waves)
+    figures, errors, reference = lock_figures(t, waves, corner.vdd, preset["n_total"], static=rest_error)
+    figures["sign_errors_deck_offset"] = deck["sign_errors"]
     rest = errors[:STEP_EDGE]
     figures["rest_error_min_ps"] = float(rest.min()) * 1e12
     figures["rest_error_max_ps"] = float(rest.max()) * 1e12
     figures["step_error_ps"] = float(errors[STEP_EDGE]) * 1e12
     loop_model = comparison_model(preset, figures["loop_delay_ns"] * 1e-9)
-    figures["model_error_pct"], predicted, rest_error = model_agreement(loop_model, errors, reference, t, waves)
+    figures["model_error_pct"], predicted, _ = model_agreement(loop_model, errors, reference, t, waves)
     figures["rest_error_ps"] = rest_error * 1e12
     figures.update(model_values(loop_model, preset))
     logic = logic_power_mw()
@@ -494,7 +501,7 @@ def main(argv=None):
     parser.add_argument("--n-int", type=int, default=19)
     parser.add_argument("--f-frac", type=lambda text: int(text, 0), default=0xF000)
     parser.add_argument("--phase-error", type=float, default=0.5e-9, help="reference phase step, s (feedback late)")
-    parser.add_argument("--periods", type=int, default=40, help="reference periods from the step edge on")
+    parser.add_argument("--periods", type=int, default=60, help="reference periods from the step edge on")
     parser.add_argument("--stop-after", choices=("preset", "loop"), default="loop",
                         help="preset: the ring's preset alone, for a sweep of words")
     parser.add_argument("--trial", type=float, default=0.0, help="run the whole loop only this long (s) to cost it")
