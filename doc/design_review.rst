@@ -299,8 +299,12 @@ the row stays in ``signoff/pending`` with its figure.
        errors, so its wrong signs were the bench's.
      - misses lock_sign
      - The two-run form is retired, every lock row reads loop_whole, and
-       sign_errors takes its static offset from the detector deck at the
-       corner, at code N and the preset vctrl (static_offset_ps).
+       sign_errors took its static offset from the detector deck at the
+       corner, at code N and the preset vctrl (static_offset_ps). Since the
+       loop now rests twelve quiet periods before the step (V3), the sign is
+       judged against the mean of that rest, which is where the pump's net
+       charge is zero in the fractional loop (23 ps from the deck's offset at
+       ss), and the count against the deck's offset is printed beside it.
      - Rows lock_sign and lock_count on loop_whole at every corner: covered.
    * - U3
      - The model's lock time leaves out the sequencer's preset, band
@@ -365,8 +369,10 @@ the row stays in ``signoff/pending`` with its figure.
      - blocks the main job at other words
      - The start run's length comes from the word (start_window in
        ``grainclk/loop.py``), and ``make run N=.. F=..`` takes the word.
-     - pytest of the start window at both ends of the range; the loop run
-       at N = 10 has not been made (pending).
+     - pytest of the start window at both ends of the range. The start run
+       at N = 10, F = 0xE000 needed room for a 31-cycle divider period after
+       reset, which the window now holds; loop_whole at that word and five
+       others at tt is recorded in ``doc/notes/loop-cost.md``.
    * - U10
      - The delay bench's figures hold only at its tight tolerance, and its
        cost is 73 minutes a corner.
@@ -378,6 +384,112 @@ the row stays in ``signoff/pending`` with its figure.
        at the committed settings.
      - The comparison runs in ``doc/notes/dtc-bench-cost.md``. The bench is
        still over its 20 core-minutes (delay_bench_cost, pending).
+
+Review of the fourth landing
+----------------------------
+
+The landed design was read again after the whole loop had run at every
+corner in CI and the drawn DTC had been redrawn. Where a row it touches is
+still unmet, the row stays in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - loop_whole stopped in its preset at ss and ff on a clean clone: the
+       secant through the band search's vctrl and its first correction, 16
+       to 110 uV apart, gave 0 Hz/V, a negative Kvco or 3,870 MHz/V.
+     - blocks CI
+     - The two check runs of the secant sit 5 mV apart about the band
+       search's vctrl and run side by side, the secant is bounded by a factor
+       of two about the band search's own 40 mV Kvco, and the preset stops
+       only where the corrected vctrl leaves the control window.
+     - ``make presets``: six words from N = 10 to 19 at the three corners,
+       every secant within 1.6 % of the band search's Kvco and every preset
+       within 41 ppm of its target (``doc/notes/loop-cost.md``). loop_whole
+       at every corner in the clean-clone run (``doc/notes/ci-cost.md``).
+   * - V2
+     - The band search's ring decks started at the ring's balanced operating
+       point and could sit there for their whole 40 ns.
+     - blocks the main job at some words
+     - Every deck that runs the ring in transient holds one ring node low for
+       its operating point (benches/ring_point.sp gained it).
+     - The preset sweep above and loop_whole at six words at tt
+       (``doc/notes/loop-cost.md``).
+   * - V3
+     - The lock rows at tt were met by a transient of the bench before the
+       step, and the comparison model was referred to the run's last period.
+     - misses lock_frequency and model_agreement
+     - The DTC's line drive and load window and the pfd start idle, the pump
+       sits at code N from its own operating point with no step of its code,
+       the reference's first two edges are placed on the feedback edges
+       before the governed ones, the loop rests twelve periods and runs 60
+       after the step. The model is referred to the mean of the last eight
+       rest periods, with the measured vctrl load (125 fF at tt) beside C2.
+       The pump's sign is judged against the same rest.
+     - loop_whole at every corner in CI, attempts 6 to 8 in
+       ``doc/notes/loop-frequency.md`` and attempt 5 in
+       ``doc/notes/loop-model.md``. model_agreement is met at every corner
+       (8.8 to 18.1 %), lock_frequency at tt and ss; at ff one period of
+       108 ppm comes from a 6 ps step of the DTC's error (pending).
+   * - V4
+     - The extracted DTC's coarse steps alternate between even and odd taps.
+     - misses frac_spur and lock_frequency on the extracted DTC
+     - Leaf gating by a one-hot disable, not built yet.
+     - Pending (dtc_layout_key).
+   * - V5
+     - The model bench rebuilds 29 of its 32 taps from three.
+     - the spur row reads a reconstruction
+     - Every tap measured, not built yet.
+     - Pending (dtc_layout_key).
+   * - V6
+     - A time point of the loop costs about 21 ms, most of it in the DTC.
+     - blocks the budget once the DTC is extracted
+     - Only the vectors the script reads are saved (identical waveforms, a
+       third less memory). The bridges' own trtol and a 40 ps largest step
+       were tried and moved edges by 12.6 and 6.4 ps, so neither was kept.
+       The schematic DTC keeps one switch and one MIM a fine unit, which its
+       LVS needs.
+     - The 200 ns trials in ``doc/notes/loop-cost.md``. loop_whole takes 38
+       to 53 CPU-minutes a corner at 60 periods after the step, against the
+       budget's 75; the fingers of the extracted DTC are not merged yet
+       (dtc_layout_key).
+   * - V7
+     - The pending row ci_run_order blamed the sign-off for the order of the
+       runs, and the sign-off ran twelve slots on eight cores.
+     - costs CI time
+     - The locked rows put the loop first; the row is gone, and the sign-off
+       runs with as many slots as ``nproc`` gives.
+     - The start times of every run of the clean-clone run in
+       ``doc/notes/ci-cost.md``.
+   * - V8
+     - At N = 10, F = 0xA000 the LMS let G and K drift together by 16 %.
+     - calibration not held at some words
+     - K is held where the word's taps lie on a line in r, found by a
+       bit-serial replay of the tap split at each word, and waits for the
+       end of the acquisition at words of eight residues or fewer.
+     - Logic bench cases at N = 10, F = 0xA000 with 1.9 and 4.75 ps steps and
+       a hop after each: the 4.75 ps case passes, the 1.9 ps case stays a
+       listed miss at 3.44 % (lms_eight_residue, pending;
+       ``doc/notes/lms-eight-residue.md``).
+   * - V9
+     - The README's results came 150 lines down, from a run with the pre-step
+       transient.
+     - misleads a new user
+     - The README opens with the IP, its block diagram and its results, from
+       the clean-clone run of this bench.
+     - Read on the README.
+   * - V10
+     - The extracted line's insertion delay costs phase margin.
+     - margin of phase_margin
+     - Not built yet.
+     - Pending (dtc_layout_key).
 
 The drawn DTC
 -------------

@@ -534,7 +534,7 @@ def main(argv=None):
         print_figure(name, value)
     if args.plot:
         plot_lock(args.plot, shown[0], shown[1], *shown[2:], preset,
-                  f"whole transistor loop, {os.environ.get('SIGNOFF_CORNER', '')}")
+                  f"loop_whole bench at {os.environ.get('SIGNOFF_CORNER', '')}, every block on transistors (schematic), against the model")
     return 0
 
 
@@ -546,9 +546,8 @@ def plot_lock(path, time, waves, errors, reference, predicted, preset, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time * 1e9, waves["vctrl"], lw=0.6)
     top.set_ylabel("vctrl (V)")
-    shown = slice(0, None)
-    bottom.plot(reference[shown] * 1e9, errors[shown] * 1e12, "o-", ms=3, label="transistors")
-    bottom.plot(reference[shown] * 1e9, predicted[shown] * 1e12, "--", label="model")
+    bottom.plot(reference * 1e9, errors * 1e12, "o-", ms=3, label="transistors")
+    bottom.plot(reference * 1e9, predicted * 1e12, "--", label="model")
     bottom.axvline(reference[STEP_EDGE] * 1e9, color="0.6", lw=0.8, ls=":")
     bottom.set_ylabel("detector error (ps)")
     bottom.set_xlabel("time (ns)")

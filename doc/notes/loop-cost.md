@@ -245,3 +245,45 @@ The schematic DTC's fine stage keeps one switch and one MIM a unit, because
 the drawn DTC's LVS compares its 63 units, each with its own node between
 switch and plate, against this schematic, and units in series with their own
 switch do not merge into one device with m.
+
+## Preset at six words
+
+The preset sets band, vctrl and the ring's state before every loop run. The
+band search interpolates 40 ns runs of the ring (benches/ring_point.sp,
+which now kicks the ring out of its balanced operating point), then two
+200 ns check runs 5 mV apart about its vctrl give the secant, and a third at
+the corrected vctrl gives the error left and the state the loop starts from.
+The two secant runs run side by side, so the preset's ring part takes about a
+minute. `make presets` ran it at six words over the range and at the three
+corners (`signoff sim ... loop_whole -D loop_stop=preset`, schematic, run
+folders build/signoff/preset-N-F, 10 minutes of wall time for all 18 beside
+the loop runs below).
+
+| Word (N, F) | Corner | Band | vctrl, search (V) | vctrl, preset (V) | Kvco, search (MHz/V) | Kvco, secant (MHz/V) | Check runs at -2.5 and +2.5 mV (ppm) | Preset error (ppm) |
+|---|---|---|---|---|---|---|---|---|
+| 10, 0xE000 | tt_27C_1v80 | 8 | 0.9092 | 0.9085 | 302.2 | 302.7 | -1030, 1753 | -1.1 |
+| 10, 0xE000 | ss_125C_1v71 | 11 | 0.8581 | 0.8553 | 273.2 | 275.1 | 150, 2680 | 1.6 |
+| 10, 0xE000 | ff_m40C_1v89 | 4 | 0.8023 | 0.8024 | 305.9 | 308.2 | -1466, 1368 | 1.6 |
+| 11, 0x0400 | tt_27C_1v80 | 9 | 0.7790 | 0.7784 | 304.4 | 306.1 | -1038, 1741 | 1.6 |
+| 11, 0x0400 | ss_125C_1v71 | 11 | 0.8838 | 0.8808 | 274.6 | 276.3 | 225, 2733 | 1.6 |
+| 11, 0x0400 | ff_m40C_1v89 | 4 | 0.8250 | 0.8250 | 313.8 | 315.2 | -1463, 1398 | -2.6 |
+| 13, 0x5555 | tt_27C_1v80 | 10 | 0.9433 | 0.9418 | 361.2 | 362.8 | -513, 2209 | -4.6 |
+| 13, 0x5555 | ss_125C_1v71 | 12 | 0.9627 | 0.9576 | 329.0 | 331.9 | 1269, 3758 | -1.3 |
+| 13, 0x5555 | ff_m40C_1v89 | 7 | 0.8213 | 0.8211 | 374.8 | 376.3 | -1311, 1511 | -6.3 |
+| 15, 0xA000 | tt_27C_1v80 | 12 | 0.7758 | 0.7733 | 444.0 | 449.0 | 0, 2874 | 0.0 |
+| 15, 0xA000 | ss_125C_1v71 | 13 | 0.9950 | 0.9876 | 369.7 | 375.6 | 2375, 4779 | 7.8 |
+| 15, 0xA000 | ff_m40C_1v89 | 8 | 0.9015 | 0.9009 | 454.7 | 461.8 | -1122, 1833 | -7.8 |
+| 17, 0x028F | tt_27C_1v80 | 12 | 0.9260 | 0.9227 | 472.4 | 476.6 | 393, 3195 | 1.6 |
+| 17, 0x028F | ss_125C_1v71 | 14 | 0.8183 | 0.8100 | 426.3 | 431.1 | 2930, 5464 | -0.6 |
+| 17, 0x028F | ff_m40C_1v89 | 9 | 0.9142 | 0.9133 | 493.0 | 494.6 | -935, 1972 | -4.8 |
+| 19, 0xF000 | tt_27C_1v80 | 13 | 0.9799 | 0.9748 | 530.8 | 534.6 | 1385, 4066 | -17.6 |
+| 19, 0xF000 | ss_125C_1v71 | 15 | 0.7419 | 0.7346 | 478.5 | 484.4 | 2360, 4790 | -40.1 |
+| 19, 0xF000 | ff_m40C_1v89 | 11 | 0.8618 | 0.8600 | 563.4 | 557.6 | -379, 2418 | -17.6 |
+
+Every secant lies within 1.6 % of the band search's 40 mV Kvco, so the bound
+(a factor of two) was never taken, and no preset needed a further correction.
+The band search's own vctrl leaves the ring up to 4,800 ppm off in the check
+runs, mostly fast. Why its 40 ns runs and the 200 ns check runs differ was
+not examined, because the secant takes the ring from the check runs alone.
+The preset's 5 mV span moves the ring by 2,400 to 2,960 ppm, against the check
+runs' print resolution of about 2 ppm.

@@ -283,3 +283,82 @@ The fix that follows is the architecture's own start: the pump at code N
 from its own operating point, with no step of its code, and the reference's
 first two edges placed on the two feedback edges that precede the governed
 ones, so the detector rests from the first edge on (attempt 7).
+
+## Attempt 7
+
+The pump now sits at code N from its own operating point (the bias deck is
+solved at the run's code), the reference's first two edges are placed on the
+two feedback edges that precede the governed ones, and the pfd starts idle.
+A 100 ns trial showed why the pfd had to be set: from 0 V its dynamic nodes
+put out an up and a down pulse of about 60 ps in the first 50 ps, which
+moved vctrl by 1.3 mV before the first edge (build/s2/short). With it set,
+vctrl stays within 0.02 mV of its preset until the first edge.
+
+Runs: as in attempt 6, with the word N = 10, F = 0xE000 added (logs in
+build/s3, the tt run folders kept as build/s3/keep-tt-N-F).
+
+| Figure | tt 19, 0xF000 | ss 19, 0xF000 | ff 19, 0xF000 | tt 10, 0xE000 | tt 11, 0x0400 | tt 13, 0x5555 | tt 15, 0xA000 | tt 17, 0x028F |
+|---|---|---|---|---|---|---|---|---|
+| freq_error_ppm | 135.5 | 101.9 | 113.3 | 275.1 | 226.2 | 180.4 | 103.4 | 118.2 |
+| freq_error_mean_ppm | 49.7 | 52.6 | 40.3 | 158.0 | 116.2 | 90.6 | 67.1 | 58.2 |
+| phase_error_ps | 49.1 | 62.7 | 23.0 | 89.5 | 68.3 | 62.8 | 48.5 | 48.2 |
+| count_errors, sign_errors | 0, 0 | 0, 1 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_error_pct | 14.1 | 8.8 | 18.1 | 15.8 | 15.3 | 12.8 | 17.6 | 15.6 |
+| rest errors, least and most (ps) | -46.1, -19.4 | -47.9, -24.5 | -34.6, -6.6 | -32.9, -12.4 | -23.6, -19.6 | -39.5, -20.7 | -48.2, -18.0 | -50.2, -19.2 |
+| rest error, mean of the last eight (ps) | -41.8 | -44.6 | -29.4 | -25.9 | -20.9 | -32.1 | -43.5 | -43.4 |
+| static offset of the detector deck (ps) | -16.3 | -21.6 | -4.3 | -18.3 | -18.2 | -17.8 | -14.9 | -16.2 |
+| CPU time of the whole bench (min) | 34.8 | 30.9 | 39.4 | 32.2 | 31.5 | 32.5 | 32.7 | 33.8 |
+
+The rest is now a rest: no transient at the pump's start, and the errors
+move only from the static offset where the reference was placed towards the
+loop's own resting point, which lies 4 to 27 ps earlier and depends on the
+word. At ss the errors of the last ten periods sit at -45 to -53 ps, 24 to
+32 ps from the detector deck's offset but within 9 ps of the loop's rest,
+and the one event judged wrong (-45.9 ps) moved vctrl by +1 uV, which is
+the loop at rest, not a pump acting the wrong way. The sign check now takes
+the rest's mean as its zero, and the count against the deck's offset is
+printed beside it (sign_errors_deck_offset).
+
+What is left of the frequency row is the step's own tail. At N = 10,
+F = 0xE000 the error undershoots to -128 ps 17 periods after the step and
+recovers by about 4 ps a period (200 to 300 ppm) for the next ten periods;
+at 40 periods after the step the last 16 still hold one period of 275 ppm.
+The comparison model follows the run within 9 to 18 %, so the tail is the
+loop's, with its zero at 0.5 MHz (R C1 of 16 reference periods). The bench
+therefore runs 60 periods after the step (attempt 8), which costs about 10
+more CPU-minutes a corner and stays inside the budget's 75.
+
+## Attempt 8
+
+The bench of attempt 7, run for 60 periods after the step instead of 40
+(logs in build/s4, the tt run folders as build/signoff/loop_whole-tt-N-F;
+the N = 19 one is `make run`). CPU time is the whole bench, preset included.
+
+| Figure | tt 19, 0xF000 | ss 19, 0xF000 | ff 19, 0xF000 | tt 10, 0xE000 | tt 11, 0x0400 | tt 13, 0x5555 | tt 15, 0xA000 | tt 17, 0x028F |
+|---|---|---|---|---|---|---|---|---|
+| freq_error_ppm | 89.2 | 50.2 | 108.0 | 87.6 | 146.6 | 54.2 | 52.1 | 37.4 |
+| freq_error_mean_ppm | 13.1 | 17.7 | 2.7 | 22.8 | 57.4 | 15.4 | 14.3 | 3.7 |
+| phase_error_ps | 32.3 | 42.5 | 12.0 | 35.2 | 38.0 | 33.3 | 26.5 | 28.5 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| sign errors against the deck's offset | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_error_pct | 14.1 | 8.8 | 18.1 | 15.8 | 15.4 | 12.7 | 17.6 | 15.6 |
+| loop_power_mw | 4.06 | 3.30 | 4.71 | 3.14 | 3.04 | 3.41 | 3.48 | 3.75 |
+| CPU time (min) | 43.6 | 37.8 | 53.2 | 38.7 | 38.6 | 39.2 | 43.6 | 44.7 |
+| wall time, eight runs on eight cores (min) | 44.3 | 38.7 | 53.7 | 39.7 | 39.5 | 40.2 | 44.4 | 45.7 |
+
+lock_typical_frequency is met at tt, and lock_frequency at tt and ss. At ff
+the loop has settled: the mean over the last 16 periods is 2.7 ppm and the
+detector error stays between -3 and -12 ps. One period reads 108 ppm, where
+the detector error steps by 6 ps from one edge to the next (-9.1 to -3.1 ps)
+at a change of the DTC's code, and the pump's answer to that step moves the
+output by 2.2 ps in one period. That is the DTC's step-to-step error, not the
+loop's settling: at 40 periods after the step the same corner read 113 ppm.
+The row stands in the pending list at ff. The fix lies in the DTC (an even
+line and fine code, the work that the leaf gating of design review V4 and
+the tap-by-tap INL of V5 take up), not in the bench.
+
+At N = 11, F = 0x0400 the 146.6 ppm is also not the step's tail. The
+fractional offset there is 781 kHz, inside the loop's bandwidth, so the loop
+follows what the DTC's preset gain leaves of the residue's sawtooth (the
+loop runs without LMS, at the gain from the DTC's measured steps). The
+lock rows are judged at N = 19, F = 0xF000.

@@ -130,3 +130,29 @@ the secant span does not make the difference. The committed deck's tt figure
 finding U1 warns, and the step response from a settled rest reads 272.8 ppm
 in the last 16 periods. Neither change is in this commit yet
 (loop_rest_start in the pending list).
+
+## Attempt 5: the model referred to the loop's rest
+
+The comparison model now takes its end point from the loop itself: the mean
+detector error and the mean C1 and vctrl voltages over the last eight of the
+twelve rest periods before the step, which a phase step leaves unchanged. It
+starts from the filter voltages at the step edge less those means, and adds
+the rest error back. The load that the ring's V-to-I input, the idle pump and
+the wire put on vctrl is measured at the preset by an AC deck
+(benches/vctrl_load.sp at 10 MHz) and added to C2: 125.1 fF at tt, 131.6 fF
+at ss and 124.5 fF at ff, 5 % of C2. The pump current at the locked vctrl,
+the preset's secant Kvco (now over a fixed 5 mV span) and the measured loop
+delay stay as in attempt 3. The comparison covers the first 40 periods after
+the step.
+
+| Run (note "Loop frequency") | tt 19, 0xF000 | ss | ff | tt, other words |
+|---|---|---|---|---|
+| attempt 6 of the frequency note, pump code stepped before the rest | 16.3 % | 16.5 % | 16.1 % | 10.9 to 39.6 % |
+| attempt 7, pump at code N from its operating point, pfd idle | 14.1 % | 8.8 % | 18.1 % | 12.8 to 17.6 % |
+
+model_agreement is met at every corner and at the five other words at tt in
+attempt 7. The 39.6 % at N = 11, F = 0x0400 in attempt 6 came from its rest:
+the pump's code step left that run 28 ps late when the step came, and the
+model took that as the end point. What is left has the shape of the earlier
+attempts: the transistor loop undershoots a little deeper than its model and
+its tail is slower.
