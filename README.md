@@ -37,7 +37,7 @@ step and runs 40 periods after it. The model rows come from the phase-domain
 model fitted to block runs at each corner. Rows not met, with their best
 figures and reasons, are listed in `signoff/pending`.
 
-RUN_SENTENCE
+The table below is from the last whole run of `.ci/run` on a clean clone, recorded with its times in doc/notes/ci-cost.md.
 
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
