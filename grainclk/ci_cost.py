@@ -1,18 +1,15 @@
-"""Start, end and simulator time of every run of a sign-off, from its run folders.
+"""Start and end of every run of a sign-off, from its run folders.
 
-A run folder is one bench at one corner (and sample) under spec/. Its start is
-the first file written in it and its end the last, in minutes from the first
-file of the whole sign-off. The simulator minutes add up the "Total elapsed
-time" that every ngspice log in the folder reports, one thread each, so they
-stand for the run's core-minutes where the runs did not share a core.
+A run folder is one bench at one corner (or one mismatch sample) under spec/.
+Its start is the first file written in it and its end the last, in minutes
+from the first file of the whole sign-off. Every run is one ngspice thread at
+a time, except where a command bench runs decks side by side, so its wall
+minutes stand for its core-minutes on a machine with a core for each slot.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
-
-ELAPSED = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.]+)")
 
 
 class CostError(RuntimeError):
@@ -20,13 +17,9 @@ class CostError(RuntimeError):
 
 
 def run_folders(spec):
-    """Every folder directly holding a run's files: spec/BENCH/CORNER or spec/BENCH/CORNER/SAMPLE."""
-    folders = []
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
-            samples = [path for path in corner.iterdir() if path.is_dir() and path.name.isdigit()]
-            folders.extend(sorted(samples, key=lambda path: int(path.name)) if samples else [corner])
-    return folders
+    """Every run folder, spec/BENCH/CORNER or spec/BENCH/CORNER_sample_N."""
+    return [run for bench in sorted(path for path in spec.iterdir() if path.is_dir())
+            for run in sorted(path for path in bench.iterdir() if path.is_dir())]
 
 
 def folder_cost(folder):
@@ -34,15 +27,11 @@ def folder_cost(folder):
     if not files:
         return None
     times = [path.stat().st_mtime for path in files]
-    simulated = 0.0
-    for log in folder.rglob("*.log"):
-        if log.is_file():
-            simulated += sum(float(value) for value in ELAPSED.findall(log.read_text(errors="replace")))
-    return min(times), max(times), simulated
+    return min(times), max(times)
 
 
 def costs(root):
-    """Rows (run, start, end, simulator seconds) of every configuration under root, by start."""
+    """Rows (run, start, end) of every configuration under root, by start."""
     rows = []
     for spec in sorted(Path(root).glob("*/spec")):
         for folder in run_folders(spec):
@@ -57,14 +46,13 @@ def costs(root):
 
 def table(rows):
     origin = rows[0][1]
-    lines = ["| Run | Start (min) | End (min) | Wall (min) | ngspice (min) |", "|---|---|---|---|---|"]
-    for name, start, end, simulated in rows:
-        lines.append(f"| {name} | {(start - origin) / 60:.1f} | {(end - origin) / 60:.1f} | "
-                     f"{(end - start) / 60:.1f} | {simulated / 60:.1f} |")
+    lines = ["| Run | Start (min) | End (min) | Wall (min) |", "|---|---|---|---|"]
+    for name, start, end in rows:
+        lines.append(f"| {name} | {(start - origin) / 60:.1f} | {(end - origin) / 60:.1f} | {(end - start) / 60:.1f} |")
     last = max(row[2] for row in rows)
     lines.append("")
-    lines.append(f"Last file {(last - origin) / 60:.1f} minutes after the first; ngspice minutes in all "
-                 f"{sum(row[3] for row in rows) / 60:.0f}.")
+    lines.append(f"Last file {(last - origin) / 60:.1f} minutes after the first; "
+                 f"{sum(row[2] - row[1] for row in rows) / 60:.0f} run-minutes in all.")
     return "\n".join(lines)
 
 

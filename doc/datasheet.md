@@ -126,23 +126,24 @@ what changed after it.
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
-| output_high | at least 1000 MHz | 1224.8 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| band_overlap | at least 3 % | 13.742 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
-| kvco_low | no limit | 0.49301 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
-| kvco_high | no limit | 0.53846 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
-| reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
-| static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
-| duty_low | at least 45 % | 48.915 % (ss_125C_1v71 sample 5) | clock bench, transistors (schematic) | met on the schematic |
-| duty_high | at most 55 % | 51.346 % (ff_m40C_1v89 sample 4) | clock bench, transistors (schematic) | met on the schematic |
-| divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
+| lock_typical_frequency | at most 100 ppm | 89.183 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 32.335 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 107.95 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 42.472 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| model_agreement | at most 20 % | 18.099 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
+| power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
+| flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
+| logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | dtc_range | at least 2 ns | 2.1947 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_fine_step | at most 15 ps | 8.484 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_fine_span | at least 1 | 2.3044 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (schematic) | met on the schematic |
 | dtc_dnl | at most 3 ps | 1.9915 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
-| sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
-| sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
 | bandwidth_low | at least 1 MHz | 1.4893 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
 | bandwidth_high | at most 4 MHz | 3.4875 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
 | phase_margin | at least 50 deg | 54.134 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
@@ -155,19 +156,18 @@ what changed after it.
 | dtc_gain_error_before | no limit | 38.7 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
 | dtc_gain_error_after | no limit | 0.021684 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
 | lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| lock_typical_frequency | at most 100 ppm | 68.254 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_typical_phase | at most 200 ps | 25.759 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 266.62 ppm (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 33.886 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| model_agreement | at most 20 % | 97.936 % (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
-| logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
-| logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
-| flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
-| flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
-| flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
+| divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
+| output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
+| output_high | at least 1000 MHz | 1224.8 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| band_overlap | at least 3 % | 13.742 % (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
+| kvco_low | no limit | 0.49301 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| kvco_high | no limit | 0.53846 1/V (tt_27C_1v80) | oscillator bench, transistors (schematic) | measured on the schematic (stretch) |
+| reset_delay | at most 10 ns | 0.5128 ns (ss_125C_1v71) | detector bench, transistors (schematic) | met on the schematic |
+| static_phase_error | at most 100 ps | 65.646 ps (ss_125C_1v71 sample 8) | detector bench, transistors (schematic) | met on the schematic |
+| duty_low | at least 45 % | 48.915 % (ss_125C_1v71 sample 5) | clock bench, transistors (schematic) | met on the schematic |
+| duty_high | at most 55 % | 51.346 % (ff_m40C_1v89 sample 4) | clock bench, transistors (schematic) | met on the schematic |
+| sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
+| sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
 | dtc_area | no limit |  | LVS of the drawn DTC | not measured (stretch) |
 | logic_area | no limit |  | flow bench, OpenROAD on sky130hd | not measured (stretch) |
 <!-- end of results -->
@@ -179,12 +179,12 @@ what changed after it.
 | vco (ring and its bias) | 1.83 mW, 1015 uA at the point nearest 1.0 GHz | oscillator bench, tt_27C_1v80, schematic |
 | clkbuf | 1.46 mW, 811 uA at 1.0 GHz into 200 fF | clock bench, tt_27C_1v80 sample 1, schematic |
 | dtc | 0.28 mW, 163 uA at 50 MHz | delay bench, ss_125C_1v71 (the tt run did not finish inside its bound), schematic |
-| whole analog loop | 4.00 mW at N = 19, F = 0xF000 | loop_whole bench (loop_power_mw), tt_27C_1v80, every block on transistors |
+| whole analog loop | 4.06 mW at N = 19, F = 0xF000 | loop_whole bench (loop_power_mw), tt_27C_1v80, every block on transistors (schematic), `make run` (doc/notes/loop-cost.md) |
 | logic | 6.55 mW at tt_025C_1v80, both clocks at 50 MHz, default activity | placed estimate of the OpenROAD flow, not routed (note "Logic flow") |
 
 The power row reads the whole transistor loop's supply power with the routed
 logic's power added. loop_whole prints the loop's own power as loop_power_mw
-(4.00 mW at tt_27C_1v80 over the last 16 periods, signoff sim of loop_whole),
+(4.06 mW at tt_27C_1v80 over the last 16 periods, `make run`, schematic),
 and power_mw only once flow/logic_power.txt names the RTL in rtl/. No run of
 the flow has reached the routed design, so the row has no figure yet (power
 and logic_power in the pending list).

@@ -287,3 +287,27 @@ runs, mostly fast. Why its 40 ns runs and the 200 ns check runs differ was
 not examined, because the secant takes the ring from the check runs alone.
 The preset's 5 mV span moves the ring by 2,400 to 2,960 ppm, against the check
 runs' print resolution of about 2 ppm.
+
+## The main job at six words
+
+`make run N=.. F=..` runs loop_whole at tt_27C_1v80 at the word given. We ran
+it at N = 19, F = 0xF000 and ran its signoff sim command at five more words
+(the same command with its own run folder), with the ss and ff runs of the
+default word beside them, eight runs on eight cores (logs in build/s4, run
+folders build/signoff/loop_whole-tt-N-F). Every run rests twelve periods,
+takes the 0.5 ns step and runs 60 periods after it, schematic.
+
+| Word (N, F) | Output (MHz) | Band | freq_error_ppm | phase_error_ps | model_error_pct | CPU time (min) | Wall time (min) |
+|---|---|---|---|---|---|---|---|
+| 10, 0xE000 | 543.75 | 8 | 87.6 | 35.2 | 15.8 | 38.7 | 39.7 |
+| 11, 0x0400 | 550.78 | 9 | 146.6 | 38.0 | 15.4 | 38.6 | 39.5 |
+| 13, 0x5555 | 666.67 | 10 | 54.2 | 33.3 | 12.7 | 39.2 | 40.2 |
+| 15, 0xA000 | 781.25 | 12 | 52.1 | 26.5 | 17.6 | 43.6 | 44.4 |
+| 17, 0x028F | 850.50 | 12 | 37.4 | 28.5 | 15.6 | 44.7 | 45.7 |
+| 19, 0xF000 (default) | 996.88 | 13 | 89.2 | 32.3 | 14.1 | 43.6 | 44.3 |
+
+No run had a count or sign error. At N = 11, F = 0x0400 the fractional
+offset lies inside the loop's bandwidth and the loop follows the residue left
+by the DTC's preset gain (note "Loop frequency", attempt 8). The whole bench,
+preset and start run included, stays within 38 to 45 CPU-minutes at tt and
+53 at ff, against the budget's 75 a corner.

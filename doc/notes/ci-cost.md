@@ -1,0 +1,184 @@
+# Cost of the sign-off
+
+We take the cost of every run from the run folders of one whole `.ci/run` on
+a clean clone, with an empty HOME, on this 8-core machine (`nproc` gives 8).
+`make test` runs the whole generator's configuration with eight slots and the
+drawn DTC's configuration beside it at nice 19 with three, so the DTC's runs
+take only the cores the main sign-off leaves idle. The table below is written
+by `python3 -m grainclk.ci_cost build/signoff` from that clone's run folders.
+A run's start and end are its first and last file, in minutes from the first
+file of the sign-off, and its ngspice minutes add up what every ngspice log in
+it reports, one thread each. A command bench that runs decks side by side
+(loop_whole's preset) has more ngspice minutes than wall minutes.
+
+## The run of commit c283905
+
+`.ci/run` on a clean clone of commit c283905 (HOME an empty folder, CI=true)
+exited 0 after 55 minutes of wall time, against CI's 120 and the 90 that the
+budget asks. The whole generator's sign-off ended SIGNOFF OPEN (28 of 33
+rows, its two faults caught) after 51.6 minutes of spec runs, and the drawn
+DTC's ended SIGNOFF PASS with its layout fault caught. The three loop runs
+started first, at minute 0, and set the wall time: ff ended at 51.6 minutes.
+
+| Bench | Runs | Longest run (min) | All runs (min) | Budget a run (core-min) |
+|---|---|---|---|---|
+| loop_whole | 3 | 51.6 (ff) | 136.7 | 75 |
+| delay | 3 | 20.1 (ff) | 58.4 | 25 |
+| model | 3 | 10.7 (tt) | 29.7 | 12 |
+| divide | 3 | 8.7 (ff) | 23.5 | 8 |
+| oscillator | 3 | 2.4 | 5.5 | 3 |
+| clock | 30 | 0.7 | 17.8 | 1.5 |
+| detector | 33 | 0.6 | 13.1 | 1 |
+| sampler | 33 | 0.6 | 15.1 | 1 |
+| logic | 1 | 3.5 | 3.5 | 10 |
+| drawn DTC, fine step on the extracted netlist (nice 19) | 3 | 43.4 (tt) | 128.2 | 15 |
+
+Wall minutes stand for core-minutes where a run had a core to itself. The
+loop runs' presets run up to three decks side by side for a few minutes, and
+the drawn DTC's runs ran at nice 19 on the cores the main sign-off left,
+so their wall minutes overstate their cost. Over its line are the divide
+bench at ff by 0.7 minutes and, as wall time at nice 19, the drawn DTC's
+fine-step deck (delay_bench_cost in the pending list, which also holds the
+delay bench's cost on an idle machine). The flow bench and the model fault
+are not in the sign-off yet (flow rows and fault_circuit_model, pending), so
+their lines are not spent.
+
+## The ten longest runs
+
+| Run | Start (min) | End (min) | Wall (min) |
+|---|---|---|---|
+| grainclk/loop_whole/ff_m40C_1v89 | 0.0 | 51.6 | 51.6 |
+| grainclk/loop_whole/tt_27C_1v80 | 0.0 | 45.4 | 45.4 |
+| dtc/delay/tt_27C_1v80 | 4.0 | 47.4 | 43.4 |
+| dtc/delay/ff_m40C_1v89 | 4.0 | 47.1 | 43.1 |
+| dtc/delay/ss_125C_1v71 | 4.0 | 45.6 | 41.7 |
+| grainclk/loop_whole/ss_125C_1v71 | 0.0 | 39.7 | 39.7 |
+| grainclk/delay/ff_m40C_1v89 | 0.0 | 20.1 | 20.1 |
+| grainclk/delay/tt_27C_1v80 | 0.0 | 19.4 | 19.4 |
+| grainclk/delay/ss_125C_1v71 | 0.0 | 18.9 | 18.9 |
+| grainclk/model/tt_27C_1v80 | 0.0 | 10.7 | 10.7 |
+
+## Every run
+
+Written by `python3 -m grainclk.ci_cost build/signoff` in the clone after the
+run.
+
+| Run | Start (min) | End (min) | Wall (min) |
+|---|---|---|---|
+| grainclk/logic/tt_27C_1v80 | 0.0 | 3.5 | 3.5 |
+| grainclk/delay/tt_27C_1v80 | 0.0 | 19.4 | 19.4 |
+| grainclk/delay/ss_125C_1v71 | 0.0 | 18.9 | 18.9 |
+| grainclk/delay/ff_m40C_1v89 | 0.0 | 20.1 | 20.1 |
+| grainclk/loop_whole/ff_m40C_1v89 | 0.0 | 51.6 | 51.6 |
+| grainclk/loop_whole/tt_27C_1v80 | 0.0 | 45.4 | 45.4 |
+| grainclk/loop_whole/ss_125C_1v71 | 0.0 | 39.7 | 39.7 |
+| grainclk/model/tt_27C_1v80 | 0.0 | 10.7 | 10.7 |
+| grainclk/model/ss_125C_1v71 | 3.5 | 12.6 | 9.1 |
+| dtc/delay/ss_125C_1v71 | 4.0 | 45.6 | 41.7 |
+| dtc/delay/tt_27C_1v80 | 4.0 | 47.4 | 43.4 |
+| dtc/delay/ff_m40C_1v89 | 4.0 | 47.1 | 43.1 |
+| grainclk/model/ff_m40C_1v89 | 10.7 | 20.6 | 9.9 |
+| grainclk/divide/tt_27C_1v80 | 12.6 | 20.4 | 7.8 |
+| grainclk/divide/ss_125C_1v71 | 18.9 | 25.8 | 7.0 |
+| grainclk/divide/ff_m40C_1v89 | 19.4 | 28.1 | 8.7 |
+| grainclk/oscillator/tt_27C_1v80 | 20.1 | 21.8 | 1.7 |
+| grainclk/oscillator/ss_125C_1v71 | 20.4 | 21.8 | 1.4 |
+| grainclk/oscillator/ff_m40C_1v89 | 20.6 | 23.0 | 2.4 |
+| grainclk/detector/tt_27C_1v80 | 21.8 | 22.2 | 0.4 |
+| grainclk/detector/ss_125C_1v71 | 21.8 | 22.2 | 0.4 |
+| grainclk/detector/ff_m40C_1v89 | 22.2 | 22.6 | 0.4 |
+| grainclk/detector/tt_27C_1v80_sample_1 | 22.2 | 22.7 | 0.4 |
+| grainclk/detector/tt_27C_1v80_sample_2 | 22.6 | 23.0 | 0.4 |
+| grainclk/detector/tt_27C_1v80_sample_3 | 22.7 | 23.0 | 0.4 |
+| grainclk/detector/tt_27C_1v80_sample_4 | 23.0 | 23.3 | 0.3 |
+| grainclk/detector/tt_27C_1v80_sample_5 | 23.0 | 23.3 | 0.3 |
+| grainclk/detector/tt_27C_1v80_sample_6 | 23.0 | 23.4 | 0.4 |
+| grainclk/detector/tt_27C_1v80_sample_7 | 23.3 | 23.6 | 0.3 |
+| grainclk/detector/tt_27C_1v80_sample_8 | 23.3 | 23.7 | 0.3 |
+| grainclk/detector/tt_27C_1v80_sample_9 | 23.4 | 23.7 | 0.3 |
+| grainclk/detector/tt_27C_1v80_sample_10 | 23.6 | 24.0 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_1 | 23.7 | 24.0 | 0.3 |
+| grainclk/detector/ss_125C_1v71_sample_2 | 23.7 | 24.1 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_3 | 24.0 | 24.6 | 0.6 |
+| grainclk/detector/ss_125C_1v71_sample_4 | 24.0 | 24.4 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_5 | 24.1 | 24.5 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_6 | 24.4 | 24.9 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_7 | 24.5 | 24.9 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_8 | 24.6 | 24.9 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_9 | 24.9 | 25.3 | 0.4 |
+| grainclk/detector/ss_125C_1v71_sample_10 | 24.9 | 25.3 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_1 | 24.9 | 25.3 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_2 | 25.3 | 25.7 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_3 | 25.3 | 25.8 | 0.5 |
+| grainclk/detector/ff_m40C_1v89_sample_4 | 25.3 | 25.8 | 0.5 |
+| grainclk/detector/ff_m40C_1v89_sample_5 | 25.7 | 26.1 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_6 | 25.8 | 26.2 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_7 | 25.8 | 26.2 | 0.5 |
+| grainclk/detector/ff_m40C_1v89_sample_8 | 25.8 | 26.3 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_9 | 26.1 | 26.5 | 0.4 |
+| grainclk/detector/ff_m40C_1v89_sample_10 | 26.2 | 26.6 | 0.4 |
+| grainclk/clock/tt_27C_1v80_sample_1 | 26.2 | 26.8 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_2 | 26.3 | 26.8 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_3 | 26.5 | 27.1 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_4 | 26.6 | 27.1 | 0.5 |
+| grainclk/clock/tt_27C_1v80_sample_5 | 26.8 | 27.3 | 0.5 |
+| grainclk/clock/tt_27C_1v80_sample_6 | 26.8 | 27.4 | 0.5 |
+| grainclk/clock/tt_27C_1v80_sample_7 | 27.1 | 27.7 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_8 | 27.1 | 27.7 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_9 | 27.3 | 27.9 | 0.6 |
+| grainclk/clock/tt_27C_1v80_sample_10 | 27.4 | 27.9 | 0.5 |
+| grainclk/clock/ss_125C_1v71_sample_1 | 27.7 | 28.2 | 0.5 |
+| grainclk/clock/ss_125C_1v71_sample_2 | 27.7 | 28.3 | 0.6 |
+| grainclk/clock/ss_125C_1v71_sample_3 | 27.9 | 28.4 | 0.5 |
+| grainclk/clock/ss_125C_1v71_sample_4 | 27.9 | 28.4 | 0.5 |
+| grainclk/clock/ss_125C_1v71_sample_5 | 28.1 | 28.7 | 0.6 |
+| grainclk/clock/ss_125C_1v71_sample_6 | 28.2 | 28.7 | 0.5 |
+| grainclk/clock/ss_125C_1v71_sample_7 | 28.3 | 28.9 | 0.6 |
+| grainclk/clock/ss_125C_1v71_sample_8 | 28.4 | 29.0 | 0.6 |
+| grainclk/clock/ss_125C_1v71_sample_9 | 28.4 | 29.1 | 0.7 |
+| grainclk/clock/ss_125C_1v71_sample_10 | 28.7 | 29.3 | 0.6 |
+| grainclk/clock/ff_m40C_1v89_sample_1 | 28.7 | 29.3 | 0.6 |
+| grainclk/clock/ff_m40C_1v89_sample_2 | 28.9 | 29.5 | 0.6 |
+| grainclk/clock/ff_m40C_1v89_sample_3 | 29.0 | 29.7 | 0.7 |
+| grainclk/clock/ff_m40C_1v89_sample_4 | 29.1 | 29.8 | 0.7 |
+| grainclk/clock/ff_m40C_1v89_sample_5 | 29.3 | 29.9 | 0.6 |
+| grainclk/clock/ff_m40C_1v89_sample_6 | 29.3 | 29.9 | 0.6 |
+| grainclk/clock/ff_m40C_1v89_sample_7 | 29.5 | 30.2 | 0.7 |
+| grainclk/clock/ff_m40C_1v89_sample_8 | 29.7 | 30.4 | 0.7 |
+| grainclk/clock/ff_m40C_1v89_sample_9 | 29.8 | 30.5 | 0.7 |
+| grainclk/clock/ff_m40C_1v89_sample_10 | 29.9 | 30.5 | 0.6 |
+| grainclk/sampler/tt_27C_1v80_sample_1 | 29.9 | 30.4 | 0.5 |
+| grainclk/sampler/tt_27C_1v80_sample_2 | 30.2 | 30.7 | 0.5 |
+| grainclk/sampler/tt_27C_1v80_sample_3 | 30.4 | 30.8 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_4 | 30.4 | 30.9 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_5 | 30.5 | 31.0 | 0.5 |
+| grainclk/sampler/tt_27C_1v80_sample_6 | 30.6 | 31.0 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_7 | 30.7 | 31.1 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_8 | 30.8 | 31.2 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_9 | 30.9 | 31.3 | 0.4 |
+| grainclk/sampler/tt_27C_1v80_sample_10 | 31.0 | 31.4 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_1 | 31.0 | 31.5 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_2 | 31.1 | 31.5 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_3 | 31.2 | 31.6 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_4 | 31.3 | 31.7 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_5 | 31.4 | 31.8 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_6 | 31.5 | 31.9 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_7 | 31.5 | 32.0 | 0.5 |
+| grainclk/sampler/ss_125C_1v71_sample_8 | 31.6 | 32.1 | 0.5 |
+| grainclk/sampler/ss_125C_1v71_sample_9 | 31.7 | 32.1 | 0.4 |
+| grainclk/sampler/ss_125C_1v71_sample_10 | 31.8 | 32.2 | 0.4 |
+| grainclk/sampler/ff_m40C_1v89_sample_1 | 31.9 | 32.4 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_2 | 32.0 | 32.5 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_3 | 32.1 | 32.7 | 0.6 |
+| grainclk/sampler/ff_m40C_1v89_sample_4 | 32.1 | 32.7 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_5 | 32.2 | 32.7 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_6 | 32.4 | 32.9 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_7 | 32.5 | 33.0 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_8 | 32.7 | 33.1 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_9 | 32.7 | 33.2 | 0.5 |
+| grainclk/sampler/ff_m40C_1v89_sample_10 | 32.7 | 33.3 | 0.6 |
+| grainclk/sampler/tt_27C_1v80 | 32.9 | 33.3 | 0.4 |
+| grainclk/sampler/ss_125C_1v71 | 33.0 | 33.4 | 0.4 |
+| grainclk/sampler/ff_m40C_1v89 | 33.1 | 33.7 | 0.6 |
+
+Last file 51.6 minutes after the first; 432 run-minutes in all.
