@@ -101,7 +101,7 @@ Two commands do the whole set-up on a machine with the project's tools:
   typical corner (bench loop_whole), at N = 19, F = 0xF000 (996.875 MHz) or
   at the word given as `make run N=10 F=0xE000`. The loop rests for twelve
   reference periods with the pump at code N, takes a 0.5 ns phase step and
-  runs 40 periods after it. The command prints its lock figures and writes
+  runs 60 periods after it. The command prints its lock figures and writes
   `doc/plots/lock_transient.png`. It takes about an hour
   (doc/notes/loop-cost.md gives its time and figures at six words).
 - `make test` builds the logic, runs its bench, pytest, draws the DTC, runs the
