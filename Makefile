@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 PIP_FLAGS := -q --disable-pip-version-check
 
-.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run presets plots oscillator-runs layout layout-plot dtc-signoff $(BENCHES) clean
+.PHONY: all setup rtl test pytest frac logic lms synth flow gate signoff pending results run presets plots oscillator-runs layout extracted layout-plot dtc-signoff $(BENCHES) clean
 
 all: rtl
 
@@ -68,7 +68,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/dtc.py $(BUILD)/gds/dtc.gds
 
-dtc-signoff: layout
+# Magic's netlist of the DTC and the same with each device's fingers as one
+# instance, which signoff/dtc.toml simulates
+extracted: layout
+	signoff extract -D merged= $(DTC_CONFIG) dtc
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/dtc.spice $(BUILD)/extracted/dtc_merged.spice
+
+dtc-signoff: extracted
 	signoff run $(DTC_CONFIG)
 
 layout-plot: layout
@@ -89,7 +95,7 @@ test: setup rtl frac lms pytest layout signoff pending
 DTC_CONFIG := signoff/dtc.toml
 SLOTS := $(shell nproc)
 
-signoff: rtl layout
+signoff: rtl extracted
 	@mkdir -p $(BUILD); \
 	nice -n 19 signoff run -j 3 $(DTC_CONFIG) > $(BUILD)/signoff-dtc.log 2>&1 & drawn=$$!; \
 	signoff run -j $(SLOTS) $(CONFIG); main=$$?; \

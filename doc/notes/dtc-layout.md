@@ -231,3 +231,64 @@ minutes in CI, and an estimate from these costs puts the whole run with the
 extracted DTC past 120 minutes. Every input edge and its falling edge run all
 33 taps at every code, so every period of a delay deck costs about the same
 (doc/notes/dtc-bench-cost.md).
+
+## Merged fingers in the extracted netlist
+
+Magic extracts every finger of a wide device as a transistor of its own, so its netlist of the DTC holds 990 MOSFETs where LVS, after merging parallel devices, counts 685. The benches of signoff/dtc.toml now simulate build/extracted/dtc_merged.spice instead, through `library.extracted`. `make extracted` writes it in a few seconds: it runs `signoff extract` for Magic's netlist (build/extracted/dtc.spice) and then layout/merge_fingers.py, which
+
+- turns every group of MOSFETs with the same model, gate, bulk, other parameters (w, l and any more) and pair of channel nets, in either order, into one instance with m equal to the count;
+- sets ad, as, pd and ps of that instance to the group's totals divided by m, taken net by net, so a finger drawn with drain and source exchanged adds its drain terms to the source side;
+- sums the capacitors between each pair of nets into one;
+- copies every other line and stops with the line number at any line it cannot read.
+
+The groups are found by net names and sizes alone, so the script needs no change when the cell is redrawn. tests/test_merge_fingers.py checks it on a small handwritten netlist (tests/cases/fingers.spice).
+
+Note that with `library.extracted` set, `signoff extract` copies the given netlist back to build/extracted/dtc.spice. The path is therefore the variable `merged` in signoff/dtc.toml, and `make extracted` clears it (`-D merged=`) to get Magic's own netlist. The merged netlist is only as new as the last `make extracted`. The pex check matches it against the schematic and against the amount of Magic's capacitance, not against the layout, so `make signoff` and `make dtc-signoff` both rebuild it first.
+
+| | Magic | Merged |
+|---|---|---|
+| MOSFETs | 990 | 685 |
+| MIM capacitors | 65 | 65 |
+| Wiring capacitors | 3,543 | 3,543 |
+| Wiring (dtc.wiring_fF) | 3,412 fF | 3,412 fF |
+| Equations of the trial deck below | 5,389 | 3,864 |
+
+The 1,055 instances of Magic's netlist are the 990 MOSFETs and the 65 MIMs, and 685 + 65 is the 750 devices that LVS reports. No two wiring capacitors of this netlist share a pair of nets, so the capacitor merge changes nothing on the present layout.
+
+### Checks
+
+`signoff run signoff/dtc.toml --only drc,lvs,pex` passed on the merged netlist (build/signoff/merge-2): no DRC violation, 750 devices and 16 ports matched, and 3,412 fF of wiring. The pex check is where the given netlist is matched. A copy with one m raised from 2 to 3 failed it with "is not an extraction of this cell" (build/signoff/merge-bad). The layout fault keeps `build = "make layout"`. Its lvs check matches Magic's extraction of the patched layout, which failed with 393 nets against 391 in a patched copy of the project under build/scratch, while `signoff extract`, and with it `make extracted`, stops at such a layout.
+
+### Comparison
+
+The trial deck is benches/delay_fine.sp cut to 10 periods (214 ns) at tap 15, with the fine code 0, 0, 0, 1, 2, 21, 31, 32, 42 and 63 in periods 0 to 9. It measures two edges a period: the rising output edge from the rising input edge, as the bench does, and the falling output edge from the falling input edge before it, which is the end of the next period's output pulse. It was run with `signoff sim` at tt_27C_1v80 on Magic's netlist and on the merged one, the two runs side by side with one thread each, on scratch configurations that differ only in `extracted`. All figures are from the extracted layout.
+
+At the deck's own settings (reltol 1e-4, default trtol) the two netlists differed by up to 3.85 ps. Magic's netlist with its lines in reverse order, which is the same circuit, differed from itself by up to 4.32 ps, so at these settings the time step alone moves single edges by several ps. We therefore reran both netlists at tighter tolerances, where the difference fell with the step noise:
+
+| Settings | Worst edge difference, merged | Worst edge difference, Magic's reversed | Time points, Magic / merged | Analysis time, Magic / merged | Per time point, Magic / merged |
+|---|---|---|---|---|---|
+| reltol 1e-4 (the deck's) | 3.85 ps | 4.32 ps | 8,900 / 8,826 | 119.5 / 88.6 s | 13.4 / 10.0 ms |
+| reltol 1e-4, trtol 1 | 0.40 ps | not run | 18,105 / 18,192 | 199.2 / 123.5 s | 11.0 / 6.8 ms |
+| reltol 1e-5 | 0.33 ps | 0.17 ps | 20,572 / 20,667 | 235.6 / 154.9 s | 11.5 / 7.5 ms |
+| reltol 1e-6 | 0.08 ps | not run | 47,932 / 47,942 | 468.8 / 299.9 s | 9.8 / 6.3 ms |
+
+Every edge, in ps, at the deck's settings and at reltol 1e-6:
+
+| Period (code) | Rising, Magic | Rising, merged | Falling, Magic | Falling, merged | Rising, Magic, 1e-6 | Rising, merged, 1e-6 | Falling, Magic, 1e-6 | Falling, merged, 1e-6 |
+|---|---|---|---|---|---|---|---|---|
+| 0 (0) | 5,025.36 | 5,023.17 | 16,303.41 | 16,299.80 | 5,006.53 | 5,006.51 | 16,256.27 | 16,256.19 |
+| 1 (0) | 5,005.22 | 5,005.45 | 16,299.58 | 16,299.08 | 4,987.70 | 4,987.66 | 16,260.48 | 16,260.46 |
+| 2 (0) | 5,005.50 | 5,003.70 | 16,313.44 | 16,311.73 | 4,989.96 | 4,989.96 | 16,269.06 | 16,269.00 |
+| 3 (1) | 5,013.62 | 5,010.51 | 16,322.83 | 16,319.77 | 4,996.47 | 4,996.46 | 16,277.52 | 16,277.46 |
+| 4 (2) | 5,017.91 | 5,019.64 | 16,413.40 | 16,417.15 | 5,002.49 | 5,002.48 | 16,371.26 | 16,371.20 |
+| 5 (21) | 5,091.19 | 5,095.04 | 16,463.99 | 16,461.43 | 5,074.90 | 5,074.86 | 16,421.45 | 16,421.39 |
+| 6 (31) | 5,129.11 | 5,129.29 | 16,463.73 | 16,464.98 | 5,113.36 | 5,113.33 | 16,425.09 | 16,425.03 |
+| 7 (32) | 5,129.57 | 5,129.18 | 16,514.67 | 16,511.68 | 5,115.13 | 5,115.10 | 16,473.31 | 16,473.27 |
+| 8 (42) | 5,168.78 | 5,166.51 | 16,611.09 | 16,611.21 | 5,153.07 | 5,153.05 | 16,565.15 | 16,565.11 |
+| 9 (63) | 5,241.52 | 5,240.71 | 16,607.26 | 16,607.37 | 5,224.51 | 5,224.51 | 16,563.66 | 16,563.61 |
+
+At reltol 1e-6 every edge of the merged netlist lies within 0.08 ps of Magic's, so no device is kept unmerged. The merge costs the same number of time points within 1% and 25% less analysis time a point at the deck's settings, 35 to 38% less at the tighter ones, most of it in the device load (85.1 s against 62.0 s at the deck's settings). These times are ngspice's own (rusage) on a machine that carried five to eight other runs, and they move by about 15% between repeats (Magic's reversed netlist took 99.2 s for 8,884 points at the deck's settings).
+
+Runs: build/signoff/trial-magic-1 and trial-merged-1 (the deck's settings), trial-magic-2 and trial-merged-2 (trtol 1 and reltol 1e-5), trial-magic-3 and trial-merged-3 (reltol 1e-6), and trial-reversed-1 (Magic's netlist reversed, at the deck's settings and at reltol 1e-5). The fine-step deck and the delay bench were not rerun on the merged netlist, so their own times are not measured, and no loop bench was run.
+
+The same runs show how far the deck's settings are from converged. At code 0 the rising delay reads 5,025 ps against 5,007 ps at reltol 1e-6, and the step from code 0 to code 1 reads 8.1 ps on Magic's netlist and 6.8 ps on the merged one against 6.5 ps at reltol 1e-6. A single step at these settings can thus be a few ps off, which is a large part of the fine-step row's 15 ps. This was not followed further here.
