@@ -1,5 +1,6 @@
 """Model figures of the loop at one corner, from the band table, pump current, loop
-filter and DTC steps and INL measured at that corner on the schematic."""
+filter and DTC steps and INL measured at that corner on the netlist the
+configuration gives."""
 
 import concurrent.futures
 import math
@@ -8,7 +9,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import scipy.interpolate
 
 from . import blocks, measure, model, noise
 from .blocks import Corner, SimulationError
@@ -162,91 +162,113 @@ def filter_measured(corner):
 
 # DTC INL
 
-DTC_INL_DECK = ROOT / "benches" / "dtc_inl.sp"
-
-# Two runs side by side, each of six (tap, fine) codes from code 0, so both read
-# the same first delay. The fine codes are spread in powers of two, with 31 and 63
-# at the top. Taps 16 and 31 give the selection tree's part of the coarse delay
-# beside the tap nodes.
-DTC_INL_CODES = (((0, 0), (0, 1), (0, 2), (0, 4), (0, 8), (0, 31)),
-                 ((0, 0), (0, 16), (0, 32), (31, 0), (0, 63), (16, 0)))
+DTC_CODES_DECK = ROOT / "benches" / "dtc_codes.sp"
 TAPS = 32
-FINE_BITS = 6
-FINE_CHECK = 31
+FINE_CODES = 64
+DTC_SLOTS = 65
+CODE_ZERO = (0, 0)
+
+
+def dtc_inl_codes():
+    """Codes of the two DTC runs, each read in turn after the warm-up.
+
+    The first run walks the fine code up from 0 at tap 0, the second the taps at
+    fine 0. Both start at code 0, so they can be checked against each other, and
+    each table is one walk from that shared start. A code's delay moves with the
+    codes before it, so neither table is split over two runs. Code 0 read again
+    at the end of each run shows how far.
+    """
+    first = [CODE_ZERO, *((0, fine) for fine in range(1, FINE_CODES)), CODE_ZERO]
+    second = [CODE_ZERO, *((tap, 0) for tap in range(1, TAPS)), CODE_ZERO]
+    return first, second
+
+
+DTC_INL_CODES = dtc_inl_codes()
+
+
+def dtc_codes_deck(corner, codes):
+    """The DTC deck for these codes. Slots past the last code repeat it and are never reached."""
+    if not 0 < len(codes) <= DTC_SLOTS:
+        raise ValueError(f"the DTC deck reads 1 to {DTC_SLOTS} codes, not {len(codes)}")
+    lines = DTC_CODES_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    slots = [*codes, *[codes[-1]] * (DTC_SLOTS - len(codes))]
+    settings = [f".param codes={len(codes)}",
+                *(f".param tap{index}={tap} fine{index}={fine}" for index, (tap, fine) in enumerate(slots, 1))]
+    return corner.deck("DTC delay of every tap and fine code", "\n".join([*settings, *body]))
 
 
 def dtc_inl_run(corner, codes, name):
-    """Delay (s) of each (tap, fine) code through the DTC, and of every tap node from t0."""
-    lines = DTC_INL_DECK.read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    values = " ".join(f"tap{index}={tap} fine{index}={fine}" for index, (tap, fine) in enumerate(codes, 1))
-    figures = corner.run(name, corner.deck("DTC INL", "\n".join([f".param {values}", *body])))
+    """Delay (s) from in to out of each code in turn."""
+    figures = corner.run(name, dtc_codes_deck(corner, codes))
     try:
-        delays = {code: figures[f"d{index}"] for index, code in enumerate(codes, 1)}
-        taps = np.array([figures[f"t0_b{tap}"] for tap in range(TAPS)])
+        return np.array([figures[f"d{index}"] for index in range(1, len(codes) + 1)])
     except KeyError as error:
-        raise SimulationError(f"the DTC INL deck printed no {error.args[0]}") from None
-    return delays, taps
+        raise SimulationError(f"the DTC deck printed no {error.args[0]}") from None
 
 
-def dtc_line(delays, taps):
-    """Fine step, coarse step, ratio K and INL tables of the DTC from its measured delays.
+def dtc_table(runs, tolerance=0.1e-12):
+    """Delay (s) of each code from runs of (codes, delays), and the largest
+    difference between two readings of one code.
 
-    The fine delay of every code is interpolated (PCHIP) through the measured codes
-    in the number of units switched. This holds on the schematic, whose units are
-    all alike, and it keeps the ramp's bend, which makes the single bits' weights
-    add up to more than code 63. Code 31 left out and interpolated again gives the
-    check. The coarse delay of a tap is its node's delay plus the tree's part, the
-    top select level taken from tap 16 and the four lower levels sharing the rest
-    of tap 31's equally. Each table is taken against its own least-squares line, as
-    LMS learns the gain and K.
+    Every run reads code 0 first on the same period, so the runs must agree there.
+    Where a code is read again the first reading is kept.
     """
-    needed = [(0, 0), (0, 63), (0, FINE_CHECK), (16, 0), (31, 0), *((0, 1 << bit) for bit in range(FINE_BITS))]
-    for code in needed:
-        if code not in delays:
-            raise measure.MeasureError(f"no delay for code {code}")
-    taps = np.asarray(taps, float)
-    if taps.shape != (TAPS,):
-        raise measure.MeasureError(f"{taps.size} tap delays, not {TAPS}")
-    values = np.array([*delays.values(), *taps], float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+    table, starts, history = {}, [], 0.0
+    for codes, delays in runs:
+        delays = np.asarray(delays, float)
+        if len(codes) != delays.size:
+            raise measure.MeasureError(f"{delays.size} delays for {len(codes)} codes")
+        if codes[0] != CODE_ZERO:
+            raise measure.MeasureError(f"a DTC run starts at {codes[0]}, not at code 0")
+        starts.append(delays[0])
+        table.setdefault(CODE_ZERO, float(delays[0]))
+        for code, delay in zip(codes[1:], delays[1:]):
+            if code in table and abs(delay - table[code]) > abs(history):
+                history = float(delay - table[code])
+            table.setdefault(code, float(delay))
+    if max(starts) - min(starts) > tolerance:
+        raise measure.MeasureError(f"the DTC runs disagree on code 0: {min(starts):.6g} and {max(starts):.6g} s")
+    return table, history
+
+
+def dtc_line(delays):
+    """Steps, ratio K, INL and DNL of the DTC from the delay of every tap at fine 0
+    and every fine code at tap 0.
+
+    Each table is taken against its own least-squares line, as LMS learns the gain
+    and K. A fine code that does not delay more than the one below it is reported,
+    not refused, so that the spur is still taken from the table as measured.
+    """
+    missing = [code for code in [*((tap, 0) for tap in range(TAPS)), *((0, fine) for fine in range(FINE_CODES))]
+               if code not in delays]
+    if missing:
+        raise measure.MeasureError(f"no delay for {len(missing)} codes, the first {missing[0]}")
+    coarse = np.array([delays[(tap, 0)] for tap in range(TAPS)], float)
+    fine = np.array([delays[(0, code)] for code in range(FINE_CODES)], float) - delays[CODE_ZERO]
+    if not (np.all(np.isfinite(coarse)) and np.all(np.isfinite(fine))) or np.any(coarse <= 0):
         raise measure.MeasureError("a DTC delay is not a positive number")
-    if np.any(np.diff(taps) <= 0):
-        raise measure.MeasureError("the tap delays must rise along the line")
+    coarse_steps, fine_steps = np.diff(coarse), np.diff(fine)
+    if np.any(coarse_steps <= 0):
+        raise measure.MeasureError(f"the tap delays must rise along the line, not at tap {int(np.argmin(coarse_steps)) + 1}")
 
-    # FINE STAGE
-    zero = delays[(0, 0)]
-    measured = sorted(fine for tap, fine in delays if tap == 0)
-    fine_delays = np.array([delays[(0, code)] - zero for code in measured])
-    if np.any(np.diff(fine_delays) <= 0):
-        raise measure.MeasureError("the fine delays must rise with the code")
-    codes = np.arange(1 << FINE_BITS)
-    fine = scipy.interpolate.PchipInterpolator(measured, fine_delays)(codes)
-    others = [index for index, code in enumerate(measured) if code != FINE_CHECK]
-    check = scipy.interpolate.PchipInterpolator(np.array(measured)[others], fine_delays[others])(FINE_CHECK)
-    weights = fine_delays[[measured.index(1 << bit) for bit in range(FINE_BITS)]]
+    taps, codes = np.arange(TAPS), np.arange(FINE_CODES)
+    coarse_step, coarse_offset = np.polyfit(taps, coarse, 1)
     fine_step, fine_offset = np.polyfit(codes, fine, 1)
-
-    # COARSE LINE
-    tree_top = delays[(16, 0)] - zero - (taps[16] - taps[0])
-    tree_all = delays[(31, 0)] - zero - (taps[31] - taps[0])
-    lower = (tree_all - tree_top) / 4
-    index = np.arange(TAPS)
-    coarse = taps + tree_top * (index >> 4 & 1) + lower * np.array([bin(tap & 15).count("1") for tap in index])
-    coarse_step, coarse_offset = np.polyfit(index, coarse, 1)
     if not 0 < fine_step < coarse_step:
         raise measure.MeasureError(f"fine step {fine_step:.3g} s and coarse step {coarse_step:.3g} s make no DTC")
+    coarse_dnl = float(np.max(np.abs(coarse_steps - coarse_steps.mean())))
+    fine_dnl = float(np.max(np.abs(fine_steps - fine_steps.mean())))
     return {
         "fine_step": float(fine_step),
         "coarse_step": float(coarse_step),
         "fine_per_coarse": float(coarse_step / fine_step),
+        "coarse_inl": coarse - (coarse_offset + coarse_step * taps),
         "fine_inl": fine - (fine_offset + fine_step * codes),
-        "coarse_inl": coarse - (coarse_offset + coarse_step * index),
-        # code 63 less the sum of the single bits
-        "fine_bow": float(fine_delays[-1] - weights.sum()),
-        "fine_check_error": float(delays[(0, FINE_CHECK)] - zero - check),
-        "tree_top": float(tree_top),
-        "tree_all": float(tree_all),
+        "coarse_dnl": coarse_dnl,
+        "fine_dnl": fine_dnl,
+        "fine_step_min": float(fine_steps.min()),
+        "fine_falls": int(np.sum(fine_steps <= 0)),
     }
 
 
@@ -321,21 +343,21 @@ def main():
 
     # The two DTC runs take most of the time, so they run side by side.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        inl_jobs = [pool.submit(dtc_inl_run, corner, codes, f"model_dtc_inl{index}")
+        inl_jobs = [pool.submit(dtc_inl_run, corner, codes, f"model_dtc_codes{index}")
                     for index, codes in enumerate(DTC_INL_CODES, 1)]
         band_job = pool.submit(bands_measured, corner)
         pump_job = pool.submit(pump_currents, corner)
         filter_job = pool.submit(filter_measured, corner)
-        (first, taps), (second, _) = (job.result() for job in inl_jobs)
+        runs = [(codes, job.result()) for codes, job in zip(DTC_INL_CODES, inl_jobs)]
         table = band_job.result()
         up, down = pump_job.result()
         filter_rc = filter_job.result()
 
-    # Both runs read code 0 on the same pulses, so they must agree on it.
-    if abs(first[(0, 0)] - second[(0, 0)]) > 0.1e-12:
-        raise measure.MeasureError(f"the DTC runs disagree on code 0: {first[(0, 0)]:.6g} and {second[(0, 0)]:.6g} s")
-    delays = {**first, **second}
-    line = dtc_line(delays, taps)
+    delays, history = dtc_table(runs)
+    line = dtc_line(delays)
+    if line["fine_falls"]:
+        print(f"model: {line['fine_falls']} fine codes delay no more than the code below, "
+              f"the smallest step is {line['fine_step_min'] * 1e12:.2f} ps", file=sys.stderr, flush=True)
     dtc = model.Dtc(line["fine_step"], line["fine_per_coarse"], line["coarse_inl"], line["fine_inl"])
     unit = pump_unit(up, down)
     delay = loop_delay(delays)
@@ -354,10 +376,12 @@ def main():
         "dtc_fine_per_coarse": line["fine_per_coarse"],
         "dtc_coarse_inl_ps": float(np.max(np.abs(line["coarse_inl"]))) * 1e12,
         "dtc_fine_inl_ps": float(np.max(np.abs(line["fine_inl"]))) * 1e12,
-        "dtc_fine_bow_ps": line["fine_bow"] * 1e12,
-        "dtc_fine_check_ps": line["fine_check_error"] * 1e12,
-        "dtc_tree_top_ps": line["tree_top"] * 1e12,
-        "dtc_tree_all_ps": line["tree_all"] * 1e12,
+        "dtc_dnl_ps": max(line["coarse_dnl"], line["fine_dnl"]) * 1e12,
+        "dtc_coarse_dnl_ps": line["coarse_dnl"] * 1e12,
+        "dtc_fine_dnl_ps": line["fine_dnl"] * 1e12,
+        "dtc_fine_step_min_ps": line["fine_step_min"] * 1e12,
+        "dtc_fine_falls": line["fine_falls"],
+        "dtc_history_ps": history * 1e12,
         "dtc_mid_delay_ns": delays[DTC_MID_CODE] * 1e9,
         "loop_delay_ns": delay * 1e9,
     })

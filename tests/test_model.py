@@ -351,6 +351,21 @@ def test_coarse_inl_sets_spur():
     assert bowed > quiet + 6
 
 
+def test_errors_take_each_code_from_the_tables():
+    n, fraction, cycles = 17, 0x028F, 4096
+    dtc = model.Dtc(fine_step=6.55e-12, fine_per_coarse=17.2)
+    period_out = 1 / ((n + fraction / model.MODULUS) * model.F_REF)
+    code = model.residues(fraction, cycles) * period_out / dtc.fine_step
+    tap = np.minimum(np.floor(code / dtc.fine_per_coarse), 31).astype(int)
+    fine = np.minimum(np.floor(code - tap * dtc.fine_per_coarse + 0.5), 63).astype(int)
+    coarse_inl, fine_inl = np.zeros(32), np.zeros(64)
+    coarse_inl[5], fine_inl[9] = 7e-12, -2e-12
+    marked = dataclasses.replace(dtc, coarse_inl=coarse_inl, fine_inl=fine_inl)
+    change = model.dtc_errors(n, fraction, marked, cycles) - model.dtc_errors(n, fraction, dtc, cycles)
+    assert np.any(tap == 5) and np.any(fine == 9)
+    assert change == pytest.approx(7e-12 * (tap == 5) - 2e-12 * (fine == 9), abs=1e-20)
+
+
 def test_spur_sweep_worst_in_both_orders():
     table = model.nominal_band_table()
     dtc = model.Dtc(gain_error=0.01)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -123,102 +124,122 @@ def test_filter_values_rejects_nan():
 
 # DTC INL
 
-def dtc_delays(fine_weights, taps, curvature=0.0, tree_top=0.0, tree_lower=0.0):
-    """Delays of the bench's codes for a DTC of the given bit weights, square-law
-    term (s a code squared), tap delays and tree delay for each select bit set."""
-    zero = 1.5e-9
-
-    def fine(code):
-        return sum(weight for bit, weight in enumerate(fine_weights) if code >> bit & 1) + curvature * code ** 2
-
-    def coarse(tap):
-        return taps[tap] - taps[0] + tree_top * (tap >> 4 & 1) + tree_lower * bin(tap & 15).count("1")
-
-    delays = {}
-    for codes in model_bench.DTC_INL_CODES:
-        for tap, code in codes:
-            delays[(tap, code)] = zero + coarse(tap) + fine(code)
+def dtc_delays(coarse, fine, zero=1.5e-9):
+    """Delay of every tap at fine 0 and every fine code at tap 0, from the tap
+    delays after tap 0 and the fine delays after code 0 (s)."""
+    delays = {(tap, 0): zero + float(coarse[tap] - coarse[0]) for tap in range(32)}
+    delays.update({(0, code): zero + float(fine[code] - fine[0]) for code in range(64)})
     return delays
 
 
-def test_dtc_line_known_steps_and_inl():
-    step, coarse = 3e-12, 100e-12
-    weights = [step * (1 << bit) for bit in range(6)]
-    bow = 2e-12 * np.sin(np.pi * np.arange(32) / 31)
-    taps = 50e-12 + coarse * np.arange(32) + bow
-    curvature = -1e-15
-    line = model_bench.dtc_line(dtc_delays(weights, taps, curvature, 0.8e-12, 0.25e-12), taps)
+def straight(step=3e-12, coarse_step=100e-12):
+    return coarse_step * np.arange(32), step * np.arange(64)
+
+
+def test_dtc_line_reads_every_tap_as_measured():
+    coarse, fine = straight()
+    # even and odd taps alternate, as through the extracted tree
+    coarse = coarse + 10e-12 * (np.arange(32) % 2)
+    line = model_bench.dtc_line(dtc_delays(coarse, fine))
+    taps = np.arange(32)
+    slope, offset = np.polyfit(taps, coarse, 1)
+    assert line["coarse_step"] == pytest.approx(slope, rel=1e-9)
+    assert line["coarse_inl"] == pytest.approx(coarse - (offset + slope * taps), abs=1e-18)
+    assert np.all(np.abs(np.diff(line["coarse_inl"])) > 9e-12)
+    assert line["coarse_dnl"] == pytest.approx(10e-12 * (1 + 1 / 31), rel=1e-9)
+    assert line["fine_step"] == pytest.approx(3e-12)
+    assert np.max(np.abs(line["fine_inl"])) < 1e-18
+
+
+def test_dtc_line_known_fine_inl_and_dnl():
+    coarse, _ = straight()
     codes = np.arange(64)
-    parabola = step * codes + curvature * codes ** 2
-    slope, offset = np.polyfit(codes, parabola, 1)
-    assert line["fine_step"] == pytest.approx(slope, rel=1e-3)
-    assert line["fine_inl"] == pytest.approx(parabola - (offset + slope * codes), abs=0.05e-12)
-    assert line["coarse_step"] == pytest.approx(coarse + (0.8e-12 + 4 * 0.25e-12) / 31, rel=1e-2)
-    assert line["fine_per_coarse"] == pytest.approx(line["coarse_step"] / line["fine_step"])
-    assert line["fine_bow"] == pytest.approx(curvature * (63 ** 2 - 1365))
-    assert abs(line["fine_check_error"]) < 0.05e-12
-    assert line["tree_top"] == pytest.approx(0.8e-12)
-    assert line["tree_all"] == pytest.approx(0.8e-12 + 4 * 0.25e-12)
-    # The tree's lower levels step the coarse INL at every odd tap.
-    assert line["coarse_inl"][1] - line["coarse_inl"][0] == pytest.approx(
-        bow[1] - bow[0] + 0.25e-12 - (line["coarse_step"] - coarse), abs=1e-15)
-
-
-def test_dtc_line_heavy_top_bit_steps_the_inl():
-    weights = [3e-12 * (1 << bit) for bit in range(6)]
-    weights[5] += 1e-12
-    taps = 50e-12 + 100e-12 * np.arange(32)
-    line = model_bench.dtc_line(dtc_delays(weights, taps), taps)
-    # Code 31 to 32 steps by 4 ps, a whole picosecond more than the line.
-    assert line["fine_inl"][32] - line["fine_inl"][31] == pytest.approx(4e-12 - line["fine_step"], abs=1e-16)
-    assert line["fine_inl"][32] - line["fine_inl"][31] > 0.8e-12
+    fine = 3e-12 * codes - 1e-15 * codes ** 2
+    fine[32:] += 1e-12
+    line = model_bench.dtc_line(dtc_delays(coarse, fine))
+    slope, offset = np.polyfit(codes, fine, 1)
+    assert line["fine_step"] == pytest.approx(slope, rel=1e-9)
+    assert line["fine_per_coarse"] == pytest.approx(100e-12 / slope)
+    assert line["fine_inl"] == pytest.approx(fine - (offset + slope * codes), abs=1e-18)
+    steps = np.diff(fine)
+    assert line["fine_dnl"] == pytest.approx(np.max(np.abs(steps - (fine[63] - fine[0]) / 63)), rel=1e-9)
+    assert line["fine_dnl"] > 0.9e-12
+    assert line["fine_falls"] == 0
+    assert line["fine_step_min"] == pytest.approx(steps.min())
 
 
 def test_dtc_line_straight_dtc_has_no_inl():
-    weights = [3e-12 * (1 << bit) for bit in range(6)]
-    taps = 50e-12 + 100e-12 * np.arange(32)
-    line = model_bench.dtc_line(dtc_delays(weights, taps), taps)
-    assert np.max(np.abs(line["fine_inl"])) < 1e-18
-    assert np.max(np.abs(line["coarse_inl"])) < 1e-18
-    assert abs(line["fine_bow"]) < 1e-18
+    line = model_bench.dtc_line(dtc_delays(*straight()))
+    for name in ("coarse_inl", "fine_inl"):
+        assert np.max(np.abs(line[name])) < 1e-18
+    assert line["coarse_dnl"] < 1e-18 and line["fine_dnl"] < 1e-18
 
 
-def test_dtc_line_reports_a_code_off_the_curve():
-    weights = [3e-12 * (1 << bit) for bit in range(6)]
-    taps = 50e-12 + 100e-12 * np.arange(32)
-    delays = dtc_delays(weights, taps)
-    delays[(0, 31)] += 0.5e-12
-    assert model_bench.dtc_line(delays, taps)["fine_check_error"] == pytest.approx(0.5e-12)
+def test_dtc_line_falling_fine_code_is_a_figure():
+    coarse, fine = straight()
+    fine[20] = fine[18]
+    line = model_bench.dtc_line(dtc_delays(coarse, fine))
+    assert line["fine_falls"] == 1
+    assert line["fine_step_min"] == pytest.approx(-3e-12)
+    assert line["fine_inl"][20] - line["fine_inl"][19] == pytest.approx(-3e-12 - line["fine_step"])
+    assert model.Dtc(line["fine_step"], line["fine_per_coarse"], line["coarse_inl"], line["fine_inl"])
 
 
 def test_dtc_line_garbled_inputs_fail():
-    weights = [3e-12 * (1 << bit) for bit in range(6)]
-    taps = 50e-12 + 100e-12 * np.arange(32)
-    delays = dtc_delays(weights, taps)
-    missing = dict(delays)
-    del missing[(0, 16)]
+    coarse, fine = straight()
+    delays = dtc_delays(coarse, fine)
+    for code in ((0, 40), (31, 0)):
+        missing = dict(delays)
+        del missing[code]
+        with pytest.raises(MeasureError, match="no delay"):
+            model_bench.dtc_line(missing)
     with pytest.raises(MeasureError):
-        model_bench.dtc_line(missing, taps)
+        model_bench.dtc_line(delays | {(0, 4): math.nan})
     with pytest.raises(MeasureError):
-        model_bench.dtc_line(delays | {(0, 4): math.nan}, taps)
-    with pytest.raises(MeasureError):
-        model_bench.dtc_line(delays, taps[::-1])
-    with pytest.raises(MeasureError):
-        model_bench.dtc_line(delays, taps[:31])
-    # Swapped fine codes make the fine delay fall.
-    with pytest.raises(MeasureError):
-        model_bench.dtc_line(delays | {(0, 16): delays[(0, 32)], (0, 32): delays[(0, 16)]}, taps)
-    # A fine code read a nanosecond long gives a fine step above the coarse one.
-    with pytest.raises(MeasureError):
-        model_bench.dtc_line(delays | {(0, 63): delays[(0, 63)] + 10e-9}, taps)
+        model_bench.dtc_line(delays | {(7, 0): math.inf})
+    with pytest.raises(MeasureError, match="tap 8"):
+        model_bench.dtc_line(delays | {(8, 0): delays[(6, 0)]})
+    with pytest.raises(MeasureError, match="make no DTC"):
+        model_bench.dtc_line(dtc_delays(coarse, fine * 40))
 
 
-def test_dtc_inl_codes_cover_every_bit_once():
+def test_dtc_inl_codes_walk_each_table_from_code_zero():
+    fine, taps = model_bench.DTC_INL_CODES
+    assert fine == [(0, code) for code in range(64)] + [(0, 0)]
+    assert taps == [(tap, 0) for tap in range(32)] + [(0, 0)]
+    assert max(len(fine), len(taps)) <= model_bench.DTC_SLOTS
+
+
+def test_dtc_table_checks_code_zero_and_keeps_first_readings():
     first, second = model_bench.DTC_INL_CODES
-    assert first[0] == second[0] == (0, 0)
-    codes = set(first) | set(second)
-    assert {(0, 1 << bit) for bit in range(6)} | {(0, 31), (0, 63), (16, 0), (31, 0)} <= codes
-    assert len(first) == len(second) == 6
+    delays = dtc_delays(*straight())
+    one = [delays[code] for code in first]
+    two = [delays[code] for code in second]
+    one[-1] += 0.4e-12
+    two[-1] -= 0.7e-12
+    table, history = model_bench.dtc_table([(first, one), (second, two)])
+    assert table == pytest.approx(delays)
+    assert history == pytest.approx(-0.7e-12)
+
+    with pytest.raises(MeasureError, match="disagree on code 0"):
+        model_bench.dtc_table([(first, one), (second, [two[0] + 0.2e-12, *two[1:]])])
+    with pytest.raises(MeasureError):
+        model_bench.dtc_table([(first, one[:-1])])
+    with pytest.raises(MeasureError, match="starts at"):
+        model_bench.dtc_table([(second[1:], two[1:])])
+
+
+def test_alternating_taps_raise_the_spur():
+    table = model.nominal_band_table()
+    options = model_bench.loop_options(model.PUMP_UNIT, NOMINAL_FILTER)
+    coarse, fine = straight(6.55e-12, 112.7e-12)
+    words = [(17, 0x028F)]
+    levels = []
+    for swing in (0.0, 30e-12):
+        line = model_bench.dtc_line(dtc_delays(coarse + swing * (np.arange(32) % 2), fine))
+        dtc = model.Dtc(line["fine_step"], line["fine_per_coarse"], line["coarse_inl"], line["fine_inl"])
+        levels.append(model.spur_sweep(table, dtc, words=words, **options)["spur_dbc"])
+    assert levels[1] > levels[0] + 10
 
 
 # LOOP DELAY
@@ -255,10 +276,8 @@ def test_loop_figures_hold_the_delay():
 def short_line_delays(codes):
     """Delays of a DTC of 50 ps taps and 1.8 ps fine steps, which reaches 1.66 ns of
     the 2 ns that N = 10 asks for."""
-    weights = [1.8e-12 * (1 << bit) for bit in range(6)]
-    taps = 40e-12 + 50e-12 * np.arange(32)
-    every = dtc_delays(weights, taps)
-    return {code: every[code] for code in codes}, taps
+    every = dtc_delays(*straight(1.8e-12, 50e-12), zero=1.54e-9)
+    return np.array([every[code] for code in codes])
 
 
 @pytest.fixture
@@ -293,7 +312,11 @@ def test_bench_prints_a_spur_for_a_line_shorter_than_the_period(bench, capsys):
     names = list(figures)
     for name in ROWS_BEFORE_SPUR:
         assert names.index(name) < names.index("spur_dbc")
-    assert figures["loop_delay_ns"] == pytest.approx(1.5 + 16 * 0.05 + model_bench.DIVIDER_DELAY * 1e9, abs=1e-3)
+    assert figures["loop_delay_ns"] == pytest.approx(1.54 + 16 * 0.05 + model_bench.DIVIDER_DELAY * 1e9, abs=1e-3)
+    assert figures["dtc_coarse_step_ps"] == pytest.approx(50.0)
+    assert figures["dtc_fine_step_ps"] == pytest.approx(1.8)
+    assert figures["dtc_dnl_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["dtc_history_ps"] == 0
     # The edges held at the last code set the worst spur, at N = 10.
     assert figures["spur_word_n"] == 10
     assert figures["spur_dbc"] > -35
@@ -351,3 +374,33 @@ def test_filter_deck_sets_only_parameters(corner):
     lines = model_bench.filter_deck(corner).splitlines()
     assert lines[4] == ".param vctrl=0.85 f0=1000 f1=500000 f2=100000000"
     assert lines[5:-1] == bench_body(model_bench.FILTER_DECK)
+
+
+def test_dtc_codes_deck_sets_only_parameters(corner):
+    codes = model_bench.DTC_INL_CODES[1]
+    lines = model_bench.dtc_codes_deck(corner, codes).splitlines()
+    slots = model_bench.DTC_SLOTS
+    padded = [*codes, *[codes[-1]] * (slots - len(codes))]
+    assert lines[4] == f".param codes={len(codes)}"
+    assert lines[5:5 + slots] == [f".param tap{k}={tap} fine{k}={fine}" for k, (tap, fine) in enumerate(padded, 1)]
+    assert lines[5 + slots:-1] == bench_body(model_bench.DTC_CODES_DECK)
+    for wrong in ([], [(0, 0)] * (slots + 1)):
+        with pytest.raises(ValueError):
+            model_bench.dtc_codes_deck(corner, wrong)
+
+
+def test_dtc_codes_deck_presents_each_code_the_period_before_it_is_read():
+    text = model_bench.DTC_CODES_DECK.read_text()
+    slots = model_bench.DTC_SLOTS
+    # Code k is read on the input edge of period 9 + k, which rises 2.9 ns into it.
+    assert "let start = 2e-9 + (9 + k)*20e-9" in text
+    assert "let stop = 202.5e-9 + codes*20e-9" in text
+    for name, weight in [*((f"c{b}", 1 << b) for b in range(5)), *((f"f{b}", 1 << b) for b in range(6))]:
+        param = "tap" if name.startswith("c") else "fine"
+        source = re.search(rf"^v{name} {name}next 0 pwl\((.*?)\)$", text, re.M | re.S).group(1)
+        # From 2.75 ns into period 8 + k, before that period's input edge, so the
+        # register takes code k after out rises and the DTC loads it in that period.
+        assert source.startswith(f"\n+ 0 {{vdd*bit({param}1,{weight})}} ")
+        for slot in range(2, slots + 1):
+            assert f"{20 * (8 + slot) + 2.75:g}n {{vdd*bit({param}{slot},{weight})}}" in source
+        assert f"{param}{slots + 1}," not in source

@@ -231,3 +231,124 @@ minutes in CI, and an estimate from these costs puts the whole run with the
 extracted DTC past 120 minutes. Every input edge and its falling edge run all
 33 taps at every code, so every period of a delay deck costs about the same
 (doc/notes/dtc-bench-cost.md).
+
+## INL tap by tap in the model bench
+
+The model bench now reads the delay from in to out (in rising to out rising, at
+half the supply) of every tap at fine 0 and every fine code at tap 0, on the
+netlist that the configuration simulates, with benches/dtc_codes.sp. Each
+table is taken against its own least-squares line, and the spur sweep reads
+both tables code by code. Nothing is rebuilt from tap nodes or interpolated
+between fine codes. benches/dtc_inl.sp is no longer used by the model bench and
+stays for the crossing runs of benches/crossings.toml.
+
+The deck uses the delay bench's code register, so each code reaches the latches
+1 ns after a rising edge of out and delays the next edge, one code a period. The
+first code is held for periods 0 to 9 and read in period 10. Only in, out and
+vdd are saved, at reltol 1e-4 and trtol 2 as in the delay bench. Two runs go
+side by side:
+
+| Run | Codes read | Periods |
+|---|---|---|
+| fine | fine 0 to 63 at tap 0, then fine 0 again | 75 |
+| taps | taps 0 to 31 at fine 0, then tap 0 again | 43 |
+
+Both runs read code 0 in period 10 from the same start, so they must agree
+there within 0.1 ps, and each table is one walk up from that reading. The runs
+are unequal, because splitting a table over the two runs put a history step
+into it (below). The deck stops after its last code, so the shorter run costs
+only its own periods.
+
+The bench prints these DTC figures:
+
+| Figure | Meaning |
+|---|---|
+| dtc_fine_step_ps, dtc_coarse_step_ps | slope of the fine and coarse least-squares lines |
+| dtc_fine_per_coarse | their ratio K |
+| dtc_coarse_inl_ps, dtc_fine_inl_ps | largest distance of a table from its line |
+| dtc_dnl_ps | larger of dtc_coarse_dnl_ps and dtc_fine_dnl_ps, the largest step less the table's mean step |
+| dtc_fine_step_min_ps, dtc_fine_falls | smallest fine step, and the number of fine steps that do not rise |
+| dtc_history_ps | code 0 at the end of a run less code 0 in period 10, the larger of the two runs |
+| dtc_mid_delay_ns, loop_delay_ns | delay at tap 16, fine 0, and with the divider's delay added |
+
+A fine table that does not rise everywhere is printed as a figure and goes into
+the spur as measured. A missing code, a coarse table that does not rise or a
+fine step above the coarse step stops the bench.
+
+### Results at ss_125C_1v71
+
+The new columns are `signoff sim signoff/grainclk.toml model --corner
+ss_125C_1v71` on the schematic (build/signoff/model-ss-sch), and the same
+bench on the extracted DTC of the layout in this tree (build/signoff/model-ss-ext,
+from a scratch copy of the configuration with the dtc's `layout =
+"build/gds/dtc.gds"` and `parasitics = "c"`, not kept). The old columns are
+the rebuilt tables of the model bench before this change (see In the whole
+generator above).
+
+| Figure | Schematic, old | Schematic, new | Extracted, old | Extracted, new |
+|---|---|---|---|---|
+| fine step | 6.55 ps | 6.50 ps | 5.40 ps | 5.45 ps |
+| coarse step | 112.7 ps | 112.54 ps | 152.8 ps | 152.65 ps |
+| coarse INL | 3.23 ps | 0.73 ps | 20.7 ps | 26.49 ps |
+| fine INL | 3.40 ps | 1.47 ps | 4.5 ps | 4.13 ps |
+| coarse DNL | | 0.75 ps | | 50.90 ps |
+| fine DNL | | 2.00 ps | | 3.03 ps |
+| smallest fine step | | 6.15 ps | | 2.44 ps |
+| dtc_history_ps | | 5.61 ps | | 2.92 ps |
+| loop delay | 4.09 ns | 4.09 ns | 6.52 ns | 6.52 ns |
+| fractional spur | −42.4 dBc | −43.85 dBc (N = 19, F = 0xFFF3) | −31.7 dBc | −22.95 dBc (N = 19, F = 0xFD71) |
+| CPU of the bench | | 16.1 min | | 33.4 min |
+| CPU of the two DTC runs | | 11.6 min | | 25.7 min |
+| wall time | | 9.3 min | | 20.7 min |
+
+CPU is the user time of the whole `signoff sim` command (the extracted one
+includes Magic's extraction), and the DTC runs' share is their wall time, one
+core each, with other runs on the machine (load average about 5). The schematic's coarse
+steps lie between 111.81 and 113.18 ps. Its largest fine step, 8.49 ps from code
+31 to 32, agrees with the delay bench's fine_step_ps of 8.484 ps at ss on the
+schematic (README results), and its fine DNL of 2.00 ps with that bench's
+dtc_dnl of 1.99 ps, although that bench steps the fine code at tap 15.
+
+On the extracted DTC the coarse steps alternate between 183.2 to 189.4 ps (even
+tap to odd) and 103.0 to 126.4 ps (odd to even), the pattern of the selection
+tree that the old bench's rebuild hid. The spur, −22.95 dBc, misses frac_spur
+(−35 dBc) by 12 dB. With the fine INL set to zero the same sweep gives
+−23.04 dBc, and with the coarse INL set to zero −39.48 dBc at N = 18,
+F = 0x7000, so the tap alternation alone sets the row. The fine steps repeat a
+pattern every four codes (about 6.8, 5.6, 6.0 and 4.6 ps), are smallest where
+bit 2 or a higher bit turns on (2.44 ps from code 31 to 32) and stay positive.
+The noise figures of that run are missing, because the DTC noise deck of
+grainclk/noise.py measured a node crossing outside its 14 ns window on the
+extracted netlist (`measure crossing ... out of interval` in noise_dtc.log),
+so the bench exited non-zero after printing every other figure.
+
+The bench costs 16.1 CPU-minutes on the schematic and 33.4 on the extracted DTC
+against its line of 12 core-minutes a corner. The two DTC runs alone take 11.6
+and 25.7 minutes for 118 periods, about 6 and 13 CPU-seconds a period. One
+reading a code is the least this method can take (96 codes and the warm-up), so
+meeting the line needs a cheaper period, not fewer codes. The longer run sets
+the wall time, 16.2 minutes on the extracted DTC, well inside the bench's
+45-minute bound.
+
+### Delay depends on the codes before it
+
+The first arrangement split both tables over two equal runs of 49 codes, each
+starting at code 0 (build/signoff/model-ss-sch-order1, schematic, ss). Fine 17,
+the first code of the second run, came 17 codes after code 0, and its step from
+fine 16 read 5.00 ps against a mean of 6.50 ps. Tap 1 came after fine 16 and its
+step read 115.29 ps against 112.5 ps. Code 0 read again after fine 63 was 5.61 ps
+later than at the start, and after tap 31 2.02 ps later. With code 0 and fine 16
+put in as lead-in codes (build/signoff/model-ss-sch-order2), code 0 after fine 16
+still read 2.69 ps late, fine 16 after a jump from code 0 read 1.36 ps early,
+and the step to tap 1 read 114.97 ps. With every table walked up from the
+shared start (the arrangement above) the step to tap 1 is 112.92 ps.
+
+The delay of a code therefore depends on the codes held before it, by up to
+5.6 ps on the schematic after the fine code falls from 63 to 0, and by less than
+1 ps after the taps fall from 31 to 0 (0.14 ps on the schematic, 0.84 ps
+extracted). The effect lasts for many periods, since tap 1 to 31 stayed about
+2.5 ps late after one visit to fine 16. Which node holds this memory was not
+traced. The tables now read each code one step after its neighbour, as the
+delay bench does, and dtc_history_ps reports the size of the effect. In the loop
+the fine code jumps every reference period, so this part of the DTC's error is
+not in the model's tables, and the spur does not include it.
