@@ -386,6 +386,22 @@ def deck_text(corner, name, title, parameters):
     return corner.deck(title, "\n".join([f".param {values}", *body]), extra=[BENCHES / "hold.inc"])
 
 
+def dtc_node_names(text, netlist):
+    """The deck's DTC nodes under the names of the netlist in use.
+
+    The deck names nodes inside the DTC's subcircuits hierarchically
+    (xdtc.xtap7.lm). An extracted DTC is flat, and there the same node is
+    xdtc.xtap7_lm, so a deck left unchanged would hold nodes that do not exist.
+    """
+    cells = Path(netlist).read_text()
+    flat = re.search(r"^\.subckt dtc\b.*?^\.ends", cells, re.M | re.S)
+    if flat is None:
+        raise SimulationError(f"{netlist} holds no dtc subcircuit")
+    if not re.search(r"\bxtap0_a\b", flat.group(0)):
+        return text
+    return re.sub(r"\bxdtc\.(x\w+)\.(\w+)", r"xdtc.\1_\2", text)
+
+
 def run_ring(corner, band, vctrl):
     """ring_noise, then ring_isf with kicks sized from the held capacitances."""
     raw = corner.workdir / "ring_noise.raw"
@@ -445,7 +461,8 @@ def model_figures(corner, table, unit, filter_rc, f_ref=50e6, delay=0.0):
     code = model.JITTER_WORD[0]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(run_ring, corner, band, vctrl)
-        dtc_job = pool.submit(corner.run, "noise_dtc", deck_text(corner, "dtc_noise", "DTC edge noise", {}))
+        dtc_deck = dtc_node_names(deck_text(corner, "dtc_noise", "DTC edge noise", {}), corner.netlist)
+        dtc_job = pool.submit(corner.run, "noise_dtc", dtc_deck)
         ref_job = pool.submit(corner.run, "noise_ref", deck_text(corner, "ref_noise", "pump and edge noise",
                                                                   {"code": code, "vctrl": vctrl}))
         ring_figures, plots, isf = ring_job.result()

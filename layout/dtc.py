@@ -77,6 +77,11 @@ CONTROL_TRACKS = track_table([
     "tailb",
     "load",
     "am ap",
+    "dis0",
+    "dis1",
+    "dis2",
+    "dis3",
+    "dn0 dn1 dn2 dn3",
 ])
 # The mux inputs lie between s and sb, away from y. Beside y, the unselected input,
 # which switches a tap after the selected one, sped up y and made even taps early.
@@ -357,10 +362,12 @@ def unit_cell(bit):
 
 # TAP CELL
 # Standard-cell style: both starving devices share one diffusion along the
-# bottom, the four inverters stand above them as PMOS-over-NMOS columns on
-# common gates, and the nodes inside the tap are joined on poly and li1. The
-# line (in, out) crosses the cell on met1 at gate height, so abutted taps see
-# the same wire from out to the next tap's input gate.
+# bottom, the three inverters and the leaf NOR2 stand above them as
+# PMOS-over-NMOS columns on common gates, and the nodes inside the tap are
+# joined on poly and li1. The line (in, out) crosses the cell on met1 at gate
+# height, so abutted taps see the same wire from out to the next tap's input
+# gate. The disable leaves the cell on a met2 stub at its top, and the top
+# cell picks the tap's line with one via, so every tap is drawn alike.
 class Tap:
     FINGER = 3000       # starving finger width, divides both 6 and 24 um
     PITCH = 9690
@@ -368,7 +375,10 @@ class Tap:
         ("xmn1", "xmp1", "in", "a", "na"),
         ("xmn2", "xmp2", "a", "out", "nb"),
         ("xmln", "xmlp", "out", "lm", "vssa"),
-        ("xmkn", "xmkp", "lm", "leaf", "vssa"),
+    )
+    NOR = (             # name, gate, drain, source
+        ("xmkn", "lm", "leaf", "vssa"), ("xmkx", "dis", "leaf", "vssa"),
+        ("xmkp", "lm", "km", "vdda"), ("xmkd", "dis", "leaf", "km"),
     )
 
     def __init__(self, devices):
@@ -376,6 +386,7 @@ class Tap:
         wiring = [(n, gate, drain, source) for n, _, gate, drain, source in self.COLUMNS]
         wiring += [(p, gate, drain, "vdda") for _, p, gate, drain, _ in self.COLUMNS]
         wiring += [("xms1", "ib_dtc", "na", "vssa"), ("xms2", "ib_dtc", "nb", "vssa")]
+        wiring += list(self.NOR)
         for name, gate, drain, source in wiring:
             if (size[name]["g"], size[name]["d"], size[name]["s"]) != (gate, drain, source):
                 raise ValueError(f"tap: {name} is not wired as drawn")
@@ -405,7 +416,7 @@ class Tap:
         mid = n_top + 500
         self.nwell_bottom = n_top + 800
         p_low = n_top + 1400
-        p_high = p_low + max(size[p]["w"] for _, p, *_ in self.COLUMNS)
+        p_high = p_low + max(size[p]["w"] for p in ("xmp1", "xmp2", "xmlp", "xmkp", "xmkd"))
         self.rail_top = p_high + 505
         self.height = self.rail_top + 400
 
@@ -419,7 +430,6 @@ class Tap:
         # mux input stays straight above its leaf.
         self.width = max(strip_x[-1] + 500, self.PITCH)
         drains = [x + 290 + size[n]["l"] for x, (n, *_) in zip(sources, self.COLUMNS)]
-        self.leaf_x = drains[3]
         self.y = {"in": mid, "out": mid, "ib_dtc": bar}
 
         # WELLS AND IMPLANTS
@@ -489,11 +499,57 @@ class Tap:
             square(cell, "mcon", x, mid, 85)
         box(cell, "met1", drains[1] - 145, mid - 150, self.width, mid + 150)
 
-        # LEAF
-        self.y["leaf"] = p_low + size["xmkp"]["w"] // 2
+        # LEAF NOR2
+        # Three strips on two gates, lm first. NMOS: vssa, leaf, vssa. PMOS: vdda,
+        # km (no contact), leaf. The leaf joins its NMOS and PMOS strips on li1
+        # through the gap between the wells, and the disable gate reaches its
+        # contact on a poly stub to the right, clear of the line's met1.
+        if any(size[name]["w"] != size["xmkn"]["w"] for name in ("xmkx",)) or \
+                size["xmkp"]["w"] != size["xmkd"]["w"]:
+            raise ValueError("tap: the NOR2's devices share one diffusion a side")
+        length = size["xmkn"]["l"]
+        strip = 290 + length
+        s4 = sources[3]
+        d4, e4 = s4 + strip, s4 + 2 * strip
+        n_width, p_width = size["xmkn"]["w"], size["xmkp"]["w"]
+        box(cell, "diff", s4 - 145, n_top - n_width, e4 + 145, n_top)
+        box(cell, "diff", s4 - 145, p_low, e4 + 145, p_low + p_width)
+        for x in (s4, d4):
+            box(cell, "poly", x + 145, n_top - n_width - 130, x + 145 + length, p_low + p_width + 130)
+        poly_contact(cell, s4, mid)
+        n_rows = contact_rows(n_top - n_width, n_top)
+        p_rows = contact_rows(p_low, p_low + p_width)
+        for x, rows in ((s4, n_rows + p_rows), (d4, n_rows), (e4, n_rows + p_rows)):
+            for y in rows:
+                square(cell, "licon", x, y, 85)
+        for x in (s4, e4):
+            # vssa sources drop on met1 past the starving strips
+            box(cell, "li", x - 85, n_rows[0] - 165, x + 85, n_rows[-1] + 165)
+            square(cell, "mcon", x, n_rows[-1], 85)
+            box(cell, "met1", x - 115, self.rail_bottom, x + 115, n_rows[-1] + 145)
+        box(cell, "li", s4 - 85, p_rows[0] - 165, s4 + 85, self.rail_top)
+        jog = p_low - 300
+        box(cell, "li", d4 - 85, n_rows[0] - 165, d4 + 85, jog + 85)
+        box(cell, "li", d4 - 85, jog - 85, e4 + 85, jog + 85)
+        box(cell, "li", e4 - 85, jog - 85, e4 + 85, p_rows[-1] + 165)
+        self.leaf_x = e4
+        self.y["leaf"] = p_low + p_width // 2
         square(cell, "mcon", self.leaf_x, self.y["leaf"], 85)
         box(cell, "met1", self.leaf_x - 145, self.y["leaf"] - 165, self.leaf_x + 145, self.y["leaf"] + 165)
         via1_at(cell, self.leaf_x, self.y["leaf"])
+
+        # DISABLE
+        # Contact 0.76 um right of the leaf, so the two met3 risers keep their spacing,
+        # and 0.47 um above the line, so its met1 pad clears the line's met1.
+        self.dis_x = e4 + 760
+        y_dis = mid + 470
+        box(cell, "poly", d4 + 145, y_dis - 80, self.dis_x, y_dis + 80)
+        poly_contact(cell, self.dis_x, y_dis)
+        square(cell, "mcon", self.dis_x, y_dis, 85)
+        box(cell, "met1", self.dis_x - 165, y_dis - 165, self.dis_x + 165, y_dis + 165)
+        via1_at(cell, self.dis_x, y_dis)
+        self.y["dis"] = self.height - 200
+        box(cell, "met2", self.dis_x - 150, y_dis, self.dis_x + 150, self.height)
 
     def track_y(self, net):
         return self.y[net]
@@ -537,15 +593,16 @@ def main(out):
     # LEFT ZONE
     # Risers for the select lines, root and both supplies pass left of
     # every row, so no riser crosses the tap line or the tree.
-    X0 = 14000
+    X0 = 17600
     zone = {}
-    names = ["root"] + [f"{p}{k}" for k in range(5) for p in ("s", "sb")] + ["vssa", "vdda"]
+    disables = [f"dis{k}" for k in range(4)]
+    names = ["root"] + [f"{p}{k}" for k in range(5) for p in ("s", "sb")] + disables + ["vssa", "vdda"]
     for index, net in enumerate(names):
         zone[net] = 800 + 900 * index
 
     # Risers from the control row into the tap line and the fine array.
-    x_t0, x_ib = X0 + 500, X0 + 1500
-    x_gate = {k: X0 + 3000 + 800 * k for k in range(6)}
+    x_t0, x_ib = X0 + 500, X0 + 1900
+    x_gate = {k: X0 + 3600 + 800 * k for k in range(6)}
     x_fine = X0 + 8900
     xa = X0 + 10000
     x_spine = xa + 9 * 2600 + 1200
@@ -562,6 +619,8 @@ def main(out):
     for k in range(5):
         exits[f"s{k}"] = [zone[f"s{k}"]]
         exits[f"sb{k}"] = [zone[f"sb{k}"]]
+    for net in disables:
+        exits[net] = [zone[net]]
     ports = ["in", "out", "ib_dtc"] + [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(6)]
     control = Row("control", control_devices, wmax_n=4000, wmax_p=4000, tracks=CONTROL_TRACKS,
                   exits=exits, x_start=X0)
@@ -645,17 +704,37 @@ def main(out):
     tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_bottom, "p")
     tie(top, zone["vssa"] - 600, X0, y_tap + tap.rail_top, "n")
     box(top, "nwell", zone["vssa"] - 800, y_tap + tap.nwell_bottom, X0, y_tap + tap.height)
+    # DISABLE LINES
+    # Four met2 lines over the gap between the tap line and the tree. Each tap's
+    # met3 stub crosses all four and drops its via on its own line, tap k on
+    # line k mod 4 and the dummy on line 3.
+    y_lines = [y_tap + tap.height + 1000 + 500 * k for k in range(4)]
+    # A vssa line below them takes the 2.5 fF that the lowest line coupled into
+    # ib_dtc, which the bias held from one code change to the next edges.
+    y_guard = y_tap + tap.height + 500
+    box(top, "met2", zone["vssa"] - 200, y_guard - 150, x_end, y_guard + 150)
+    via2_at(top, zone["vssa"], y_guard)
+    for k, net in enumerate(disables):
+        box(top, "met2", zone[net] - 200, y_lines[k] - 150, x_end, y_lines[k] + 150)
+        link(top, zone[net], control.track_y(net), zone[net], y_lines[k], 0)
+    for k in range(33):
+        x = X0 + k * tap_w + tap.dis_x
+        via2_at(top, x, y_tap + tap.track_y("dis"))
+        riser(top, x, y_tap + tap.track_y("dis"), y_lines[-1])
+        via2_at(top, x, y_lines[min(k, 31) % 4])
+
     link(top, x_t0, control.track_y("t0"), x_t0, y_tap + tap.track_y("in"), 0)
     via1_at(top, x_t0, y_tap + tap.track_y("in"))
     link(top, x_ib, control.track_y("ib_dtc"), x_ib, y_tap + tap.track_y("ib_dtc"), 0)
 
-    # A vssa strip on met3 between the ib_dtc and g0 risers. Without it g0 kicked
-    # ib_dtc through 3.4 fF in every load window, and the bias held the kick until
-    # the next edge, so odd fine codes ran about 8 ps early.
-    x_shield = (x_ib + x_gate[0]) // 2
-    rail_stack(top, x_shield, control.rail_bottom)
-    riser(top, x_shield, control.rail_bottom, y_tap + tap.rail_bottom)
-    rail_stack(top, x_shield, y_tap + tap.rail_bottom)
+    # vssa strips on met3 either side of the ib_dtc riser. Without the one on the
+    # right g0 kicked ib_dtc through 3.4 fF in every load window, and the bias held
+    # the kick until the next edge, so odd fine codes ran about 8 ps early. The one
+    # on the left takes the 6.7 fF that t0 coupled into the bias on every edge.
+    for x_shield in ((x_t0 + x_ib) // 2, (x_ib + x_gate[0]) // 2):
+        rail_stack(top, x_shield, control.rail_bottom)
+        riser(top, x_shield, control.rail_bottom, y_tap + tap.rail_bottom)
+        rail_stack(top, x_shield, y_tap + tap.rail_bottom)
 
     # Base capacitor plate up to the tap line's vssa rail.
     rail = y_tap + tap.rail_bottom
@@ -664,14 +743,26 @@ def main(out):
         rail_stack(top, x_spine + 200 + 600 * k, rail)
 
     # SELECTION TREE
-    mux_devices = sorted(devices["dtc_mux"], key=lambda d: ["xmn0", "xmp0", "xmn1", "xmp1", "xmip", "xmin"].index(d["name"]))
+    # Each input's gates stand at its own end of the mux and the inverter in the
+    # middle, and the devices are shifted so that in0 and in1 have met2 tracks of
+    # one length. With both gates on the left, in1 ran across the cell and every
+    # odd leaf carried 1 fF more than the even ones.
+    order = ["xmn0", "xmp0", "xmip", "xmin", "xmn1", "xmp1"]
+    mux_devices = sorted(devices["dtc_mux"], key=lambda d: order.index(d["name"]))
     probe = Row("probe_mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS)
     # At least a tap plus the input margins, so each first-level input sits
     # straight above its leaf and needs no jog shorter than the via2 spacing.
     mux_w = max(probe.width + 600, tap_w + 1200)
+    inner0 = max(x for _, _, x, net in probe.terminals if net == "in0")
+    inner1 = min(x for _, _, x, net in probe.terminals if net == "in1")
+    shift = snap((mux_w - inner0 - inner1) / 2)
     layout.delete_cell(probe.cell.cell_index())
     mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS, full=["s", "sb"],
-              exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w)
+              exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w,
+              x_start=shift)
+    spans = [mux.spans[net][1] - mux.spans[net][0] for net in ("in0", "in1")]
+    if spans[0] != spans[1]:
+        raise ValueError(f"mux: in0 and in1 tracks differ, {spans[0]} and {spans[1]} nm")
 
     children = [X0 + k * tap_w + tap.leaf_x for k in range(32)]
     child_y = y_tap + tap.track_y("leaf")

@@ -8,6 +8,28 @@ xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 * is held by about 1.8 pF and recovers within a reference period.
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* LEAF DISABLE
+* One line a residue of the tap index mod 4, low for the taps whose two low code
+* bits match. It moves only in the load window, while every leaf is held low by
+* the idle line, so a code change never makes a leaf edge. Each line carries 8 NOR
+* gates and about 340 um of wire.
+xmdp0a dis0 sb1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ settles its line in about 0.1 ns at ss, inside the load window
+xmdp0b dis0 sb0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn0a dis0 sb1 dn0 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn0b dn0 sb0 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp1a dis1 sb1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp1b dis1 s0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn1a dis1 sb1 dn1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn1b dn1 s0 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp2a dis2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp2b dis2 sb0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn2a dis2 s1 dn2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn2b dn2 sb0 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp3a dis3 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdp3b dis3 s0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn3a dis3 s1 dn3 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmdn3b dn3 s0 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
 * LINE DRIVE
 * The line runs from x, set by the rising input while armed and cleared when the
 * rising edge reaches the dummy tap, so its pulse is as long as the line whatever
@@ -267,40 +289,41 @@ xmwip loadb load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmwin loadb load vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * COARSE LINE
-xtap0 vdda vssa t0 b0 l0 ib_dtc dtc_tap
-xtap1 vdda vssa b0 b1 l1 ib_dtc dtc_tap
-xtap2 vdda vssa b1 b2 l2 ib_dtc dtc_tap
-xtap3 vdda vssa b2 b3 l3 ib_dtc dtc_tap
-xtap4 vdda vssa b3 b4 l4 ib_dtc dtc_tap
-xtap5 vdda vssa b4 b5 l5 ib_dtc dtc_tap
-xtap6 vdda vssa b5 b6 l6 ib_dtc dtc_tap
-xtap7 vdda vssa b6 b7 l7 ib_dtc dtc_tap
-xtap8 vdda vssa b7 b8 l8 ib_dtc dtc_tap
-xtap9 vdda vssa b8 b9 l9 ib_dtc dtc_tap
-xtap10 vdda vssa b9 b10 l10 ib_dtc dtc_tap
-xtap11 vdda vssa b10 b11 l11 ib_dtc dtc_tap
-xtap12 vdda vssa b11 b12 l12 ib_dtc dtc_tap
-xtap13 vdda vssa b12 b13 l13 ib_dtc dtc_tap
-xtap14 vdda vssa b13 b14 l14 ib_dtc dtc_tap
-xtap15 vdda vssa b14 b15 l15 ib_dtc dtc_tap
-xtap16 vdda vssa b15 b16 l16 ib_dtc dtc_tap
-xtap17 vdda vssa b16 b17 l17 ib_dtc dtc_tap
-xtap18 vdda vssa b17 b18 l18 ib_dtc dtc_tap
-xtap19 vdda vssa b18 b19 l19 ib_dtc dtc_tap
-xtap20 vdda vssa b19 b20 l20 ib_dtc dtc_tap
-xtap21 vdda vssa b20 b21 l21 ib_dtc dtc_tap
-xtap22 vdda vssa b21 b22 l22 ib_dtc dtc_tap
-xtap23 vdda vssa b22 b23 l23 ib_dtc dtc_tap
-xtap24 vdda vssa b23 b24 l24 ib_dtc dtc_tap
-xtap25 vdda vssa b24 b25 l25 ib_dtc dtc_tap
-xtap26 vdda vssa b25 b26 l26 ib_dtc dtc_tap
-xtap27 vdda vssa b26 b27 l27 ib_dtc dtc_tap
-xtap28 vdda vssa b27 b28 l28 ib_dtc dtc_tap
-xtap29 vdda vssa b28 b29 l29 ib_dtc dtc_tap
-xtap30 vdda vssa b29 b30 l30 ib_dtc dtc_tap
-xtap31 vdda vssa b30 b31 l31 ib_dtc dtc_tap
+xtap0 vdda vssa t0 b0 l0 ib_dtc dis0 dtc_tap
+xtap1 vdda vssa b0 b1 l1 ib_dtc dis1 dtc_tap
+xtap2 vdda vssa b1 b2 l2 ib_dtc dis2 dtc_tap
+xtap3 vdda vssa b2 b3 l3 ib_dtc dis3 dtc_tap
+xtap4 vdda vssa b3 b4 l4 ib_dtc dis0 dtc_tap
+xtap5 vdda vssa b4 b5 l5 ib_dtc dis1 dtc_tap
+xtap6 vdda vssa b5 b6 l6 ib_dtc dis2 dtc_tap
+xtap7 vdda vssa b6 b7 l7 ib_dtc dis3 dtc_tap
+xtap8 vdda vssa b7 b8 l8 ib_dtc dis0 dtc_tap
+xtap9 vdda vssa b8 b9 l9 ib_dtc dis1 dtc_tap
+xtap10 vdda vssa b9 b10 l10 ib_dtc dis2 dtc_tap
+xtap11 vdda vssa b10 b11 l11 ib_dtc dis3 dtc_tap
+xtap12 vdda vssa b11 b12 l12 ib_dtc dis0 dtc_tap
+xtap13 vdda vssa b12 b13 l13 ib_dtc dis1 dtc_tap
+xtap14 vdda vssa b13 b14 l14 ib_dtc dis2 dtc_tap
+xtap15 vdda vssa b14 b15 l15 ib_dtc dis3 dtc_tap
+xtap16 vdda vssa b15 b16 l16 ib_dtc dis0 dtc_tap
+xtap17 vdda vssa b16 b17 l17 ib_dtc dis1 dtc_tap
+xtap18 vdda vssa b17 b18 l18 ib_dtc dis2 dtc_tap
+xtap19 vdda vssa b18 b19 l19 ib_dtc dis3 dtc_tap
+xtap20 vdda vssa b19 b20 l20 ib_dtc dis0 dtc_tap
+xtap21 vdda vssa b20 b21 l21 ib_dtc dis1 dtc_tap
+xtap22 vdda vssa b21 b22 l22 ib_dtc dis2 dtc_tap
+xtap23 vdda vssa b22 b23 l23 ib_dtc dis3 dtc_tap
+xtap24 vdda vssa b23 b24 l24 ib_dtc dis0 dtc_tap
+xtap25 vdda vssa b24 b25 l25 ib_dtc dis1 dtc_tap
+xtap26 vdda vssa b25 b26 l26 ib_dtc dis2 dtc_tap
+xtap27 vdda vssa b26 b27 l27 ib_dtc dis3 dtc_tap
+xtap28 vdda vssa b27 b28 l28 ib_dtc dis0 dtc_tap
+xtap29 vdda vssa b28 b29 l29 ib_dtc dis1 dtc_tap
+xtap30 vdda vssa b29 b30 l30 ib_dtc dis2 dtc_tap
+xtap31 vdda vssa b30 b31 l31 ib_dtc dis3 dtc_tap
 * The dummy tap gives tap 31 the same load as every other tap and times the load window.
-xtapd vdda vssa b31 tail lend ib_dtc dtc_tap
+* Its leaf goes nowhere, and it takes tap 31's disable so that it is drawn like every tap.
+xtapd vdda vssa b31 tail lend ib_dtc dis3 dtc_tap
 
 * SELECTION TREE
 * Five levels of the same 2:1 cell. Level k is steered by code bit k-1, so every
@@ -342,7 +365,7 @@ xmop out root vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmon out root vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends
 
-.subckt dtc_tap vdda vssa in out leaf ib_dtc
+.subckt dtc_tap vdda vssa in out leaf ib_dtc dis
 xmp1 a in vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ unstarved edge of the falling input, kept short
 xmn1 a in na vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nf=1 $ above minimum, so the stack passes the full starving current
 xms1 na ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 60 uA, L=0.5 for matching, sets the coarse step
@@ -353,8 +376,14 @@ xms2 nb ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=4
 * transmission gate back to the tap through its Miller capacitance (0.8 ps alternation).
 xmlp lm out vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the smallest load on the tap
 xmln lm out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xmkp leaf lm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* The leaf is a NOR2 with the tap's disable, so only one tap in four drives the
+* tree and no unselected edge reaches the first two mux levels. The lm device
+* sits at the rail and the disable device at the leaf, where it holds a disabled
+* leaf low. Both PMOS at twice the old inverter's width, so the leaf rises as fast.
+xmkp km lm vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+xmkd leaf dis km vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 xmkn leaf lm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xmkx leaf dis vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends
 
 .subckt dtc_mux vdda vssa in0 in1 out s sb

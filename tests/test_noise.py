@@ -200,3 +200,21 @@ def test_plot_needs_one_record(tmp_path):
 
     with pytest.raises(FileNotFoundError):
         noise_plot.find_record(tmp_path)
+
+
+def test_dtc_node_names_follow_a_flat_netlist(tmp_path):
+    deck = "xh_a7 xdtc.xtap7.a s_a7 p_a7 hold\nxh_y1 xdtc.xmux1_3.y s_y1 p_y1 hold\nxh_b7 xdtc.b7 s_b7 p_b7 hold\n"
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt dtc vdda vssa in out\nX1 xtap0_a b0 vssa vssa nfet\n.ends\n")
+    hierarchical = tmp_path / "schematic.spice"
+    hierarchical.write_text(".subckt dtc vdda vssa in out\nxtap0 vdda vssa t0 b0 dtc_tap\n.ends\n")
+    assert noise.dtc_node_names(deck, flat) == (
+        "xh_a7 xdtc.xtap7_a s_a7 p_a7 hold\nxh_y1 xdtc.xmux1_3_y s_y1 p_y1 hold\nxh_b7 xdtc.b7 s_b7 p_b7 hold\n")
+    assert noise.dtc_node_names(deck, hierarchical) == deck
+
+
+def test_dtc_node_names_refuse_a_netlist_without_the_dtc(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt pfd a b\n.ends\n")
+    with pytest.raises(noise.SimulationError):
+        noise.dtc_node_names("x", other)
