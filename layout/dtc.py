@@ -83,9 +83,15 @@ CONTROL_TRACKS = track_table([
     "dis3",
     "dn0 dn1 dn2 dn3",
 ])
-# The mux inputs lie between s and sb, away from y. Beside y, the unselected input,
-# which switches a tap after the selected one, sped up y and made even taps early.
-MUX_TRACKS = track_table(["y", "s", "in0 in1", "sb", "out"])
+# The inputs lie between y and the select lines, so the gate strip of each input's
+# NMOS crosses its own input's track, and y runs the whole width of the cell, so
+# the two inputs see the same wiring.
+# Between s and sb only in0 was crossed, by the sb strip, and even leaves carried
+# 0.11 fF more than odd ones at every level. Beside y, an unselected input that
+# switched a tap after the selected one once sped up y; with the leaves gated the
+# unselected inputs of the first two levels sit still and the others switch four
+# taps or more away from the selected edge.
+MUX_TRACKS = track_table(["y", "in0 in1", "s", "sb", "out"])
 UNIT_TRACKS = track_table(["g0", "g1", "g2", "g3", "g4", "g5", "m"])
 
 
@@ -757,7 +763,7 @@ def main(out):
     inner1 = min(x for _, _, x, net in probe.terminals if net == "in1")
     shift = snap((mux_w - inner0 - inner1) / 2)
     layout.delete_cell(probe.cell.cell_index())
-    mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS, full=["s", "sb"],
+    mux = Row("mux", mux_devices, wmax_n=840, wmax_p=1680, tracks=MUX_TRACKS, full=["s", "sb", "y"],
               exits={"in0": [600], "in1": [mux_w - 600], "out": [snap(mux_w // 2)]}, width=mux_w,
               x_start=shift)
     spans = [mux.spans[net][1] - mux.spans[net][0] for net in ("in0", "in1")]
