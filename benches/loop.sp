@@ -75,7 +75,11 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 * bias by about 1 mV while it charges, and the ring's bias filter then
 * holds the ring slow for the whole run. The DTC's line drive and load window
 * start idle (in, x and the dummy tap low, the load window open, the block
-* armed), as they rest between edges at every code. The pfd starts idle too,
+* armed), as they rest between edges at every code, and so do its selection
+* tree and output: the tree's levels alternate from leaves low, fb is low and
+* every leaf disable is high until the decoder pulls the selected one down.
+* From 0 V the tree settled through a glitch that put a feedback edge at
+* 0.25 ns on the extracted DTC. The pfd starts idle too,
 * both flip-flops reset and their outputs off: its dynamic nodes have no
 * operating point, and from 0 V it put out an up and a down pulse of about
 * 60 ps in the first 50 ps that moved vctrl by 1.3 mV. The logic and divider
@@ -112,6 +116,16 @@ abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 
 .ic v(x1.xdtc.vbp)={bias_dtc_vbp}
 .ic v(x1.xdtc.xb)={vdd} v(x1.xdtc.x)=0 v(x1.xdtc.armed)={vdd} v(x1.xdtc.armedb)=0
 .ic v(x1.xdtc.load)={vdd} v(x1.xdtc.loadb)=0 v(x1.xdtc.tail)=0 v(x1.xdtc.tailb)={vdd}
+.ic v(x1.xdtc.x1_0)={vdd} v(x1.xdtc.x1_1)={vdd} v(x1.xdtc.x1_2)={vdd} v(x1.xdtc.x1_3)={vdd}
+.ic v(x1.xdtc.x1_4)={vdd} v(x1.xdtc.x1_5)={vdd} v(x1.xdtc.x1_6)={vdd} v(x1.xdtc.x1_7)={vdd}
+.ic v(x1.xdtc.x1_8)={vdd} v(x1.xdtc.x1_9)={vdd} v(x1.xdtc.x1_10)={vdd} v(x1.xdtc.x1_11)={vdd}
+.ic v(x1.xdtc.x1_12)={vdd} v(x1.xdtc.x1_13)={vdd} v(x1.xdtc.x1_14)={vdd} v(x1.xdtc.x1_15)={vdd}
+.ic v(x1.xdtc.x2_0)=0 v(x1.xdtc.x2_1)=0 v(x1.xdtc.x2_2)=0 v(x1.xdtc.x2_3)=0
+.ic v(x1.xdtc.x2_4)=0 v(x1.xdtc.x2_5)=0 v(x1.xdtc.x2_6)=0 v(x1.xdtc.x2_7)=0
+.ic v(x1.xdtc.x3_0)={vdd} v(x1.xdtc.x3_1)={vdd} v(x1.xdtc.x3_2)={vdd} v(x1.xdtc.x3_3)={vdd}
+.ic v(x1.xdtc.x4_0)=0 v(x1.xdtc.x4_1)=0
+.ic v(x1.xdtc.root)={vdd} v(x1.fb)=0
+.ic v(x1.xdtc.dis0)={vdd} v(x1.xdtc.dis1)={vdd} v(x1.xdtc.dis2)={vdd} v(x1.xdtc.dis3)={vdd}
 .ic v(x1.xpfd.ref_mid)={vdd} v(x1.refbuf)=0 v(x1.xpfd.fb_mid)={vdd} v(x1.xpfd.fb_buf)=0
 .ic v(x1.xpfd.s1_up)={vdd} v(x1.xpfd.x_up)={vdd} v(x1.xpfd.qb_up)={vdd} v(x1.xpfd.s2_up)=0
 .ic v(x1.xpfd.q_up)=0 v(x1.xpfd.tg_up)={vdd} v(x1.up)=0

@@ -441,25 +441,44 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
    * - V4
      - The extracted DTC's coarse steps alternate between even and odd taps.
      - misses frac_spur and lock_frequency on the extracted DTC
-     - Leaf gating by a one-hot disable, not built yet.
-     - Pending (dtc_layout_key).
+     - Each leaf is a NOR2 with one of four disable lines decoded from the two
+       low code bits, so only one tap in four drives the tree and the
+       unselected inputs of the first two levels sit still. The two inputs of
+       every mux carry the same wiring (3.98 and 3.94 fF at the leaves, 3.84
+       and 4.82 fF before), a vssa guard line takes the 2.7 fF that the lowest
+       disable line coupled into the line's bias, and a vssa strip takes the
+       6.7 fF from t0. The gating adds 118 ps to the delay at mid code (6.64
+       against 6.52 ns of loop delay at ss).
+     - The delay bench on the extracted DTC at every corner in CI, and the
+       three recorded attempts in ``doc/notes/dtc-layout.md`` (section Only
+       the selected path switches): dtc_dnl 2.52, 4.05 and 2.28 ps at tt, ss
+       and ff in build/signoff/g6-delay-*, so the row is met at tt and ff and
+       missed at ss (dtc_dnl_ss in the pending list).
    * - V5
-     - The model bench rebuilds 29 of its 32 taps from three.
+     - The model bench rebuilt 29 of its 32 taps from three.
      - the spur row reads a reconstruction
-     - Every tap measured, not built yet.
-     - Pending (dtc_layout_key).
+     - benches/dtc_codes.sp walks all 32 taps at fine 0 and all 64 fine
+       codes at tap 0, one code a period from a shared start, on the netlist
+       the configuration simulates, and the spur sweeps the model's words over
+       those tables as measured.
+     - The model bench at ss_125C_1v71 on the extracted DTC: frac_spur
+       -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout
+       before the leaf gating and -31.7 dBc from the old rebuilt tables. In CI
+       at every corner.
    * - V6
      - A time point of the loop costs about 21 ms, most of it in the DTC.
      - blocks the budget once the DTC is extracted
-     - Only the vectors the script reads are saved (identical waveforms, a
-       third less memory). The bridges' own trtol and a 40 ps largest step
-       were tried and moved edges by 12.6 and 6.4 ps, so neither was kept.
-       The schematic DTC keeps one switch and one MIM a fine unit, which its
-       LVS needs.
-     - The 200 ns trials in ``doc/notes/loop-cost.md``. loop_whole takes 38
-       to 53 CPU-minutes a corner at 60 periods after the step, against the
-       budget's 75; the fingers of the extracted DTC are not merged yet
-       (dtc_layout_key).
+     - Only the vectors the script reads are saved. The extracted DTC is
+       simulated from layout/merge_fingers.py's netlist, where the fingers of
+       one device are one instance with m (767 MOSFETs against Magic's 1,072),
+       which LVS matches; a point costs 25 % less at the decks' tolerance and
+       the edges agree within 0.08 ps at reltol 1e-6. The bridges' own trtol
+       and a 40 ps largest step moved edges by 12.6 and 6.4 ps, so neither was
+       kept.
+     - The 10-period trial in ``doc/notes/dtc-layout.md`` (section Merged
+       fingers in the extracted netlist) and the 200 ns loop trials in
+       ``doc/notes/loop-cost.md``; the core-minutes of every run of the last
+       whole sign-off in ``doc/notes/ci-cost.md``.
    * - V7
      - The pending row ci_run_order blamed the sign-off for the order of the
        runs, and the sign-off ran twelve slots on eight cores.
@@ -488,8 +507,11 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
    * - V10
      - The extracted line's insertion delay costs phase margin.
      - margin of phase_margin
-     - Not built yet.
-     - Pending (dtc_layout_key).
+     - The model keeps the delay of a divided edge through the divider and the
+       DTC at mid code, measured on the extracted DTC. The leaf gating adds
+       118 ps of it at ss.
+     - phase_margin at every corner in CI on the extracted DTC; 52.2 deg at ss
+       in build/signoff/g6-model-ss (52.3 deg before the gating).
 
 The drawn DTC
 -------------

@@ -4,19 +4,20 @@ The DTC is drawn by layout/dtc.py, a klayout.db script that writes build/gds/dtc
 
 ## Floorplan
 
-The top cell dtc is 334.2 × 155.5 µm. From the bottom up it holds:
+The top cell dtc is 337.8 × 158.0 µm. From the bottom up it holds:
 
-- the control row (207 × 25.5 µm) with the 106 devices of the bias, line drive, fine stage, detector, code latches, load window and output inverter;
+- the control row with the 122 devices of the bias, leaf-disable decoder, line drive, fine stage, detector, code latches, load window and output inverter;
 - the fine array and the two large MIMs above the control row;
 - a band where root returns to the left zone and tail crosses to the load window, both on met2;
 - the tap line, 33 taps abutted in signal order;
+- a gap above it holding a vssa guard line and the four leaf-disable lines dis0 to dis3 on met2;
 - five rows of the selection tree, one row a level.
 
-A zone 14 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to sb4 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there. Right of the zone, the risers of t0, ib_dtc and g0 to g5 rise from the control row, with a vssa strip on met3 between ib_dtc and g0, because a code line beside the line's bias shifted the delay by the direction of its last change (see the note on the DTC's line drive and load window). Tail does not use the zone. It leaves the dummy tap at the right end of the line, runs along the band only as far as the load window and drops on met3 to its own short track in the control row, over a part of the block that holds nothing else above the control row. The load window therefore sits at the right end of the control row, and x and tailb run along the row from the line drive at its left end.
+A zone 17.6 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to sb4, dis0 to dis3 and one strap for each supply. No riser therefore crosses the tap line or the tree, and every row's rails meet the straps there. Right of the zone, the risers of t0, ib_dtc and g0 to g5 rise from the control row, with vssa strips on met3 on both sides of ib_dtc, because a line beside the line's bias shifted the delay (see the note on the DTC's line drive and load window, and Only the selected path switches below). Tail does not use the zone. It leaves the dummy tap at the right end of the line, runs along the band only as far as the load window and drops on met3 to its own short track in the control row, over a part of the block that holds nothing else above the control row. The load window therefore sits at the right end of the control row, and x and tailb run along the row from the line drive at its left end.
 
 | Cell | Size (µm) | Instances | Contents |
 |---|---|---|---|
-| tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 10 devices |
+| tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 12 devices |
 | mux | 10.89 × 8.6 | 31 | dtc_mux, 6 devices |
 | unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
 | control | 207.0 × 25.5 | 1 | every other device of dtc but the MIMs |
@@ -31,16 +32,17 @@ The tap is drawn like a standard cell rather than as a row cell, so that its inn
 
 - The two starving devices share one diffusion along the bottom, 10 fingers of 3 µm at L = 0.5 µm on one poly bar (ib_dtc). xms1 takes two fingers from na and xms2 eight from nb, and the two meet on a shared vssa strip.
 - The pitch stays at 9.69 µm, although the diffusion now needs only 8.9 µm, so each first-level mux input still sits straight above its leaf. The spare 0.79 µm lies at the right end of the cell, where the line's met1 runs on to the next tap.
-- The four inverters (xmp1/xmn1, xmp2/xmn2, xmlp/xmln, xmkp/xmkn) stand above as PMOS-over-NMOS columns on common gates. Each gate is contacted at mid height over its own source column, where there is no other li1.
+- The three inverters (xmp1/xmn1, xmp2/xmn2, xmlp/xmln) and the leaf NOR2 stand above as PMOS-over-NMOS columns on common gates. Each inverter's gate is contacted at mid height over its own source column, where there is no other li1.
+- The NOR2 has three strips on two gates, lm first: vssa, leaf, vssa on the NMOS side, and vdda, km (no contact), leaf on the PMOS side. The leaf joins its two strips on li1 through the gap between the wells. The disable gate reaches its contact on a poly stub 0.76 µm right of the leaf and 0.47 µm above the line, and a met2 stub takes it to the top of the cell.
 - Node a is the drain strip of the first inverter and a 0.8 µm li1 stub to the next gate, and lm is done the same way. na and nb reach their sources on li1 strips from the starving diffusion.
 - The line crosses the cell on met1 at gate height. Out leaves the second inverter's drain, takes the gate of xmlp/xmln on its way, and runs to the right edge, where it becomes the next tap's in and ends on that tap's first gate. Every line node therefore has the same 8.3 µm of met1.
-- The vssa sources of the last two inverters drop to the rail on met1, because the starving strips take the li1 below them. ib_dtc runs across the cell on met2 and leaf rises from a met2 pad on the drain of xmkp.
+- The vssa sources of the third inverter and the NOR2 drop to the rail on met1, because the starving strips take the li1 below them. ib_dtc runs across the cell on met2 and leaf rises from a met2 pad on its PMOS strip.
 
 The old tap was a row cell of 22.13 µm with a met1 column and a met2 track for every terminal.
 
 ### Tap line and tree
 
-The taps abut, and a tap's out meets the next tap's in at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 straight into its first-level mux, which is made 10.89 µm wide so that its inputs sit exactly above the two leaves (a jog of 0.3 µm would break the via2 spacing). Higher levels use a met2 jog. Every mux is centred between its two children, so each of the 32 paths has the same wire at every level. Inside the mux, the inputs' track lies between s and sb, with y at the bottom and out at the top. With the inputs beside y, the unselected leaf of a first-level mux coupled 1.0 to 1.3 fF into y, and every odd tap came out about 40 ps late (see the note on the DTC's line drive and load window). A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
+The taps abut, and a tap's out meets the next tap's in at the cell edge, so every tap drives the same wire into the next. The dummy tap closes the line and gives tail. Each leaf rises on met3 straight into its first-level mux, which is made 10.89 µm wide so that its inputs sit exactly above the two leaves (a jog of 0.3 µm would break the via2 spacing). Higher levels use a met2 jog. Every mux is centred between its two children, so each of the 32 paths has the same wire at every level. Inside the mux, the inputs' track lies between s and sb, with y at the bottom and out at the top. Each input's two gates stand at its own end of the cell and the inverter in the middle, shifted so that in0 and in1 have met2 tracks of one length (the script stops otherwise). With the inputs beside y, the unselected leaf of a first-level mux coupled 1.0 to 1.3 fF into y, and every odd tap came out about 40 ps late (see the note on the DTC's line drive and load window). A tap-to-tap difference in wire load would show as DNL at the detector, which is why the line is abutted rather than routed.
 
 ### Fine array
 
@@ -231,6 +233,51 @@ minutes in CI, and an estimate from these costs puts the whole run with the
 extracted DTC past 120 minutes. Every input edge and its falling edge run all
 33 taps at every code, so every period of a delay deck costs about the same
 (doc/notes/dtc-bench-cost.md).
+
+## Only the selected path switches
+
+### What was seen
+
+On the extracted DTC before this change the coarse steps alternated between even and odd taps (147 to 156 ps against 89 to 108 ps at tt, 29.2 ps of DNL at ff). Every leaf switched on every edge, and the unselected input of each first-level mux carried its edge one tap away while y was still moving.
+
+### Fix
+
+Each leaf is now a NOR2 of lm and a disable line, dis0 to dis3, one line for each value of the two low code bits. Four NAND2 in the control row decode them from s0, sb0, s1 and sb1, so only the taps whose two low bits match the code drive the tree, and the unselected inputs of the first two levels sit still. A disabled leaf is held low by its NMOS. The disable lines move only in the load window, while every leaf is low, so a code change never makes a leaf edge. The dummy tap takes dis3, so that it is drawn like every other tap. The NOR2's PMOS are twice the old inverter's width, so the leaf rises as fast as before.
+
+### Attempts
+
+| Attempt | Layout | Run | Corner | Coarse steps (ps) | DNL (ps) | Cause found |
+|---|---|---|---|---|---|---|
+| 1 | leaves gated, mux inputs mirrored | build/signoff/gate-ext-tt (delay bench, extracted) | tt_27C_1v80 | 108.8 to 139.8 | 16.0 | the lowest disable line coupled 2.7 fF into ib_dtc |
+| 2 | as 1, with a vssa guard line below the disable lines and a vssa strip between the t0 and ib_dtc risers | build/scratch/coarse-tt-3 (the delay bench's first 33 periods, extracted) | tt_27C_1v80 | 122.4 to 127.6 | about 3.2 | even and odd mux inputs differ by 0.11 fF at every level |
+| 3 | as 2, with the mux inputs beside y and y across the whole mux | build/signoff/g6-delay-* (delay bench, extracted) | tt, ss, ff | 122.8 to 127.1, 149.9 to 156.6, 100.0 to 104.2 | 2.52, 4.05, 2.28 | at ss the steps into odd taps are about 1.8 ps longer than into even ones, and the steps around tap 20 are up to 4 ps long; not traced |
+
+In attempt 1 the even leaves carried 3.84 fF and the odd ones 4.82 fF before the mux was changed: the gates of in1 stood in the middle of the cell, so its met2 track ran across the inverter to its input at the right end. With each input's gates at its own end and the devices shifted until the two tracks have one length, the leaves came to 3.99 and 3.88 fF.
+
+The steps of attempt 1 repeated every four taps and grew along the line, the steps into taps 4, 8, ... 28 being 133 to 140 ps. A scratch run that read the line nodes b11 and b15 (build/scratch/linenode, codes 12 to 17) showed the whole line moving with the code: b15 came 7.4 ps early when dis0 rose and 12.2 ps late when it fell. The extraction put 2.74 fF between dis0 and ib_dtc, against 0.25 to 0.29 fF for the other three lines. Moving the lines showed the coupling belonged to whichever line lay lowest in the gap, and a vssa line below them took it (ib_dtc to every disable line 0.25 to 0.29 fF after). The bias holds a kick for tens of nanoseconds, about 4 pF of gate on the diode's conductance, so every code change that moved dis0 moved every later edge. The same extraction put 6.68 fF between t0 and ib_dtc, from their two risers 0.6 µm apart; a vssa strip between them now takes it.
+
+In attempt 2 the leaves of in0 still carried 0.11 fF more than those of in1 at every level of the tree (3.99 against 3.88 fF at the leaves, 5.20 against 5.08 fF at the first level), and the steps into even taps were about 1 ps longer than into odd ones, with the steps where several levels change at once (into taps 4, 8, 12, ...) up to 3.2 ps above the mean. With the inputs' track between s and sb, the sb gate strip of in0's NMOS crossed the in0 track and nothing crossed in1's, and y ran beside in0 for 2.4 µm and beside in1 for 1.5 µm. The inputs now lie between y and the select lines, where each input's NMOS gate strip crosses its own track, and y runs the whole width of the cell. The leaves carry 3.98 and 3.94 fF, the first-level outputs 5.13 and 5.09 fF (build/signoff/gate-6).
+
+### Results of the gated line
+
+The delay bench (benches/delay.sp) on the extracted DTC of attempt 3, simulated from the merged netlist, one run a corner (build/signoff/g6-delay-tt_27C_1v80, -ss_125C_1v71, -ff_m40C_1v89), run three at a time beside a loop run and a model run:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Row |
+|---|---|---|---|---|
+| range | 3.863 ns | 4.728 ns | 3.161 ns | dtc_range, at least 2 ns |
+| coarse steps | 122.8 to 127.1 ps | 149.9 to 156.6 ps | 100.0 to 104.2 ps | |
+| largest fine step (mean) | 5.48 ps (3.38) | 7.78 ps (5.42) | 4.27 ps (2.03) | dtc_fine_step, at most 15 ps |
+| smallest fine step | 1.70 ps | 2.58 ps | 0.63 ps | |
+| fine range over the largest coarse step | 1.67 | 2.18 | 1.22 | dtc_fine_span, at least 1 |
+| DNL, coarse and fine | 2.52 and 2.10 ps | 4.05 and 2.84 ps | 2.28 and 2.24 ps | dtc_dnl, at most 3 ps |
+| INL, coarse and fine | 6.23 and 5.04 ps | 6.95 and 6.99 ps | 4.43 and 4.61 ps | |
+| extra output edges | 0 | 0 | 0 | dtc_glitches |
+| delay at tap 0, fine 0 | 3.107 ns | 4.073 ns | 2.365 ns | |
+| supply at 50 MHz | 292 uA | 285 uA | 302 uA | |
+
+The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
+
+The gating adds insertion delay. On the extracted DTC at ss the model's loop delay through the divider and the DTC at mid code went from 6.520 ns before the gating (build/signoff/model-ss-ext) to 6.638 ns (build/signoff/g6-model-ss), 118 ps, and the phase margin from 52.29 to 52.20 deg.
 
 ## Merged fingers in the extracted netlist
 
