@@ -28,9 +28,13 @@ three corners (tt_27C_1v80, ss_125C_1v71, ff_m40C_1v89, and the mismatch
 samples where the row asks for them), with the bench that made it. It is
 written by `make results` from the sign-off's own table
 (build/signoff/grainclk/spec/table.md) of the last whole run of `signoff run
-signoff/grainclk.toml`. Block benches run on transistors from the schematic.
-No figure of this configuration comes from an extracted layout yet: the drawn
-DTC is judged apart, in signoff/dtc.toml (doc/notes/dtc-layout.md). The loop
+signoff/grainclk.toml`. Block benches run on transistors from the schematic,
+except the DTC: every row whose bench holds it (the delay rows, the model rows
+and the loop rows) simulates the DTC extracted from its drawn layout
+(`make extracted`, doc/notes/dtc-layout.md). The sign-off labels a run "on
+the schematic" as soon as one of its blocks is a schematic, so the Status
+column says so for those rows too, and the source column names the extracted
+DTC. The drawn DTC is also judged on its own in signoff/dtc.toml. The loop
 rows read loop_whole, the whole transistor loop, which rests twelve reference
 periods with every block at its own operating point before a 0.5 ns phase
 step and runs 60 periods after it. The model rows come from the phase-domain

@@ -195,7 +195,7 @@ unless a note is named.
 
 | Part | Area | Source |
 |---|---|---|
-| dtc | 51,965 um2, bounding box | LVS of the drawn DTC (signoff run of signoff/dtc.toml, drawn checks) |
+| dtc | 53,369 um2, bounding box, 337.8 x 158.0 um | LVS of the drawn DTC (build/signoff/gate-6, drawn checks of signoff/dtc.toml) |
 | logic | 119,354 um2 of cells after synthesis, 270,763 um2 core at 45 % utilisation | flow/synth.tcl and the ORFS floorplan |
 | biasgen, pfd, chargepump, loopfilter, vco, clkbuf, divider, bbpd | not drawn | |
 
@@ -204,10 +204,11 @@ unless a note is named.
 The model bench (`grainclk/model_bench.py`) measures at each corner the band
 table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
 19 (benches/pump_unit.sp), the loop filter from an AC run at three frequencies
-(benches/filter_ac.sp), the DTC's steps and INL (benches/dtc_inl.sp) and the
+(benches/filter_ac.sp), the DTC's delay at every tap and every fine code
+(benches/dtc_codes.sp, on the extracted DTC) and the
 noise runs, and fits the phase-domain model to them. Each column is the model
-bench's run at that corner in the clean-clone sign-off run of this commit, on
-the schematic's blocks. The open loop holds the delay of a divided edge
+bench's run at that corner in the clean-clone sign-off run of c283905, on the
+schematic's blocks and the schematic DTC, with the INL rebuilt from three taps. The open loop holds the delay of a divided edge
 through the divider and the DTC at mid code (loop_delay_ns), and so does the
 jitter. The jitter row is judged at tt alone.
 
@@ -238,12 +239,14 @@ steps per reference period, within 3,000 to 14,000, and its step falls from 8 to
 between 256-decision windows. The gain error after LMS is the mean over the
 last 2,048 of 17,408 cycles. The model learns G alone and takes K as learned.
 
-The spur takes the coarse INL from the tap nodes and the selection tree's part
-from taps 16 and 31, read after nine pulses at the first code
-(doc/notes/dtc-inl-warmup.md). The row is met on the schematic's INL at every
-corner. The specification asks for the INL of the extracted layout. With the
-dtc's layout key given, the model at ss read a coarse INL of 20.7 ps and a spur
-of -31.7 dBc (doc/notes/dtc-layout.md), and that key is not given yet.
+The spur takes the INL of the extracted DTC code by code: two runs side by
+side walk the 32 taps at fine 0 and the 64 fine codes at tap 0, one code a
+period after ten periods at code 0, and each table is taken against its own
+least-squares line, as LMS learns the gain and K. No tap is rebuilt from
+others. On the layout before the leaf gating this gave -22.95 dBc at ss; with
+the gating the model at ss read -39.9 dBc (build/signoff/g6-model-ss,
+doc/notes/dtc-layout.md). The columns above come from the last whole sign-off
+run before the DTC was extracted into this configuration.
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge after the loop delay through the divider and the DTC. The
