@@ -27,7 +27,10 @@ def test_every_row_in_the_order_of_the_limits(tmp_path):
     assert len(lines) == len(SPECS) + 2
     assert [line.split("|")[1].strip() for line in lines[2:]] == [spec["name"] for spec in SPECS]
     delay = next(line for line in lines if line.startswith("| dtc_fine_step "))
-    assert "0.5 ps (ss_125C_1v71)" in delay and "delay bench, transistors (schematic)" in delay
+    assert "0.5 ps (ss_125C_1v71)" in delay
+    assert "delay bench, transistors (dtc extracted, every other block from its schematic)" in delay
+    oscillator = next(line for line in lines if line.startswith("| kvco_low "))
+    assert "(schematic)" in oscillator
     logic = next(line for line in lines if line.startswith("| logic_bench "))
     assert "ss_125C_1v71" not in logic
     count = next(line for line in lines if line.startswith("| lock_count "))
