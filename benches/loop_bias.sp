@@ -24,9 +24,13 @@ vcp3 cp3 0 {vdd*bit(code, 8)}
 vcp4 cp4 0 {vdd*bit(code, 16)}
 xcp vdda 0 zero high zero high cp0 cp1 cp2 cp3 cp4 zero ib_cp vpre vctrl chargepump
 
+* Between edges the disabled leaves' inner PMOS node and some of the leaf
+* decoder's inner nodes sit between two off devices. At ff_m40C_1v89 their
+* leakage left the matrix singular and every stepping failed, so each node gets
+* 1 Tohm to ground, a few pA against the microamps of every bias.
 .control
 set num_threads=1
-option klu
+option klu rshunt=1e12
 op
 let value = v(xbias.pg)
 echo "bias_pg = $&value"
