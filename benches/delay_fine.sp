@@ -59,10 +59,12 @@ set num_threads=1
 
 * Steps are a few ps, so the run is held to a tight tolerance. Only the
 * measured nodes are kept, because the extracted netlist has about a thousand.
-* The default trtol moved the largest step by 0.7 ps, within a tenth of the
-* row's margin, and reltol 3e-4 lost the order of the codes (comparison runs in
-* "dtc: cost of the delay testbenches").
-option reltol=1e-4
+* reltol 3e-4 lost the order of the codes (comparison runs in "dtc: cost of the
+* delay testbenches"). At the default trtol the same extracted netlist with its
+* lines in another order moved single edges by up to 4.3 ps, and at trtol 1 two
+* netlists of one layout agreed within 0.4 ps (trial in the note on the DTC's
+* layout, Merged fingers), so the run takes twice the time points.
+option reltol=1e-4 trtol=1
 save v(in) v(out) v(vdd)
 tran 10p 1462.5n 0 2n
 let half = v(vdd)[0]/2
