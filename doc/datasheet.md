@@ -126,36 +126,36 @@ what changed after it.
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm | 89.183 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_typical_phase | at most 200 ps | 32.335 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 107.95 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 42.472 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| model_agreement | at most 20 % | 18.099 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (schematic) | met on the schematic |
-| power | at most 22 mW |  | loop_whole bench, every block on transistors | not measured |
+| lock_typical_frequency | at most 100 ppm | 78.883 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 35.03 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 133.31 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 51.75 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| model_agreement | at most 20 % | 16.313 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| power | at most 22 mW |  | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | not measured |
 | flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
-| dtc_range | at least 2 ns | 2.1947 ns (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_fine_step | at most 15 ps | 8.484 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_fine_span | at least 1 | 2.3044 (ff_m40C_1v89) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (schematic) | met on the schematic |
-| dtc_dnl | at most 3 ps | 1.9915 ps (ss_125C_1v71) | delay bench, transistors (schematic) | met on the schematic (stretch) |
-| bandwidth_low | at least 1 MHz | 1.4893 MHz (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| bandwidth_high | at most 4 MHz | 3.4875 MHz (ff_m40C_1v89) | model fitted to block runs at the corner | met on the schematic |
-| phase_margin | at least 50 deg | 54.134 deg (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur | at most -35 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| frac_spur_stretch | at most -40 dBc | -42.244 dBc (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic (stretch) |
-| jitter | at most 15 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic |
-| jitter_stretch | at most 12 ps | 10.499 ps (tt_27C_1v80) | model fitted to block runs at the corner | met on the schematic (stretch) |
-| hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner | met on the schematic |
-| noise_crossing | no limit | 13.098 MHz (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_before | no limit | 38.7 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| dtc_gain_error_after | no limit | 0.021684 % (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
-| lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner | measured on the schematic (stretch) |
+| dtc_range | at least 2 ns | 3.1606 ns (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_step | at most 15 ps | 7.776 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 1.2242 (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_dnl | at most 3 ps | 4.0525 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
+| bandwidth_low | at least 1 MHz | 1.4867 MHz (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.4673 MHz (ff_m40C_1v89) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| phase_margin | at least 50 deg | 52.199 deg (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur | at most -35 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
+| jitter | at most 15 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| jitter_stretch | at most 12 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
+| hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| noise_crossing | no limit | 12.937 MHz (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | 9.4115 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | 0.018195 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
 | output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
 | output_high | at least 1000 MHz | 1224.8 MHz (ss_125C_1v71) | oscillator bench, transistors (schematic) | met on the schematic |
@@ -168,7 +168,7 @@ what changed after it.
 | duty_high | at most 55 % | 51.346 % (ff_m40C_1v89 sample 4) | clock bench, transistors (schematic) | met on the schematic |
 | sampler_sign | at most 0 | 0 (tt_27C_1v80 sample 1) | sampler bench, transistors (schematic) | met on the schematic |
 | sampler_trim | at least 110 ps | 124.41 ps (ff_m40C_1v89) | sampler bench, transistors (schematic) | met on the schematic |
-| dtc_area | no limit |  | LVS of the drawn DTC | not measured (stretch) |
+| dtc_area | no limit | 53369 um2 (the bounding box of dtc) | LVS of the drawn DTC (configured) | measured (stretch) |
 | logic_area | no limit |  | flow bench, OpenROAD on sky130hd | not measured (stretch) |
 <!-- end of results -->
 

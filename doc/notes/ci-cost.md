@@ -11,6 +11,40 @@ file of the sign-off, and its ngspice minutes add up what every ngspice log in
 it reports, one thread each. A command bench that runs decks side by side
 (loop_whole's preset) has more ngspice minutes than wall minutes.
 
+## The run of commit 87676b4
+
+`.ci/run` on a clean clone of commit 87676b4 (HOME an empty folder, CI=true)
+exited 0 after 88 minutes of wall time, against CI's 120 and the 90 that the
+budget asks. It is the first whole run with the extracted DTC in the whole
+generator's configuration. The whole generator's sign-off ended SIGNOFF OPEN
+(28 of 33 rows, its two faults caught) after 84.6 minutes of spec runs, and
+the drawn DTC's ended SIGNOFF PASS with its layout fault caught, its
+fine-step runs ending at 85.2 minutes. One other simulation ran beside it
+for the first hour, so the figures are a little high.
+
+| Bench | Runs | Longest run (min) | All runs (min) | Budget a run (core-min) |
+|---|---|---|---|---|
+| loop_whole | 3 | 84.6 (ff) | 228.5 | 75 |
+| delay (extracted DTC) | 3 | 45.1 (ff) | 133.8 | 25 |
+| model (extracted DTC) | 3 | 37.8 (tt) | 95.3 | 12 |
+| divide | 3 | 8.4 (ff) | 23.2 | 8 |
+| oscillator | 3 | 2.4 | 5.5 | 3 |
+| clock | 30 | 0.7 | 15.2 | 1.5 |
+| detector | 33 | 0.5 | 12.8 | 1 |
+| sampler | 33 | 0.7 | 18.0 | 1 |
+| logic | 1 | 5.2 | 5.2 | 10 |
+| drawn DTC, fine step at trtol 1 (nice 19) | 3 | 85.1 (ff) | 251.4 | 15 |
+
+Every run started at minute 0 but the model at ss (5.2) and ff (37.9), and
+the block benches after them. The loop runs set the end of the whole
+generator's run, as the budget intends, and the drawn DTC's three fine-step
+runs, which wait at nice 19 for idle cores, ended with them. Against the
+schematic DTC (the run of c283905 below) the loop runs took 1.6 times as long,
+the delay bench 2.3 times and the model bench 3.2 times; the ngspice logs of
+the loop runs give 55 to 68 CPU-minutes for the loop transient alone. The
+delay, model and fine-step benches are over their lines (dtc_bench_cost in the
+pending list), and so are the loop runs at tt and ff.
+
 ## The run of commit c283905
 
 `.ci/run` on a clean clone of commit c283905 (HOME an empty folder, CI=true)

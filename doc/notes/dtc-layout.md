@@ -175,13 +175,7 @@ minutes of wall time beside six other runs).
 
 ## In the whole generator
 
-signoff/grainclk.toml still simulates the schematic DTC, without the wire
-estimates that LVS refused, so every figure of the DTC in that configuration
-is from the schematic alone (dtc_layout_key in the pending list). With the
-dtc's layout key given, `signoff sim` runs of the delay, model and loop_whole
-benches started on the extracted netlist at ss_125C_1v71 and ff_m40C_1v89
-(build/x7, not kept). Beside them are the schematic's figures from the last
-whole sign-off run.
+signoff/grainclk.toml now gives the dtc its layout key and simulates the merged netlist of its extraction (`extracted = "build/extracted/dtc_merged.spice"`, written by `make extracted`), so the delay, model and loop_whole runs hold the extracted DTC at every corner. The section Results of the gated line and the table in The extracted DTC in the loop below give those runs. The table just below is the comparison made before the leaf gating, on the layout of that time, with the dtc's layout key given by hand (build/x7, not kept), beside the schematic's figures from the last whole sign-off run of that time.
 
 | Figure | Schematic | Extracted | Corner | Bench |
 |---|---|---|---|---|
@@ -224,15 +218,43 @@ sign misses at ss and the frequency miss at ff is not found yet. The loop runs
 took 52 and 68 minutes of wall time at ss and ff beside four to eight other
 runs.
 
-The whole sign-off with the key was not run. The extracted delay bench costs
-about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml
-runs the same netlist beside it, so the two decks take about 90 CPU-minutes a
-corner against lines of 20 and 10. In the last whole run the three schematic
-delay runs took 54 to 60 minutes of wall time each and the run took 107
-minutes in CI, and an estimate from these costs puts the whole run with the
-extracted DTC past 120 minutes. Every input edge and its falling edge run all
-33 taps at every code, so every period of a delay deck costs about the same
-(doc/notes/dtc-bench-cost.md).
+Before the merged netlist and the leaf gating, an estimate from the costs of
+that time put the whole run with the extracted DTC past 120 minutes. The runs
+below simulate the merged netlist; their costs in a whole run are in
+doc/notes/ci-cost.md.
+
+## The extracted DTC in the loop
+
+loop_whole on the extracted DTC of attempt 3 (merged netlist), 60 periods
+after a 0.5 ns step at N = 19, F = 0xF000, in the clean-clone CI run of
+commit 87676b4 (build/signoff/grainclk/spec/loop_whole of that clone). The
+loop deck now starts the DTC's selection tree, output and leaf-disable lines
+idle as well: from 0 V the tree of the extracted DTC settled through a glitch
+that put a feedback edge at 0.25 ns, and the start run stopped
+(build/signoff/g4-loop-tt). The bias-point deck gives every node 1 Tohm to
+ground: at ff_m40C_1v89 the nodes that sit between two off devices (a
+disabled leaf's inner PMOS node, some of the decoder's inner nodes) left its
+matrix singular (build/signoff/g6-loop-ff_m40C_1v89).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Row |
+|---|---|---|---|---|
+| per-period frequency error, largest (mean) | 78.9 ppm (12.5) | 59.0 ppm (16.5) | 133.3 ppm (2.8) | lock_frequency, at most 100 ppm |
+| phase error | 35.0 ps | 51.7 ps | 14.9 ps | lock_phase, at most 200 ps |
+| count and sign errors | 0 and 0 | 0 and 0 | 0 and 0 | lock_count, lock_sign |
+| model agreement | 12.5 % | 7.8 % | 16.3 % | model_agreement, at most 20 % |
+| loop delay in the comparison model | 3.91 ns | 4.94 ns | 3.13 ns | |
+| loop power | 4.28 mW | 3.50 mW | 4.98 mW | |
+| CPU time of the loop transient | 61 min | 55 min | 68 min | |
+
+lock_frequency is met at tt and ss and missed at ff, where the loop has
+settled (mean 2.8 ppm) but the detector error moves by up to 8 ps from edge
+to edge (-14.9 to -0.8 ps over the last 17 edges), the DTC's error from code
+to code at the preset gain; on the schematic DTC the same corner read 108 ppm.
+Earlier `signoff sim` runs of the same layout before the 1 Tohm shunts read
+75.9 and 72.2 ppm at tt and ss (build/signoff/g6-loop-tt and
+g6-loop-ss_125C_1v71), so a few microvolts at the start move the largest
+period by some tens of ppm.
+
 
 ## Only the selected path switches
 
@@ -278,6 +300,16 @@ The delay bench (benches/delay.sp) on the extracted DTC of attempt 3, simulated 
 The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
 
 The gating adds insertion delay. On the extracted DTC at ss the model's loop delay through the divider and the DTC at mid code went from 6.520 ns before the gating (build/signoff/model-ss-ext) to 6.638 ns (build/signoff/g6-model-ss), 118 ps, and the phase margin from 52.29 to 52.20 deg.
+
+## Fine array on the extracted netlist
+
+Scratch copies of benches/delay_fine.sp on the extracted netlist of the layout before the leaf gating (tt_27C_1v80, build/scratch and build/signoff/scr-* in a separate working copy, not kept) read the fine stage (in to t0) apart from the line (t0 to out) and found three causes of the uneven fine steps that the fine-step deck had reported (-4.6 to 10.4 ps at tt, mean 3.6 ps):
+
+- The deck's time step. With the coarse code held, the line's share moved from period to period by 9.7 ps at the deck's default trtol and by 0.9 ps at trtol 1. The same deck at trtol 1 read steps of 1.44 to 5.83 ps. benches/delay_fine.sp now runs at trtol 1.
+- vbp kicked by the gate lines. Each gate riser crossed the control row's vbp track on met3 (0.14 to 0.22 fF a line), so a code change moved vbp at the next ramp by up to 0.35 mV, and a held code read about 8 ps later for each mV. With those capacitors deleted from a copy of the netlist, every repeated code read within 0.9 ps.
+- Floating plates. An open unit's plate sat between -60 and -264 mV depending on which gate lines had changed since its switch opened, because the plate rose across the gate tracks to a track beside g5. The history was worth up to 2.4 ps.
+
+A redrawn array that takes every gate line off the plates (each unit drawn by hand, the same gate strip in every unit with its via on its own line, the plate straight up into its MIM), carries the gate risers across the control row on met4 over a vdda plane, and widens xmfs from 100 to 120 um to keep the step, passed DRC and LVS and read steps within 1.3, 0.9 and 1.4 ps of the mean at tt, ff and ss at trtol 1 on its own extraction. It was built beside the leaf gating in a separate working copy and is not in the layout that this commit's sign-off judges, so the figures of this commit's DTC are those of the unit cell described under Fine array above (dtc_fine_array in the pending list). On this commit's layout the delay bench at trtol 2 reads the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
 
 ## Merged fingers in the extracted netlist
 

@@ -362,3 +362,28 @@ fractional offset there is 781 kHz, inside the loop's bandwidth, so the loop
 follows what the DTC's preset gain leaves of the residue's sawtooth (the
 loop runs without LMS, at the gain from the DTC's measured steps). The
 lock rows are judged at N = 19, F = 0xF000.
+
+## Attempt 9: the extracted DTC with its leaves gated
+
+The same bench on the extracted DTC (the dtc's layout key given, its leaves
+gated by a one-hot disable, doc/notes/dtc-layout.md), in the clean-clone CI
+run of commit 87676b4. The loop deck starts the DTC's selection tree, output
+and leaf-disable lines idle, and the bias-point deck shunts every node with
+1 Tohm.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| freq_error_ppm (largest of 16 periods) | 78.9 | 59.0 | 133.3 |
+| freq_error_mean_ppm | 12.5 | 16.5 | 2.8 |
+| phase_error_ps | 35.0 | 51.7 | 14.9 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 |
+| model_error_pct | 12.5 | 7.8 | 16.3 |
+
+lock_frequency is met at tt and ss. At ff the loop has settled, but its
+largest period reads 133 ppm, against 108 ppm on the schematic DTC in
+attempt 8: the detector error over the last 17 edges runs from -14.9 to
+-0.8 ps and moves by up to 8 ps from one edge to the next, so single periods
+swing by -106 to +133 ppm around a mean of 2.8 ppm. That is the DTC's error
+from code to code at the preset gain (the bench runs without LMS), which the
+coarse DNL of 2.3 ps and INL of 4.4 ps and the fine INL of 4.6 ps at ff
+(delay bench) leave. The row stays in the pending list at ff.
