@@ -452,8 +452,9 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
      - The delay bench on the extracted DTC at every corner in CI, and the
        three recorded attempts in ``doc/notes/dtc-layout.md`` (section Only
        the selected path switches): dtc_dnl 2.52, 4.05 and 2.28 ps at tt, ss
-       and ff in build/signoff/g6-delay-*, so the row is met at tt and ff and
-       missed at ss (dtc_dnl_ss in the pending list).
+       and ff in build/signoff/g6-delay-* and again in the clean-clone CI run
+       of 87676b4, so the row is met at tt and ff and missed at ss
+       (dtc_dnl_ss in the pending list).
    * - V5
      - The model bench rebuilt 29 of its 32 taps from three.
      - the spur row reads a reconstruction
@@ -463,8 +464,9 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
        those tables as measured.
      - The model bench at ss_125C_1v71 on the extracted DTC: frac_spur
        -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout
-       before the leaf gating and -31.7 dBc from the old rebuilt tables. In CI
-       at every corner.
+       before the leaf gating and -31.7 dBc from the old rebuilt tables. In the
+       clean-clone CI run of 87676b4: -44.1, -39.9 and -47.8 dBc at tt, ss
+       and ff.
    * - V6
      - A time point of the loop costs about 21 ms, most of it in the DTC.
      - blocks the budget once the DTC is extracted
@@ -510,8 +512,9 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
      - The model keeps the delay of a divided edge through the divider and the
        DTC at mid code, measured on the extracted DTC. The leaf gating adds
        118 ps of it at ss.
-     - phase_margin at every corner in CI on the extracted DTC; 52.2 deg at ss
-       in build/signoff/g6-model-ss (52.3 deg before the gating).
+     - phase_margin at every corner in CI on the extracted DTC: 53.3, 52.2
+       and 55.8 deg at tt, ss and ff in the clean-clone run of 87676b4 (52.3
+       deg at ss before the gating).
 
 The drawn DTC
 -------------
