@@ -43,7 +43,7 @@ figures and reasons, are listed in `signoff/pending`.
 
 The table below is from `.ci/run` on a clean clone of commit 87676b4 with an
 empty HOME, which took 88 minutes (doc/notes/ci-cost.md gives the start and
-length of every run). The commit after it changes documents and the pending
+length of every run). The commits after it change documents and the pending
 list's text only, none of the benches, cells or layout. The power row has no
 figure because the routed logic's power does not exist yet (pending).
 
