@@ -297,7 +297,7 @@ The delay bench (benches/delay.sp) on the extracted DTC of attempt 3, simulated 
 | delay at tap 0, fine 0 | 3.107 ns | 4.073 ns | 2.365 ns | |
 | supply at 50 MHz | 292 uA | 285 uA | 302 uA | |
 
-The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
+The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The first 33 periods of the ss run repeated at trtol 1 and at the bench's trtol 2 (build/scratch/coarse-ss-t1, on the netlist of the clean-clone CI run) gave the same steps within 0.6 ps, 149.6 to 156.1 ps at trtol 1, so the miss belongs to the circuit and not to the time step; the longest steps lie around tap 20 and the shortest around tap 25, and their cause was not traced. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
 
 The gating adds insertion delay. On the extracted DTC at ss the model's loop delay through the divider and the DTC at mid code went from 6.520 ns before the gating (build/signoff/model-ss-ext) to 6.638 ns (build/signoff/g6-model-ss), 118 ps, and the phase margin from 52.29 to 52.20 deg.
 
