@@ -13,7 +13,7 @@ xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * bits match. It moves only in the load window, while every leaf is held low by
 * the idle line, so a code change never makes a leaf edge. Each line carries 8 NOR
 * gates and about 340 um of wire.
-xmdp0a dis0 sb1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2 um a device for about 50 fF of line and gates
+xmdp0a dis0 sb1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2 um a device for the 92 to 111 fF that each extracted line carries
 xmdp0b dis0 sb0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmdn0a dis0 sb1 dn0 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmdn0b dn0 sb0 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
