@@ -360,9 +360,10 @@ the row stays in ``signoff/pending`` with its figure.
        starving device of each tap went from 9 to 6 um, so the schematic line
        alone covers about 2.35 ns at ff; the extracted line covers 3.61 ns
        there.
-     - Model rows at ff and row dtc_range at every corner, on the schematic
-       DTC. The extracted DTC is not yet held by this configuration
-       (dtc_layout_key, pending).
+     - Model rows at ff and row dtc_range at every corner. The configuration
+       now simulates the extracted DTC, and in the clean-clone CI run of
+       87676b4 dtc_range read 3.86, 4.73 and 3.16 ns at tt, ss and ff on it,
+       and the model rows were met at every corner.
    * - U9
      - loop_whole at N = 10 with a large fraction stopped before the loop
        started, because its start window was sized for the default word.

@@ -311,3 +311,43 @@ offset lies inside the loop's bandwidth and the loop follows the residue left
 by the DTC's preset gain (note "Loop frequency", attempt 8). The whole bench,
 preset and start run included, stays within 38 to 45 CPU-minutes at tt and
 53 at ff, against the budget's 75 a corner.
+
+## On the extracted DTC
+
+With the dtc's layout key given, loop_whole simulates the extracted DTC
+(merged fingers, 767 MOSFETs). In the clean-clone CI run of commit 87676b4,
+three loop runs beside the rest of the sign-off on eight cores, its parts
+took (wall time from the run folders' file times, CPU time from ngspice's
+own count where the deck prints it):
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| preset, wall time | 6.9 min | 6.3 min | 7.4 min |
+| start run, wall time | 8.1 min | 6.7 min | 9.5 min |
+| start run, analysis time | 478 s | 393 s | 562 s |
+| loop, 1,501 ns, wall time | 61.3 min | 54.8 min | 67.6 min |
+| loop, analysis time | 3,667 s | 3,276 s | 4,050 s |
+| loop, accepted time points | 111,717 | 100,682 | 126,319 |
+| whole bench, wall time | 76 min | 67 min | 84 min |
+
+A point of the loop costs 32.8 ms at tt against 21 ms with the schematic
+DTC on an idle machine, and the whole bench runs at about 78, 70 and 88
+core-minutes, over the budget's 75 at tt and ff. The preset's decks run up
+to three side by side, so its core-minutes are a little above its wall time.
+
+One more lever was tried on a 211 ns cut of the tt loop deck (reference
+start plus eight periods, from the CI run's loop_setup.inc, run by hand
+with the sign-off's start-up file, build/scratch/loopbyp in the working
+tree, two runs side by side):
+
+| Trial | Time points | Analysis time | Device load | Largest edge move |
+|---|---|---|---|---|
+| as in the bench | 20,081 | 412 s | 298 s | |
+| `option bypass=1` | 20,071 | 362 s | 247 s | 20.5 ps (clk_out), 17.3 ps (fb) |
+
+Device bypass skips the idle DTC's devices and saves 12 %, but it moves the
+edges by up to 20 ps, against the 0.3 ps that a kept change may move them,
+so it was not kept. With the 20 ps largest step that the ring needs, the
+tolerance of the bridges and now the bypass ruled out, the loop's cost is
+the physics of about 1,100 MOSFETs at 74 points a nanosecond, and the bench
+stays over its line at tt and ff (loop_bench_cost in the pending list).
