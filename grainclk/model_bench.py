@@ -2,6 +2,7 @@
 filter and DTC steps and INL measured at that corner on the netlist the
 configuration gives."""
 
+import argparse
 import concurrent.futures
 import math
 import re
@@ -163,27 +164,31 @@ def filter_measured(corner):
 # DTC INL
 
 DTC_CODES_DECK = ROOT / "benches" / "dtc_codes.sp"
+DTC_OP_DECK = ROOT / "benches" / "dtc_codes_op.sp"
 TAPS = 32
 FINE_CODES = 64
 DTC_SLOTS = 65
 CODE_ZERO = (0, 0)
 
 
-def dtc_inl_codes():
+def dtc_inl_codes(repeat_zero=True):
     """Codes of the two DTC runs, each read in turn after the warm-up.
 
     The first run walks the fine code up from 0 at tap 0, the second the taps at
     fine 0. Both start at code 0, so they can be checked against each other, and
     each table is one walk from that shared start. A code's delay moves with the
     codes before it, so neither table is split over two runs. Code 0 read again
-    at the end of each run shows how far.
+    at the end of each run shows how far. The operating-point deck has no
+    history and reads code 0 only once.
     """
-    first = [CODE_ZERO, *((0, fine) for fine in range(1, FINE_CODES)), CODE_ZERO]
-    second = [CODE_ZERO, *((tap, 0) for tap in range(1, TAPS)), CODE_ZERO]
+    last = [CODE_ZERO] if repeat_zero else []
+    first = [CODE_ZERO, *((0, fine) for fine in range(1, FINE_CODES)), *last]
+    second = [CODE_ZERO, *((tap, 0) for tap in range(1, TAPS)), *last]
     return first, second
 
 
 DTC_INL_CODES = dtc_inl_codes()
+DTC_OP_CODES = dtc_inl_codes(repeat_zero=False)
 
 
 def dtc_codes_deck(corner, codes):
@@ -198,9 +203,20 @@ def dtc_codes_deck(corner, codes):
     return corner.deck("DTC delay of every tap and fine code", "\n".join([*settings, *body]))
 
 
-def dtc_inl_run(corner, codes, name):
+def dtc_op_deck(corner, codes):
+    """The operating-point DTC deck for these codes, handed to its control section as vectors."""
+    if not codes:
+        raise ValueError("the DTC deck needs at least one code")
+    lines = DTC_OP_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    settings = [f".csparam codes={len(codes)}",
+                *(f".csparam tap{index}={tap} fine{index}={fine}" for index, (tap, fine) in enumerate(codes, 1))]
+    return corner.deck("DTC delay of every tap and fine code from its operating point", "\n".join([*settings, *body]))
+
+
+def dtc_inl_run(corner, codes, name, deck=dtc_codes_deck):
     """Delay (s) from in to out of each code in turn."""
-    figures = corner.run(name, dtc_codes_deck(corner, codes))
+    figures = corner.run(name, deck(corner, codes))
     try:
         return np.array([figures[f"d{index}"] for index in range(1, len(codes) + 1)])
     except KeyError as error:
@@ -338,21 +354,9 @@ class Report:
         return figures
 
 
-def main():
-    corner = Corner.from_environment()
-
-    # The two DTC runs take most of the time, so they run side by side.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        inl_jobs = [pool.submit(dtc_inl_run, corner, codes, f"model_dtc_codes{index}")
-                    for index, codes in enumerate(DTC_INL_CODES, 1)]
-        band_job = pool.submit(bands_measured, corner)
-        pump_job = pool.submit(pump_currents, corner)
-        filter_job = pool.submit(filter_measured, corner)
-        runs = [(codes, job.result()) for codes, job in zip(DTC_INL_CODES, inl_jobs)]
-        table = band_job.result()
-        up, down = pump_job.result()
-        filter_rc = filter_job.result()
-
+def model_report(runs, table, up, down, filter_rc, corner=None):
+    """Print the block, loop, calibration, noise and spur figures. Without a
+    corner the noise runs are left out."""
     delays, history = dtc_table(runs)
     line = dtc_line(delays)
     if line["fine_falls"]:
@@ -365,7 +369,7 @@ def main():
     report = Report()
 
     # BLOCKS
-    report.print({
+    block_figures = {
         "pump_unit_ua": unit * 1e6,
         "pump_mismatch_pct": 200 * (up - down) / (up + down),
         "filter_r_kohm": filter_rc[0] / 1e3,
@@ -381,10 +385,12 @@ def main():
         "dtc_fine_dnl_ps": line["fine_dnl"] * 1e12,
         "dtc_fine_step_min_ps": line["fine_step_min"] * 1e12,
         "dtc_fine_falls": line["fine_falls"],
-        "dtc_history_ps": history * 1e12,
         "dtc_mid_delay_ns": delays[DTC_MID_CODE] * 1e9,
         "loop_delay_ns": delay * 1e9,
-    })
+    }
+    if any(len(set(codes)) < len(codes) for codes, _ in runs):
+        block_figures["dtc_history_ps"] = history * 1e12
+    report.print(block_figures)
 
     # LOOP AND CALIBRATION
     # The spur comes last, so a failure there costs no other figure.
@@ -393,7 +399,8 @@ def main():
 
     # NOISE
     # Jitter and noise crossing from device noise and the ring's sensitivity at this corner.
-    report.group(NOISE_FIGURES, lambda: noise.model_figures(corner, table, unit, filter_rc, delay=delay))
+    if corner is not None:
+        report.group(NOISE_FIGURES, lambda: noise.model_figures(corner, table, unit, filter_rc, delay=delay))
 
     # SPUR
     if calibration is None:
@@ -407,9 +414,92 @@ def main():
     return 0
 
 
+# MODEL FROM LOGS
+
+CODE_SETTING = re.compile(r"\btap(\d+)=(\d+) fine\1=(\d+)")
+CODE_COUNT = re.compile(r"\bcodes=(\d+)")
+
+
+def logged_figures(path):
+    """Figures that a deck printed, read back from its log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = blocks.FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def logged_dtc_runs(folder):
+    """(codes, delays) of the two DTC runs of a run folder, from their decks and logs.
+
+    Periodic decks list 65 slots, of which only the first `codes` are read.
+    """
+    runs = []
+    for index in range(1, len(DTC_INL_CODES) + 1):
+        deck = (folder / f"model_dtc_codes{index}.sp").read_text()
+        count = int(CODE_COUNT.search(deck).group(1))
+        codes = [(int(tap), int(fine)) for _, tap, fine in CODE_SETTING.findall(deck)][:count]
+        figures = logged_figures(folder / f"model_dtc_codes{index}.log")
+        try:
+            runs.append((codes, [figures[f"d{slot}"] for slot in range(1, count + 1)]))
+        except KeyError as error:
+            raise measure.MeasureError(f"{folder} logs no DTC delay {error.args[0]}") from None
+    return runs
+
+
+def report_from_logs(folder, dtc_folder=None):
+    """The model's figures but noise from the logs of an earlier run folder, with
+    the DTC delays of dtc_folder where given."""
+    folder = Path(folder)
+    table = bench_band_table(logged_figures(folder / "model_bands.log"))
+    pump = logged_figures(folder / "model_pump.log")
+    admittances = logged_figures(folder / "model_filter.log")
+    try:
+        up, down = pump["pump_up"], pump["pump_down"]
+        filter_rc = filter_values(FILTER_FREQUENCIES, [complex(admittances[f"y{k}_real"], admittances[f"y{k}_imag"])
+                                                       for k in range(len(FILTER_FREQUENCIES))])
+    except KeyError as error:
+        raise measure.MeasureError(f"{folder} logs no {error.args[0]}") from None
+    runs = logged_dtc_runs(Path(dtc_folder or folder))
+    return model_report(runs, table, up, down, filter_rc)
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m grainclk.model_bench",
+                                     description="Model figures of the loop at the corner that signoff sets.")
+    parser.add_argument("--from-logs", metavar="FOLDER",
+                        help="run no simulation and take the block figures from this run folder's logs")
+    parser.add_argument("--dtc-logs", metavar="FOLDER", help="with --from-logs, the DTC delays from this folder")
+    parser.add_argument("--dtc-from-op", action="store_true",
+                        help="read each DTC code from its own operating point (benches/dtc_codes_op.sp), a trial form")
+    args = parser.parse_args(list(argv))
+    if args.from_logs:
+        return report_from_logs(args.from_logs, args.dtc_logs)
+    if args.dtc_logs:
+        parser.error("--dtc-logs needs --from-logs")
+
+    corner = Corner.from_environment()
+
+    # The two DTC runs take most of the time, so they run side by side.
+    dtc_codes, deck = (DTC_OP_CODES, dtc_op_deck) if args.dtc_from_op else (DTC_INL_CODES, dtc_codes_deck)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        inl_jobs = [pool.submit(dtc_inl_run, corner, codes, f"model_dtc_codes{index}", deck)
+                    for index, codes in enumerate(dtc_codes, 1)]
+        band_job = pool.submit(bands_measured, corner)
+        pump_job = pool.submit(pump_currents, corner)
+        filter_job = pool.submit(filter_measured, corner)
+        runs = [(codes, job.result()) for codes, job in zip(dtc_codes, inl_jobs)]
+        table = band_job.result()
+        up, down = pump_job.result()
+        filter_rc = filter_job.result()
+
+    return model_report(runs, table, up, down, filter_rc, corner)
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

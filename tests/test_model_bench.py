@@ -229,6 +229,17 @@ def test_dtc_table_checks_code_zero_and_keeps_first_readings():
         model_bench.dtc_table([(second[1:], two[1:])])
 
 
+def test_dtc_op_codes_read_every_code_once():
+    fine, taps = model_bench.DTC_OP_CODES
+    assert fine == [(0, code) for code in range(64)]
+    assert taps == [(tap, 0) for tap in range(32)]
+    delays = dtc_delays(*straight())
+    table, history = model_bench.dtc_table([(fine, [delays[code] for code in fine]),
+                                            (taps, [delays[code] for code in taps])])
+    assert table == pytest.approx(delays)
+    assert history == 0
+
+
 def test_alternating_taps_raise_the_spur():
     table = model.nominal_band_table()
     options = model_bench.loop_options(model.PUMP_UNIT, NOMINAL_FILTER)
@@ -288,7 +299,7 @@ def bench(tmp_path, monkeypatch):
     corner = Corner(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, tmp_path / "run")
     points, frequencies = flat_table()
     monkeypatch.setattr(model_bench.Corner, "from_environment", classmethod(lambda cls: corner))
-    monkeypatch.setattr(model_bench, "dtc_inl_run", lambda corner, codes, name: short_line_delays(codes))
+    monkeypatch.setattr(model_bench, "dtc_inl_run", lambda corner, codes, name, deck: short_line_delays(codes))
     monkeypatch.setattr(model_bench, "bands_measured", lambda corner: model_bench.band_table(points, frequencies))
     monkeypatch.setattr(model_bench, "pump_currents", lambda corner: (96e-6, 94e-6))
     monkeypatch.setattr(model_bench, "filter_measured", lambda corner: NOMINAL_FILTER)
@@ -404,3 +415,95 @@ def test_dtc_codes_deck_presents_each_code_the_period_before_it_is_read():
         for slot in range(2, slots + 1):
             assert f"{20 * (8 + slot) + 2.75:g}n {{vdd*bit({param}{slot},{weight})}}" in source
         assert f"{param}{slots + 1}," not in source
+
+
+def test_dtc_op_deck_sets_only_control_vectors(corner):
+    codes = model_bench.DTC_OP_CODES[1]
+    lines = model_bench.dtc_op_deck(corner, codes).splitlines()
+    assert lines[4] == f".csparam codes={len(codes)}"
+    assert lines[5:5 + len(codes)] == [f".csparam tap{k}={tap} fine{k}={fine}" for k, (tap, fine) in enumerate(codes, 1)]
+    assert lines[5 + len(codes):-1] == bench_body(model_bench.DTC_OP_DECK)
+    with pytest.raises(ValueError):
+        model_bench.dtc_op_deck(corner, [])
+
+
+def test_dtc_op_deck_reads_each_code_from_its_own_operating_point():
+    text = model_bench.DTC_OP_DECK.read_text()
+    loop = text[text.index("while k <= codes"):text.index(".endc")]
+    # One transient a code, from the operating point (no uic), stopped once out
+    # has crossed half the supply after the single rising input edge.
+    assert re.search(r"^\s*tran \S+ \S+ 0 \S+$", loop, re.M)
+    assert "uic" not in text
+    assert "stop when v(out) > $&half" in loop
+    assert "meas tran d$slot trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1" in loop
+    assert "pulse(0 {vdd} 0.5n 30p 30p 100n 200n)" in text
+    # Every code pin is a source that the loop sets from the code's bits.
+    for name in [*(f"c{b}" for b in range(5)), *(f"f{b}" for b in range(6))]:
+        assert re.search(rf"^v{name} {name} 0 0$", text, re.M)
+    assert "while b < 5" in loop and "alter vc$&b dc = $&level" in loop
+    assert "while b < 6" in loop and "alter vf$&b dc = $&level" in loop
+    # The DTC starts idle, as in the periodic deck.
+    for line in (line for line in model_bench.DTC_CODES_DECK.read_text().splitlines() if line.startswith(".ic")):
+        assert line in text
+
+
+def test_logged_dtc_runs_read_both_deck_forms(tmp_path, corner):
+    periodic = tmp_path / "periodic"
+    periodic.mkdir()
+    for index, (codes, op_codes) in enumerate(zip(model_bench.DTC_INL_CODES, model_bench.DTC_OP_CODES), 1):
+        (periodic / f"model_dtc_codes{index}.sp").write_text(model_bench.dtc_codes_deck(corner, codes))
+        (periodic / f"model_dtc_codes{index}.log").write_text(
+            "\n".join(f"d{k}                  =  {1e-9 + k * 1e-12:e} targ=  1e-07" for k in range(1, len(codes) + 1)))
+        (corner.workdir / f"model_dtc_codes{index}.sp").write_text(model_bench.dtc_op_deck(corner, op_codes))
+        (corner.workdir / f"model_dtc_codes{index}.log").write_text(
+            "\n".join(f"d{k} = {2e-9 + k * 1e-12:e}" for k in range(1, len(op_codes) + 1)))
+
+    periodic_runs = model_bench.logged_dtc_runs(periodic)
+    assert [codes for codes, _ in periodic_runs] == list(model_bench.DTC_INL_CODES)
+    assert periodic_runs[1][1][-1] == pytest.approx(1e-9 + 33e-12)
+    op_runs = model_bench.logged_dtc_runs(corner.workdir)
+    assert [codes for codes, _ in op_runs] == list(model_bench.DTC_OP_CODES)
+    assert op_runs[0][1][63] == pytest.approx(2e-9 + 64e-12)
+
+
+def test_model_from_logs_needs_no_simulation(tmp_path, corner, capsys):
+    """--from-logs refits the model from a run folder's logs, the DTC's from another."""
+    points, frequencies = flat_table()
+    folder = tmp_path / "logs"
+    folder.mkdir()
+    (folder / "model_bands.log").write_text("\n".join(
+        f"f_b{band:02d}_v{round(vctrl * 1000):04d}_mhz = {frequency / 1e6:.9g}"
+        for (band, vctrl), frequency in zip(points, frequencies)))
+    (folder / "model_pump.log").write_text("pump_up = 9.6e-05\npump_down = 9.4e-05\n")
+    (folder / "model_filter.log").write_text("\n".join(
+        f"y{k}_{part} = {getattr(admittance(frequency, *NOMINAL_FILTER), part):.12g}"
+        for k, frequency in enumerate(model_bench.FILTER_FREQUENCIES) for part in ("real", "imag")))
+    for index, codes in enumerate(model_bench.DTC_OP_CODES, 1):
+        (corner.workdir / f"model_dtc_codes{index}.sp").write_text(model_bench.dtc_op_deck(corner, codes))
+        (corner.workdir / f"model_dtc_codes{index}.log").write_text(
+            "\n".join(f"d{k} = {delay:.12e}" for k, delay in enumerate(short_line_delays(codes), 1)))
+
+    assert model_bench.main(["--from-logs", str(folder), "--dtc-logs", str(corner.workdir)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["dtc_coarse_step_ps"] == pytest.approx(50.0)
+    assert figures["filter_r_kohm"] == pytest.approx(NOMINAL_FILTER[0] / 1e3, rel=1e-3)
+    assert "spur_dbc" in figures
+    assert "jitter_ps" not in figures and "dtc_history_ps" not in figures
+    with pytest.raises(SystemExit):
+        model_bench.main(["--dtc-logs", str(corner.workdir)])
+
+
+def test_bench_reads_the_operating_point_form_on_request(bench, capsys):
+    used = []
+
+    def run(corner, codes, name, deck):
+        used.append((name, codes, deck))
+        return short_line_delays(codes)
+
+    bench.setattr(model_bench, "dtc_inl_run", run)
+    assert model_bench.main(["--dtc-from-op"]) == 0
+    assert sorted(used, key=lambda job: job[0]) == [
+        (f"model_dtc_codes{index}", codes, model_bench.dtc_op_deck)
+        for index, codes in enumerate(model_bench.DTC_OP_CODES, 1)]
+    figures = printed(capsys.readouterr().out)
+    assert "dtc_history_ps" not in figures and "spur_dbc" in figures

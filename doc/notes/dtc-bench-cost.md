@@ -139,3 +139,64 @@ tt on an idle machine. Each period costs about 35 CPU-seconds on the extracted
 netlist, against about 15 on the schematic, so the bench, which must keep
 every code and case, runs at about three times its line of 20 there. The
 layout key is therefore not given yet (doc/notes/dtc-layout.md).
+
+## Model bench, DTC codes from the operating point
+
+The model bench reads the delay of every tap at fine 0 and every fine code at tap 0 from two periodic walks of benches/dtc_codes.sp, each code one 20 ns period after ten periods of warm-up. In the clean-clone CI run the two walks took 21 and 29 minutes side by side at ss_125C_1v71, about 50 of the bench's CPU-minutes, against a line of 12 core-minutes a corner. We tried reading each code from its own operating point instead, with benches/dtc_codes_op.sp (run by `python3 -m grainclk.model_bench --dtc-from-op`). Each of the 96 codes gets one transient that starts at the operating point with the code loaded and the DTC idle, applies one rising input edge and stops once out has crossed half the supply. It has no falling edge and no warm-up, and it keeps reltol 1e-4 and trtol 2.
+
+The form does not stand, because its tables differ from the periodic ones by more than the bench's rule allows. spur_dbc moved by 1.49 dB at ss and 1.68 dB at ff, more than a tenth of its margin to frac_spur at both (0.01 dB at tt), and the INL by up to 2.2 ps (below, and the spur comparison in doc/notes/dtc-layout.md, section INL tap by tap in the model bench). The bench therefore still runs the periodic walk.
+
+### Cost
+
+Every run is on the extracted DTC (build/extracted/dtc_merged.spice of the committed layout, the same netlist as the CI run's), one ngspice thread a run and two runs side by side, with four to seven other runs on the machine.
+
+| Run | Corner | Codes | Wall | CPU |
+|---|---|---|---|---|
+| build/mc-op-tt, DTC part alone | tt_27C_1v80 | 98 | 7.1 min | 12.7 min |
+| build/mc-op-ss, DTC part alone | ss_125C_1v71 | 98 | 6.5 min | 10.5 min |
+| build/mc-op-ff, DTC part alone | ff_m40C_1v89 | 96 | 7.4 min | 13.1 min |
+| build/signoff/mc-tt, whole bench (`signoff sim`) | tt_27C_1v80 | 96 | 8.7 min | 16.7 min |
+| CI run, the periodic walk | ss_125C_1v71 | 98 read, 118 periods | 29 min | about 50 min |
+
+The DTC parts alone ran through build/scratch/ci_codes.py with the CI run's header and cells. The tt and ss runs still read code 0 again at the end of each list, and it read the same to the last printed digit. The operating point converged at every corner, ff_m40C_1v89 included. build/signoff/mc-tt ran from the work tree with the bench reading the operating-point form by default, the path that `--dtc-from-op` now selects, and gave the same delays as build/mc-op-tt. In it the two DTC runs took 6.0 and 4.4 minutes of wall time, about 10.4 CPU-minutes, so the rest of the bench (band table, pump, filter and noise decks) costs about 6.3 CPU-minutes at tt.
+
+One code costs 4.0 s at tap 0 (1.5 s for the operating point and 2.5 s for 231 accepted time points), 6.6 s at tap 16 and 12.1 s at tap 31 (build/scratch/cost1, ngspice's own times at tt). Without the stop the same transient at tap 0 ran 20 ns and cost 18.8 s of analysis for the same delay, because the edge goes on along the whole line. Every stop leaves `doAnalyses: Too many iterations without convergence` and `tran simulation interrupted` in the log. Without the stop, taps 0, 16 and 31 read the same delays to the last digit, so the message only reports the pause. Letting Newton try the operating point before gmin stepping (no `noopiter`) gave the same delays and saved no clear time under the machine's load.
+
+Even if the form stood, the bench would cost 16.7 CPU-minutes at tt against its line of 12. The DTC part would have to fit in about 5.7 of them, which is about 3.6 CPU-seconds a code.
+
+### Why the delays differ
+
+Scratch decks on the CI run's netlist start from the operating point and run two or twelve input periods at 50 MHz (build/scratch/hist). All delays are in ps, from in to out at half the supply.
+
+| Run | Corner | Code in period 1, then | First edge | Second edge | Periodic walk (CI) | vbp before edge 1, 2 |
+|---|---|---|---|---|---|---|
+| h2 | tt | fine 16, 16 | 3,179.00 | 3,163.59 | 3,163.77 | 597.09, 595.21 mV |
+| h1 | tt | fine 15, 16 | | 3,163.10 | | 597.09, 594.97 mV |
+| d1 | tt | fine 15, 15 | 3,175.67 | 3,160.72 | 3,162.13 | 597.09, 595.20 mV |
+| s2 | ss | tap 14, 14 | 6,222.45 | 6,205.78 | 6,207.09 | 647.29, 645.25 mV |
+| s1 | ss | tap 13, 14 | | 6,204.13 | | 647.29, 645.16 mV |
+
+Held at one code for twelve periods, the delay and the bias nodes move as follows (h8 at tt, fine 0 at tap 0, and s3 at ss, tap 14):
+
+| Period | 1 | 2 | 3 | 5 | 8 | 12 |
+|---|---|---|---|---|---|---|
+| tt delay | 3,121.87 | 3,107.16 | 3,107.46 | 3,108.44 | 3,109.17 | 3,108.59 |
+| tt vbp (mV) | 597.09 | 595.19 | 595.12 | 595.26 | 595.33 | 595.36 |
+| tt ib_dtc (mV) | 840.69 | 840.51 | 840.40 | 840.29 | 840.23 | 840.22 |
+| ss delay | 6,222.45 | 6,205.78 | 6,203.98 | 6,206.04 | 6,207.83 | 6,208.76 |
+| ss vbp (mV) | 647.29 | 645.25 | 645.01 | 645.14 | 645.29 | 645.35 |
+| ss ib_dtc (mV) | 820.12 | 819.92 | 819.78 | 819.61 | 819.50 | 819.46 |
+
+Three things separate the first edge from the periodic one.
+
+- Bias settling. The fine source's kick on every edge pulls vbp about 2 mV below its operating point, and the 1.8 pF on vbp does not recover it within a period. The first edge after the operating point is therefore 7 to 19 ps late (13 to 16 ps at tap 0). With vbp held 1.9 mV low for the operating point (d2, fine 16 at tt), it had relaxed halfway back by the input edge, and the first edge came 8.1 ps earlier, so vbp carries this shift.
+- A slower drift. Over the next ten periods vbp recovers by about 0.3 mV and ib_dtc, which starves every tap, falls by 0.5 to 0.7 mV, so the delay creeps up again by 1.4 ps (tt) to 4.8 ps (ss). The weaker tap current fits the 0.13% by which the first edge's coarse step is smaller than the periodic one.
+- Code history. Loading 16 after 15 instead of after 16 moved the next edge by −0.5 ps at tt, and tap 14 after tap 13 instead of after 14 by −1.6 ps at ss. In the walk every code follows its lower neighbour, so this is part of its tables. At ss the taps that come after a change of s0 from high to low and of s1 from low to high (taps 2, 6, 10 and so on) have 0.7 to 1.8 ps less INL in the walk than from the operating point.
+
+Neither the shift from the first edge nor the history is the same from one code to the next (fine 15 and 16 at tt moved by 14.95 and 15.41 ps within one period), so neither drops out of the INL. The vbp value one period after the edge was the same at fine 15 and 16 within 0.01 mV, so the code-to-code part does not come through vbp. Which node carries it was not found.
+
+### What is left
+
+- The periodic walk stays, at about 50 CPU-minutes at ss, four times the line. A form that reproduces the periodic state needs several periods a code (the delay was still moving by about 1 ps after eight periods), which costs more than the walk.
+- The loop changes the code every reference period by the fractional step, so its history is neither the walk's (one step up) nor none. Neither table holds the loop's own history term.
+- Not run: the whole bench with the operating-point form at ss and ff, and the diagnostic decks at ff.

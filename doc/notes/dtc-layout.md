@@ -492,3 +492,32 @@ traced. The tables now read each code one step after its neighbour, as the
 delay bench does, and dtc_history_ps reports the size of the effect. In the loop
 the fine code jumps every reference period, so this part of the DTC's error is
 not in the model's tables, and the spur does not include it.
+
+### Operating-point form against the periodic walk
+
+We compared the tables of the CI run's periodic walk with those of benches/dtc_codes_op.sp, which reads each code from its own operating point (doc/notes/dtc-bench-cost.md, section Model bench, DTC codes from the operating point). Both are on the same extracted netlist at the same corner. The new delays are from build/mc-op-tt, build/mc-op-ss and build/mc-op-ff, and the spur of each table is taken with `python3 -m grainclk.model_bench --from-logs CI_FOLDER --dtc-logs RUN_FOLDER`, which refits the model from the CI run's band, pump and filter logs with the DTC delays of either run. With the CI run's own DTC logs it gives the CI run's spur to the last digit.
+
+| Figure | tt, periodic | tt, operating point | ss, periodic | ss, operating point |
+|---|---|---|---|---|
+| delay at code 0 | 3,108.70 ps | 3,121.87 ps | 4,073.44 ps | 4,089.87 ps |
+| shift along the fine codes | | 12.40 to 16.11 ps | | 16.30 to 19.30 ps |
+| shift along the taps | | 7.21 to 13.95 ps | | 9.56 to 17.27 ps |
+| fine end-point step | 3.3767 ps | 3.3897 ps (+0.39%) | 5.4232 ps | 5.4472 ps (+0.44%) |
+| coarse end-point step | 124.564 ps | 124.402 ps (−0.13%) | 152.493 ps | 152.285 ps (−0.14%) |
+| largest change of fine INL (end-point line) | | 2.21 ps (code 56), rms 0.67 ps | | 2.05 ps (code 24), rms 0.73 ps |
+| largest change of coarse INL (end-point line) | | 1.27 ps (tap 29), rms 0.62 ps | | 1.83 ps (tap 14), rms 0.86 ps |
+| dtc_fine_inl_ps | 3.47 | 2.70 | 3.79 | 4.10 |
+| dtc_coarse_inl_ps | 3.67 | 3.68 | 4.87 | 4.88 |
+| dtc_fine_dnl_ps | 2.39 | 1.15 | 2.41 | 1.09 |
+| dtc_fine_step_min_ps | 1.13 | 2.24 | 3.02 | 4.36 |
+| spur_dbc | −44.13 (N = 17, F = 0x9000) | −44.15 (N = 19, F = 0xFD71) | −39.90 (N = 18, F = 0x7000) | −41.39 (N = 18, F = 0x7000) |
+| change of spur_dbc | | −0.01 dB | | −1.49 dB |
+| a tenth of the margin to frac_spur (−35 dBc) | 0.91 dB | | 0.49 dB | |
+
+At ff_m40C_1v89 (build/mc-op-ff) the first edge came 2.71 to 10.89 ps late, the fine end-point step moved by −0.23% and the coarse one by −0.17%, and the INL changed by up to 1.74 ps (fine, code 30) and 1.98 ps (coarse, tap 27). dtc_fine_dnl_ps went from 1.70 to 0.88 and dtc_fine_step_min_ps from 0.34 to 1.23. spur_dbc went from −47.80 dBc (N = 18, F = 0x3000) to −46.12 dBc (N = 17, F = 0x3000), a change of +1.68 dB against a tenth of the margin of 1.28 dB. There the fine table makes the difference (−45.86 dBc with the fine table from the operating point and the periodic coarse table).
+
+At tt the spur moves by 0.01 dB, but at ss by 1.49 dB, three times the tenth of its margin, and at ff by 1.68 dB. At ss the move would carry frac_spur_stretch (−40 dBc) from a miss to a pass. The INL moves by up to 2.2 ps, not well under a ps. The form therefore does not stand, and the bench keeps the periodic walk.
+
+At ss the coarse table makes the difference. With the periodic fine table and the coarse table from the operating point the spur is −41.39 dBc, and with the fine table from the operating point and the periodic coarse table −39.37 dBc (build/scratch/decompose.py). The coarse INL of the walk is 0.7 to 1.8 ps lower at the taps reached by s0 falling and s1 rising (2, 6, 10 and so on), which the walk's history gives and the operating point does not. In the fine table the walk's low readings lie where several bits change (such as codes 16, 24, 40, 48 and 56). At tt one period at the code moved fine 15 by 14.95 ps and fine 16 by 15.41 ps from the operating point. The walk read 16 within 0.2 ps of its one-period delay but 15 1.4 ps later than its own, so the small step into 16 comes from the bias state and the history together.
+
+Neither table has the loop's own history, in which the code moves by the fractional step every reference period. Both the periodic bias state and the history move single codes by 1 to 2.5 ps, which is the size of the INL that sets the spur at ss.
