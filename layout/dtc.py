@@ -81,7 +81,7 @@ CONTROL_TRACKS = track_table([
 # The mux inputs lie between s and sb, away from y. Beside y, the unselected input,
 # which switches a tap after the selected one, sped up y and made even taps early.
 MUX_TRACKS = track_table(["y", "s", "in0 in1", "sb", "out"])
-UNIT_TRACKS = track_table(["g0", "g1", "g2", "g3", "g4", "g5", "m"])
+UNIT_TRACKS = track_table(["g0", "g1", "g2", "g3", "g4", "g5"])
 
 
 # SCHEMATIC DEVICES
@@ -337,18 +337,60 @@ def label(cell, name, x, y, metal):
 
 
 # FINE UNIT
+# The plate of an open unit floats and keeps every kick until the ramp, so no
+# gate line may pass it. The gate lines run under the switch, the plate rises
+# from the drain straight into its MIM, and every unit draws the same gate strip
+# across all six lines, with its via1 on its own line only.
+class Unit:
+    rail_bottom = 400
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.height = 8000
+
+    def track_y(self, net):
+        return 1000 + TRACK_PITCH * UNIT_TRACKS[net]
+
+
 def unit_cell(bit):
-    device = {"name": "sw", "type": "n", "d": "m", "g": f"g{bit}", "s": "vssa", "w": 1000, "l": 150}
-    gates = [f"g{k}" for k in range(6)]
-    row = Row(f"unit_f{bit}", [device], wmax_n=1000, wmax_p=0, tracks=UNIT_TRACKS, full=gates,
-              exits={"m": [1300]}, width=2600)
+    row = Unit(f"unit_f{bit}")
     cell = row.cell
-    y_m = row.track_y("m")
-    # Plate tab down to the switch track, with the via beside the capacitor.
+    tie(cell, 0, 2600, row.rail_bottom, "p")
+    for k in range(6):
+        y = row.track_y(f"g{k}")
+        box(cell, "met2", 0, y - 150, 2600, y + 150)
+
+    # SWITCH
+    d_low, d_high = 4500, 5500
+    bar = d_low - 365
+    box(cell, "diff", 350, d_low, 1080, d_high)
+    box(cell, "nsdm", 0, bar - 265, 2600, d_high + 200)
+    box(cell, "poly", 640, bar - 165, 790, d_high + 130)
+    box(cell, "poly", 640, bar - 165, 1560, bar + 165)
+    poly_contact(cell, 1395, bar)
+    square(cell, "mcon", 1395, bar, 85)
+    rows = contact_rows(d_low, d_high)
+    for x in (495, 935):
+        for y in rows:
+            square(cell, "licon", x, y, 85)
+        box(cell, "li", x - 85, rows[0] - 165, x + 85, rows[-1] + 165)
+
+    # Source down to the rail and gate strip, both across the gate lines.
+    square(cell, "mcon", 495, rows[0], 85)
+    box(cell, "met1", 365, row.rail_bottom - 160, 625, rows[0] + 160)
+    box(cell, "met1", 1265, row.track_y("g0") - 160, 1525, bar + 160)
+    square(cell, "via1", 1395, row.track_y(f"g{bit}"), 75)
+
+    # PLATE
+    y_plate = 5900
+    square(cell, "mcon", 935, rows[-1], 85)
+    box(cell, "met1", 805, rows[-1] - 160, 1065, y_plate + 160)
+    square(cell, "via1", 935, y_plate, 75)
+    box(cell, "met2", 735, y_plate - 150, 1500, y_plate + 150)
+    square(cell, "via2", 1300, y_plate, 100)
+    box(cell, "met3", 1100, y_plate - 200, 1500, 6560)
     box(cell, "capm", 800, 6700, 1800, 7700)
     box(cell, "met3", 660, 6560, 1940, 7840)
-    box(cell, "met3", 1100, y_m - 200, 1500, 6560)
-    square(cell, "via2", 1300, y_m, 100)
     square(cell, "via3", 1300, 7200, 100)
     box(cell, "met4", 0, 7000, 2600, 7400)
     row.height = 8000
@@ -595,11 +637,31 @@ def main(out):
     box(top, "met1", x_spine - 200, ya + unit.rail_bottom - 240, x_spine + 200,
         ya + 6 * unit_h + unit.rail_bottom + 240)
     box(top, "met4", x_fine - 300, ya + 7000, x_fine + 300, ya + 6 * unit_h + 7400)
+
+    # The gate risers cross the control row's upper tracks on met4 over a vdda
+    # plane on met3. On met3 they crossed vbp, which xcbp holds until the next
+    # ramp, and a change of g0 to g4 moved the next fine delay by up to 3 ps.
+    y_hop = control.track_y("g5") + 600
+    y_over = control.height + 400
     for k in range(6):
         y_top = ya + 6 * unit_h + unit.track_y(f"g{k}")
         y_bottom = control.track_y(f"g{k}")
         via2_at(top, x_gate[k], y_bottom)
-        riser(top, x_gate[k], y_bottom, y_top)
+        riser(top, x_gate[k], y_bottom, y_hop)
+        via3_at(top, x_gate[k], y_hop)
+        box(top, "met4", x_gate[k] - 200, y_hop - 200, x_gate[k] + 200, y_over + 200)
+        via3_at(top, x_gate[k], y_over)
+        riser(top, x_gate[k], y_over, y_top)
+    box(top, "met3", x_gate[0] - 100, y_hop + 600, x_gate[5] + 500, control.rail_top + 200)
+    for k in range(5):
+        rail_stack(top, (x_gate[k] + x_gate[k + 1]) // 2, control.rail_top)
+
+    # On met4, g0 passed the ib_dtc riser above the vssa strip between them, so
+    # a strip on met4 over it shields the hop as well.
+    x_strip = (x_ib + x_gate[0]) // 2
+    box(top, "met4", x_strip - 200, y_hop - 200, x_strip + 200, y_over + 200)
+    via3_at(top, x_strip, y_hop)
+    via3_at(top, x_strip, y_over)
     via2_at(top, x_fine, control.track_y("fine"))
     riser(top, x_fine, control.track_y("fine"), ya + 7200)
     via3_at(top, x_fine, ya + 7200)

@@ -33,7 +33,10 @@ xmaip armed armedb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmain armed armedb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * FINE STAGE
-xmfs fs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 nf=1 $ about 1.3 mA while the ramp runs, sets the 3 ps fine step
+* The drawn plates now carry about half the wiring they had in the first layout,
+* so an open unit loads fine less and the step grew by 21%. The source is 20%
+* wider to bring it back.
+xmfs fs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1 $ sets the fine step, about 3.6 ps at tt
 xmfp fine xb fs vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ series switch, well below its own limit at ss
 xmfn fine xb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ clears about 0.6 pF on the falling input
 * The fixed load slows the ramp at every code, so the detector sees a slope that

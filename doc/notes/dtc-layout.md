@@ -19,11 +19,11 @@ A zone 14 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 to
 | tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 10 devices |
 | mux | 10.89 × 8.6 | 31 | dtc_mux, 6 devices |
 | unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
-| control | 207.0 × 25.5 | 1 | every other device of dtc but the MIMs |
+| control | 212.2 × 25.5 | 1 | every other device of dtc but the MIMs |
 
 ### Row cells
 
-The mux, the fine units and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row the fine ramp's track lies between vbp and g1, which do not switch while the ramp runs. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
+The mux and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row the fine ramp's track lies between vbp and g1, which do not switch while the ramp runs. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 30 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
 
 ### Tap cell
 
@@ -44,7 +44,7 @@ The taps abut, and a tap's out meets the next tap's in at the cell edge, so ever
 
 ### Fine array
 
-The 63 units form a 7 × 9 common-centroid array. f0 sits in the centre and every other bit is placed in pairs mirrored through the centre, with the pairs dealt out by the trailing zeros of their index, so each bit spreads over the whole array. The unit pitch is 2.6 µm because bottom plates must lie 1.2 µm apart (capm.2b). Each unit's plate drops to its own switch inside the unit, and each array row carries g0 to g5 on met2 to the risers from the latches. The top plates (fine) are joined by one met4 strip a row and a met4 spine on the left, fed from the fine stage on met3.
+The 63 units form a 7 × 9 common-centroid array. f0 sits in the centre and every other bit is placed in pairs mirrored through the centre, with the pairs dealt out by the trailing zeros of their index, so each bit spreads over the whole array. The unit pitch is 2.6 µm because bottom plates must lie 1.2 µm apart (capm.2b). Each unit carries g0 to g5 on met2 along its bottom, under its switch, and its plate rises from the switch straight into its MIM (see Fine array on the extracted netlist). The gate lines reach the array on met3 risers, which cross the control row on met4. The top plates (fine) are joined by one met4 strip a row and a met4 spine on the left, fed from the fine stage on met3.
 
 xcbase (14 × 14 µm) sits beside the array. Its bottom plate is vssa and reaches up to the tap line's vssa rail, and it also takes the array's vssa spine. xcbp (30 × 30 µm) stands on the control row's vdda rail, and vbp reaches its top plate on met4.
 
@@ -231,3 +231,71 @@ minutes in CI, and an estimate from these costs puts the whole run with the
 extracted DTC past 120 minutes. Every input edge and its falling edge run all
 33 taps at every code, so every period of a delay deck costs about the same
 (doc/notes/dtc-bench-cost.md).
+
+## Fine array on the extracted netlist
+
+The CI run of signoff/dtc.toml before this change read fine steps of −4.6 to 10.4 ps at tt_27C_1v80 against a mean of 3.6 ps (−0.8 to 8.3 ps at ff_m40C_1v89, −0.6 to 9.0 ps at ss_125C_1v71), while the schematic had given 0.96 to 5.44 ps. We looked for the cause in scratch copies of benches/delay_fine.sp on the extracted netlist at tt_27C_1v80 (decks under build/scratch, not kept). They measure every period twice, from in to t0 (the fine stage) and from in to out, so the line's share (t0 to out) is read apart. One deck counts the code from 0 to 63 as the bench does. The other visits 1, 8, 16, 31, 32, 47, 48, 62 and 63 from several previous codes and holds some of them for two or three periods, and it saves vbp and one plate of each bit.
+
+### What was seen
+
+- The line's share moved from period to period with the coarse code fixed, by 9.7 ps at the bench's default trtol (3521.0 to 3530.7 ps, build/signoff/scr-all-tt-0) and by 0.9 ps at trtol 1 (3512.7 to 3513.6 ps over 45 periods, build/signoff/scr-hist-t1-tt). In the count from 0 to 63 the line alone gave steps of −6.5 to 8.7 ps, so most of the CI figure came from the time step, not from the cell. The bench's own deck rerun with trtol 1 on the same netlist gave steps of 1.44 to 5.83 ps (mean 3.58 ps, build/scratch/bench-t1-tt-old), with the largest errors at 16 and 17, 32 and 33, and 48 and 49 (−2.1 and +2.3 ps at 32 and 33).
+- The fine stage read one code up to 3.5 ps apart, depending on the code before it (code 32 read six times, 1604.9 to 1608.4 ps at trtol 1). It was early after a change that cleared g0 to g4, and the steps into 16, 32 and 48 came out between −1.2 and 0.3 ps.
+- vbp at the next rising input followed the last change of the code. It sat 0.34 mV low after the change from 63 to 32 and 0.35 mV high after 32 to 63, against 600.70 mV with 32 held, and a held code read about 8 ps later for each mV of vbp.
+- The plate of an open unit sat between −60 and −264 mV before the ramp, depending on which gate lines had changed since its switch opened. Every plate of f0 to f4 moved by about 85 mV on each change of g5. With the gate lines' capacitors to vbp deleted (see Cause), code 31 read 2.4 ps later when the 32 plates of f5 sat 250 mV lower.
+
+All figures in this list are from the extracted layout before this change.
+
+### Cause
+
+The gate lines change in the load window, and two kinds of node keep the charge that they take until the next ramp:
+
+- vbp. Each gate riser ran on met3 across the control row's vbp track, which starts at the bias devices left of the risers (0.14 to 0.22 fF a line, 0.85 fF from g0 to g4 together). xcbp holds vbp, so a change of several lines in one direction was still there at the next ramp. With the twelve capacitors from g0 to g5 to vbp and ib_dtc (1.17 fF) deleted from a copy of the extracted netlist, every repeated code read within 0.9 ps and the steps into 16, 32 and 48 became 3.4, 2.9 and 3.3 ps (trtol 1, build/scratch/trial-bias).
+- The plates of open units, which float. In the old unit the plate rose on met1 across all six gate tracks to a track beside g5 (0.22 fF to g5 on every plate), and the gate strip ran beside the plate for a length that grew with the bit (0.20 fF to the unit's own line at f0, 0.53 fF at f5). Deleting only the plates' capacitors to other gate lines and to other plates (28.9 fF, build/scratch/trial-plates) left the error from vbp in place, so the plates alone do not explain the uneven steps, but they made each code depend on its history by up to 2.4 ps.
+
+### Fix
+
+- The unit is drawn without the row cell. g0 to g5 run on met2 along its bottom, above the vssa rail, and the switch sits above them. Its source strip drops to the rail across the gate lines, and its gate strip runs on met1 across all six lines with via1 only on its own line, so every unit has the same strip. The plate leaves the drain on via1 and via2 and rises on met3 straight into its MIM, so no gate line passes a plate. The unit keeps its 2.6 × 8.0 µm.
+- The gate risers leave the control row on met3 and cross its upper tracks on met4, between a hop 0.6 µm above the g5 track and one above the row, over a vdda plane on met3 tied to the row's vdda rail. A met4 strip over the vssa strip between ib_dtc and g0 shields the hop from the ib_dtc riser, which the hop alone had brought from 0.13 to 0.19 fF.
+- With less wire on the plates an open unit loads fine less, and the step grew by 21% (mean 4.30 ps at tt, span 270.6 ps at trtol 1, build/signoff/scr-all-t1-tt-1). xmfs went from 100 to 120 µm (30 fingers of 4 µm), which brought the mean step back to 3.6 ps. The control row grew to 212.2 µm.
+
+| Extracted wiring (fF) | Before | After |
+|---|---|---|
+| Plate of one unit, total | 1.57 to 1.71 | 0.80 to 0.85 |
+| Plate to its own gate line | 0.20 to 0.57 | 0.03 to 0.10 |
+| Plate to any other gate line, largest | 0.23 | 0.07 |
+| Plate to other plates | 0.12 to 0.28 | 0.12 to 0.24 |
+| g0, g1, g2, g3, g4, g5 to vbp | 0.15, 0.14, 0.17, 0.22, 0.17, 0.14 | 0.11, 0.07, 0.02, 0.04, 0.04, 0.07 |
+| g0 to ib_dtc | 0.13 | 0.13 |
+| g5 to fine | 2.28 | 1.68 |
+
+Before is the extraction behind build/signoff/scr-all-tt-0, after the one of build/signoff/fine-3. The g0 line still takes 0.11 fF from vbp where its track and the foot of its riser pass the drain strip of xmbf in the control row. After the change an open plate sits at −70 to −115 mV whatever the history (build/signoff/scr-all-t1-tt-1), and vbp at the rising input stays within 0.2 mV over the count.
+
+### Attempts
+
+DRC (Magic and KLayout) was clean and LVS matched in every attempt. The planted fault tests/faults/dtc_layout_open_unit.patch still applies to the new unit, and LVS of a patched copy of attempt 1 failed with 393 nets in the layout against 391 in the schematic (build/signoff/fine-fault).
+
+| Attempt | Change | Checks | Fine deck at tt_27C_1v80 |
+|---|---|---|---|
+| 1 | unit redrawn, risers across the control row on met4 | fine-1 | bench: 0.20 to 9.98 ps, mean 4.35 ps, span 274.2 ps (fine-tt-1); trtol 1: 3.30 to 5.30 ps, mean 4.30 ps (scr-all-t1-tt-1) |
+| 2 | xmfs 120 µm | fine-2 | stopped for attempt 3 |
+| 3 | met4 strip between the ib_dtc riser and the hop | fine-3 | see below |
+
+Run folders are under build/signoff. "bench" is benches/delay_fine.sp through `signoff sim` as committed, at the default trtol. "trtol 1" is the same count with trtol 1, either the scratch deck or the bench's own deck rerun by hand with only that option changed.
+
+| Corner | Deck | Largest step (ps) | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Run |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | trtol 1, before this change | 5.83 | 1.44 | 3.58 | 225.2 | build/scratch/bench-t1-tt-old |
+| tt_27C_1v80 | bench | 10.37 | −4.24 | 3.60 | 226.8 | fine-tt-3 |
+| tt_27C_1v80 | trtol 1 | 4.30 | 2.30 | 3.57 | 224.6 | scr-all-t1-tt-3 |
+| ff_m40C_1v89 | bench | 7.24 | −2.79 | 2.79 | 175.6 | fine-ff-3 |
+| ff_m40C_1v89 | trtol 1 | 3.61 | 1.89 | 2.78 | 175.4 | build/scratch/bench-t1-ff-3 |
+| ss_125C_1v71 | bench | 9.45 | −0.18 | 4.52 | 284.6 | fine-ss-3 |
+| ss_125C_1v71 | trtol 1 | 5.29 | 3.11 | 4.52 | 284.8 | build/scratch/bench-t1-ss-3 |
+
+All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners.
+
+### Open points
+
+- At the bench's default trtol the time step alone moves single steps by about ±6 ps on the extracted netlist, so dtc_drawn_fine_step reads the tolerance rather than the cell. The same count at trtol 1 took 22 to 25 minutes of wall time at tt and ff, against 12 to 13 minutes for the bench, beside other runs. The row and the bench were left as they are.
+- The fine span against the coarse step was not run here. The coarse steps still alternate between even and odd taps (147 to 156 ps and 89 to 108 ps at tt, see the note on the DTC's line drive and load window), and the fine span stays where it was before this change.
+- A plate that has not been switched since start-up sits near 0 V (2 to 18 mV in the count), against about −100 mV once its switch has opened. In the count from 0 to 63 that holds for every f5 plate up to code 31, and it is worth about 1 ps over the 32 units. A reset of every open plate in the load window would remove it, but it needs a line from the control row into the array.
