@@ -292,7 +292,7 @@ Run folders are under build/signoff. "bench" is benches/delay_fine.sp through `s
 | ss_125C_1v71 | bench | 9.45 | −0.18 | 4.52 | 284.6 | fine-ss-3 |
 | ss_125C_1v71 | trtol 1 | 5.29 | 3.11 | 4.52 | 284.8 | build/scratch/bench-t1-ss-3 |
 
-All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners.
+All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners. The schematic with the wider source gives a mean step of 3.65 ps and a span of 230.1 ps at tt (build/signoff/fine-sch-tt-3, default trtol), within 3% of the extracted layout. The whole generator simulates that schematic, and its runs were not repeated.
 
 ### Open points
 
