@@ -3,7 +3,7 @@
 * BIAS
 xmbn ib_dtc ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ diode for the 10 uA from biasgen, L=0.5 as the starving devices
 xmbf vbp ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 30 uA into the fine-stage diode, so the fine span stays above the largest coarse step at ff
-xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:12.5 with the fine source
+xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:15 with the fine source
 * The fine source kicks vbp through its overlap capacitance on every edge, so vbp
 * is held by about 1.8 pF and recovers within a reference period.
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30

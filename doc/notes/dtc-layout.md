@@ -24,7 +24,7 @@ A zone 17.6 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 
 
 ### Row cells
 
-The mux and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row the fine ramp's track lies between vbp and g1, which do not switch while the ramp runs. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 30 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
+The mux and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row vbp and the fine ramp's track lie between in and xb, which switch the same way every period. Left of the line drive the track of in is empty, and a vdda line fills it there (see Fine array on the extracted netlist). Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 30 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
 
 ### Tap cell
 
@@ -160,7 +160,7 @@ LVS found 437 nets in the layout against 381 in the schematic, with g3, g4 and g
 
 ### Fine-step deck too slow
 
-The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It now keeps only in, out and vdd, runs at the default trtol with reltol 1e-4, and has a 45-minute bound. The run was not profiled, so which change saved the most is not known.
+The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It then kept only in, out and vdd, ran at the default trtol with reltol 1e-4, and got a 45-minute bound. It has since gone back to trtol 1 (see Fine array on the extracted netlist). The run was not profiled, so which change saved the most is not known.
 
 ## In CI
 
@@ -218,10 +218,16 @@ sign misses at ss and the frequency miss at ff is not found yet. The loop runs
 took 52 and 68 minutes of wall time at ss and ff beside four to eight other
 runs.
 
-Before the merged netlist and the leaf gating, an estimate from the costs of
-that time put the whole run with the extracted DTC past 120 minutes. The runs
-below simulate the merged netlist; their costs in a whole run are in
-doc/notes/ci-cost.md.
+Before the merged netlist and the leaf gating, the extracted delay bench cost
+about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml ran
+the same netlist beside it, so the two decks took about 90 CPU-minutes a
+corner against lines of 20 and 10. In the whole run of that time the three
+schematic delay runs took 54 to 60 minutes of wall time each and the run took
+107 minutes in CI, and an estimate from these costs put the whole run with the
+extracted DTC past 120 minutes. Every input edge and its falling edge run all
+33 taps at every code, so every period of a delay deck costs about the same
+(doc/notes/dtc-bench-cost.md). The runs below simulate the merged netlist, and
+their costs in a whole run are in doc/notes/ci-cost.md.
 
 ## The extracted DTC in the loop
 
@@ -300,16 +306,6 @@ The delay bench (benches/delay.sp) on the extracted DTC of attempt 3, simulated 
 The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The first 33 periods of the ss run repeated at trtol 1 and at the bench's trtol 2 (build/scratch/coarse-ss-t1, on the netlist of the clean-clone CI run) gave the same steps within 0.6 ps, 149.6 to 156.1 ps at trtol 1, so the miss belongs to the circuit and not to the time step; the longest steps lie around tap 20 and the shortest around tap 25, and their cause was not traced. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
 
 The gating adds insertion delay. On the extracted DTC at ss the model's loop delay through the divider and the DTC at mid code went from 6.520 ns before the gating (build/signoff/model-ss-ext) to 6.638 ns (build/signoff/g6-model-ss), 118 ps, and the phase margin from 52.29 to 52.20 deg.
-
-## Fine array on the extracted netlist
-
-Scratch copies of benches/delay_fine.sp on the extracted netlist of the layout before the leaf gating (tt_27C_1v80, build/scratch and build/signoff/scr-* in a separate working copy, not kept) read the fine stage (in to t0) apart from the line (t0 to out) and found three causes of the uneven fine steps that the fine-step deck had reported (-4.6 to 10.4 ps at tt, mean 3.6 ps):
-
-- The deck's time step. With the coarse code held, the line's share moved from period to period by 9.7 ps at the deck's default trtol and by 0.9 ps at trtol 1. The same deck at trtol 1 read steps of 1.44 to 5.83 ps. benches/delay_fine.sp now runs at trtol 1.
-- vbp kicked by the gate lines. Each gate riser crossed the control row's vbp track on met3 (0.14 to 0.22 fF a line), so a code change moved vbp at the next ramp by up to 0.35 mV, and a held code read about 8 ps later for each mV. With those capacitors deleted from a copy of the netlist, every repeated code read within 0.9 ps.
-- Floating plates. An open unit's plate sat between -60 and -264 mV depending on which gate lines had changed since its switch opened, because the plate rose across the gate tracks to a track beside g5. The history was worth up to 2.4 ps.
-
-A redrawn array that takes every gate line off the plates (each unit drawn by hand, the same gate strip in every unit with its via on its own line, the plate straight up into its MIM), carries the gate risers across the control row on met4 over a vdda plane, and widens xmfs from 100 to 120 um to keep the step, passed DRC and LVS and read steps within 1.3, 0.9 and 1.4 ps of the mean at tt, ff and ss at trtol 1 on its own extraction. It was built beside the leaf gating in a separate working copy and is not in the layout that this commit's sign-off judges, so the figures of this commit's DTC are those of the unit cell described under Fine array above (dtc_fine_array in the pending list). On this commit's layout the delay bench at trtol 2 reads the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
 
 ## Merged fingers in the extracted netlist
 
@@ -492,28 +488,19 @@ traced. The tables now read each code one step after its neighbour, as the
 delay bench does, and dtc_history_ps reports the size of the effect. In the loop
 the fine code jumps every reference period, so this part of the DTC's error is
 not in the model's tables, and the spur does not include it.
-The whole sign-off with the key was not run. The extracted delay bench costs
-about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml
-runs the same netlist beside it, so the two decks take about 90 CPU-minutes a
-corner against lines of 20 and 10. In the last whole run the three schematic
-delay runs took 54 to 60 minutes of wall time each and the run took 107
-minutes in CI, and an estimate from these costs puts the whole run with the
-extracted DTC past 120 minutes. Every input edge and its falling edge run all
-33 taps at every code, so every period of a delay deck costs about the same
-(doc/notes/dtc-bench-cost.md).
 
 ## Fine array on the extracted netlist
 
-The CI run of signoff/dtc.toml before this change read fine steps of −4.6 to 10.4 ps at tt_27C_1v80 against a mean of 3.6 ps (−0.8 to 8.3 ps at ff_m40C_1v89, −0.6 to 9.0 ps at ss_125C_1v71), while the schematic had given 0.96 to 5.44 ps. We looked for the cause in scratch copies of benches/delay_fine.sp on the extracted netlist at tt_27C_1v80 (decks under build/scratch, not kept). They measure every period twice, from in to t0 (the fine stage) and from in to out, so the line's share (t0 to out) is read apart. One deck counts the code from 0 to 63 as the bench does. The other visits 1, 8, 16, 31, 32, 47, 48, 62 and 63 from several previous codes and holds some of them for two or three periods, and it saves vbp and one plate of each bit.
+The CI run of signoff/dtc.toml on the first fine array, before the leaf gating, read fine steps of −4.6 to 10.4 ps at tt_27C_1v80 against a mean of 3.6 ps (−0.8 to 8.3 ps at ff_m40C_1v89, −0.6 to 9.0 ps at ss_125C_1v71), while the schematic had given 0.96 to 5.44 ps. We looked for the cause in scratch copies of benches/delay_fine.sp on the extracted netlist of that layout at tt_27C_1v80 (decks under build/scratch and runs under build/signoff in a separate working copy, not kept). They measure every period twice, from in to t0 (the fine stage) and from in to out, so the line's share (t0 to out) is read apart. One deck counts the code from 0 to 63 as the bench does. The other visits 1, 8, 16, 31, 32, 47, 48, 62 and 63 from several previous codes and holds some of them for two or three periods, and it saves vbp and one plate of each bit.
 
 ### What was seen
 
-- The line's share moved from period to period with the coarse code fixed, by 9.7 ps at the bench's default trtol (3521.0 to 3530.7 ps, build/signoff/scr-all-tt-0) and by 0.9 ps at trtol 1 (3512.7 to 3513.6 ps over 45 periods, build/signoff/scr-hist-t1-tt). In the count from 0 to 63 the line alone gave steps of −6.5 to 8.7 ps, so most of the CI figure came from the time step, not from the cell. The bench's own deck rerun with trtol 1 on the same netlist gave steps of 1.44 to 5.83 ps (mean 3.58 ps, build/scratch/bench-t1-tt-old), with the largest errors at 16 and 17, 32 and 33, and 48 and 49 (−2.1 and +2.3 ps at 32 and 33).
+- The line's share moved from period to period with the coarse code fixed, by 9.7 ps at the bench's default trtol (3521.0 to 3530.7 ps, build/signoff/scr-all-tt-0) and by 0.9 ps at trtol 1 (3512.7 to 3513.6 ps over 45 periods, build/signoff/scr-hist-t1-tt). In the count from 0 to 63 the line alone gave steps of −6.5 to 8.7 ps, so most of the CI figure came from the time step, not from the cell. The bench's own deck rerun with trtol 1 on the same netlist gave steps of 1.44 to 5.83 ps (mean 3.58 ps, build/scratch/bench-t1-tt-old), with the largest errors at 16 and 17, 32 and 33, and 48 and 49 (−2.1 and +2.3 ps at 32 and 33). benches/delay_fine.sp has run at trtol 1 since.
 - The fine stage read one code up to 3.5 ps apart, depending on the code before it (code 32 read six times, 1604.9 to 1608.4 ps at trtol 1). It was early after a change that cleared g0 to g4, and the steps into 16, 32 and 48 came out between −1.2 and 0.3 ps.
 - vbp at the next rising input followed the last change of the code. It sat 0.34 mV low after the change from 63 to 32 and 0.35 mV high after 32 to 63, against 600.70 mV with 32 held, and a held code read about 8 ps later for each mV of vbp.
 - The plate of an open unit sat between −60 and −264 mV before the ramp, depending on which gate lines had changed since its switch opened. Every plate of f0 to f4 moved by about 85 mV on each change of g5. With the gate lines' capacitors to vbp deleted (see Cause), code 31 read 2.4 ps later when the 32 plates of f5 sat 250 mV lower.
 
-All figures in this list are from the extracted layout before this change.
+All figures in this list are from the extracted layout of the first fine array.
 
 ### Cause
 
@@ -550,7 +537,7 @@ DRC (Magic and KLayout) was clean and LVS matched in every attempt. The planted 
 | 2 | xmfs 120 µm | fine-2 | stopped for attempt 3 |
 | 3 | met4 strip between the ib_dtc riser and the hop | fine-3 | see below |
 
-Run folders are under build/signoff. "bench" is benches/delay_fine.sp through `signoff sim` as committed, at the default trtol. "trtol 1" is the same count with trtol 1, either the scratch deck or the bench's own deck rerun by hand with only that option changed.
+Run folders are under build/signoff of that working copy. "bench" is benches/delay_fine.sp through `signoff sim` as it then was, at the default trtol. "trtol 1" is the same count with trtol 1, either the scratch deck or the bench's own deck rerun by hand with only that option changed.
 
 | Corner | Deck | Largest step (ps) | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Run |
 |---|---|---|---|---|---|---|
@@ -562,7 +549,9 @@ Run folders are under build/signoff. "bench" is benches/delay_fine.sp through `s
 | ss_125C_1v71 | bench | 9.45 | −0.18 | 4.52 | 284.6 | fine-ss-3 |
 | ss_125C_1v71 | trtol 1 | 5.29 | 3.11 | 4.52 | 284.8 | build/scratch/bench-t1-ss-3 |
 
-All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners. The schematic with the wider source gives a mean step of 3.65 ps and a span of 230.1 ps at tt (build/signoff/fine-sch-tt-3, default trtol), within 3% of the extracted layout. The whole generator simulates that schematic, and its runs were not repeated.
+All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners. The schematic with the wider source gives a mean step of 3.65 ps and a span of 230.1 ps at tt (build/signoff/fine-sch-tt-3, default trtol), within 3% of the extracted layout. The whole generator's runs were not repeated on that layout.
+
+The array was built in a separate working copy beside the leaf gating. On the gated layout with the first units, the delay bench at trtol 2 read the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
 
 ### Open points
 
