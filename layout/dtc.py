@@ -721,6 +721,17 @@ def main(out):
     for k in range(5):
         rail_stack(top, (x_gate[k] + x_gate[k + 1]) // 2, control.rail_top)
 
+    # VBP SHIELD
+    # The decoder pushes armed and in to the right, so their tracks are empty over
+    # the first 30 um of vbp, and g5 coupled 0.88 fF into vbp across them. A vdda
+    # line on the track of in fills the gap and rises on met3 to the top rail.
+    y_shield = control.track_y("in")
+    x_shield_end = control.spans["in"][0] - 400
+    box(top, "met2", control.spans["vbp"][0], y_shield - 150, x_shield_end, y_shield + 150)
+    via2_at(top, x_shield_end - 200, y_shield)
+    riser(top, x_shield_end - 200, y_shield, control.rail_top)
+    rail_stack(top, x_shield_end - 200, control.rail_top)
+
     # On met4, g0 passed the ib_dtc riser above the vssa strip between them, so
     # a strip on met4 over it shields the hop as well.
     x_strip = (x_ib + x_gate[0]) // 2
