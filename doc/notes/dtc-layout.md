@@ -553,8 +553,62 @@ All but the first row are from the extracted layout of attempt 3. At trtol 1 eve
 
 The array was built in a separate working copy beside the leaf gating. On the gated layout with the first units, the delay bench at trtol 2 read the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
 
+At the default trtol the time step alone moved single steps by about ±6 ps on the extracted netlist, so the row read the tolerance rather than the cell. The count at trtol 1 took 22 to 25 minutes of wall time at tt and ff, against 12 to 13 minutes at the default, beside other runs, and the deck has run at trtol 1 since.
+
+### On the gated layout
+
+The redrawn array was then merged onto the gated layout, which adds the leaf NOR2s, the four NAND2 decoders and dis0 to dis3 to the control row. DRC and LVS passed on the merge at once (build/signoff/merge-check), but its extraction put 0.88 fF between g5 and vbp, against 0.07 fF on the array's own layout. The decoders stand right of the bias devices and push the line drive 25 µm to the right, and with it the left ends of armed and in. Over the 26 µm between the foot of the g5 riser and the line drive, the g5 track faced vbp across two empty tracks. The gated layout with the first units already had the same coupling (0.94 fF), besides the 0.14 to 0.23 fF that each of g0 to g4 took from vbp there through its riser.
+
+A vdda line on the track of in now runs from the left end of vbp to 0.4 µm short of in, and rises at its right end on met3 to the control row's vdda rail. It took g5 to vbp down to 0.03 fF, and every gate line is now at most 0.07 fF to vbp and 0.08 fF to ib_dtc.
+
+| Extracted coupling (fF) | Gated, first units | Redrawn array alone | Merged | Merged, vdda line |
+|---|---|---|---|---|
+| g0, g1, g2, g3, g4, g5 to vbp | 0.15, 0.17, 0.23, 0.19, 0.14, 0.94 | 0.11, 0.07, 0.02, 0.04, 0.04, 0.07 | 0.09, 0.05, 0.02, 0.03, 0.03, 0.88 | 0.07, 0.01, 0.01, <0.01, <0.01, 0.03 |
+| any gate line to ib_dtc, largest (g0) | 0.08 | 0.13 | 0.08 | 0.08 |
+| g2 to t0 | 8.72 | 6.68 | 9.11 | 9.11 |
+| any other gate line to t0, largest | 0.11 | 0.08 | 0.11 | 0.11 |
+| g5 to fine | 3.11 | 1.68 | 2.23 | 2.23 |
+| g0 to g4 to fine | 0.65 to 0.96 | 0.70 to 0.94 | 0.70 to 0.94 | 0.70 to 0.94 |
+| g0 to g4 to armed, and g5 | 0.12, 2.62 | 0.12, 2.62 | 0.12, 2.62 | 0.12, 2.62 |
+| any gate line to dis0 to dis3 | 0.07 to 0.15 | | 0.04 to 0.06 | 0.04 to 0.06 |
+
+The columns are Magic's extractions (`make extracted`) of the gated layout on main before the merge (83bad55), of the redrawn array on its own branch (b31cf3a), of the merge (201db8c, the layout of build/signoff/merge-check) and of this layout (build/signoff/fa-1), all made in copies under build/scratch. g2 shares its track with ib_dtc and runs beside t0 from the bias devices to the detector, about 90 µm, which the decoders and the wider source made longer. g2 moves only in the load window, while t0 is low and driven by the detector's output inverter, and during the edge g2 sits at a rail behind its driver, so the 9.1 fF is a fixed load on t0 whatever the code. In the delay bench at ss the 15 fine steps that change g2 averaged 5.20 ps against 5.26 ps for the others (build/signoff/fa-delay-ss). g5 to armed and g5 to in (7.4 fF) come from the tracks above g5 and are the same as before the merge. armed and in are driven all the time.
+
+vbp still takes 0.36 fF from dis0, 0.17 fF from dis3, 0.13 fF from each of dis1 and dis2, and 0.31 fF from sb1, all as on the gated layout with the first units. These lines move on coarse code changes only, and their strips to the decoders cross the vbp track. They were not changed here.
+
+The checks on this layout (`signoff run signoff/dtc.toml --only drc,lvs,pex`, build/signoff/fa-1, and fa-2 on the committed sources) found no DRC violation, matched 832 devices and 16 ports in LVS and gave 3,916 fF of wiring (3,911 fF on the merge). tests/faults/dtc_layout_open_unit.patch applied to a copy of the tracked files (build/scratch/faultcopy) failed LVS as it must, with 434 nets in the layout against 432 in the schematic and g0 unmatched (build/scratch/faultcopy/build/signoff/fa-fault).
+
+All the runs below are on the merged netlist of the extraction of build/signoff/fa-1, through `signoff sim` as committed, one run a corner, two at a time beside other runs on the machine (load average 2 to 6). The fine deck (benches/delay_fine.sp, trtol 1, ideal 10 µA bias, tap 15):
+
+| Corner | Largest step (ps) | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Wall time | Run |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 4.23 | 2.75 | 3.53 | 222.2 | 24.0 min | build/signoff/fa-fine-tt |
+| ff_m40C_1v89 | 4.22 | 1.90 | 2.75 | 173.0 | 27.8 min | build/signoff/fa-fine-ff |
+| ss_125C_1v71 | 5.35 | 3.52 | 4.50 | 283.2 | 22.8 min | build/signoff/fa-fine-ss |
+
+Every step lies within 1.5 ps of the mean at every corner (0.78 ps at tt, 1.47 ps at ff, 0.98 ps at ss), so the count is monotonic, and dtc_drawn_fine_step (at most 15 ps) is met with the largest step 5.35 ps at ss. The means and spans are 0.6 to 1.4% below those of attempt 3 on the ungated layout.
+
+The delay bench of the whole generator (benches/delay.sp, with biasgen, every tap and fine code, trtol 2):
+
+| Figure | tt_27C_1v80 | before | ss_125C_1v71 | before | ff_m40C_1v89 | before | Row |
+|---|---|---|---|---|---|---|---|
+| range (ns) | 3.863 | 3.863 | 4.728 | 4.728 | 3.160 | 3.161 | dtc_range, at least 2 ns |
+| coarse steps (ps) | 122.9 to 126.5 | 122.8 to 127.1 | 150.2 to 156.2 | 149.9 to 156.6 | 100.1 to 103.3 | 100.0 to 104.2 | |
+| largest fine step, mean (ps) | 4.52, 3.35 | 5.48, 3.38 | 6.76, 5.25 | 7.78, 5.42 | 3.73, 2.09 | 4.27, 2.03 | dtc_fine_step, at most 15 ps |
+| smallest fine step (ps) | 2.20 | 1.70 | 4.29 | 2.58 | 1.15 | 0.63 | |
+| fine span over the largest coarse step | 1.67 | 1.67 | 2.12 | 2.18 | 1.28 | 1.22 | dtc_fine_span, at least 1 |
+| DNL, coarse and fine (ps) | 1.89, 1.17 | 2.52, 2.10 | 3.64, 1.51 | 4.05, 2.84 | 1.85, 1.64 | 2.28, 2.24 | dtc_dnl, at most 3 ps |
+| INL, coarse and fine (ps) | 5.17, 5.83 | 6.23, 5.04 | 6.91, 7.97 | 6.95, 6.99 | 3.94, 4.84 | 4.43, 4.61 | |
+| extra output edges | 0 | 0 | 0 | 0 | 0 | 0 | dtc_glitches |
+| delay at tap 0, fine 0 (ns) | 2.883 | 3.107 | 3.785 | 4.073 | 2.191 | 2.365 | |
+| supply at 50 MHz (µA) | 290 | 292 | 284 | 285 | 301 | 302 | |
+| wall time (min) | 38.6 | | 27.1 | | 39.3 | | |
+
+The runs are build/signoff/fa-delay-tt, fa-delay-ss and fa-delay-ff, all from the extracted layout (biasgen from its schematic). The columns "before" are the gated layout with the first units (Results of the gated line). dtc_fine_span holds at every corner, lowest at ff with 1.28 (1.22 before). dtc_dnl is now met at tt and ff and still missed at ss, by the step into tap 21 (156.16 ps against a mean of 152.53 ps). At ss the steps into odd taps are still 1.0 ps longer than into even ones (1.8 ps before). Why the coarse DNL fell at every corner was not traced, since nothing on the coarse path was changed on purpose. At ss the fine steps above code 32 are 0.47 ps shorter than below it (4.99 against 5.45 ps on average), which makes most of the fine INL of 7.97 ps, and its cause was not traced either. The delay at code 0 is 0.17 to 0.29 ns shorter, which the redrawn fine stage (less wire on the plates, a wider source) can explain, although the stage's share was not read apart. The model's loop delay moves with it.
+
 ### Open points
 
-- At the bench's default trtol the time step alone moves single steps by about ±6 ps on the extracted netlist, so dtc_drawn_fine_step reads the tolerance rather than the cell. The same count at trtol 1 took 22 to 25 minutes of wall time at tt and ff, against 12 to 13 minutes for the bench, beside other runs. The row and the bench were left as they are.
-- The fine span against the coarse step was not run here. The coarse steps still alternate between even and odd taps (147 to 156 ps and 89 to 108 ps at tt, see the note on the DTC's line drive and load window), and the fine span stays where it was before this change.
+- dtc_dnl is missed at ss by 0.64 ps. vbp still takes 0.13 to 0.36 fF from each disable line and 0.31 fF from sb1, which move on coarse code changes. Whether these kicks set the odd and even steps was not tried.
 - A plate that has not been switched since start-up sits near 0 V (2 to 18 mV in the count), against about −100 mV once its switch has opened. In the count from 0 to 63 that holds for every f5 plate up to code 31, and it is worth about 1 ps over the 32 units. A reset of every open plate in the load window would remove it, but it needs a line from the control row into the array.
+- The model bench, loop_whole and the whole sign-off of either configuration (with the fault check of signoff/dtc.toml at every corner) were not run on this layout, and neither was the schematic. The fault was checked by LVS alone, as above.
+- The pending line dtc_fine_array still describes the first units.
