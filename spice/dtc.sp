@@ -3,7 +3,7 @@
 * BIAS
 xmbn ib_dtc ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ diode for the 10 uA from biasgen, L=0.5 as the starving devices
 xmbf vbp ib_dtc vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 30 uA into the fine-stage diode, so the fine span stays above the largest coarse step at ff
-xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:12.5 with the fine source
+xmdf vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:15 with the fine source
 * The fine source kicks vbp through its overlap capacitance on every edge, so vbp
 * is held by about 1.8 pF and recovers within a reference period.
 xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -55,7 +55,10 @@ xmaip armed armedb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmain armed armedb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * FINE STAGE
-xmfs fs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 nf=1 $ about 1.3 mA while the ramp runs, sets the 3 ps fine step
+* The drawn plates now carry about half the wiring they had in the first layout,
+* so an open unit loads fine less and the step grew by 21%. The source is 20%
+* wider to bring it back.
+xmfs fs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1 $ sets the fine step, about 3.6 ps at tt
 xmfp fine xb fs vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ series switch, well below its own limit at ss
 xmfn fine xb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ clears about 0.6 pF on the falling input
 * The fixed load slows the ramp at every code, so the detector sees a slope that

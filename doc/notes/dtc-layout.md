@@ -20,11 +20,11 @@ A zone 17.6 µm wide on the left carries the met3 risers of root, s0 to s4, sb0 
 | tap | 9.69 pitch × 9.79 | 33 | dtc_tap, 12 devices |
 | mux | 10.89 × 8.6 | 31 | dtc_mux, 6 devices |
 | unit_f0 to unit_f5 | 2.6 × 8.0 | 63 | one 1 × 1 µm MIM and its switch, gate on g0 to g5 |
-| control | 207.0 × 25.5 | 1 | every other device of dtc but the MIMs |
+| control | 212.2 × 25.5 | 1 | every other device of dtc but the MIMs |
 
 ### Row cells
 
-The mux, the fine units and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row the fine ramp's track lies between vbp and g1, which do not switch while the ramp runs. Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 25 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
+The mux and the control row are row cells. Every row cell has its PMOS along the top in one n-well, with the n-taps under the vdda rail, and its NMOS along the bottom, with the p-taps under the vssa rail. Each device gets its own column. Between the two rows runs a channel of horizontal met2 tracks. Each row cell has its own table of net to track in layout/dtc.py, where nets whose spans lie apart may share a track, and the script stops if two nets on one track overlap. In the control row vbp and the fine ramp's track lie between in and xb, which switch the same way every period. Left of the line drive the track of in is empty, and a vdda line fills it there (see Fine array on the extracted netlist). Every source, drain and gate reaches its track on its own met1 strip, so no two columns share metal. Devices wider than 4 µm are split into fingers of equal width (xmfs 30 × 4 µm, xmfp 4 × 4 µm, xmdf 2 × 4 µm, and 2 × 4 µm for the PMOS of every s and g driver), which LVS merges again.
 
 ### Tap cell
 
@@ -46,7 +46,7 @@ The taps abut, and a tap's out meets the next tap's in at the cell edge, so ever
 
 ### Fine array
 
-The 63 units form a 7 × 9 common-centroid array. f0 sits in the centre and every other bit is placed in pairs mirrored through the centre, with the pairs dealt out by the trailing zeros of their index, so each bit spreads over the whole array. The unit pitch is 2.6 µm because bottom plates must lie 1.2 µm apart (capm.2b). Each unit's plate drops to its own switch inside the unit, and each array row carries g0 to g5 on met2 to the risers from the latches. The top plates (fine) are joined by one met4 strip a row and a met4 spine on the left, fed from the fine stage on met3.
+The 63 units form a 7 × 9 common-centroid array. f0 sits in the centre and every other bit is placed in pairs mirrored through the centre, with the pairs dealt out by the trailing zeros of their index, so each bit spreads over the whole array. The unit pitch is 2.6 µm because bottom plates must lie 1.2 µm apart (capm.2b). Each unit carries g0 to g5 on met2 along its bottom, under its switch, and its plate rises from the switch straight into its MIM (see Fine array on the extracted netlist). The gate lines reach the array on met3 risers, which cross the control row on met4. The top plates (fine) are joined by one met4 strip a row and a met4 spine on the left, fed from the fine stage on met3.
 
 xcbase (14 × 14 µm) sits beside the array. Its bottom plate is vssa and reaches up to the tap line's vssa rail, and it also takes the array's vssa spine. xcbp (30 × 30 µm) stands on the control row's vdda rail, and vbp reaches its top plate on met4.
 
@@ -160,7 +160,7 @@ LVS found 437 nets in the layout against 381 in the schematic, with g3, g4 and g
 
 ### Fine-step deck too slow
 
-The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It now keeps only in, out and vdd, runs at the default trtol with reltol 1e-4, and has a 45-minute bound. The run was not profiled, so which change saved the most is not known.
+The first delay_fine deck, with trtol=1 and every node saved, had not finished after 20 minutes at tt_27C_1v80 on the schematic (build/signoff/fine-sch-tt, 11.3 minutes of CPU on a loaded machine). It then kept only in, out and vdd, ran at the default trtol with reltol 1e-4, and got a 45-minute bound. It has since gone back to trtol 1 (see Fine array on the extracted netlist). The run was not profiled, so which change saved the most is not known.
 
 ## In CI
 
@@ -218,10 +218,16 @@ sign misses at ss and the frequency miss at ff is not found yet. The loop runs
 took 52 and 68 minutes of wall time at ss and ff beside four to eight other
 runs.
 
-Before the merged netlist and the leaf gating, an estimate from the costs of
-that time put the whole run with the extracted DTC past 120 minutes. The runs
-below simulate the merged netlist; their costs in a whole run are in
-doc/notes/ci-cost.md.
+Before the merged netlist and the leaf gating, the extracted delay bench cost
+about 2.3 times the schematic's, and the fine-step deck of signoff/dtc.toml ran
+the same netlist beside it, so the two decks took about 90 CPU-minutes a
+corner against lines of 20 and 10. In the whole run of that time the three
+schematic delay runs took 54 to 60 minutes of wall time each and the run took
+107 minutes in CI, and an estimate from these costs put the whole run with the
+extracted DTC past 120 minutes. Every input edge and its falling edge run all
+33 taps at every code, so every period of a delay deck costs about the same
+(doc/notes/dtc-bench-cost.md). The runs below simulate the merged netlist, and
+their costs in a whole run are in doc/notes/ci-cost.md.
 
 ## The extracted DTC in the loop
 
@@ -300,16 +306,6 @@ The delay bench (benches/delay.sp) on the extracted DTC of attempt 3, simulated 
 The coarse steps are now even to within a few picoseconds at every corner, against 73 to 123 ps at ff before. dtc_dnl is met at tt and ff and missed at ss, where the steps into odd taps are still about 1.8 ps longer than into even ones. The first 33 periods of the ss run repeated at trtol 1 and at the bench's trtol 2 (build/scratch/coarse-ss-t1, on the netlist of the clean-clone CI run) gave the same steps within 0.6 ps, 149.6 to 156.1 ps at trtol 1, so the miss belongs to the circuit and not to the time step; the longest steps lie around tap 20 and the shortest around tap 25, and their cause was not traced. The model bench at ss on the same layout read the same table tap by tap (steps 149.9 to 156.6 ps, coarse DNL 4.15 ps) and a fractional spur of -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout before the gating.
 
 The gating adds insertion delay. On the extracted DTC at ss the model's loop delay through the divider and the DTC at mid code went from 6.520 ns before the gating (build/signoff/model-ss-ext) to 6.638 ns (build/signoff/g6-model-ss), 118 ps, and the phase margin from 52.29 to 52.20 deg.
-
-## Fine array on the extracted netlist
-
-Scratch copies of benches/delay_fine.sp on the extracted netlist of the layout before the leaf gating (tt_27C_1v80, build/scratch and build/signoff/scr-* in a separate working copy, not kept) read the fine stage (in to t0) apart from the line (t0 to out) and found three causes of the uneven fine steps that the fine-step deck had reported (-4.6 to 10.4 ps at tt, mean 3.6 ps):
-
-- The deck's time step. With the coarse code held, the line's share moved from period to period by 9.7 ps at the deck's default trtol and by 0.9 ps at trtol 1. The same deck at trtol 1 read steps of 1.44 to 5.83 ps. benches/delay_fine.sp now runs at trtol 1.
-- vbp kicked by the gate lines. Each gate riser crossed the control row's vbp track on met3 (0.14 to 0.22 fF a line), so a code change moved vbp at the next ramp by up to 0.35 mV, and a held code read about 8 ps later for each mV. With those capacitors deleted from a copy of the netlist, every repeated code read within 0.9 ps.
-- Floating plates. An open unit's plate sat between -60 and -264 mV depending on which gate lines had changed since its switch opened, because the plate rose across the gate tracks to a track beside g5. The history was worth up to 2.4 ps.
-
-A redrawn array that takes every gate line off the plates (each unit drawn by hand, the same gate strip in every unit with its via on its own line, the plate straight up into its MIM), carries the gate risers across the control row on met4 over a vdda plane, and widens xmfs from 100 to 120 um to keep the step, passed DRC and LVS and read steps within 1.3, 0.9 and 1.4 ps of the mean at tt, ff and ss at trtol 1 on its own extraction. It was built beside the leaf gating in a separate working copy and is not in the layout that this commit's sign-off judges, so the figures of this commit's DTC are those of the unit cell described under Fine array above (dtc_fine_array in the pending list). On this commit's layout the delay bench at trtol 2 reads the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
 
 ## Merged fingers in the extracted netlist
 
@@ -521,3 +517,126 @@ At tt the spur moves by 0.01 dB, but at ss by 1.49 dB, three times the tenth of 
 At ss the coarse table makes the difference. With the periodic fine table and the coarse table from the operating point the spur is −41.39 dBc, and with the fine table from the operating point and the periodic coarse table −39.37 dBc (build/scratch/decompose.py). The coarse INL of the walk is 0.7 to 1.8 ps lower at the taps reached by s0 falling and s1 rising (2, 6, 10 and so on), which the walk's history gives and the operating point does not. In the fine table the walk's low readings lie where several bits change (such as codes 16, 24, 40, 48 and 56). At tt one period at the code moved fine 15 by 14.95 ps and fine 16 by 15.41 ps from the operating point. The walk read 16 within 0.2 ps of its one-period delay but 15 1.4 ps later than its own, so the small step into 16 comes from the bias state and the history together.
 
 Neither table has the loop's own history, in which the code moves by the fractional step every reference period. Both the periodic bias state and the history move single codes by 1 to 2.5 ps, which is the size of the INL that sets the spur at ss.
+
+## Fine array on the extracted netlist
+
+The CI run of signoff/dtc.toml on the first fine array, before the leaf gating, read fine steps of −4.6 to 10.4 ps at tt_27C_1v80 against a mean of 3.6 ps (−0.8 to 8.3 ps at ff_m40C_1v89, −0.6 to 9.0 ps at ss_125C_1v71), while the schematic had given 0.96 to 5.44 ps. We looked for the cause in scratch copies of benches/delay_fine.sp on the extracted netlist of that layout at tt_27C_1v80 (decks under build/scratch and runs under build/signoff in a separate working copy, not kept). They measure every period twice, from in to t0 (the fine stage) and from in to out, so the line's share (t0 to out) is read apart. One deck counts the code from 0 to 63 as the bench does. The other visits 1, 8, 16, 31, 32, 47, 48, 62 and 63 from several previous codes and holds some of them for two or three periods, and it saves vbp and one plate of each bit.
+
+### What was seen
+
+- The line's share moved from period to period with the coarse code fixed, by 9.7 ps at the bench's default trtol (3521.0 to 3530.7 ps, build/signoff/scr-all-tt-0) and by 0.9 ps at trtol 1 (3512.7 to 3513.6 ps over 45 periods, build/signoff/scr-hist-t1-tt). In the count from 0 to 63 the line alone gave steps of −6.5 to 8.7 ps, so most of the CI figure came from the time step, not from the cell. The bench's own deck rerun with trtol 1 on the same netlist gave steps of 1.44 to 5.83 ps (mean 3.58 ps, build/scratch/bench-t1-tt-old), with the largest errors at 16 and 17, 32 and 33, and 48 and 49 (−2.1 and +2.3 ps at 32 and 33). benches/delay_fine.sp has run at trtol 1 since.
+- The fine stage read one code up to 3.5 ps apart, depending on the code before it (code 32 read six times, 1604.9 to 1608.4 ps at trtol 1). It was early after a change that cleared g0 to g4, and the steps into 16, 32 and 48 came out between −1.2 and 0.3 ps.
+- vbp at the next rising input followed the last change of the code. It sat 0.34 mV low after the change from 63 to 32 and 0.35 mV high after 32 to 63, against 600.70 mV with 32 held, and a held code read about 8 ps later for each mV of vbp.
+- The plate of an open unit sat between −60 and −264 mV before the ramp, depending on which gate lines had changed since its switch opened. Every plate of f0 to f4 moved by about 85 mV on each change of g5. With the gate lines' capacitors to vbp deleted (see Cause), code 31 read 2.4 ps later when the 32 plates of f5 sat 250 mV lower.
+
+All figures in this list are from the extracted layout of the first fine array.
+
+### Cause
+
+The gate lines change in the load window, and two kinds of node keep the charge that they take until the next ramp:
+
+- vbp. Each gate riser ran on met3 across the control row's vbp track, which starts at the bias devices left of the risers (0.14 to 0.22 fF a line, 0.85 fF from g0 to g4 together). xcbp holds vbp, so a change of several lines in one direction was still there at the next ramp. With the twelve capacitors from g0 to g5 to vbp and ib_dtc (1.17 fF) deleted from a copy of the extracted netlist, every repeated code read within 0.9 ps and the steps into 16, 32 and 48 became 3.4, 2.9 and 3.3 ps (trtol 1, build/scratch/trial-bias).
+- The plates of open units, which float. In the old unit the plate rose on met1 across all six gate tracks to a track beside g5 (0.22 fF to g5 on every plate), and the gate strip ran beside the plate for a length that grew with the bit (0.20 fF to the unit's own line at f0, 0.53 fF at f5). Deleting only the plates' capacitors to other gate lines and to other plates (28.9 fF, build/scratch/trial-plates) left the error from vbp in place, so the plates alone do not explain the uneven steps, but they made each code depend on its history by up to 2.4 ps.
+
+### Fix
+
+- The unit is drawn without the row cell. g0 to g5 run on met2 along its bottom, above the vssa rail, and the switch sits above them. Its source strip drops to the rail across the gate lines, and its gate strip runs on met1 across all six lines with via1 only on its own line, so every unit has the same strip. The plate leaves the drain on via1 and via2 and rises on met3 straight into its MIM, so no gate line passes a plate. The unit keeps its 2.6 × 8.0 µm.
+- The gate risers leave the control row on met3 and cross its upper tracks on met4, between a hop 0.6 µm above the g5 track and one above the row, over a vdda plane on met3 tied to the row's vdda rail. A met4 strip over the vssa strip between ib_dtc and g0 shields the hop from the ib_dtc riser, which the hop alone had brought from 0.13 to 0.19 fF.
+- With less wire on the plates an open unit loads fine less, and the step grew by 21% (mean 4.30 ps at tt, span 270.6 ps at trtol 1, build/signoff/scr-all-t1-tt-1). xmfs went from 100 to 120 µm (30 fingers of 4 µm), which brought the mean step back to 3.6 ps. The control row grew to 212.2 µm.
+
+| Extracted wiring (fF) | Before | After |
+|---|---|---|
+| Plate of one unit, total | 1.57 to 1.71 | 0.80 to 0.85 |
+| Plate to its own gate line | 0.20 to 0.57 | 0.03 to 0.10 |
+| Plate to any other gate line, largest | 0.23 | 0.07 |
+| Plate to other plates | 0.12 to 0.28 | 0.12 to 0.24 |
+| g0, g1, g2, g3, g4, g5 to vbp | 0.15, 0.14, 0.17, 0.22, 0.17, 0.14 | 0.11, 0.07, 0.02, 0.04, 0.04, 0.07 |
+| g0 to ib_dtc | 0.13 | 0.13 |
+| g5 to fine | 2.28 | 1.68 |
+
+Before is the extraction behind build/signoff/scr-all-tt-0, after the one of build/signoff/fine-3. The g0 line still takes 0.11 fF from vbp where its track and the foot of its riser pass the drain strip of xmbf in the control row. After the change an open plate sits at −70 to −115 mV whatever the history (build/signoff/scr-all-t1-tt-1), and vbp at the rising input stays within 0.2 mV over the count.
+
+### Attempts
+
+DRC (Magic and KLayout) was clean and LVS matched in every attempt. The planted fault tests/faults/dtc_layout_open_unit.patch still applies to the new unit, and LVS of a patched copy of attempt 1 failed with 393 nets in the layout against 391 in the schematic (build/signoff/fine-fault).
+
+| Attempt | Change | Checks | Fine deck at tt_27C_1v80 |
+|---|---|---|---|
+| 1 | unit redrawn, risers across the control row on met4 | fine-1 | bench: 0.20 to 9.98 ps, mean 4.35 ps, span 274.2 ps (fine-tt-1); trtol 1: 3.30 to 5.30 ps, mean 4.30 ps (scr-all-t1-tt-1) |
+| 2 | xmfs 120 µm | fine-2 | stopped for attempt 3 |
+| 3 | met4 strip between the ib_dtc riser and the hop | fine-3 | see below |
+
+Run folders are under build/signoff of that working copy. "bench" is benches/delay_fine.sp through `signoff sim` as it then was, at the default trtol. "trtol 1" is the same count with trtol 1, either the scratch deck or the bench's own deck rerun by hand with only that option changed.
+
+| Corner | Deck | Largest step (ps) | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Run |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | trtol 1, before this change | 5.83 | 1.44 | 3.58 | 225.2 | build/scratch/bench-t1-tt-old |
+| tt_27C_1v80 | bench | 10.37 | −4.24 | 3.60 | 226.8 | fine-tt-3 |
+| tt_27C_1v80 | trtol 1 | 4.30 | 2.30 | 3.57 | 224.6 | scr-all-t1-tt-3 |
+| ff_m40C_1v89 | bench | 7.24 | −2.79 | 2.79 | 175.6 | fine-ff-3 |
+| ff_m40C_1v89 | trtol 1 | 3.61 | 1.89 | 2.78 | 175.4 | build/scratch/bench-t1-ff-3 |
+| ss_125C_1v71 | bench | 9.45 | −0.18 | 4.52 | 284.6 | fine-ss-3 |
+| ss_125C_1v71 | trtol 1 | 5.29 | 3.11 | 4.52 | 284.8 | build/scratch/bench-t1-ss-3 |
+
+All but the first row are from the extracted layout of attempt 3. At trtol 1 every step lies within 1.3 ps of the mean at tt, 0.9 ps at ff and 1.4 ps at ss. At tt the scratch count reads the same in the fine stage (t0) as at out, and the line's share stays within 0.7 ps. At the default trtol the bench's steps lie up to 7.8 ps from the mean (tt), with the same mean and span, and dtc_drawn_fine_step (at most 15 ps) is met at all three corners. The schematic with the wider source gives a mean step of 3.65 ps and a span of 230.1 ps at tt (build/signoff/fine-sch-tt-3, default trtol), within 3% of the extracted layout. The whole generator's runs were not repeated on that layout.
+
+The array was built in a separate working copy beside the leaf gating. On the gated layout with the first units, the delay bench at trtol 2 read the fine code monotonic at every corner (smallest steps 1.70, 2.58 and 0.63 ps at tt, ss and ff, see Results of the gated line).
+
+At the default trtol the time step alone moved single steps by about ±6 ps on the extracted netlist, so the row read the tolerance rather than the cell. The count at trtol 1 took 22 to 25 minutes of wall time at tt and ff, against 12 to 13 minutes at the default, beside other runs, and the deck has run at trtol 1 since.
+
+### On the gated layout
+
+The redrawn array was then merged onto the gated layout, which adds the leaf NOR2s, the four NAND2 decoders and dis0 to dis3 to the control row. DRC and LVS passed on the merge at once (build/signoff/merge-check), but its extraction put 0.88 fF between g5 and vbp, against 0.07 fF on the array's own layout. The decoders stand right of the bias devices and push the line drive 25 µm to the right, and with it the left ends of armed and in. Over the 26 µm between the foot of the g5 riser and the line drive, the g5 track faced vbp across two empty tracks. The gated layout with the first units already had the same coupling (0.94 fF), besides the 0.14 to 0.23 fF that each of g0 to g4 took from vbp there through its riser.
+
+A vdda line on the track of in now runs from the left end of vbp to 0.4 µm short of in, and rises at its right end on met3 to the control row's vdda rail. It took g5 to vbp down to 0.03 fF, and every gate line is now at most 0.07 fF to vbp and 0.08 fF to ib_dtc.
+
+| Extracted coupling (fF) | Gated, first units | Redrawn array alone | Merged | Merged, vdda line |
+|---|---|---|---|---|
+| g0, g1, g2, g3, g4, g5 to vbp | 0.15, 0.17, 0.23, 0.19, 0.14, 0.94 | 0.11, 0.07, 0.02, 0.04, 0.04, 0.07 | 0.09, 0.05, 0.02, 0.03, 0.03, 0.88 | 0.07, 0.01, 0.01, <0.01, <0.01, 0.03 |
+| any gate line to ib_dtc, largest (g0) | 0.08 | 0.13 | 0.08 | 0.08 |
+| g2 to t0 | 8.72 | 6.68 | 9.11 | 9.11 |
+| any other gate line to t0, largest | 0.11 | 0.08 | 0.11 | 0.11 |
+| g5 to fine | 3.11 | 1.68 | 2.23 | 2.23 |
+| g0 to g4 to fine | 0.65 to 0.96 | 0.70 to 0.94 | 0.70 to 0.94 | 0.70 to 0.94 |
+| g0 to g4 to armed, and g5 | 0.12, 2.62 | 0.12, 2.62 | 0.12, 2.62 | 0.12, 2.62 |
+| any gate line to dis0 to dis3 | 0.07 to 0.15 | | 0.04 to 0.06 | 0.04 to 0.06 |
+
+The columns are Magic's extractions (`make extracted`) of the gated layout on main before the merge (83bad55), of the redrawn array on its own branch (b31cf3a), of the merge (201db8c, the layout of build/signoff/merge-check) and of this layout (build/signoff/fa-1), all made in copies under build/scratch. g2 shares its track with ib_dtc and runs beside t0 from the bias devices to the detector, about 90 µm, which the decoders and the wider source made longer. g2 moves only in the load window, while t0 is low and driven by the detector's output inverter, and during the edge g2 sits at a rail behind its driver, so the 9.1 fF is a fixed load on t0 whatever the code. In the delay bench at ss the 15 fine steps that change g2 averaged 5.20 ps against 5.26 ps for the others (build/signoff/fa-delay-ss). g5 to armed and g5 to in (7.4 fF) come from the tracks above g5 and are the same as before the merge. armed and in are driven all the time.
+
+vbp still takes 0.36 fF from dis0, 0.17 fF from dis3, 0.13 fF from each of dis1 and dis2, and 0.31 fF from sb1, all as on the gated layout with the first units. These lines move on coarse code changes only, and their strips to the decoders cross the vbp track. They were not changed here.
+
+The checks on this layout (`signoff run signoff/dtc.toml --only drc,lvs,pex`, build/signoff/fa-1, and fa-2 on the committed sources) found no DRC violation, matched 832 devices and 16 ports in LVS and gave 3,916 fF of wiring (3,911 fF on the merge). tests/faults/dtc_layout_open_unit.patch applied to a copy of the tracked files (build/scratch/faultcopy) failed LVS as it must, with 434 nets in the layout against 432 in the schematic and g0 unmatched (build/scratch/faultcopy/build/signoff/fa-fault).
+
+All the runs below are on the merged netlist of the extraction of build/signoff/fa-1, through `signoff sim` as committed, one run a corner, two at a time beside other runs on the machine (load average 2 to 6). The fine deck (benches/delay_fine.sp, trtol 1, ideal 10 µA bias, tap 15):
+
+| Corner | Largest step (ps) | Smallest step (ps) | Mean step (ps) | Fine span (ps) | Wall time | Run |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 4.23 | 2.75 | 3.53 | 222.2 | 24.0 min | build/signoff/fa-fine-tt |
+| ff_m40C_1v89 | 4.22 | 1.90 | 2.75 | 173.0 | 27.8 min | build/signoff/fa-fine-ff |
+| ss_125C_1v71 | 5.35 | 3.52 | 4.50 | 283.2 | 22.8 min | build/signoff/fa-fine-ss |
+
+Every step lies within 1.5 ps of the mean at every corner (0.78 ps at tt, 1.47 ps at ff, 0.98 ps at ss), so the count is monotonic, and dtc_drawn_fine_step (at most 15 ps) is met with the largest step 5.35 ps at ss. The means and spans are 0.6 to 1.4% below those of attempt 3 on the ungated layout.
+
+The delay bench of the whole generator (benches/delay.sp, with biasgen, every tap and fine code, trtol 2):
+
+| Figure | tt_27C_1v80 | before | ss_125C_1v71 | before | ff_m40C_1v89 | before | Row |
+|---|---|---|---|---|---|---|---|
+| range (ns) | 3.863 | 3.863 | 4.728 | 4.728 | 3.160 | 3.161 | dtc_range, at least 2 ns |
+| coarse steps (ps) | 122.9 to 126.5 | 122.8 to 127.1 | 150.2 to 156.2 | 149.9 to 156.6 | 100.1 to 103.3 | 100.0 to 104.2 | |
+| largest fine step, mean (ps) | 4.52, 3.35 | 5.48, 3.38 | 6.76, 5.25 | 7.78, 5.42 | 3.73, 2.09 | 4.27, 2.03 | dtc_fine_step, at most 15 ps |
+| smallest fine step (ps) | 2.20 | 1.70 | 4.29 | 2.58 | 1.15 | 0.63 | |
+| fine span over the largest coarse step | 1.67 | 1.67 | 2.12 | 2.18 | 1.28 | 1.22 | dtc_fine_span, at least 1 |
+| DNL, coarse and fine (ps) | 1.89, 1.17 | 2.52, 2.10 | 3.64, 1.51 | 4.05, 2.84 | 1.85, 1.64 | 2.28, 2.24 | dtc_dnl, at most 3 ps |
+| INL, coarse and fine (ps) | 5.17, 5.83 | 6.23, 5.04 | 6.91, 7.97 | 6.95, 6.99 | 3.94, 4.84 | 4.43, 4.61 | |
+| extra output edges | 0 | 0 | 0 | 0 | 0 | 0 | dtc_glitches |
+| delay at tap 0, fine 0 (ns) | 2.883 | 3.107 | 3.785 | 4.073 | 2.191 | 2.365 | |
+| supply at 50 MHz (µA) | 290 | 292 | 284 | 285 | 301 | 302 | |
+| wall time (min) | 38.6 | | 27.1 | | 39.3 | | |
+
+The runs are build/signoff/fa-delay-tt, fa-delay-ss and fa-delay-ff, all from the extracted layout (biasgen from its schematic). The columns "before" are the gated layout with the first units (Results of the gated line). dtc_fine_span holds at every corner, lowest at ff with 1.28 (1.22 before). dtc_dnl is now met at tt and ff and still missed at ss, by the step into tap 21 (156.16 ps against a mean of 152.53 ps). At ss the steps into odd taps are still 1.0 ps longer than into even ones (1.8 ps before). Why the coarse DNL fell at every corner was not traced, since nothing on the coarse path was changed on purpose. At ss the fine steps above code 32 are 0.47 ps shorter than below it (4.99 against 5.45 ps on average), which makes most of the fine INL of 7.97 ps, and its cause was not traced either. The delay at code 0 is 0.17 to 0.29 ns shorter, which the redrawn fine stage (less wire on the plates, a wider source) can explain, although the stage's share was not read apart. The model's loop delay moves with it.
+
+### Open points
+
+- dtc_dnl is missed at ss by 0.64 ps. vbp still takes 0.13 to 0.36 fF from each disable line and 0.31 fF from sb1, which move on coarse code changes. Whether these kicks set the odd and even steps was not tried.
+- A plate that has not been switched since start-up sits near 0 V (2 to 18 mV in the count), against about −100 mV once its switch has opened. In the count from 0 to 63 that holds for every f5 plate up to code 31, and it is worth about 1 ps over the 32 units. A reset of every open plate in the load window would remove it, but it needs a line from the control row into the array.
+- The model bench, loop_whole and the whole sign-off of either configuration (with the fault check of signoff/dtc.toml at every corner) were not run on this layout, and neither was the schematic. The fault was checked by LVS alone, as above.
