@@ -455,7 +455,9 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
        the selected path switches): dtc_dnl 2.52, 4.05 and 2.28 ps at tt, ss
        and ff in build/signoff/g6-delay-* and again in the clean-clone CI run
        of 87676b4, so the row is met at tt and ff and missed at ss
-       (dtc_dnl_ss in the pending list).
+       (dtc_dnl_ss in the pending list). With the fine units drawn alike
+       (section The drawn DTC below) the bench reads 1.89, 3.64 and 1.85 ps
+       (fa-delay-tt, fa-delay-ss and fa-delay-ff).
    * - V5
      - The model bench rebuilt 29 of its 32 taps from three.
      - the spur row reads a reconstruction
@@ -526,10 +528,15 @@ on its layout. On the earlier layouts the extracted line opened its load
 window too late for the code to reach the gate lines before the next edge,
 which made single fine steps swing by up to 85 ps. The line drive, the load
 gate and the latch buffers were redesigned for the extracted wire
-(``doc/notes/dtc-load-window.md``), and the fine step of the drawn DTC is
-now 10.46 ps at tt and 8.48 ps at ss on the extracted netlist. At ff its
-deck found an operating point once the line drive and load window start idle
-(``doc/notes/dtc-operating-point.md``) and gave 8.31 ps.
+(``doc/notes/dtc-load-window.md``). The fine units are now drawn alike: each
+plate rises straight into its MIM, the gate lines run under the switches, the
+gate risers cross the control row on met4 over a vdda plane, and a vdda line
+fills the empty track between vbp and the code lines. No gate line couples
+more than 0.07 fF into vbp, and the fine-step deck at trtol 1 reads every
+step within 1.5 ps of the mean on the extracted netlist: 2.75 to 4.23 ps at
+tt, 3.52 to 5.35 ps at ss and 1.90 to 4.22 ps at ff (runs fa-fine-tt,
+fa-fine-ss and fa-fine-ff, ``doc/notes/dtc-layout.md``, section Fine array
+on the extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -551,18 +558,22 @@ deck found an operating point once the line drive and load window start idle
        taps' supply rails. No code line runs beside vbp or ib_dtc: a vssa
        strip on met3 separates the g0 and ib_dtc risers.
      - Extracted scratch decks: with g0 beside vbp (8.1 fF) the fine steps
-       alternated by +19 and -12 ps; after the move no code line couples to
-       vbp or ib_dtc by more than 0.25 fF and the steps no longer
-       alternate.
+       alternated by +19 and -12 ps; after the move no code line coupled to
+       vbp or ib_dtc by more than 0.25 fF. That was still enough for a held
+       code to read up to 3.5 ps apart after different code changes, so the
+       fine array was redrawn (above): the gate lines now take at most
+       0.07 fF from vbp and 0.08 fF from ib_dtc, and the disable lines and
+       sb1 0.13 to 0.36 fF.
    * - T6
      - The 33 taps abut in signal order, so every tap drives the same wire
        into the next, and the selection tree's two children always lie
-       mirrored about their parent, so each path has the same wire.
-     - A sweep of all 32 taps on the extracted netlist: the line itself is
-       even, but the first tree level makes steps from an even to an odd
-       tap 40 to 60 ps longer than the next, through the unselected leaf's
-       coupling into the mux. The delay bench on the extracted DTC at ff
-       read coarse steps of 73 to 122 ps and a DNL of 29.2 ps, and the model
-       at ss a coarse INL of 20.7 ps and a spur of -31.7 dBc
-       (``doc/notes/dtc-layout.md``). Not fixed yet (dtc_layout_key,
-       pending).
+       mirrored about their parent, so each path has the same wire. Each
+       leaf is a NOR2 gated by one of four disable lines, and each mux's two
+       inputs carry the same wiring (V4).
+     - The delay bench on the extracted DTC at every corner. Before the
+       gating the first tree level made steps from an even to an odd tap 40
+       to 60 ps longer than the next, and the bench read a DNL of 29.2 ps at
+       ff. With the gating and the fine array drawn alike, dtc_dnl reads
+       1.89, 3.64 and 1.85 ps at tt, ss and ff (runs fa-delay-tt, fa-delay-ss
+       and fa-delay-ff); the miss at ss is the step into tap 21, 156.16 ps
+       against a mean of 152.53 ps (dtc_dnl_ss, pending).
