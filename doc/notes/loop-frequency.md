@@ -387,3 +387,34 @@ swing by -106 to +133 ppm around a mean of 2.8 ppm. That is the DTC's error
 from code to code at the preset gain (the bench runs without LMS), which the
 coarse DNL of 2.3 ps and INL of 4.4 ps and the fine INL of 4.6 ps at ff
 (delay bench) leave. The row stays in the pending list at ff.
+
+## Attempt 10: the fine array drawn alike
+
+The same bench at ff_m40C_1v89 on the extracted DTC with the fine units
+drawn alike (every fine step within 1.5 ps of the mean at trtol 1, dtc_dnl
+1.85 ps at ff; doc/notes/dtc-layout.md), run loop-ff-a10 with
+`signoff sim`, five to seven other runs on the machine.
+
+| Figure | ff_m40C_1v89 |
+|---|---|
+| freq_error_ppm (largest of 16 periods) | 134.4 |
+| freq_error_mean_ppm | 4.5 |
+| phase_error_ps | 11.9 |
+| count_errors, sign_errors | 0, 0 |
+| model_error_pct | 16.2 |
+| loop_power_mw | 4.97 |
+
+The row did not move. The word N = 19, F = 0xF000 walks the residue down by
+1/16 of an output period each reference period, so the detector error
+repeats every 16 edges. Folded over the last 32 edges, the two runs of the
+pattern agree within 2 to 4 ps (the loop still pulls the mean in by about
+3 ps over 16 periods), and the pattern is the same in both: about -15 to
+-11 ps for most residues, with two neighbouring residues 5 to 7 ps later
+(-7.2 and -4.8 ps in the last run) and one 3 ps later. The largest period
+follows the 9 ps step back from the second of these to the next residue.
+A fixed error at a few codes, not a sawtooth over the whole residue, is
+what the DTC's INL at those codes leaves, and the preset gain, which comes
+from two codes 63 fine steps apart read on their second pulse, would give
+a ramp instead. The row stays in the pending list at ff; the codes behind
+the two late residues were not read out, because the bench saves only the
+loop's own vectors.
