@@ -63,8 +63,11 @@ set num_threads=1
 * delay testbenches"). At the default trtol the same extracted netlist with its
 * lines in another order moved single edges by up to 4.3 ps, and at trtol 1 two
 * netlists of one layout agreed within 0.4 ps (trial in the note on the DTC's
-* layout, Merged fingers), so the run takes twice the time points.
-option reltol=1e-4 trtol=1
+* layout, Merged fingers). trtol 2 takes a fifth to a quarter fewer time points
+* than trtol 1 and moved fine_step_ps by 0.09 ps at tt and 0.20 ps at ss, though
+* single steps by up to 1.2 ps (comparison runs in "dtc: cost of the delay
+* testbenches", On the extracted DTC, cost of a period).
+option reltol=1e-4 trtol=2
 save v(in) v(out) v(vdd)
 tran 10p 1462.5n 0 2n
 let half = v(vdd)[0]/2

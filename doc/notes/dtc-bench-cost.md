@@ -139,3 +139,62 @@ tt on an idle machine. Each period costs about 35 CPU-seconds on the extracted
 netlist, against about 15 on the schematic, so the bench, which must keep
 every code and case, runs at about three times its line of 20 there. The
 layout key is therefore not given yet (doc/notes/dtc-layout.md).
+
+## On the extracted DTC, cost of a period
+
+The budget gives the delay bench (extracted dtc_merged.spice with the biasgen schematic) 25 core-minutes a corner and the fine-step deck of signoff/dtc.toml (extracted dtc alone, ideal 10 µA bias) 15. We cut both decks to a few periods to see where the time points go, tried the simulator's settings one at a time on the cuts, and took to whole runs only what gained more than 20% of the time points. Every run below is on the extracted netlist of the present layout (the same dtc_merged.spice as the last sign-off run), at tt_27C_1v80 unless a corner is given, with one ngspice thread. The run folders are under build/scratch/ and build/signoff/ in the delay-cost work tree. Four to seven other ngspice runs shared the eight cores throughout, and the load time of one Newton iteration of the same cut went from 2.1 ms to 3.5 ms as that load changed, so time points and iterations are the measure of cost here and CPU seconds only a guide.
+
+### Where the points go
+
+The delay cut (run base) is the bench's first 182.5 ns, the warm-up period and taps 1 to 8. The fine cut (run fbase) is the fine-step deck's first 302.5 ns, nine warm-up periods and codes 0 to 5. Accepted points a period, counted from the time vector over every period but the first, by time after the rising input edge:
+
+| Part of the period | Delay cut (base) | Fine cut (fbase) |
+|---|---|---|
+| rising edge through the line, 0 to 7.5 ns | 499 | 655 |
+| second wave through the line, 7.5 to 11.5 ns | 345 | 477 |
+| quiet, 11.5 to 14 ns | 8 | 10 |
+| falling input and load window, 14 to 17.5 ns | 106 | 100 |
+| quiet, 17.5 to 20 ns | 16 | 3 |
+| accepted, total | 973 | 1,245 |
+| accepted and rejected, from the run's totals | 1,380 | 1,830 |
+
+The rising input sets the line input x, and the edge runs through all 32 taps and the dummy tap whatever the code. When it reaches the dummy tap, x is cleared and a second wave runs through the whole line behind it. These two waves hold 87% of the points in the delay cut and 91% in the fine cut. The falling input costs little, because it only moves the drive, the output and the load window. The quiet time costs 2.4% and 1.1% of the points, so a shorter reference period could gain no more than that, and none was run.
+
+Inside the waves the median step is 11 ps on the rising wave and 8 ps on the second wave (6 to 9 ps in the fine cut at trtol 1), and it does not grow while any tap switches, so the taps' own edges set the step, one after the other, about ten points a tap. The step doubles after each accepted point and is cut back at the next tap's edge, which rejects 31% of the points (32% in the fine cut). Steps under 1 ps, where a breakpoint restarts the integration, come 13 times a period in the delay cut: at the input pulse's corners, 1 ns after each rise of out (the fixture's delay lines) and at the falling input. With the few points each restart adds they are a few percent of the total, which is below the 20% that would justify a whole run, so the fixture and the input slopes were left as they are.
+
+A point costs 3.6 Newton iterations. Device load takes 69% of the analysis time and the matrix factor 14%, with about 860 MOSFETs in the delay bench. Early in the session an iteration's device load took 2.1 ms in the delay cut and 1.8 ms in the fine cut, which has no biasgen. Only the measured vectors are saved already, and in an earlier cut (build/scratch/cost1 in the main work tree) the option bypass=1 gave no gain in time.
+
+### Trials on the delay cut
+
+| Run | Change from the bench | Time points | Rejected | Newton iterations | CPU | Largest move of a delay | Largest move of a tap step |
+|---|---|---|---|---|---|---|---|
+| base | none (reltol 1e-4, trtol 2) | 12,561 | 3,848 | 45,255 | 141 s | | |
+| gear | method=gear, maxord=2 | 17,928 | 5,614 | 62,002 | 193 s | 0.61 ps | 0.63 ps |
+| chg2 | chgtol=2e-14 | 9,502 | 2,834 | 36,333 | 139 s | 3.77 ps | 1.11 ps |
+| tr3 | trtol=3 | 10,314 | 2,965 | 38,191 | 146 s | 1.88 ps | 0.71 ps |
+| vnt | vntol=1e-4, abstol=1e-10 | 12,482 | 3,784 | 43,133 | 216 s | 0.72 ps | 0.47 ps |
+
+Gear takes 43% more points than the trapezoidal rule. chgtol sets the floor of the charge tolerance, which at reltol 1e-4 is what most small nodes are held to, so a higher chgtol acts like a higher trtol on exactly the nodes of the line and moved delays by up to 3.8 ps. trtol 3 saved 18% of the points.
+
+The vnt trial changes only the Newton tolerances. It saved 0.6% of the points, and yet moved single tap steps by up to 0.47 ps, because the points were placed a little differently. That is the scatter of the tight setting itself, about ten times the tenth of dtc_dnl's margin at tt (2.52 ps against 3 ps, so 0.05 ps). Any change that moves the time points therefore moves dtc_dnl by more than the rule allows at tt, whatever its own accuracy, and none of the levers above can be kept for this bench. chg2 gained 24% of the points but moved the tap steps by 22 times the allowed 0.05 ps, so no whole run was spent on it.
+
+The bench as committed was run whole at tt through signoff sim (build/signoff/ref_tt). It took 29 minutes of wall time with five to seven other runs on the machine, and printed every figure equal, to the last digit, to the last sign-off run at tt (dnl_max_ps 2.5173, range_ns 3.8629, fine_step_ps 5.477, fine_span_ratio 1.6731, extra_edges 0).
+
+### The fine-step deck at trtol 2
+
+On the fine cut, trtol 2 (run ftr2) took 20,643 time points against 27,618 at trtol 1 (fbase), 25% fewer, and moved single fine steps by up to 0.91 ps. It was then run whole at tt and ss beside the deck at trtol 1. Only dtc_drawn_fine_step reads this deck, through fine_step_ps.
+
+| Run | Corner | trtol | Time points | Rejected | Newton iterations | CPU | fine_step_ps | Move | Tenth of the margin |
+|---|---|---|---|---|---|---|---|---|---|
+| fw1_tt | tt_27C_1v80 | 1 | 136,474 | 44,004 | 481,197 | 29.4 min | 5.699 | | 0.93 |
+| fw2_tt | tt_27C_1v80 | 2 | 101,560 | 30,763 | 372,487 | 21.6 min | 5.611 | −0.088 | |
+| fw1_ss | ss_125C_1v71 | 1 | 121,977 | 37,149 | 431,415 | 33.7 min | 6.562 | | 0.84 |
+| fw2_ss | ss_125C_1v71 | 2 | 96,237 | 30,195 | 356,740 | 27.1 min | 6.759 | +0.197 | |
+
+The largest step stays at the same code at both corners (code 48 to 49 at tt, 16 to 17 at ss), and the row's figure moved by a tenth and a quarter of its allowance. Single steps moved by up to 1.21 ps at tt and 0.70 ps at ss (0.42 and 0.30 ps rms), and fine_span_ps by 0.28 ps at tt. The deck now runs at trtol 2, which saves 26% of the time points at tt and 21% at ss. The two runs of each pair ran side by side, so their CPU times compare, but both are under load.
+
+### Where this leaves the two benches
+
+- The delay bench stays as it was. At about 1,380 time points a period and 105 periods it needs about 145,000 points a corner, which took 29 minutes of wall time at tt (ref_tt) beside five to seven other runs, against its line of 25 core-minutes. The points are set by the two waves through the line, which every code and case needs, and the tight setting's own scatter (0.47 ps on a tap step in run vnt) is larger than the 0.05 ps that dtc_dnl allows to move at tt, so no tolerance or method change can pass the comparison rule. It stays a listed miss.
+- The fine-step deck at trtol 2 takes 21.6 CPU-minutes at tt and 27.1 at ss under load, still over its line of 15. A shorter warm-up (nine periods of 73, 12%) was not tried, since the bias was still drifting by 0.2 ps a period at the end of it (fbase). It stays a listed miss.
+- Not run: the whole delay bench at any setting other than the committed one, the fine-step deck at ff, and any trial on the input driver's slopes or the fixture's breakpoints, which hold a few percent of the points.
