@@ -233,7 +233,6 @@ let late = time[1,last] gt 2.0225e-06
 let short_in = floor(0.5 + mean(((above_in[1,last] - above_in[0,last-1]) gt 0.5)*late)*last)
 let short_out = floor(0.5 + mean(((above_out[1,last] - above_out[0,last-1]) gt 0.5)*late)*last)
 meas tran short_high_s trig v(in) val=$&half rise=1 td=2.0225e-06 targ v(in) val=$&half fall=1 td=2.0225e-06
-meas tran idle avg i(vdtc) from=1n to=2.5n
 meas tran busy avg i(vdtc) from=22.5n to=662.5n
 
 if vecmin(delay) > 0
