@@ -259,3 +259,23 @@ The largest step stays at the same code at both corners (code 48 to 49 at tt, 16
 - The delay bench stays as it was. At about 1,380 time points a period and 105 periods it needs about 145,000 points a corner, which took 29 minutes of wall time at tt (ref_tt) beside five to seven other runs, against its line of 25 core-minutes. The points are set by the two waves through the line, which every code and case needs, and the tight setting's own scatter (0.47 ps on a tap step in run vnt) is larger than the 0.05 ps that dtc_dnl allows to move at tt, so no tolerance or method change can pass the comparison rule. It stays a listed miss.
 - The fine-step deck at trtol 2 takes 21.6 CPU-minutes at tt and 27.1 at ss under load, still over its line of 15. A shorter warm-up (nine periods of 73, 12%) was not tried, since the bias was still drifting by 0.2 ps a period at the end of it (fbase). It stays a listed miss.
 - Not run: the whole delay bench at any setting other than the committed one, the fine-step deck at ff, and any trial on the input driver's slopes or the fixture's breakpoints, which hold a few percent of the points.
+
+### trtol 2 on the present layout
+
+The comparison above was made on the layout before the fine array was drawn
+alike. On the present layout (the fine units drawn alike, doc/notes/dtc-layout.md)
+the fine-step deck ran at trtol 1 in runs fa-fine-tt, fa-fine-ss and
+fa-fine-ff, and at trtol 2 in runs t2-fine-tt_27C_1v80, t2-fine-ss_125C_1v71
+and t2-fine-ff_m40C_1v89 (`signoff sim signoff/dtc.toml delay`, three runs
+side by side on an otherwise idle machine):
+
+| Corner | fine_step_ps, trtol 1 | fine_step_ps, trtol 2 | Move | Tenth of the margin to 15 ps | Wall time, trtol 2 |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 4.231 | 4.847 | +0.616 | 1.08 | 21.1 min |
+| ss_125C_1v71 | 5.346 | 5.894 | +0.548 | 0.97 | 19.2 min |
+| ff_m40C_1v89 | 4.221 | 3.748 | −0.473 | 1.08 | 22.8 min |
+
+Every move is inside a tenth of the margin, so trtol 2 stands on this layout
+too. Single steps move by more (the smallest step at tt went from 2.75 to
+2.00 ps), which the row does not read; the fine code stays monotonic at every
+corner at both settings.
