@@ -41,8 +41,8 @@ step and runs 60 periods after it. The model rows come from the phase-domain
 model fitted to block runs at each corner. Rows not met, with their best
 figures and reasons, are listed in `signoff/pending`.
 
-The table below is from `.ci/run` on a clean clone of commit 87676b4 with an
-empty HOME, which took 88 minutes (doc/notes/ci-cost.md gives the start and
+The table below is from `.ci/run` on a clean clone of commit 74ffa5a with an
+empty HOME, which took 80 minutes (doc/notes/ci-cost.md gives the start and
 length of every run). The commits after it change documents and the pending
 list's text only, none of the benches, cells or layout. The power row has no
 figure because the routed logic's power does not exist yet (pending).
@@ -50,35 +50,35 @@ figure because the routed logic's power does not exist yet (pending).
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm | 78.883 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| lock_typical_phase | at most 200 ps | 35.03 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 133.31 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 51.75 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_typical_frequency | at most 100 ppm | 70.371 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 33.562 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 134.4 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 51.681 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| model_agreement | at most 20 % | 16.313 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| model_agreement | at most 20 % | 16.188 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | power | at most 22 mW |  | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | not measured |
 | flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
-| dtc_range | at least 2 ns | 3.1606 ns (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_fine_step | at most 15 ps | 7.776 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_fine_span | at least 1 | 1.2242 (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_range | at least 2 ns | 3.1603 ns (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_step | at most 15 ps | 6.758 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 1.2764 (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_dnl | at most 3 ps | 4.0525 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
-| bandwidth_low | at least 1 MHz | 1.4867 MHz (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| bandwidth_high | at most 4 MHz | 3.4673 MHz (ff_m40C_1v89) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| phase_margin | at least 50 deg | 52.199 deg (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| frac_spur | at most -35 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| frac_spur_stretch | at most -40 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
-| jitter | at most 15 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| jitter_stretch | at most 12 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
+| dtc_dnl | at most 3 ps | 3.6357 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
+| bandwidth_low | at least 1 MHz | 1.4869 MHz (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.4693 MHz (ff_m40C_1v89) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| phase_margin | at least 50 deg | 52.427 deg (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur | at most -35 dBc | -42.62 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -42.62 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
+| jitter | at most 15 ps | 10.642 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| jitter_stretch | at most 12 ps | 10.642 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
 | hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| noise_crossing | no limit | 12.937 MHz (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
-| dtc_gain_error_before | no limit | 9.4115 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
-| dtc_gain_error_after | no limit | 0.018195 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| noise_crossing | no limit | 13.283 MHz (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | 9.0716 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | 0.0158 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
 | lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
 | output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |

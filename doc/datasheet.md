@@ -126,35 +126,35 @@ what changed after it.
 <!-- results: written by python3 -m grainclk.results; do not edit by hand -->
 | Row | Limit | Worst (where) | Run and source | Status |
 |---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm | 78.883 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| lock_typical_phase | at most 200 ps | 35.03 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| lock_frequency | at most 100 ppm | 133.31 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | missed on the schematic |
-| lock_phase | at most 200 ps | 51.75 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_typical_frequency | at most 100 ppm | 70.371 ppm (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_typical_phase | at most 200 ps | 33.562 ps (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| lock_frequency | at most 100 ppm | 134.4 ppm (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | missed on the schematic |
+| lock_phase | at most 200 ps | 51.681 ps (ss_125C_1v71) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | lock_count | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | lock_sign | at most 0 | 0 (tt_27C_1v80) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| model_agreement | at most 20 % | 16.313 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| model_agreement | at most 20 % | 16.188 % (ff_m40C_1v89) | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | power | at most 22 mW |  | loop_whole bench, every block on transistors (dtc extracted, every other block from its schematic) | not measured |
 | flow_route | at most 0 |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_setup | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | flow_hold | at least 0 ns |  | flow bench, OpenROAD on sky130hd | not measured |
 | logic_bench | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
 | logic_reset | at most 0 | 0 | logic bench, RTL in Icarus around a behavioural loop | met |
-| dtc_range | at least 2 ns | 3.1606 ns (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_fine_step | at most 15 ps | 7.776 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_fine_span | at least 1 | 1.2242 (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_range | at least 2 ns | 3.1603 ns (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_step | at most 15 ps | 6.758 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
+| dtc_fine_span | at least 1 | 1.2764 (ff_m40C_1v89) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
 | dtc_glitches | at most 0 | 0 (tt_27C_1v80) | delay bench, transistors (dtc extracted, every other block from its schematic) | met on the schematic |
-| dtc_dnl | at most 3 ps | 4.0525 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
-| bandwidth_low | at least 1 MHz | 1.4867 MHz (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| bandwidth_high | at most 4 MHz | 3.4673 MHz (ff_m40C_1v89) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| phase_margin | at least 50 deg | 52.199 deg (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| frac_spur | at most -35 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| frac_spur_stretch | at most -40 dBc | -39.899 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
-| jitter | at most 15 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| jitter_stretch | at most 12 ps | 10.668 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
+| dtc_dnl | at most 3 ps | 3.6357 ps (ss_125C_1v71) | delay bench, transistors (dtc extracted, every other block from its schematic) | missed on the schematic (stretch) |
+| bandwidth_low | at least 1 MHz | 1.4869 MHz (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| bandwidth_high | at most 4 MHz | 3.4693 MHz (ff_m40C_1v89) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| phase_margin | at least 50 deg | 52.427 deg (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur | at most -35 dBc | -42.62 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| frac_spur_stretch | at most -40 dBc | -42.62 dBc (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
+| jitter | at most 15 ps | 10.642 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
+| jitter_stretch | at most 12 ps | 10.642 ps (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic (stretch) |
 | hop_settle | at most 3 us | 1.64 us (ss_125C_1v71) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | met on the schematic |
-| noise_crossing | no limit | 12.937 MHz (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
-| dtc_gain_error_before | no limit | 9.4115 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
-| dtc_gain_error_after | no limit | 0.018195 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| noise_crossing | no limit | 13.283 MHz (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_before | no limit | 9.0716 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
+| dtc_gain_error_after | no limit | 0.0158 % (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
 | lock_time | no limit | 17.36 us (tt_27C_1v80) | model fitted to block runs at the corner (dtc extracted, every other block from its schematic) | measured on the schematic (stretch) |
 | divider_ratios | at most 0 | 0 (tt_27C_1v80) | divide bench, transistors (schematic) | met on the schematic |
 | output_low | at most 500 MHz | 373.36 MHz (ff_m40C_1v89) | oscillator bench, transistors (schematic) | met on the schematic |
@@ -207,30 +207,31 @@ table (16 bands at 0.5, 0.85 and 1.2 V), the pump current from pulses at code
 (benches/filter_ac.sp), the DTC's delay at every tap and every fine code
 (benches/dtc_codes.sp, on the extracted DTC) and the
 noise runs, and fits the phase-domain model to them. Each column is the model
-bench's run at that corner in the clean-clone sign-off run of c283905, on the
-schematic's blocks and the schematic DTC, with the INL rebuilt from three taps. The open loop holds the delay of a divided edge
+bench's run at that corner in the clean-clone sign-off run of 74ffa5a, on the
+schematic's blocks and the extracted DTC, with every tap and fine code
+measured. The open loop holds the delay of a divided edge
 through the divider and the DTC at mid code (loop_delay_ns), and so does the
 jitter. The jitter row is judged at tt alone.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
-| bandwidth over every word | 1.80 to 3.23 MHz | 1.49 to 2.61 MHz | 1.94 to 3.49 MHz | model |
-| phase margin, least over words | 55.0 deg | 54.1 deg | 57.0 deg | model |
-| loop delay, divider and DTC at mid code | 3.18 ns | 4.09 ns | 2.48 ns | schematic, INL deck |
+| bandwidth over every word | 1.80 to 3.22 MHz | 1.49 to 2.60 MHz | 1.93 to 3.47 MHz | model |
+| phase margin, least over words | 53.5 deg | 52.4 deg | 55.9 deg | model |
+| loop delay, divider and DTC at mid code | 5.00 ns | 6.35 ns | 3.95 ns | extracted DTC, INL deck |
 | hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
 | hop that changes band, search and acquisition | 11.64 us | 12.16 us | 11.22 us | model |
 | reset to lock, worst word | 17.36 us | 17.36 us | 17.36 us | model |
 | pump unit, filter R, C1, C2 | 5.38 uA, 8.48 kOhm, 38.2 pF, 2.54 pF | 4.14 uA, 10.18 kOhm, 42.8 pF, 2.85 pF | 6.64 uA, 7.07 kOhm, 33.8 pF, 2.24 pF | schematic, pump and filter decks |
-| DTC fine and coarse step | 4.27 and 88.8 ps | 6.59 and 112.6 ps | 2.68 and 70.9 ps | schematic, INL deck |
-| DTC INL, coarse and fine, against their lines | 1.86 and 4.21 ps | 2.34 and 5.60 ps | 1.36 and 3.50 ps | schematic, INL deck |
-| DTC gain error before and after LMS | 38.7 % to 0.022 % | 114.2 % to -0.043 % | -12.9 % to 0.005 % | model, measured fine step |
-| LMS, enable to the last gear | 153.6 us | 189.4 us | 133.1 us | model |
-| worst fractional spur over the spur words | -47.0 dBc (N = 18, F = 45056, 3.13 MHz) | -42.2 dBc (N = 19, F = 2048, 1.56 MHz) | -46.1 dBc (N = 17, F = 2048, 1.56 MHz) | model, schematic INL |
-| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 10.50 ps (ring 10.39 ps) | 15.00 ps (ring 14.90 ps) | 11.71 ps (ring 11.63 ps) | model, from the noise runs (estimate) |
-| ring 1/f^3 corner, noise crossing | 23.4 MHz, 13.1 MHz | 17.1 MHz, 12.4 MHz | 35.3 MHz, 16.0 MHz | model, from the noise runs |
+| DTC fine and coarse step | 3.36 and 124.6 ps | 5.26 and 152.6 ps | 2.09 and 102.0 ps | extracted DTC, INL deck |
+| DTC INL, coarse and fine, against their lines | 3.27 and 3.30 ps | 4.77 and 4.38 ps | 2.49 and 2.27 ps | extracted DTC, INL deck |
+| DTC gain error before and after LMS | 9.1 % to 0.016 % | 70.9 % to -0.017 % | -32.0 % to 0.021 % | model, measured fine step |
+| LMS, enable to the last gear | 122.9 us | 158.7 us | 169.0 us | model |
+| worst fractional spur over the spur words | -43.7 dBc (N = 19, F = 64881, 4.00 MHz) | -42.6 dBc (N = 17, F = 2048, 1.56 MHz) | -44.2 dBc (N = 18, F = 12288, 3.12 MHz) | model, extracted DTC's INL |
+| random jitter, 10 kHz to 25 MHz at 1.0 GHz | 10.64 ps (ring 10.54 ps) | 15.22 ps (ring 15.13 ps) | 11.84 ps (ring 11.76 ps) | model, from the noise runs (estimate) |
+| ring 1/f^3 corner, noise crossing | 23.4 MHz, 13.3 MHz | 17.1 MHz, 12.7 MHz | 35.3 MHz, 16.1 MHz | model, from the noise runs |
 
-At ff the coarse line covers 31 taps of 70.9 ps, 2.20 ns, and about 2.37 ns
-with the fine stage, above the 2.0 ns that N = 10 asks. The datapath clamps
+At ff the extracted coarse line covers 31 taps of 102.0 ps, 3.16 ns (the
+delay bench's dtc_range), above the 2.0 ns that N = 10 asks. The datapath clamps
 the code at tap 31 and fine 63, and the model's DTC does the same.
 
 The LMS follows the logic's calibration (grainclk_lms): G starts at 6,500 fine
@@ -245,8 +246,8 @@ period after ten periods at code 0, and each table is taken against its own
 least-squares line, as LMS learns the gain and K. No tap is rebuilt from
 others. On the layout before the leaf gating this gave -22.95 dBc at ss; with
 the gating the model at ss read -39.9 dBc (build/signoff/g6-model-ss,
-doc/notes/dtc-layout.md). The columns above come from the last whole sign-off
-run before the DTC was extracted into this configuration.
+doc/notes/dtc-layout.md), and with the fine units drawn alike -42.6 dBc (the
+column above).
 
 The margin is that of the exact sampled loop, with the pump charge landing at
 the reference edge after the loop delay through the divider and the DTC. The

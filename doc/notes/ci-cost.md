@@ -11,6 +11,38 @@ file of the sign-off, and its ngspice minutes add up what every ngspice log in
 it reports, one thread each. A command bench that runs decks side by side
 (loop_whole's preset) has more ngspice minutes than wall minutes.
 
+## The run of commit 74ffa5a
+
+`.ci/run` on a clean clone of commit 74ffa5a (HOME an empty folder, CI=true)
+exited 0 after 80 minutes of wall time and 526 CPU-minutes, against CI's 120
+and the 90 that the budget asks. Nothing else ran on the machine. The whole
+generator's sign-off ended SIGNOFF OPEN (28 of 33 rows, its two faults caught)
+after 77 minutes of spec runs, and the drawn DTC's ended SIGNOFF PASS with its
+layout fault caught, its fine-step runs (now at trtol 2) ending at 72 minutes.
+
+| Bench | Runs | Longest run (min) | All runs (min) | Budget a run (core-min) |
+|---|---|---|---|---|
+| loop_whole | 3 | 76.8 (ff) | 201.0 | 75 |
+| delay (extracted DTC) | 3 | 39.0 (ff) | 113.1 | 25 |
+| model (extracted DTC) | 3 | 31.4 (tt) | 82.8 | 12 |
+| divide | 3 | 8.0 (ff) | 22.0 | 8 |
+| oscillator | 3 | 2.3 | 5.1 | 3 |
+| clock | 30 | 0.7 | 15.9 | 1.5 |
+| detector | 33 | 0.4 | 12.0 | 1 |
+| sampler | 33 | 0.5 | 14.6 | 1 |
+| logic | 1 | 4.1 | 4.1 | 10 |
+| drawn DTC, fine step at trtol 2 (nice 19) | 3 | 71.9 (ff) | 214.4 | 15 |
+
+The loop runs started at minute 0 and set the end of the whole generator's
+run, ff last at 76.9 minutes. The model bench's two DTC walks run side by
+side, so its core-minutes are up to twice its wall time. The drawn DTC's
+three fine-step runs wait at nice 19 for the cores the main sign-off leaves,
+so their wall minutes overstate their cost; the same deck took 19 to 23
+minutes of wall time with three runs on an idle machine (doc/notes/dtc-bench-cost.md).
+The delay, model and fine-step benches stay over their lines, and the loop run
+at ff by about 2 core-minutes (dtc_bench_cost and loop_bench_cost in the
+pending list).
+
 ## The run of commit 87676b4
 
 `.ci/run` on a clean clone of commit 87676b4 (HOME an empty folder, CI=true)

@@ -639,4 +639,4 @@ The runs are build/signoff/fa-delay-tt, fa-delay-ss and fa-delay-ff, all from th
 
 - dtc_dnl is missed at ss by 0.64 ps. vbp still takes 0.13 to 0.36 fF from each disable line and 0.31 fF from sb1, which move on coarse code changes. Whether these kicks set the odd and even steps was not tried.
 - A plate that has not been switched since start-up sits near 0 V (2 to 18 mV in the count), against about −100 mV once its switch has opened. In the count from 0 to 63 that holds for every f5 plate up to code 31, and it is worth about 1 ps over the 32 units. A reset of every open plate in the load window would remove it, but it needs a line from the control row into the array.
-- The model bench, loop_whole and the whole sign-off of either configuration (with the fault check of signoff/dtc.toml at every corner) were not run on this layout, and neither was the schematic. The fault was checked by LVS alone, as above.
+- The schematic was not run with the wider source at ss and ff. Both configurations ran on this layout in the clean-clone CI run of 74ffa5a: the delay bench gave the figures above again to the last digit, the model bench read frac_spur −43.7, −42.6 and −44.2 dBc at tt, ss and ff (−44.1, −39.9 and −47.8 dBc on the layout before, CI run of 87676b4), loop_whole read lock_frequency 70.4, 72.0 and 134.4 ppm, and signoff/dtc.toml passed with its layout fault caught.

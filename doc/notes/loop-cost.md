@@ -330,9 +330,21 @@ own count where the deck prints it):
 | loop, accepted time points | 111,717 | 100,682 | 126,319 |
 | whole bench, wall time | 76 min | 67 min | 84 min |
 
+The clean-clone CI run of commit 74ffa5a, with the fine array drawn alike
+and nothing else on the machine, gave:
+
+| | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| preset, wall time | 5.7 min | 5.0 min | 6.4 min |
+| start run, analysis time | 335 s | 292 s | 409 s |
+| loop, analysis time | 3,206 s | 2,955 s | 3,804 s |
+| loop, accepted time points | 111,591 | 100,648 | 126,186 |
+| whole bench, wall time | 64.9 min | 59.3 min | 76.8 min |
+
 A point of the loop costs 32.8 ms at tt against 21 ms with the schematic
-DTC on an idle machine, and the whole bench runs at about 78, 70 and 88
-core-minutes, over the budget's 75 at tt and ff. The preset's decks run up
+DTC on an idle machine (28.7 ms in the run of 74ffa5a), and the whole bench
+ran at about 78, 70 and 88 core-minutes in the first run and about 66, 60 and
+78 in the second, over the budget's 75 at ff. The preset's decks run up
 to three side by side, so its core-minutes are a little above its wall time.
 
 One more lever was tried on a 211 ns cut of the tt loop deck (reference
@@ -350,4 +362,4 @@ edges by up to 20 ps, against the 0.3 ps that a kept change may move them,
 so it was not kept. With the 20 ps largest step that the ring needs, the
 tolerance of the bridges and now the bypass ruled out, the loop's cost is
 the physics of about 1,100 MOSFETs at 74 points a nanosecond, and the bench
-stays over its line at tt and ff (loop_bench_cost in the pending list).
+stays over its line at ff (loop_bench_cost in the pending list).
