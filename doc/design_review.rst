@@ -337,8 +337,10 @@ the row stays in ``signoff/pending`` with its figure.
      - blocks sign-off
      - The two-run loop bench is retired, loop_whole and the delay bench are
        listed first. The delay bench's cost is not cut yet.
-     - CI's wall time of the last whole run, in the closing record of the
-       sign-off run; per-run costs are not recorded yet (pending).
+     - The start and length of every run of the last two clean-clone runs
+       in ``doc/notes/ci-cost.md`` (80 minutes of wall time for 74ffa5a).
+       The DTC's benches and the loop run at ff stay over their lines
+       (dtc_bench_cost and loop_bench_cost, pending).
    * - U7
      - The open plates of the band bank float and drift for microseconds.
      - degrades lock_frequency and band search
@@ -469,7 +471,8 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
        -39.9 dBc (build/signoff/g6-model-ss), against -22.95 dBc on the layout
        before the leaf gating and -31.7 dBc from the old rebuilt tables. In the
        clean-clone CI run of 87676b4: -44.1, -39.9 and -47.8 dBc at tt, ss
-       and ff.
+       and ff, and with the fine array drawn alike, in the run of 74ffa5a,
+       -43.7, -42.6 and -44.2 dBc.
    * - V6
      - A time point of the loop costs about 21 ms, most of it in the DTC.
      - blocks the budget once the DTC is extracted
@@ -517,7 +520,8 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
        118 ps of it at ss.
      - phase_margin at every corner in CI on the extracted DTC: 53.3, 52.2
        and 55.8 deg at tt, ss and ff in the clean-clone run of 87676b4 (52.3
-       deg at ss before the gating).
+       deg at ss before the gating), and 53.5, 52.4 and 55.9 deg in the run
+       of 74ffa5a.
 
 The drawn DTC
 -------------
