@@ -404,6 +404,10 @@ drawn alike (every fine step within 1.5 ps of the mean at trtol 1, dtc_dnl
 | model_error_pct | 16.2 |
 | loop_power_mw | 4.97 |
 
+The clean-clone CI run of 74ffa5a, on the same layout, gave the same figures
+at ff to the last digit, and 70.4 and 72.0 ppm at tt and ss (mean 8.4 and
+14.2 ppm, phase error 33.6 and 51.7 ps, model error 11.9 and 7.4 %).
+
 The row did not move. The word N = 19, F = 0xF000 walks the residue down by
 1/16 of an output period each reference period, so the detector error
 repeats every 16 edges. Folded over the last 32 edges, the two runs of the
