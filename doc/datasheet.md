@@ -178,18 +178,18 @@ what changed after it.
 |---|---|---|
 | vco (ring and its bias) | 1.83 mW, 1015 uA at the point nearest 1.0 GHz | oscillator bench, tt_27C_1v80, schematic |
 | clkbuf | 1.46 mW, 811 uA at 1.0 GHz into 200 fF | clock bench, tt_27C_1v80 sample 1, schematic |
-| dtc | 0.28 mW, 163 uA at 50 MHz | delay bench, ss_125C_1v71 (the tt run did not finish inside its bound), schematic |
-| whole analog loop | 4.06 mW at N = 19, F = 0xF000 | loop_whole bench (loop_power_mw), tt_27C_1v80, every block on transistors (schematic), `make run` (doc/notes/loop-cost.md) |
+| dtc | 0.52 mW, 290 uA at 50 MHz | delay bench (supply_50mhz_ua), tt_27C_1v80, extracted DTC, clean-clone CI run of 74ffa5a |
+| whole analog loop | 4.28 mW at N = 19, F = 0xF000 | loop_whole bench (loop_power_mw), tt_27C_1v80, every block on transistors with the DTC extracted, clean-clone CI run of 74ffa5a |
 | logic | 6.55 mW at tt_025C_1v80, both clocks at 50 MHz, default activity | placed estimate of the OpenROAD flow, not routed (note "Logic flow") |
 
 The power row reads the whole transistor loop's supply power with the routed
 logic's power added. loop_whole prints the loop's own power as loop_power_mw
-(4.06 mW at tt_27C_1v80 over the last 16 periods, `make run`, schematic),
+(4.28 mW at tt_27C_1v80 over the last 16 periods, CI run of 74ffa5a),
 and power_mw only once flow/logic_power.txt names the RTL in rtl/. No run of
 the flow has reached the routed design, so the row has no figure yet (power
 and logic_power in the pending list).
-The figures above are from the last whole sign-off run before this commit
-unless a note is named.
+The vco and clkbuf figures come from schematic runs of blocks that have
+not changed since; the logic's is the placed estimate of its note.
 
 ## Area
 
