@@ -195,7 +195,7 @@ not changed since; the logic's is the placed estimate of its note.
 
 | Part | Area | Source |
 |---|---|---|
-| dtc | 53,369 um2, bounding box, 337.8 x 158.0 um | LVS of the drawn DTC (build/signoff/gate-6, drawn checks of signoff/dtc.toml) |
+| dtc | 53,369 um2, bounding box, 337.8 x 158.0 um | LVS of the drawn DTC (drawn checks of signoff/dtc.toml, clean-clone CI run of 74ffa5a) |
 | logic | 119,354 um2 of cells after synthesis, 270,763 um2 core at 45 % utilisation | flow/synth.tcl and the ORFS floorplan |
 | biasgen, pfd, chargepump, loopfilter, vco, clkbuf, divider, bbpd | not drawn | |
 
