@@ -36,8 +36,11 @@ frac: $(BUILD)/rtl/frac_tb.vvp
 logic:
 	tb/run_logic.sh
 
+# The flow's synthesis alone, with cells by module and the timing before
+# placement at the slow and fast corners. VCD=file adds the power of the
+# locked, settled state from a logic bench run with +vcd=file.
 synth:
-	yosys -q -p "read_slang rtl/*.sv; hierarchy -top grainclk_ctrl; synth -top grainclk_ctrl"
+	$(if $(VCD),FLOW_VCD=$(abspath $(VCD)) FLOW_VCD_SCOPE=logic_tb/dut) flow/synth.sh
 
 # ORFS on sky130hd from the RTL to a routed block at the slow and fast corners,
 # about 15 minutes on two threads. It prints the flow bench's figures and
@@ -50,7 +53,7 @@ flow:
 gate:
 	tb/run_gate.sh
 
-$(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv tb/frac_tb.sv
+$(BUILD)/rtl/frac_tb.vvp: rtl/grainclk_frac.sv rtl/grainclk_reciprocal.sv tb/frac_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

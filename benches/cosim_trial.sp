@@ -9,19 +9,17 @@ grainclk fractional datapath in ngspice through d_cosim and Icarus
 .param edge = 80p
 
 * CLOCKS AND CONTROLS
-* fb_clk trails the reference by 1.5 ns, as a DTC edge in lock would.
+* fb_clk runs at 50 MHz from 11.5 ns, and five of its edges fall under reset.
 
 vdd vdd 0 {vdd}
-vref ref_clk 0 pulse(0 {vdd} 10n {edge} {edge} 9.92n 20n)
 vfb fb_clk 0 pulse(0 {vdd} 11.5n {edge} {edge} 9.92n 20n)
 vreset rst_n 0 pulse(0 {vdd} 105n {edge} {edge} 10u 20u)
-vsign sign_in 0 pulse(0 {vdd} 10.5n {edge} {edge} 19.92n 40n)
 
 * INPUT BRIDGES
 
 * The bridge's own delay defaults to 1 ns, so it is set to the least allowed.
 .model to_logic adc_bridge(in_low = 0.9 in_high = 0.9 rise_delay = 1p fall_delay = 1p)
-abridge_in [fb_clk ref_clk rst_n sign_in] [fb_clk_d ref_clk_d rst_n_d sign_in_d] to_logic
+abridge_in [fb_clk rst_n] [fb_clk_d rst_n_d] to_logic
 
 * Static inputs tie to two constant digital nodes.
 .model logic_one d_pullup
@@ -30,27 +28,27 @@ aone one logic_one
 azero zero logic_zero
 
 * FRACTIONAL DATAPATH
-* Ports in declaration order, every vector MSB first: fb_clk, ref_clk, rst_n,
-* frac_en = 1, n_int = 19, f_frac = 0xF000, gain = 0x05399, k_ratio = 0x850 and
-* sign_in in, then ratio, coarse, fine, sign_captured and residue_captured
-* out. The output delay stands for the flops' clock-to-output time.
+* Ports in declaration order, every vector MSB first: fb_clk, rst_n,
+* frac_en = 1, n_int = 19, f_frac = 0xF000, gain = 0x05399, k_ratio = 0x850
+* and k_reciprocal = 123 (0x7B) in, then ratio, coarse, fine, edge_residue
+* and edge_fine out. The output delay stands for the flops' clock-to-output
+* time.
 
 .model frac_logic d_cosim simulation = "ivlng" sim_args = ["build/rtl/grainclk_frac.vvp"]
 + delay = 0.4n
 
-afrac [fb_clk_d ref_clk_d rst_n_d one
+afrac [fb_clk_d rst_n_d one
 +      one zero zero one one
 +      one one one one zero zero zero zero zero zero zero zero zero zero zero zero
 +      zero zero one zero one zero zero one one one zero zero one one zero zero one
 +      one zero zero zero zero one zero one zero zero zero zero
-+      sign_in_d]
++      zero one one one one zero one one]
 +     [ratio4 ratio3 ratio2 ratio1 ratio0
 +      coarse4 coarse3 coarse2 coarse1 coarse0
 +      fine5 fine4 fine3 fine2 fine1 fine0
-+      sign_captured
 +      residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
 +      residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0
-+      fine_captured5 fine_captured4 fine_captured3 fine_captured2 fine_captured1 fine_captured0]
++      edge_fine5 edge_fine4 edge_fine3 edge_fine2 edge_fine1 edge_fine0]
 +     frac_logic
 
 * OUTPUT BRIDGES

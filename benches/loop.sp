@@ -50,15 +50,17 @@ cload clk_out 0 200f
 * DATAPATH
 .include loop_datapath.inc
 .model frac_logic d_cosim simulation="ivlng" sim_args=["grainclk_frac.vvp"] delay=0.4n
-afrac [fb_d refbuf_d rst_n_d d_en d_n4 d_n3 d_n2 d_n1 d_n0
+afrac [fb_d rst_n_d d_en d_n4 d_n3 d_n2 d_n1 d_n0
 + d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_g16 d_g15 d_g14 d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
-+ d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 sign_d]
++ d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0
++ d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0]
 + [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine5 fine4 fine3 fine2 fine1 fine0 sign_captured
-+ residue15 residue14 residue13 residue12 residue11 residue10 residue9 residue8
-+ residue7 residue6 residue5 residue4 residue3 residue2 residue1 residue0
-+ fine_captured5 fine_captured4 fine_captured3 fine_captured2 fine_captured1 fine_captured0] frac_logic
++ fine5 fine4 fine3 fine2 fine1 fine0
++ edge_residue15 edge_residue14 edge_residue13 edge_residue12 edge_residue11 edge_residue10
++ edge_residue9 edge_residue8 edge_residue7 edge_residue6 edge_residue5 edge_residue4
++ edge_residue3 edge_residue2 edge_residue1 edge_residue0
++ edge_fine5 edge_fine4 edge_fine3 edge_fine2 edge_fine1 edge_fine0] frac_logic
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
 abridge_out [ratio4 ratio3 ratio2 ratio1 ratio0 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0]

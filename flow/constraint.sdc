@@ -11,9 +11,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
+# The trim and the sampler decision belong to the calibration domain on the
+# falling ref_clk edge, so they are timed against ref_clk like the register
+# port.
 set ref_inputs [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*] sign_in}]
-set ref_outputs [get_ports {reg_rdata[*] locked lock_lost band[*] pump_en preset_en clk_gate_en}]
-set fb_outputs [get_ports {ratio[*] coarse[*] fine[*] trim[*]}]
+set ref_outputs [get_ports {reg_rdata[*] locked lock_lost band[*] pump_en preset_en clk_gate_en trim[*]}]
+set fb_outputs [get_ports {ratio[*] coarse[*] fine[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
@@ -38,50 +41,40 @@ proc bound_crossing {from to bound} {
   set_false_path -hold -from $from -to $to
 }
 
-# Running word, request and acknowledge (ref to fb): held data and request
-bound_crossing [get_cells word_crossing.hold*] [get_cells word_crossing.dst_data*] $crossing_bound
-bound_crossing [get_cells word_crossing.request*] [get_cells word_crossing.req_sync.first*] $crossing_bound
-bound_crossing [get_cells word_crossing.acknowledge*] [get_cells word_crossing.ack_sync.first*] $crossing_bound
-
-# Readback of DTC_GAIN, DTC_RATIO and TRIM, request and acknowledge (fb to ref)
-bound_crossing [get_cells readback_crossing.hold*] [get_cells readback_crossing.dst_data*] $crossing_bound
-bound_crossing [get_cells readback_crossing.request*] [get_cells readback_crossing.req_sync.first*] $crossing_bound
-bound_crossing [get_cells readback_crossing.acknowledge*] [get_cells readback_crossing.ack_sync.first*] $crossing_bound
+# Running word N, F and gain, request and acknowledge (ref to fb). The word
+# path's remainder and quotient registers hold the data until the acknowledge.
+bound_crossing [get_cells {word.remainder* word.quotient*}] [get_cells word.crossing.dst_data*] $crossing_bound
+bound_crossing [get_cells word.crossing.request*] [get_cells word.crossing.req_sync.first*] $crossing_bound
+bound_crossing [get_cells word.crossing.acknowledge*] [get_cells word.crossing.ack_sync.first*] $crossing_bound
 
 # fb edge count in Gray code (fb to ref): the bound keeps the bits' skew
 # below one fb period, so the count is off by one edge at most.
 bound_crossing [get_cells fb_counter.count_gray*] [get_cells count_sync.first*] $crossing_bound
 
-# frac_run, dtc_on and lms_run, two-flop synchronisers (ref to fb)
+# frac_run and dtc_on, two-flop synchronisers (ref to fb)
 bound_crossing [get_cells frac_run*] [get_cells frac_en_sync.first*] $crossing_bound
 bound_crossing [get_cells sequencer.dtc_on*] [get_cells dtc_on_sync.first*] $crossing_bound
-bound_crossing [get_cells sequencer.lms_run*] [get_cells lms_run_sync.first*] $crossing_bound
-
-# cal_failed and settled, two-flop synchronisers (fb to ref)
-bound_crossing [get_cells lms.cal_failed*] [get_cells cal_failed_sync.first*] $crossing_bound
-bound_crossing [get_cells lms.settled*] [get_cells settled_sync.first*] $crossing_bound
 
 # Soft reset and chip reset into the fb reset synchronisers (ref to fb):
 # asserted at once, released by two fb flops
 bound_crossing [list [get_cells regs.soft_reset*] [get_ports rst_n]] \
-  [get_cells {fb_reset.* fb_crossing_reset.*}] $crossing_bound
+  [get_cells fb_reset.*] $crossing_bound
 
-# fb reset into the sampler capture flops on the falling ref_clk (fb to ref).
-# Their first capture after a release may be lost, which does no harm because
-# the LMS reads them only in CALIBRATE.
-bound_crossing [get_cells fb_reset.rst_out_n*] \
-  [get_cells {frac.sign_captured* frac.residue_captured* frac.fine_captured*}] $crossing_bound
+# Chip reset into the fb side of the word crossing, released without a
+# synchroniser: every flop there holds its reset value and its load clock is
+# gated off at the release, so no arrival time matters.
+set_false_path -from [get_ports rst_n] -to [get_cells {word.crossing.dst_data* word.crossing.acknowledge* word.crossing.req_sync.*}]
 
 # HALF-PERIOD PATHS
-# Residue and fine count of an fb edge are taken on the falling ref_clk, and
-# the captured set is read at the next fb edge, with no synchroniser. In lock
-# the fb edge sits at the rising ref_clk, so either side has half a reference
-# period. The bound keeps 2 ns of that for the difference of the two clock
-# trees and the fb edge's offset, and a hold miss cannot occur with the edges
-# 10 ns apart.
+# The calibration domain runs on the falling ref_clk edge. It takes the
+# residue and fine count of an fb edge from the fractional datapath there, and the fb domain reads K and
+# its reciprocal from it, with no synchroniser. In lock the fb edge sits at
+# the rising ref_clk, so either side has half a reference period, and K and
+# its reciprocal move only in a calibration burst, which runs in lock. The
+# bound keeps 2 ns of the 10 ns for the difference of the clock trees and
+# the fb edge's offset, and a hold miss cannot occur with the edges 10 ns
+# apart.
 set half_period_bound 8.0
 
-bound_crossing [get_cells {frac.edge_residue* frac.edge_fine*}] \
-  [get_cells {frac.residue_captured* frac.fine_captured*}] $half_period_bound
-bound_crossing [get_cells {frac.sign_captured* frac.residue_captured* frac.fine_captured*}] \
-  [get_cells lms.*] $half_period_bound
+bound_crossing [get_cells {frac.* word.crossing.dst_data*}] [get_cells lms.*] $half_period_bound
+bound_crossing [get_cells {reciprocal.k_in_use* reciprocal.k_reciprocal*}] [get_cells frac.*] $half_period_bound

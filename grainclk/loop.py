@@ -28,6 +28,9 @@ DETECTOR_DECK = ROOT / "benches" / "detector.sp"
 LOGIC_POWER = ROOT / "flow" / "logic_power.txt"
 GAIN_BITS = 17
 K_BITS = 12
+RECIPROCAL_BITS = 8
+RECIPROCAL_NUMERATOR = 2 ** 18 - 1
+RECIPROCAL_K_MIN = 16 * 64
 TRIM_MIDDLE = 32
 
 LOOP_WAVES = ["ref_in", "fb", "clk_out", "vctrl", "div", "div_clk", "p4", "p3", "p2", "p1", "p0", "vc1", "supply"]
@@ -42,13 +45,21 @@ def word_codes(gain, k_ratio):
     return gain_code, k_code
 
 
+def reciprocal_code(k_code):
+    """The reciprocal of a K code as grainclk_reciprocal forms it: floor((2^18 - 1) / K), and the
+    largest eight-bit value below K = 16.0, where the quotient would not fit."""
+    if k_code < RECIPROCAL_K_MIN:
+        return 2 ** RECIPROCAL_BITS - 1
+    return RECIPROCAL_NUMERATOR // k_code
+
+
 def setup_lines(corner, preset, stop, timing, pump_code, bias, phase_step=0.0):
     gain_code, k_code = word_codes(preset["gain"], preset["k_ratio"])
     values = {
         "vdd": corner.vdd, "t_ref": T_REF, "stop": stop, "rest_edges": REST_PERIODS, "phase_step": phase_step,
         **timing, "pump_code": pump_code,
         "frac_en": 1, "n_int": preset["n_int"], "f_frac": preset["f_frac"], "gain_code": gain_code,
-        "k_code": k_code, "band": preset["band"], "trim": TRIM_MIDDLE,
+        "k_code": k_code, "reciprocal_code": reciprocal_code(k_code), "band": preset["band"], "trim": TRIM_MIDDLE,
         "vctrl": preset["vctrl"], "vc1": preset.get("vc1", preset["vctrl"]),
         **preset["ring_state"], **bias,
     }

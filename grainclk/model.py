@@ -11,14 +11,20 @@ because ngspice has no periodic noise analysis and its devices are silent in tra
 """
 
 import argparse
+import ast
 import dataclasses
 import math
+import operator
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 import scipy.interpolate
 import scipy.optimize
 import scipy.signal
+
+from . import rtl
 
 F_REF = 50e6
 MODULUS = 65536
@@ -492,13 +498,64 @@ def hop_settle(loop, hop=0.03, limit_ppm=100.0, periods=2000):
     return 0.0 if outside.size == 0 else float((outside[-1] + 1) * period)
 
 
+# SEQUENCER CYCLE COUNTS
+# Every count of the start-up and search sequence comes from the RTL's timing
+# package, so the lock and band-change times follow the sequencer.
+
+TIMING_PACKAGE = rtl.RTL / "grainclk_timing.sv"
+_LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]+);")
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.FloorDiv: operator.floordiv,
+              ast.LShift: operator.lshift, ast.RShift: operator.rshift}
+
+
+def _count(text, known):
+    """Value of a localparam's integer expression: numbers, earlier names, + - * / << >>."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, int):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in known:
+            return known[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise ValueError(f"the timing package holds an expression the model cannot read: {text}")
+    # SystemVerilog's / on integers truncates, and its numbers may hold underscores.
+    python = re.sub(r"(?<=\d)_(?=\d)", "", text).replace("/", "//")
+    try:
+        tree = ast.parse(python, mode="eval")
+    except SyntaxError:
+        raise ValueError(f"the timing package holds an expression the model cannot read: {text}") from None
+    return value(tree.body)
+
+
+def timing_counts(path=TIMING_PACKAGE):
+    """Every `localparam int` of the timing package, by name."""
+    counts = {}
+    for line in Path(path).read_text().splitlines():
+        match = _LOCALPARAM.match(line)
+        if match:
+            counts[match.group(1)] = _count(match.group(2).strip(), counts)
+    if not counts:
+        raise ValueError(f"{path} holds no localparam int")
+    return counts
+
+
+TIMING = timing_counts()
+SETTLE_CYCLES = TIMING["SETTLE_CYCLES"]         # bias settling; the vctrl preset completes inside it
+PRESET_CYCLES = TIMING["PRESET_CYCLES"]
+SEARCH_STEPS = TIMING["SEARCH_STEPS"]           # binary steps of band search
+BAND_SETTLE_CYCLES = TIMING["BAND_SETTLE_CYCLES"]
+SEARCH_CYCLES = TIMING["SEARCH_CYCLES"]         # reference cycles counted for each step
+LOCK_WINDOW = TIMING["LOCK_WINDOW_CYCLES"]
+LOCK_WINDOWS = TIMING["EQUAL_WINDOWS"]          # equal windows in a row declare lock
+# The sequencer acts on a commit at the edge after its write, starts the lock
+# windows a cycle into ACQUIRE and takes the detector's lock a cycle later.
+COMMIT_CYCLES = 1
+LOCK_START_CYCLES = 1
+LOCK_TAKE_CYCLES = 1
+
+
 # START-UP AND BAND DECISION
 
-BIAS_SETTLE = 2e-6              # s from reset; the vctrl preset completes inside it
-SEARCH_STEPS = 4                # binary steps of band search
-SEARCH_CYCLES = 128             # reference cycles counted for each step
-LOCK_WINDOW = 64                # reference cycles a lock window
-LOCK_WINDOWS = 4                # equal windows in a row declare lock
 # Hop windows above and below the stored band frequency. Each holds the widest
 # 3% hop that the ss band table asks for (bands 13 and 14 lie 19.4% apart)
 # plus the count's 0.8%, and stays 1.6% or more inside the band's reach on that
@@ -509,9 +566,27 @@ SETTLE_PPM = 100.0
 ACQUIRE_PERIODS = 400
 
 
-def search_time(f_ref=F_REF):
-    """Band search, four steps of 128 reference cycles (s)."""
-    return SEARCH_STEPS * SEARCH_CYCLES / f_ref
+def search_cycles(steps=SEARCH_STEPS):
+    """Band search in reference cycles: each step settles the ring on its band and
+    counts, then the choice of band, the band frequency and the two hop window
+    edges are formed one bit a cycle."""
+    return (steps * (BAND_SETTLE_CYCLES + SEARCH_CYCLES) + TIMING["CHOOSE_CYCLES"] + TIMING["FREQUENCY_CYCLES"]
+            + 2 * TIMING["WINDOW_EDGE_CYCLES"])
+
+
+def search_steps(bands, target):
+    """Steps of band search for a target (Hz): one more, for band 0, when every trial runs fast."""
+    return SEARCH_STEPS + int(bands.frequency(0, VCTRL_SEARCH) >= target)
+
+
+def search_time(f_ref=F_REF, steps=SEARCH_STEPS):
+    """Band search (s)."""
+    return search_cycles(steps) / f_ref
+
+
+def band_change_cycles(steps=SEARCH_STEPS):
+    """Reference cycles from a commit that leaves the band to the release of the loop."""
+    return COMMIT_CYCLES + PRESET_CYCLES + search_cycles(steps)
 
 
 def acquire(loop, offset, periods=ACQUIRE_PERIODS):
@@ -538,8 +613,9 @@ def settle_time(errors, f_ref=F_REF, limit_ppm=SETTLE_PPM):
     return 0.0 if outside.size == 0 else float((outside[-1] + 1) / f_ref)
 
 
-def lock_detect_time(errors, f_ref=F_REF, window=LOCK_WINDOW, windows=LOCK_WINDOWS):
-    """Time (s) from release to the end of the first run of equal-count windows.
+def lock_detect_time(errors, f_ref=F_REF, window=LOCK_WINDOW, windows=LOCK_WINDOWS, delay=0):
+    """Time (s) from release to the end of the first run of equal-count windows,
+    the first of which starts delay reference cycles after release.
 
     Feedback edge k falls at k T + errors[k]. The windows are counted between
     falling reference edges, half a period clear of the rising ones, so a settled
@@ -550,8 +626,8 @@ def lock_detect_time(errors, f_ref=F_REF, window=LOCK_WINDOW, windows=LOCK_WINDO
     edges = np.arange(errors.size) * period + errors
     if np.any(np.diff(edges) <= 0):
         raise ValueError("the feedback edges do not rise")
-    count = (errors.size - 1) // window
-    bounds = (np.arange(count + 1) * window + 0.5) * period
+    count = (errors.size - 1 - delay) // window
+    bounds = (delay + np.arange(count + 1) * window + 0.5) * period
     counts = np.diff(np.searchsorted(edges, bounds))
     run = 0
     for index, fb_count in enumerate(counts):
@@ -561,13 +637,20 @@ def lock_detect_time(errors, f_ref=F_REF, window=LOCK_WINDOW, windows=LOCK_WINDO
     raise ValueError(f"no {windows} equal windows in a row within {count} windows")
 
 
-def lock_time(bands, n, fraction, **loop_options):
-    """Reset to lock (s) at a word, with the band chosen by search and the loop
-    released from the vctrl preset: bias settling, band search, acquisition and
-    the equal-count windows."""
+def lock_cycles(bands, n, fraction, **loop_options):
+    """Reference cycles from enable to `locked` at a word, as the sequencer counts
+    them: bias settling, preset, band search, then acquisition from the vctrl
+    preset until the detector's run of equal windows."""
     band, vctrl, loop = word_loop(bands, n, fraction, **loop_options)
     errors = acquire(loop, VCTRL_SEARCH - vctrl)
-    return BIAS_SETTLE + search_time(loop.f_ref) + lock_detect_time(errors, loop.f_ref)
+    acquisition = lock_detect_time(errors, loop.f_ref, delay=LOCK_START_CYCLES) * loop.f_ref
+    return (SETTLE_CYCLES + PRESET_CYCLES + search_cycles(search_steps(bands, loop.n_total * loop.f_ref))
+            + int(round(acquisition)) + LOCK_TAKE_CYCLES)
+
+
+def lock_time(bands, n, fraction, **loop_options):
+    """Enable to lock (s) at a word, from lock_cycles."""
+    return lock_cycles(bands, n, fraction, **loop_options) / loop_options.get("f_ref", F_REF)
 
 
 def start_words():
@@ -606,7 +689,7 @@ def hop(bands, start, end, **loop_options):
     The band in use is the one search chose at the start word, and its frequency at
     the search vctrl is the stored one. A target within HOP_WINDOW_UP above it or
     HOP_WINDOW_DOWN below it keeps the band, and the loop settles linearly to the
-    new ratio. Any other reruns band search with vctrl preset, then acquires from
+    new ratio. Any other goes through preset and band search, then acquires from
     the preset.
     """
     band, _, before = word_loop(bands, *start, **loop_options)
@@ -618,7 +701,8 @@ def hop(bands, start, end, **loop_options):
         return hop_settle(after, after.n_total / before.n_total - 1, SETTLE_PPM), True
     _, vctrl, after = word_loop(bands, n, fraction, **loop_options)
     errors = acquire(after, VCTRL_SEARCH - vctrl)
-    return search_time(after.f_ref) + settle_time(errors, after.f_ref), False
+    release = band_change_cycles(search_steps(bands, target)) / after.f_ref
+    return release + settle_time(errors, after.f_ref), False
 
 
 def end_hops(size=0.03):
@@ -1013,9 +1097,34 @@ def word_figures(n, fraction, band_table=None, ring_dbc=TYPICAL_RING_DBC, refere
     }
 
 
+def lock_cycles_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m grainclk.model lock-cycles",
+                                     description="Reference cycles from enable to lock at one word, with the "
+                                                 "logic bench's loop: sixteen bands from 0.47 to 1.06 GHz at 0.85 V "
+                                                 "and the nominal pump and filter.")
+    parser.add_argument("--n-int", required=True, help="integer part N, 10 to 19")
+    parser.add_argument("--f-frac", required=True, help="fraction F, 0 to 65535, decimal or 0x hex")
+    args = parser.parse_args(argv)
+    try:
+        n, fraction = int(args.n_int, 0), int(args.f_frac, 0)
+    except ValueError:
+        parser.error(f"N and F must be integers, not {args.n_int} and {args.f_frac}")
+    if n not in N_RANGE:
+        parser.error(f"N must be from 10 to 19, not {n}")
+    if not 0 <= fraction < MODULUS:
+        parser.error(f"F must be from 0 to 65535 (0xFFFF), not {fraction}")
+    print(f"lock_time_cycles_model = {lock_cycles(Bands(nominal_band_table()), n, fraction)}")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["lock-cycles"]:
+        return lock_cycles_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m grainclk.model",
-                                     description="Lock time and jitter of the model at one word, typical corner.")
+                                     description="Lock time and jitter of the model at one word, typical corner. "
+                                                 "`lock-cycles --n-int N --f-frac F` prints the lock time in "
+                                                 "reference cycles instead.")
     parser.add_argument("n", help="integer part N, 10 to 19")
     parser.add_argument("fraction", metavar="f", help="fraction F, 0 to 65535, decimal or 0x hex")
     args = parser.parse_args(argv)

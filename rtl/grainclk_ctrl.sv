@@ -1,4 +1,4 @@
-// Control logic of grainclk: reference-domain control and fb-domain datapath.
+// Control logic of grainclk: reference-domain control, gated calibration and the fb-domain datapath.
 `timescale 1ns / 1ps
 
 module grainclk_ctrl (
@@ -24,10 +24,7 @@ module grainclk_ctrl (
     output logic        clk_gate_en
 );
 
-  localparam int COUNT_WIDTH = 10;
-  localparam int WORD_WIDTH = 21;
-  localparam int READBACK_WIDTH = 38;
-  localparam logic [WORD_WIDTH-1:0] WORD_RESET = {5'd10, 16'd0};
+  localparam int COUNT_WIDTH = 9;              // a search count of up to four times its 128 cycles
 
   // REFERENCE DOMAIN
 
@@ -38,35 +35,39 @@ module grainclk_ctrl (
   logic        band_override;
   logic [3:0]  band_override_value;
   logic [15:0] hop_window, hop_window_up;
+  logic        hop_window_write;
   logic        lost_event;
   logic [3:0]  state;
-  logic        dtc_on, lms_run, lock_run;
+  logic        dtc_on, lms_run, lms_resume, lms_clock_enable, lock_run;
+  logic        word_refresh, word_ready;
   logic        lock_seen, lock_fail;
   logic [COUNT_WIDTH-1:0] fb_count;
-  logic        cal_failed_ref, settled_ref;
-  logic [15:0] gain_readback_ref, ratio_readback_ref;
-  logic [5:0]  trim_readback_ref;
+  logic [19:0] g_value;
+  logic [11:0] k_ratio;
+  logic [15:0] k_readback;
+  logic        cal_failed, settled;
 
   grainclk_regs regs (
       .ref_clk, .rst_n,
       .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
       .enable, .fractional, .hop_mode, .lms_on, .soft_reset,
       .word_n, .word_f, .word_commit,
-      .band_override, .band_override_value, .hop_window, .hop_window_up,
-      .locked, .lost_event, .cal_failed(cal_failed_ref), .cal_settled(settled_ref),
+      .band_override, .band_override_value, .hop_window, .hop_window_up, .hop_window_write,
+      .locked, .lost_event, .cal_failed, .cal_settled(settled),
       .band, .state,
-      .gain_readback(gain_readback_ref), .ratio_readback(ratio_readback_ref),
-      .trim_readback(trim_readback_ref),
+      .gain_readback(g_value[19:6]), .ratio_readback(k_readback), .trim_readback(trim),
       .lost(lock_lost)
   );
 
   grainclk_sequencer #(.COUNT_WIDTH(COUNT_WIDTH)) sequencer (
       .ref_clk, .rst_n,
       .enable, .fractional, .hop_mode, .lms_on, .soft_reset,
-      .word_n, .word_f, .word_commit,
-      .band_override, .band_override_value, .hop_window, .hop_window_up,
+      .word_n, .word_f, .word_commit, .word_ready,
+      .band_override, .band_override_value, .hop_window, .hop_window_up, .hop_window_write,
       .fb_count, .lock_seen, .lock_fail,
-      .state, .band, .preset_en, .pump_en, .dtc_on, .lms_run, .lock_run,
+      .lms_settled(settled), .lms_failed(cal_failed),
+      .state, .band, .preset_en, .pump_en, .dtc_on, .lock_run,
+      .lms_run, .lms_resume, .lms_clock_enable, .word_refresh,
       .locked, .lost_event, .clk_gate_en
   );
 
@@ -75,31 +76,26 @@ module grainclk_ctrl (
       .locked(lock_seen), .lost(lock_fail)
   );
 
-  // FB DOMAIN RESETS
+  // FB DOMAIN RESET
   // Soft reset comes from a flop, so it may assert the fb reset directly. The
-  // fb sides of both crossings take the chip reset alone: a soft reset must
-  // not drop the running word, which the reference side would not send again.
+  // fb side of the word crossing takes the chip reset alone and unsynchronised:
+  // a soft reset must not drop the running word, which the reference side
+  // would not send again, and at the release every flop there holds its reset
+  // value with its load clock gated off.
 
   logic fb_rst_n;
-  logic fb_crossing_rst_n;
 
   grainclk_reset_sync fb_reset (
       .clk(fb_clk), .rst_n(rst_n & ~soft_reset), .rst_out_n(fb_rst_n)
   );
 
-  grainclk_reset_sync fb_crossing_reset (
-      .clk(fb_clk), .rst_n, .rst_out_n(fb_crossing_rst_n)
-  );
-
   // CROSSINGS
 
   logic [COUNT_WIDTH-1:0] fb_count_gray;
-  logic [WORD_WIDTH-1:0]  fb_word;
-  logic                   word_load;
-  logic                   frac_en_fb, dtc_on_fb, lms_run_fb;
-  logic                   cal_failed, settled;
-  logic [15:0]            gain_readback, ratio_readback;
-  logic [READBACK_WIDTH-1:0] readback_ref;
+  logic [4:0]             fb_n;
+  logic [15:0]            fb_f;
+  logic [16:0]            fb_gain;
+  logic                   frac_en_fb, dtc_on_fb;
 
   grainclk_fb_counter #(.WIDTH(COUNT_WIDTH)) fb_counter (
       .fb_clk, .rst_n(fb_rst_n), .count_gray(fb_count_gray)
@@ -109,10 +105,11 @@ module grainclk_ctrl (
       .ref_clk, .rst_n, .count_gray(fb_count_gray), .count(fb_count)
   );
 
-  grainclk_handshake #(.WIDTH(WORD_WIDTH), .RESET_VALUE(WORD_RESET)) word_crossing (
-      .src_clk(ref_clk), .src_rst_n(rst_n), .src_load(word_commit),
-      .src_data({word_n, word_f}), .src_busy(),
-      .dst_clk(fb_clk), .dst_rst_n(fb_crossing_rst_n), .dst_data(fb_word), .dst_load(word_load)
+  grainclk_word word (
+      .ref_clk, .rst_n,
+      .word_n, .word_f, .word_commit, .word_refresh, .lms_run, .g_value,
+      .word_ready,
+      .fb_clk, .fb_rst_n(rst_n), .fb_n, .fb_f, .fb_gain
   );
 
   // Taken from a flop, so the AND never glitches into the synchroniser
@@ -125,57 +122,53 @@ module grainclk_ctrl (
 
   grainclk_sync frac_en_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(frac_run), .out(frac_en_fb));
   grainclk_sync dtc_on_sync  (.clk(fb_clk), .rst_n(fb_rst_n), .in(dtc_on), .out(dtc_on_fb));
-  grainclk_sync lms_run_sync (.clk(fb_clk), .rst_n(fb_rst_n), .in(lms_run), .out(lms_run_fb));
 
-  grainclk_sync cal_failed_sync (.clk(ref_clk), .rst_n, .in(cal_failed), .out(cal_failed_ref));
-  grainclk_sync settled_sync    (.clk(ref_clk), .rst_n, .in(settled), .out(settled_ref));
+  // CALIBRATION CLOCK
+  // LMS, replica, trim and the K reciprocal run on the falling reference edge,
+  // where the sampler's decision is captured, and only in bursts and band
+  // search. The clock stays on until the reciprocal has caught up with K.
 
-  grainclk_handshake #(.WIDTH(READBACK_WIDTH)) readback_crossing (
-      .src_clk(fb_clk), .src_rst_n(fb_crossing_rst_n), .src_load(1'b1),
-      .src_data({gain_readback, ratio_readback, trim}), .src_busy(),
-      .dst_clk(ref_clk), .dst_rst_n(rst_n), .dst_data(readback_ref), .dst_load()
+  logic ref_clk_n;
+  logic lms_clock;
+  logic lms_rst_n;
+  logic reciprocal_current;
+
+  assign ref_clk_n = ~ref_clk;
+  assign lms_rst_n = rst_n & ~soft_reset;
+
+  grainclk_clock_gate lms_gate (
+      .clk(ref_clk_n), .enable(lms_clock_enable || !reciprocal_current), .gated_clk(lms_clock)
   );
 
-  assign {gain_readback_ref, ratio_readback_ref, trim_readback_ref} = readback_ref;
-
   // FRACTIONAL DATAPATH
-
-  logic [16:0] gain;
-  logic [11:0] k_ratio;
-  logic        sign_captured;
-  logic [15:0] residue_captured;
-  logic [5:0]  fine_captured;
-
   // Band search runs the accumulator with the DTC at code 0, so the gain is
   // held at zero until acquisition.
+
+  logic [11:0] k_in_use;
+  logic [7:0]  k_reciprocal;
+  logic [15:0] edge_residue;
+  logic [5:0]  edge_fine;
+
+  grainclk_reciprocal reciprocal (
+      .clk(lms_clock), .rst_n(lms_rst_n), .k_ratio,
+      .k_in_use, .k_reciprocal, .current(reciprocal_current)
+  );
+
   grainclk_frac frac (
-      .fb_clk, .ref_clk, .rst_n(fb_rst_n), .frac_en(frac_en_fb),
-      .n_int(fb_word[20:16]), .f_frac(fb_word[15:0]),
-      .gain(dtc_on_fb ? gain : 17'd0), .k_ratio, .sign_in,
-      .ratio, .coarse, .fine, .sign_captured, .residue_captured, .fine_captured
+      .fb_clk, .rst_n(fb_rst_n), .frac_en(frac_en_fb),
+      .n_int(fb_n), .f_frac(fb_f), .gain(dtc_on_fb ? fb_gain : 17'd0),
+      .k_ratio(k_in_use), .k_reciprocal,
+      .ratio, .coarse, .fine, .edge_residue, .edge_fine
   );
 
   // CALIBRATION
-  // The LMS rescales its gain on word_load, so it also gets a load at the
-  // first fb edge after a soft reset, which keeps the running word.
-
-  logic word_reload;
-
-  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
-    if (!fb_rst_n) word_reload <= 1'b1;
-    else           word_reload <= 1'b0;
-  end
 
   grainclk_lms lms (
-      .fb_clk, .rst_n(fb_rst_n),
-      .enable(lms_run_fb),
-      .n_int(fb_word[20:16]), .f_frac(fb_word[15:0]),
-      .word_load(word_load || word_reload),
-      .sign_valid(lms_run_fb), .sign_in(sign_captured),
-      .residue_in(residue_captured), .fine_in(fine_captured),
-      .gain, .k_ratio,
-      .gain_readback, .ratio_readback,
-      .trim, .cal_failed, .settled
+      .clk(lms_clock), .rst_n(lms_rst_n),
+      .run(lms_run), .resume(lms_resume),
+      .n_int(word_n), .f_frac(word_f),
+      .sign_in, .edge_residue, .edge_fine,
+      .g_value, .k_ratio, .k_readback, .trim, .cal_failed, .settled
   );
 
 endmodule

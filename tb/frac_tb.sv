@@ -2,30 +2,49 @@
 
 module frac_tb;
 
-  localparam int MAX_EDGES = 4096;
-  localparam real REF_PERIOD = 20.0;
+  localparam int MAX_EDGES = 12288;
+  localparam real FB_PERIOD = 20.0;
 
   // DUT
+  // K and its reciprocal come from the formula for a fixed K, or from
+  // grainclk_reciprocal clocked on the falling fb edge, as the LMS clock
+  // falls between fb edges in lock.
 
   logic        fb_clk = 1'b0;
-  logic        ref_clk = 1'b0;
   logic        rst_n;
   logic        frac_en = 1'b0;
   logic [4:0]  n_int = 5'd10;
   logic [15:0] f_frac = '0;
   logic [16:0] gain = '0;
-  logic [11:0] k_ratio = '0;
-  logic        sign_in = 1'b0;
+  logic [11:0] k_fixed = '0;
+  logic [11:0] k_moving = 12'(33 * 64);
+  logic        k_divided = 1'b0;
+  logic [11:0] k_ratio;
+  logic [7:0]  k_reciprocal;
+  logic [11:0] k_in_use;
+  logic [7:0]  divided_reciprocal;
+  logic        k_current;
   logic [4:0]  ratio;
   logic [4:0]  coarse;
   logic [5:0]  fine;
-  logic        sign_captured;
-  logic [15:0] residue_captured;
-  logic [5:0]  fine_captured;
+  logic [15:0] edge_residue;
+  logic [5:0]  edge_fine;
+
+  function automatic logic [7:0] reciprocal_of(input logic [11:0] k);
+    return k < 12'd1024 ? 8'd255 : 8'(((1 << 18) - 1) / k);
+  endfunction
+
+  grainclk_reciprocal reciprocal (
+      .clk(!fb_clk), .rst_n, .k_ratio(k_moving), .k_in_use, .k_reciprocal(divided_reciprocal),
+      .current(k_current)
+  );
+
+  assign k_ratio      = k_divided ? k_in_use : k_fixed;
+  assign k_reciprocal = k_divided ? divided_reciprocal : reciprocal_of(k_fixed);
 
   grainclk_frac dut (
-      .fb_clk, .ref_clk, .rst_n, .frac_en, .n_int, .f_frac, .gain, .k_ratio, .sign_in,
-      .ratio, .coarse, .fine, .sign_captured, .residue_captured, .fine_captured
+      .fb_clk, .rst_n, .frac_en, .n_int, .f_frac, .gain, .k_ratio, .k_reciprocal,
+      .ratio, .coarse, .fine, .edge_residue, .edge_fine
   );
 
   // RESULTS
@@ -45,54 +64,47 @@ module frac_tb;
   endtask
 
   // PER-EDGE LOG
-  // Entry j holds the outputs after fb edge j and the capture at the
-  // reference falling edge of the same period.
+  // Entry j holds the outputs after fb edge j, and the K that the datapath
+  // takes at the next edge.
 
   int  ratio_log[MAX_EDGES];
   int  coarse_log[MAX_EDGES];
   int  fine_log[MAX_EDGES];
   int  residue_log[MAX_EDGES];
-  int  fine_captured_log[MAX_EDGES];
+  int  edge_fine_log[MAX_EDGES];
+  int  k_log[MAX_EDGES];
   bit  mode_log[MAX_EDGES];
   int  unknown_count;
-  int  sign_errors;
 
   // Icarus 13 gives a wrong $isunknown on a concatenation, so the outputs
   // are gathered on one net and reduced instead.
-  logic [38:0] all_outputs;
-  assign all_outputs = {ratio, coarse, fine, sign_captured, residue_captured, fine_captured};
+  logic [37:0] all_outputs;
+  assign all_outputs = {ratio, coarse, fine, edge_residue, edge_fine};
 
   function automatic bit outputs_unknown();
     return (^all_outputs) === 1'bx;
   endfunction
 
-  // One reference period, from 5 ns before the rising edge to 15 ns after
-  // it. The fb edge lands within 3 ns of the reference edge and the sampler
-  // answers 0.1 to 1 ns after the reference edge.
+  // One fb period of 20 ns. The edge lands 2 to 8 ns into it, and the
+  // outputs are logged 19 ns into it, after the falling edge has clocked
+  // the reciprocal.
   task automatic run_period(input int index, input bit logging);
-    real offset, delay;
-    bit  sign_bit;
+    real offset;
 
-    offset   = ($unsigned($random(seed)) % 6001) / 1000.0 - 3.0;
-    delay    = 0.1 + ($unsigned($random(seed)) % 901) / 1000.0;
-    sign_bit = $unsigned($random(seed)) % 2;
-
-    fork
-      begin #(5.0 + offset) fb_clk = 1'b1; #5.0 fb_clk = 1'b0; end
-      begin #5.0 ref_clk = 1'b1; #10.0 ref_clk = 1'b0; end
-      begin #(5.0 + delay) sign_in = sign_bit; end
-    join
-    #4.0;
+    offset = ($unsigned($random(seed)) % 6001) / 1000.0 - 3.0;
+    #(5.0 + offset) fb_clk = 1'b1;
+    #5.0 fb_clk = 1'b0;
+    #(9.0 - offset);
 
     if (logging) begin
       if (outputs_unknown()) unknown_count++;
-      if (sign_captured !== sign_bit) sign_errors++;
-      ratio_log[index]   = ratio;
-      coarse_log[index]  = coarse;
-      fine_log[index]    = fine;
-      residue_log[index] = residue_captured;
-      fine_captured_log[index] = fine_captured;
-      mode_log[index]    = frac_en;
+      ratio_log[index]     = ratio;
+      coarse_log[index]    = coarse;
+      fine_log[index]      = fine;
+      residue_log[index]   = edge_residue;
+      edge_fine_log[index] = edge_fine;
+      k_log[index]         = k_ratio;
+      mode_log[index]      = frac_en;
     end
     #1.0;
   endtask
@@ -100,12 +112,11 @@ module frac_tb;
   // RESET
 
   function automatic bit reset_values();
-    return ratio === n_int && coarse === 0 && fine === 0 && sign_captured === 0 &&
-           residue_captured === 0 && fine_captured === 0;
+    return ratio === n_int && coarse === 0 && fine === 0 && edge_residue === 0 && edge_fine === 0;
   endfunction
 
-  // The asynchronous form drops rst_n in the middle of a period, between
-  // the fb edge and the reference falling edge.
+  // The asynchronous form drops rst_n in the middle of a period, after the
+  // fb edge.
   task automatic apply_reset(input bit asynchronous);
     int wrong = 0;
     int unknown = 0;
@@ -114,7 +125,7 @@ module frac_tb;
       fork
         run_period(0, 1'b0);
         begin
-          #7.3 rst_n = 1'b0;
+          #12.3 rst_n = 1'b0;
           #0.2;
           if (outputs_unknown()) unknown++;
           if (!reset_values()) wrong++;
@@ -125,7 +136,7 @@ module frac_tb;
       #0.2;
       if (outputs_unknown()) unknown++;
       if (!reset_values()) wrong++;
-      #(REF_PERIOD - 0.2);
+      #(FB_PERIOD - 0.2);
     end
 
     for (int index = 0; index < 2; index++) run_period(index, 1'b0);
@@ -189,6 +200,12 @@ module frac_tb;
     fine_count = whole;
   endtask
 
+  // The residue of the code after edge j, which edge j + 1 carries. Before
+  // the third edge the pipeline holds the code of a zero residue.
+  function automatic real code_residue(input int index);
+    return index + 1 < 2 ? 0.0 : residue_log[index+1] / 65536.0;
+  endfunction
+
   // CASE
   // Runs a word from reset. Edges from pause_start for pause_length edges
   // run in integer mode.
@@ -209,15 +226,15 @@ module frac_tb;
     gain_steps = gain_value / 64.0;
     tap_steps  = k_value / 64.0;
 
-    n_int   = n_value;
-    f_frac  = f_value;
-    gain    = gain_value;
-    k_ratio = k_value;
-    frac_en = (pause_start != 0);
+    n_int     = n_value;
+    f_frac    = f_value;
+    gain      = gain_value;
+    k_fixed   = k_value;
+    k_divided = 1'b0;
+    frac_en   = (pause_start != 0);
     apply_reset(asynchronous_reset);
 
     unknown_count = 0;
-    sign_errors   = 0;
     for (int index = 0; index < edges; index++) begin
       frac_en = !(pause_start >= 0 && index >= pause_start && index < pause_start + pause_length);
       run_period(index, 1'b1);
@@ -231,8 +248,7 @@ module frac_tb;
     for (int index = 0; index < edges; index++) begin
       fresh = pause_start < 0 || index < pause_start;
       if (fresh && ratio_log[index] != n_value + model_carry(index + 3, alpha)) ratio_errors++;
-      if ((pause_start < 0 || index <= pause_start) &&
-          residue_log[index] / 65536.0 != model_residue(index, alpha))
+      if (fresh && index >= 2 && residue_log[index] / 65536.0 != model_residue(index, alpha))
         residue_errors++;
       if (fresh && index >= 1) begin
         ratio_sum += ratio_log[index];
@@ -245,7 +261,9 @@ module frac_tb;
     report("residue against model", residue_errors);
     report("ratio sum within 1 of k(N + alpha)", sum_errors);
 
-    // code against the residue captured for the edge it serves
+    // Code against the residue of the edge it serves. edge_residue follows
+    // the accumulator, which stops at a pause and leads the code for three
+    // edges after it, so the edges next to a pause are left out.
     code_errors    = 0;
     bound_errors   = 0;
     step_errors    = 0;
@@ -255,15 +273,17 @@ module frac_tb;
     largest_step   = 0.0;
     last_error     = 0.0;
     last_valid     = 1'b0;
+    segment_start  = 0;
     for (int index = 0; index + 1 < edges; index++) begin
       if (!mode_log[index]) begin
-        last_valid = 1'b0;
+        last_valid    = 1'b0;
+        segment_start = index + 1;
         if (ratio_log[index] != n_value || coarse_log[index] != 0 || fine_log[index] != 0)
           integer_errors++;
         continue;
       end
-      model_code(residue_log[index + 1] / 65536.0, gain_steps, tap_steps, tap, fine_count,
-                 clamped);
+      if (!mode_log[index + 1] || (segment_start > 0 && index < segment_start + 3)) continue;
+      model_code(code_residue(index), gain_steps, tap_steps, tap, fine_count, clamped);
       if (coarse_log[index] != tap || fine_log[index] != fine_count) begin
         code_errors++;
         if (code_errors <= 3)
@@ -278,7 +298,7 @@ module frac_tb;
 
       // error of the code against the product it was split from
       code_error = coarse_log[index] * tap_steps + fine_log[index]
-                   - model_product(residue_log[index + 1] / 65536.0, gain_steps);
+                   - model_product(code_residue(index), gain_steps);
       if (code_error <= -0.5 || code_error > 0.5) bound_errors++;
       if (magnitude(code_error) > largest_error) largest_error = magnitude(code_error);
       if (last_valid) begin
@@ -291,10 +311,10 @@ module frac_tb;
     end
     report("code against residue", code_errors);
 
-    // the fine count captured with a sign is the one its edge carried
+    // the fine count beside edge_residue is the one its edge carried
     pairing_errors = 0;
     for (int index = 1; index < edges; index++)
-      if (fine_captured_log[index] != fine_log[index - 1]) pairing_errors++;
+      if (edge_fine_log[index] != fine_log[index - 1]) pairing_errors++;
     report("fine count paired with its edge", pairing_errors);
     if (expect_clamp)
       report("clamp reached", clamp_count == 0);
@@ -322,16 +342,94 @@ module frac_tb;
     end
     report("fb phase advances by N + alpha", phase_errors);
 
+    // The accumulator runs four edges ahead of edge_residue and holds while
+    // frac_en is low, so two edges after the pause edge_residue has moved
+    // three steps from its value in the first integer-mode period.
     report("integer mode", integer_errors);
     if (pause_start > 0 && pause_start + pause_length + 2 < edges) begin
       hold_errors = residue_log[pause_start + pause_length + 2]
-                    != (residue_log[pause_start] + 2 * f_value) % 65536;
+                    != (residue_log[pause_start] + 3 * f_value) % 65536;
       report("accumulator held in integer mode", hold_errors);
     end
-    report("sign paired with its edge", sign_errors);
     report("no unknown output", unknown_count);
     $display("case %s: %0d edges, code error up to %0.4f step, edge-to-edge %0.4f step", name,
              edges, largest_error, largest_step);
+  endtask
+
+  // MOVING K
+  // K steps by one LSB at every fb edge, up and down between two limits,
+  // while a slow word walks the code through every tap boundary. The
+  // datapath takes K and its reciprocal from grainclk_reciprocal, which
+  // hands over a new pair every eighth edge. Each code must be the exact
+  // split by the K it was paired with, so the fine count may clamp only at
+  // the end of its range, at tap 31.
+
+  task automatic run_moving_k(input string name, input int k_low, input int k_high,
+                              input int edges);
+    int  code_errors, inner_clamps, end_clamps, k_changes, tap, fine_count, missed_boundaries;
+    int  fewest;
+    int  near_boundary[32];
+    int  step;
+    real gain_steps, tap_steps, code;
+    bit  clamped;
+
+    case_name  = name;
+    n_int      = 5'd14;
+    f_frac     = 16'd7;
+    gain       = 17'h10000;                // 1024 fine steps an output period
+    gain_steps = 1024.0;
+    k_divided  = 1'b1;
+    k_moving   = 12'(k_low);
+    frac_en    = 1'b1;
+    apply_reset(1'b0);
+
+    unknown_count = 0;
+    step          = 1;
+    for (int index = 0; index < edges; index++) begin
+      run_period(index, 1'b1);
+      if (k_moving == 12'(k_high)) step = -1;
+      if (k_moving == 12'(k_low)) step = 1;
+      k_moving = k_moving + 12'(step);
+    end
+
+    code_errors  = 0;
+    inner_clamps = 0;
+    end_clamps   = 0;
+    k_changes    = 0;
+    foreach (near_boundary[m]) near_boundary[m] = 0;
+    for (int index = 2; index + 1 < edges; index++) begin
+      // the code after edge j was split at edge j - 1 with the K taken there
+      tap_steps = k_log[index - 2] / 64.0;
+      model_code(code_residue(index), gain_steps, tap_steps, tap, fine_count, clamped);
+      if (coarse_log[index] != tap || fine_log[index] != fine_count) begin
+        code_errors++;
+        if (code_errors <= 3)
+          $display("  edge %0d: K %0.4f, residue %0d, code %0d/%0d, expected %0d/%0d", index,
+                   tap_steps, residue_log[index + 1], coarse_log[index], fine_log[index], tap,
+                   fine_count);
+      end
+      if (fine_log[index] == 63 && coarse_log[index] != 31) inner_clamps++;
+      if (fine_log[index] == 63 && coarse_log[index] == 31 && clamped) end_clamps++;
+      code = model_product(code_residue(index), gain_steps);
+      for (int m = 1; m < 32; m++)
+        if (magnitude(code - m * tap_steps) <= 1.0) near_boundary[m]++;
+      if (k_log[index] != k_log[index - 1]) k_changes++;
+    end
+    missed_boundaries = 0;
+    fewest            = edges;
+    for (int m = 1; m < 32; m++) begin
+      if (near_boundary[m] == 0) missed_boundaries++;
+      if (near_boundary[m] < fewest) fewest = near_boundary[m];
+    end
+
+    report("code against residue with the K it was paired with", code_errors);
+    report("fine count clamped below tap 31", inner_clamps);
+    report("clamp at the end of the range reached", end_clamps == 0);
+    report("codes within a fine step of every tap boundary", missed_boundaries);
+    report("K in use changes about every eighth edge", k_changes < edges / 9);
+    report("no unknown output", unknown_count);
+    $display("case %s: %0d edges, %0d changes of K in use, %0d clamps at tap 31, %0d codes%s", name,
+             edges, k_changes, end_clamps, fewest, " or more within a step of each boundary");
   endtask
 
   // CASES
@@ -368,6 +466,7 @@ module frac_tb;
     run_case("integer mode from reset", 15, 655, 444 * 64, 2112, 256, 1'b0, 1'b0, 0, 256);
     run_case("integer mode pause", 19, 655, 350 * 64, 2128, 1024, 1'b0, 1'b0, 300, 37);
     run_case("reset in mid period", 17, 16'hF000, 223 * 64, 1920, 1024, 1'b0, 1'b1);
+    run_moving_k("K moving every edge", 30 * 64, 34 * 64, 9500);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);

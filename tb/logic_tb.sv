@@ -64,8 +64,12 @@ module logic_tb;
       .ratio, .coarse, .fine, .trim, .fb_clk, .sign_in
   );
 
-  // RESULTS
+  // CLOCK MONITOR
+  // Flip-flops of the synthesised logic by clock net, and the edges each net
+  // gives while clock_counting is set (tb/run_logic.sh writes the file).
+`include "clock_monitor.svh"
 
+  // RESULTS
 
   // CASE LISTS
 
@@ -152,6 +156,182 @@ module logic_tb;
       gate_open_in_search++;
     if (dut.lost_event) lost_events++;
     previous_state = dut.state;
+  end
+
+  // START-UP LOCK TIME
+  // Reference cycles from the sequencer leaving OFF to locked, the span of
+  // the model's lock-cycles figure. Both moments are sampled on the same
+  // edges, so the difference is a whole number of periods.
+  real settle_entry_ns = 0.0;
+  int  startup_lock_cycles = -1;
+  logic [3:0] timed_state = '0;
+  logic timed_locked = 1'b0;
+
+  always @(posedge ref_clk) begin
+    if (dut.state == 4'd1 && timed_state == 4'd0) begin
+      settle_entry_ns = $realtime;
+      startup_lock_cycles = -1;
+    end
+    if (locked && !timed_locked && startup_lock_cycles < 0)
+      startup_lock_cycles = $rtoi(($realtime - settle_entry_ns) / 20.0 + 0.5);
+    timed_state = dut.state;
+    timed_locked = locked;
+  end
+
+  // W3 DECISIONS
+
+  int w3_delays[3] = '{1, 5, 30};          // cycles from the end of a search to the commit
+
+  // Writes WORD_INT so that its commit pulse starts delay cycles after the
+  // call, which must come just after a rising edge. WORD_FRAC is written
+  // before.
+  task automatic commit_after(input int n, input int delay);
+    repeat (delay) @(negedge ref_clk);
+    reg_we = 1'b1;
+    reg_addr = WORD_INT;
+    reg_wdata = 16'(n);
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+    reg_addr = STATUS;
+  endtask
+
+  // Writes a hop window register and, in the next cycle, WORD_INT, so the
+  // commit pulse follows the window write pulse by one cycle.
+  task automatic commit_after_window(input logic [3:0] address, input logic [15:0] window, input int n);
+    @(negedge ref_clk);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = window;
+    @(negedge ref_clk);
+    reg_addr = WORD_INT;
+    reg_wdata = 16'(n);
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+    reg_addr = STATUS;
+  endtask
+
+  // Counts from the commit pulse to the decision: the cycles until PRESET
+  // (a search), and those in which the pump or the tile gate stays on after
+  // the commit. No PRESET within 64 cycles is a kept band.
+  task automatic watch_decision(output int decision_cycles, output int open_cycles, output bit searched);
+    int cycles;
+    do @(posedge ref_clk); while (!dut.word_commit);
+    cycles = 0;
+    open_cycles = 0;
+    searched = 1'b0;
+    while (cycles < 64 && !searched) begin
+      @(posedge ref_clk);
+      cycles++;
+      if (dut.state == PRESET_STATE) searched = 1'b1;
+      else if (pump_en || clk_gate_en) open_cycles++;
+    end
+    decision_cycles = searched ? cycles : 1;
+  endtask
+
+  // After a kept band: lock in that band, with no search, at the new word
+  task automatic w3_kept(input string name, input int band_before, input int searches_before);
+    int  cycles;
+    real error_ppm, spread_ps, mean_ps;
+    wait_lock(LOCK_LIMIT_CYCLES, cycles);
+    check({name, " lock in the kept band"}, cycles >= 0 && band == band_before && searches == searches_before,
+          $sformatf("locked after %0d cycles in band %0d, band %0d before, %0d searches", cycles, band,
+                    band_before, searches - searches_before));
+    measure(256, error_ppm, spread_ps, mean_ps);
+    check({name, " frequency"}, error_ppm < 50.0 && error_ppm > -50.0,
+          $sformatf("%.2f ppm over 256 reference periods at %.4f GHz", error_ppm, target_ghz()));
+  endtask
+
+  task automatic w3_decision(input string name, input bit expect_search, input int decision_cycles,
+                             input int open_cycles, input bit searched);
+    string detail;
+    if (searched)
+      detail = $sformatf("searched after %0d cycles, %0d cycles with the pump or gate on before it",
+                         decision_cycles, open_cycles);
+    else
+      detail = "kept, no search within 64 cycles";
+    check({name, " decision"}, searched == expect_search && decision_cycles <= 1
+          && (!searched || open_cycles == 0), detail);
+  endtask
+
+  // W2: GAIN OF THE WORD IN USE
+  // On every fb edge with the DTC on in fractional mode, the gain in use must
+  // equal floor(G 2^16 / (N 2^16 + F)) of the word beside it, where G is the
+  // value the divide started from. The bench cannot see that start, so it
+  // takes every value the LMS's G has held in the last W2_HISTORY reference
+  // periods, the present one included. Outside a calibration burst G holds
+  // still and the check is exact. In a burst the word path divides again and
+  // again, and the gain in use was started at most two divides and two
+  // crossings (about 50 cycles) earlier. The values are read at the fb edge
+  // itself, before it updates them, so they are the ones the datapath uses
+  // on that edge.
+
+  localparam int W2_HISTORY = 64;
+  longint  w2_g_values[$];                 // earlier values of G, newest first
+  realtime w2_g_ends[$];                   // when each was replaced
+  longint  w2_g_last = -1;
+  int      w2_edges = 0;
+  int      w2_misses = 0;
+  int      w2_commits = 0;
+  int      w2_commits_checked = 0;
+  int      w2_edges_since_commit = 0;
+  bit      w2_commit_checked = 1'b1;
+  real     w2_worst_pct = 0.0;
+
+  function automatic longint w2_expected(input longint g, input int n, input int f);
+    return (g << 16) / ((longint'(n) << 16) + f);
+  endfunction
+
+  always @(dut.g_value) begin
+    if (w2_g_last >= 0) begin
+      w2_g_values.push_front(w2_g_last);
+      w2_g_ends.push_front($realtime);
+    end
+    w2_g_last = dut.g_value;
+    while (w2_g_ends.size() > 0 && w2_g_ends[$] < $realtime - W2_HISTORY * 20.0) begin
+      void'(w2_g_values.pop_back());
+      void'(w2_g_ends.pop_back());
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    if (dut.word_commit) begin
+      w2_commits++;
+      w2_edges_since_commit = 0;
+      w2_commit_checked = 1'b0;
+    end
+  end
+
+  always @(posedge fb_clk) begin
+    longint gain, expected;
+    int     n, f;
+    bit     found;
+    real    error_pct;
+    if (dut.dtc_on_fb && dut.frac_en_fb) begin
+      n = dut.fb_n;
+      f = dut.fb_f;
+      gain = dut.fb_gain;
+      expected = w2_expected(dut.g_value, n, f);
+      found = expected == gain;
+      foreach (w2_g_values[index])
+        if (w2_g_ends[index] >= $realtime - W2_HISTORY * 20.0
+            && w2_expected(w2_g_values[index], n, f) == gain) found = 1'b1;
+      w2_edges++;
+      w2_edges_since_commit++;
+      if (!w2_commit_checked) begin
+        w2_commit_checked = 1'b1;
+        w2_commits_checked++;
+      end
+      if (!found) begin
+        error_pct = (real'(gain) / real'(expected) - 1.0) * 100.0;
+        if (error_pct > w2_worst_pct || -error_pct > w2_worst_pct)
+          w2_worst_pct = error_pct < 0.0 ? -error_pct : error_pct;
+        if (w2_misses < 10)
+          $display("INFO W2 miss at %.3f us, fb edge %0d after commit %0d: N %0d F 0x%04h gain %0d, G %0d gives %0d (%.2f %%)",
+                   $realtime / 1000.0, w2_edges_since_commit, w2_commits, n, f, gain,
+                   dut.g_value, expected, error_pct);
+        w2_misses++;
+      end
+    end
   end
 
   // REGISTER PORT
@@ -259,11 +439,11 @@ module logic_tb;
   function automatic real gain_error_pct();
     real true_gain;
     true_gain = 20.0 / word_ratio() / loop.fine_step_ns;
-    return (dut.lms.gain / 64.0 / true_gain - 1.0) * 100.0;
+    return (dut.fb_gain / 64.0 / true_gain - 1.0) * 100.0;
   endfunction
 
   function automatic real ratio_error_pct();
-    return (dut.lms.k_ratio / 64.0 / loop.taps_per_step - 1.0) * 100.0;
+    return (dut.k_in_use / 64.0 / loop.taps_per_step - 1.0) * 100.0;
   endfunction
 
   // The band nearest the target in log frequency. Each of the two counts
@@ -299,8 +479,8 @@ module logic_tb;
     check({name, " band"}, expected_band_ok(band),
           $sformatf("band %0d, %.4f GHz at 0.85 V for a %.4f GHz target", band,
                     loop.band_frequency(band), target_ghz()));
-    if (dut.sequencer.band_count_valid) begin
-      stored = dut.sequencer.band_frequency / 65536.0 * 0.05;
+    if (dut.sequencer.window_valid) begin
+      stored = dut.sequencer.band_frequency / 128.0 * 0.05;
       true_band = loop.band_frequency(band);
       check({name, " stored band frequency"}, stored > true_band * 0.985 && stored < true_band * 1.015,
             $sformatf("%.4f GHz stored, %.4f GHz true", stored, true_band));
@@ -343,7 +523,7 @@ module logic_tb;
     while (used < periods && held < 2048) begin
       @(posedge ref_clk);
       used++;
-      if (expect_failed ? dut.cal_failed_ref : dut.settled_ref) held++;
+      if (expect_failed ? dut.cal_failed : dut.settled) held++;
       else held = 0;
     end
     gain_end = gain_error_pct();
@@ -359,7 +539,8 @@ module logic_tb;
       check({name, " calibration failed flagged"}, status[2] == 1'b1,
             $sformatf("STATUS 0x%04h, trim %0d", status, trim_word));
     end else begin
-      check({name, " calibration"}, status[2] == 1'b0 && status[11:8] == CAL_STATE,
+      check({name, " calibration"}, status[2] == 1'b0 && status[12] == 1'b1
+            && (status[11:8] == CAL_STATE || status[11:8] == LOCKED_STATE),
             $sformatf("STATUS 0x%04h", status));
       threshold_ps = (loop.sampler_offset_ns + (int'(trim_word) - 32) * loop.trim_step_ns) * 1000.0;
       check({name, " trim"}, threshold_ps < 10.0 && threshold_ps > -10.0,
@@ -368,6 +549,37 @@ module logic_tb;
         check({name, " gain after LMS"}, gain_end < limit_pct && gain_end > -limit_pct,
               $sformatf("%.2f %% against %.1f %%", gain_end, limit_pct));
       steady_phase(name, SPREAD_LIMIT_PS);
+    end
+  endtask
+
+  // CLOCKED FLIP-FLOPS
+  // Counts the flip-flops whose clock net gives an edge over the next cycles,
+  // with the clock monitor's table of flip-flops by net.
+
+  task automatic count_clocked_flops(input int cycles, output int clocked, output int total);
+    foreach (clock_edges[index]) clock_edges[index] = 0;
+    clock_counting = 1'b1;
+    repeat (cycles) @(posedge ref_clk);
+    clock_counting = 1'b0;
+    clocked = 0;
+    total = 0;
+    foreach (clock_edges[index]) begin
+      total += clock_flops[index];
+      if (clock_edges[index] > 0) clocked += clock_flops[index];
+      $display("INFO clock %s: %0d flip-flops, %0d edges in %0d reference cycles",
+               clock_names[index], clock_flops[index], clock_edges[index], cycles);
+    end
+  endtask
+
+  // LMS clock enable, counted as it rises
+  int lms_clock_starts = 0;
+  always @(posedge dut.lms_clock_enable) lms_clock_starts++;
+
+  task automatic wait_burst_end(input int limit_cycles, output int cycles);
+    cycles = 0;
+    while ((dut.lms_run || dut.lms_clock_enable || !dut.settled) && cycles < limit_cycles) begin
+      @(posedge ref_clk);
+      cycles++;
     end
   endtask
 
@@ -484,6 +696,18 @@ module logic_tb;
                     gate_open_in_search, clk_gate_en));
     steady_phase("start-up", 30.0);
 
+    begin : startup_lock_time
+      int model_cycles;
+      $display("INFO start-up lock time at N 19 F 0xF000: %0d reference cycles from enable to locked",
+               startup_lock_cycles);
+      $display("lock_time_cycles_measured = %0d", startup_lock_cycles);
+      if (!$value$plusargs("lock_time_model=%d", model_cycles)) model_cycles = -1;
+      $display("lock_time_cycles_model = %0d", model_cycles);
+      check("start-up lock time against the model",
+            model_cycles > 0 && startup_lock_cycles >= model_cycles && startup_lock_cycles <= model_cycles + 64,
+            $sformatf("%0d cycles measured, %0d in the model", startup_lock_cycles, model_cycles));
+    end
+
     // R2: SAMPLER DELAY, gain starting 3% high
     foreach (r2_words[word_index]) begin
       foreach (r2_delays[delay_index]) begin
@@ -540,13 +764,49 @@ module logic_tb;
     lms_case("R7 learning at N 14 F 0x3C00", lms_periods, 1.0, 1'b0);
     begin : r7
       real learned, word;
+      int  cycles, clocked, total, starts_before;
+      string vcd_file;
+
+      // W1: the burst has ended, so only the locked state's flip-flops clock
+      wait_burst_end(lms_periods, cycles);
+      check("W1 LMS clock gated after settling", !dut.lms_clock_enable && !dut.lms_run && dut.settled
+            && locked, $sformatf("enable %0d, run %0d, settled %0d, %0d cycles after the case",
+                                 dut.lms_clock_enable, dut.lms_run, dut.settled, cycles));
+      if ($value$plusargs("vcd=%s", vcd_file)) begin
+        $dumpfile(vcd_file);
+        $dumpvars(0, dut);
+        count_clocked_flops(512, clocked, total);
+        $dumpoff;
+        $display("INFO activity of the locked, settled state in %s, 512 reference cycles", vcd_file);
+      end else begin
+        count_clocked_flops(512, clocked, total);
+      end
+      check("W1 flip-flops clocked in lock outside a burst", clocked <= 300,
+            $sformatf("%0d of %0d", clocked, total));
+      $display("flops_clocked_in_lock = %0d", clocked);
+      $display("flops_total = %0d", total);
+
       learned = gain_error_pct();
+      starts_before = lms_clock_starts;
       word = (14.0 + 16'h3C00 / 65536.0) * 1.03;
       set_word(word_int_of(word), word_frac_of(word));
       repeat (40) @(posedge ref_clk);
       check("R7 gain after the commit", gain_error_pct() - learned < 0.3 && gain_error_pct() - learned > -0.3,
             $sformatf("%.2f %% at N %0d F %0d, %.2f %% before the commit", gain_error_pct(),
                       word_n, word_f, learned));
+
+      // W1: the hop's re-lock opens a new burst, which ends once settled
+      wait_lock(LOCK_LIMIT_CYCLES, cycles);
+      cycles = 0;
+      while (lms_clock_starts == starts_before && cycles < LOCK_LIMIT_CYCLES) begin
+        @(posedge ref_clk);
+        cycles++;
+      end
+      check("W1 LMS clock after the hop", lms_clock_starts > starts_before,
+            $sformatf("enable rose %0d times after the commit", lms_clock_starts - starts_before));
+      wait_burst_end(2 * lms_periods, cycles);
+      check("W1 LMS clock gated after the hop's burst", !dut.lms_clock_enable && dut.settled && locked,
+            $sformatf("enable %0d, settled %0d after %0d cycles", dut.lms_clock_enable, dut.settled, cycles));
     end
 
     // R7: HOP FROM A TWO-RESIDUE WORD
@@ -636,6 +896,92 @@ module logic_tb;
     hop("S6 999.2 to 970 MHz", 19.4);
     hop("S6 970 to 999.2 MHz", 19.0 + 16'hFAE1 / 65536.0);
 
+    // W3: COMMITS CLOSE BEHIND A SEARCH AND A HOP WINDOW WRITE
+    // From 999.2 MHz a commit of 500 MHz searches again. Its search ends in
+    // a band about 500 MHz, and a commit of 999.2 MHz 1, 5 or 30 cycles later
+    // must search once more, while a 3% hop at the same delays keeps the new
+    // band. A commit one cycle after a window write searches, because the
+    // edges are being formed again. Once they are, a narrower HOP_WINDOW_UP
+    // turns a 3% hop up into a search, and the default keeps it.
+    begin : w3
+      int  decision_cycles, open_cycles, searches_before, band_before;
+      bit  searched;
+      set_dtc(3.1, 0.0, 0.3);
+      foreach (w3_delays[delay_index]) begin
+        // A far word
+        start(19, 16'hFAE1, 1'b1, 1'b0);
+        lock_case($sformatf("W3 %0d cycles, 999.2 MHz", w3_delays[delay_index]), ok);
+        set_word(10, 0);
+        wait (dut.state == SEARCH_STATE);
+        reg_write(WORD_FRAC, 16'hFAE1);
+        wait (dut.state == ACQUIRE_STATE);
+        word_n = 19;
+        word_f = 16'hFAE1;
+        fork
+          commit_after(19, w3_delays[delay_index]);
+          watch_decision(decision_cycles, open_cycles, searched);
+        join
+        w3_decision($sformatf("W3 999.2 MHz %0d cycles after the 500 MHz search", w3_delays[delay_index]),
+                    1'b1, decision_cycles, open_cycles, searched);
+        lock_case($sformatf("W3 999.2 MHz %0d cycles after a search", w3_delays[delay_index]), ok);
+
+        // A 3% hop
+        set_word(10, 0);
+        wait (dut.state == SEARCH_STATE);
+        reg_write(WORD_FRAC, 16'h4CCD);
+        wait (dut.state == ACQUIRE_STATE);
+        word_n = 10;
+        word_f = 16'h4CCD;
+        searches_before = searches;
+        band_before = band;
+        fork
+          commit_after(10, w3_delays[delay_index]);
+          watch_decision(decision_cycles, open_cycles, searched);
+        join
+        w3_decision($sformatf("W3 515 MHz %0d cycles after the 500 MHz search", w3_delays[delay_index]),
+                    1'b0, decision_cycles, open_cycles, searched);
+        w3_kept($sformatf("W3 515 MHz %0d cycles after a search", w3_delays[delay_index]), band_before,
+                searches_before);
+      end
+
+      // One cycle after a window write: 725 MHz in band 8, then 3% down
+      start(14, 16'h8000, 1'b1, 1'b0);
+      lock_case("W3 window write, 725 MHz", ok);
+      reg_write(WORD_FRAC, 16'h10A4);
+      word_f = 16'h10A4;
+      fork
+        commit_after_window(HOP_WINDOW, 16'd7864, 14);
+        watch_decision(decision_cycles, open_cycles, searched);
+      join
+      w3_decision("W3 3% hop one cycle after a HOP_WINDOW write", 1'b1, decision_cycles, open_cycles, searched);
+      lock_case("W3 703 MHz one cycle after a window write", ok);
+
+      // The edges formed again from a narrower window, then from the default
+      reg_write(HOP_WINDOW_UP, 16'd655);
+      repeat (40) @(posedge ref_clk);
+      reg_write(WORD_FRAC, 16'h8000);
+      word_f = 16'h8000;
+      fork
+        commit_after(14, 0);
+        watch_decision(decision_cycles, open_cycles, searched);
+      join
+      w3_decision("W3 3% hop 40 cycles after a 1% HOP_WINDOW_UP", 1'b1, decision_cycles, open_cycles, searched);
+      lock_case("W3 725 MHz after the narrower window", ok);
+      reg_write(HOP_WINDOW_UP, 16'd8847);
+      repeat (40) @(posedge ref_clk);
+      reg_write(WORD_FRAC, 16'hEF5C);
+      word_f = 16'hEF5C;
+      searches_before = searches;
+      band_before = band;
+      fork
+        commit_after(14, 0);
+        watch_decision(decision_cycles, open_cycles, searched);
+      join
+      w3_decision("W3 3% hop 40 cycles after the default HOP_WINDOW_UP", 1'b0, decision_cycles, open_cycles,
+                  searched);
+      w3_kept("W3 747 MHz after the default window", band_before, searches_before);
+    end
+
     // SS BAND TABLE: HOPS ACROSS A WIDE BAND STEP AND AT THE LOW END
     foreach (ss_bands_ghz[code]) loop.band_table_ghz[code] = ss_bands_ghz[code];
     loop.kvco_rel = SS_KVCO_REL;
@@ -678,7 +1024,7 @@ module logic_tb;
       end
       check("integer mode codes", code_moves == 0,
             $sformatf("%0d fb edges with a ratio other than 15 or a DTC code", code_moves));
-      check("integer mode LMS off", dut.state == LOCKED_STATE && !dut.lms_run_fb,
+      check("integer mode LMS off", dut.state == LOCKED_STATE && !dut.lms_run,
             $sformatf("state %0d", dut.state));
     end
 
@@ -725,6 +1071,10 @@ module logic_tb;
     check("soft reset in mid-search", dut.state == 4'd0 || dut.state == 4'd1,
           $sformatf("state %0d", dut.state));
     lock_case("soft reset in mid-search", ok);
+
+    check("W2 gain of the word in use on every fb edge", w2_misses == 0 && w2_commits_checked > 0,
+          $sformatf("%0d of %0d fb edges with the DTC on, worst %.2f %%; %0d of %0d commits followed by edges checked",
+                    w2_misses, w2_edges, w2_worst_pct, w2_commits_checked, w2_commits));
 
     $display("SUMMARY failures %0d of %0d checks, %0d listed", failures, checks, listed_misses);
     foreach (misses[index]) $display("MISS %s", misses[index]);

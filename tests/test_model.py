@@ -579,11 +579,77 @@ def test_lock_windows_known_counts():
         model.lock_detect_time(drifting)
 
 
+def test_lock_windows_after_a_delay():
+    window = model.LOCK_WINDOW
+    quiet = np.zeros(8 * window + 1)
+    assert model.lock_detect_time(quiet, delay=1) == pytest.approx((1 + 4 * window) / model.F_REF)
+    # The slip that cost the first window above now falls in the second.
+    slipped = quiet.copy()
+    slipped[window + 10:] = 1.2 / model.F_REF
+    assert model.lock_detect_time(slipped, delay=1) == pytest.approx((1 + 6 * window) / model.F_REF)
+
+
+# SEQUENCER CYCLE COUNTS
+
+def test_timing_counts_come_from_the_rtl_package():
+    text = model.TIMING_PACKAGE.read_text()
+    for name, value in model.TIMING.items():
+        assert f"localparam int {name} =" in text
+        assert isinstance(value, int) and value > 0
+    assert model.SETTLE_CYCLES == model.TIMING["SETTLE_CYCLES"] == 100
+    assert model.PRESET_CYCLES == 32
+    assert (model.SEARCH_STEPS, model.BAND_SETTLE_CYCLES, model.SEARCH_CYCLES) == (4, 16, 128)
+    assert (model.LOCK_WINDOW, model.LOCK_WINDOWS) == (64, 4)
+    assert model.TIMING["CHOOSE_CYCLES"] == model.TIMING["FREQUENCY_CYCLES"] == model.TIMING["COUNT_BITS"]
+
+
+def test_timing_package_expressions(tmp_path):
+    package = tmp_path / "timing.sv"
+    package.write_text("package timing;\n"
+                       "  localparam int STEPS = 4;                  // a comment\n"
+                       "  localparam int CYCLES = 131_072;\n"
+                       "  localparam int SPLIT = CYCLES / (STEPS * 3) + (1 << STEPS) - 2;\n"
+                       "  localparam logic [3:0] CODE = 4'd3;\n"
+                       "endpackage\n")
+    assert model.timing_counts(package) == {"STEPS": 4, "CYCLES": 131072, "SPLIT": 131072 // 12 + 14}
+
+    package.write_text("localparam int LATE = EARLY + 1;\nlocalparam int EARLY = 1;\n")
+    with pytest.raises(ValueError):
+        model.timing_counts(package)
+    package.write_text("localparam int SIZED = 4'd3;\n")
+    with pytest.raises(ValueError):
+        model.timing_counts(package)
+    package.write_text("package empty;\nendpackage\n")
+    with pytest.raises(ValueError):
+        model.timing_counts(package)
+
+
+def test_search_and_band_change_cycles():
+    # Four trials of 16 settling and 128 counting cycles, nine cycles each for
+    # the choice and the band frequency, sixteen for each hop window edge.
+    assert model.search_cycles() == 4 * (16 + 128) + 9 + 9 + 2 * 16 == 626
+    assert model.search_cycles(5) == model.search_cycles() + 144
+    assert model.search_time() == pytest.approx(12.52e-6)
+    assert model.band_change_cycles() == 1 + 32 + 626
+
+
 def test_lock_time_adds_the_sequence():
     bands = model.Bands(model.nominal_band_table())
-    expected = model.BIAS_SETTLE + 4 * 128 / model.F_REF + 4 * 64 / model.F_REF
-    assert expected == pytest.approx(17.36e-6)
-    assert model.lock_time(bands, 19, 0xF000) == pytest.approx(expected)
+    # The loop acquires at once here, so the detector needs its four windows.
+    expected = 100 + 32 + 626 + 1 + 4 * 64 + 1
+    assert model.lock_cycles(bands, 19, 0xF000) == expected == 1016
+    assert model.lock_time(bands, 19, 0xF000) == pytest.approx(expected / model.F_REF)
+    assert model.lock_time(bands, 19, 0xF000) == pytest.approx(20.32e-6)
+
+
+def test_every_trial_fast_adds_a_search_step():
+    # Band 0 runs above 500 MHz at 0.85 V, so every trial at N = 10 runs fast
+    # and search counts band 0 in one more step.
+    fast = model.nominal_band_table(low=0.52e9, high=1.2e9)
+    bands = model.Bands(fast)
+    assert model.search_steps(bands, 500e6) == 5
+    assert model.search_steps(bands, 600e6) == 4
+    assert model.lock_cycles(bands, 10, 0) >= 100 + 32 + model.search_cycles(5) + 2 + 4 * 64
 
 
 def test_acquisition_from_the_preset_settles():
@@ -611,7 +677,7 @@ def test_hop_keeps_the_band_inside_the_window():
     assert kept and time < 3e-6
     time, kept = model.hop(bands, start, outside)
     assert not kept
-    assert time > model.search_time() == pytest.approx(10.24e-6)
+    assert time > model.band_change_cycles() / model.F_REF > model.search_time()
 
 
 def test_hop_window_on_each_side():
@@ -642,7 +708,7 @@ def test_hop_across_a_wide_band_step_keeps_the_band():
     assert kept and time < 3e-6
     # 16% above band 13 lies past its reach, so search runs again.
     time, kept = model.hop(bands, (17, 0x8000), model.word_ratio(810.6e6 * 1.16 / 50e6))
-    assert not kept and time > 10.24e-6
+    assert not kept and time > model.band_change_cycles() / model.F_REF
 
 
 def test_hop_sweep_worst_in_both_orders():
@@ -667,17 +733,20 @@ def test_hop_sweep_holds_both_ends_of_the_range():
     wide = model.nominal_band_table(bands=5, low=0.45e9, high=1.1e9)
     result = model.hop_sweep(wide)
     assert result["band_searches"] > 0
-    assert result["hop_settle_us"] > 10.24
+    assert result["hop_settle_us"] > model.band_change_cycles() / model.F_REF * 1e6
 
 
 def test_band_change_costs_search_and_acquisition():
     table = model.nominal_band_table()
+    release_us = model.band_change_cycles() / model.F_REF * 1e6
+    assert release_us == pytest.approx(13.18)
     result = model.band_change_sweep(table, words=[(10, 0), (19, 0)])
-    assert 10.24 < result["hop_band_change_us"] < 10.24 + 3
+    assert release_us < result["hop_band_change_us"] < release_us + 3
     assert result["word"] in {(10, 0), (19, 0)}
     assert result["to"] != result["word"]
     # A word in the middle of the range leaves its band for either end.
-    assert model.band_change_sweep(model.nominal_band_table(), words=[(14, 0x8000)])["hop_band_change_us"] > 10.24
+    middle = model.band_change_sweep(model.nominal_band_table(), words=[(14, 0x8000)])
+    assert middle["hop_band_change_us"] > release_us
 
 
 # MODEL CALL
@@ -685,7 +754,7 @@ def test_band_change_costs_search_and_acquisition():
 def test_word_figures_at_typical_parameters():
     figures = model.word_figures(19, 0xF000)
     assert set(figures) == {"lock_time_us", "jitter_ps"}
-    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert figures["lock_time_us"] == pytest.approx(20.32, abs=0.01)
     # The model bench's noise runs at tt gave 11.19 ps at this word with the same levels.
     assert figures["jitter_ps"] == pytest.approx(11.19, rel=0.01)
     assert model.word_figures(10, 0)["jitter_ps"] != figures["jitter_ps"]
@@ -715,6 +784,25 @@ def test_command_line_refuses_a_word_out_of_range(argv, capsys):
     assert "error" in capsys.readouterr().err
 
 
+def test_command_line_lock_cycles(capsys):
+    assert model.main(["lock-cycles", "--n-int", "19", "--f-frac", "0xF000"]) == 0
+    assert capsys.readouterr().out == "lock_time_cycles_model = 1016\n"
+    assert model.main(["lock-cycles", "--f-frac", "61440", "--n-int", "19"]) == 0
+    assert capsys.readouterr().out == "lock_time_cycles_model = 1016\n"
+    assert model.main(["lock-cycles", "--n-int", "14", "--f-frac", "0x8000"]) == 0
+    cycles = int(capsys.readouterr().out.split(" = ")[1])
+    assert cycles == model.lock_cycles(model.Bands(model.nominal_band_table()), 14, 0x8000)
+
+
+@pytest.mark.parametrize("argv", [["--n-int", "20", "--f-frac", "0"], ["--n-int", "14", "--f-frac", "0x10000"],
+                                  ["--n-int", "14"], ["--n-int", "ten", "--f-frac", "0"], ["19", "0xF000"]])
+def test_command_line_lock_cycles_refuses(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        model.main(["lock-cycles", *argv])
+    assert stop.value.code != 0
+    assert "error" in capsys.readouterr().err
+
+
 # FIGURES
 
 def test_model_figures_on_nominal_bands():
@@ -723,8 +811,8 @@ def test_model_figures_on_nominal_bands():
     assert figures["pm_min_deg"] > 50
     assert figures["jitter_ps"] < 15
     assert figures["hop_settle_us"] < 3
-    assert figures["hop_band_change_us"] > 10.24
-    assert figures["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert figures["hop_band_change_us"] > model.band_change_cycles() / model.F_REF * 1e6
+    assert figures["lock_time_us"] == pytest.approx(20.32, abs=0.01)
     assert figures["spur_dbc"] < -35
     assert figures["spur_word_n"] in model.N_RANGE and 0 < figures["spur_word_f"] < model.MODULUS
     assert 0 < figures["spur_offset_mhz"] <= 25

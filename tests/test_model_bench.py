@@ -276,7 +276,7 @@ def test_loop_figures_hold_the_delay():
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         assert plain[name] == pytest.approx(sweep[name])
     assert plain["hop_settle_us"] == pytest.approx(model.hop_sweep(table)["hop_settle_us"])
-    assert plain["lock_time_us"] == pytest.approx(17.36, abs=0.01)
+    assert plain["lock_time_us"] == pytest.approx(20.32, abs=0.01)
     assert "noise_crossing_mhz" not in plain and "jitter_ps" not in plain
     assert 1.5 < plain["pm_min_deg"] - late["pm_min_deg"] < 5
     assert all(np.isfinite(value) for value in late.values())
