@@ -310,14 +310,25 @@ the row stays in ``signoff/pending`` with its figure.
      - The model's lock time leaves out the sequencer's preset, band
        settling and extra search cycles.
      - reported figure untrue
-     - Not built yet: the cycle counts are still the model's own.
-     - Pending.
+     - Every cycle count of the sequence sits in ``rtl/grainclk_timing.sv``,
+       which the RTL's parameters import and the model parses
+       (``grainclk.model.lock_cycles``, ``python3 -m grainclk.model
+       lock-cycles``).
+     - The logic bench's start-up case prints its measured lock time beside
+       the model's and checks them within one lock window: 1,016 and 1,016
+       reference cycles at N = 19, F = 0xF000 (logic bench on 53cc27b).
    * - U4
      - The logic is 17,415 cells after generic synthesis and misses 10 ns in
        the fb domain by 6 to 8 ns.
      - misses flow_setup and the power and area budgets
-     - Not built yet.
-     - Rows flow_route, flow_setup and flow_hold: pending.
+     - The logic was rebuilt (W1 to W5): calibration on the gated falling
+       reference edge, no divide at the edge rate, the sequencer's products
+       bit-serial.
+     - ``make synth`` on the rebuilt RTL: 6,262 cells, 51,008 um2 and 599
+       flip-flops (from 18,319 cells, 145,645 um2 and 1,206), and a setup
+       slack before placement of -1.55 ns at ss (from -30.09 ns), both still
+       over budget (logic_budget, flow_setup: pending;
+       ``doc/notes/logic-budget.md``). Rows flow_route and flow_hold: pending.
    * - U5
      - The DTC's load window can open with an edge still in the line when
        the divider's high time is short.
@@ -522,6 +533,87 @@ still unmet, the row stays in ``signoff/pending`` with its figure.
        and 55.8 deg at tt, ss and ff in the clean-clone run of 87676b4 (52.3
        deg at ss before the gating), and 53.5, 52.4 and 55.9 deg in the run
        of 74ffa5a.
+
+Review of the fifth landing
+---------------------------
+
+The landed design was read again after the DTC's fine array was drawn alike,
+with a synthesis of every module of the logic. W1 to W5 were fixed by
+rebuilding the control logic; W6 and W7 are read on the transistor loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Calibration never ends and nothing is clock-gated, so every flip-flop
+       is clocked in lock.
+     - misses the logic's power budget
+     - LMS, replica, trim and the K reciprocal run on the falling reference
+       edge behind sky130_fd_sc_hd__dlclkp, only in band search and in
+       bursts (after lock, after every hop's re-lock, every 131,072 cycles),
+       and a burst ends once the last gear has held for four windows. The
+       registers, the word path, the search registers and the fb side of
+       the word crossing sit behind gates of their own.
+     - Logic bench, W1 checks: the LMS clock enable falls after settling and
+       rises after a hop, and 182 of 599 flip-flops are clocked in 512
+       locked cycles outside a burst (counted by clock net from the
+       synthesised logic, limit 300). Power from the locked state's activity:
+       pending (logic_power).
+   * - W2
+     - The gain is stale for about 20 fb edges after a hop.
+     - breaks hop mode; costs up to 41 ps
+     - The word path forms G·64/(N + α) bit-serially at every commit, in
+       PRESET and through a burst, and N, F and the gain cross in one
+       handshake, so the fb side switches all three on one edge.
+     - Logic bench, W2 check: on every fb edge with the DTC on (237,517 in the
+       run on 53cc27b) the gain in use equals G·64/(N + α) of the word in use;
+       the same check on the logic before the rebuild missed on 400 edges.
+   * - W3
+     - The hop check has no cycles at a commit, and precomputed window edges
+       go stale after a search or a window write.
+     - breaks hop mode near a search or a window write
+     - The band frequency and both window edges are formed bit-serially
+       before a search ends and after each window write, with a valid bit that
+       every search start and window write clears; a commit while it is clear
+       reruns band search.
+     - Logic bench, W3 cases: commits 1, 5 and 30 cycles after a search and
+       one cycle after a HOP_WINDOW write each reach the right band, with the
+       gate counted from the commit to its decision.
+   * - W4
+     - A reciprocal of K refreshed when K moves cannot keep up.
+     - breaks K calibration in the early gears
+     - grainclk_reciprocal divides free-running on the newest K and hands K and
+       its reciprocal out together; the datapath takes the tap from the
+       reciprocal and corrects it by one step with that same K.
+     - ``make frac``, W4 case: K moves one LSB every fb edge with codes at
+       every tap boundary, and the fine count clamps only at tap 31. Patched
+       copies with a stale reciprocal failed it.
+   * - W5
+     - The rebuild plan moves the LMS's clock but not its contents.
+     - misses the 30,000 um2 and 6,000-cell budget
+     - Replica gains as two shifted terms, no pipeline stages, an
+       observability check on the captured data, narrower registers, read-back
+       as a multiplexer on the registers, a table by module from
+       ``make synth``.
+     - ``doc/notes/logic-budget.md``: 6,262 cells, 51,008 um2 and 599
+       flip-flops, still over budget (logic_budget, pending).
+   * - W6
+     - The loop rests far from the detector bench's static offset.
+     - margin of static_phase_error
+     - Not traced yet.
+     - Pending.
+   * - W7
+     - lock_frequency at ff: two residues of the 16-edge pattern sit 6 to 9 ps
+       late.
+     - misses lock_frequency at ff
+     - Ten attempts recorded (``doc/notes/loop-frequency.md``).
+     - loop_whole at ff; the row stays pending.
 
 The drawn DTC
 -------------

@@ -163,7 +163,7 @@ module grainclk_ctrl (
 
   // CALIBRATION
 
-  grainclk_lms lms (
+  grainclk_lms #(.SETTLED_WINDOWS(grainclk_timing::SETTLED_WINDOWS)) lms (
       .clk(lms_clock), .rst_n(lms_rst_n),
       .run(lms_run), .resume(lms_resume),
       .n_int(word_n), .f_frac(word_f),

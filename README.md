@@ -118,13 +118,13 @@ minute each.
 
 While designing, `make BENCH` runs one bench at the typical corner (for example
 `make delay`), and `make BENCH CORNER=ss_125C_1v71` at another. `make logic`
-runs the logic bench (about 5 minutes), `make frac` the datapath's bench, `make
-lms` the calibration's, and `make synth` checks that the logic synthesises in
-Yosys. `make flow` takes the logic through synthesis and the OpenROAD flow on
+runs the logic bench (about 7 minutes), `make frac` the datapath's bench, `make
+lms` the calibration's, and `make synth` runs the flow's synthesis alone, with
+the cells by module and the timing before placement (about 3 minutes). `make flow` takes the logic through synthesis and the OpenROAD flow on
 sky130hd (flow/, work in build/flow), prints the flow bench's figures and
 rewrites flow/logic_power.txt, the routed logic's power at 50 MHz. `make gate`
 then runs the logic bench on the netlist that synthesis wrote, with the kit's
-cell models and no timing.
+cell models and no timing; its probes still name the logic before the rebuild.
 
 The phase-domain model gives the lock time (reset to lock) and the random
 jitter at any word, from the parameters that the model bench measured at the

@@ -1,65 +1,52 @@
 # DTC calibration
 
-grainclk_lms (rtl/grainclk_lms.sv) learns the DTC gain G (fine steps per reference period), the tap ratio K (fine steps per coarse tap) and the sampler trim. It runs in the fb domain on the decisions that grainclk_frac captures at the falling reference edge, one a reference cycle, each paired with the residue r and the fine count of the edge it judged. G does not depend on the word, so it is kept per reference period, and a sequential divide gives the datapath gain = G/(N + α) in fine steps per output period.
+grainclk_lms (rtl/grainclk_lms.sv) learns the DTC gain G (fine steps per reference period), the tap ratio K (fine steps per coarse tap) and the sampler trim. It runs on the falling reference edge through the kit's clock gate (sky130_fd_sc_hd__dlclkp), one decision a reference cycle. At that edge it captures the sampler's decision together with the residue r and the fine count of the edge the decision judged, and the update from them has the whole reference period that follows. G does not depend on the word, so it is kept per reference period. The word path (rtl/grainclk_word.sv) forms the datapath's gain = G·64/(N + α) bit-serially at every commit, in PRESET and again and again during a burst, and sends it with N and F, so the gain always belongs to the word it is used with. grainclk_reciprocal forms K's reciprocal on the same gated clock and hands K and its reciprocal to the datapath together.
+
+The LMS learns in bursts, which the sequencer opens after lock, after every hop's re-lock and every 131,072 reference cycles in lock. A burst after lock or a hop runs the whole schedule from the acquisition gear. A timer burst resumes at the last gear. The burst ends once the last gear has held for four windows (`settled`), and the clock of the LMS, its replica, the trim and the reciprocal is then gated off, so G, K and the trim hold still between bursts.
 
 ## Ports
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
-| fb_clk, rst_n | input | 1 | fb-domain clock, asynchronous reset (active low) |
-| enable | input | 1 | LMS on, synchronised to fb_clk (CTRL.lms, fractional mode, after lock) |
-| n_int, f_frac | input | 5, 16 | the word, taken by the divide at word_load |
-| word_load | input | 1 | one fb_clk pulse when a new word is taken |
-| sign_valid | input | 1 | sign_in, residue_in and fine_in are new |
+| clk, rst_n | input | 1 | the gated falling-edge clock, asynchronous reset (active low) |
+| run | input | 1 | learn, from the sequencer (a burst) |
+| resume | input | 1 | taken as run rises: 1 continues at the last gear |
+| n_int, f_frac | input | 5, 16 | the running word, for the replica's gain and the observability check |
 | sign_in | input | 1 | sampler decision, 1 when fb is early |
-| residue_in | input | 16 | residue of the judged edge, 0.16 |
-| fine_in | input | 6 | fine count of the judged edge |
-| gain | output | 17 | G/(N + α), 11.6, to grainclk_frac |
-| k_ratio | output | 12 | K rounded to 6.6, to grainclk_frac |
-| gain_readback | output | 16 | G, whole fine steps (DTC_GAIN) |
-| ratio_readback | output | 16 | K, 6.10 (DTC_RATIO) |
+| edge_residue | input | 16 | residue of the code in the DTC, 0.16, from grainclk_frac |
+| edge_fine | input | 6 | fine count of the same code |
+| g_value | output | 20 | G, 14.6 (DTC_GAIN reads its whole fine steps) |
+| k_ratio | output | 12 | K's top 12 bits, 6.6, to grainclk_reciprocal |
+| k_readback | output | 16 | K, 6.10 (DTC_RATIO) |
 | trim | output | 6 | sampler trim code, 32 at mid-scale |
 | cal_failed | output | 1 | the trim or G sits at a limit |
-| settled | output | 1 | the last gear is reached and nothing sits at a limit |
-
-grainclk_frac gained one output for this, fine_captured, the fine count captured with the sign and residue.
+| settled | output | 1 | the last gear has held for four windows; high until the next burst |
 
 ## Learning rule
 
 The detector error of an edge is the DTC error seen through the loop's error transfer 1 − H. The regressors therefore pass through a replica of the loop before they meet the sign:
 
 - a(k+1) = a(k) + kp·e(k) + ki·Σe, with e = x − a the filtered regressor
-- kp = c/64 and ki = c/1024, with c = 39·(N + α)/32 taken at word_load, so the replica follows the pump code N as the loop does (kp 0.375, ki 0.0234 at N = 19)
+- kp = c/64 and ki = c/1024, with c standing for 39·(N + α)/32 as a sum of two powers of two, 2^(3+h) + 2^(2+l), chosen from the word (12, 16, 20 or 24, within −13% and +15% of the loop), so the replica follows the pump code N as the loop does with shifts and adds alone
 
-This is the model's replica of a type-II loop with C2 left out. It passes no constant, so the running means (about 1,024 decisions) only shorten its start-up.
+This is the model's replica of a type-II loop with C2 left out. It passes no constant. The residues' mean follows from the word, so r less that mean is exact without a running mean, and the fine count is taken less half a tap.
 
 Two parameters are learned from two regressors:
 
 - G from x = r − mean. An early edge (sign 1) with a positive filtered regressor means too little delay, so G rises by μ·x.
 - The common scale of G and K from the fine count. Scaling G and K by the same fraction leaves the tap count alone and changes only the fine part of the delay, so the fine count is its own regressor there. Each K step of ΔK moves G by 192·ΔK (192 stands for G/K, 143 at ss to 266 at ff).
 
-Where the code crosses few taps the fine count follows r, and at N = 10, F = 0x8000 it takes only two values. The fine regressor is therefore decorrelated from r by a slope learned by sign-data LMS (6.8, moved by 1/16 of the residual at each decision), so the scale learns only what r cannot explain.
+The decorrelation slope of the earlier fb-clocked LMS, which took the fine count's part along r out of its regressor, is not built in the burst LMS. Without it the T8 case at the 1.9 ps step reads −0.78% against 1% in the logic bench (it read −0.78% with the slope in a trial of the same RTL), and the eight-residue word stays a listed miss.
 
-The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached. The real G/K in place of 192, with the slope's part taken out so that a K step leaves G's regressor untouched, was built and tried. It raised the slow step's gain error at F = 0xF000 from a mean of about 0.85% to about 1.0% over eight seeds (note "lms: G and K at a word of eight residues", attempt 5), so 192 stays.
-
-The regressors pass two register stages, after the means and after the decorrelation, and the G and K steps pass one more before they are applied, so a decision reaches G four cycles after it is taken. The sign travels with its regressors, and the slope learns from the registered residual one decision late.
+The sign-error equilibrium is the same whatever the mixing: E[sign·x_r] = 0 and E[sign·x_fine] = 0. The mixing only sets how fast and how stably it is reached. G/K is taken as 192 in the K step's share of G.
 
 ## Where K is held
 
 The accumulator has no dither, so a word visits exactly the residues c + k·2^z (k below 2^(16−z)), z being the trailing zeros of F and c the low z bits of the residue at the word's start. Where the taps of these residues lie on a straight line in r, so does the fine count, and the delay error at every code is r·(ΔG_out − s_t·ΔK), s_t being the taps per unit r. G and K can then move together along ΔG_out = s_t·ΔK without any error reaching the sampler. At F = 0x8000 they drifted by about 20% (note "lms: G and K drift together at a two-residue word"), and at N = 10, F = 0xA000 with a 1.9 ps step and 39.5 fine steps a tap by about 16% (note "lms: G and K at a word of eight residues"). The count of residues does not decide it. The same word at a 4.75 ps step and 29.5 fine steps a tap gives taps 0, 1, 3, 5, 6, 8, 10, 11, and K is observed.
 
-The taps lie on a line exactly when each step from one residue to the next carries over a tap boundary the same way. A bit-serial pass tests this on the gain and k_ratio in use:
+The taps lie on a line exactly when each step from one residue to the next carries over a tap boundary the same way. The LMS tests this on the data it captures. The residue steps by F, or by F − 1 where it wraps, and on a line every step of one kind moves the fine count alike, give or take its rounding, while a step that crosses one more tap moves it by K more. Each pass of 16 decisions compares the fine-count steps of each kind to within 8 fine steps, and K learns while the last pass found two different steps of one kind. A word of 32 residues or more steps by less than a tap and crosses more than one, so K always learns there. K is held at an integer word. G learns alone against the held K.
 
-| Step | Cycles | Work |
-|---|---|---|
-| wait | 32 | after word_load, for the new gain and residues of the new word |
-| offset | 16 | c·gain, shift and add |
-| reduce | 7 + 7 | gain·2^(z−10) and c·gain/1024, each modulo the tap step (64·k_ratio) |
-| walk | 2^(16−z) − 1 | add the step to the remainder and compare the carries |
-
-K learns only where the latest pass found carries both ways. A word of 32 residues or more steps by less than a tap and crosses more than one, so it needs no pass and K learns there 32 cycles after word_load. K is held at an integer word and from word_load until the first pass ends. G learns alone against the held K.
-
-At words of eight residues or fewer K also waits for the end of the acquisition. While G is far off, its error leaks into K's sign correlation, and at F = 0xA000 with the 1.9 ps step it carried K past the point where the word stops seeing it, after which K was held 10% high. Learned after the acquisition, K climbs from its start only until the taps turn straight, which bounds what the word leaves. At that word K stopped at 37.4 against the true 39.5 in a copy of the LMS bench, and the logic bench (tb/run_logic.sh on commit 5c5a28f, build/lms8/logic-final) ended with the gain 3.44% low, which the bench lists as a miss.
+At words of eight residues or fewer K also waits for the end of the acquisition. While G is far off, its error leaks into K's sign correlation, and at F = 0xA000 with the 1.9 ps step it carried K past the point where the word stops seeing it, after which K was held 10% high. Learned after the acquisition, K climbs from its start only until the taps turn straight, which bounds what the word leaves. At that word K stopped at 37.4 against the true 39.5 in a copy of the LMS bench, and the logic bench (tb/run_logic.sh on commit 5c5a28f, build/lms8/logic-final) ended with the gain 3.44% low, which the bench lists as a miss. On the burst LMS the same case ends 4.14% low (logic bench on commit 53cc27b).
 
 ## Start and gear schedule
 
@@ -68,7 +55,7 @@ At words of eight residues or fewer K also waits for the end of the acquisition.
 | start after reset | G = 6,500, K = 33.0, trim 32 |
 | G range | 3,000 to 14,000 fine steps per reference period |
 | K range | 20.0 to 62.0 |
-| step at gear g | G: 2^(3−g) fine steps per unit filtered regressor. K: 2^(−g) per unit of (fine − mean)/64 after decorrelation and replica |
+| step at gear g | G: 2^(3−g) fine steps per unit filtered regressor. K: 2^(−g) per unit of (fine − half a tap)/64 after the replica |
 | gears | 0 to 9, so the last G step is 1/64 fine step per unit regressor |
 | window | 256 decisions |
 | trim integrator | one code per 16 net decisions of one sign |

@@ -63,20 +63,20 @@ A write takes effect at the rising ref_clk edge with reg_we high. Read data is r
 | 2 | WORD_INT | N[4:0] | 10 | a write commits N with WORD_FRAC; reads the running N |
 | 3 | STATUS | 0 locked, 1 lost, 2 calibration failed, 3 word refused, 7:4 band, 11:8 state, 12 calibration settled | 0 | read; writing a one clears lost or word refused |
 | 4 | BAND | 3:0 band, 4 override | 0 | read and write |
-| 5 | HOP_WINDOW | hop window below the stored band frequency, as a fraction of it in units of 2^-16 | 7864 (12.0%) | read and write |
+| 5 | HOP_WINDOW | 13:0 hop window below the stored band frequency, as a fraction of it in units of 2^-16 | 7864 (12.0%) | read and write; bits 15:14 are not stored and read 0 |
 | 6 | DTC_GAIN | G, fine steps per reference period | | read |
 | 7 | DTC_RATIO | K, fine steps per coarse tap | | read |
 | 8 | TRIM | 5:0 sampler trim | | read |
-| 9 | HOP_WINDOW_UP | hop window above the stored band frequency, units of 2^-16 | 8847 (13.5%) | read and write |
+| 9 | HOP_WINDOW_UP | 13:0 hop window above the stored band frequency, units of 2^-16 | 8847 (13.5%) | read and write; bits 15:14 are not stored and read 0 |
 
-A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The readbacks at 6 to 8 are refreshed through a handshake every few cycles of the slower clock.
+A WORD_INT write with N outside 10 to 19, or with any of bits 15:5 set, is refused. The running word is kept and STATUS bit 3 is set until it is cleared or a word is accepted. The read address is registered, so reg_rdata follows reg_addr by one cycle. DTC_GAIN, DTC_RATIO and TRIM are read from the calibration's own registers, which change only during a calibration burst. A hop window wider than 25% is not stored, because no band reaches that far.
 
 ## Modes
 
 | Mode | CTRL | Accumulator, DTC, LMS | Output |
 |---|---|---|---|
 | integer | enable, fractional clear | off; ratio N, DTC code 0 | 50 MHz × N, 0.5 to 0.95 GHz |
-| fractional | enable, fractional | on; LMS in CALIBRATE when CTRL.lms is set | 50 MHz × (N + F/65536) |
+| fractional | enable, fractional | on; LMS bursts in CALIBRATE when CTRL.lms is set | 50 MHz × (N + F/65536) |
 | hop | CTRL.hop set | a new word inside the hop windows keeps the band and goes straight to acquisition | the new word within the hop settling time |
 
 A word is committed by writing WORD_FRAC and then WORD_INT. A commit with the
@@ -93,15 +93,25 @@ The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is c
 | OFF | 0 | everything off, gate closed | enable | |
 | SETTLE | 1 | bias settles | after 100 cycles | 2 us |
 | PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
-| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps and the choice of band | 11.54 us (14.42 us when every trial runs fast) |
-| ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.12 us |
-| LOCKED | 5 | locked, gate open | | |
-| CALIBRATE | 6 | locked, gate open, LMS on | | |
+| SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps, the choice of band and the band's frequency and hop window edges | 12.52 us (15.40 us when every trial runs fast) |
+| ACQUIRE | 4 | pump on, DTC on | four equal windows; no lock within 2048 cycles reruns band search | at least 5.16 us |
+| LOCKED | 5 | locked, gate open, LMS clock gated | a calibration burst | |
+| CALIBRATE | 6 | locked, gate open, LMS learning | calibration settled | about 0.2 to 0.5 ms after lock or a hop |
 
-Reset to lock takes 17.36 us at the slowest word in the model (lock_time_us,
-model bench at every corner): 2 us of bias settling, 0.64 us of preset, about
-11.5 us of band search and four lock windows. The tile clock is gated from the
-start of every band search until lock, through a glitch-free gate in clkbuf.
+Reset to lock takes 1,016 reference cycles (20.32 us) at N = 19, F = 0xF000:
+100 cycles of bias settling, 32 of preset, 626 of band search, four lock windows
+and two cycles of hand-over. The model takes these counts from
+rtl/grainclk_timing.sv, the file the RTL's parameters come from, and the logic
+bench measured the same 1,016 cycles on the RTL (start-up case, printed beside
+the model's `python3 -m grainclk.model lock-cycles`). The tile clock is gated
+from the start of every band search until lock, through a glitch-free gate in
+clkbuf.
+
+The LMS learns in bursts: after lock, after every hop's re-lock and every
+131,072 reference cycles (2.6 ms) in lock. A burst after lock or a hop runs the
+whole gear schedule. A timer burst resumes at the last gear. A burst ends once
+the last gear has held for four windows of 256 decisions, and the LMS, its loop
+replica, the trim and the K reciprocal are then clock-gated until the next one.
 
 ## Driving the register port
 
@@ -111,7 +121,8 @@ start of every band search until lock, through a glitch-free gate in clkbuf.
 3. Write CTRL with enable set, plus fractional, hop and lms as needed (0x000F
    for every feature).
 4. Poll STATUS bit 0 (locked). In fractional mode with lms set, STATUS bit 12
-   (calibration settled) follows once the LMS reaches its last gear.
+   (calibration settled) follows at the end of the first calibration burst,
+   when STATUS state reads LOCKED again.
 5. For a hop, write WORD_FRAC and WORD_INT again. The clock stays open while
    the band is kept.
 6. A set STATUS bit 1 (lost) means that lock was lost and band search ran

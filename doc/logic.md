@@ -1,19 +1,23 @@
 # Control logic
 
-grainclk_ctrl is the synthesisable control logic of grainclk. It has two clock domains. The reference domain (ref_clk, 50 MHz) holds the register block, the start-up sequencer with band search and hop control, and lock detection. The fb domain (fb_clk, the DTC output) holds the fractional datapath (grainclk_frac), the LMS calibration with its trim integrator (grainclk_lms) and the fb edge counter that band search and lock detection read.
+grainclk_ctrl is the synthesisable control logic of grainclk. It has two clocks. The reference domain (ref_clk, 50 MHz) holds the register block, the start-up sequencer with band search, hop control and the calibration bursts, lock detection and the word path. The calibration (grainclk_lms and grainclk_reciprocal) runs on the falling ref_clk edge through the kit's clock gate, only in band search and in bursts. The fb domain (fb_clk, the DTC output) holds the fractional datapath (grainclk_frac), the fb edge counter and the fb side of the word crossing.
 
 | Module | Domain | Contents |
 |---|---|---|
-| grainclk_ctrl | both | top, crossings, fine count capture |
-| grainclk_regs | ref | register block |
-| grainclk_sequencer | ref | start-up states, band search, hop decision, clock gate enable |
+| grainclk_ctrl | all | top, crossings, the calibration clock gate |
+| grainclk_timing | | package of every cycle count of the sequence, read by the RTL and the model |
+| grainclk_regs | ref, gated by writes | register block, read-back multiplexer |
+| grainclk_sequencer | ref, search registers gated | start-up states, band search, hop decision, bursts, clock gate enable |
 | grainclk_lock_detect | ref | 64-cycle windows, lock and loss of lock |
+| grainclk_word | ref, gated | gain G·64/(N + α) by a bit-serial divide, sent with N and F |
+| grainclk_handshake | ref to fb | request and acknowledge crossing; its fb side is clocked only at a load |
 | grainclk_count_sync | ref | Gray count synchroniser |
 | grainclk_fb_counter | fb | free-running fb edge count in Gray code |
-| grainclk_handshake | both | request and acknowledge crossing of a word |
 | grainclk_sync, grainclk_reset_sync | either | two-flop synchronisers for a bit and for a reset release |
-| grainclk_frac | fb | accumulator, ratio, DTC code, sampler capture |
-| grainclk_lms | fb | sign-error LMS of G and K, trim integrator |
+| grainclk_clock_gate | | one sky130_fd_sc_hd__dlclkp_1 |
+| grainclk_frac | fb | accumulator, ratio, DTC code in four stages |
+| grainclk_reciprocal | falling ref, gated | K and its reciprocal, refreshed by a free-running divide |
+| grainclk_lms | falling ref, gated | sign-error LMS of G and K, loop replica, trim integrator, sampler capture |
 
 ## Ports
 
@@ -40,15 +44,15 @@ The register map, with every field, reset value and access, is in the datasheet 
 
 ## Sequencer
 
-The states, their outputs and their times are in the datasheet (section Start-up). LOCKED moves to CALIBRATE while CTRL.lms and CTRL.fractional are both set. Loss of lock in ACQUIRE, LOCKED or CALIBRATE sets STATUS.lost and goes back to PRESET, so band search runs again.
+The states, their outputs and their times are in the datasheet (section Start-up). Every count of the sequence is in rtl/grainclk_timing.sv. The model reads the same file, so its lock time (1,016 reference cycles at N = 19, F = 0xF000) is the one the logic bench measures. LOCKED moves to CALIBRATE for a calibration burst while CTRL.lms and CTRL.fractional are both set: after lock, after every hop's re-lock and every 131,072 cycles in lock. A burst ends when the LMS reports settled, and the state returns to LOCKED with the LMS clock gated. A search's counting and the acquisition's lock windows start only once the fb side holds the running word and its gain (word_ready). Loss of lock in ACQUIRE, LOCKED or CALIBRATE sets STATUS.lost and goes back to PRESET, so band search runs again.
 
 ### Band search
 
 Each step sets one band bit from the top, lets the ring settle for 16 cycles and counts fb edges over 128 cycles. The accumulator runs, so the count compares the ring at 0.85 V with 50 MHz × (N + α). A bit stays set while the count is below 128. The four steps find the fastest band whose frequency at 0.85 V lies below the target, and the last trial that ran fast is always the next band up, so both counts are at hand. When every trial ran fast, band 0 is counted in one more step.
 
-One more cycle picks the nearer of the two bands in log frequency. The upper band is taken when the product of the two counts is below 128², which puts the target within half a band step of 0.85 V. The band below alone is not enough at ss_125C_1v71, where bands 12 and 13 at 1.2 V stay 0.8% and 3.2% below the next band's frequency at 0.85 V (doc/notes/hop-band-window.md).
+Nine more cycles pick the nearer of the two bands in log frequency. The upper band is taken when the product of the two counts, formed a bit a cycle on the sequencer's one adder, is below 128², which puts the target within half a band step of 0.85 V. The band below alone is not enough at ss_125C_1v71, where bands 12 and 13 at 1.2 V stay 0.8% and 3.2% below the next band's frequency at 0.85 V (doc/notes/hop-band-window.md).
 
-The chosen band's count is stored with the word it was counted at, as the band's frequency at 0.85 V in units of the reference (count × (N + α) / 128). A word committed during the search restarts it.
+The chosen band's frequency at 0.85 V is stored in units of the reference (count × (N + α) / 128, 5.7), and the two hop window edges, band frequency × (1 − HOP_WINDOW) and × (1 + HOP_WINDOW_UP), follow on the same adder, a bit a cycle, before the search ends. A valid bit rises when both edges are registered. Every search start and every HOP_WINDOW or HOP_WINDOW_UP write clears it, and a write forms the edges again. A word committed during the search restarts it.
 
 ### Lock detection
 
@@ -56,7 +60,7 @@ A window is 64 reference cycles. Its fb count is the difference of two samples o
 
 ### Hops
 
-A word commit in ACQUIRE, LOCKED or CALIBRATE is a hop. The band stays, and the sequencer goes to ACQUIRE with the clock gate open, when CTRL.hop is set and the new N + α lies no more than HOP_WINDOW_UP above or HOP_WINDOW below the stored band frequency (or when the band is overridden). Any other commit goes to PRESET and band search runs again with the gate closed. In integer mode the target is N alone.
+A word commit in ACQUIRE, LOCKED or CALIBRATE is a hop. The band stays, and the sequencer goes to ACQUIRE with the clock gate open, when CTRL.hop is set, the window edges are valid and the new N + α lies between them (or when the band is overridden). The check is two compares in the commit's cycle. A commit while the edges are being formed again reruns band search. Any other commit goes to PRESET and band search runs again with the gate closed. In integer mode the target is N alone.
 
 The two windows are set from the band tables of the oscillator bench at the three corners:
 
@@ -73,28 +77,26 @@ With CTRL.fractional clear the accumulator, the DTC and the LMS are off. The rat
 
 | Signal | From | To | Scheme | Constraint in flow/constraint.sdc |
 |---|---|---|---|---|
-| running word N and F, 21 bits | ref | fb | request and acknowledge; the fb side takes N and F together and pulses word_load | held data, request and acknowledge each bounded to 10 ns |
-| fb edge count, 10 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk | bounded to 10 ns, one fb period, so the count is off by one edge at most |
-| fractional and enable (frac_run), dtc_on, lms_run | ref | fb | two-flop synchronisers, each from a flop | bounded to 10 ns into the first stage |
-| cal_failed, settled | fb | ref | two-flop synchronisers | bounded to 10 ns into the first stage |
-| DTC_GAIN, DTC_RATIO, TRIM, 38 bits | fb | ref | request and acknowledge, resent whenever the channel is free | held data, request and acknowledge each bounded to 10 ns |
-| soft reset | ref | fb | asserts the fb reset at once, released by two fb flops | soft reset and rst_n into both fb reset synchronisers bounded to 10 ns |
-| fb reset | fb | ref | clears the three capture flops on the falling ref_clk, released without a synchroniser because the LMS reads them only in CALIBRATE | bounded to 10 ns |
-| sign_in | bbpd | ref | captured on the falling ref_clk in grainclk_frac | input delay on ref_clk |
-| residue and fine count of an fb edge | fb | ref | captured on the falling ref_clk without a synchroniser | bounded to 8 ns |
-| captured sign, residue and fine count | ref | fb | read at the next fb edge without a synchroniser | bounded to 8 ns |
+| running word N, F and its gain, 38 bits | ref | fb | request and acknowledge from the word path's own registers; the fb side takes all three at one edge of a clock gated open for that edge alone | held data, request and acknowledge each bounded to 10 ns |
+| fb edge count, 9 bits | fb | ref | Gray code from a flop; the first synchroniser stage samples on the falling ref_clk | bounded to 10 ns, one fb period, so the count is off by one edge at most |
+| fractional and enable (frac_run), dtc_on | ref | fb | two-flop synchronisers, each from a flop | bounded to 10 ns into the first stage |
+| soft reset | ref | fb | asserts the fb reset at once, released by two fb flops | soft reset and rst_n into the fb reset synchroniser bounded to 10 ns |
+| chip reset | ref | fb side of the word crossing | released without a synchroniser; every flop there holds its reset value and its clock is gated off | false path |
+| sign_in | bbpd | falling ref | captured on the LMS clock | input delay on ref_clk |
+| residue and fine count of the code in the DTC | fb | falling ref | captured on the LMS clock without a synchroniser | bounded to 8 ns |
+| K and its reciprocal | falling ref | fb | read by the datapath without a synchroniser | bounded to 8 ns |
 
-Every bound is a `set_max_delay -ignore_clock_latency` on the data path alone, with `set_false_path -hold` on the same paths, and each names its crossing in a comment. Any path between the two clocks that is not listed is timed as a synchronous path between a 20 ns and a 10 ns clock, so a crossing added without a constraint shows up as a large setup miss.
+Paths between the reference domain and the calibration domain on the falling edge of the same clock (G to the word path, settled and cal_failed to the sequencer, G, K and the trim to the read-back multiplexer) are timed by the tools as half-cycle paths. Every bound above is a `set_max_delay -ignore_clock_latency` on the data path alone, with `set_false_path -hold` on the same paths, and each names its crossing in a comment. Any path between the two clocks that is not listed is timed as a synchronous path between a 20 ns and a 10 ns clock, so a crossing added without a constraint shows up as a large setup miss.
 
-The last two rows are timed by construction. In lock the fb edge sits near the rising ref_clk, so the falling edge is about 10 ns from both, and the LMS reads the pair only in CALIBRATE. The flow treats them as paths of half a reference period, not as asynchronous. Their 8 ns bound leaves 2 ns of the 10 ns for the difference between the two clock trees and the offset of the fb edge. A hold miss cannot occur there, because the launching and capturing edges are 10 ns apart.
+The last two rows are timed by construction. In lock the fb edge sits near the rising ref_clk, so the falling edge is about 10 ns from both, the LMS learns only in lock, and K and its reciprocal move only in a burst. The flow treats them as paths of half a reference period, not as asynchronous. Their 8 ns bound leaves 2 ns of the 10 ns for the difference between the clock trees and the offset of the fb edge. A hold miss cannot occur there, because the launching and capturing edges are 10 ns apart.
 
 The first stage of the fb count synchroniser clocks on the falling ref_clk for the same reason. In lock every window then reads the same fb edges, and the lock windows do not see a count of 63 or 65 from an edge that lands at the sampling instant. It leaves the synchroniser 10 ns of resolution time.
 
-The fb sides of both handshakes are reset by the chip reset alone, so a soft reset keeps the running word (doc/notes/logic-soft-reset-word.md).
+The fb side of the word crossing is reset by the chip reset alone, so a soft reset keeps the running word (doc/notes/logic-soft-reset-word.md).
 
 ## Logic bench
 
-tb/logic_tb.sv runs grainclk_ctrl in Icarus around tb/loop_behavioural.sv: a ring with 16 bands from 0.47 to 1.06 GHz at 0.85 V and a Kvco/f of 0.45 per volt, the divider, the DTC with a gain error and a 2 ps INL, a pfd with a 0.3 ns reset, a charge pump of N × 5 µA with 1% mismatch into the loop filter (8.4 kΩ, 37.8 pF, 2.5 pF), and a sampler with an offset, a delay, 1 ps rms of seeded noise and the 4 ps trim. Every run is limited by reference cycles. `make logic` runs it, and it prints `failures` and `reset_unknowns` for the rows logic_bench and logic_reset.
+tb/logic_tb.sv runs grainclk_ctrl in Icarus around tb/loop_behavioural.sv: a ring with 16 bands from 0.47 to 1.06 GHz at 0.85 V and a Kvco/f of 0.45 per volt, the divider, the DTC with a gain error and a 2 ps INL, a pfd with a 0.3 ns reset, a charge pump of N × 5 µA with 1% mismatch into the loop filter (8.4 kΩ, 37.8 pF, 2.5 pF), and a sampler with an offset, a delay, 1 ps rms of seeded noise and the 4 ps trim. Every run is limited by reference cycles. `make logic` runs it (tb/run_logic.sh, about 7 minutes), and it prints `failures` and `reset_unknowns` for the rows logic_bench and logic_reset. The script first synthesises the RTL in Yosys and lists its flip-flops by clock net (grainclk/flops.py), so the bench can count the flip-flops that are clocked in a window, and compiles the kit's own model of the clock gate.
 
 Each case prints PASS or FAIL lines, and a failed check stays in the count. The one exception is a check named in the bench's list of known misses, with its reason beside it: it is still run and printed, and counted in `listed_misses` instead of `failures`. The list holds only the gain after the hop from N = 10, F = 0xA000 at the 1.9 ps step (doc/notes/lms-eight-residue.md). The LMS cases also print the DTC gain error before and after calibration at the case's word, from the gain the datapath uses against the DTC's true fine steps per output period.
 
@@ -115,6 +117,10 @@ Each case prints PASS or FAIL lines, and a failed check stays in the count. The 
 | integer mode | N = 15 with WORD_FRAC written | ratio 15 and DTC code 0 on every edge, LMS off, 50 ppm |
 | refused word | N = 9, N = 20 and a word with bit 5 set | STATUS bit 3, the running word kept, no search, the flag cleared by a write |
 | resets | chip reset and soft reset during band search | no output X or Z after reset, the sequencer off, lock afterwards |
+| start-up lock time | N = 19, F = 0xF000 | the cycles from SETTLE to locked, printed beside the model's (tb/run_logic.sh passes `python3 -m grainclk.model lock-cycles`), within one lock window |
+| W1 | after the R7 burst, then a 3% hop | the LMS clock enable low once settled, the flip-flops clocked in 512 locked cycles (at most 300), the enable rising after the hop and falling after its burst |
+| W2 | every fb edge of the whole run with the DTC on | the gain in use equals G·64/(N + α) of the word in use, for a G the LMS held in the last 64 cycles |
+| W3 | commits 1, 5 and 30 cycles after a search, one cycle after a HOP_WINDOW write, and after a narrower and the default HOP_WINDOW_UP | searched or kept as the window edges ask, decided in the commit's cycle, the pump and gate closed from the commit in a search |
 
 At F = 0x8000 the residue takes two values, so the word cannot tell G from K, and the LMS holds K there and learns G alone (DTC calibration, Learning rule). The gain is judged there by the detector error's spread, and by the gain after a hop to a word with many residues.
 
@@ -135,6 +141,8 @@ A figure that is missing from its report, or a stage that fails, makes the scrip
 
 Synthesis maps cells with the slow corner's Liberty and a 10 ns delay target. The stock ORFS synthesis was not used, for the reasons in the note "Flow: synthesis stalls and ripple adders".
 
+`make synth` (flow/synth.sh) runs that synthesis alone, splits the cells by module and times the netlist before placement at both corners (note "Logic flow: figures and run time"). On the rebuilt logic no ORFS run has been made yet.
+
 ## Gate-level run
 
 `make gate` (tb/run_gate.sh) runs tb/logic_tb.sv on the netlist that synthesis wrote, with the kit's functional cell models (primitives and sky130_fd_sc_hd, `FUNCTIONAL` defined) and no timing. tb/gate_wrapper.py wraps the netlist under the name grainclk_ctrl, and hands the bench's hierarchical probes (state, word_n, lms.gain, sequencer.step and the like) the Q pins of the flip-flops named after those registers. sequencer.band_frequency is the one probe that is not a register: the wrapper forms it from band_count and search_word, as the RTL does. The run is not part of the sign-off.
@@ -143,4 +151,4 @@ Synthesis maps cells with the slow corner's Liberty and a 10 ns delay target. Th
 |---|---|---|
 | netlist of commit 4915480 | not obtained | not obtained |
 
-The netlist builds in Icarus in a few seconds, but the run is far slower than the RTL bench's five minutes. Two runs were stopped, after 4 and after 12 minutes, before the first case (start-up, S2) had printed its result, so no count exists yet.
+tb/gate_wrapper.py still names the probes of the logic before the rebuild (lms.gain, band_count, search_word), so the rebuilt logic has no gate-level run yet. The netlist builds in Icarus in a few seconds, but the run is far slower than the RTL bench. Two runs were stopped, after 4 and after 12 minutes, before the first case (start-up, S2) had printed its result, so no count exists yet.

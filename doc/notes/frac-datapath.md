@@ -1,26 +1,26 @@
 # Fractional datapath
 
-grainclk_frac (rtl/grainclk_frac.sv) holds the 16-bit accumulator, the divider ratio, the DTC code mapping and the capture of the sampler's decision. Everything except the capture is clocked by the rising edge of fb_clk, the DTC output. The capture runs on the falling edge of ref_clk. Reset is asynchronous and active low in both domains.
+grainclk_frac (rtl/grainclk_frac.sv) holds the 16-bit accumulator, the divider ratio and the DTC code mapping, all clocked by the rising edge of fb_clk, the DTC output. The sampler's decision is no longer captured here: grainclk_lms takes it with the residue and fine count of the code in the DTC (edge_residue, edge_fine) on the falling reference edge. The tap comes from K and its reciprocal, which grainclk_reciprocal hands over together. Reset is asynchronous and active low, except the accumulator's, which takes F on the fb edges while reset is held.
 
 ## Ports
 
 | Port | Direction | Width | Format | Description |
 |---|---|---|---|---|
 | fb_clk | input | 1 | | DTC output edge, rising edge active |
-| ref_clk | input | 1 | | buffered reference, falling edge captures the sampler |
 | rst_n | input | 1 | | asynchronous reset, active low |
 | frac_en | input | 1 | | 0 selects integer mode |
 | n_int | input | 5 | integer | N, 10 to 19 |
 | f_frac | input | 16 | 0.16 | F, so α = F / 65536 |
 | gain | input | 17 | 11.6 | DTC gain G/(N + α) in fine steps per output period, up to 2047.98 |
-| k_ratio | input | 12 | 6.6 | K, fine steps per coarse tap, up to 63.98 |
-| sign_in | input | 1 | | decision of the bang-bang sampler |
+| k_ratio | input | 12 | 6.6 | K in use, fine steps per coarse tap, up to 63.98 |
+| k_reciprocal | input | 8 | | floor((2^18 − 1)/K), handed over with K |
 | ratio | output | 5 | integer | N or N + 1, to the divider |
 | coarse | output | 5 | integer | coarse tap, 0 to 31 |
 | fine | output | 6 | integer | fine count, 0 to 63 |
-| sign_captured | output | 1 | | sign_in at the last falling reference edge |
-| residue_captured | output | 16 | 0.16 | residue of the fb edge that the captured sign judged |
-| fine_captured | output | 6 | integer | fine count of the same edge, for the K regressor of the calibration |
+| edge_residue | output | 16 | 0.16 | residue of the code now in the DTC |
+| edge_fine | output | 6 | integer | fine count of the same code |
+
+The code path now has three stages after the accumulator (product, tap estimate, split with a one-step correction), and the accumulator runs four edges ahead with N and the carry delayed alike. For constant inputs and frac_en high from reset the ratio, coarse and fine on every fb edge are the same as those of the two-stage datapath that the section below describes (467 words, gains and K values, 221,400 edges, and every code at 259 values of K). A new word takes effect one edge later than it did there. The table below gives the two-stage timing, which the outputs keep.
 
 ## Timing
 

@@ -1,32 +1,53 @@
 # Logic flow: figures and run time
 
-The logic is taken through flow/run.sh (`make flow`). Synthesis maps it with flow/synth.tcl against ss_100C_1v60 with a 10 ns delay target, and ORFS on sky130hd places, builds the clock tree and routes it while repairing at ss_100C_1v60 and ff_n40C_1v95. Every figure here is from the flow on the RTL of commit 4915480, in which the fractional datapath's tap division ran over three stages and its rounding over a fourth. That split moved the code and ratio three fb edges later, and it is not in the committed RTL, because the loop runs that drive the datapath were not run with it. The LMS rewrite of that commit is kept, with placement and routing estimates or extraction as stated, never from silicon.
+`make synth` (flow/synth.sh) runs the flow's own synthesis (flow/synth.tcl, mapped at ss_100C_1v60),
+splits it by module with the hierarchy kept (flow/module_stat.tcl), and times the netlist before
+placement with OpenSTA and flow/constraint.sdc at the slow and fast corners (flow/synth_sta.tcl, ideal
+clocks, no wires). `make flow` takes the logic on through ORFS on sky130hd. Every figure here is from the
+RTL of commit 53cc27b with the top of the commit that adds this text, by flow/synth.sh
+(build folder of that run: synth3), never from silicon.
 
 ## Design size
 
-| Item | Value |
-|---|---|
-| Cells after synthesis | 14,696, of which 1,176 flip-flops |
-| Cell area after synthesis | 119,354 µm² |
-| Core area at 45 % utilisation | 270,763 µm² |
-| Cell area after placement and repair | 155,130 µm² |
+| Item | Value | Budget |
+|---|---|---|
+| Cells after synthesis | 6,262 | 6,000 |
+| Cell area after synthesis | 51,008 um2 | 30,000 um2 |
+| Flip-flops | 599 | 500 |
+| Clock gates (sky130_fd_sc_hd__dlclkp_1) | 5 | |
+| Flip-flops clocked in the locked state outside a burst | 182 (logic bench, W1) | 300 |
 
-The flow bench takes core_area_um2 from the core box of the routed database. A scratch test of flow/report.tcl on the clock-tree database (placement parasitics in place of the extraction) gave 262,982 µm² from that box, against ORFS's 270,763 µm²; the difference between the two measures is not traced. The same test gave 6.55 mW at tt_025C_1v80 with both clocks at 50 MHz and the default activity, a placed estimate that is not the routed figure and is not written to flow/logic_power.txt.
+The table by module, its causes and the attempts are in the note "Logic: size against its budget".
+The flow bench will print core_area_um2 beside the cell area; at 45 % utilisation the core is about 2.2
+times the cell area.
 
-The logic is about six times the 20,000 µm² that the architecture's area estimate gives it. The LMS with its replica, the DTC code division and the sequencer's products take most of it.
+## Timing before placement
 
-## Timing
-
-| Stage | Worst setup slack | Worst hold slack | Worst path |
+| Corner | Setup slack | Hold slack | Worst path |
 |---|---|---|---|
-| Global placement | −8.24 ns | −0.14 ns | LMS replica |
-| Detailed placement | −8.34 ns | −0.14 ns | LMS replica |
-| Clock tree and repair | −6.39 ns | +0.13 ns | LMS replica |
-| Global routing, during repair (build/flow) | −7.05 ns | | LMS replica |
-| Global routing, no repair (build/flow-b) | −7.75 ns | +0.14 ns | LMS replica |
+| ss_100C_1v60 | −1.55 ns | +0.11 ns | fb domain: the gain register through the DTC-off gate and the code product stage |
+| ff_n40C_1v95 | +5.60 ns | +0.08 ns | |
 
-The misses and their causes are in the note "Flow: setup misses at the slow corner".
+The reset pins' recovery checks are printed apart (reset_recovery_slack_ns, −17.59 ns at the slow
+corner): before placement rst_n drives about 600 reset pins through one gate with no buffer tree, which
+the flow's repair builds. The reference domain's worst path has +1.77 ns, and the half-period paths from
+K and its reciprocal into the datapath +0.17 ns against their 8 ns bound.
+
+## Power
+
+| Activity | Total at tt_025C_1v80, both clocks at 50 MHz |
+|---|---|
+| default (0.1 toggle rate on every input, flip-flops clocked) | 5.52 mW |
+| logic bench VCD of the locked, settled state (512 reference cycles after the R7 burst, RTL) | 3.13 mW |
+
+The second figure is not yet the locked state's activity. read_vcd annotated only the 72 ports, because
+the RTL's internal names do not match the flattened netlist's, so OpenSTA propagated the ports'
+activity through the default activity of every other net, the gated clocks included. The locked
+state's power needs a VCD of the netlist itself, which the flow bench is to make on the routed design.
 
 ## Run time
 
-With one thread (the setting of these runs, while other runs shared the machine), synthesis took 33 s, the floorplan 40 s, placement 5.2 minutes and the clock tree with its repair 4.1 minutes, in build/flow-b. Two runs gave the same figures to the last digit up to the clock tree. Repair after global routing was still going after 17 minutes on the replica's miss in the first run (build/flow), so SKIP_INCREMENTAL_REPAIR now skips it. Pin access and global routing with antenna repair took about 15 minutes on one thread and left no antenna violation. Detailed routing had only started when the run was stopped, so no run has reached the end of detailed routing yet, so route_violations, the routed slacks, power_mw and the whole run time are not measured.
+flow/synth.sh takes about 3 minutes on one thread: 50 s of synthesis, 80 s for the statistics by
+module, and about 20 s of timing at each corner. No ORFS run of the rebuilt logic has been made yet.
+The runs of the logic before the rebuild, which never reached the end of detailed routing, are in the
+note "Flow: setup misses at the slow corner".
