@@ -11,6 +11,21 @@ file of the sign-off, and its ngspice minutes add up what every ngspice log in
 it reports, one thread each. A command bench that runs decks side by side
 (loop_whole's preset) has more ngspice minutes than wall minutes.
 
+## The run of commit 8a1019f
+
+`.ci/run` on a clean clone of commit 8a1019f (HOME an empty folder, CI=true)
+exited 0 after 95 minutes of wall time, against CI's 120 and the 90 that the
+budget asks. Nothing else ran on the machine. The whole generator's
+sign-off ended SIGNOFF OPEN (28 of 33 rows, its two faults caught, the logic's
+on the rebuilt lock detector) and the drawn DTC's SIGNOFF PASS with its layout
+fault caught. The longest runs were loop_whole at ff (83.9 minutes, against
+76.8 in the run of 74ffa5a), the drawn DTC's fine-step runs (77 to 79 minutes
+at nice 19), loop_whole at tt (74.7) and ss (66.1), the delay bench (39.4 to
+41.6) and the model bench (28.5 to 33.3). The logic bench on the rebuilt RTL
+took 9.3 minutes against its line of 10. The loop's figures: 73.8, 74.2 and
+124.2 ppm, 33.8, 52.1 and 11.6 ps, model agreement 12.0, 7.4 and 16.0 % at tt,
+ss and ff.
+
 ## The run of commit 74ffa5a
 
 `.ci/run` on a clean clone of commit 74ffa5a (HOME an empty folder, CI=true)
