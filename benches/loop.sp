@@ -22,7 +22,8 @@ vrst rst_n 0 pwl(0 0 3n 0 3.1n {vdd})
 
 * HELD CONTROLS
 * The pump sits at its code from its own operating point (bias_ nodes below).
-* The start run, which has no reference, holds it at code 0.
+* The start run, which has no reference, holds it at code 0. The tile gate is
+* open, as the logic holds it in lock.
 vb0 b0 0 {vdd*bit(band, 1)}
 vb1 b1 0 {vdd*bit(band, 2)}
 vb2 b2 0 {vdd*bit(band, 4)}
@@ -39,12 +40,13 @@ vt3 t3 0 {vdd*bit(trim, 8)}
 vt4 t4 0 {vdd*bit(trim, 16)}
 vt5 t5 0 {vdd*bit(trim, 32)}
 vpreset preset 0 0
+vgate gate_en 0 {vdd}
 
 * CLOCK GENERATOR
 .include ../spice/grainclk.sp
 x1 vdda 0 ref_in clk_out refbuf fb sign p0 p1 p2 p3 p4 c0 c1 c2 c3 c4
 + f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3
-+ cp0 cp1 cp2 cp3 cp4 preset grainclk
++ cp0 cp1 cp2 cp3 cp4 preset gate_en grainclk
 cload clk_out 0 200f
 
 * DATAPATH

@@ -614,6 +614,12 @@ rebuilding the control logic; W6 and W7 are read on the transistor loop.
      - misses lock_frequency at ff
      - Ten attempts recorded (``doc/notes/loop-frequency.md``).
      - loop_whole at ff; the row stays pending.
+   * - W8
+     - The top cell ties the tile gate open and nothing sets the pump code,
+       so search bands above 1 GHz reach clk_out.
+     - corrupts the tile (S2)
+     - gate_en port for clk_gate_en; the logic's pump_code, 0 when off.
+     - ``tests/test_top_wiring.py``, logic bench.
 
 The drawn DTC
 -------------

@@ -15,7 +15,7 @@ set_timing_derate -late 1.05
 # falling ref_clk edge, so they are timed against ref_clk like the register
 # port.
 set ref_inputs [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*] sign_in}]
-set ref_outputs [get_ports {reg_rdata[*] locked lock_lost band[*] pump_en preset_en clk_gate_en trim[*]}]
+set ref_outputs [get_ports {reg_rdata[*] locked lock_lost band[*] pump_code[*] preset_en clk_gate_en trim[*]}]
 set fb_outputs [get_ports {ratio[*] coarse[*] fine[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]

@@ -15,7 +15,7 @@ module grainclk_ctrl (
 
     input  logic        sign_in,           // bbpd decision
     output logic [3:0]  band,
-    output logic        pump_en,
+    output logic [4:0]  pump_code,         // pump DAC, N while pumping, 0 otherwise
     output logic        preset_en,
     output logic [4:0]  ratio,
     output logic [4:0]  coarse,
@@ -38,7 +38,7 @@ module grainclk_ctrl (
   logic        hop_window_write;
   logic        lost_event;
   logic [3:0]  state;
-  logic        dtc_on, lms_run, lms_resume, lms_clock_enable, lock_run;
+  logic        pump_en, dtc_on, lms_run, lms_resume, lms_clock_enable, lock_run;
   logic        word_refresh, word_ready;
   logic        lock_seen, lock_fail;
   logic [COUNT_WIDTH-1:0] fb_count;
@@ -70,6 +70,12 @@ module grainclk_ctrl (
       .lms_run, .lms_resume, .lms_clock_enable, .word_refresh,
       .locked, .lost_event, .clk_gate_en
   );
+
+  // PUMP CODE
+  // The chargepump has no enable of its own: code 0 turns both sources off.
+  // pump_en and word_n are both flops of this domain, so the code is never
+  // left at N for a cycle after the pump turns off.
+  assign pump_code = pump_en ? word_n : 5'd0;
 
   grainclk_lock_detect #(.COUNT_WIDTH(COUNT_WIDTH)) lock_detect (
       .ref_clk, .rst_n, .run(lock_run), .fb_count,

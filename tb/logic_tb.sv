@@ -48,19 +48,22 @@ module logic_tb;
   logic        locked, lock_lost, sign_in, fb_clk;
   logic [3:0]  band;
   logic        pump_en, preset_en, clk_gate_en;
-  logic [4:0]  ratio, coarse;
+  logic [4:0]  pump_code, ratio, coarse;
   logic [5:0]  fine, trim;
+
+  // The pump's on state is the sequencer's, inside the logic
+  assign pump_en = dut.pump_en;
 
   always #10.0 ref_clk = ~ref_clk;
 
   grainclk_ctrl dut (
       .ref_clk, .fb_clk, .rst_n,
       .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .locked, .lock_lost,
-      .sign_in, .band, .pump_en, .preset_en, .ratio, .coarse, .fine, .trim, .clk_gate_en
+      .sign_in, .band, .pump_code, .preset_en, .ratio, .coarse, .fine, .trim, .clk_gate_en
   );
 
   loop_behavioural loop (
-      .ref_clk, .band, .pump_en, .preset_en, .pump_code(dut.word_n),
+      .ref_clk, .band, .preset_en, .pump_code,
       .ratio, .coarse, .fine, .trim, .fb_clk, .sign_in
   );
 
@@ -123,13 +126,13 @@ module logic_tb;
 
   // Icarus gives a wrong $isunknown on a concatenation, so the outputs are
   // gathered on one net and counted bit by bit.
-  logic [51:0] all_outputs;
-  assign all_outputs = {reg_rdata, locked, lock_lost, band, pump_en, preset_en,
+  logic [55:0] all_outputs;
+  assign all_outputs = {reg_rdata, locked, lock_lost, band, pump_code, preset_en,
                         ratio, coarse, fine, trim, clk_gate_en};
 
   task automatic count_unknowns(input string moment);
     int unknown = 0;
-    for (int bit_index = 0; bit_index < 52; bit_index++)
+    for (int bit_index = 0; bit_index < 56; bit_index++)
       if (all_outputs[bit_index] !== 1'b0 && all_outputs[bit_index] !== 1'b1) unknown++;
     reset_unknowns += unknown;
     check({"reset ", moment}, unknown == 0, $sformatf("%0d output bits X or Z", unknown));
@@ -156,6 +159,24 @@ module logic_tb;
       gate_open_in_search++;
     if (dut.lost_event) lost_events++;
     previous_state = dut.state;
+  end
+
+  // PUMP CODE
+  // The chargepump has no enable, so the code is what turns it off. It must
+  // read 0 in reset, OFF, SETTLE, PRESET and SEARCH. Sampled 1 ns after the
+  // falling edge, where the bench moves rst_n, so an asynchronous reset has
+  // already cleared the sequencer.
+  int pump_cycles = 0;
+  int pump_off_cycles = 0;
+  int pump_code_misses = 0;
+
+  always @(negedge ref_clk) begin
+    #1.0;
+    pump_cycles++;
+    if (!pump_en) pump_off_cycles++;
+    if (pump_code !== (pump_en ? dut.word_n : 5'd0)
+        || (pump_code != 5'd0 && (!rst_n || dut.state <= SEARCH_STATE)))
+      pump_code_misses++;
   end
 
   // START-UP LOCK TIME
@@ -1075,6 +1096,11 @@ module logic_tb;
     check("W2 gain of the word in use on every fb edge", w2_misses == 0 && w2_commits_checked > 0,
           $sformatf("%0d of %0d fb edges with the DTC on, worst %.2f %%; %0d of %0d commits followed by edges checked",
                     w2_misses, w2_edges, w2_worst_pct, w2_commits_checked, w2_commits));
+
+    check("pump code N while pumping and 0 otherwise", pump_code_misses == 0 && pump_off_cycles > 0
+          && pump_off_cycles < pump_cycles,
+          $sformatf("%0d of %0d cycles wrong, %0d of them with the pump off", pump_code_misses, pump_cycles,
+                    pump_off_cycles));
 
     $display("SUMMARY failures %0d of %0d checks, %0d listed", failures, checks, listed_misses);
     foreach (misses[index]) $display("MISS %s", misses[index]);

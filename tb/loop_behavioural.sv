@@ -4,9 +4,8 @@
 module loop_behavioural (
     input  logic       ref_clk,
     input  logic [3:0] band,
-    input  logic       pump_en,
     input  logic       preset_en,
-    input  logic [4:0] pump_code,          // N, sets the pump current
+    input  logic [4:0] pump_code,          // sets the pump current, 0 is off
     input  logic [4:0] ratio,
     input  logic [4:0] coarse,
     input  logic [5:0] fine,
@@ -89,8 +88,8 @@ module loop_behavioural (
       vctrl = preset_volts + (vctrl - preset_volts) * $exp(-step / preset_tau_ns);
     end else begin
       current = 0.0;
-      if (pump_en && up)   current = current + pump_code * pump_unit * (1.0 + pump_mismatch / 2.0);
-      if (pump_en && down) current = current - pump_code * pump_unit * (1.0 - pump_mismatch / 2.0);
+      if (up)   current = current + pump_code * pump_unit * (1.0 + pump_mismatch / 2.0);
+      if (down) current = current - pump_code * pump_unit * (1.0 - pump_mismatch / 2.0);
       tau     = r_filter * c1 * c2 / (c1 + c2) * 1.0e9;
       d       = vctrl - v1;
       d_final = current * tau * 1.0e-9 / c2;

@@ -14,7 +14,7 @@ DTC gain.
 
 ```
 ref_in -> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco --> clkbuf --> clk_out (200 fF)
-           ^                 ^ code = N                        ^ band     |
+           ^                 ^ code N, 0 off                   ^ band     |
            |  fb             |                                 |          | div_clk
            +---- dtc <-- divider (8 to 31) <-------------------+----------+
                   ^ code      ^ ratio

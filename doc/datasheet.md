@@ -21,8 +21,8 @@ layout. Only the DTC is drawn, and its extracted figures are judged apart
 
 ```
                  +-------------------------- analog, 1.8 V (vdda) ---------------------------+
- ref_in -------->| pfd --up/dn--> chargepump (Icp = N x 5 uA) --> loopfilter --vctrl--> vco   |
-                 |  ^                                                    b[3:0] --^     |      |
+ ref_in -------->| pfd --up/dn--> chargepump (Icp = cp x 5 uA) -> loopfilter --vctrl--> vco   |
+                 |  ^              ^ cp[4:0], preset                     b[3:0] --^     |      |
                  |  | fb                                                                v      |
                  | dtc <--div-- divider (N or N+1) <------------------------------- clkbuf --+---> clk_out
                  |  ^ c[4:0] f[5:0]  ^ p[4:0]                                gate_en ^        |
@@ -47,10 +47,27 @@ layout. Only the DTC is drawn, and its extracted figures are judged apart
 | reg_rdata[15:0] | output | read data of reg_addr, one cycle later |
 | locked, lock_lost | output | STATUS bits 0 and 1 |
 
-Inside the IP the logic drives the analog controls: band b[3:0], pump code
-(N), preset, divider ratio p[4:0], DTC code c[4:0] and f[5:0], sampler trim
-t[5:0] and the clock gate. The logic's own ports and crossings are in the note
-"Control logic".
+Inside the IP the control logic (grainclk_ctrl) drives every control port of
+the analog top cell (grainclk), and takes its clocks and the sampler's decision
+from it. Buses are listed from the most significant bit.
+
+| Logic port | Direction at the logic | Analog top cell port | Block and pin |
+|---|---|---|---|
+| ref_clk | input | refbuf | pfd, buffered reference |
+| fb_clk | input | fb | dtc, out |
+| sign_in | input | sign | bbpd, q |
+| band[3:0] | output | b3, b2, b1, b0 | vco, band bank |
+| pump_code[4:0] | output | cp4, cp3, cp2, cp1, cp0 | chargepump, DAC code (N while the pump runs, 0 turns both sources off) |
+| preset_en | output | preset | chargepump, preset switch |
+| ratio[4:0] | output | p4, p3, p2, p1, p0 | divider, ratio |
+| coarse[4:0] | output | c4, c3, c2, c1, c0 | dtc, coarse tap |
+| fine[5:0] | output | f5, f4, f3, f2, f1, f0 | dtc, fine loads |
+| trim[5:0] | output | t5, t4, t3, t2, t1, t0 | bbpd, trim |
+| clk_gate_en | output | gate_en | clkbuf, output gate |
+
+The pump has no enable of its own, so the logic turns it off with code 0 from
+reset through OFF, SETTLE, PRESET and SEARCH. The logic's own ports and
+crossings are in the note "Control logic".
 
 ## Registers
 

@@ -31,12 +31,13 @@ grainclk_ctrl is the synthesisable control logic of grainclk. It has two clocks.
 | locked, lock_lost | output | STATUS bits 0 and 1 |
 | sign_in | input | bbpd decision, 1 when the fb edge came before the sampling instant |
 | band[3:0] | output | ring band, a set bit makes the ring faster |
-| pump_en, preset_en | output | charge pump on, vctrl preset to 0.85 V |
+| pump_code[4:0] | output | charge pump DAC code, N while the pump runs and 0 (both sources off) otherwise |
+| preset_en | output | vctrl preset to 0.85 V |
 | ratio[4:0], coarse[4:0], fine[5:0] | output | divider ratio and DTC code |
 | trim[5:0] | output | sampler trim, a higher code samples later |
 | clk_gate_en | output | tile clock gate, low from the start of every band search until lock |
 
-The pump code (N) is not a port of grainclk_ctrl. The logic bench takes it from the running word.
+The datasheet (section Ports) names the top cell's port that each of these drives or comes from.
 
 ## Registers
 

@@ -28,6 +28,11 @@ times the cell area.
 | ss_100C_1v60 | −1.55 ns | +0.11 ns | fb domain: the gain register through the DTC-off gate and the code product stage |
 | ff_n40C_1v95 | +5.60 ns | +0.08 ns | |
 
+The pump code output (five gates on the reference domain's flops) changed ABC's mapping of the
+whole netlist. On the same script the logic then reads 6,254 cells, 51,122 um2 and −2.24 ns at
+ss_100C_1v60 (+5.29 ns at ff_n40C_1v95). The worst path is still the code product stage in the fb
+domain, which the change does not touch, so we read the 0.69 ns as the spread of the mapping.
+
 The reset pins' recovery checks are printed apart (reset_recovery_slack_ns, −17.59 ns at the slow
 corner): before placement rst_n drives about 600 reset pins through one gate with no buffer tree, which
 the flow's repair builds. The reference domain's worst path has +1.77 ns, and the half-period paths from
