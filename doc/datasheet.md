@@ -101,13 +101,18 @@ loop locked is a hop. It keeps the band when the new frequency lies no more
 than HOP_WINDOW_UP above or HOP_WINDOW below the band frequency stored at
 band search, and reruns band search otherwise, with the clock gate closed.
 
+The band is kept while the loop holds lock. A band chosen at one temperature
+and supply does not reach every word across the whole range of both, so a
+drift after band search can lose lock. STATUS bit 1 is then set and band
+search runs again with the clock gate closed.
+
 ## Start-up
 
 The sequencer leaves OFF when CTRL.enable is set and returns to OFF when it is cleared or on a soft reset. Times are counted in reference cycles.
 
 | State | Code | Outputs | Leaves | Time |
 |---|---|---|---|---|
-| OFF | 0 | everything off, gate closed | enable | |
+| OFF | 0 | pump and preset off, gate closed. The analog blocks have no power-down and keep running. | enable | |
 | SETTLE | 1 | bias settles | after 100 cycles | 2 us |
 | PRESET | 2 | preset_en, pump off, gate closed | after 32 cycles | 0.64 us |
 | SEARCH | 3 | preset_en, pump off, accumulator running, DTC code 0 | after four steps, the choice of band and the band's frequency and hop window edges | 12.52 us (15.40 us when every trial runs fast) |
@@ -243,7 +248,7 @@ jitter. The jitter row is judged at tt alone.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 | Source |
 |---|---|---|---|---|
-| bandwidth over every word | 1.80 to 3.22 MHz | 1.49 to 2.60 MHz | 1.93 to 3.47 MHz | model |
+| bandwidth (open-loop unity-gain frequency, where the margin is read) over every word | 1.80 to 3.22 MHz | 1.49 to 2.60 MHz | 1.93 to 3.47 MHz | model |
 | phase margin, least over words | 53.5 deg | 52.4 deg | 55.9 deg | model |
 | loop delay, divider and DTC at mid code | 5.00 ns | 6.35 ns | 3.95 ns | extracted DTC, INL deck |
 | hop settling to 100 ppm, 3 % hops with the band decision | 1.22 us | 1.64 us | 0.90 us | model |
