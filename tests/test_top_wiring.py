@@ -181,20 +181,23 @@ def test_pump_code_is_zero_while_the_pump_is_off(sources):
 
 # THE CHECK ON KNOWN FAULTS
 
-def test_gate_tied_high_fails(sources):
-    top, logic, datasheet = sources
-    tied = re.sub(r"(xbuf\s.*?div_clk\s+)gate_en(\s+clkbuf)", r"\1vdda\2", top)
-    assert tied != top
-    assert any("gate_en is driven by no" in fault or "gate_en (clk_gate_en) reaches no clkbuf" in fault
-               for fault in wiring_faults(tied, logic, datasheet))
-    assert pin_net(tied, "clkbuf", "gate_en") == "vdda"
+PLANTED = [
+    ("top", "div_clk gate_en clkbuf", "div_clk vdda clkbuf", "top cell port gate_en (clk_gate_en) reaches no clkbuf"),
+    ("logic", "output logic [4:0]  pump_code,", "", "pump_code is not a port of grainclk_ctrl"),
+    ("logic", "output logic        clk_gate_en", "output logic        pump_en,\n    output logic        clk_gate_en",
+     "logic port pump_en reaches no top cell port"),
+    ("datasheet", "| b3, b2, b1, b0 |", "| b2, b1, b0 |", "band is 4 bits wide, listed with 4 and 3 ports"),
+]
 
 
-def test_missing_pump_code_port_fails(sources):
-    top, logic, datasheet = sources
-    without = logic.replace("output logic [4:0]  pump_code,", "")
-    assert without != logic
-    assert "pump_code is not a port of grainclk_ctrl" in wiring_faults(top, without, datasheet)
+@pytest.mark.parametrize("source, old, new, fault", PLANTED, ids=["gate tied high", "no pump code",
+                                                                  "dangling output", "narrow bus"])
+def test_planted_wiring_fault_is_found(sources, source, old, new, fault):
+    texts = dict(zip(("top", "logic", "datasheet"), sources))
+    planted = texts[source].replace(old, new)
+    assert planted != texts[source]
+    texts[source] = planted
+    assert fault in wiring_faults(texts["top"], texts["logic"], texts["datasheet"])
 
 
 def test_swapped_pump_bits_fail(sources):
@@ -203,19 +206,6 @@ def test_swapped_pump_bits_fail(sources):
     assert swapped != datasheet
     with pytest.raises(AssertionError):
         test_pump_code_comes_from_the_logic_in_bit_order((top, logic, swapped))
-
-
-def test_dangling_logic_output_fails(sources):
-    top, logic, datasheet = sources
-    extra = logic.replace("output logic        clk_gate_en", "output logic        pump_en,\n    output logic        clk_gate_en")
-    assert extra != logic
-    assert "logic port pump_en reaches no top cell port" in wiring_faults(top, extra, datasheet)
-
-
-def test_port_of_wrong_width_fails(sources):
-    top, logic, datasheet = sources
-    narrow = datasheet.replace("| b3, b2, b1, b0 |", "| b2, b1, b0 |")
-    assert any(fault.startswith("band is 4 bits wide") for fault in wiring_faults(top, logic, narrow))
 
 
 def test_missing_or_garbled_table_fails(sources):
