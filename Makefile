@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/grainclk.toml
 CORNER ?= tt_27C_1v80
 BUILD := build
-BENCHES := oscillator detector clock divide delay sampler model loop_whole
+BENCHES := oscillator detector clock divide delay sampler model loop_whole top_gate
 
 export TMPDIR := /tmp
 

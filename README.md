@@ -126,6 +126,14 @@ rewrites flow/logic_power.txt, the routed logic's power at 50 MHz. `make gate`
 then runs the logic bench on the netlist that synthesis wrote, with the kit's
 cell models and no timing; its probes still name the logic before the rebuild.
 
+`make top_gate` (with `CORNER=` as above) runs the whole top cell on
+transistors in the state that the logic holds through band search: pump code
+0, preset on, the fastest band, and the tile gate closed for 40 ns, then
+opened. It prints the clk_out and div_clk edges counted in each span. No row
+reads it, so CI does not run it. It needs the extracted DTC (`make
+extracted`), or `signoff sim signoff/grainclk.toml top_gate --corner CORNER
+--schematic` for the DTC's schematic.
+
 The phase-domain model gives the lock time (reset to lock) and the random
 jitter at any word, from the parameters that the model bench measured at the
 typical corner (band table, pump unit, filter and noise levels):

@@ -25,3 +25,15 @@ The pump and every other circuit are unchanged. In loop_whole gate_en comes from
 
 - tests/test_top_wiring.py reads grainclk_ctrl's ports, the top cell's subcircuit and the datasheet's table. Every control port of the top cell must be driven by one logic port of the right width and direction, every logic port outside the register port must reach the top cell, clkbuf's gate_en must sit on the port that clk_gate_en drives, and chargepump's cp0 to cp4 on pump_code's bits in order. On the commit before the fix it failed on three counts: pump_en reached no port, pump_code did not exist and gate_en was not a port. Its own cases plant a gate tied to vdda, a missing pump_code, swapped pump bits, a dangling output, a narrow bus and a missing or garbled table.
 - The logic bench checks the pump code on every reference cycle, 1 ns after the falling edge: N while the pump is on, and 0 in reset, OFF, SETTLE, PRESET and SEARCH. A first version sampled on the falling edge itself, where the bench moves rst_n, and counted 31 cycles in which the asynchronous reset had not yet cleared the sequencer. That was a race in the bench, not in the logic.
+- benches/top_gate.sp runs the whole top cell on transistors in the state that the logic holds through band search: pump code 0, preset on, the fastest band, ratio 19, DTC code 0, trim 32, gate_en low for 40 ns and then high. Runs `signoff sim signoff/grainclk.toml top_gate --corner CORNER --schematic` (the DTC's schematic), 5,550 to 5,577 time points and 2 to 3.5 CPU-minutes each:
+
+| Corner | clk_out rises, gate closed (5 to 40 ns) | div_clk rises, same span | clk_out rises, gate open (43 to 55 ns) | clk_out highest, closed |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0 | 45 | 16 | 0.66 mV |
+| ss_125C_1v71 | 0 | 36 | 12 | 0.69 mV |
+| ff_m40C_1v89 | 0 | 63 | 21 | 0.49 mV |
+
+The fastest band runs at 1.30, 1.03 and 1.79 GHz there, and vctrl stays at the preset (0.840, 0.798 and 0.882 V) with the pump code at 0. The first clk_out pulse after the gate opens is full width at every corner. The run is not in CI, because no row reads it.
+
+At ss and ff neither gmin nor source stepping found an operating point of the whole top cell while the DTC's and the sampler's latches were free. The deck therefore sets the detector, the DTC and the sampler at their idle levels, the buffer's synchroniser closed and the slicer's two following stages low, and skips gmin stepping. Started from 0 V with uic instead, biasgen took about 45 ns to settle and the ring ran at half speed for the first 20 ns.
+
